@@ -1,0 +1,50 @@
+# lode-slice: build and sign off every built slice (`make`), run the tests (`make test`).
+# Each gate has its own fragment in mk/ and its own target, so one step can be rerun alone.
+# Outputs go to $(BUILD) (build/ by default; never committed).
+
+SHELL       := /bin/bash
+.ONESHELL:
+.DEFAULT_GOAL := all
+
+PY312       ?= $(shell command -v python3.12 2>/dev/null || ls /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -n1)
+VENV        := .venv
+PY          := $(CURDIR)/$(VENV)/bin/python
+BUILD       ?= build
+export LODE_BUILD := $(abspath $(BUILD))
+export PDK_ROOT ?= /opt/pdk
+# the kit's decks run in the Python that carries klayout
+export PYTHON_EXE ?= /opt/eda/bin/python3
+SHARED_SPEC ?= ../shared/spec
+
+# slices of release 1 built so far, and the column array that stacks them
+CELLS       := bias_ref cml_latch
+ARRAYS      := column
+
+.PHONY: all venv spec gds signoff test unmet clean
+all: signoff
+
+# ---- environment (lode-slice specification, section 1) -------------------------------------
+venv: $(VENV)/.stamp
+$(VENV)/.stamp: requirements.txt
+	@test -n "$(PY312)" || { echo "error: no Python 3.12 found (set PY312)"; exit 1; }
+	$(PY312) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip uv
+	$(VENV)/bin/uv pip install -q --python $(VENV)/bin/python -r requirements.txt
+	$(VENV)/bin/uv pip install -q --python $(VENV)/bin/python --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+# copy the specification by command; it is never retyped
+spec:
+	@test -d "$(SHARED_SPEC)" || { echo "error: $(SHARED_SPEC) not found"; exit 1; }
+	rm -rf spec && mkdir -p spec && cp -r $(SHARED_SPEC)/. spec/
+
+include mk/*.mk
+
+test: venv
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+unmet: venv
+	$(PY) -m lodeslice.unmet
+
+clean:
+	rm -rf $(BUILD)
