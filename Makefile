@@ -20,7 +20,7 @@ SHARED_SPEC ?= ../shared/spec
 CELLS       := bias_ref cml_latch
 ARRAYS      := column
 
-.PHONY: all venv spec gds signoff test unmet clean
+.PHONY: all venv spec signoff test unmet clean
 all: signoff
 
 # ---- environment (lode-slice specification, section 1) -------------------------------------
@@ -40,7 +40,14 @@ spec:
 
 include mk/*.mk
 
-test: venv
+# every gate of lode-slice specification, section 6, central cell first (the targets are in mk/)
+SIGNOFF_STEPS := gds drc lvs pex function swing dcbias headroom measure views kitcopy crosscheck
+signoff: venv
+	@for step in $(SIGNOFF_STEPS); do $(MAKE) --no-print-directory $$step || exit 1; done
+
+# sign-off first (a missed gate fails here), then the suite of planted faults, garbled inputs
+# and limits
+test: signoff
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 unmet: venv
