@@ -10,7 +10,8 @@ PY312       ?= $(shell command -v python3.12 2>/dev/null || ls /root/.pyenv/vers
 VENV        := .venv
 PY          := $(CURDIR)/$(VENV)/bin/python
 BUILD       ?= build
-export LODE_BUILD := $(abspath $(BUILD))
+override BUILD := $(abspath $(BUILD))
+export LODE_BUILD := $(BUILD)
 export PDK_ROOT ?= /opt/pdk
 # the kit's decks run in the Python that carries klayout
 export PYTHON_EXE ?= /opt/eda/bin/python3
@@ -20,7 +21,7 @@ SHARED_SPEC ?= ../shared/spec
 CELLS       := bias_ref cml_latch
 ARRAYS      := column
 
-.PHONY: all venv spec signoff test unmet clean
+.PHONY: all venv spec signoff test unmet report clean
 all: signoff
 
 # ---- environment (lode-slice specification, section 1) -------------------------------------
@@ -52,6 +53,10 @@ test: signoff
 
 unmet: venv
 	$(PY) -m lodeslice.unmet
+
+# reports/column-core.md and cells/<cell>/measured.md from the build of `make signoff`
+report: venv
+	$(PY) -m lodeslice.report
 
 clean:
 	rm -rf $(BUILD)

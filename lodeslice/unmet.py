@@ -18,44 +18,30 @@ from lodeslice import config
 
 REPO = config.REPO
 
-# Faults whose patch or committed fixtures exist in tests/ and whose test runs in `make test`.
-# Each entry names the test file that applies it; a fault is counted as built only while that
-# file exists and names the fault id.
-FAULT_TESTS = {
-    "tail_nx_layout": "tests/test_lvs.py",
-    "latch_pairs_swapped": "tests/test_lvs.py",
-    "xc_base_cut": "tests/test_lvs.py",
-    "spacing_cut": "tests/test_drc.py",
-    "only_contact_removed": "tests/test_lvs.py",
-    "asym_inputs_swapped": "tests/test_lvs.py",
-    "inner_node_cut": "tests/test_lvs.py",
-    "lef_pin_moved": "tests/test_views.py",
-    "w_or_l_past_tol": "tests/test_lvs.py",
-    "subckt_ports_swapped": "tests/test_lvs.py",
-    "vce_one_device": "tests/test_headroom.py",
-    "swing_one_corner": "tests/test_swing.py",
-    "input_garbled": None,  # judged per gate below
-}
+# A planted fault counts as built while its patch lies in tests/faults/<gate>/<id>.patch, where
+# the gate's tests apply every patch of the folder to a copy (lode-slice specification, section 11).
+FAULTS_DIR = REPO / "tests" / "faults"
 
-# Gates of this release and the test file holding their removed/truncated-input cases.
+# Gates built so far and the test files holding their removed- and truncated-input cases.
 GATE_INPUT_TESTS = {
-    "drc": "tests/test_drc.py",
-    "lvs": "tests/test_lvs.py",
-    "pex": "tests/test_pex.py",
-    "function": "tests/test_function.py",
-    "swing": "tests/test_swing.py",
-    "dcbias": "tests/test_dcbias.py",
-    "headroom": "tests/test_headroom.py",
-    "views": "tests/test_views.py",
-    "kitcopy": "tests/test_kitcopy.py",
-    "crosscheck": "tests/test_crosscheck.py",
+    "drc": ["tests/test_drc.py"],
+    "lvs": ["tests/test_lvs.py"],
+    "pex": ["tests/test_sim_pex.py"],
+    "function": ["tests/test_function.py"],
+    "swing": ["tests/test_sim_swing.py"],
+    "dcbias": ["tests/test_sim_dcbias.py"],
+    "headroom": ["tests/test_headroom.py"],
+    "measure": ["tests/test_sim_measure.py"],
+    "views": ["tests/test_views.py"],
+    "kitcopy": ["tests/test_kitcopy.py"],
+    "crosscheck": ["tests/test_crosscheck.py"],
 }
 
 
 def _verdicts(build: Path) -> dict[tuple[str, str], dict]:
     """All gate verdicts under the build folder, keyed by (gate, cell)."""
     out: dict[tuple[str, str], dict] = {}
-    for p in sorted(build.glob("**/verdict.json")):
+    for p in sorted([*build.glob("**/verdict.json"), *build.glob("verdicts/*/*.json")]):
         try:
             v = json.loads(p.read_text())
             out[(str(v["gate"]), str(v["cell"]))] = v
@@ -64,11 +50,9 @@ def _verdicts(build: Path) -> dict[tuple[str, str], dict]:
     return out
 
 
-def _test_names(fault: str, test_file: str | None) -> bool:
-    if not test_file:
-        return False
-    p = REPO / test_file
-    return p.is_file() and fault in p.read_text()
+def _has_garbled_input_tests(test_files: list[str]) -> bool:
+    text = "".join((REPO / f).read_text() for f in test_files if (REPO / f).is_file())
+    return ("missing" in text or "removed" in text) and "truncat" in text
 
 
 def rows(build: Path) -> list[tuple[str, str, str]]:
@@ -85,7 +69,7 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
         if name not in built_cells:
             out.append(("cell", f"{name} (release {c['release']}, {c['kind']})", "not built"))
             continue
-        gates = ["drc", "lvs", "pex", "kitcopy", "views"] + (
+        gates = ["drc", "lvs", "pex", "kitcopy", "views", "crosscheck"] + (
             ["function", "swing", "headroom"] if c.get("logic") else ["dcbias", "headroom"])
         for g in gates:
             v = verdicts.get((g, name))
@@ -104,7 +88,7 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
             f = view_files.get(view)
             if f is not None and not f.is_file():
                 out.append(("view", f"{view} of {name}", f"missing {f.relative_to(REPO)}"))
-        if c["kind"] == "slice":
+        if c["kind"] == "slice" and c.get("logic"):
             out.append(("view", f"measured_table column max_toggle_ghz of {name}",
                         "not measured: needs cml_div2 (not built)"))
 
@@ -138,10 +122,10 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
         fid = f["id"]
         if fid == "input_garbled":
             for gate, tf in GATE_INPUT_TESTS.items():
-                if not (_test_names("removed", tf) and _test_names("truncated", tf)):
-                    out.append(("fault", f"input_garbled on gate {gate}", f"no removed+truncated input test in {tf}"))
+                if not _has_garbled_input_tests(tf):
+                    out.append(("fault", f"input_garbled on gate {gate}", f"no removed and truncated input cases in {tf}"))
             continue
-        if not _test_names(fid, FAULT_TESTS.get(fid)):
+        if not (FAULTS_DIR / f["gate"] / f"{fid}.patch").is_file():
             out.append(("fault", f"{fid} (gate {f['gate']})", "not built"))
     return out
 

@@ -1,0 +1,260 @@
+"""Shared pieces of the DRC and LVS gates (lode-slice specification, section 6).
+
+A gate never passes by default: every reader here raises ``GateError`` on a missing file, an
+unreadable or truncated one, a missing section or a line it does not understand, and the gate
+turns that into a failed verdict. Nothing here reads the kit tool's exit code as a verdict.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from lodeslice import config
+
+
+class GateError(RuntimeError):
+    """An input or report that the gate could not read or did not understand."""
+
+
+# ---- files ------------------------------------------------------------------------------------
+
+def read_text(path: Path, what: str) -> str:
+    """The whole text of ``path``; a missing, empty or undecodable file is a GateError."""
+    path = Path(path)
+    if not path.is_file():
+        raise GateError(f"missing {what}: {path}")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise GateError(f"unreadable {what}: {path}: {exc}") from exc
+    if not text.strip():
+        raise GateError(f"empty {what}: {path}")
+    return text
+
+
+def sha256(path: Path) -> str:
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for block in iter(lambda: f.read(1 << 20), b""):
+            h.update(block)
+    return h.hexdigest()
+
+
+def fresh_dir(path: Path) -> Path:
+    """An empty folder at ``path``: a stale report of an earlier run is never read."""
+    path = Path(path)
+    if path.exists():
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    return path
+
+
+# ---- layout -----------------------------------------------------------------------------------
+
+def check_layout(gds: Path, top: str) -> dict:
+    """Read the GDS with klayout.db and check that ``top`` is a cell of it with shapes.
+
+    Returns a summary (top cells, shape count of ``top``); raises GateError on a missing or
+    unreadable file, a top cell that is not in it, or a top cell without any shape (a check on
+    an empty cell would pass without checking anything)."""
+    import klayout.db as kdb
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise GateError(f"missing GDS: {gds}")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as exc:  # klayout raises RuntimeError on a truncated or garbled stream
+        raise GateError(f"unreadable GDS {gds}: {exc}") from exc
+    cell = ly.cell(top)
+    if cell is None:
+        raise GateError(f"top cell '{top}' is not in {gds} (cells: "
+                        f"{sorted(c.name for c in ly.each_cell())[:20]})")
+    shapes = 0
+    for li in ly.layer_indexes():
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            shapes += 1
+            it.next()
+    if shapes == 0:
+        raise GateError(f"top cell '{top}' of {gds} has no shapes")
+    return {"top_cells": sorted(c.name for c in ly.top_cells()), "shapes": shapes,
+            "dbu_um": ly.dbu}
+
+
+# ---- netlists ---------------------------------------------------------------------------------
+
+def _cdl_statements(text: str) -> list[str]:
+    """CDL/SPICE lines with '+' continuations joined and comments dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise GateError("a continuation line '+' before any statement")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def cdl_ports(cdl: Path, cell: str) -> list[str]:
+    """The ports of ``.SUBCKT cell`` in the hand-written CDL, in order.
+
+    A missing file, no or a repeated ``.SUBCKT cell``, no matching ``.ENDS`` (a truncated file),
+    a repeated port or no port at all raise GateError."""
+    text = read_text(cdl, "CDL")
+    found: list[str] | None = None
+    open_cell: str | None = None
+    ended = False
+    for s in _cdl_statements(text):
+        f = s.split()
+        key = f[0].upper()
+        if key == ".SUBCKT":
+            if len(f) < 2:
+                raise GateError(f"{cdl}: a .SUBCKT line without a name: '{s}'")
+            if open_cell is not None:
+                raise GateError(f"{cdl}: .SUBCKT {f[1]} opens inside .SUBCKT {open_cell}")
+            open_cell = f[1]
+            if f[1].lower() == cell.lower():
+                if found is not None:
+                    raise GateError(f"{cdl}: .SUBCKT {cell} appears twice")
+                found = [p for p in f[2:] if "=" not in p]
+        elif key == ".ENDS":
+            if open_cell is None:
+                raise GateError(f"{cdl}: .ENDS without .SUBCKT")
+            if len(f) > 1 and f[1].lower() != open_cell.lower():
+                raise GateError(f"{cdl}: .ENDS {f[1]} closes .SUBCKT {open_cell}")
+            if open_cell.lower() == cell.lower():
+                ended = True
+            open_cell = None
+    if found is None:
+        raise GateError(f"{cdl}: no .SUBCKT {cell}")
+    if not ended:
+        raise GateError(f"{cdl}: .SUBCKT {cell} has no .ENDS (truncated?)")
+    if open_cell is not None:
+        raise GateError(f"{cdl}: .SUBCKT {open_cell} has no .ENDS (truncated?)")
+    if not found:
+        raise GateError(f"{cdl}: .SUBCKT {cell} has no ports")
+    if len({p.upper() for p in found}) != len(found):
+        raise GateError(f"{cdl}: .SUBCKT {cell} repeats a port: {found}")
+    return found
+
+
+_MODULE = re.compile(r"\bmodule\s+(\w+)\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", re.S)
+
+
+def verilog_ports(v: Path, cell: str) -> list[str]:
+    """The port list of ``module cell (...)`` in the cell's Verilog model, in order: the
+    positional interface that benches and parents instantiate (the port-order reference).
+
+    Only the non-ANSI header form ``module name (a, b, c);`` and the ANSI form with directions
+    are read; anything else, a missing ``endmodule`` or a repeated port raises GateError."""
+    text = read_text(v, "Verilog model")
+    text = re.sub(r"//[^\n]*", "", text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    mods = [m for m in _MODULE.finditer(text) if m.group(1) == cell]
+    if not mods:
+        raise GateError(f"{v}: no complete 'module {cell} (...);' header")
+    if len(mods) > 1:
+        raise GateError(f"{v}: module {cell} appears twice")
+    if not re.search(r"\bendmodule\b", text[mods[0].end():]):
+        raise GateError(f"{v}: module {cell} has no endmodule (truncated?)")
+    ports: list[str] = []
+    for item in mods[0].group(2).split(","):
+        words = item.replace("\n", " ").split()
+        if not words:
+            raise GateError(f"{v}: empty entry in the port list of module {cell}")
+        name = words[-1]
+        if not re.fullmatch(r"[A-Za-z_]\w*", name):
+            raise GateError(f"{v}: port list entry '{item.strip()}' of module {cell} not understood")
+        ports.append(name)
+    if len(set(ports)) != len(ports):
+        raise GateError(f"{v}: module {cell} repeats a port: {ports}")
+    return ports
+
+
+# ---- running the kit's decks ------------------------------------------------------------------
+
+def kit_tool(kind: str) -> Path:
+    """The kit's run_drc.py or run_lvs.py (lode-slice specification, section 1)."""
+    rel = config.spec()["tools"][kind]
+    p = config.kit_dir() / rel
+    if not p.is_file():
+        raise GateError(f"the kit's {kind} runner is missing: {p}")
+    return p
+
+
+def run_tool(cmd: list[str], cwd: Path, out_file: Path) -> int:
+    """Run ``cmd`` with its stdout and stderr into ``out_file``; return its exit code.
+
+    The exit code is recorded, never taken as a verdict."""
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", str(config.pdk_root()))
+    if shutil.which("klayout", path=env.get("PATH")) is None:
+        raise GateError("the kit's decks need 'klayout' on PATH; it is not there")
+    with open(out_file, "w") as f:
+        r = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env)
+    return r.returncode
+
+
+def command_text(cmd: list[str]) -> str:
+    return " ".join(shlex.quote(c) for c in cmd)
+
+
+# ---- verdicts ---------------------------------------------------------------------------------
+
+def write_verdict(out: Path, verdict: dict) -> Path:
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    p = out / "verdict.json"
+    tmp = out / "verdict.json.tmp"
+    tmp.write_text(json.dumps(verdict, indent=2, sort_keys=False) + "\n")
+    tmp.replace(p)
+    return p
+
+
+def clear_verdict(out: Path) -> None:
+    """Remove an earlier run's verdict before anything else, so that a crash of this run can
+    never leave an old 'pass' behind."""
+    p = Path(out) / "verdict.json"
+    if p.exists() or p.is_symlink():
+        p.unlink()
+
+
+def guarded(gate: str, cell: str, out: Path | None, fn) -> int:
+    """Run ``fn() -> verdict`` and finish; an unexpected exception is a failed verdict too."""
+    if out is not None:
+        clear_verdict(out)
+    try:
+        verdict = fn()
+    except Exception as exc:  # a crash of the gate itself is never a pass
+        import traceback
+        verdict = {"gate": gate, "cell": cell, "pass": False, "errors": None,
+                   "reasons": [f"the gate crashed: {type(exc).__name__}: {exc}"],
+                   "traceback": traceback.format_exc()}
+    return finish(verdict, out)
+
+
+def finish(verdict: dict, out: Path | None) -> int:
+    """Write the verdict (if ``out``), print a one-line summary and return the exit code."""
+    if out is not None:
+        write_verdict(out, verdict)
+    status = "PASS" if verdict["pass"] else "FAIL"
+    line = f"{verdict['gate']} {verdict.get('cell')}: {status}"
+    if verdict.get("errors") is not None:
+        line += f" errors={verdict['errors']}"
+    print(line)
+    for r in verdict.get("reasons", []):
+        print(f"  - {r}", file=sys.stderr if not verdict["pass"] else sys.stdout)
+    return 0 if verdict["pass"] else 1

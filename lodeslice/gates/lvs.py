@@ -1,0 +1,411 @@
+"""LVS gate (lode-slice specification, section 6): the kit's KLayout deck in deep mode against the
+hand-written CDL, and the .SUBCKT port order besides.
+
+    python -m lodeslice.gates.lvs --gds X.gds --cdl C.cdl --top T --out DIR [--ports-ref M.v]
+
+runs ``run_lvs.py --run_mode=deep`` into DIR/kit/ and decides from its log AND its .lvsdb; the
+runner exits 0 even on a mismatch, so its exit code is recorded and never read as a verdict. Both
+must say "match": the log's "Congratulations! Netlists match." line (with the deck's completion
+line), and in the .lvsdb a cross-reference in which every circuit, net, device, pin and
+sub-circuit pair has both sides and the status Match. Any disagreement, missing section or line
+it does not understand fails.
+
+The deck pairs top-level pins by name, so the port order of ``.SUBCKT T`` is checked besides,
+against the cell's positional interface: the port list of ``module T (...)`` in its Verilog model
+(default: T.v beside the CDL), which is what benches and parent cells instantiate by position.
+Two checks, both must pass:
+
+* the CDL's .SUBCKT port list equals the model's, name by name and position by position;
+* a wrapper run of the same deck: the schematic side is ``X1 P1 .. Pn T`` (by position, in the
+  CDL's order), the layout side is a cell holding one instance of T with labels P1 .. Pn placed on
+  T's own labels of the model's ports 1 .. n. Ports out of order give different nets: no match.
+
+The verdict parser runs on its own on a stored run (tests/cases/lvs/):
+
+    python -m lodeslice.gates.lvs --top T --lvsdb R.lvsdb --log R.log [--out DIR]
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from lodeslice import config
+from lodeslice.gates.common import (GateError, cdl_ports, check_layout, command_text,
+                                    fresh_dir, guarded, kit_tool, read_text, run_tool, sha256,
+                                    verilog_ports)
+
+SPEC_REF = "lode-slice specification, section 6"
+
+LOG_MATCH = "INFO : Congratulations! Netlists match."
+LOG_MISMATCH = "ERROR : Netlists don't match"
+LOG_DONE = re.compile(r": LVS Total Run time [0-9.eE+-]+ seconds\s*$")
+LOG_START = "Starting running SG13G2 Klayout LVS runset on "
+LOG_ERROR = re.compile(r": ERROR\b|\bERROR :")
+
+
+def lvs_settings() -> dict:
+    s = config.spec()["signoff"]["lvs"]
+    mode = s.get("run_mode")
+    if mode not in ("deep", "flat"):
+        raise GateError(f"spec.yaml signoff.lvs.run_mode '{mode}' is not a deck mode")
+    if s.get("port_order") != "checked":
+        raise GateError("spec.yaml signoff.lvs.port_order is not 'checked'; the gate checks it anyway "
+                        "and refuses a specification it does not understand")
+    return {"run_mode": mode}
+
+
+# ---- log --------------------------------------------------------------------------------------
+
+def parse_log(log: Path) -> dict:
+    """The deck's own log (DIR/<layout>.log): started, completed, and exactly one of the match or
+    mismatch lines. Any other ERROR line is reported and fails a match."""
+    text = read_text(log, "LVS log")
+    lines = text.splitlines()
+    if not any(LOG_START in l for l in lines):
+        raise GateError(f"LVS log {log} lacks the deck's start line (not a log of the kit's deck)")
+    if not any(LOG_DONE.search(l) for l in lines):
+        raise GateError(f"LVS log {log} lacks the deck's completion line 'LVS Total Run time' "
+                        f"(the run did not finish, or the log is cut)")
+    match = sum(LOG_MATCH in l for l in lines)
+    mismatch = sum(LOG_MISMATCH in l for l in lines)
+    if match + mismatch != 1:
+        raise GateError(f"LVS log {log}: expected one match or mismatch line, found {match} match "
+                        f"and {mismatch} mismatch lines")
+    errors = [l.strip() for l in lines if LOG_ERROR.search(l) and LOG_MISMATCH not in l]
+    return {"match": bool(match), "errors": errors}
+
+
+# ---- lvsdb ------------------------------------------------------------------------------------
+
+def _status_name(st) -> str:
+    return str(st.to_s() if hasattr(st, "to_s") else st)
+
+
+def parse_lvsdb(lvsdb: Path, top: str) -> dict:
+    """Read the .lvsdb with klayout.db.LayoutVsSchematic and collect every pair of its
+    cross-reference whose status is not Match or which lacks a side.
+
+    Returns {match, problems, circuits, devices_layout, devices_schematic}. A missing or
+    unreadable file, a database without layout netlist, reference netlist or cross-reference,
+    or without the top cell's circuit pair raises GateError."""
+    import klayout.db as kdb
+
+    read_text(lvsdb, "LVS database (.lvsdb)")  # missing / empty / not text
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except Exception as exc:
+        raise GateError(f"LVS database {lvsdb} could not be read (truncated or garbled): {exc}") from exc
+    nl, ref, xref = lvs.netlist(), lvs.reference, lvs.xref()
+    if nl is None or ref is None:
+        raise GateError(f"LVS database {lvsdb} lacks the layout or the reference netlist")
+    if xref is None or xref.circuit_count() == 0:
+        raise GateError(f"LVS database {lvsdb} has no cross-reference: no comparison was made")
+    Match = kdb.NetlistCrossReference.Match
+    problems: list[str] = []
+    top_pair = None
+    circuits = 0
+    unpaired: list[str] = []
+    inner_labels: list[str] = []
+
+    def name(o) -> str:
+        if o is None:
+            return "(none)"
+        for attr in ("expanded_name", "name"):
+            f = getattr(o, attr, None)
+            if callable(f):
+                return str(f())
+            if f is not None:
+                return str(f)
+        return str(o)
+
+    for cp in xref.each_circuit_pair():
+        circuits += 1
+        a, b = cp.first(), cp.second()
+        cname = f"{name(a)} / {name(b)}"
+        if a is None or b is None or cp.status() != Match:
+            problems.append(f"circuit {cname}: {_status_name(cp.status())}")
+        if a is not None and b is not None and a.name == top and b.name.upper() == top.upper():
+            top_pair = cp
+        is_top = a is not None and a.name == top
+        for kind, it in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
+                         ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
+            for p in it(cp):
+                f, s = p.first(), p.second()
+                if kind == "pin" and p.status() == Match and not is_top and s is None \
+                        and f is not None and (not f.name() or f.name().startswith("$")):
+                    # a layout-only pin of a sub-cell without a name (its substrate net, which
+                    # the schematic carries as a global): the comparer matched it; not a pin
+                    unpaired.append(f"{cname} pin {name(f)}")
+                    continue
+                if kind == "pin" and p.status() == Match and is_top and s is None and f is not None:
+                    # a layout-only top-level label on an inner node: accepted only where the
+                    # node it names is matched to the schematic's node of the same name
+                    net = a.net_for_pin(f)
+                    other = xref.other_net_for(net) if net is not None else None
+                    npair = [q for q in xref.each_net_pair(cp) if q.first() is not None and net is not None
+                             and q.first().cluster_id == net.cluster_id]
+                    if other is not None and net.name and other.name.upper() == net.name.upper() \
+                            and name(f).upper() == net.name.upper() and npair \
+                            and npair[0].status() == Match:
+                        inner_labels.append(name(f))
+                        continue
+                if f is None or s is None or p.status() != Match:
+                    problems.append(f"{cname} {kind} {name(f)} / {name(s)}: "
+                                    f"{_status_name(p.status())}")
+                elif kind == "pin" and name(f).upper() != name(s).upper():
+                    # the deck pairs pins by name: a pair made by topology alone is a miss
+                    problems.append(f"{cname} pin {name(f)} paired with {name(s)}: names differ")
+    if top_pair is None:
+        raise GateError(f"LVS database {lvsdb} has no circuit pair for top cell '{top}'")
+    lay_top, ref_top = top_pair.first(), top_pair.second()
+
+    def devices(c) -> int:
+        n = 0
+        for circ in [c] + [sc.circuit_ref() for sc in c.each_subcircuit()]:
+            n += sum(1 for _ in circ.each_device())
+        return n
+
+    d_lay, d_ref = devices(lay_top), devices(ref_top)
+    if d_lay == 0 or d_ref == 0:
+        problems.append(f"top cell '{top}': {d_lay} layout and {d_ref} schematic devices; "
+                        f"an empty comparison decides nothing")
+    return {"match": not problems, "problems": problems, "circuits": circuits,
+            "devices_layout": d_lay, "devices_schematic": d_ref, "unpaired_subcell_pins": unpaired,
+            "inner_node_labels": inner_labels}
+
+
+def judge(top: str, lvsdb: Path, log: Path, exit_code: int | None, label: str = "") -> tuple[dict, list[str]]:
+    """Decide from the log and the lvsdb; both must be read and both must say match."""
+    reasons: list[str] = []
+    res: dict = {}
+    lg = db = None
+    try:
+        lg = parse_log(log)
+        res["log_says"] = "match" if lg["match"] else "mismatch"
+        if lg["errors"]:
+            res["log_errors"] = lg["errors"][:10]
+    except GateError as exc:
+        reasons.append(f"{label}{exc}")
+    try:
+        db = parse_lvsdb(lvsdb, top)
+        res["lvsdb_says"] = "match" if db["match"] else "mismatch"
+        res["lvsdb_problems"] = db["problems"][:50]
+        res["lvsdb_problem_count"] = len(db["problems"])
+        res["devices_layout"] = db["devices_layout"]
+        res["devices_schematic"] = db["devices_schematic"]
+        if db["inner_node_labels"]:
+            res["inner_node_labels"] = db["inner_node_labels"]
+        if db["unpaired_subcell_pins"]:
+            res["unpaired_subcell_pins"] = db["unpaired_subcell_pins"]
+    except GateError as exc:
+        reasons.append(f"{label}{exc}")
+    if lg is not None and not lg["match"]:
+        reasons.append(f"{label}the LVS log says the netlists do not match")
+    if lg is not None and lg["match"] and lg["errors"]:
+        reasons.append(f"{label}the LVS log says match but has ERROR lines: {lg['errors'][0]}")
+    if db is not None and not db["match"]:
+        first = "; ".join(db["problems"][:3])
+        reasons.append(f"{label}the lvsdb cross-reference has {len(db['problems'])} pair(s) "
+                       f"not matched: {first}")
+    if lg is not None and db is not None and lg["match"] != db["match"]:
+        reasons.append(f"{label}the log ({res['log_says']}) and the lvsdb ({res['lvsdb_says']}) disagree")
+    if exit_code is not None and exit_code != 0:
+        reasons.append(f"{label}run_lvs.py exited {exit_code} (a crash; its exit code is 0 even on a mismatch)")
+    return res, reasons
+
+
+# ---- port order -------------------------------------------------------------------------------
+
+def _labels(gds: Path, top: str) -> dict[str, tuple]:
+    """Text labels of the top cell (and below, transformed to the top): name -> (layer, datatype,
+    x, y) of the first one found on each name."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    out: dict[str, tuple] = {}
+    rank = {25: 0, 2: 1}
+    order = sorted(ly.layer_indexes(), key=lambda li: (rank.get(ly.get_info(li).datatype, 2),
+                                                        ly.get_info(li).layer))
+    for li in order:
+        info = ly.get_info(li)
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            s = it.shape()
+            if s.is_text():
+                t = s.text.transformed(it.trans())
+                out.setdefault(t.string, (info.layer, info.datatype, t.x, t.y, it.path()))
+            it.next()
+    return out
+
+
+def build_wrapper(gds: Path, cdl: Path, top: str, ref_ports: list[str], cdl_port_list: list[str],
+                  folder: Path) -> tuple[Path, Path, str]:
+    """Wrapper layout and schematic that instantiate ``top`` by position (see module text)."""
+    import klayout.db as kdb
+
+    wrap = f"porder_{top}"
+    labels = _labels(gds, top)
+    missing = [p for p in ref_ports if p not in labels]
+    if missing:
+        raise GateError(f"the layout has no label for port(s) {missing} of the reference order; "
+                        f"the wrapper cannot place them")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if ly.cell(wrap) is not None:
+        raise GateError(f"the layout already holds a cell named {wrap}")
+    w = ly.create_cell(wrap)
+    w.insert(kdb.CellInstArray(ly.cell(top).cell_index(), kdb.Trans()))
+    for k, port in enumerate(ref_ports, 1):
+        layer, dt, x, y, _ = labels[port]
+        w.shapes(ly.layer(layer, dt)).insert(kdb.Text(f"P{k}", kdb.Trans(x, y)))
+    wgds = folder / f"{wrap}.gds"
+    ly.write(str(wgds))
+    pins = " ".join(f"P{k}" for k in range(1, len(cdl_port_list) + 1))
+    body = read_text(cdl, "CDL")
+    wcdl = folder / f"{wrap}.cdl"
+    wcdl.write_text(f"* port-order wrapper written by lodeslice.gates.lvs: {top} by position\n"
+                    f".SUBCKT {wrap} {pins}\nXW {pins} {top}\n.ENDS {wrap}\n\n{body}")
+    return wgds, wcdl, wrap
+
+
+# ---- the gate ---------------------------------------------------------------------------------
+
+def _kit_run(gds: Path, cdl: Path, top: str, mode: str, folder: Path) -> tuple[dict, Path, Path, int, str]:
+    tool = kit_tool("lvs")
+    kit = fresh_dir(folder)
+    cmd = [config.klayout_python(), str(tool), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={top}", f"--run_mode={mode}", f"--run_dir={kit}"]
+    code = run_tool(cmd, kit, folder.parent / f"{folder.name}_run_lvs.out")
+    stem = Path(gds).name.split(".")[0]   # run_lvs.py names its files so
+    return {"command": command_text(cmd), "runner": str(tool), "exit_code": code}, \
+        kit / f"{stem}.lvsdb", kit / f"{stem}.log", code, stem
+
+
+def run_gate(gds: Path, cdl: Path, top: str, out: Path, ports_ref: Path | None) -> dict:
+    gds = Path(gds).resolve() if Path(gds).exists() else Path(gds)
+    cdl = Path(cdl).resolve() if Path(cdl).exists() else Path(cdl)
+    out = Path(out)
+    verdict: dict = {"gate": "lvs", "cell": top, "pass": False, "errors": None, "spec": SPEC_REF,
+                     "gds": str(gds), "cdl": str(cdl), "reasons": []}
+    reasons: list[str] = verdict["reasons"]
+    porder: dict = {"pass": False}
+    verdict["port_order"] = porder
+    try:
+        mode = lvs_settings()["run_mode"]
+        verdict["run_mode"] = mode
+        layout = check_layout(gds, top)
+        verdict["layout"] = layout
+        verdict["gds_sha256"] = sha256(gds)
+        ports = cdl_ports(cdl, top)
+        verdict["cdl_sha256"] = sha256(cdl)
+        porder["cdl"] = ports
+    except (GateError, config.ConfigError) as exc:
+        reasons.append(str(exc))
+        return verdict
+    # the reference order: the cell's Verilog model
+    ref_ports = None
+    try:
+        ref = Path(ports_ref) if ports_ref else cdl.parent / f"{top}.v"
+        porder["reference"] = str(ref)
+        ref_ports = verilog_ports(ref, top)
+        porder["reference_ports"] = ref_ports
+        if ref_ports != ports:
+            diffs = [f"position {i + 1}: CDL {a} vs model {b}"
+                     for i, (a, b) in enumerate(zip(ports, ref_ports)) if a != b]
+            if len(ports) != len(ref_ports):
+                diffs.append(f"CDL has {len(ports)} ports, the model {len(ref_ports)}")
+            porder["direct"] = "differ: " + "; ".join(diffs)
+            reasons.append(f"port order: .SUBCKT {top} differs from the model's: " + "; ".join(diffs))
+        else:
+            porder["direct"] = "equal"
+    except GateError as exc:
+        porder["direct"] = f"not read: {exc}"
+        reasons.append(f"port order: {exc}")
+    # the main comparison
+    try:
+        tool, lvsdb, log, code, stem = _kit_run(gds, cdl, top, mode, out / "kit")
+        verdict["tool"] = tool
+        verdict["lvsdb"], verdict["log"] = str(lvsdb), str(log)
+        verdict["extracted"] = str(lvsdb.parent / f"{stem}_extracted.cir")
+        res, why = judge(top, lvsdb, log, code)
+        verdict.update(res)
+        reasons.extend(why)
+        ext = Path(verdict["extracted"])
+        if not ext.is_file():
+            reasons.append(f"the deck wrote no extracted netlist {ext}")
+        elif not re.search(rf"^\.SUBCKT\s+{re.escape(top)}\b", ext.read_text(errors="replace"),
+                           re.M | re.I):
+            reasons.append(f"the extracted netlist {ext} has no .SUBCKT {top}")
+        main_ok = not why
+    except (GateError, config.ConfigError) as exc:
+        reasons.append(str(exc))
+        main_ok = False
+    # the wrapper run: only meaningful on a cell that matches by name
+    if not main_ok:
+        porder["wrapper"] = "not run: the cell itself does not pass LVS"
+    elif ref_ports is None:
+        porder["wrapper"] = "not run: no reference order"
+    else:
+        try:
+            wf = fresh_dir(out / "porder")
+            wgds, wcdl, wrap = build_wrapper(gds, cdl, top, ref_ports, ports, wf)
+            tool, lvsdb, log, code, _ = _kit_run(wgds, wcdl, wrap, mode, wf / "kit")
+            porder["wrapper_tool"] = tool
+            res, why = judge(wrap, lvsdb, log, code, label="port-order wrapper: ")
+            porder["wrapper_result"] = res
+            porder["wrapper"] = "match" if not why else "no match"
+            reasons.extend(why)
+        except (GateError, config.ConfigError) as exc:
+            porder["wrapper"] = f"failed: {exc}"
+            reasons.append(f"port-order wrapper: {exc}")
+    # errors: pairs of the cell's cross-reference not matched (None when it was not read)
+    verdict["errors"] = verdict.get("lvsdb_problem_count")
+    porder["pass"] = porder.get("direct") == "equal" and porder.get("wrapper") == "match"
+    verdict["pass"] = not reasons and porder["pass"]
+    if not verdict["pass"] and not reasons:
+        reasons.append("port order not decided")
+    return verdict
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.lvs", description=__doc__.split("\n")[0])
+    ap.add_argument("--top", required=True, help="top cell (the .SUBCKT name)")
+    ap.add_argument("--gds", help="layout (runs the kit's LVS)")
+    ap.add_argument("--cdl", help="hand-written CDL")
+    ap.add_argument("--out", help="folder for verdict.json and the kit's runs")
+    ap.add_argument("--ports-ref", help="Verilog model whose module header gives the port order "
+                                        "(default: <top>.v beside the CDL)")
+    ap.add_argument("--lvsdb", help="parse only: a stored .lvsdb")
+    ap.add_argument("--log", help="parse only: the deck's stored log")
+    a = ap.parse_args(argv)
+    if a.gds or a.cdl:
+        if not (a.gds and a.cdl and a.out):
+            ap.error("a run needs --gds, --cdl and --out")
+        if a.lvsdb or a.log:
+            ap.error("--lvsdb/--log are for parse-only mode")
+        return guarded("lvs", a.top, Path(a.out),
+                       lambda: run_gate(Path(a.gds), Path(a.cdl), a.top, Path(a.out),
+                                        Path(a.ports_ref) if a.ports_ref else None))
+    if not (a.lvsdb and a.log):
+        ap.error("give --gds/--cdl (run) or --lvsdb and --log (parse only)")
+    def parse_only() -> dict:
+        verdict: dict = {"gate": "lvs", "cell": a.top, "pass": False, "spec": SPEC_REF,
+                         "mode": "parse-only", "lvsdb": a.lvsdb, "log": a.log,
+                         "port_order": "not checked in parse-only mode", "reasons": []}
+        res, why = judge(a.top, Path(a.lvsdb), Path(a.log), None)
+        verdict.update(res)
+        verdict["errors"] = res.get("lvsdb_problem_count")
+        verdict["reasons"] = why
+        verdict["pass"] = not why
+        return verdict
+
+    return guarded("lvs", a.top, Path(a.out) if a.out else None, parse_only)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

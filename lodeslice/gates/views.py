@@ -1,0 +1,223 @@
+"""Views gate (lode-slice specification, sections 5 and 6): each slice's committed LEF block.
+
+    python -m lodeslice.gates.views --cells bias_ref cml_latch [--gds-dir D] [--cells-dir D]
+                                    [--out D] [--only-compare]
+
+For each cell, with inputs ``<gds-dir>/<cell>.gds`` (default $(BUILD)/gds) and
+``<cells-dir>/<cell>/<cell>.lef`` and ``.cdl`` (default cells/):
+
+1. the committed LEF parses strictly (lodeslice/views/lefread.py: a truncated or unparsed file
+   fails);
+2. the LEF regenerated from the GDS (written to <out>/../lef/<cell>.lef) equals the committed one
+   byte for byte;
+3. every PIN rectangle or polygon lies inside a metal shape (drawing datatype, merged over the
+   hierarchy) of the same layer that carries a top-cell label with the pin's name on that
+   metal's label layer; every OBS piece lies on metal of its layer;
+4. the LEF's pins are exactly the CDL's .SUBCKT ports, and each pin's DIRECTION and USE are the
+   pin table's (lodeslice/views/pins.py);
+5. MACRO name, CLASS BLOCK, FOREIGN, ORIGIN 0 0 and SIZE = the template's pitch x height;
+6. the committed LEF loads in OpenROAD beside the kit's tech LEF with no warning or error, and
+   OpenROAD reads back the size and each pin's direction and use (lodeslice/views/orcheck.py).
+
+Every check of every cell runs and is reported (<out>/report.txt); any failure, a missing input,
+or an empty cell list exits 1. ``--only-compare`` runs 1 and 2 alone (make target ``lef``).
+"""
+from __future__ import annotations
+
+import argparse
+import difflib
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from lodeslice import config, verdict
+from lodeslice.views import cdl, kitlayers, lef, lefread, orcheck, pins
+
+
+def _label_regions(layout: kdb.Layout, cell: kdb.Cell, metal: kitlayers.Metal):
+    """(merged metal region, {label name: region of the metal shapes under that label})."""
+    li = layout.find_layer(kdb.LayerInfo(*metal.drawing))
+    region = kdb.Region(cell.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
+    polys = list(region.each())
+    by_name: dict[str, kdb.Region] = {}
+    lab = layout.find_layer(kdb.LayerInfo(*metal.label))
+    if lab is not None:
+        for sh in cell.shapes(lab).each():
+            if not sh.is_text():
+                continue
+            p = kdb.Point(sh.text.trans.disp.x, sh.text.trans.disp.y)
+            r = by_name.setdefault(sh.text.string, kdb.Region())
+            for poly in polys:
+                if poly.inside(p):
+                    r.insert(poly)
+    return region, by_name
+
+
+def _piece_regions(port: lefread.LefPort):
+    for r in port.rects:
+        yield f"RECT {' '.join(lef.fmt(v) for v in r)}", kdb.Region(kdb.Box(*r))
+    for pts in port.polygons:
+        yield "POLYGON", kdb.Region(kdb.Polygon([kdb.Point(x, y) for x, y in pts]))
+
+
+def check_geometry(macro: lefread.LefMacro, gds: Path, top: str) -> list[str]:
+    """Pins on labelled metal of their layer, OBS on metal; returns the failures."""
+    fails: list[str] = []
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(top):
+        return [f"{gds}: no cell '{top}'"]
+    cell = layout.cell(top)
+    metals = {m.name: m for m in kitlayers.metals()}
+    cache: dict[str, tuple] = {}
+
+    def regions(layer: str):
+        if layer not in cache:
+            cache[layer] = _label_regions(layout, cell, metals[layer])
+        return cache[layer]
+
+    for name in sorted(macro.pins):
+        for port in macro.pins[name].ports:
+            if port.layer not in metals:
+                fails.append(f"PIN {name}: layer {port.layer} is not a routing metal of the kit")
+                continue
+            _, by_name = regions(port.layer)
+            target = by_name.get(name, kdb.Region())
+            for text, piece in _piece_regions(port):
+                if target.is_empty():
+                    fails.append(f"PIN {name} {port.layer} {text}: no {port.layer} shape in the GDS "
+                                 f"carries the label '{name}'")
+                elif not (piece - target).is_empty():
+                    fails.append(f"PIN {name} {port.layer} {text}: not on the {port.layer} shape "
+                                 f"labelled '{name}' in the GDS")
+    for port in macro.obs:
+        if port.layer not in metals:
+            fails.append(f"OBS: layer {port.layer} is not a routing metal of the kit")
+            continue
+        metal, _ = regions(port.layer)
+        for text, piece in _piece_regions(port):
+            if not (piece - metal).is_empty():
+                fails.append(f"OBS {port.layer} {text}: not on {port.layer} metal in the GDS")
+    return fails
+
+
+def check_cell(cell: str, gds_dir: Path, cells_dir: Path, lef_out: Path,
+               only_compare: bool = False) -> list[str]:
+    fails: list[str] = []
+    gds = gds_dir / f"{cell}.gds"
+    committed = cells_dir / cell / f"{cell}.lef"
+    macro = None
+    try:
+        macros = lefread.read(committed)
+        if set(macros) != {cell}:
+            fails.append(f"{committed}: holds MACROs {sorted(macros)}, expected only {cell}")
+        macro = macros.get(cell)
+    except lefread.LefReadError as exc:
+        fails.append(f"committed LEF: {exc}")
+    regen = lef_out / f"{cell}.lef"
+    try:
+        if not gds.is_file():
+            raise lef.LefError(f"missing GDS: {gds}")
+        text = lef.write_lef(gds, cell, regen, cdl_path=cells_dir / cell / f"{cell}.cdl")
+        if committed.is_file():
+            old = committed.read_text()
+            if old != text:
+                diff = list(difflib.unified_diff(old.splitlines(), text.splitlines(),
+                                                 str(committed), str(regen), lineterm="", n=1))
+                fails.append("committed LEF differs from the regenerated one:\n    "
+                             + "\n    ".join(diff[:40]) + ("\n    ..." if len(diff) > 40 else ""))
+    except (lef.LefError, kitlayers.KitLayerError, pins.PinTableError, config.ConfigError) as exc:
+        fails.append(f"regeneration: {exc}")
+    if only_compare:
+        return fails
+    if macro is not None:
+        t = config.template()
+        want_size = (round(t["slice_pitch_um"] * 1000), round(config.slice_height_um(t) * 1000))
+        if macro.cls != "BLOCK":
+            fails.append(f"CLASS {macro.cls}, expected BLOCK")
+        if macro.origin != (0, 0):
+            fails.append(f"ORIGIN {macro.origin}, expected 0 0")
+        if macro.foreign != cell:
+            fails.append(f"FOREIGN {macro.foreign}, expected {cell}")
+        if macro.size != want_size:
+            fails.append(f"SIZE {macro.size} nm, expected the template's {want_size} nm")
+        try:
+            ports = cdl.subckt_ports(cells_dir / cell / f"{cell}.cdl", cell)
+            if set(macro.pins) != set(ports):
+                fails.append(f"LEF pins {sorted(macro.pins)} are not the CDL ports {sorted(ports)}")
+        except cdl.CdlError as exc:
+            fails.append(f"CDL: {exc}")
+        try:
+            table = pins.pin_table(cell)
+            for name, p in sorted(macro.pins.items()):
+                if name in table and (p.direction, p.use) != table[name]:
+                    fails.append(f"PIN {name}: DIRECTION {p.direction} USE {p.use}, the pin table "
+                                 f"says {table[name][0]} {table[name][1]}")
+        except pins.PinTableError as exc:
+            fails.append(str(exc))
+        if gds.is_file():
+            try:
+                fails += check_geometry(macro, gds, cell)
+            except Exception as exc:  # a GDS that klayout cannot read
+                fails.append(f"geometry check: {exc}")
+        fails += check_openroad(committed, cell, want_size)
+    return fails
+
+
+def check_openroad(path: Path, cell: str, size: tuple[int, int]) -> list[str]:
+    """The LEF loads in OpenROAD beside the kit's tech LEF with no warning or error, and
+    OpenROAD reads back the block's size and the pin table's directions and uses."""
+    try:
+        r = orcheck.load([path])
+    except (orcheck.OpenroadError, subprocess.TimeoutExpired) as exc:
+        return [f"OpenROAD load: {exc}"]
+    fails = [f"OpenROAD load: {p}" for p in r["problems"]]
+    m = r["masters"].get(cell)
+    if m is None:
+        return fails + [f"OpenROAD load: no master {cell} read back"]
+    if (m["type"], m["width"], m["height"]) != ("BLOCK", *size):
+        fails.append(f"OpenROAD load: {cell} read back as {m['type']} {m['width']}x{m['height']} nm")
+    table = pins.pin_table(cell)
+    got = {n: (v["io"], v["sig"]) for n, v in m["pins"].items()}
+    if got != table:
+        fails.append(f"OpenROAD load: pins read back {sorted(got.items())}, pin table {sorted(table.items())}")
+    return fails
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.views")
+    ap.add_argument("--cells", nargs="+", required=True)
+    ap.add_argument("--gds-dir", type=Path, default=config.BUILD / "gds")
+    ap.add_argument("--cells-dir", type=Path, default=config.CELLS_DIR)
+    ap.add_argument("--out", type=Path, default=config.BUILD / "views")
+    ap.add_argument("--lef-out", type=Path, default=None, help="regenerated LEFs (default <out>/../lef)")
+    ap.add_argument("--only-compare", action="store_true")
+    a = ap.parse_args(argv)
+    lef_out = a.lef_out or a.out.parent / "lef"
+    cells = [c for c in a.cells if c.strip()]
+    lines = []
+    ok = bool(cells)
+    if not cells:
+        lines.append("FAIL: no cells given")
+    for c in cells:
+        fails = check_cell(c, a.gds_dir, a.cells_dir, lef_out, a.only_compare)
+        if not a.only_compare:
+            verdict.record("views", c, not fails, "; ".join(fails) or "LEF, pins and ports agree")
+        if fails:
+            ok = False
+            lines += [f"FAIL {c}: {f}" for f in fails]
+        else:
+            what = "regenerated LEF equals committed" if a.only_compare else \
+                "LEF equals regenerated; pins on labelled metal; pins = CDL ports; size = template; loads in OpenROAD"
+            lines.append(f"PASS {c}: {what}")
+    lines.append(f"views gate: {'PASS' if ok else 'FAIL'} ({len(cells)} cells)")
+    a.out.mkdir(parents=True, exist_ok=True)
+    (a.out / ("lef_compare.txt" if a.only_compare else "report.txt")).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

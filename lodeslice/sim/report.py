@@ -1,0 +1,73 @@
+"""Loading the JSON reports that gates judge, failing loudly.
+
+A missing file, a file cut short (not valid JSON), a report of another kind or a missing or
+non-numeric value raises ``ReportError``; a gate turns it into a failure, never a pass.
+"""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def load(path: Path, kind: str | None = None) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"missing report {path}")
+    text = path.read_text()
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as exc:
+        raise ReportError(f"{path}: not valid JSON (truncated?): {exc}") from exc
+    if not isinstance(data, dict):
+        raise ReportError(f"{path}: expected a JSON object")
+    if kind is not None and data.get("kind") != kind:
+        raise ReportError(f"{path}: a report of kind '{data.get('kind')}', expected '{kind}'")
+    return data
+
+
+def need(d, *keys, where: str = "report"):
+    cur = d
+    path = []
+    for k in keys:
+        path.append(str(k))
+        if isinstance(cur, dict) and k in cur:
+            cur = cur[k]
+        elif isinstance(cur, list) and isinstance(k, int) and 0 <= k < len(cur):
+            cur = cur[k]
+        else:
+            raise ReportError(f"{where}: missing {'/'.join(path)}")
+    return cur
+
+
+def num(x, where: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise ReportError(f"{where}: '{x}' is not a number")
+    v = float(x)
+    if not math.isfinite(v):
+        raise ReportError(f"{where}: {x} is not finite")
+    return v
+
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with an optional scale suffix (900n, 9e-07, 1.8u, 2meg)."""
+    import re
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text.strip())
+    if not m:
+        raise ReportError(f"'{text}' is not a SPICE number")
+    v = float(m.group(1))
+    suf = m.group(2).lower()
+    if suf:
+        for s in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
+            if suf.startswith(s):
+                return v * _SUFFIX[s]
+        raise ReportError(f"'{text}': unknown scale suffix")
+    return v

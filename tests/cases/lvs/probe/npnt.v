@@ -1,0 +1,3 @@
+module npnt (C, B, E);
+  inout C, B, E;
+endmodule

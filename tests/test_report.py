@@ -1,0 +1,93 @@
+"""The committed report and measured tables agree with the build they claim to come from.
+
+`make test` runs the sign-off first, so the build holds this commit's runs. The committed
+reports/column-core.md and cells/<cell>/measured.md are regenerated into a temporary folder and
+compared figure by figure (within 1 %, the specification's reproducibility tolerance for written
+figures, section 5); the run names (command, commit, date) are the only text allowed to differ.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lodeslice import config, report
+
+REL_TOL = config.spec()["reproducibility"]["liberty_rel_tol"]
+NUM = re.compile(r"[-+]?\d+(?:\.\d+)?")
+RUN_TEXT = re.compile(r"`[^`]*` at [0-9a-f]{12}(?:\+dirty)?,? [0-9T:+\-]+")
+
+
+def figures(text: str) -> list[tuple[str, list[float]]]:
+    """(line with its figures blanked, figures) for every line, run names removed."""
+    out = []
+    for line in text.splitlines():
+        line = RUN_TEXT.sub("RUN", line)
+        line = re.sub(r"\b\d{4}-\d{2}-\d{2}T[0-9:+\-]+", "DATE", line)
+        line = re.sub(r"\bat [0-9a-f]{12}\b", "at COMMIT", line)
+        out.append((NUM.sub("#", line), [float(x) for x in NUM.findall(line)]))
+    return out
+
+
+def same(committed: str, fresh: str) -> list[str]:
+    a, b = figures(committed), figures(fresh)
+    if len(a) != len(b):
+        return [f"{len(a)} lines committed, {len(b)} regenerated"]
+    bad = []
+    for n, ((ta, na), (tb, nb)) in enumerate(zip(a, b), 1):
+        if ta != tb or len(na) != len(nb):
+            bad.append(f"line {n}: text differs: {ta!r} vs {tb!r}")
+            continue
+        for x, y in zip(na, nb):
+            if abs(x - y) > REL_TOL * max(abs(x), abs(y)) and abs(x - y) > 1e-9:
+                bad.append(f"line {n}: {x} committed, {y} regenerated")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory) -> Path:
+    d = tmp_path_factory.mktemp("report")
+    cells = d / "cells"
+    for c in report.SLICES:
+        (cells / c).mkdir(parents=True)
+    assert report.main(["--build", str(config.BUILD), "--out", str(d / "column-core.md"),
+                        "--cells-dir", str(cells)]) == 0
+    return d
+
+
+def test_committed_report_matches_build(fresh):
+    committed = (config.REPO / "reports" / "column-core.md").read_text()
+    assert same(committed, (fresh / "column-core.md").read_text()) == []
+
+
+@pytest.mark.parametrize("cell", report.SLICES)
+def test_committed_measured_table_matches_build(fresh, cell):
+    committed = (config.CELLS_DIR / cell / "measured.md").read_text()
+    assert same(committed, (fresh / "cells" / cell / "measured.md").read_text()) == []
+
+
+def test_a_figure_off_by_more_than_the_tolerance_is_caught(fresh):
+    text = (fresh / "column-core.md").read_text()
+    m = re.search(r"\| typ \| (\d+\.\d+) \|", text)
+    assert m, "no typ figure found in the report"
+    x = float(m.group(1))
+    changed = text.replace(m.group(0), f"| typ | {x * (1 + 2 * REL_TOL):.4f} |", 1)
+    assert same(changed, text)
+
+
+def test_report_from_a_build_without_runs_fails(tmp_path):
+    assert report.main(["--build", str(tmp_path), "--out", str(tmp_path / "r.md"), "--no-tables"]) == 1
+    assert not (tmp_path / "r.md").exists()
+
+
+def test_report_from_a_truncated_measure_file_fails(tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(config.BUILD / "measure", build / "measure")
+    shutil.copytree(config.BUILD / "sim", build / "sim")
+    shutil.copytree(config.BUILD / "verdicts", build / "verdicts")
+    j = build / "measure" / "cml_latch.json"
+    text = j.read_text()
+    j.write_text(text[: len(text) // 2])
+    assert report.main(["--build", str(build), "--out", str(tmp_path / "r.md"), "--no-tables"]) == 1

@@ -1,0 +1,384 @@
+"""Views: the LEF writer (lodeslice/views/lef.py) and the views gate (lodeslice/gates/views.py).
+
+Synthetic slices (tests/cases/views/synth.py, made at run time) test the writer and the gate by
+themselves; the real slices come from the layout generator (python -m lodeslice.layout), built
+into a temporary folder, and carry the planted fault tests/faults/views/lef_pin_moved.patch.
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from faultkit import REPO, faulted_copy, project_copy, run_in
+from lodeslice import config
+from lodeslice.views import kitlayers, lef, lefread, orcheck, pins
+
+sys.path.insert(0, str(REPO / "tests" / "cases" / "views"))
+import synth  # noqa: E402
+
+PY = sys.executable
+CELLS = ("bias_ref", "cml_latch")
+
+
+# ---- the kit's layers, read from the kit ----------------------------------------------------
+
+def test_kit_layers_read_from_kit_files():
+    m = {x.name: x for x in kitlayers.metals()}
+    assert [x.name for x in kitlayers.metals()] == ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
+                                                    "TopMetal1", "TopMetal2"]
+    assert (m["Metal1"].drawing, m["Metal1"].label) == ((8, 0), (8, 25))
+    assert (m["Metal2"].drawing, m["Metal2"].label) == ((10, 0), (10, 25))
+    assert (m["Metal3"].drawing, m["Metal3"].label) == ((30, 0), (30, 25))
+    assert (m["Metal4"].drawing, m["Metal4"].label) == ((50, 0), (50, 25))
+    assert kitlayers.drawing_layers(["Activ", "GatPoly", "Metal1"]) == \
+        {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
+
+
+def test_template_metals_are_kit_metals():
+    t = config.template()
+    names = {x.name for x in kitlayers.metals()}
+    for key in ("supply_metal", "ground_metal", "bias_track_metal"):
+        assert t[key] in names
+
+
+def test_pin_table_matches_cdl_ports():
+    from lodeslice.views import cdl
+    for c in CELLS:
+        assert set(pins.pin_table(c)) == set(cdl.subckt_ports(REPO / "cells" / c / f"{c}.cdl", c))
+
+
+# ---- the LEF writer on a synthetic slice ------------------------------------------------------
+
+@pytest.fixture
+def syn(tmp_path):
+    """A synthetic project folder: gds/<cell>.gds, cells/<cell>/<cell>.{cdl,lef}."""
+    for c in CELLS:
+        synth.make(tmp_path / "gds" / f"{c}.gds", c)
+        (tmp_path / "cells" / c).mkdir(parents=True)
+        shutil.copy(REPO / "cells" / c / f"{c}.cdl", tmp_path / "cells" / c)
+        lef.write_lef(tmp_path / "gds" / f"{c}.gds", c, tmp_path / "cells" / c / f"{c}.lef")
+    return tmp_path
+
+
+def test_lef_block_content(syn):
+    text = (syn / "cells" / "cml_latch" / "cml_latch.lef").read_text()
+    t = config.template()
+    assert "  CLASS BLOCK ;\n  ORIGIN 0 0 ;\n" in text
+    w = lef.fmt(round(t["slice_pitch_um"] * 1000))
+    h = lef.fmt(round(config.slice_height_um() * 1000))
+    assert f"  SIZE {w} BY {h} ;\n" in text
+    m = lefread.read(syn / "cells" / "cml_latch" / "cml_latch.lef")["cml_latch"]
+    assert set(m.pins) == set(pins.pin_table("cml_latch"))
+    for n, p in m.pins.items():
+        assert (p.direction, p.use) == pins.pin_table("cml_latch")[n]
+    assert m.pins["VCC"].ports[0].layer == t["supply_metal"]
+    assert m.pins["VB"].ports[0].layer == t["bias_track_metal"]
+    # the L-shaped pin: two rectangles that together cover the merged shape, nothing else
+    q = m.pins["Q"].ports[0].rects
+    assert len(q) == 2 and sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in q) == 400 * 1500 + 1600 * 400
+    # unlabelled metal is OBS, on its own layer
+    obs = {p.layer: p.rects for p in m.obs}
+    assert set(obs) == {"Metal1", "Metal2"}
+    assert (18000, 1000, 23000, 1160) in obs["Metal1"]
+    assert obs["Metal2"] == [(22000, 8000, 22400, 12000)]
+    assert text.endswith("END LIBRARY\n")
+
+
+def test_lef_is_deterministic(tmp_path):
+    """Same GDS twice, and the same shapes written in another order: the same bytes."""
+    g = synth.make(tmp_path / "a" / "cml_latch.gds")
+    a = lef.render(lef.extract(g, "cml_latch"), "cml_latch.gds")
+    b = lef.render(lef.extract(g, "cml_latch"), "cml_latch.gds")
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(g))
+    ly2 = kdb.Layout()
+    ly2.dbu = ly.dbu
+    c2 = ly2.create_cell("cml_latch")
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        shapes = list(ly.cell("cml_latch").shapes(li).each())
+        for sh in reversed(shapes):
+            c2.shapes(ly2.layer(info)).insert(sh)
+    (tmp_path / "b").mkdir()
+    ly2.write(str(tmp_path / "b" / "cml_latch.gds"))
+    c = lef.render(lef.extract(tmp_path / "b" / "cml_latch.gds", "cml_latch"), "cml_latch.gds")
+    assert a == b == c
+
+
+def test_fmt_exact():
+    assert lef.fmt(0) == "0.000" and lef.fmt(20160) == "20.160" and lef.fmt(-5) == "-0.005"
+    assert lefread._nm("20.160", "x") == 20160 and lefread._nm("-0.005", "x") == -5
+
+
+@pytest.mark.parametrize("kw,msg", [
+    ({"extra_label": "XYZ"}, "is neither a pin of cml_latch"),
+    ({"drop_label": "CKB"}, "have no label"),
+    ({"label_off_metal": "D"}, "has no Metal2 shape under it"),
+    ({"outside": True}, "outside the template"),
+])
+def test_lef_writer_refuses(tmp_path, kw, msg):
+    g = synth.make(tmp_path / "cml_latch.gds", **kw)
+    r = subprocess.run([PY, "-m", "lodeslice.views.lef", "--gds", str(g), "--top", "cml_latch",
+                        "--out", str(tmp_path / "o.lef")], cwd=REPO, capture_output=True, text=True)
+    assert r.returncode != 0 and msg in r.stderr
+    assert not (tmp_path / "o.lef").exists()
+
+
+def test_internal_net_label_is_obs(tmp_path):
+    """A label of a CDL internal net (NA) is no pin: its metal is OBS."""
+    g = synth.make(tmp_path / "cml_latch.gds", extra_label="NA")
+    b = lef.extract(g, "cml_latch")
+    assert "NA" not in b.pins
+    obs = {p.layer.name: [s.box for s in p.shapes] for p in b.obs}
+    assert (20000, 1000, 20400, 2000) in obs["Metal2"]
+
+
+def test_lef_writer_missing_and_truncated_gds(tmp_path):
+    out = tmp_path / "o.lef"
+    r = subprocess.run([PY, "-m", "lodeslice.views.lef", "--gds", str(tmp_path / "none.gds"),
+                        "--top", "cml_latch", "--out", str(out)], cwd=REPO, capture_output=True, text=True)
+    assert r.returncode != 0 and "missing GDS" in r.stderr
+    g = synth.make(tmp_path / "cml_latch.gds")
+    data = g.read_bytes()
+    g.write_bytes(data[: len(data) // 2 + 3])
+    r = subprocess.run([PY, "-m", "lodeslice.views.lef", "--gds", str(g), "--top", "cml_latch",
+                        "--out", str(out)], cwd=REPO, capture_output=True, text=True)
+    assert r.returncode != 0 and not out.exists()
+
+
+def test_label_on_shape_of_two_names_refused(tmp_path):
+    """Two labels on one merged shape would make one LEF shape two pins."""
+    g = synth.make(tmp_path / "cml_latch.gds")
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(g))
+    m2 = kitlayers.metal_by_name("Metal2")
+    ly.cell("cml_latch").shapes(ly.layer(*m2.label)).insert(kdb.Text("DB", kdb.Trans(14200, 1500)))
+    ly.write(str(g))
+    with pytest.raises(lef.LefError, match="carries labels"):
+        lef.extract(g, "cml_latch")
+
+
+# ---- OpenROAD reads the LEF without a warning -------------------------------------------------
+
+def test_openroad_loads_synthetic_lef_cleanly(syn):
+    r = orcheck.load([syn / "cells" / c / f"{c}.lef" for c in CELLS])
+    assert r["problems"] == [], r["output"]
+    assert "created 1 library cells" in r["output"]
+    t = config.template()
+    for c in CELLS:
+        m = r["masters"][c]
+        assert (m["type"], m["width"], m["height"]) == \
+            ("BLOCK", round(t["slice_pitch_um"] * 1000), round(config.slice_height_um() * 1000))
+        assert {n: (v["io"], v["sig"]) for n, v in m["pins"].items()} == pins.pin_table(c)
+
+
+def test_openroad_check_sees_a_warning(syn, tmp_path):
+    """Control: a LEF with a layer the tech LEF lacks must give a problem line."""
+    bad = tmp_path / "bad.lef"
+    bad.write_text((syn / "cells" / "bias_ref" / "bias_ref.lef").read_text().replace("Metal3", "Metal9"))
+    r = orcheck.load([bad])
+    assert r["problems"], r["output"]
+
+
+# ---- the views gate on synthetic slices -------------------------------------------------------
+
+def gate(root: Path, *extra, cells=CELLS):
+    return subprocess.run([PY, "-m", "lodeslice.gates.views", "--cells", *cells,
+                           "--gds-dir", str(root / "gds"), "--cells-dir", str(root / "cells"),
+                           "--out", str(root / "build" / "views"), *extra],
+                          cwd=REPO, capture_output=True, text=True)
+
+
+def test_gate_passes_synthetic(syn):
+    r = gate(syn)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert r.stdout.startswith("PASS bias_ref:") and "\nPASS cml_latch:" in r.stdout
+    assert (syn / "build" / "views" / "report.txt").read_text().endswith("views gate: PASS (2 cells)\n")
+
+
+def test_gate_pin_moved_off_shape(syn):
+    p = syn / "cells" / "cml_latch" / "cml_latch.lef"
+    m = lefread.read(p)["cml_latch"]
+    x1, y1, x2, y2 = m.pins["D"].ports[0].rects[0]
+    old = f"RECT {lef.fmt(x1)} {lef.fmt(y1)} {lef.fmt(x2)} {lef.fmt(y2)} ;"
+    new = f"RECT {lef.fmt(x1 + 5)} {lef.fmt(y1)} {lef.fmt(x2 + 5)} {lef.fmt(y2)} ;"  # one grid step
+    p.write_text(p.read_text().replace(old, new))
+    r = gate(syn)
+    assert r.returncode == 1
+    assert "PIN D Metal2" in r.stdout and "not on the Metal2 shape labelled 'D'" in r.stdout
+    assert "differs from the regenerated" in r.stdout
+
+
+def test_gate_pin_on_shape_of_another_name(syn):
+    """A pin's rectangle that lies on metal, but metal labelled with another name, fails."""
+    p = syn / "cells" / "cml_latch" / "cml_latch.lef"
+    m = lefread.read(p)["cml_latch"]
+    d = m.pins["D"].ports[0].rects[0]
+    db_ = m.pins["DB"].ports[0].rects[0]
+    f = lambda r: f"RECT {' '.join(lef.fmt(v) for v in r)} ;"  # noqa: E731
+    text = p.read_text()
+    text = text.replace(f(d), "@@").replace(f(db_), f(d)).replace("@@", f(db_))
+    p.write_text(text)
+    r = gate(syn)
+    assert r.returncode == 1 and "not on the Metal2 shape labelled 'D'" in r.stdout
+
+
+def test_gate_missing_lef(syn):
+    (syn / "cells" / "cml_latch" / "cml_latch.lef").unlink()
+    r = gate(syn)
+    assert r.returncode == 1 and "missing LEF" in r.stdout
+
+
+def test_gate_truncated_lef(syn):
+    p = syn / "cells" / "cml_latch" / "cml_latch.lef"
+    text = p.read_text()
+    cut = text.index("RECT", len(text) // 2) + 9        # mid-line, inside a RECT
+    p.write_text(text[:cut])
+    r = gate(syn)
+    assert r.returncode == 1 and "truncated" in r.stdout
+
+
+def test_gate_truncated_lef_at_line_end(syn):
+    """Cut at a line end (no half line): still caught by the missing END LIBRARY."""
+    p = syn / "cells" / "cml_latch" / "cml_latch.lef"
+    lines = p.read_text().splitlines(keepends=True)
+    p.write_text("".join(lines[: len(lines) // 2]))
+    r = gate(syn)
+    assert r.returncode == 1 and "truncated" in r.stdout
+
+
+def test_gate_missing_gds(syn):
+    (syn / "gds" / "bias_ref.gds").unlink()
+    r = gate(syn)
+    assert r.returncode == 1 and "missing GDS" in r.stdout
+
+
+def test_gate_truncated_gds(syn):
+    g = syn / "gds" / "bias_ref.gds"
+    data = g.read_bytes()
+    g.write_bytes(data[: len(data) // 2 + 1])
+    r = gate(syn)
+    assert r.returncode == 1 and "FAIL bias_ref" in r.stdout
+
+
+def test_gate_missing_cdl(syn):
+    (syn / "cells" / "bias_ref" / "bias_ref.cdl").unlink()
+    r = gate(syn)
+    assert r.returncode == 1 and "missing CDL" in r.stdout
+
+
+def test_gate_truncated_cdl(syn):
+    p = syn / "cells" / "cml_latch" / "cml_latch.cdl"
+    text = p.read_text()
+    p.write_text(text[: text.index("\nQX2 ") + 8])       # mid-line, before .ENDS
+    r = gate(syn)
+    assert r.returncode == 1 and "truncated" in r.stdout
+
+
+def test_gate_pin_set_differs_from_cdl(syn):
+    """A port in the CDL that the LEF lacks (and one the LEF has but the CDL lacks)."""
+    p = syn / "cells" / "bias_ref" / "bias_ref.cdl"
+    p.write_text(p.read_text().replace(".SUBCKT bias_ref VCC VB GND", ".SUBCKT bias_ref VCC VB GND VX"))
+    r = gate(syn)
+    assert r.returncode == 1 and "are not the CDL ports" in r.stdout
+    p.write_text(p.read_text().replace(".SUBCKT bias_ref VCC VB GND VX", ".SUBCKT bias_ref VCC GND"))
+    r = gate(syn)
+    assert r.returncode == 1 and "are not the CDL ports" in r.stdout
+
+
+def test_gate_size_one_grid_step_off(syn):
+    """Just past the limit: SIZE one 5 nm grid step wider than the template's."""
+    p = syn / "cells" / "bias_ref" / "bias_ref.lef"
+    t = config.template()
+    w = round(t["slice_pitch_um"] * 1000)
+    text = p.read_text()
+    p.write_text(text.replace(f"SIZE {lef.fmt(w)} BY", f"SIZE {lef.fmt(w + 5)} BY"))
+    r = gate(syn)
+    assert r.returncode == 1 and "SIZE" in r.stdout and "expected the template" in r.stdout
+
+
+def test_gate_direction_off_table(syn):
+    p = syn / "cells" / "cml_latch" / "cml_latch.lef"
+    text = p.read_text()
+    i = text.index("  PIN Q\n")
+    p.write_text(text[:i] + text[i:].replace("DIRECTION OUTPUT", "DIRECTION INPUT", 1))
+    r = gate(syn)
+    assert r.returncode == 1 and "PIN Q: DIRECTION INPUT" in r.stdout
+
+
+def test_gate_unparsed_line(syn):
+    p = syn / "cells" / "bias_ref" / "bias_ref.lef"
+    p.write_text(p.read_text().replace("  SYMMETRY X Y ;\n", "  SYMMETRY X Y ;\n  PROPERTY foo 1 ;\n"))
+    r = gate(syn)
+    assert r.returncode == 1 and "cannot parse" in r.stdout
+
+
+def test_only_compare_mode(syn):
+    """make lef: regenerate and compare alone; a moved pin shows as a byte difference."""
+    r = gate(syn, "--only-compare")
+    assert r.returncode == 0, r.stdout
+    assert (syn / "build" / "lef" / "cml_latch.lef").read_text() == \
+        (syn / "cells" / "cml_latch" / "cml_latch.lef").read_text()
+    p = syn / "cells" / "cml_latch" / "cml_latch.lef"
+    p.write_text(p.read_text().replace("RECT 14.000", "RECT 14.005", 1))
+    r = gate(syn, "--only-compare")
+    assert r.returncode == 1 and "differs from the regenerated" in r.stdout
+
+
+def test_gate_no_cells(syn):
+    r = gate(syn, cells=(" ",))
+    assert r.returncode == 1
+
+
+# ---- the real slices (layout generator) -------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def real_gds():
+    """The project's slices built by the layout generator into a temporary folder."""
+    import realgds
+    return realgds.built(("bias_ref", "cml_latch", "column"))
+
+
+def real_gate(root: Path, gds_dir: Path, cells=CELLS):
+    return run_in(root, [PY, "-m", "lodeslice.gates.views", "--cells", *cells, "--gds-dir", str(gds_dir),
+                         "--out", str(root / "build" / "views")])
+
+
+def test_real_committed_lef_passes(real_gds, tmp_path):
+    copy = project_copy(tmp_path / "proj")
+    r = real_gate(copy, real_gds)
+    assert r.returncode == 0, r.stdout + r.stderr
+    for c in CELLS:
+        assert f"PASS {c}:" in r.stdout
+
+
+def test_real_committed_lef_loads_in_openroad():
+    r = orcheck.load([REPO / "cells" / c / f"{c}.lef" for c in CELLS])
+    assert r["problems"] == [], r["output"]
+    assert set(CELLS) <= set(r["masters"])
+
+
+def test_planted_fault_lef_pin_moved(real_gds, tmp_path):
+    copy = faulted_copy(tmp_path, "views", "lef_pin_moved")
+    r = real_gate(copy, real_gds)
+    assert r.returncode == 1, r.stdout
+    assert "not on the" in r.stdout and "shape labelled" in r.stdout
+
+
+@pytest.mark.parametrize("how", ["missing", "truncated"])
+def test_real_lef_missing_or_truncated(real_gds, tmp_path, how):
+    copy = project_copy(tmp_path / "proj")
+    p = copy / "cells" / "cml_latch" / "cml_latch.lef"
+    if how == "missing":
+        p.unlink()
+    else:
+        text = p.read_text()
+        p.write_text(text[: text.index("RECT", len(text) // 2) + 7])
+    r = real_gate(copy, real_gds)
+    assert r.returncode == 1 and "FAIL cml_latch" in r.stdout
