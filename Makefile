@@ -4,9 +4,15 @@
 
 SHELL       := /bin/bash
 .ONESHELL:
+# each recipe runs as one script: stop it at the first failing command
+.SHELLFLAGS := -eu -o pipefail -c
 .DEFAULT_GOAL := all
 
-PY312       ?= $(shell command -v python3.12 2>/dev/null || ls /root/.pyenv/versions/3.12*/bin/python 2>/dev/null | head -n1)
+# the first Python 3.12 that runs: on PATH, else pyenv's (its shim alone may refuse to run)
+ifeq ($(origin PY312),undefined)
+PY312       := $(shell for p in python3.12 $$(ls -d $${PYENV_ROOT:-/root/.pyenv}/versions/3.12*/bin/python3 2>/dev/null); do \
+                 $$p -c 'import sys; assert sys.version_info[:2] == (3, 12)' 2>/dev/null && { command -v $$p; break; }; done)
+endif
 VENV        := .venv
 PY          := $(CURDIR)/$(VENV)/bin/python
 BUILD       ?= build

@@ -15,23 +15,17 @@ import argparse
 import sys
 from pathlib import Path
 
-import yaml
 
 from lodeslice import config, verdict
 from lodeslice.sim import bench, runs
-from lodeslice.sim.report import ReportError, load, need, num
+from lodeslice.sim.report import ReportError, load, load_yaml, need, num
 
 STATED = config.CELLS_DIR / "bias_ref" / "stated.yaml"
 
 
 def stated_ua(path: Path | None = None) -> float:
     path = Path(path) if path else STATED
-    if not path.is_file():
-        raise ReportError(f"missing stated values {path}")
-    try:
-        d = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as exc:
-        raise ReportError(f"{path}: not valid YAML: {exc}") from exc
+    d = load_yaml(path)
     v = num(need(d, "tail_current_ua", where=str(path)), "tail_current_ua")
     if v <= 0:
         raise ReportError(f"{path}: tail_current_ua must be positive")

@@ -17,23 +17,17 @@ import argparse
 import sys
 from pathlib import Path
 
-import yaml
 
 from lodeslice import config, verdict
 from lodeslice.sim import bench, runs
-from lodeslice.sim.report import ReportError, load, need, num
+from lodeslice.sim.report import ReportError, load, load_yaml, need, num
 
 STATED = config.CELLS_DIR / "cml_latch" / "stated.yaml"
 
 
 def stated(path: Path | None = None) -> dict:
     path = Path(path) if path else STATED
-    if not path.is_file():
-        raise ReportError(f"missing stated values {path}")
-    try:
-        d = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as exc:
-        raise ReportError(f"{path}: not valid YAML: {exc}") from exc
+    d = load_yaml(path)
     sw = need(d, "swing", where=str(path))
     return {"se_min_mv": num(need(sw, "se_min_mv", where=str(path)), "se_min_mv"),
             "diff_min_mv": num(need(sw, "diff_min_mv", where=str(path)), "diff_min_mv")}

@@ -30,6 +30,22 @@ def load(path: Path, kind: str | None = None) -> dict:
     return data
 
 
+def load_yaml(path: Path, what: str = "stated values") -> dict:
+    """A YAML mapping; a missing, cut-short or non-mapping file raises ``ReportError``."""
+    import yaml
+
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"missing {what} {path}")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as exc:
+        raise ReportError(f"{path}: not valid YAML: {exc}") from exc
+    if not isinstance(data, dict):
+        raise ReportError(f"{path}: expected a mapping")
+    return data
+
+
 def need(d, *keys, where: str = "report"):
     cur = d
     path = []
