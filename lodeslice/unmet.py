@@ -76,7 +76,8 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
             if v is None:
                 out.append(("gate", f"{g} on {name}", f"no verdict under {build}"))
             elif not v.get("pass"):
-                out.append(("gate", f"{g} on {name}", f"failed: {v.get('summary', v.get('error', 'see verdict'))}"))
+                why = " ".join(str(v.get("summary", v.get("error", "see its verdict"))).split())
+                out.append(("gate", f"{g} on {name}", f"failed: {why[:240]}{' ...' if len(why) > 240 else ''}"))
         kind_views = spec["views"].get(c["kind"], [])
         view_files = {
             "lef_block": REPO / "cells" / name / f"{name}.lef",

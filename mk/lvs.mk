@@ -4,19 +4,22 @@
 # Uses PY, BUILD and CELLS of the main Makefile; reads $(BUILD)/gds/<cell>.gds (make gds),
 # cells/<cell>/<cell>.cdl and cells/<cell>/<cell>.v; writes $(BUILD)/lvs/<cell>/verdict.json
 # beside the kit's runs in $(BUILD)/lvs/<cell>/kit/ and $(BUILD)/lvs/<cell>/porder/.
-#   make lvs           every cell; each is checked even when an earlier one fails
+#   make lvs           every cell and the column array; each is checked even when an earlier one fails
 #   make lvs-<cell>    one cell, e.g. make lvs-cml_latch
 
-.PHONY: lvs $(addprefix lvs-,$(CELLS))
+# the column array too: its hand-written CDL (cells/column/column.cdl) instantiates the slices'
+LVS_UNITS := $(CELLS) $(ARRAYS)
+
+.PHONY: lvs $(addprefix lvs-,$(LVS_UNITS))
 
 lvs: gds
 	@fail=0
-	for c in $(CELLS); do
+	for c in $(LVS_UNITS); do
 	  $(PY) -m lodeslice.gates.lvs --gds $(BUILD)/gds/$$c.gds --cdl cells/$$c/$$c.cdl --top $$c \
 	    --out $(BUILD)/lvs/$$c || fail=1
 	done
 	exit $$fail
 
-$(addprefix lvs-,$(CELLS)): lvs-%: gds
+$(addprefix lvs-,$(LVS_UNITS)): lvs-%: gds
 	$(PY) -m lodeslice.gates.lvs --gds $(BUILD)/gds/$*.gds --cdl cells/$*/$*.cdl --top $* \
 	  --out $(BUILD)/lvs/$*

@@ -71,9 +71,14 @@ def cut_mid_line(src: Path, dst: Path, marker: str | None = None) -> None:
 
 
 def make_cells() -> list[str]:
-    m = re.search(r"^CELLS\s*:?=\s*(.*)$", (REPO / "Makefile").read_text(), re.M)
-    assert m, "the Makefile defines no CELLS"
-    return m.group(1).split("#")[0].split()
+    """The LVS units of the Makefile: its CELLS, then its ARRAYS (mk/lvs.mk)."""
+    text = (REPO / "Makefile").read_text()
+    out = []
+    for var in ("CELLS", "ARRAYS"):
+        m = re.search(rf"^{var}\s*:?=\s*(.*)$", text, re.M)
+        assert m, f"the Makefile defines no {var}"
+        out += m.group(1).split("#")[0].split()
+    return out
 
 
 def spec_faults(gate: str) -> list[str]:
@@ -385,3 +390,15 @@ def test_make_lvs_covers_every_cell(cells, tmp_path):
     assert r.returncode == 0, r.stderr
     loop = re.search(r"for c in ([^;]*); do\s*\n[^\n]*lodeslice\.gates\.lvs", r.stdout)
     assert loop and loop.group(1).split() == cells, r.stdout
+
+
+# ---- the port-order wrapper of an array whose CDL includes its slices' CDLs ----------------------
+
+def test_wrapper_keeps_relative_includes_readable(tmp_path):
+    from lodeslice.gates.lvs import _absolute_includes
+    cells = REPO / "cells" / "column"
+    text = (cells / "column.cdl").read_text()
+    fixed = _absolute_includes(text, cells)
+    incs = re.findall(r'^\.INCLUDE\s+"([^"]+)"', fixed, re.M | re.I)
+    assert len(incs) == 2 and all(Path(p).is_absolute() and Path(p).is_file() for p in incs)
+    assert _absolute_includes(".include /a-b/x.cdl\n", cells) == '.include "/a-b/x.cdl"\n'

@@ -68,13 +68,15 @@ def test_committed_measured_table_matches_build(fresh, cell):
     assert same(committed, (fresh / "cells" / cell / "measured.md").read_text()) == []
 
 
-def test_a_figure_off_by_more_than_the_tolerance_is_caught(fresh):
+@pytest.mark.parametrize("factor, caught", [(1 + 2 * REL_TOL, True), (1 - 2 * REL_TOL, True),
+                                           (1 + REL_TOL / 2, False), (1 - REL_TOL / 2, False)])
+def test_a_figure_off_by_more_than_the_tolerance_is_caught(fresh, factor, caught):
     text = (fresh / "column-core.md").read_text()
     m = re.search(r"\| typ \| (\d+\.\d+) \|", text)
     assert m, "no typ figure found in the report"
     x = float(m.group(1))
-    changed = text.replace(m.group(0), f"| typ | {x * (1 + 2 * REL_TOL):.4f} |", 1)
-    assert same(changed, text)
+    changed = text.replace(m.group(0), f"| typ | {x * factor:.6f} |", 1)
+    assert bool(same(changed, text)) is caught
 
 
 def test_report_from_a_build_without_runs_fails(tmp_path):

@@ -12,6 +12,8 @@ import pytest
 
 from lodeslice import config
 from lodeslice.gates import dcbias
+from lodeslice.gates.dcbias import spread_pct
+from lodeslice.sim.report import ReportError
 
 CASES = Path(__file__).parent / "cases" / "sim"
 OP = Path(__file__).parent / "cases" / "headroom" / "op_pass.json"
@@ -90,3 +92,19 @@ def test_truncated_stated_fails(tmp_path):
     p.write_text("tail_curr")                                             # cut mid-line
     r = cli("--report", OP, "--stated", p)
     assert r.returncode == 1
+
+
+# ---- the spread written to the verdict (read by the report and the unmet list) -------------------
+
+
+@pytest.mark.parametrize("order", [("typ", "slow", "fast"), ("fast", "slow", "typ"), ("slow", "fast", "typ")])
+def test_spread_is_the_largest_magnitude_in_any_order(order):
+    dev = {"typ": -0.25, "slow": 2.45, "fast": -2.62}
+    assert spread_pct({c: dev[c] for c in order}) == 2.62
+    dev = {"typ": 0.1, "slow": 3.0, "fast": -2.9}
+    assert spread_pct({c: dev[c] for c in order}) == 3.0
+
+
+def test_spread_of_no_corner_is_an_error():
+    with pytest.raises(ReportError):
+        spread_pct({})

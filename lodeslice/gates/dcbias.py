@@ -57,6 +57,14 @@ def judge(rep: dict, stated: float) -> tuple[list[str], list[str], dict]:
     return fails, lines, dev
 
 
+def spread_pct(dev: dict[str, float]) -> float:
+    """The spread written for section 8's figure: the largest deviation from the stated value,
+    in magnitude, over the corners (percent)."""
+    if not dev:
+        raise ReportError("no corner deviations: no spread")
+    return round(max(abs(v) for v in dev.values()), 3)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.dcbias")
     ap.add_argument("--view", choices=bench.VIEWS, default="pex")
@@ -73,7 +81,7 @@ def main(argv: list[str] | None = None) -> int:
     for x in fails:
         print("FAIL", x)
     print(f"dcbias gate ({path}):", "FAIL" if fails else "PASS")
-    spread = {"spread_pct": round(max(abs(v) for v in dev.values()), 3)} if dev and not fails else {}
+    spread = {"spread_pct": spread_pct(dev)} if dev and not fails else {}
     verdict.record("dcbias", "bias_ref", not fails, "; ".join(fails) or "; ".join(lines[-1:]),
                    view=a.view, report=str(path), deviation_pct=dev, **spread)
     return 1 if fails else 0

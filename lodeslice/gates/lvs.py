@@ -243,6 +243,16 @@ def _labels(gds: Path, top: str) -> dict[str, tuple]:
     return out
 
 
+def _absolute_includes(body: str, where: Path) -> str:
+    """The CDL text with each relative ``.INCLUDE`` path made absolute (from ``where``, the CDL's
+    folder), so that the wrapper, written elsewhere, reads the same files."""
+    def fix(m: re.Match) -> str:
+        path = m.group(2).strip("'\"")
+        full = path if Path(path).is_absolute() else str((where / path).resolve())
+        return f'{m.group(1)}"{full}"'  # quoted: KLayout's reader reads an unquoted '-' as an operator
+    return re.sub(r"^(\.include\s+)(\S+)", fix, body, flags=re.I | re.M)
+
+
 def build_wrapper(gds: Path, cdl: Path, top: str, ref_ports: list[str], cdl_port_list: list[str],
                   folder: Path) -> tuple[Path, Path, str]:
     """Wrapper layout and schematic that instantiate ``top`` by position (see module text)."""
@@ -266,7 +276,7 @@ def build_wrapper(gds: Path, cdl: Path, top: str, ref_ports: list[str], cdl_port
     wgds = folder / f"{wrap}.gds"
     ly.write(str(wgds))
     pins = " ".join(f"P{k}" for k in range(1, len(cdl_port_list) + 1))
-    body = read_text(cdl, "CDL")
+    body = _absolute_includes(read_text(cdl, "CDL"), cdl.parent)
     wcdl = folder / f"{wrap}.cdl"
     wcdl.write_text(f"* port-order wrapper written by lodeslice.gates.lvs: {top} by position\n"
                     f".SUBCKT {wrap} {pins}\nXW {pins} {top}\n.ENDS {wrap}\n\n{body}")

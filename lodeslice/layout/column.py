@@ -44,10 +44,12 @@ RAILS = ("VCC", "GND", "VB")
 
 
 def _place_renamed(c: gf.Component, s: gf.Component, t: kdb.Trans, prefix: str) -> None:
-    """Copy slice ``s`` flat into ``c`` at ``t``; every net label but the rails' gets ``prefix``
+    """Copy slice ``s`` flat into ``c`` at ``t``. Every pin label but the rails' gets ``prefix``
     (the CDL instance name of the slice, cells/column/column.cdl), so that the two latches' pins
-    and inner nets stay apart in the array."""
+    stay apart in the array; the labels of a slice's inner nets (NA, NT, ...) are left out, since
+    in the array they would read as pins of the column."""
     ly = c.kdb_cell.layout()
+    pins = {p.name for p in s.ports}
     for idx in ly.layer_indexes():
         label_layer = ly.get_info(idx).datatype == 25
         it = s.kdb_cell.begin_shapes_rec(idx)
@@ -57,6 +59,9 @@ def _place_renamed(c: gf.Component, s: gf.Component, t: kdb.Trans, prefix: str) 
             if sh.is_text():
                 text = sh.text.transformed(tt)
                 if label_layer and text.string not in RAILS:
+                    if text.string not in pins:
+                        it.next()
+                        continue
                     text.string = prefix + text.string
                 c.kdb_cell.shapes(idx).insert(text)
             else:

@@ -42,5 +42,7 @@ grid; vias, taps, rails and routing are drawn by the project.
 
 ## Cells built
 
-`bias_ref` and `cml_latch` (release 1) and the column array (`bias_ref` under two `cml_latch`, the
-upper one mirrored). Everything else of the specification is on the unmet list.
+`bias_ref` and `cml_latch` (release 1) and the column array `column` (`bias_ref` under two
+`cml_latch`, the upper one mirrored, joined by abutment only), with its own hand-written CDL
+(`cells/column/column.cdl`, which includes the slices' CDL) so that DRC, LVS and extraction judge the
+array as well. Everything else of the specification is on the unmet list.
