@@ -42,8 +42,8 @@ From `make signoff` in this build (each gate's verdict file under the build fold
 
 | swing_se_mv | swing_diff_mv | tail_current_ua | delay_ps | max_toggle_ghz | power_mw | corner | run |
 |---|---|---|---|---|---|---|---|
-| n/a: no logic | n/a: no logic | 498.74 | n/a: no logic | n/a: no logic | 1.31 | typ | op: `python -m lodeslice.sim.runs op --view pex` at b715462c2020 2026-12-17T09:06:53+00:00 |
-| n/a: no logic | n/a: no logic | 512.26 | n/a: no logic | n/a: no logic | 0.9486 | slow | op: `python -m lodeslice.sim.runs op --view pex` at b715462c2020 2026-12-17T09:06:53+00:00 |
+| n/a: no logic | n/a: no logic | 498.74 | n/a: no logic | n/a: no logic | 1.31 | typ | op: `python -m lodeslice.sim.runs op --view pex` at 3996ff94d357 2026-12-17T09:33:48+00:00 |
+| n/a: no logic | n/a: no logic | 512.26 | n/a: no logic | n/a: no logic | 0.9486 | slow | op: `python -m lodeslice.sim.runs op --view pex` at 3996ff94d357 2026-12-17T09:33:48+00:00 |
 
 delay_ps: D->Q, largest over the sequence's transparent transitions; ck_to_q_ps: CK->Q, largest; max_toggle_ghz needs cml_div2 (not built).
 
@@ -51,14 +51,14 @@ delay_ps: D->Q, largest over the sequence's transparent transitions; ck_to_q_ps:
 
 | swing_se_mv | swing_diff_mv | tail_current_ua | delay_ps | max_toggle_ghz | power_mw | corner | ck_to_q_ps | run |
 |---|---|---|---|---|---|---|---|---|
-| 237.4 | 474.94 | 498.74 | 7.84 | not built: needs cml_div2 | 1.2424 | typ | 10.31 | tran: `python -m lodeslice.sim.runs tran --view pex` at b715462c2020 2026-12-17T09:06:46+00:00; op: `python -m lodeslice.sim.runs op --view pex` at b715462c2020 2026-12-17T09:06:53+00:00 |
-| 261.41 | 522.96 | 512.26 | 9.76 | not built: needs cml_div2 | 1.1406 | slow | 13.57 | tran: `python -m lodeslice.sim.runs tran --view pex` at b715462c2020 2026-12-17T09:06:46+00:00; op: `python -m lodeslice.sim.runs op --view pex` at b715462c2020 2026-12-17T09:06:53+00:00 |
+| 237.4 | 474.94 | 498.74 | 7.84 | not built: needs cml_div2 | 1.2424 | typ | 10.31 | tran: `python -m lodeslice.sim.runs tran --view pex` at 3996ff94d357 2026-12-17T09:33:40+00:00; op: `python -m lodeslice.sim.runs op --view pex` at 3996ff94d357 2026-12-17T09:33:48+00:00 |
+| 261.41 | 522.96 | 512.26 | 9.76 | not built: needs cml_div2 | 1.1406 | slow | 13.57 | tran: `python -m lodeslice.sim.runs tran --view pex` at 3996ff94d357 2026-12-17T09:33:40+00:00; op: `python -m lodeslice.sim.runs op --view pex` at 3996ff94d357 2026-12-17T09:33:48+00:00 |
 
 delay_ps: D->Q, largest over the sequence's transparent transitions; ck_to_q_ps: CK->Q, largest; max_toggle_ghz needs cml_div2 (not built).
 
 ## Headroom (extracted operating point)
 
-Run: `python -m lodeslice.sim.runs op --view pex` at b715462c2020+dirty, 2026-12-17T09:06:53+00:00. Operating point: D=1, CK=1 (latch transparent, QD1, QX2 side: D high), inputs from the bench's drivers.
+Run: `python -m lodeslice.sim.runs op --view pex` at 3996ff94d357, 2026-12-17T09:33:48+00:00. Operating point: D=1, CK=1 (latch transparent, QD1, QX2 side: D high), inputs from the bench's drivers.
 Limits (lode-slice specification, section 2): Vce at most 1.4 V, Vbc at most 0.3 V; stated and measured agree within 0.025 V.
 
 | cell | device | corner | Vce stated | Vce measured | Vbc stated | Vbc measured |
@@ -90,7 +90,7 @@ Limits (lode-slice specification, section 2): Vce at most 1.4 V, Vbc at most 0.3
 
 ## bias_ref DC test
 
-Run: `python -m lodeslice.sim.runs op --view pex` at b715462c2020+dirty, 2026-12-17T09:06:53+00:00. Deviation of the tail current from the stated value (cells/bias_ref/stated.yaml), limit 10 % (lode-slice specification, section 8):
+Run: `python -m lodeslice.sim.runs op --view pex` at 3996ff94d357, 2026-12-17T09:33:48+00:00. Deviation of the tail current from the stated value (cells/bias_ref/stated.yaml), limit 10 % (lode-slice specification, section 8):
 
 | corner | deviation |
 |---|---|
