@@ -48,7 +48,7 @@ spec:
 include mk/*.mk
 
 # every gate of lode-slice specification, section 6, central cell first (the targets are in mk/)
-SIGNOFF_STEPS := gds drc lvs pex function swing dcbias headroom measure views kitcopy crosscheck
+SIGNOFF_STEPS := gds drc lvs pex coldc function swing dcbias headroom measure views kitcopy crosscheck
 signoff: venv
 	@for step in $(SIGNOFF_STEPS); do $(MAKE) --no-print-directory $$step || exit 1; done
 

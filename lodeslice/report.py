@@ -18,7 +18,7 @@ from lodeslice.gates import headroom
 from lodeslice.sim.report import load
 
 SLICES = ("bias_ref", "cml_latch")
-GATES = ("drc", "lvs", "pex", "function", "swing", "dcbias", "headroom", "views", "kitcopy", "crosscheck")
+GATES = ("drc", "lvs", "pex", "coldc", "function", "swing", "dcbias", "headroom", "views", "kitcopy", "crosscheck")
 
 
 class ReportInputError(RuntimeError):

@@ -35,6 +35,7 @@ GATE_INPUT_TESTS = {
     "views": ["tests/test_views.py"],
     "kitcopy": ["tests/test_kitcopy.py"],
     "crosscheck": ["tests/test_crosscheck.py"],
+    "coldc": ["tests/test_coldc.py"],
 }
 
 
@@ -103,6 +104,10 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
 
     # --- sign-off cases (section 6) ---
     out.append(("signoff", "DRC case row_array_between_taps", "not built: no row cell or tap_row yet"))
+    for g in ("lvs", "pex", "coldc", "kitcopy"):
+        v = verdicts.get((g, "column"))
+        if v is None or not v.get("pass"):
+            out.append(("signoff", f"{g} on the column array", "failed" if v else f"no verdict under {build}"))
     if ("drc", "column") not in verdicts:
         out.append(("signoff", "DRC case column_array", f"no verdict under {build}"))
     elif not verdicts[("drc", "column")].get("pass"):

@@ -62,3 +62,9 @@ measure: $(SIM_DIR)/tran.json $(SIM_DIR)/op.json
 
 sim-clean:
 	rm -rf $(BUILD)/sim $(BUILD)/measure
+
+# the extracted column array on its own bias: both latches swing with the sign of their D (typ,
+# slow, fast); lodeslice/gates/coldc.py
+.PHONY: coldc
+coldc: $(SIM_STAMP)
+	$(PY) -m lodeslice.gates.coldc

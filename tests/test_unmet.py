@@ -1,0 +1,87 @@
+"""The unmet list (lodeslice/unmet.py): it names every unbuilt cell, fault and figure of the
+specification, never counts a missing verdict as met, and lists a figure just past its limit."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+
+from lodeslice import config, unmet
+
+BUILT = ["bias_ref", "cml_latch"]
+
+
+def _write(build: Path, gate: str, cell: str, passed: bool, **extra) -> None:
+    p = build / "verdicts" / gate / f"{cell}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps({"gate": gate, "cell": cell, "pass": passed, "summary": "x", **extra}))
+
+
+def _all_pass(build: Path, spread: float = 2.0, power: float = 1.0) -> None:
+    for cell in BUILT + ["column"]:
+        for g in ("drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "function", "swing", "headroom", "coldc"):
+            _write(build, g, cell, True)
+    _write(build, "dcbias", "bias_ref", True, spread_pct=spread)
+    m = build / "measure" / "cml_latch.json"
+    m.parent.mkdir(parents=True, exist_ok=True)
+    m.write_text(json.dumps({"rows": [{"corner": "typ", "power_mw": power}], "run": {}}))
+
+
+def _items(build: Path) -> list[str]:
+    return [f"{k}|{i}|{w}" for k, i, w in unmet.rows(build)]
+
+
+def test_every_unbuilt_cell_is_listed(tmp_path):
+    items = "\n".join(_items(tmp_path))
+    for c in config.spec()["cells"]:
+        if c["name"] not in BUILT:
+            assert f"cell|{c['name']} " in items
+
+
+def test_a_missing_verdict_is_listed_never_met(tmp_path):
+    items = _items(tmp_path)
+    assert any(i.startswith("gate|drc on cml_latch|no verdict") for i in items)
+    assert any(i.startswith("gate|lvs on bias_ref|no verdict") for i in items)
+
+
+def test_all_passing_verdicts_leave_no_gate_row(tmp_path):
+    _all_pass(tmp_path)
+    assert not [i for i in _items(tmp_path) if i.startswith("gate|")]
+
+
+def test_a_failed_gate_is_listed(tmp_path):
+    _all_pass(tmp_path)
+    _write(tmp_path, "swing", "cml_latch", False)
+    assert [i for i in _items(tmp_path) if i.startswith("gate|")] == ["gate|swing on cml_latch|failed: x"]
+
+
+@pytest.mark.parametrize("spread, listed", [(10.01, True), (9.99, False)])
+def test_bias_spread_just_past_the_figure_is_listed(tmp_path, spread, listed):
+    _all_pass(tmp_path, spread=spread)
+    assert any("bias_ref_spread_pct_max" in i for i in _items(tmp_path)) is listed
+
+
+@pytest.mark.parametrize("power, listed", [(2.51, True), (2.49, False)])
+def test_latch_power_just_past_the_figure_is_listed(tmp_path, power, listed):
+    _all_pass(tmp_path, power=power)
+    assert any("cml_latch_power_mw_max" in i for i in _items(tmp_path)) is listed
+
+
+def test_faults_without_a_patch_are_listed(tmp_path):
+    items = "\n".join(_items(tmp_path))
+    for f in config.spec()["faults"]:
+        has_patch = (unmet.FAULTS_DIR / f["gate"] / f"{f['id']}.patch").is_file()
+        if f["id"] != "input_garbled":
+            assert (f"fault|{f['id']} " in items) is (not has_patch), f["id"]
+
+
+def test_unreadable_verdict_is_listed(tmp_path):
+    _all_pass(tmp_path)
+    (tmp_path / "verdicts" / "drc" / "cml_latch.json").write_text('{"gate": "drc", "ce')
+    assert any("unreadable" in i or "drc on cml_latch" in i for i in _items(tmp_path))
+
+
+def test_the_list_prints_and_exits_zero(tmp_path, capsys):
+    assert unmet.main(["--build", str(tmp_path)]) == 0
+    assert "UNMET LIST" in capsys.readouterr().out
