@@ -24,7 +24,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 SHARED_SPEC ?= ../shared/spec
 
 # slices of release 1 built so far, and the column array that stacks them
-CELLS       := bias_ref cml_latch
+CELLS       := cml_latch bias_ref
 ARRAYS      := column
 
 .PHONY: all venv spec signoff test unmet report clean
@@ -50,7 +50,7 @@ include mk/*.mk
 # every gate of lode-slice specification, section 6, central cell first (the targets are in mk/)
 SIGNOFF_STEPS := gds drc lvs pex coldc function swing dcbias headroom measure views kitcopy crosscheck
 signoff: venv
-	@for step in $(SIGNOFF_STEPS); do $(MAKE) --no-print-directory $$step || exit 1; done
+	@for step in $(SIGNOFF_STEPS); do $(MAKE) --no-print-directory $$step SIM_VIEW=pex || exit 1; done
 
 # sign-off first (a missed gate fails here), then the suite of planted faults, garbled inputs
 # and limits

@@ -13,12 +13,16 @@ import json
 import sys
 from pathlib import Path
 
-from lodeslice import config
+from lodeslice import config, verdict
 from lodeslice.gates import headroom
 from lodeslice.sim.report import load
 
 SLICES = ("bias_ref", "cml_latch")
-GATES = ("drc", "lvs", "pex", "coldc", "function", "swing", "dcbias", "headroom", "views", "kitcopy", "crosscheck")
+ALL = ("bias_ref", "cml_latch", "column")
+# the gates of lode-slice specification, section 6, and the cells each applies to in this release
+APPLIES = {"drc": ALL, "lvs": ALL, "pex": ALL, "coldc": ("column",), "function": ("cml_latch",),
+           "swing": ("cml_latch",), "dcbias": ("bias_ref",), "headroom": SLICES, "measure": SLICES,
+           "views": SLICES, "kitcopy": ALL, "crosscheck": SLICES}
 
 
 class ReportInputError(RuntimeError):
@@ -36,13 +40,6 @@ def _json(path: Path) -> dict:
 
 def _run(r: dict) -> str:
     return f"`{r['command']}` at {r['git_commit'][:12]}{'+dirty' if r['git_commit'].endswith('+dirty') else ''}, {r['date']}"
-
-
-def _verdict(build: Path, gate: str, cell: str) -> str | None:
-    for p in (build / "verdicts" / gate / f"{cell}.json", build / gate / cell / "verdict.json"):
-        if p.is_file():
-            return "pass" if _json(p).get("pass") else "FAIL"
-    return None
 
 
 def template_section() -> list[str]:
@@ -64,14 +61,31 @@ def template_section() -> list[str]:
 
 
 def signoff_section(build: Path) -> list[str]:
+    """Each gate's verdict on each cell it applies to; a missing, stale or failed verdict of a gate
+    that applies is an error (the report is written only from a passing sign-off)."""
+    verdicts = verdict.load_all(build / "verdicts")
     cells = list(SLICES) + ["column"]
     out = ["## Sign-off verdicts", "",
-           "From `make signoff` in this build (each gate's verdict file under the build folder).", "",
-           "| gate | " + " | ".join(cells) + " |", "|---|" + "---|" * len(cells)]
-    for g in GATES:
-        row = [(_verdict(build, g, c) or "—") for c in cells]
-        out.append(f"| {g} | " + " | ".join(row) + " |")
-    out += ["", "— : the gate does not apply to that cell in this release (the unmet list names what is not built).", ""]
+           "From `make signoff` in this build (each gate's verdict under the build folder; runs below).", "",
+           "| gate | " + " | ".join(cells) + " | run |", "|---|" + "---|" * (len(cells) + 1)]
+    bad = []
+    for g, applies in APPLIES.items():
+        row, runs = [], set()
+        for c in cells:
+            if c not in applies:
+                row.append("—")
+                continue
+            v = verdicts.get((g, c))
+            if v is None or not v.get("pass"):
+                bad.append(f"{g} on {c}: {'no verdict' if v is None else v.get('summary')}")
+                continue
+            row.append("pass")
+            r = v.get("run") or {}
+            runs.add(f"`{r.get('command')}` at {str(r.get('git_commit'))[:12]}, {r.get('date')}")
+        out.append(f"| {g} | " + " | ".join(row) + " | " + "; ".join(sorted(runs)) + " |")
+    if bad:
+        raise ReportInputError("sign-off is not complete: " + "; ".join(bad))
+    out += ["", "— : the gate does not apply to that cell (the unmet list names what is not built).", ""]
     return out
 
 

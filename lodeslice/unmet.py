@@ -14,7 +14,7 @@ import json
 import sys
 from pathlib import Path
 
-from lodeslice import config
+from lodeslice import config, verdict
 
 REPO = config.REPO
 
@@ -40,15 +40,8 @@ GATE_INPUT_TESTS = {
 
 
 def _verdicts(build: Path) -> dict[tuple[str, str], dict]:
-    """All gate verdicts under the build folder, keyed by (gate, cell)."""
-    out: dict[tuple[str, str], dict] = {}
-    for p in sorted([*build.glob("**/verdict.json"), *build.glob("verdicts/*/*.json")]):
-        try:
-            v = json.loads(p.read_text())
-            out[(str(v["gate"]), str(v["cell"]))] = v
-        except (ValueError, KeyError) as exc:
-            out[("unreadable", str(p))] = {"pass": False, "error": f"unreadable verdict {p}: {exc}"}
-    return out
+    """All gate verdicts of the build, keyed by (gate, cell); stale or unreadable ones as failed."""
+    return verdict.load_all(build / "verdicts")
 
 
 def _has_garbled_input_tests(test_files: list[str]) -> bool:
@@ -70,7 +63,7 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
         if name not in built_cells:
             out.append(("cell", f"{name} (release {c['release']}, {c['kind']})", "not built"))
             continue
-        gates = ["drc", "lvs", "pex", "kitcopy", "views", "crosscheck"] + (
+        gates = ["drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "measure"] + (
             ["function", "swing", "headroom"] if c.get("logic") else ["dcbias", "headroom"])
         for g in gates:
             v = verdicts.get((g, name))
@@ -81,6 +74,8 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
                 out.append(("gate", f"{g} on {name}", f"failed: {why[:240]}{' ...' if len(why) > 240 else ''}"))
         kind_views = spec["views"].get(c["kind"], [])
         view_files = {
+            "gds": build / "gds" / f"{name}.gds",
+            "extracted_spice": build / "pex" / name / f"{name}.pex.spice",
             "lef_block": REPO / "cells" / name / f"{name}.lef",
             "cdl": REPO / "cells" / name / f"{name}.cdl",
             "verilog_model": REPO / "cells" / name / f"{name}.v",
@@ -88,8 +83,10 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
         }
         for view in kind_views:
             f = view_files.get(view)
-            if f is not None and not f.is_file():
-                out.append(("view", f"{view} of {name}", f"missing {f.relative_to(REPO)}"))
+            if f is None:
+                out.append(("view", f"{view} of {name}", "no file of this view is made yet"))
+            elif not f.is_file():
+                out.append(("view", f"{view} of {name}", f"missing {f}"))
         if c["kind"] == "slice" and c.get("logic"):
             out.append(("view", f"measured_table column max_toggle_ghz of {name}",
                         "not measured: needs cml_div2 (not built)"))
@@ -142,7 +139,8 @@ def figure_rows(build: Path, verdicts: dict) -> list[tuple[str, str, str]]:
     out: list[tuple[str, str, str]] = []
     measured = {}
     mfile = build / "measure" / "cml_latch.json"
-    if mfile.is_file():
+    mv = verdicts.get(("measure", "cml_latch"))
+    if mfile.is_file() and mv is not None and mv.get("pass"):
         try:
             measured = json.loads(mfile.read_text())
         except ValueError:
@@ -152,14 +150,15 @@ def figure_rows(build: Path, verdicts: dict) -> list[tuple[str, str, str]]:
     if p is None:
         out.append(("figure", f"cml_latch_power_mw_max {fig['cml_latch_power_mw_max']}", f"not measured ({mfile} missing or without typ power_mw)"))
     elif p > fig["cml_latch_power_mw_max"]:
-        out.append(("figure", f"cml_latch_power_mw_max {fig['cml_latch_power_mw_max']}", f"measured {p} mW at typ ({_run(measured)})"))
+        out.append(("figure", f"cml_latch_power_mw_max {fig['cml_latch_power_mw_max']}",
+                    f"measured {p} mW at typ ({_row_run(measured, 'typ')})"))
     # bias_ref spread from the DC gate's verdict
     v = verdicts.get(("dcbias", "bias_ref"))
     lim = fig["bias_ref_spread_pct_max"]
     if v is None or "spread_pct" not in v:
         out.append(("figure", f"bias_ref_spread_pct_max {lim}", "not measured (no dcbias verdict with spread_pct)"))
     elif v["spread_pct"] > lim:
-        out.append(("figure", f"bias_ref_spread_pct_max {lim}", f"measured {v['spread_pct']} % ({v.get('run', 'run unknown')})"))
+        out.append(("figure", f"bias_ref_spread_pct_max {lim}", f"measured {v['spread_pct']} % ({_fmt_run(v.get('run'))})"))
     for key in ("cml_div2_max_toggle_ghz", "cml_div2_ghz_per_mw_min"):
         out.append(("figure", f"{key} {fig[key]}", "not measured: cml_div2 not built"))
     out.append(("figure", f"div8_column_input_ghz {fig['div8_column_input_ghz']}", "not measured: div8_column not built"))
@@ -177,9 +176,16 @@ def _figure(measured: dict, corner: str, key: str):
     return None
 
 
-def _run(measured: dict) -> str:
-    r = measured.get("run", {})
-    return f"{r.get('command', '?')} at {r.get('commit', '?')} on {r.get('date', '?')}"
+def _fmt_run(r: dict | None) -> str:
+    r = r or {}
+    return f"`{r.get('command', 'command unknown')}` at {r.get('git_commit', 'commit unknown')} on {r.get('date', 'date unknown')}"
+
+
+def _row_run(measured: dict, corner: str) -> str:
+    for row in measured.get("rows", []):
+        if row.get("corner") == corner:
+            return "; ".join(f"{k}: {_fmt_run(r)}" for k, r in sorted((row.get("run") or {}).items()))
+    return "run unknown"
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -1,23 +1,119 @@
-"""One verdict file per gate and cell, so that the unmet list reads every gate the same way.
+"""One verdict file per gate and cell, so that the unmet list and the report read every gate alike.
 
 ``record`` writes ``$LODE_BUILD/verdicts/<gate>/<cell>.json`` with ``gate``, ``cell``, ``pass``,
-``summary`` and the gate's own details. A gate records its verdict whatever it decided, a failure
-to read its input included. ``$LODE_VERDICTS``, where set, names another folder: the test suite
-sets it so that the gates it runs on planted faults never overwrite the build's verdicts.
+``summary``, the run (command, commit, date) and the gate's own details. ``$LODE_VERDICTS``, where
+set, names another folder: the test suite sets it so that the gates it runs on fixtures and planted
+faults never overwrite the build's verdicts.
+
+``run_gate`` is how a gate runs from the command line: it deletes the gate's earlier verdicts first,
+so that a crash can never leave an old pass behind; any exception the gate did not handle becomes
+a recorded failure; and a cell left without a verdict after the run is recorded as failed.
 """
 from __future__ import annotations
 
 import json
 import os
+import subprocess
+import sys
+import traceback
+from datetime import datetime, timezone
 from pathlib import Path
+from typing import Callable
 
 from lodeslice import config
 
 
+def folder() -> Path:
+    return Path(os.environ["LODE_VERDICTS"]) if os.environ.get("LODE_VERDICTS") else config.BUILD / "verdicts"
+
+
+def path(gate: str, cell: str) -> Path:
+    return folder() / gate / f"{cell}.json"
+
+
+def run_info(argv: list[str] | None = None) -> dict:
+    """Command, commit (with '+dirty' when the work tree differs from it) and date of this run."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=config.REPO, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=config.REPO,
+                               capture_output=True, text=True).stdout.strip() != ""
+    except OSError:
+        commit, dirty = "unknown", True
+    if argv is None:
+        spec = getattr(sys.modules.get("__main__"), "__spec__", None)
+        argv = ["python", "-m", spec.name, *sys.argv[1:]] if spec else list(sys.argv)
+    return {"command": " ".join(argv),
+            "git_commit": commit + ("+dirty" if dirty else ""),
+            "date": datetime.now(timezone.utc).isoformat(timespec="seconds")}
+
+
 def record(gate: str, cell: str, passed: bool, summary: str, **details) -> Path:
-    base = Path(os.environ["LODE_VERDICTS"]) if os.environ.get("LODE_VERDICTS") else config.BUILD / "verdicts"
-    out = base / gate / f"{cell}.json"
+    out = path(gate, cell)
     out.parent.mkdir(parents=True, exist_ok=True)
-    body = {"gate": gate, "cell": cell, "pass": bool(passed), "summary": summary, **details}
+    body = {"gate": gate, "cell": cell, "pass": bool(passed), "summary": summary,
+            "run": details.pop("run", None) or run_info(), **details}
     out.write_text(json.dumps(body, indent=1, sort_keys=True, default=str) + "\n")
+    return out
+
+
+def run_gate(main: Callable[[], int], gate: str, cells: list[str]) -> int:
+    """Run a gate's ``main`` as its command line does (see the module text)."""
+    for cell in cells:
+        path(gate, cell).unlink(missing_ok=True)
+    try:
+        rc = main()
+    except Exception as exc:  # noqa: BLE001 - any crash of a gate is its failure, recorded
+        tb = traceback.format_exc(limit=3)
+        print(f"FAIL {gate}: crashed: {type(exc).__name__}: {exc}\n{tb}", file=sys.stderr)
+        for cell in cells:
+            record(gate, cell, False, f"the gate crashed: {type(exc).__name__}: {exc}")
+        return 1
+    missing = [c for c in cells if not path(gate, c).is_file()]
+    for cell in missing:
+        record(gate, cell, False, "the gate ran but recorded no verdict for this cell")
+    return 1 if missing else rc
+
+
+def argv_cells(flag: str, default: list[str]) -> list[str]:
+    """The cells named after ``flag`` on the command line (comma- or space-separated, up to the
+    next option), or ``default``."""
+    args = sys.argv[1:]
+    if flag not in args:
+        return list(default)
+    out = []
+    for a in args[args.index(flag) + 1:]:
+        if a.startswith("--"):
+            break
+        out += [c for c in a.split(",") if c]
+    return out
+
+
+def head_commit() -> str:
+    try:
+        return subprocess.run(["git", "rev-parse", "HEAD"], cwd=config.REPO, capture_output=True,
+                              text=True).stdout.strip() or "unknown"
+    except OSError:
+        return "unknown"
+
+
+def load_all(base: Path) -> dict[tuple[str, str], dict]:
+    """Every verdict under ``base`` (a verdicts folder), keyed by (gate, cell). A verdict that cannot
+    be read, that was made at another commit than the checkout's, or that judged another view than
+    the extracted one (``pex``) is returned as failed, with the reason in its summary."""
+    head = head_commit()
+    out: dict[tuple[str, str], dict] = {}
+    for p in sorted(Path(base).glob("*/*.json")):
+        try:
+            v = json.loads(p.read_text())
+            key = (str(v["gate"]), str(v["cell"]))
+        except (ValueError, KeyError, TypeError) as exc:
+            out[(p.parent.name, p.stem)] = {"pass": False, "summary": f"unreadable verdict {p}: {exc}"}
+            continue
+        made = str((v.get("run") or {}).get("git_commit", "")).removesuffix("+dirty")
+        if made != head:
+            v = dict(v, **{"pass": False, "summary": f"stale: made at commit {made or 'unknown'}, checkout is {head}"})
+        elif v.get("view", "pex") != "pex":
+            v = dict(v, **{"pass": False, "summary": f"judged the '{v['view']}' view, not the extracted one"})
+        out[key] = v
     return out

@@ -5,7 +5,8 @@
 #   make gds      writes $(BUILD)/gds/<cell>.gds for each cell and array (one run makes all)
 
 .PHONY: gds
-LAYOUT_SRC := $(wildcard lodeslice/layout/*.py) lodeslice/config.py template/slice.yaml
+LAYOUT_SRC := $(wildcard lodeslice/layout/*.py) lodeslice/config.py template/slice.yaml spec/spec.yaml \
+              $(VENV)/.stamp
 GDS_FILES  := $(foreach c,$(CELLS) $(ARRAYS),$(BUILD)/gds/$(c).gds)
 
 gds: venv $(GDS_FILES)

@@ -32,7 +32,7 @@ pex: gds
 	  && touch $(SIM_STAMP)
 
 # extraction is redone when a layout or CDL is newer than the last one (or there was none)
-$(SIM_STAMP): $(wildcard $(BUILD)/gds/*.gds) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
+$(SIM_STAMP): $(wildcard $(BUILD)/gds/*.gds) $(foreach c,$(CELLS) $(ARRAYS),cells/$(c)/$(c).cdl)
 	$(MAKE) --no-print-directory pex
 
 # the function transient at typ and slow; the stated operating point at typ, slow and fast

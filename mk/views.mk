@@ -27,6 +27,6 @@ kitcopy: venv gds
 	$(PY) -m lodeslice.gates.kitcopy --cells $(CELLS) $(ARRAYS) \
 	  --gds-dir $(BUILD)/gds --out $(BUILD)/kitcopy
 
-crosscheck: venv measure
+crosscheck: venv measure dcbias
 	$(PY) -m lodeslice.gates.crosscheck --measure-dir $(BUILD)/measure --sim-dir $(BUILD)/sim \
 	  --pex-dir $(BUILD)/pex --out $(BUILD)/crosscheck

@@ -3,8 +3,10 @@
 
 Fixtures (tests/cases/crosscheck/, written by its make_fixtures.py from the characterization's
 own pre-layout output): good/ passes; delay_halved/, polarity_swapped/, min_for_max/,
-power_doubled/ and tail_halved/ fail. The bench runs for real (ngspice, one thread) on the
-pre-layout view; where a test needs fixed bench figures it reuses the results of one run.
+power_doubled/ and tail_halved/ fail; so do the headroom and DC-test faults of
+tests/cases/crosscheck_headroom/ (written by the same script). The bench runs for real (ngspice,
+one thread) on the pre-layout view; where a test needs fixed bench figures it reuses the results
+of one run (typ and slow in full, fast its DC deck alone, as the gate runs it).
 """
 from __future__ import annotations
 
@@ -22,25 +24,45 @@ from lodeslice.gates import crosscheck
 
 PY = sys.executable
 CASES = REPO / "tests" / "cases" / "crosscheck"
+HCASES = REPO / "tests" / "cases" / "crosscheck_headroom"
+# typ, slow: 6 + 2 figures, 2 extremes; every corner: Vce, Vbc of 7 + 1 npn13G2 and the DC test's
+# deviation; once: the DC test's spread
+N_CHECKS = 2 * (6 + 2 + 2) + 3 * (2 * (7 + 1) + 1) + 1
 sys.path.insert(0, str(REPO / "tests" / "bench_independent"))
 import bench  # noqa: E402
 
 
 def gate(case: Path, out: Path, *extra):
     return subprocess.run([PY, "-m", "lodeslice.gates.crosscheck", "--measure-dir", str(case / "measure"),
-                           "--sim-dir", str(case / "sim"), "--out", str(out), *extra],
+                           "--sim-dir", str(case / "sim"), "--out", str(out),
+                           "--dcbias", str(case / "verdicts" / "dcbias" / "bias_ref.json"), *extra],
                           cwd=REPO, capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")
 def bench_pre(tmp_path_factory):
-    """One real run of the independent bench on the pre-layout view, both corners."""
+    """One real run of the independent bench on the pre-layout view: typ and slow in full, fast
+    its DC deck alone (as the gate runs it)."""
     d = tmp_path_factory.mktemp("bench")
-    for c in crosscheck.corners():
-        r = subprocess.run([PY, str(crosscheck.BENCH), "--corner", c, "--view", "pre", "--out", str(d)],
+    for c in crosscheck.all_corners():
+        dc = [] if c in crosscheck.corners() else ["--dc-only"]
+        r = subprocess.run([PY, str(crosscheck.BENCH), "--corner", c, "--view", "pre", "--out", str(d), *dc],
                            cwd=REPO, capture_output=True, text=True)
         assert r.returncode == 0, r.stderr
     return d
+
+
+def to_pex(case: Path) -> None:
+    """Turn a pre-layout case into a pex one (every input's view), for benches on a netlist."""
+    for cell in ("bias_ref", "cml_latch"):
+        p = case / "measure" / f"{cell}.json"
+        p.write_text(p.read_text().replace('"view": "pre"', '"view": "pex"'))
+    (case / "sim" / "pex").mkdir()
+    for f in ("tran.json", "op.json"):
+        (case / "sim" / "pex" / f).write_text(
+            (case / "sim" / "pre" / f).read_text().replace('"view": "pre"', '"view": "pex"'))
+    p = case / "verdicts" / "dcbias" / "bias_ref.json"
+    p.write_text(p.read_text().replace('"view": "pre"', '"view": "pex"'))
 
 
 def case_copy(tmp_path: Path, name: str = "good") -> Path:
@@ -66,9 +88,16 @@ def test_good_fixture_passes(tmp_path):
     r = gate(CASES / "good", tmp_path / "out")
     assert r.returncode == 0, r.stdout + r.stderr
     rep = json.loads((tmp_path / "out" / "crosscheck.json").read_text())
-    assert rep["pass"] and len(rep["checks"]) == 20 and all(c["ok"] for c in rep["checks"])
+    assert rep["pass"] and len(rep["checks"]) == N_CHECKS == 72 and all(c["ok"] for c in rep["checks"])
     figs = {c["figure"] for c in rep["checks"]}
     assert {"swing_se_mv", "swing_diff_mv", "tail_current_ua", "delay_ps", "ck_to_q_ps", "power_mw"} <= figs
+    # every Vce and Vbc of every npn13G2 at typ, slow and fast, and the DC test at each corner
+    hk = {(c["corner"], c["cell"], c["figure"]) for c in rep["checks"] if c["figure"].endswith((" vce", " vbc"))}
+    devs = {"cml_latch": ["QD1", "QD2", "QX1", "QX2", "QC1", "QC2", "QT"], "bias_ref": ["QD"]}
+    assert hk == {(k, cell, f"{d} {q}") for k in ("typ", "slow", "fast") for cell, ds in devs.items()
+                  for d in ds for q in ("vce", "vbc")}
+    assert {c["corner"] for c in rep["checks"] if c["figure"] == "tail deviation_pct (dcbias)"} == {"typ", "slow", "fast"}
+    assert [c["corner"] for c in rep["checks"] if c["figure"] == "tail spread_pct (dcbias)"] == ["all"]
 
 
 @pytest.mark.parametrize("name,msg", [
@@ -220,7 +249,7 @@ def test_bench_diff_sign_follows_d_not_q(tmp_path):
 
 # ---- an extracted netlist with Q and QB exchanged fails against the good table ----------------
 
-def test_netlist_polarity_exchanged_fails(tmp_path):
+def test_netlist_polarity_exchanged_fails_headroom_unmapped(tmp_path):
     pex = tmp_path / "pex"
     for cell in ("bias_ref", "cml_latch"):
         (pex / cell).mkdir(parents=True)
@@ -237,20 +266,24 @@ def test_netlist_polarity_exchanged_fails(tmp_path):
             text = "\n".join(out) + "\n"
         (pex / cell / f"{cell}.pex.spice").write_text(text)
     case = case_copy(tmp_path)
-    for cell in ("bias_ref", "cml_latch"):
-        p = case / "measure" / f"{cell}.json"
-        p.write_text(p.read_text().replace('"view": "pre"', '"view": "pex"'))
-    (case / "sim" / "pex").mkdir()
-    t = (case / "sim" / "pre" / "tran.json").read_text().replace('"view": "pre"', '"view": "pex"')
-    (case / "sim" / "pex" / "tran.json").write_text(t)
+    to_pex(case)
     r = gate(case, tmp_path / "out", "--pex-dir", str(pex))
     assert r.returncode == 1
     assert "opposite sign: output polarity exchanged" in r.stdout, r.stdout
+    # the bench cannot find QD1 (QB D NA) in a netlist whose Q and QB are exchanged: no headroom
+    # figures (listed as missing), and every headroom check fails, none passes
+    assert "FAIL cml_latch typ QD1 vce: " in r.stdout and "did not measure" in r.stdout
+    assert not any(ln.startswith("PASS") and ln.split(":")[0].endswith((" vce", " vbc"))
+                   for ln in r.stdout.splitlines()), r.stdout
 
 
 # ---- missing, truncated and incomplete inputs -------------------------------------------------
 
-@pytest.mark.parametrize("what", ["measure/cml_latch.json", "measure/bias_ref.json", "sim/pre/tran.json"])
+INPUTS = ["measure/cml_latch.json", "measure/bias_ref.json", "sim/pre/tran.json", "sim/pre/op.json",
+          "verdicts/dcbias/bias_ref.json"]
+
+
+@pytest.mark.parametrize("what", INPUTS)
 def test_missing_input(tmp_path, bench_pre, what):
     case = case_copy(tmp_path)
     (case / what).unlink()
@@ -258,7 +291,7 @@ def test_missing_input(tmp_path, bench_pre, what):
     assert r.returncode == 1 and "missing" in r.stdout
 
 
-@pytest.mark.parametrize("what", ["measure/cml_latch.json", "measure/bias_ref.json", "sim/pre/tran.json"])
+@pytest.mark.parametrize("what", INPUTS)
 def test_truncated_input(tmp_path, bench_pre, what):
     case = case_copy(tmp_path)
     p = case / what
@@ -283,12 +316,7 @@ def test_missing_or_truncated_bench_result(tmp_path, bench_pre):
 def test_missing_netlist_fails(tmp_path):
     """The bench cannot run (pex view, no extracted netlist): the gate fails."""
     case = case_copy(tmp_path)
-    for cell in ("bias_ref", "cml_latch"):
-        p = case / "measure" / f"{cell}.json"
-        p.write_text(p.read_text().replace('"view": "pre"', '"view": "pex"'))
-    (case / "sim" / "pex").mkdir()
-    (case / "sim" / "pex" / "tran.json").write_text(
-        (case / "sim" / "pre" / "tran.json").read_text().replace('"view": "pre"', '"view": "pex"'))
+    to_pex(case)
     r = gate(case, tmp_path / "o", "--pex-dir", str(tmp_path / "nopex"))
     assert r.returncode == 1 and "missing netlist" in r.stdout
 
@@ -303,12 +331,7 @@ def test_truncated_netlist_fails(tmp_path):
             text = text[: text.index("\nQC1 ") + 7]
         (pex / cell / f"{cell}.pex.spice").write_text(text)
     case = case_copy(tmp_path)
-    for cell in ("bias_ref", "cml_latch"):
-        p = case / "measure" / f"{cell}.json"
-        p.write_text(p.read_text().replace('"view": "pre"', '"view": "pex"'))
-    (case / "sim" / "pex").mkdir()
-    (case / "sim" / "pex" / "tran.json").write_text(
-        (case / "sim" / "pre" / "tran.json").read_text().replace('"view": "pre"', '"view": "pex"'))
+    to_pex(case)
     r = gate(case, tmp_path / "o", "--pex-dir", str(pex))
     assert r.returncode == 1 and "truncated" in r.stdout
 
@@ -337,3 +360,362 @@ def test_bench_missing_measurement_fails(tmp_path):
                       ".meas tran x TRIG v(a) VAL=2 RISE=1 TARG v(a) VAL=3 RISE=1", ".end", ""])
     with pytest.raises(bench.BenchError, match="missing measurements"):
         bench.run_deck(deck, tmp_path / "d", ["x"])
+
+
+# ---- headroom (Vce, Vbc of every npn13G2) and the DC test's deviation, typ, slow, fast ---------
+
+def op_edit(case: Path, corner: str, cell: str, dev: str, q: str, value: float) -> None:
+    """Set one device's Vce (by its emitter) or Vbc (by its base) in the case's op.json."""
+    p = case / "sim" / "pre" / "op.json"
+    d = json.loads(p.read_text())
+    v = d["corners"][corner]["devices"][cell][dev]["v"]
+    if q == "vce":
+        v["e"] = v["c"] - value
+    else:
+        v["b"] = v["c"] + value
+    p.write_text(json.dumps(d, indent=1))
+
+
+def dev_edit(case: Path, corner: str, value: float) -> None:
+    p = case / "verdicts" / "dcbias" / "bias_ref.json"
+    d = json.loads(p.read_text())
+    d["deviation_pct"][corner] = value
+    p.write_text(json.dumps(d, indent=1))
+
+
+def result_line(stdout: str, cell: str, corner: str, figure: str) -> str:
+    return next(ln for ln in stdout.splitlines() if ln.startswith(("PASS", "FAIL"))
+                and f" {cell} {corner} {figure}:" in ln)
+
+
+HFIXTURES = [
+    # name, the failing checks (cell, corner, figure), what the gate names
+    ("vce_doubled_one", [("cml_latch", "fast", "QT vce")], "twice the bench's value"),
+    ("vce_vbc_exchanged", [("cml_latch", "slow", "QX1 vce"), ("cml_latch", "slow", "QX1 vbc")],
+     "Vce and Vbc exchanged"),
+    ("vbc_sign_flipped", [("cml_latch", "fast", "QC1 vbc")], "sign flipped"),
+    ("devices_swapped", [("cml_latch", "typ", f"{d} {q}") for d in ("QD1", "QD2") for q in ("vce", "vbc")],
+     "another device's value"),
+    ("fast_tail_doubled", [("bias_ref", "fast", "tail deviation_pct (dcbias)")], "2 x the bench's"),
+    ("dev_sign_flipped", [("bias_ref", "typ", "tail deviation_pct (dcbias)")], "opposite sign"),
+]
+
+
+@pytest.mark.parametrize("name,failing,msg", HFIXTURES)
+def test_headroom_fixture_fails_only_where_planted(tmp_path, bench_pre, name, failing, msg):
+    """One device (or one pair) at one corner wrong while every other check agrees."""
+    r = gate(HCASES / name, tmp_path / "o", "--bench-dir", str(bench_pre))
+    assert r.returncode == 1, r.stdout
+    rep = json.loads((tmp_path / "o" / "crosscheck.json").read_text())
+    assert not rep["errors"] and len(rep["checks"]) == N_CHECKS
+    bad = sorted((c["cell"], c["corner"], c["figure"]) for c in rep["checks"] if not c["ok"])
+    assert bad == sorted(failing), bad
+    for cell, corner, fig in failing:
+        assert msg in result_line(r.stdout, cell, corner, fig), r.stdout
+
+
+def test_headroom_fixtures_differ_from_good_only_where_planted():
+    good = {f: json.loads((CASES / "good" / f).read_text()) for f in INPUTS}
+    for name, failing, _ in HFIXTURES:
+        changed = [f for f in INPUTS if json.loads((HCASES / name / f).read_text()) != good[f]]
+        assert changed == (["verdicts/dcbias/bias_ref.json"] if "dcbias" in failing[0][2] else ["sim/pre/op.json"]), name
+        if changed == ["sim/pre/op.json"]:
+            a, b = good["sim/pre/op.json"]["corners"], json.loads((HCASES / name / changed[0]).read_text())["corners"]
+            diffs = [(k, cell, d) for k in a for cell in a[k]["devices"] for d in a[k]["devices"][cell]
+                     if a[k]["devices"][cell][d] != b[k]["devices"][cell][d]]
+            assert sorted(diffs) == sorted({(k, cell, f.split()[0]) for cell, k, f in failing}), (name, diffs)
+        else:
+            a = good["verdicts/dcbias/bias_ref.json"]["deviation_pct"]
+            b = json.loads((HCASES / name / changed[0]).read_text())["deviation_pct"]
+            assert [k for k in a if a[k] != b[k]] == [failing[0][1]], name
+
+
+def test_headroom_fixture_wrong_in_the_good_bench_direction(tmp_path, bench_pre):
+    """The planted values are what the fault says, measured against the bench: doubled,
+    exchanged, sign flipped, another device's, a doubled current."""
+    def h(corner, cell, dev):
+        return json.loads((bench_pre / f"bench_{corner}.json").read_text())["headroom"][cell][dev]
+
+    def rep(name, corner, cell, dev):
+        v = json.loads((HCASES / name / "sim" / "pre" / "op.json").read_text())["corners"][corner]["devices"][cell][dev]["v"]
+        return {"vce": v["c"] - v["e"], "vbc": v["b"] - v["c"]}
+    tol = crosscheck.HEADROOM_TOL_V
+    assert rep("vce_doubled_one", "fast", "cml_latch", "QT")["vce"] == pytest.approx(2 * h("fast", "cml_latch", "QT")["vce"], abs=tol)
+    x = rep("vce_vbc_exchanged", "slow", "cml_latch", "QX1")
+    b = h("slow", "cml_latch", "QX1")
+    assert x["vce"] == pytest.approx(b["vbc"], abs=tol) and x["vbc"] == pytest.approx(b["vce"], abs=tol)
+    # the hardest exchange: Vce and Vbc of QX1 at slow differ by a few mV, more than the tolerance
+    assert 3 * tol < abs(b["vce"] - b["vbc"]) < 10 * tol
+    assert rep("vbc_sign_flipped", "fast", "cml_latch", "QC1")["vbc"] == pytest.approx(-h("fast", "cml_latch", "QC1")["vbc"], abs=tol)
+    assert abs(h("fast", "cml_latch", "QC1")["vbc"]) > 10 * tol
+
+
+@pytest.mark.parametrize("corner,cell,dev,q", [
+    ("fast", "cml_latch", "QC1", "vbc"), ("slow", "cml_latch", "QX1", "vce"),
+    ("typ", "cml_latch", "QT", "vce"), ("fast", "bias_ref", "QD", "vbc"), ("slow", "bias_ref", "QD", "vce"),
+])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_headroom_just_past_tolerance_fails_just_inside_passes(tmp_path, bench_pre, corner, cell, dev, q, side):
+    b = json.loads((bench_pre / f"bench_{corner}.json").read_text())["headroom"][cell][dev][q]
+    tol = crosscheck.HEADROOM_TOL_V
+    for frac, want in ((1.02, "FAIL"), (0.98, "PASS")):
+        case = case_copy(tmp_path / f"c{frac}")
+        op_edit(case, corner, cell, dev, q, b + side * tol * frac)
+        r = gate(case, tmp_path / f"o{frac}", "--bench-dir", str(bench_pre))
+        assert result_line(r.stdout, cell, corner, f"{dev} {q}").startswith(want), r.stdout
+        rep = json.loads((tmp_path / f"o{frac}" / "crosscheck.json").read_text())
+        assert sum(not c["ok"] for c in rep["checks"]) == (1 if want == "FAIL" else 0)
+
+
+@pytest.mark.parametrize("corner", ["fast", "typ"])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_deviation_just_past_tolerance_fails_just_inside_passes(tmp_path, bench_pre, corner, side):
+    i = bench_fig(bench_pre, corner, "bias_ref", "tail_current_ua")
+    stated = crosscheck.stated_tail_ua(crosscheck.BIAS_STATED)
+    bd = (i - stated) / stated * 100
+    tol = crosscheck.DEVIATION_TOL_PCT
+    for frac, want in ((1.02, "FAIL"), (0.98, "PASS")):
+        case = case_copy(tmp_path / f"c{frac}")
+        dev_edit(case, corner, bd + side * tol * frac)
+        r = gate(case, tmp_path / f"o{frac}", "--bench-dir", str(bench_pre))
+        assert result_line(r.stdout, "bias_ref", corner, "tail deviation_pct (dcbias)").startswith(want), r.stdout
+
+
+def test_other_stated_tail_current_fails(tmp_path, bench_pre):
+    """The deviation is judged against cells/bias_ref/stated.yaml: another stated value fails
+    every corner."""
+    st = tmp_path / "stated.yaml"
+    st.write_text("tail_current_ua: 250\n")
+    r = gate(CASES / "good", tmp_path / "o", "--bench-dir", str(bench_pre), "--bias-stated", str(st))
+    assert r.returncode == 1
+    for c in ("typ", "slow", "fast"):
+        assert result_line(r.stdout, "bias_ref", c, "tail deviation_pct (dcbias)").startswith("FAIL")
+
+
+@pytest.mark.parametrize("edit_,msg", [
+    (lambda d: d["corners"].pop("fast"), "corners"),
+    (lambda d: d["corners"]["slow"]["devices"]["cml_latch"].pop("QC2"), "CDL has"),
+    (lambda d: d["corners"]["typ"]["devices"]["bias_ref"].__setitem__("QX9", {"v": {"c": 1, "b": 1, "e": 0}}), "CDL has"),
+    (lambda d: d["corners"]["fast"]["devices"]["cml_latch"]["QT"]["v"].pop("e"), "V(e)"),
+    (lambda d: d["corners"]["fast"]["devices"]["cml_latch"]["QT"]["v"].__setitem__("b", None), "V(b)"),
+    (lambda d: d.__setitem__("view", "pex"), "view"),
+])
+def test_incomplete_op(tmp_path, bench_pre, edit_, msg):
+    case = case_copy(tmp_path)
+    p = case / "sim" / "pre" / "op.json"
+    d = json.loads(p.read_text())
+    edit_(d)
+    p.write_text(json.dumps(d))
+    r = gate(case, tmp_path / "o", "--bench-dir", str(bench_pre))
+    assert r.returncode == 1 and msg in r.stdout and "op.json" in r.stdout, r.stdout
+
+
+@pytest.mark.parametrize("edit_,msg", [
+    (lambda d: d["deviation_pct"].pop("fast"), "deviation_pct corners"),
+    (lambda d: d["deviation_pct"].__setitem__("slow", "n/a"), "not a number"),
+    (lambda d: d.__setitem__("view", "pex"), "view"),
+    (lambda d: d.__setitem__("spread_pct", "2.6"), "spread_pct is"),
+    (lambda d: d.pop("spread_pct"), "has no spread_pct"),
+])
+def test_incomplete_dcbias_verdict(tmp_path, bench_pre, edit_, msg):
+    case = case_copy(tmp_path)
+    p = case / "verdicts" / "dcbias" / "bias_ref.json"
+    d = json.loads(p.read_text())
+    edit_(d)
+    p.write_text(json.dumps(d))
+    r = gate(case, tmp_path / "o", "--bench-dir", str(bench_pre))
+    assert r.returncode == 1 and msg in r.stdout, r.stdout
+
+
+def test_missing_or_truncated_fast_bench_result(tmp_path, bench_pre):
+    b = tmp_path / "bench"
+    shutil.copytree(bench_pre, b)
+    (b / "bench_fast.json").unlink()
+    r = gate(CASES / "good", tmp_path / "o", "--bench-dir", str(b))
+    assert r.returncode == 1 and "missing bench result fast" in r.stdout
+    text = (bench_pre / "bench_fast.json").read_text()
+    (b / "bench_fast.json").write_text(text[: len(text) // 2])
+    r = gate(CASES / "good", tmp_path / "o2", "--bench-dir", str(b))
+    assert r.returncode == 1 and "truncated" in r.stdout
+
+
+@pytest.mark.parametrize("corner,cell,dev,q", [("fast", "cml_latch", "QT", "vbc"), ("typ", "bias_ref", "QD", "vce")])
+def test_bench_result_lacking_one_device_fails_it(tmp_path, bench_pre, corner, cell, dev, q):
+    """The bench's result lacks one figure (None, as when ngspice could not measure it): that
+    check fails, the others still pass."""
+    b = tmp_path / "bench"
+    shutil.copytree(bench_pre, b)
+    p = b / f"bench_{corner}.json"
+    d = json.loads(p.read_text())
+    d["headroom"][cell][dev][q] = None
+    d["missing"] = [f"dc:{bench.meas_name(q, cell, dev)}"]
+    p.write_text(json.dumps(d))
+    r = gate(CASES / "good", tmp_path / "o", "--bench-dir", str(b))
+    assert r.returncode == 1
+    line = result_line(r.stdout, cell, corner, f"{dev} {q}")
+    assert line.startswith("FAIL") and "did not measure" in line
+    rep = json.loads((tmp_path / "o" / "crosscheck.json").read_text())
+    assert sum(not c["ok"] for c in rep["checks"]) == 1 and len(rep["checks"]) == N_CHECKS
+
+
+def test_bench_result_without_headroom_fails(tmp_path, bench_pre):
+    """A bench result of the old kind (no headroom section) fails every headroom check."""
+    b = tmp_path / "bench"
+    shutil.copytree(bench_pre, b)
+    p = b / "bench_slow.json"
+    d = json.loads(p.read_text())
+    d.pop("headroom")
+    p.write_text(json.dumps(d))
+    r = gate(CASES / "good", tmp_path / "o", "--bench-dir", str(b))
+    assert r.returncode == 1
+    rep = json.loads((tmp_path / "o" / "crosscheck.json").read_text())
+    bad = [c for c in rep["checks"] if not c["ok"]]
+    assert len(bad) == 16 and {c["corner"] for c in bad} == {"slow"}
+
+
+# ---- the largest difference reported, unequal inputs in both orders ----------------------------
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_largest_headroom_difference_both_orders(order):
+    items = [{"reported": 0.500, "bench": 0.5004, "figure": "QA vce"},
+             {"reported": 0.300, "bench": 0.3009, "figure": "QB vce"},
+             {"reported": -0.20, "bench": -0.2001, "figure": "QC vbc"}][::order]
+    hm = crosscheck.largest_miss(items)
+    assert hm["figure"] == "QB vce" and hm["difference"] == pytest.approx(0.0009)
+
+
+# ---- the bench's own headroom measurement: sense and device naming --------------------------
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_bench_headroom_meas_sense_both_orders(tmp_path, order):
+    """Ideal terminal voltages through the bench's own .meas: Vce = c - e, Vbc = b - c, each
+    device its own values, whichever device comes first."""
+    devs = [("QA", {"c": 2.0, "b": 1.5, "e": 0.7}), ("QB", {"c": 1.2, "b": 1.4, "e": 0.3})][::order]
+    hn = {"cellx": {name: {"nodes": {t: f"n{name.lower()}{t}" for t in "cbe"}} for name, _ in devs}}
+    save, meas, names = bench.headroom_meas(hn)
+    lines = ["* ideal terminal voltages"]
+    for name, v in devs:
+        lines += [f"V{name}{t} n{name.lower()}{t} 0 DC {v[t]}" for t in "cbe"]
+    lines += ["VDUM ndum 0 DC 0", "RDUM ndum 0 1k", ".save " + " ".join(save), ".dc VDUM -1 1 1", *meas, ".end", ""]
+    m = bench.run_deck("\n".join(lines), tmp_path / "h", names)
+    assert m[bench.meas_name("vce", "cellx", "QA")] == pytest.approx(1.3, abs=1e-6)
+    assert m[bench.meas_name("vbc", "cellx", "QA")] == pytest.approx(-0.5, abs=1e-6)
+    assert m[bench.meas_name("vce", "cellx", "QB")] == pytest.approx(0.9, abs=1e-6)
+    assert m[bench.meas_name("vbc", "cellx", "QB")] == pytest.approx(0.2, abs=1e-6)
+
+
+def _pex_from_cdl(tmp_path: Path, latch_text: str) -> Path:
+    pex = tmp_path / "pex"
+    for cell in ("bias_ref", "cml_latch"):
+        (pex / cell).mkdir(parents=True)
+        text = latch_text if cell == "cml_latch" else (REPO / "cells" / cell / f"{cell}.cdl").read_text()
+        (pex / cell / f"{cell}.pex.spice").write_text(text)
+    return pex
+
+
+def test_bench_maps_devices_by_nets_not_order(tmp_path):
+    """The latch's devices renamed X$n and written in reverse order: each CDL device is still
+    found by its terminal nets."""
+    text = (REPO / "cells" / "cml_latch" / "cml_latch.cdl").read_text().splitlines()
+    head = [ln for ln in text if not ln[:1] in ("Q", "R") and not ln.startswith(".ENDS")]
+    devs = [ln for ln in text if ln[:1] in ("Q", "R")]
+    body = [f"X${i} " + " ".join(ln.split()[1:]) for i, ln in enumerate(reversed(devs), 1)]
+    pex = _pex_from_cdl(tmp_path, "\n".join(head + body + [".ENDS cml_latch", ""]))
+    m = bench.device_map("cml_latch", "pex", pex)
+    assert sorted(m) == ["QC1", "QC2", "QD1", "QD2", "QT", "QX1", "QX2"]
+    assert m["QD1"]["nets"] == {"c": "qb", "b": "d", "e": "na"}
+    assert m["QT"]["instance"] == next(b.split()[0] for b in body if b.split()[1:4] == ["NT", "VB", "NTE"])
+    assert len({v["instance"] for v in m.values()}) == 7
+
+
+@pytest.mark.parametrize("mutate,msg", [
+    (lambda t: t.replace("QC2 NB CKB NT", "QC2 NB CK NT"), "matches 0"),       # a base moved
+    (lambda t: t.replace("QX2 Q QB NB GND npn13G2 le=900n we=70n Nx=1 m=1\n", ""), "npn13G2 in the pex netlist"),
+    (lambda t: t.replace("QD2 Q DB NA", "QD2 QB D NA"), "matches 2"),            # two devices, one set of nets
+])
+def test_bench_device_map_errors(tmp_path, mutate, msg):
+    text = (REPO / "cells" / "cml_latch" / "cml_latch.cdl").read_text()
+    t2 = mutate(text)
+    assert t2 != text
+    pex = _pex_from_cdl(tmp_path, t2)
+    with pytest.raises(bench.MappingError, match=msg):
+        bench.device_map("cml_latch", "pex", pex)
+
+
+def test_bench_dc_only_run(bench_pre):
+    """The fast corner's bench result: the DC deck alone, nothing missing, every device's
+    Vce and Vbc a number, the transient figures absent."""
+    d = json.loads((bench_pre / "bench_fast.json").read_text())
+    assert d["decks"] == ["dc"] and d["missing"] == [] and d["corner"] == "fast"
+    assert d["figures"]["cml_latch"]["delay_ps"] is None
+    assert isinstance(d["figures"]["bias_ref"]["tail_current_ua"], float)
+    assert sorted(d["headroom"]["cml_latch"]) == ["QC1", "QC2", "QD1", "QD2", "QT", "QX1", "QX2"]
+    assert all(isinstance(v[q], float) for cell in d["headroom"].values() for v in cell.values() for q in ("vce", "vbc"))
+    for c in ("typ", "slow"):
+        assert json.loads((bench_pre / f"bench_{c}.json").read_text())["decks"] == ["tran", "dc"]
+
+
+# ---- the DC test's spread (largest |deviation|): worst value, both orders ---------------------
+
+@pytest.mark.parametrize("devs", [{"typ": -0.25, "slow": 2.45, "fast": -2.62},
+                                  {"typ": -2.62, "slow": -0.25, "fast": 2.45},
+                                  {"typ": 2.45, "slow": -2.62, "fast": -0.25}])
+def test_spread_is_largest_magnitude_any_order(devs):
+    v, where = crosscheck.spread(devs)
+    assert v == pytest.approx(2.62) and devs[where] == -2.62
+
+
+@pytest.mark.parametrize("value,ok,msg", [
+    ("largest", True, ""),
+    ("least", False, "min taken for max"),
+    ("signed", False, "largest signed deviation"),
+])
+def test_spread_reported_min_for_max_fails(tmp_path, bench_pre, value, ok, msg):
+    """good/'s deviations are -0.25 (typ), +2.45 (slow), -2.62 % (fast): the spread is 2.62; the
+    least magnitude (0.25) or the largest signed value (2.45) fails."""
+    case = case_copy(tmp_path)
+    p = case / "verdicts" / "dcbias" / "bias_ref.json"
+    d = json.loads(p.read_text())
+    dv = d["deviation_pct"]
+    d["spread_pct"] = {"largest": max(abs(x) for x in dv.values()), "least": min(abs(x) for x in dv.values()),
+                       "signed": max(dv.values())}[value]
+    p.write_text(json.dumps(d))
+    r = gate(case, tmp_path / "o", "--bench-dir", str(bench_pre))
+    line = result_line(r.stdout, "bias_ref", "all", "tail spread_pct (dcbias)")
+    assert line.startswith("PASS" if ok else "FAIL") and msg in line, line
+    assert (r.returncode == 0) == ok
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_spread_just_past_tolerance(tmp_path, bench_pre, side):
+    stated = crosscheck.stated_tail_ua(crosscheck.BIAS_STATED)
+    b = max(abs((bench_fig(bench_pre, c, "bias_ref", "tail_current_ua") - stated) / stated * 100)
+            for c in ("typ", "slow", "fast"))
+    for frac, want in ((1.02, "FAIL"), (0.98, "PASS")):
+        case = case_copy(tmp_path / f"c{frac}")
+        p = case / "verdicts" / "dcbias" / "bias_ref.json"
+        d = json.loads(p.read_text())
+        d["spread_pct"] = b + side * crosscheck.DEVIATION_TOL_PCT * frac
+        p.write_text(json.dumps(d))
+        r = gate(case, tmp_path / f"o{frac}", "--bench-dir", str(bench_pre))
+        assert result_line(r.stdout, "bias_ref", "all", "tail spread_pct (dcbias)").startswith(want)
+
+
+def test_bench_run_missing_one_headroom_measurement(tmp_path, monkeypatch):
+    """ngspice's output lacks one headroom measurement (as a cut-short log would): the bench
+    records it None and missing, and the gate fails that check."""
+    real = bench.run_deck
+    gone = bench.meas_name("vbc", "cml_latch", "QC1")
+
+    def cut(text, folder, names):
+        got = real(text, folder, names)
+        if gone in got:
+            raise bench.MissingMeasurements("cut", {k: v for k, v in got.items() if k != gone}, [gone])
+        return got
+    monkeypatch.setattr(bench, "run_deck", cut)
+    out = tmp_path / "b"
+    out.mkdir()
+    res = bench.run("fast", "pre", None, out, dc_only=True)
+    assert res["missing"] == [f"dc:{gone}"] and res["headroom"]["cml_latch"]["QC1"]["vbc"] is None
+    assert res["headroom"]["cml_latch"]["QC1"]["vce"] is not None
+    assert bench.main(["--corner", "fast", "--view", "pre", "--out", str(tmp_path / "b2"), "--dc-only"]) == 2

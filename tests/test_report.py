@@ -93,3 +93,17 @@ def test_report_from_a_truncated_measure_file_fails(tmp_path):
     text = j.read_text()
     j.write_text(text[: len(text) // 2])
     assert report.main(["--build", str(build), "--out", str(tmp_path / "r.md"), "--no-tables"]) == 1
+
+
+@pytest.mark.parametrize("gate, cell", [("drc", "column"), ("swing", "cml_latch"), ("dcbias", "bias_ref")])
+def test_report_refuses_a_missing_or_failed_verdict(tmp_path, gate, cell):
+    build = tmp_path / "build"
+    for d in ("measure", "sim", "verdicts"):
+        shutil.copytree(config.BUILD / d, build / d)
+    v = build / "verdicts" / gate / f"{cell}.json"
+    v.unlink()
+    assert report.main(["--build", str(build), "--out", str(tmp_path / "r.md"), "--no-tables"]) == 1
+    shutil.copy(config.BUILD / "verdicts" / gate / f"{cell}.json", v)
+    text = v.read_text().replace('"pass": true', '"pass": false')
+    v.write_text(text)
+    assert report.main(["--build", str(build), "--out", str(tmp_path / "r.md"), "--no-tables"]) == 1

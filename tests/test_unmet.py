@@ -7,20 +7,27 @@ from pathlib import Path
 
 import pytest
 
-from lodeslice import config, unmet
+from lodeslice import config, unmet, verdict
+from lodeslice.gates import dcbias
 
 BUILT = ["bias_ref", "cml_latch"]
 
 
-def _write(build: Path, gate: str, cell: str, passed: bool, **extra) -> None:
+HEAD = verdict.head_commit()
+SIM_CASES = Path(__file__).resolve().parent / "cases" / "sim"
+
+
+def _write(build: Path, gate: str, cell: str, passed: bool, commit: str = HEAD, **extra) -> None:
     p = build / "verdicts" / gate / f"{cell}.json"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps({"gate": gate, "cell": cell, "pass": passed, "summary": "x", **extra}))
+    p.write_text(json.dumps({"gate": gate, "cell": cell, "pass": passed, "summary": "x",
+                             "run": {"command": "c", "git_commit": commit, "date": "d"}, **extra}))
 
 
 def _all_pass(build: Path, spread: float = 2.0, power: float = 1.0) -> None:
     for cell in BUILT + ["column"]:
-        for g in ("drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "function", "swing", "headroom", "coldc"):
+        for g in ("drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "function", "swing", "headroom",
+                  "coldc", "measure"):
             _write(build, g, cell, True)
     _write(build, "dcbias", "bias_ref", True, spread_pct=spread)
     m = build / "measure" / "cml_latch.json"
@@ -56,10 +63,32 @@ def test_a_failed_gate_is_listed(tmp_path):
     assert [i for i in _items(tmp_path) if i.startswith("gate|")] == ["gate|swing on cml_latch|failed: x"]
 
 
-@pytest.mark.parametrize("spread, listed", [(10.01, True), (9.99, False)])
-def test_bias_spread_just_past_the_figure_is_listed(tmp_path, spread, listed):
-    _all_pass(tmp_path, spread=spread)
-    assert any("bias_ref_spread_pct_max" in i for i in _items(tmp_path)) is listed
+@pytest.mark.parametrize("case, listed", [("dcbias_high_one_corner", True), ("dcbias_low_one_corner", True),
+                                          ("dcbias_edge_within", False)])
+def test_bias_spread_from_the_real_gate_is_listed_when_past(tmp_path, monkeypatch, case, listed):
+    """The dcbias gate itself writes the verdict that the unmet list reads (fixtures just past the
+    10 % spread at one corner, high and low, and one just within)."""
+    _all_pass(tmp_path)
+    (tmp_path / "verdicts" / "dcbias" / "bias_ref.json").unlink()
+    monkeypatch.setenv("LODE_VERDICTS", str(tmp_path / "verdicts"))
+    dcbias.main(["--report", str(SIM_CASES / f"{case}.json"), "--stated", str(SIM_CASES / "bias_stated_500.yaml")])
+    rows = [i for i in _items(tmp_path) if "bias_ref_spread_pct_max" in i]
+    assert bool(rows) is listed
+    if listed:
+        assert "measured 10.01 %" in rows[0] and HEAD in rows[0]
+
+
+def test_a_verdict_of_another_commit_is_stale(tmp_path):
+    _all_pass(tmp_path)
+    _write(tmp_path, "function", "cml_latch", True, commit="0" * 40)
+    assert [i for i in _items(tmp_path) if i.startswith("gate|")] == [
+        f"gate|function on cml_latch|failed: stale: made at commit {'0' * 40}, checkout is {HEAD}"]
+
+
+def test_a_verdict_of_the_pre_layout_view_does_not_count(tmp_path):
+    _all_pass(tmp_path)
+    _write(tmp_path, "swing", "cml_latch", True, view="pre")
+    assert any(i.startswith("gate|swing on cml_latch|failed: judged the 'pre' view") for i in _items(tmp_path))
 
 
 @pytest.mark.parametrize("power, listed", [(2.51, True), (2.49, False)])

@@ -250,6 +250,9 @@ def finish(verdict: dict, out: Path | None) -> int:
     """Write the verdict (if ``out``), print a one-line summary and return the exit code."""
     if out is not None:
         write_verdict(out, verdict)
+        from lodeslice import verdict as verdicts     # the unmet list's and the report's copy
+        verdicts.record(verdict["gate"], str(verdict.get("cell")), verdict["pass"],
+                        "; ".join(verdict.get("reasons", [])) or "no finding", errors=verdict.get("errors"))
     status = "PASS" if verdict["pass"] else "FAIL"
     line = f"{verdict['gate']} {verdict.get('cell')}: {status}"
     if verdict.get("errors") is not None:

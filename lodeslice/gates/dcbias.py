@@ -81,11 +81,11 @@ def main(argv: list[str] | None = None) -> int:
     for x in fails:
         print("FAIL", x)
     print(f"dcbias gate ({path}):", "FAIL" if fails else "PASS")
-    spread = {"spread_pct": spread_pct(dev)} if dev and not fails else {}
+    spread = {"spread_pct": spread_pct(dev)} if dev else {}
     verdict.record("dcbias", "bias_ref", not fails, "; ".join(fails) or "; ".join(lines[-1:]),
                    view=a.view, report=str(path), deviation_pct=dev, **spread)
     return 1 if fails else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(verdict.run_gate(main, "dcbias", ["bias_ref"]))

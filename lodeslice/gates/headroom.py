@@ -199,5 +199,7 @@ def main(argv: list[str] | None = None) -> int:
     return 1 if fails else 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+if __name__ == "__main__" and "--write-stated" in sys.argv:
+    sys.exit(main())                      # no verdict: prints the measured table
+elif __name__ == "__main__":
+    sys.exit(verdict.run_gate(main, "headroom", ["cml_latch", "bias_ref"]))

@@ -258,4 +258,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(verdict.run_gate(main, "kitcopy", verdict.argv_cells("--cells", [])))

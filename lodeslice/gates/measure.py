@@ -28,7 +28,7 @@ import json
 import sys
 from pathlib import Path
 
-from lodeslice import config
+from lodeslice import config, verdict
 from lodeslice.gates.swing import swing_of
 from lodeslice.sim import bench, runs
 from lodeslice.sim.report import ReportError, load, need, num
@@ -134,11 +134,16 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=None, help="folder (default $(BUILD)/measure)")
     a = ap.parse_args(argv)
     out = a.out or config.BUILD / "measure"
+    for cell in ("bias_ref", "cml_latch"):            # a failed run never leaves old tables behind
+        for ext in ("json", "md"):
+            (out / f"{cell}.{ext}").unlink(missing_ok=True)
     try:
         table = rows(load(a.tran or runs.report_path("tran", a.view), "tran"),
                      load(a.op or runs.report_path("op", a.view), "op"))
     except (ReportError, OSError, TypeError, ValueError) as exc:
         print(f"FAIL measure: {type(exc).__name__}: {exc}")
+        for cell in ("bias_ref", "cml_latch"):
+            verdict.record("measure", cell, False, f"{type(exc).__name__}: {exc}", view=a.view)
         return 1
     out.mkdir(parents=True, exist_ok=True)
     tran = load(a.tran or runs.report_path("tran", a.view), "tran")
@@ -150,9 +155,10 @@ def main(argv: list[str] | None = None) -> int:
         md = markdown(cell, rs, a.view)
         (out / f"{cell}.md").write_text(md)
         print(md)
+        verdict.record("measure", cell, True, f"measured table written to {out / (cell + '.json')}", view=a.view)
     print(f"measure: wrote {out}/<cell>.json and .md")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(verdict.run_gate(main, "measure", ["bias_ref", "cml_latch"]))

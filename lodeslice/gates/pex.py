@@ -244,4 +244,5 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(verdict.run_gate(main, "pex", verdict.argv_cells("--cells", ["bias_ref", "cml_latch"])
+                              + verdict.argv_cells("--arrays", ["column"])))

@@ -26,7 +26,6 @@ from __future__ import annotations
 
 import argparse
 import difflib
-import subprocess
 import sys
 from pathlib import Path
 
@@ -171,7 +170,7 @@ def check_openroad(path: Path, cell: str, size: tuple[int, int]) -> list[str]:
     OpenROAD reads back the block's size and the pin table's directions and uses."""
     try:
         r = orcheck.load([path])
-    except (orcheck.OpenroadError, subprocess.TimeoutExpired) as exc:
+    except orcheck.OpenroadError as exc:
         return [f"OpenROAD load: {exc}"]
     fails = [f"OpenROAD load: {p}" for p in r["problems"]]
     m = r["masters"].get(cell)
@@ -219,5 +218,7 @@ def main(argv: list[str] | None = None) -> int:
     return 0 if ok else 1
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+if __name__ == "__main__" and "--only-compare" in sys.argv:
+    sys.exit(main())                      # no verdict: compares the LEF only
+elif __name__ == "__main__":
+    sys.exit(verdict.run_gate(main, "views", verdict.argv_cells("--cells", [])))

@@ -49,7 +49,7 @@ def load(lefs: list[Path], count_max: int = 100000) -> dict:
         tcl = Path(d) / "load.tcl"
         tcl.write_text(SCRIPT.format(tech=tech, reads="\n".join(f"read_lef {Path(p).resolve()}" for p in lefs)))
         r = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], cwd=d,
-                           capture_output=True, text=True, timeout=300)
+                           capture_output=True, text=True)
     out = r.stdout + r.stderr
     masters: dict[str, dict] = {}
     for line in out.splitlines():

@@ -8,10 +8,10 @@ What it shares with the characterization is the specification's corners and supp
 (lodeslice/config.py) and the bench conditions that define the figures (lodeslice/sim/bench.yaml:
 input swing, edge, load, follower size and current).
 
-    python tests/bench_independent/bench.py --corner typ --view pex [--pex-dir D] --out D
+    python tests/bench_independent/bench.py --corner typ --view pex [--pex-dir D] --out D [--dc-only]
 
-Writes <out>/bench_<corner>.json with the figures of cml_latch and bias_ref and every raw
-measurement. A missing netlist or a failed ngspice run exits 1 (no result); a measurement that
+Writes <out>/bench_<corner>.json with the figures of cml_latch and bias_ref, the headroom
+(Vce, Vbc of every npn13G2) and every raw measurement. A missing netlist or a failed ngspice run exits 1 (no result); a measurement that
 ngspice could not make exits 2, its figure None in the result and its name under "missing".
 
 Bench: cml_latch biased by bias_ref (separate supplies VL, VB, VF at the corner's CML supply;
@@ -41,6 +41,17 @@ Figures:
 * power_mw: latch supply current averaged over 400..4400 ps times the supply;
 * tail_current_ua: the latch's ground-pin current at DC with D=1, CK=1 (a .dc of a dummy source);
   bias_power_mw: bias_ref's supply current at that point times the supply.
+* headroom: at that same DC point (the stated operating point, D=1, CK=1, inputs from the bench's
+  drivers), Vce = V(c) - V(e) and Vbc = V(b) - V(c) of every npn13G2 of cml_latch and bias_ref,
+  each a ``.meas dc ... PARAM`` of the terminal voltages, which are ``.meas dc FIND v(node) AT=0``.
+  Devices are named by the hand-written CDL: each CDL npn13G2 is found in the run netlist by its
+  terminal nets (collector, base, emitter), read by this module from both texts, one to one,
+  never by order; a CDL device with no match, or two with the same nets, is an error.
+
+A device mapping that fails (no one-to-one match) leaves the headroom out, listed under
+"missing" with the reason (exit 2), the other figures still measured.
+``--dc-only`` runs the DC deck alone (the fast corner, where only the tail current and headroom
+are cross-checked): the transient figures are then absent (None) and not listed as missing.
 """
 from __future__ import annotations
 
@@ -80,6 +91,10 @@ AVG_WINDOW_PS = (400, 4400)
 
 class BenchError(RuntimeError):
     pass
+
+
+class MappingError(BenchError):
+    """The CDL's npn13G2 cannot be found one to one in the run netlist by terminal nets."""
 
 
 # ---- netlists ------------------------------------------------------------------------------
@@ -156,6 +171,11 @@ def cell_text(cell: str, view: str, pex_dir: Path | None) -> str:
 def instance(inst: str, cell: str, ports: list[str], conn: dict[str, str], prefix: str) -> str:
     """X line connecting by port name; a port the CDL lacks must be a CDL internal net
     (klayout-pex makes labelled internal nets ports) and gets a node of its own."""
+    return f"X{inst} " + " ".join(port_nodes(cell, ports, conn, prefix)) + f" {cell}"
+
+
+def port_nodes(cell: str, ports: list[str], conn: dict[str, str], prefix: str) -> list[str]:
+    """The bench node of each port of the prepared subcircuit, in port order."""
     cdl = REPO / "cells" / cell / f"{cell}.cdl"
     cdl_ports = {p.lower() for p in cdlports.subckt_ports(cdl, cell)}
     cdl_nets = {n.lower() for n in cdlports.subckt_nets(cdl, cell)}
@@ -175,7 +195,72 @@ def instance(inst: str, cell: str, ports: list[str], conn: dict[str, str], prefi
         raise BenchError(f"{cell}: netlist lacks ports {missing}")
     if cdl_ports - seen:
         raise BenchError(f"{cell}: netlist lacks CDL ports {sorted(cdl_ports - seen)}")
-    return f"X{inst} " + " ".join(nodes) + f" {cell}"
+    return nodes
+
+
+# ---- npn13G2 devices, named by the CDL, found in the run netlist by terminal nets ------------
+
+NPN = "npn13g2"
+_SAFE_NET = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+def npns(body: list[str], where: str) -> list[tuple[str, tuple[str, str, str]]]:
+    """(name, (c, b, e)) of each npn13G2 line of a subcircuit body: nodes are the tokens between
+    the device name and the model (the token before the first name=value); npn13G2's node order
+    is c, b, e, substrate. Net names are compared case-blind, GND as 'gnd'."""
+    out = []
+    for s in body:
+        f = s.split()
+        if not f or f[0].startswith("*") or f[0].startswith("."):
+            continue
+        eq = next((i for i, t in enumerate(f) if "=" in t), len(f))
+        if eq < 2 or f[eq - 1].lower() != NPN:
+            continue
+        nodes = f[1:eq - 1]
+        if len(nodes) != 4:
+            raise BenchError(f"{where}: {f[0]} has {len(nodes)} nodes, npn13G2 has 4 (c b e s)")
+        out.append((f[0], (nodes[0].lower(), nodes[1].lower(), nodes[2].lower())))
+    return out
+
+
+def device_map(cell: str, view: str, pex_dir: Path | None) -> dict[str, dict]:
+    """{CDL device name: {"instance": name in the run netlist, "nets": {c, b, e}}}: each npn13G2
+    of the CDL found in the view's netlist by its (c, b, e) nets, one to one."""
+    cdl_path = REPO / "cells" / cell / f"{cell}.cdl"
+    if not cdl_path.is_file():
+        raise BenchError(f"missing CDL {cdl_path}")
+    ref = npns(subckt(cdl_path.read_text(), cell)[1], f"{cell} CDL")
+    run = npns(subckt(cell_text(cell, view, pex_dir), cell)[1], f"{cell} {view} netlist")
+    if not ref:
+        raise MappingError(f"{cell}: no npn13G2 in its CDL")
+    if len(ref) != len(run):
+        raise MappingError(f"{cell}: {len(run)} npn13G2 in the {view} netlist, {len(ref)} in the CDL")
+    by_nets: dict[tuple, list[str]] = {}
+    for name, nets in run:
+        by_nets.setdefault(nets, []).append(name)
+    out = {}
+    for name, nets in ref:
+        hits = by_nets.get(nets, [])
+        if len(hits) != 1:
+            raise MappingError(f"{cell}: CDL device {name} (c, b, e = {nets}) matches {len(hits)} "
+                             f"npn13G2 of the {view} netlist {hits}, expected exactly one")
+        if any(not _SAFE_NET.match(n) for n in nets):
+            raise MappingError(f"{cell}: device {name} has a net name ngspice cannot address: {nets}")
+        out[name] = {"instance": hits[0], "nets": dict(zip(("c", "b", "e"), nets))}
+    if len({v["instance"] for v in out.values()}) != len(out):
+        raise MappingError(f"{cell}: two CDL devices map to one netlist device")
+    return out
+
+
+def node_of(net: str, ports: list[str], nodes: list[str], inst: str) -> str:
+    """The bench node of a subcircuit net: a port's node, else ngspice's x<inst>.<net>."""
+    net = "cellgnd" if net.lower() == "gnd" else net.lower()
+    by_port = {p.lower(): n for p, n in zip(ports, nodes)}
+    return by_port.get(net, f"x{inst.lower()}.{net}")
+
+
+def meas_name(q: str, cell: str, dev: str) -> str:
+    return f"h{q}_{cell}_{dev}".lower()
 
 
 # ---- stimulus --------------------------------------------------------------------------------
@@ -257,6 +342,43 @@ def header(corner: str) -> list[str]:
             f".temp {c['temp_c']}", ".options savecurrents=0"]
 
 
+LCONN = {"d": "d", "db": "db", "ck": "ck", "ckb": "ckb", "q": "q", "qb": "qb", "vb": "vbias",
+         "vcc": "vccl", "gnd": "gndl"}
+BCONN = {"vcc": "vccb", "vb": "vbias", "gnd": "gndb"}
+INSTANCES = {LATCH: ("LATCH", LCONN, "l"), BIAS: ("BIAS", BCONN, "b")}
+
+
+def headroom_nodes(view: str, pex_dir: Path | None) -> dict[str, dict]:
+    """{cell: {CDL device: {"instance", "nets", "nodes": {c, b, e} bench nodes}}}."""
+    out = {}
+    for cell, (inst, conn, prefix) in INSTANCES.items():
+        ports, _ = prepare(cell_text(cell, view, pex_dir), cell)
+        nodes = port_nodes(cell, ports, conn, prefix)
+        devs = device_map(cell, view, pex_dir)
+        for d in devs.values():
+            d["nodes"] = {t: node_of(n, ports, nodes, inst) for t, n in d["nets"].items()}
+        out[cell] = devs
+    return out
+
+
+def headroom_meas(hn: dict[str, dict]) -> tuple[list[str], list[str], list[str]]:
+    """(.save vectors, .meas dc lines, measurement names) of every device's Vce and Vbc."""
+    save, meas, names = set(), [], []
+    for cell, devs in hn.items():
+        for dev, d in devs.items():
+            v = {}
+            for t in ("c", "b", "e"):
+                n = meas_name(f"v{t}", cell, dev)
+                save.add(f"v({d['nodes'][t]})")
+                meas.append(f".meas dc {n} FIND v({d['nodes'][t]}) AT=0")
+                v[t] = n
+                names.append(n)
+            meas.append(f".meas dc {meas_name('vce', cell, dev)} PARAM='{v['c']}-{v['e']}'")
+            meas.append(f".meas dc {meas_name('vbc', cell, dev)} PARAM='{v['b']}-{v['c']}'")
+            names += [meas_name("vce", cell, dev), meas_name("vbc", cell, dev)]
+    return sorted(save), meas, names
+
+
 def circuit(corner: str, view: str, pex_dir: Path | None, dc: bool) -> list[str]:
     vcc = config.cml_supply(corner)
     k = conditions()
@@ -271,9 +393,7 @@ def circuit(corner: str, view: str, pex_dir: Path | None, dc: bool) -> list[str]
         e = k["edge_ps"]
         src = {"D": pwl(D_EDGES, 0, hi, lo, e), "DB": pwl([(t, 1 - b) for t, b in D_EDGES], 1, hi, lo, e),
                "CKI": pwl(CK_EDGES, 1, hi, lo, e), "CKBI": pwl([(t, 1 - b) for t, b in CK_EDGES], 0, hi, lo, e)}
-    lconn = {"d": "d", "db": "db", "ck": "ck", "ckb": "ckb", "q": "q", "qb": "qb", "vb": "vbias",
-             "vcc": "vccl", "gnd": "gndl"}
-    bconn = {"vcc": "vccb", "vb": "vbias", "gnd": "gndb"}
+    lconn, bconn = LCONN, BCONN
     return [
         btext, ltext,
         f"VL vccl 0 DC {vcc}", f"VB vccb 0 DC {vcc}", f"VF vccf 0 DC {vcc}",
@@ -295,11 +415,13 @@ def tran_deck(corner: str, view: str, pex_dir: Path | None) -> str:
         f".tran 1p {STOP_PS}p 0 1p", *meas_block(), ".end", ""])
 
 
-def dc_deck(corner: str, view: str, pex_dir: Path | None) -> str:
+def dc_deck(corner: str, view: str, pex_dir: Path | None, hn: dict | None = None) -> str:
+    save, hmeas, _ = headroom_meas(hn if hn is not None else headroom_nodes(view, pex_dir))
     return "\n".join(header(corner) + circuit(corner, view, pex_dir, dc=True) + [
-        "VDUM ndum 0 DC 0", "RDUM ndum 0 1k", ".save i(vgl) i(vl) i(vb) i(vgb)", ".dc VDUM -1 1 1",
+        "VDUM ndum 0 DC 0", "RDUM ndum 0 1k", ".save i(vgl) i(vl) i(vb) i(vgb) " + " ".join(save),
+        ".dc VDUM -1 1 1",
         ".meas dc i_gl FIND i(vgl) AT=0", ".meas dc i_vl FIND i(vl) AT=0",
-        ".meas dc i_vb FIND i(vb) AT=0", ".meas dc i_gb FIND i(vgb) AT=0", ".end", ""])
+        ".meas dc i_vb FIND i(vb) AT=0", ".meas dc i_gb FIND i(vgb) AT=0", *hmeas, ".end", ""])
 
 
 # ---- running ---------------------------------------------------------------------------------
@@ -322,7 +444,11 @@ def run_deck(text: str, folder: Path, names: list[str]) -> dict[str, float]:
         raise BenchError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     kit = config.kit_dir()
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    init = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise BenchError(f"missing the kit's .spiceinit {init}")
+    # the kit's start-up script, then one thread for this run
+    (folder / ".spiceinit").write_text(init.read_text().rstrip("\n") + "\nset num_threads=1\n")
     deck = folder / "deck.cir"
     deck.write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(config.pdk_root()), OMP_NUM_THREADS="1")
@@ -363,23 +489,45 @@ def figures(tr: dict[str, float], dc: dict[str, float], vcc: float) -> dict:
     }
 
 
-def run(corner: str, view: str, pex_dir: Path | None, out: Path) -> dict:
-    """Both decks of one corner. Writes bench_<corner>.json even when some measurements are
-    missing (their figures None, listed under "missing"): the gate fails those figures and
-    still reads the others (a negative differential swing says why a D->Q crossing was not
-    found, for instance)."""
+def headroom_figures(dc: dict[str, float], hn: dict[str, dict]) -> dict:
+    """{cell: {device: {vce, vbc (V; None if not measured), instance, nets}}}."""
+    out: dict = {}
+    for cell, devs in hn.items():
+        for dev, d in devs.items():
+            out.setdefault(cell, {})[dev] = {
+                "vce": dc.get(meas_name("vce", cell, dev)), "vbc": dc.get(meas_name("vbc", cell, dev)),
+                "instance": d["instance"], "nets": d["nets"], "nodes": d["nodes"]}
+    return out
+
+
+def run(corner: str, view: str, pex_dir: Path | None, out: Path, dc_only: bool = False) -> dict:
+    """Both decks of one corner (the DC deck alone with ``dc_only``). Writes bench_<corner>.json
+    even when some measurements are missing (their figures None, listed under "missing"): the
+    gate fails those figures and still reads the others (a negative differential swing says why
+    a D->Q crossing was not found, for instance)."""
     vcc = config.cml_supply(corner)
     missing: list[str] = []
-    meas = {}
-    for kind, text, names in (("tran", tran_deck(corner, view, pex_dir), TRAN_NAMES),
-                              ("dc", dc_deck(corner, view, pex_dir), DC_NAMES)):
+    try:
+        hn = headroom_nodes(view, pex_dir)
+    except MappingError as exc:
+        # the devices cannot be named (a CDL device has no one match in the netlist): no
+        # headroom figures, listed as missing; the other figures are still measured
+        hn = {}
+        missing.append(f"headroom: {exc}")
+    _, _, hnames = headroom_meas(hn)
+    meas = {"tran": {}}
+    decks = [] if dc_only else [("tran", tran_deck(corner, view, pex_dir), TRAN_NAMES)]
+    decks.append(("dc", dc_deck(corner, view, pex_dir, hn), DC_NAMES + hnames))
+    for kind, text, names in decks:
         try:
             meas[kind] = run_deck(text, out / f"{kind}_{corner}", names)
         except MissingMeasurements as exc:
             meas[kind] = exc.got
             missing += [f"{kind}:{n}" for n in exc.missing]
     res = {"corner": corner, "view": view, "vcc_v": vcc, "missing": missing,
-           "figures": figures(meas["tran"], meas["dc"], vcc), "meas": meas}
+           "decks": [k for k, _, _ in decks],
+           "figures": figures(meas["tran"], meas["dc"], vcc),
+           "headroom": headroom_figures(meas["dc"], hn), "meas": meas}
     (out / f"bench_{corner}.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     return res
 
@@ -390,10 +538,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--view", choices=["pex", "pre"], default="pex")
     ap.add_argument("--pex-dir", type=Path, default=config.BUILD / "pex")
     ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--dc-only", action="store_true",
+                    help="run the DC deck alone (tail current, bias power, headroom)")
     a = ap.parse_args(argv)
     try:
         a.out.mkdir(parents=True, exist_ok=True)
-        r = run(a.corner, a.view, a.pex_dir, a.out)
+        r = run(a.corner, a.view, a.pex_dir, a.out, a.dc_only)
     except (BenchError, config.ConfigError, cdlports.CdlError, KeyError) as exc:
         print(f"bench_independent: error: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1

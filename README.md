@@ -9,7 +9,7 @@ shared specification by `make spec`; cite it by section).
 ## Two commands
 
 On a fresh machine of the project's kind (the process kit under `$PDK_ROOT`, ngspice 45, KLayout,
-Icarus Verilog and OpenROAD on `PATH`, a Python 3.12 from pyenv), these do all set-up:
+Icarus Verilog, OpenROAD and Yosys on `PATH`, a Python 3.12 from pyenv), these do all set-up:
 
     make          # builds the Python 3.12 environment, then builds and signs off every built slice
     make test     # the same sign-off, then the test suite (planted faults, garbled inputs, limits)

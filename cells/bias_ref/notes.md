@@ -12,5 +12,5 @@ What was chosen here (inferred, not fixed by any source):
   which offsets most of the thermal voltage's rise with temperature.
 - A ground offset between bias_ref and a tail shifts that tail's current by offset / RE (about 1 %
   per 0.5 mV): GND is a wide rail through the column.
-- Pre-layout probe (ngspice 45, not a gate): tail current 500 uA typ, 511 uA slow, 490 uA fast
-  (bench in /tmp, not kept); the gates judge the extracted netlist only.
+- Measured figures (tail current per corner, its spread, power) are in `measured.md` and in
+  reports/column-core.md, each with the run that made it; the gates judge the extracted netlist only.

@@ -7,11 +7,12 @@ section 2 (headroom: Vce at most `headroom.vce_max_v`, base-collector forward bi
 What was chosen here (inferred, not fixed by any source):
 - Series gating in three levels: data pair QD1/QD2 and cross-coupled pair QX1/QX2 on the rppd loads
   RL1/RL2; clock pair QC1/QC2 one Vbe lower; tail QT (Nx=4) over RE, its base on VB from `bias_ref`.
-- Swing about 240 mV single-ended at typ: the on device's base-collector forward bias equals the
-  swing, and the slow corner raises the swing with the load resistance (rppd +11 %), so 250 mV at typ
-  would leave only a few mV of margin to 0.30 V at slow.
+- Swing: the on device's base-collector forward bias equals the single-ended swing, and the slow
+  corner raises the swing with the load resistance (the kit's res_wcs section raises rppd's sheet
+  resistance from 260 to 286 ohm/sq), so the loads are sized for a swing below 250 mV at typ; the
+  measured swing and each device's Vbc are in `measured.md` and reports/column-core.md.
 - The clock inputs are taken at level 2: the slice that drives them (a buffer with emitter-follower
   outputs) shifts them down one Vbe. The benches drive them through their own emitter followers.
-- CML supply 2.5 V (template): the tail's Vce stays near 0.7–0.9 V and its base-collector junction
-  near zero at every corner; the off clock device sees the largest Vce, about 1.1 V at fast.
+- CML supply 2.5 V (template): every device's Vce and Vbc at typ, slow and fast are stated in the
+  template and read back from the extracted operating point (reports/column-core.md, headroom).
 - The tail emitter net is named NTE, not NE: ngspice reads `ne` as an operator in expressions.

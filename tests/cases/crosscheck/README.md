@@ -3,8 +3,11 @@
 Written by `make_fixtures.py` beside this file from the characterization's own pre-layout output
 (`python -m lodeslice.sim.runs tran|op --view pre`, then `python -m lodeslice.gates.measure
 --view pre`); rerun it after the CDL, the bench conditions (`lodeslice/sim/bench.yaml`) or the
-measurement change. Each folder holds `measure/cml_latch.json`, `measure/bias_ref.json` and
-`sim/pre/tran.json` (cut down to the D->Q and CK->Q events).
+measurement change. Each folder holds `measure/cml_latch.json`, `measure/bias_ref.json`,
+`sim/pre/tran.json` (cut down to the D->Q and CK->Q events), `sim/pre/op.json` (the operating
+point the headroom gate reads, typ/slow/fast) and `verdicts/dcbias/bias_ref.json` (the dcbias
+gate's verdict: `deviation_pct` per corner, `spread_pct`). The same script writes the headroom and
+DC-test faults into `../crosscheck_headroom/` (its README lists them).
 
 | folder | planted change | must |
 |---|---|---|
@@ -37,3 +40,13 @@ measurement change. Each folder holds `measure/cml_latch.json`, `measure/bias_re
 `$(BUILD)/sim/<view>/tran.json`: `{"view": ..., "corners": {<corner>: {"d_to_q": [{"delay_s":
 s, ...}], "ck_to_q": [...]}}}` (the characterization's transitions; the gate checks that
 `delay_ps` and `ck_to_q_ps` are their largest).
+
+`$(BUILD)/sim/<view>/op.json` (lodeslice/sim/runs.py op): `{"kind": "op", "view": ..., "corners":
+{<typ|slow|fast>: {"devices": {<cell>: {<CDL device>: {"v": {"c": V, "b": V, "e": V}, ...}}}}}}`;
+the gate takes Vce = c - e and Vbc = b - c, as the headroom gate does, for every npn13G2 of both
+CDLs, and fails a missing or extra device or corner.
+
+`<verdicts>/dcbias/bias_ref.json` (lodeslice/gates/dcbias.py): `{"gate": "dcbias", "cell":
+"bias_ref", "view": ..., "deviation_pct": {<corner>: percent}, "spread_pct": percent}`; the gate
+compares each deviation with (I_bench - I_stated) / I_stated x 100 (I_stated from
+cells/bias_ref/stated.yaml) and spread_pct with the largest |bench deviation|.
