@@ -211,3 +211,19 @@ def test_truncated_kit_gds(tmp_path):
 def test_no_cells(tmp_path):
     r = gate(tmp_path, [" "])
     assert r.returncode == 1
+
+
+@pytest.mark.parametrize("order", [("cml_latch", "bias_ref"), ("bias_ref", "cml_latch")])
+def test_one_slice_a_copy_the_other_not(tmp_path, real_gds, order):
+    """Over several cells, the one copy fails and the other passes, in either order; each verdict
+    says so for its own cell."""
+    import shutil
+    shutil.copy(real_gds / "bias_ref.gds", tmp_path / "bias_ref.gds")
+    copy_case(tmp_path / "cml_latch.gds", "cml_latch")
+    v = tmp_path / "verdicts"
+    env = dict(os.environ, LODE_VERDICTS=str(v))
+    r = gate(tmp_path, list(order), env=env)
+    assert r.returncode == 1
+    assert f"FAIL cml_latch: equals kit cell {KIT_CELL}" in r.stdout and "PASS bias_ref" in r.stdout
+    assert json.loads((v / "kitcopy" / "cml_latch.json").read_text())["pass"] is False
+    assert json.loads((v / "kitcopy" / "bias_ref.json").read_text())["pass"] is True
