@@ -39,7 +39,11 @@ def _json(path: Path) -> dict:
 
 
 def _run(r: dict) -> str:
-    return f"`{r['command']}` at {r['git_commit'][:12]}{'+dirty' if r['git_commit'].endswith('+dirty') else ''}, {r['date']}"
+    """`command` at commit (with +dirty where the work tree differed from it), date; paths inside
+    the project are written relative to it."""
+    commit = str(r.get("git_commit", "commit unknown"))
+    cmd = str(r.get("command", "command unknown")).replace(str(config.REPO) + "/", "")
+    return f"`{cmd}` at {commit[:12]}{'+dirty' if commit.endswith('+dirty') else ''}, {r.get('date', 'date unknown')}"
 
 
 def template_section() -> list[str]:
@@ -70,7 +74,7 @@ def signoff_section(build: Path) -> list[str]:
            "| gate | " + " | ".join(cells) + " | run |", "|---|" + "---|" * (len(cells) + 1)]
     bad = []
     for g, applies in APPLIES.items():
-        row, runs = [], set()
+        row, runs = [], {}
         for c in cells:
             if c not in applies:
                 row.append("—")
@@ -81,8 +85,9 @@ def signoff_section(build: Path) -> list[str]:
                 continue
             row.append("pass")
             r = v.get("run") or {}
-            runs.add(f"`{r.get('command')}` at {str(r.get('git_commit'))[:12]}, {r.get('date')}")
-        out.append(f"| {g} | " + " | ".join(row) + " | " + "; ".join(sorted(runs)) + " |")
+            key = (r.get("command"), r.get("git_commit"))        # one gate run, several cells
+            runs[key] = max(r, runs.get(key, r), key=lambda x: str(x.get("date")))
+        out.append(f"| {g} | " + " | ".join(row) + " | " + "; ".join(sorted(_run(r) for r in runs.values())) + " |")
     if bad:
         raise ReportInputError("sign-off is not complete: " + "; ".join(bad))
     out += ["", "— : the gate does not apply to that cell (the unmet list names what is not built).", ""]
