@@ -23,18 +23,18 @@ From `make signoff` in this build (each gate's verdict under the build folder; r
 
 | gate | bias_ref | cml_latch | column | run |
 |---|---|---|---|---|
-| drc | pass | pass | pass | `python -m lodeslice.gates.drc --gds /work/main/build/gds/bias_ref.gds --top bias_ref --out /work/main/build/drc/bias_ref` at d0095d06aec8, 2026-12-17T09:45:25+00:00; `python -m lodeslice.gates.drc --gds /work/main/build/gds/cml_latch.gds --top cml_latch --out /work/main/build/drc/cml_latch` at d0095d06aec8, 2026-12-17T09:45:05+00:00; `python -m lodeslice.gates.drc --gds /work/main/build/gds/column.gds --top column --out /work/main/build/drc/column` at d0095d06aec8, 2026-12-17T09:45:42+00:00 |
-| lvs | pass | pass | pass | `python -m lodeslice.gates.lvs --gds /work/main/build/gds/bias_ref.gds --cdl cells/bias_ref/bias_ref.cdl --top bias_ref --out /work/main/build/lvs/bias_ref` at d0095d06aec8, 2026-12-17T09:46:06+00:00; `python -m lodeslice.gates.lvs --gds /work/main/build/gds/cml_latch.gds --cdl cells/cml_latch/cml_latch.cdl --top cml_latch --out /work/main/build/lvs/cml_latch` at d0095d06aec8, 2026-12-17T09:45:54+00:00; `python -m lodeslice.gates.lvs --gds /work/main/build/gds/column.gds --cdl cells/column/column.cdl --top column --out /work/main/build/lvs/column` at d0095d06aec8, 2026-12-17T09:46:20+00:00 |
-| pex | pass | pass | pass | `python -m lodeslice.gates.pex --cells cml_latch,bias_ref --arrays column` at d0095d06aec8, 2026-12-17T09:48:54+00:00; `python -m lodeslice.gates.pex --cells cml_latch,bias_ref --arrays column` at d0095d06aec8, 2026-12-17T09:49:02+00:00; `python -m lodeslice.gates.pex --cells cml_latch,bias_ref --arrays column` at d0095d06aec8, 2026-12-17T09:49:38+00:00 |
-| coldc | — | — | pass | `python -m lodeslice.gates.coldc` at d0095d06aec8, 2026-12-17T09:47:26+00:00 |
-| function | — | pass | — | `python -m lodeslice.gates.function --view pex` at d0095d06aec8, 2026-12-17T09:47:33+00:00 |
-| swing | — | pass | — | `python -m lodeslice.gates.swing --view pex` at d0095d06aec8, 2026-12-17T09:47:34+00:00 |
-| dcbias | pass | — | — | `python -m lodeslice.gates.dcbias --view pex` at d0095d06aec8, 2026-12-17T09:47:44+00:00 |
-| headroom | pass | pass | — | `python -m lodeslice.gates.headroom --view pex` at d0095d06aec8, 2026-12-17T09:47:36+00:00 |
-| measure | pass | pass | — | `python -m lodeslice.gates.measure --view pex` at d0095d06aec8, 2026-12-17T09:47:43+00:00 |
-| views | pass | pass | — | `python -m lodeslice.gates.views --cells cml_latch bias_ref --gds-dir /work/main/build/gds --lef-out /work/main/build/lef --out /work/main/build/views` at d0095d06aec8, 2026-12-17T09:47:38+00:00 |
-| kitcopy | pass | pass | pass | `python -m lodeslice.gates.kitcopy --cells cml_latch bias_ref column --gds-dir /work/main/build/gds --out /work/main/build/kitcopy` at d0095d06aec8, 2026-12-17T09:47:42+00:00 |
-| crosscheck | pass | pass | — | `python -m lodeslice.gates.crosscheck --measure-dir /work/main/build/measure --sim-dir /work/main/build/sim --pex-dir /work/main/build/pex --out /work/main/build/crosscheck` at d0095d06aec8, 2026-12-17T09:47:48+00:00 |
+| drc | pass | pass | pass | `python -m lodeslice.gates.drc --gds build/gds/bias_ref.gds --top bias_ref --out build/drc/bias_ref` at 1f782f07e874, 2026-12-17T10:23:50+00:00; `python -m lodeslice.gates.drc --gds build/gds/cml_latch.gds --top cml_latch --out build/drc/cml_latch` at 1f782f07e874, 2026-12-17T10:23:34+00:00; `python -m lodeslice.gates.drc --gds build/gds/column.gds --top column --out build/drc/column` at 1f782f07e874, 2026-12-17T10:24:07+00:00 |
+| lvs | pass | pass | pass | `python -m lodeslice.gates.lvs --gds build/gds/bias_ref.gds --cdl cells/bias_ref/bias_ref.cdl --top bias_ref --out build/lvs/bias_ref` at 1f782f07e874, 2026-12-17T10:24:32+00:00; `python -m lodeslice.gates.lvs --gds build/gds/cml_latch.gds --cdl cells/cml_latch/cml_latch.cdl --top cml_latch --out build/lvs/cml_latch` at 1f782f07e874, 2026-12-17T10:24:19+00:00; `python -m lodeslice.gates.lvs --gds build/gds/column.gds --cdl cells/column/column.cdl --top column --out build/lvs/column` at 1f782f07e874, 2026-12-17T10:24:44+00:00 |
+| pex | pass | pass | pass | `python -m lodeslice.gates.pex --cells cml_latch,bias_ref --arrays column` at 1f782f07e874, 2026-12-17T10:25:45+00:00 |
+| coldc | — | — | pass | `python -m lodeslice.gates.coldc` at 1f782f07e874, 2026-12-17T10:25:50+00:00 |
+| function | — | pass | — | `python -m lodeslice.gates.function --view pex` at 1f782f07e874, 2026-12-17T10:25:57+00:00 |
+| swing | — | pass | — | `python -m lodeslice.gates.swing --view pex` at 1f782f07e874, 2026-12-17T10:25:58+00:00 |
+| dcbias | pass | — | — | `python -m lodeslice.gates.dcbias --view pex` at 1f782f07e874, 2026-12-17T10:26:08+00:00 |
+| headroom | pass | pass | — | `python -m lodeslice.gates.headroom --view pex` at 1f782f07e874, 2026-12-17T10:26:00+00:00 |
+| measure | pass | pass | — | `python -m lodeslice.gates.measure --view pex` at 1f782f07e874, 2026-12-17T10:26:08+00:00 |
+| views | pass | pass | — | `python -m lodeslice.gates.views --cells cml_latch bias_ref --gds-dir build/gds --lef-out build/lef --out build/views` at 1f782f07e874, 2026-12-17T10:26:02+00:00 |
+| kitcopy | pass | pass | pass | `python -m lodeslice.gates.kitcopy --cells cml_latch bias_ref column --gds-dir build/gds --out build/kitcopy` at 1f782f07e874, 2026-12-17T10:26:07+00:00 |
+| crosscheck | pass | pass | — | `python -m lodeslice.gates.crosscheck --measure-dir build/measure --sim-dir build/sim --pex-dir build/pex --out build/crosscheck` at 1f782f07e874, 2026-12-17T10:26:12+00:00 |
 
 — : the gate does not apply to that cell (the unmet list names what is not built).
 
@@ -44,8 +44,8 @@ From `make signoff` in this build (each gate's verdict under the build folder; r
 
 | swing_se_mv | swing_diff_mv | tail_current_ua | delay_ps | max_toggle_ghz | power_mw | corner | run |
 |---|---|---|---|---|---|---|---|
-| n/a: no logic | n/a: no logic | 498.74 | n/a: no logic | n/a: no logic | 1.31 | typ | op: `python -m lodeslice.sim.runs op --view pex` at d0095d06aec8 2026-12-17T09:47:34+00:00 |
-| n/a: no logic | n/a: no logic | 512.26 | n/a: no logic | n/a: no logic | 0.9486 | slow | op: `python -m lodeslice.sim.runs op --view pex` at d0095d06aec8 2026-12-17T09:47:34+00:00 |
+| n/a: no logic | n/a: no logic | 498.74 | n/a: no logic | n/a: no logic | 1.31 | typ | op: `python -m lodeslice.sim.runs op --view pex` at 1f782f07e874 2026-12-17T10:25:58+00:00 |
+| n/a: no logic | n/a: no logic | 512.26 | n/a: no logic | n/a: no logic | 0.9486 | slow | op: `python -m lodeslice.sim.runs op --view pex` at 1f782f07e874 2026-12-17T10:25:58+00:00 |
 
 delay_ps: D->Q, largest over the sequence's transparent transitions; ck_to_q_ps: CK->Q, largest; max_toggle_ghz needs cml_div2 (not built).
 
@@ -53,14 +53,14 @@ delay_ps: D->Q, largest over the sequence's transparent transitions; ck_to_q_ps:
 
 | swing_se_mv | swing_diff_mv | tail_current_ua | delay_ps | max_toggle_ghz | power_mw | corner | ck_to_q_ps | run |
 |---|---|---|---|---|---|---|---|---|
-| 237.4 | 474.94 | 498.74 | 7.84 | not built: needs cml_div2 | 1.2424 | typ | 10.31 | tran: `python -m lodeslice.sim.runs tran --view pex` at d0095d06aec8 2026-12-17T09:47:27+00:00; op: `python -m lodeslice.sim.runs op --view pex` at d0095d06aec8 2026-12-17T09:47:34+00:00 |
-| 261.41 | 522.96 | 512.26 | 9.76 | not built: needs cml_div2 | 1.1406 | slow | 13.57 | tran: `python -m lodeslice.sim.runs tran --view pex` at d0095d06aec8 2026-12-17T09:47:27+00:00; op: `python -m lodeslice.sim.runs op --view pex` at d0095d06aec8 2026-12-17T09:47:34+00:00 |
+| 237.4 | 474.94 | 498.74 | 7.84 | not built: needs cml_div2 | 1.2424 | typ | 10.31 | tran: `python -m lodeslice.sim.runs tran --view pex` at 1f782f07e874 2026-12-17T10:25:50+00:00; op: `python -m lodeslice.sim.runs op --view pex` at 1f782f07e874 2026-12-17T10:25:58+00:00 |
+| 261.41 | 522.96 | 512.26 | 9.76 | not built: needs cml_div2 | 1.1406 | slow | 13.57 | tran: `python -m lodeslice.sim.runs tran --view pex` at 1f782f07e874 2026-12-17T10:25:50+00:00; op: `python -m lodeslice.sim.runs op --view pex` at 1f782f07e874 2026-12-17T10:25:58+00:00 |
 
 delay_ps: D->Q, largest over the sequence's transparent transitions; ck_to_q_ps: CK->Q, largest; max_toggle_ghz needs cml_div2 (not built).
 
 ## Headroom (extracted operating point)
 
-Run: `python -m lodeslice.sim.runs op --view pex` at d0095d06aec8+dirty, 2026-12-17T09:49:41+00:00. Operating point: D=1, CK=1 (latch transparent, QD1, QX2 side: D high), inputs from the bench's drivers.
+Run: `python -m lodeslice.sim.runs op --view pex` at 1f782f07e874, 2026-12-17T10:25:58+00:00. Operating point: D=1, CK=1 (latch transparent, QD1, QX2 side: D high), inputs from the bench's drivers.
 Limits (lode-slice specification, section 2): Vce at most 1.4 V, Vbc at most 0.3 V; stated and measured agree within 0.025 V.
 
 | cell | device | corner | Vce stated | Vce measured | Vbc stated | Vbc measured |
@@ -92,7 +92,7 @@ Limits (lode-slice specification, section 2): Vce at most 1.4 V, Vbc at most 0.3
 
 ## bias_ref DC test
 
-Run: `python -m lodeslice.sim.runs op --view pex` at d0095d06aec8+dirty, 2026-12-17T09:49:41+00:00. Deviation of the tail current from the stated value (cells/bias_ref/stated.yaml), limit 10 % (lode-slice specification, section 8):
+Run: `python -m lodeslice.sim.runs op --view pex` at 1f782f07e874, 2026-12-17T10:25:58+00:00. Deviation of the tail current from the stated value (cells/bias_ref/stated.yaml), limit 10 % (lode-slice specification, section 8):
 
 | corner | deviation |
 |---|---|
