@@ -67,3 +67,61 @@ def run_in(copy: Path, args: list[str]) -> subprocess.CompletedProcess:
     """Run a command in the copy with its own build folder."""
     env = dict(os.environ, LODE_BUILD=str(Path(copy) / "build"), PYTHONPATH=str(copy))
     return subprocess.run(args, cwd=copy, env=env, capture_output=True, text=True)
+
+
+# ---- helpers shared by the gates' tests ---------------------------------------------------------
+
+def gate_env(root: Path) -> dict:
+    """Environment for a gate run in ``root`` (the project or a copy), with its own build folder."""
+    return dict(os.environ, PYTHONPATH=str(root), LODE_BUILD=str(Path(root) / "build"))
+
+
+def read_verdict(out: Path) -> dict:
+    p = Path(out) / "verdict.json"
+    assert p.is_file(), f"the gate wrote no verdict in {out}"
+    import json
+    return json.loads(p.read_text())
+
+
+def cut_mid_line(src: Path, dst: Path, marker: str | None = None) -> None:
+    """Copy ``src`` to ``dst`` cut in the middle of a line: the line holding ``marker`` (the last
+    such), or the line at the middle of the file."""
+    text = Path(src).read_text()
+    if marker is not None:
+        cut = text.rindex(marker) + len(marker) // 2
+    else:
+        cut = len(text) // 2
+        while text[cut - 1] == "\n" or text[cut] == "\n":
+            cut += 1
+    Path(dst).write_text(text[:cut])
+    assert not Path(dst).read_text().endswith("\n")
+
+
+def makefile_vars(*names: str) -> dict[str, list[str]]:
+    """The words of each named variable of the main Makefile (CELLS, ARRAYS, ...)."""
+    import re
+    text = (REPO / "Makefile").read_text()
+    out = {}
+    for name in names:
+        m = re.search(rf"^{name}\s*:?=\s*(.*)$", text, re.M)
+        assert m, f"the Makefile defines no {name}"
+        out[name] = m.group(1).split("#")[0].split()
+    return out
+
+
+def fault_ids(gate: str) -> list[str]:
+    """Every patch of tests/faults/<gate>/ and every fault the specification lists for the gate (a
+    listed fault without a patch then fails its test: it is not silently skipped)."""
+    import yaml
+    spec = yaml.safe_load((REPO / "spec" / "spec.yaml").read_text())
+    listed = {f["id"] for f in spec["faults"] if f["gate"] == gate}
+    on_disk = {p.stem for p in (FAULTS / gate).glob("*.patch")}
+    return sorted(on_disk | listed)
+
+
+def build_gds(root: Path) -> subprocess.CompletedProcess:
+    """Build every layout of the project (or copy) at ``root`` into its build/gds."""
+    import sys
+    out = Path(root) / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    return run_in(root, [sys.executable, "-m", "lodeslice.layout", "--out", str(out)])

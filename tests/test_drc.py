@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -34,19 +33,9 @@ WORKERS = 2          # heavy jobs at once
 
 # ---- helpers ----------------------------------------------------------------------------------
 
-def _env(root: Path) -> dict:
-    return dict(os.environ, PYTHONPATH=str(root), LODE_BUILD=str(root / "build"))
-
-
 def drc(args: list[str], root: Path = REPO) -> subprocess.CompletedProcess:
-    return subprocess.run([PY, "-m", "lodeslice.gates.drc", *args], cwd=root, env=_env(root),
+    return subprocess.run([PY, "-m", "lodeslice.gates.drc", *args], cwd=root, env=faultkit.gate_env(root),
                           capture_output=True, text=True)
-
-
-def verdict(out: Path) -> dict:
-    p = Path(out) / "verdict.json"
-    assert p.is_file(), f"the gate wrote no verdict in {out}"
-    return json.loads(p.read_text())
 
 
 def parse_case(folder: Path, out: Path, top: str = "m1pair", report: Path | None = None,
@@ -58,49 +47,11 @@ def parse_case(folder: Path, out: Path, top: str = "m1pair", report: Path | None
     for t, p in tables.items():
         args += ["--table-log", f"{t}={p}"]
     r = drc(args)
-    return r, verdict(out)
-
-
-def cut_mid_line(src: Path, dst: Path, marker: str | None = None) -> None:
-    """Copy ``src`` to ``dst`` cut in the middle of a line: the line holding ``marker`` (the last
-    such), or the line at the middle of the file."""
-    text = src.read_text()
-    if marker is not None:
-        at = text.rindex(marker)
-        cut = at + len(marker) // 2
-    else:
-        cut = len(text) // 2
-        while text[cut - 1] == "\n" or text[cut] == "\n":
-            cut += 1
-    dst.write_text(text[:cut])
-    assert not dst.read_text().endswith("\n")
+    return r, faultkit.read_verdict(out)
 
 
 def make_vars() -> dict[str, list[str]]:
-    text = (REPO / "Makefile").read_text()
-    out = {}
-    for name in ("CELLS", "ARRAYS"):
-        m = re.search(rf"^{name}\s*:?=\s*(.*)$", text, re.M)
-        assert m, f"the Makefile defines no {name}"
-        out[name] = m.group(1).split("#")[0].split()
-    return out
-
-
-def spec_faults(gate: str) -> list[str]:
-    import yaml
-    spec = yaml.safe_load((REPO / "spec" / "spec.yaml").read_text())
-    return [f["id"] for f in spec["faults"] if f["gate"] == gate]
-
-
-def fault_ids(gate: str) -> list[str]:
-    on_disk = {p.stem for p in (faultkit.FAULTS / gate).glob("*.patch")}
-    return sorted(on_disk | set(spec_faults(gate)))
-
-
-def build_gds(root: Path) -> subprocess.CompletedProcess:
-    out = root / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    return faultkit.run_in(root, [PY, "-m", "lodeslice.layout", "--out", str(out)])
+    return faultkit.makefile_vars("CELLS", "ARRAYS")
 
 
 def run_units(root: Path, units: list[str]) -> dict[str, dict]:
@@ -159,7 +110,7 @@ def test_removed_part_fails(tmp_path, part):
 def test_truncated_part_fails(tmp_path, part, marker):
     case = tmp_path / "case"
     shutil.copytree(CASES / "clean", case)
-    cut_mid_line(CASES / "clean" / part, case / part, marker)
+    faultkit.cut_mid_line(CASES / "clean" / part, case / part, marker)
     r, v = parse_case(case, tmp_path / "out")
     assert r.returncode != 0 and v["pass"] is False, v
 
@@ -233,7 +184,7 @@ def probe_runs(tmp_path_factory):
 
     def one(gap):
         r = drc(["--gds", str(d / f"m1_{gap}.gds"), "--top", "m1pair", "--out", str(d / f"out{gap}")])
-        return gap, r, verdict(d / f"out{gap}")
+        return gap, r, faultkit.read_verdict(d / f"out{gap}")
 
     with cf.ThreadPoolExecutor(WORKERS) as ex:
         res = {g: (r, v) for g, r, v in ex.map(one, (180, 175))}
@@ -257,7 +208,7 @@ def test_probe_just_past_the_limit_fails(probe_runs):
 
 def test_gds_removed_fails(tmp_path):
     r = drc(["--gds", str(tmp_path / "nothing.gds"), "--top", "m1pair", "--out", str(tmp_path / "o")])
-    v = verdict(tmp_path / "o")
+    v = faultkit.read_verdict(tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False
     assert any("missing GDS" in x for x in v["reasons"]), v["reasons"]
 
@@ -267,14 +218,14 @@ def test_gds_truncated_fails(probe_runs, tmp_path):
     data = (d / "m1_180.gds").read_bytes()
     (tmp_path / "cut.gds").write_bytes(data[: len(data) // 2 + 1])
     r = drc(["--gds", str(tmp_path / "cut.gds"), "--top", "m1pair", "--out", str(tmp_path / "o")])
-    v = verdict(tmp_path / "o")
+    v = faultkit.read_verdict(tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False, v
 
 
 def test_unknown_top_cell_fails(probe_runs, tmp_path):
     d, _ = probe_runs
     r = drc(["--gds", str(d / "m1_180.gds"), "--top", "no_such_cell", "--out", str(tmp_path / "o")])
-    v = verdict(tmp_path / "o")
+    v = faultkit.read_verdict(tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False
     assert any("not in" in x for x in v["reasons"]), v["reasons"]
 
@@ -299,11 +250,11 @@ def project_runs(tmp_path_factory, units):
                 copy = faultkit.faulted_copy(tmp_path_factory.mktemp(f"drc_{fid}"), "drc", fid)
         except Exception as exc:  # no patch, no banner, or it does not apply
             return fid, {"error": f"{type(exc).__name__}: {exc}"}
-        b = build_gds(copy)
+        b = faultkit.build_gds(copy)
         return fid, {"build": b, "verdicts": run_units(copy, units) if b.returncode == 0 else {}}
 
     with cf.ThreadPoolExecutor(WORKERS) as ex:
-        return dict(ex.map(one, [None] + fault_ids("drc")))
+        return dict(ex.map(one, [None] + faultkit.fault_ids("drc")))
 
 
 @pytest.fixture(scope="module")
@@ -324,7 +275,7 @@ def test_unmodified_copy_passes(baseline, units):
     assert not bad, f"DRC fails on the unmodified project: {bad}"
 
 
-@pytest.mark.parametrize("fid", fault_ids("drc"))
+@pytest.mark.parametrize("fid", faultkit.fault_ids("drc"))
 def test_planted_fault_fails(fid, fault_runs, baseline):
     run = fault_runs[fid]
     assert "error" not in run, run.get("error")

@@ -16,7 +16,6 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -38,58 +37,20 @@ WORKERS = 2          # heavy jobs at once
 
 # ---- helpers ----------------------------------------------------------------------------------
 
-def _env(root: Path) -> dict:
-    return dict(os.environ, PYTHONPATH=str(root), LODE_BUILD=str(root / "build"))
-
-
 def lvs(args: list[str], root: Path = REPO) -> subprocess.CompletedProcess:
-    return subprocess.run([PY, "-m", "lodeslice.gates.lvs", *args], cwd=root, env=_env(root),
+    return subprocess.run([PY, "-m", "lodeslice.gates.lvs", *args], cwd=root, env=faultkit.gate_env(root),
                           capture_output=True, text=True)
-
-
-def verdict(out: Path) -> dict:
-    p = Path(out) / "verdict.json"
-    assert p.is_file(), f"the gate wrote no verdict in {out}"
-    return json.loads(p.read_text())
 
 
 def parse(lvsdb: Path, log: Path, out: Path, top: str = "npnt") -> tuple[subprocess.CompletedProcess, dict]:
     r = lvs(["--top", top, "--lvsdb", str(lvsdb), "--log", str(log), "--out", str(out)])
-    return r, verdict(out)
-
-
-def cut_mid_line(src: Path, dst: Path, marker: str | None = None) -> None:
-    text = src.read_text()
-    if marker is not None:
-        cut = text.rindex(marker) + len(marker) // 2
-    else:
-        cut = len(text) // 2
-        while text[cut - 1] == "\n" or text[cut] == "\n":
-            cut += 1
-    dst.write_text(text[:cut])
-    assert not dst.read_text().endswith("\n")
+    return r, faultkit.read_verdict(out)
 
 
 def make_cells() -> list[str]:
     """The LVS units of the Makefile: its CELLS, then its ARRAYS (mk/lvs.mk)."""
-    text = (REPO / "Makefile").read_text()
-    out = []
-    for var in ("CELLS", "ARRAYS"):
-        m = re.search(rf"^{var}\s*:?=\s*(.*)$", text, re.M)
-        assert m, f"the Makefile defines no {var}"
-        out += m.group(1).split("#")[0].split()
-    return out
-
-
-def spec_faults(gate: str) -> list[str]:
-    import yaml
-    spec = yaml.safe_load((REPO / "spec" / "spec.yaml").read_text())
-    return [f["id"] for f in spec["faults"] if f["gate"] == gate]
-
-
-def fault_ids(gate: str) -> list[str]:
-    on_disk = {p.stem for p in (faultkit.FAULTS / gate).glob("*.patch")}
-    return sorted(on_disk | set(spec_faults(gate)))
+    v = faultkit.makefile_vars("CELLS", "ARRAYS")
+    return v["CELLS"] + v["ARRAYS"]
 
 
 def patched_files(patch: Path) -> list[str]:
@@ -108,12 +69,6 @@ def affected_cells(patch: Path, cells: list[str]) -> list[str]:
         else:
             return list(cells)
     return sorted(out) or list(cells)
-
-
-def build_gds(root: Path) -> subprocess.CompletedProcess:
-    out = root / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    return faultkit.run_in(root, [PY, "-m", "lodeslice.layout", "--out", str(out)])
 
 
 def run_cells(root: Path, cells: list[str]) -> dict[str, dict]:
@@ -186,7 +141,7 @@ def test_removed_report_fails(tmp_path, part):
 def test_truncated_report_fails(tmp_path, part, marker):
     src = {"lvsdb": CASES / "match" / "npnt.lvsdb.txt", "log": CASES / "match" / "npnt.log.txt"}
     cut = tmp_path / f"cut.{part}.txt"
-    cut_mid_line(src[part], cut, marker)
+    faultkit.cut_mid_line(src[part], cut, marker)
     r, v = parse(cut if part == "lvsdb" else src["lvsdb"], cut if part == "log" else src["log"],
                  tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False, v
@@ -235,7 +190,7 @@ def probe(tmp_path_factory):
         out = d / f"out_{name}"
         r = lvs(["--gds", str(d / "npnt.gds"), "--cdl", str(d / f"{name}.cdl"), "--top", "npnt",
                  "--out", str(out)])
-        return name, (r, verdict(out))
+        return name, (r, faultkit.read_verdict(out))
 
     with cf.ThreadPoolExecutor(WORKERS) as ex:
         runs = dict(ex.map(one, ["npnt", "npnt_le905", "npnt_ports_swapped"]))
@@ -292,7 +247,7 @@ def test_removed_input_fails(probe, tmp_path, part):
             shutil.copy(d / f, tmp_path / f)
     r = lvs(["--gds", str(tmp_path / "npnt.gds"), "--cdl", str(tmp_path / "npnt.cdl"), "--top", "npnt",
              "--out", str(tmp_path / "o")])
-    v = verdict(tmp_path / "o")
+    v = faultkit.read_verdict(tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False
     assert any("missing" in x for x in v["reasons"]), v["reasons"]
 
@@ -306,12 +261,12 @@ def test_truncated_input_fails(probe, tmp_path, part):
         data = (d / "npnt.gds").read_bytes()
         (tmp_path / "npnt.gds").write_bytes(data[: len(data) // 2 + 1])
     elif part == "cdl":
-        cut_mid_line(d / "npnt.cdl", tmp_path / "npnt.cdl", "npn13G2 le=900n")
+        faultkit.cut_mid_line(d / "npnt.cdl", tmp_path / "npnt.cdl", "npn13G2 le=900n")
     else:
-        cut_mid_line(d / "npnt.v", tmp_path / "npnt.v", "inout")
+        faultkit.cut_mid_line(d / "npnt.v", tmp_path / "npnt.v", "inout")
     r = lvs(["--gds", str(tmp_path / "npnt.gds"), "--cdl", str(tmp_path / "npnt.cdl"), "--top", "npnt",
              "--out", str(tmp_path / "o")])
-    v = verdict(tmp_path / "o")
+    v = faultkit.read_verdict(tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False, v
 
 
@@ -319,7 +274,7 @@ def test_unknown_top_cell_fails(probe, tmp_path):
     d, _ = probe
     r = lvs(["--gds", str(d / "npnt.gds"), "--cdl", str(d / "npnt.cdl"), "--top", "no_such_cell",
              "--out", str(tmp_path / "o")])
-    v = verdict(tmp_path / "o")
+    v = faultkit.read_verdict(tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False
     assert any("not in" in x for x in v["reasons"]), v["reasons"]
 
@@ -345,12 +300,12 @@ def project_runs(tmp_path_factory, cells):
                 which = affected_cells(faultkit.fault_patch("lvs", fid), cells)
         except Exception as exc:  # no patch, no banner, or it does not apply
             return fid, {"error": f"{type(exc).__name__}: {exc}"}
-        b = build_gds(copy)
+        b = faultkit.build_gds(copy)
         return fid, {"build": b, "cells": which,
                      "verdicts": run_cells(copy, which) if b.returncode == 0 else {}}
 
     with cf.ThreadPoolExecutor(WORKERS) as ex:
-        return dict(ex.map(one, [None] + fault_ids("lvs")))
+        return dict(ex.map(one, [None] + faultkit.fault_ids("lvs")))
 
 
 @pytest.fixture(scope="module")
@@ -371,7 +326,7 @@ def test_unmodified_copy_passes(baseline, cells):
     assert not bad, f"LVS fails on the unmodified project: {bad}"
 
 
-@pytest.mark.parametrize("fid", fault_ids("lvs"))
+@pytest.mark.parametrize("fid", faultkit.fault_ids("lvs"))
 def test_planted_fault_fails(fid, fault_runs, baseline):
     run = fault_runs[fid]
     assert "error" not in run, run.get("error")
