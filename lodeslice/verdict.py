@@ -117,3 +117,15 @@ def load_all(base: Path) -> dict[tuple[str, str], dict]:
             v = dict(v, **{"pass": False, "summary": f"judged the '{v['view']}' view, not the extracted one"})
         out[key] = v
     return out
+
+
+def report(gate: str, cell: str, fails: list[str], lines: list[str], source: str, **details) -> int:
+    """Print a simulation gate's lines and failures and its one-line verdict, record it, and return
+    its exit code (0 only without a failure)."""
+    for line in lines:
+        print(line)
+    for x in fails:
+        print("FAIL", x)
+    print(f"{gate} gate ({source}):", "FAIL" if fails else "PASS")
+    record(gate, cell, not fails, "; ".join(fails) or "; ".join(lines[-2:]), **details)
+    return 1 if fails else 0

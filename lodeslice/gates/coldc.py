@@ -110,14 +110,7 @@ def main(argv: list[str] | None = None) -> int:
     except (ReportError, bench.BenchError, runner.SimError, parse.ParseError, OSError, TypeError,
             ValueError) as exc:
         fails, lines = [f"{type(exc).__name__}: {exc}"], []
-    for line in lines:
-        print(line)
-    for x in fails:
-        print("FAIL", x)
-    print(f"column DC gate ({path}):", "FAIL" if fails else "PASS")
-    verdict.record("coldc", CELL, not fails, "; ".join(fails) or "both latches swing on the array's own bias",
-                   report=str(path))
-    return 1 if fails else 0
+    return verdict.report("coldc", CELL, fails, lines, str(path), report=str(path))
 
 
 if __name__ == "__main__":

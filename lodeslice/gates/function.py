@@ -101,13 +101,7 @@ def main(argv: list[str] | None = None) -> int:
         fails, lines = judge(load(path, "tran"), a.model)
     except (ReportError, verilog.ModelError, OSError, TypeError, ValueError) as exc:
         fails, lines = [f"{type(exc).__name__}: {exc}"], []
-    for l in lines:
-        print(l)
-    for x in fails:
-        print("FAIL", x)
-    print(f"function gate ({path}):", "FAIL" if fails else "PASS")
-    verdict.record("function", "cml_latch", not fails, "; ".join(fails) or "; ".join(lines[-2:]), view=a.view, report=str(path))
-    return 1 if fails else 0
+    return verdict.report("function", "cml_latch", fails, lines, str(path), view=a.view, report=str(path))
 
 
 if __name__ == "__main__":

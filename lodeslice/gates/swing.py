@@ -91,13 +91,7 @@ def main(argv: list[str] | None = None) -> int:
         fails, lines, _ = judge(load(path, "tran"), stated(a.stated))
     except (ReportError, OSError, TypeError, ValueError) as exc:
         fails, lines = [f"{type(exc).__name__}: {exc}"], []
-    for l in lines:
-        print(l)
-    for x in fails:
-        print("FAIL", x)
-    print(f"swing gate ({path}):", "FAIL" if fails else "PASS")
-    verdict.record("swing", "cml_latch", not fails, "; ".join(fails) or "; ".join(lines[-2:]), view=a.view, report=str(path))
-    return 1 if fails else 0
+    return verdict.report("swing", "cml_latch", fails, lines, str(path), view=a.view, report=str(path))
 
 
 if __name__ == "__main__":
