@@ -23,9 +23,23 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 SHARED_SPEC ?= ../shared/spec
 
-# slices of release 1 built so far, and the column array that stacks them
-CELLS       := cml_latch bias_ref
-ARRAYS      := column
+# the cells are the folders of cells/ (each with its cell.yaml): a new cell is a folder, a
+# generator (lodeslice/layout) and one line of the generators' registry; nothing here names a cell
+ALL_UNITS   := $(sort $(patsubst cells/%/cell.yaml,%,$(wildcard cells/*/cell.yaml)))
+kind_of      = $(shell sed -n 's/^kind:[[:space:]]*\([a-z_]*\).*/\1/p' cells/$(1)/cell.yaml)
+ARRAYS      := $(foreach c,$(ALL_UNITS),$(if $(filter array,$(call kind_of,$(c))),$(c)))
+CELLS       := $(filter-out $(ARRAYS),$(ALL_UNITS))
+LOGIC       := $(foreach c,$(CELLS),$(if $(filter latch buffer divider row_ff,$(call kind_of,$(c))),$(c)))
+DC          := $(foreach c,$(CELLS),$(if $(filter dc,$(call kind_of,$(c))),$(c)))
+UNITS       := $(CELLS) $(ARRAYS)
+# parallel jobs of the sign-off (each gate and cell is its own target, in its own run folder)
+JOBS        ?= $(shell nproc)
+
+# $(call TIMED,gate,cell,command): run the command, append "gate cell seconds exit" to
+# $(BUILD)/gate-times.txt (printed by .ci/run), keep its exit code
+TIMED        = mkdir -p $(BUILD); t0=$$(date +%s.%N); rc=0; $(3) || rc=$$?; \
+               printf '%s %s %s %s\n' "$(1)" "$(2)" "$$(awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN{printf "%.1f", b-a}')" "$$rc" \
+                 >> $(BUILD)/gate-times.txt; exit $$rc
 
 .PHONY: all venv spec signoff test unmet report clean
 all: signoff
@@ -47,15 +61,17 @@ spec:
 
 include mk/*.mk
 
-# every gate of lode-slice specification, section 6, central cell first (the targets are in mk/)
-SIGNOFF_STEPS := gds drc lvs pex coldc function swing dcbias headroom measure views kitcopy crosscheck
+# every gate of lode-slice specification, section 6, on every cell, as parallel jobs; -k: every
+# gate runs even when another fails, and the sign-off fails if any did
+SIGNOFF_STEPS := drc lvs pex coldc function swing dcbias headroom measure views kitcopy crosscheck
 signoff: venv
-	@for step in $(SIGNOFF_STEPS); do $(MAKE) --no-print-directory $$step SIM_VIEW=pex || exit 1; done
+	rm -f $(BUILD)/gate-times.txt
+	$(MAKE) --no-print-directory -k -j$(JOBS) $(SIGNOFF_STEPS)
 
 # sign-off first (a missed gate fails here), then the suite of planted faults, garbled inputs
 # and limits
 test: signoff
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(PY) -m pytest -q -p no:cacheprovider -n $(JOBS) --durations=15 -o junit_family=xunit1 --junitxml=$(BUILD)/test-results.xml tests
 
 unmet: venv
 	$(PY) -m lodeslice.unmet

@@ -13,16 +13,28 @@ import json
 import sys
 from pathlib import Path
 
+from lodeslice import cells as cellreg
 from lodeslice import config, verdict
 from lodeslice.gates import headroom
+from lodeslice.sim import runs
 from lodeslice.sim.report import load
 
-SLICES = ("bias_ref", "cml_latch")
-ALL = ("bias_ref", "cml_latch", "column")
-# the gates of lode-slice specification, section 6, and the cells each applies to in this release
-APPLIES = {"drc": ALL, "lvs": ALL, "pex": ALL, "coldc": ("column",), "function": ("cml_latch",),
-           "swing": ("cml_latch",), "dcbias": ("bias_ref",), "headroom": SLICES, "measure": SLICES,
-           "views": SLICES, "kitcopy": ALL, "crosscheck": SLICES}
+
+def applies(gate: str, c: cellreg.Cell) -> bool:
+    """Whether a gate of lode-slice specification, section 6, applies to a cell, by its kind."""
+    if gate in ("drc", "lvs", "pex", "kitcopy"):
+        return True
+    if gate == "coldc":
+        return c.kind == "array"
+    if gate in ("function", "swing"):
+        return c.logic
+    if gate == "dcbias":
+        return c.kind == "dc"
+    return c.kind != "array"          # headroom, measure, views, crosscheck: every slice
+
+
+GATES = ("drc", "lvs", "pex", "coldc", "function", "swing", "dcbias", "headroom", "measure", "views",
+         "kitcopy", "crosscheck")
 
 
 class ReportInputError(RuntimeError):
@@ -68,15 +80,17 @@ def signoff_section(build: Path) -> list[str]:
     """Each gate's verdict on each cell it applies to; a missing, stale or failed verdict of a gate
     that applies is an error (the report is written only from a passing sign-off)."""
     verdicts = verdict.load_all(build / "verdicts")
-    cells = list(SLICES) + ["column"]
+    units = cellreg.all_cells()
+    cells = [c.name for c in units]
     out = ["## Sign-off verdicts", "",
            "From `make signoff` in this build (each gate's verdict under the build folder; runs below).", "",
            "| gate | " + " | ".join(cells) + " | run |", "|---|" + "---|" * (len(cells) + 1)]
     bad = []
-    for g, applies in APPLIES.items():
-        row, runs = [], {}
-        for c in cells:
-            if c not in applies:
+    for g in GATES:
+        row, runs_ = [], {}
+        for cu in units:
+            c = cu.name
+            if not applies(g, cu):
                 row.append("—")
                 continue
             v = verdicts.get((g, c))
@@ -86,17 +100,22 @@ def signoff_section(build: Path) -> list[str]:
             row.append("pass")
             r = v.get("run") or {}
             key = (r.get("command"), r.get("git_commit"))        # one gate run, several cells
-            runs[key] = max(r, runs.get(key, r), key=lambda x: str(x.get("date")))
-        out.append(f"| {g} | " + " | ".join(row) + " | " + "; ".join(sorted(_run(r) for r in runs.values())) + " |")
+            runs_[key] = latest(r, runs_.get(key, r))
+        out.append(f"| {g} | " + " | ".join(row) + " | " + "; ".join(sorted(_run(r) for r in runs_.values())) + " |")
     if bad:
         raise ReportInputError("sign-off is not complete: " + "; ".join(bad))
     out += ["", "— : the gate does not apply to that cell (the unmet list names what is not built).", ""]
     return out
 
 
+def latest(a: dict, b: dict) -> dict:
+    """The later of two runs by their ISO dates (the first where they are equal)."""
+    return b if str(b.get("date")) > str(a.get("date")) else a
+
+
 def measured_section(build: Path, cells_dir: Path, write_tables: bool) -> list[str]:
     out = ["## Measured tables (after extraction, typ and slow)", ""]
-    for cell in SLICES:
+    for cell in cellreg.slices():
         md = build / "measure" / f"{cell}.md"
         if not md.is_file():
             raise ReportInputError(f"missing {md}: run `make measure` first")
@@ -109,39 +128,46 @@ def measured_section(build: Path, cells_dir: Path, write_tables: bool) -> list[s
 
 
 def headroom_section(build: Path) -> list[str]:
-    op_path = build / "sim" / "pex" / "op.json"
-    rep = load(op_path, "op")
-    table = headroom.stated_table(rep)
-    stated = config.template()["headroom"]["devices"]
     lim = config.spec()["headroom"]
     out = ["## Headroom (extracted operating point)", "",
-           f"Run: {_run(rep['run'])}. Operating point: {config.template()['headroom']['operating_point']}.",
            f"Limits (lode-slice specification, section 2): Vce at most {lim['vce_max_v']} V, Vbc at most "
            f"{lim['vbc_forward_max_v']} V; stated and measured agree within {lim['readback_tol_v']} V.", "",
-           "| cell | device | corner | Vce stated | Vce measured | Vbc stated | Vbc measured |",
-           "|---|---|---|---|---|---|---|"]
-    for cell in SLICES:
-        for dev in sorted(table[cell]):
-            for corner in ("typ", "slow", "fast"):
-                m = table[cell][dev]
-                s = stated[cell][dev]
-                out.append(f"| {cell} | {dev} | {corner} | {s['vce'][corner]:.3f} | {m['vce'][corner]:.3f} | "
-                           f"{s['vbc'][corner]:.3f} | {m['vbc'][corner]:.3f} |")
+           "| cell | state | device | corner | Vce stated | Vce measured | Vbc stated | Vbc measured | run |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for cell in cellreg.slices():
+        rep = load(runs.report_path("op", "pex", cell, build), "op")
+        table = headroom.measured_table(rep, cell)
+        stated = headroom.stated_of(cell)
+        state = ", ".join(f"{k}={v}" for k, v in (rep.get("state") or {}).items()) or "-"
+        if rep.get("bench_logic") != cell:
+            state += f" (in the bench of {rep.get('bench_logic')})"
+        for dev in sorted(table):
+            for corner in runs.op_corners():
+                m = table[dev]
+                s = stated[dev]
+                out.append(f"| {cell} | {state} | {dev} | {corner} | {s['vce'][corner]:.3f} | {m['vce'][corner]:.3f} | "
+                           f"{s['vbc'][corner]:.3f} | {m['vbc'][corner]:.3f} | {_run(rep['run'])} |")
     out.append("")
     return out
 
 
 def dcbias_section(build: Path) -> list[str]:
-    v = _json(build / "verdicts" / "dcbias" / "bias_ref.json")
-    rep = load(build / "sim" / "pex" / "op.json", "op")
     lim = config.spec()["figures"]["bias_ref_spread_pct_max"]
-    out = ["## bias_ref DC test", "",
-           f"Run: {_run(rep['run'])}. Deviation of the tail current from the stated value "
-           f"(cells/bias_ref/stated.yaml), limit {lim} % (lode-slice specification, section 8):", "",
-           "| corner | deviation |", "|---|---|"]
-    for corner, dev in sorted(v["deviation_pct"].items()):
-        out.append(f"| {corner} | {dev:+.2f} % |")
-    out += ["", f"Verdict: {'pass' if v['pass'] else 'FAIL'}; largest deviation {v.get('spread_pct', 'not computed')} %.", ""]
+    out = []
+    for c in cellreg.all_cells():
+        if c.kind != "dc":
+            continue
+        v = _json(build / "verdicts" / "dcbias" / f"{c.name}.json")
+        rep = load(runs.report_path("op", "pex", c.name, build), "op")
+        out += [f"## {c.name} DC test", "",
+                f"Run: {_run(rep['run'])}. Deviation of the tail current that {c.name} sets in "
+                f"{rep.get('bench_logic')} from the stated value (cells/{c.name}/cell.yaml), limit {lim} % "
+                f"(lode-slice specification, section 8):", "",
+                "| corner | deviation |", "|---|---|"]
+        for corner, dev in sorted(v["deviation_pct"].items()):
+            out.append(f"| {corner} | {dev:+.2f} % |")
+        out += ["", f"Verdict: {'pass' if v['pass'] else 'FAIL'}; largest deviation "
+                f"{v.get('spread_pct', 'not computed')} %.", ""]
     return out
 
 

@@ -1,97 +1,184 @@
-"""The unmet list: every figure of the specification not met, and every cell, corner, view, row
-and fault of it not yet built (lode-slice specification, sections 3 to 11).
+"""The unmet list: every figure of the specification not met, and every cell, corner, view, row and
+fault of it not yet built (lode-slice specification, sections 2 to 11).
 
-It reads the specification, the project's files and the gates' verdicts under the build folder;
-it never fails CI (exit 0) unless it cannot read the specification itself. A thing that has no
-verdict or no measured value is listed, never taken as met.
+It reads the specification, the cells' folders (lodeslice/cells.py), the gates' verdicts under the
+build folder and the results of the test run (``$(BUILD)/test-results.xml``, pytest's JUnit XML,
+written by ``make test``); it never fails CI (exit 0) unless it cannot read the specification
+itself. A thing that has no verdict, no measured value or no passing test is listed, never taken
+as met.
 
-    python -m lodeslice.unmet [--build DIR]
+    python -m lodeslice.unmet [--build DIR] [--results FILE]
 """
 from __future__ import annotations
 
 import argparse
 import json
 import sys
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
+import yaml
+
+from lodeslice import cells as cellreg
 from lodeslice import config, verdict
 
 REPO = config.REPO
+FAULT_TABLE = REPO / "tests" / "faults" / "table.yaml"
 
-# A planted fault counts as built while its patch lies in tests/faults/<gate>/<id>.patch, where
-# the gate's tests apply every patch of the folder to a copy (lode-slice specification, section 11).
-FAULTS_DIR = REPO / "tests" / "faults"
-
-# Gates built so far and the test files holding their removed- and truncated-input cases.
-GATE_INPUT_TESTS = {
-    "drc": ["tests/test_drc.py"],
-    "lvs": ["tests/test_lvs.py"],
-    "pex": ["tests/test_sim_pex.py"],
-    "function": ["tests/test_function.py"],
-    "swing": ["tests/test_sim_swing.py"],
-    "dcbias": ["tests/test_sim_dcbias.py"],
-    "headroom": ["tests/test_headroom.py"],
-    "measure": ["tests/test_sim_measure.py"],
-    "views": ["tests/test_views.py"],
-    "kitcopy": ["tests/test_kitcopy.py"],
-    "crosscheck": ["tests/test_crosscheck.py"],
-    "coldc": ["tests/test_coldc.py"],
-}
+# the gates built so far (lode-slice specification, section 6); a planted fault of a gate not in
+# this list is listed as not built
+GATES_BUILT = ("drc", "lvs", "pex", "function", "swing", "dcbias", "headroom", "measure", "views",
+               "kitcopy", "crosscheck", "coldc")
 
 
-def _verdicts(build: Path) -> dict[tuple[str, str], dict]:
-    """All gate verdicts of the build, keyed by (gate, cell); stale or unreadable ones as failed."""
-    return verdict.load_all(build / "verdicts")
+def gates_of(c: cellreg.Cell) -> list[str]:
+    """The sign-off gates that apply to a cell, by its kind."""
+    if c.kind == "array":
+        return ["drc", "lvs", "pex", "kitcopy", "coldc"]
+    g = ["drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "measure", "headroom"]
+    return g + (["function", "swing"] if c.logic else ["dcbias"])
 
 
-def _has_garbled_input_tests(test_files: list[str]) -> bool:
-    text = "".join((REPO / f).read_text() for f in test_files if (REPO / f).is_file())
-    return ("missing" in text or "removed" in text) and "truncat" in text
+def test_results(path: Path) -> dict[str, list[str]] | None:
+    """{property value "fault" of a test case: [outcome, ...]} from a JUnit XML file (outcome
+    'passed', 'failed', 'error' or 'skipped'); None when the file is missing or unreadable."""
+    if not path.is_file():
+        return None
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError:
+        return None
+    out: dict[str, list[str]] = {}
+    for tc in root.iter("testcase"):
+        props = [p.get("value") for p in tc.iter("property") if p.get("name") == "fault"]
+        if not props:
+            continue
+        if tc.find("failure") is not None:
+            outcome = "failed"
+        elif tc.find("error") is not None:
+            outcome = "error"
+        elif tc.find("skipped") is not None:
+            outcome = "skipped"
+        else:
+            outcome = "passed"
+        for v in props:
+            out.setdefault(str(v), []).append(outcome)
+    return out
 
 
-def rows(build: Path) -> list[tuple[str, str, str]]:
+def fault_table() -> list[dict]:
+    """The rows of tests/faults/table.yaml: {cell, fault, applies, ...}."""
+    if not FAULT_TABLE.is_file():
+        raise FileNotFoundError(f"missing fault table {FAULT_TABLE}")
+    d = yaml.safe_load(FAULT_TABLE.read_text())
+    rows = d.get("rows") if isinstance(d, dict) else d
+    if not isinstance(rows, list):
+        raise ValueError(f"{FAULT_TABLE}: expected a list of rows")
+    return rows
+
+
+def fault_rows(results: dict[str, list[str]] | None, results_path: Path) -> list[tuple[str, str, str]]:
+    """Every planted fault of section 11 on every design it applies to whose test did not run or
+    did not catch it; every fault of a gate not built; input_garbled per built gate."""
+    spec = config.spec()
+    out: list[tuple[str, str, str]] = []
+    try:
+        table = fault_table()
+    except (OSError, ValueError, yaml.YAMLError) as exc:
+        return [("fault", "every fault of section 11", f"the fault table cannot be read: {exc}")]
+    by_key = {(str(r.get("cell")), str(r.get("fault"))): r for r in table if isinstance(r, dict)}
+    designs = cellreg.names()
+    for f in spec["faults"]:
+        fid, gate = f["id"], f["gate"]
+        if fid == "input_garbled":
+            for g in GATES_BUILT:
+                for how in ("removed", "truncated"):
+                    key = f"input_garbled:{g}:{how}"
+                    out += _result_row(results, results_path, key, f"input_garbled ({how}) on gate {g}")
+            continue
+        if gate not in GATES_BUILT:
+            out.append(("fault", f"{fid} (gate {gate})", "not built: its gate is not built"))
+            continue
+        for cell in designs:
+            r = by_key.get((cell, fid))
+            if r is None:
+                out.append(("fault", f"{fid} on {cell}", f"no row in {FAULT_TABLE.relative_to(REPO)}"))
+                continue
+            if not r.get("applies"):
+                continue                      # written there with its reason
+            out += _result_row(results, results_path, f"{fid}:{cell}", f"{fid} on {cell} (gate {gate})")
+    return out
+
+
+def _result_row(results, results_path: Path, key: str, item: str) -> list[tuple[str, str, str]]:
+    if results is None:
+        return [("fault", item, f"no test results ({results_path} missing or unreadable)")]
+    got = results.get(key)
+    if not got:
+        return [("fault", item, "its test did not run")]
+    if any(o != "passed" for o in got):
+        return [("fault", item, f"its test did not pass ({', '.join(sorted(set(got)))}): the gate "
+                 f"did not fail on it, or the unmodified copy did not pass")]
+    return []
+
+
+def rows(build: Path, results_path: Path | None = None) -> list[tuple[str, str, str]]:
     """(kind, item, why) for every unmet thing."""
     spec = config.spec()
-    verdicts = _verdicts(build)
+    verdicts = verdict.load_all(build / "verdicts")
     out: list[tuple[str, str, str]] = []
-
-    built_cells = {c["name"] for c in spec["cells"] if (REPO / "cells" / c["name"] / f"{c['name']}.cdl").is_file()}
+    built = {c.name: c for c in cellreg.all_cells()}
 
     # --- cells (section 3) and their views (section 5) ---
-    for c in spec["cells"]:
-        name = c["name"]
-        if name not in built_cells:
-            out.append(("cell", f"{name} (release {c['release']}, {c['kind']})", "not built"))
+    for s in spec["cells"]:
+        name = s["name"]
+        c = built.get(name)
+        if c is None:
+            out.append(("cell", f"{name} (release {s['release']}, {s['kind']})", "not built"))
             continue
-        gates = ["drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "measure"] + (
-            ["function", "swing", "headroom"] if c.get("logic") else ["dcbias", "headroom"])
-        for g in gates:
+        for g in gates_of(c):
             v = verdicts.get((g, name))
             if v is None:
                 out.append(("gate", f"{g} on {name}", f"no verdict under {build}"))
             elif not v.get("pass"):
                 why = " ".join(str(v.get("summary", v.get("error", "see its verdict"))).split())
                 out.append(("gate", f"{g} on {name}", f"failed: {why[:240]}{' ...' if len(why) > 240 else ''}"))
-        kind_views = spec["views"].get(c["kind"], [])
         view_files = {
             "gds": build / "gds" / f"{name}.gds",
             "extracted_spice": build / "pex" / name / f"{name}.pex.spice",
-            "lef_block": REPO / "cells" / name / f"{name}.lef",
-            "cdl": REPO / "cells" / name / f"{name}.cdl",
-            "verilog_model": REPO / "cells" / name / f"{name}.v",
-            "measured_table": REPO / "cells" / name / "measured.md",
+            "lef_block": c.lef, "cdl": c.cdl, "verilog_model": c.verilog,
+            "measured_table": c.folder / "measured.md",
         }
-        for view in kind_views:
+        for view in spec["views"].get(s["kind"], []):
             f = view_files.get(view)
             if f is None:
                 out.append(("view", f"{view} of {name}", "no file of this view is made yet"))
             elif not f.is_file():
                 out.append(("view", f"{view} of {name}", f"missing {f}"))
-        if c["kind"] == "slice" and c.get("logic"):
+        if s["kind"] == "slice" and s.get("logic"):
             out.append(("view", f"measured_table column max_toggle_ghz of {name}",
                         "not measured: needs cml_div2 (not built)"))
 
-    # --- corners (section 4): after-extraction simulation at typ and slow; fast only for headroom ---
+    # --- headroom (section 2, specification version 2) ---
+    hr = config.template().get("headroom", {})
+    for c in built.values():
+        if c.kind == "array":
+            continue
+        e = hr.get(c.name) if isinstance(hr, dict) else None
+        if not isinstance(e, dict):
+            out.append(("headroom", f"stated Vce/Vbc of {c.name}", "not in the slice template"))
+            continue
+        if e.get("stated_from") != "design_equations":
+            out.append(("headroom", f"stated Vce/Vbc of {c.name} from design equations",
+                        f"stated from {e.get('stated_from', 'an unnamed source')} (section 2: from the "
+                        f"cell's design equations)"))
+        if c.logic:
+            out.append(("headroom", f"{c.name} at every static input state",
+                        f"only the state {e.get('state')} is read back"))
+        out.append(("headroom", f"largest transient Vce and Vbc of {c.name} over the function run",
+                    "not reported yet"))
+
+    # --- corners (section 4) ---
     for corner in spec["corners"]:
         if corner["name"] == "fast":
             out.append(("corner", "fast: hold and Liberty", "no row cell built, so no hold check or Liberty"))
@@ -101,14 +188,14 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
 
     # --- sign-off cases (section 6) ---
     out.append(("signoff", "DRC case row_array_between_taps", "not built: no row cell or tap_row yet"))
-    for g in ("lvs", "pex", "coldc", "kitcopy"):
-        v = verdicts.get((g, "column"))
-        if v is None or not v.get("pass"):
-            out.append(("signoff", f"{g} on the column array", "failed" if v else f"no verdict under {build}"))
-    if ("drc", "column") not in verdicts:
-        out.append(("signoff", "DRC case column_array", f"no verdict under {build}"))
-    elif not verdicts[("drc", "column")].get("pass"):
-        out.append(("signoff", "DRC case column_array", "failed"))
+    arrays = [c for c in built.values() if c.kind == "array"]
+    if not arrays:
+        out.append(("signoff", "DRC case column_array", "no array built"))
+    for a in arrays:
+        for g in gates_of(a):
+            v = verdicts.get((g, a.name))
+            if v is None or not v.get("pass"):
+                out.append(("signoff", f"{g} on the array {a.name}", "failed" if v else f"no verdict under {build}"))
 
     # --- row block (section 7) ---
     out.append(("row", f"row block {spec['row_block']['name']}", "not built (needs capture_ff and tap_row)"))
@@ -120,16 +207,9 @@ def rows(build: Path) -> list[tuple[str, str, str]]:
     out.append(("seu", "critical charge per node by bisection (section 9)", "not built"))
     out.append(("comparison", "flip-flop comparison (section 10)", "not built: no release-3 flip-flop yet"))
 
-    # --- planted faults (section 11) ---
-    for f in spec["faults"]:
-        fid = f["id"]
-        if fid == "input_garbled":
-            for gate, tf in GATE_INPUT_TESTS.items():
-                if not _has_garbled_input_tests(tf):
-                    out.append(("fault", f"input_garbled on gate {gate}", f"no removed and truncated input cases in {tf}"))
-            continue
-        if not (FAULTS_DIR / f["gate"] / f"{fid}.patch").is_file():
-            out.append(("fault", f"{fid} (gate {f['gate']})", "not built"))
+    # --- planted faults (section 11), from the test run's results ---
+    rp = results_path or build / "test-results.xml"
+    out.extend(fault_rows(test_results(rp), rp))
     return out
 
 
@@ -145,27 +225,36 @@ def figure_rows(build: Path, verdicts: dict) -> list[tuple[str, str, str]]:
             measured = json.loads(mfile.read_text())
         except ValueError:
             measured = {}
-    # cml_latch power at typ
+    # the latch's power at typ (section 8 names the cell in the figure's key)
     p = _figure(measured, "typ", "power_mw")
     if p is None:
         out.append(("figure", f"cml_latch_power_mw_max {fig['cml_latch_power_mw_max']}", f"not measured ({mfile} missing or without typ power_mw)"))
     elif p > fig["cml_latch_power_mw_max"]:
         out.append(("figure", f"cml_latch_power_mw_max {fig['cml_latch_power_mw_max']}",
                     f"measured {p} mW at typ ({_row_run(measured, 'typ')})"))
-    # bias_ref spread from the DC gate's verdict
+    # the reference's spread from the DC gate's verdict
     v = verdicts.get(("dcbias", "bias_ref"))
     lim = fig["bias_ref_spread_pct_max"]
     if v is None or "spread_pct" not in v:
         out.append(("figure", f"bias_ref_spread_pct_max {lim}", "not measured (no dcbias verdict with spread_pct)"))
     elif v["spread_pct"] > lim:
         out.append(("figure", f"bias_ref_spread_pct_max {lim}", f"measured {v['spread_pct']} % ({_fmt_run(v.get('run'))})"))
+    elif not v.get("pass"):
+        out.append(("figure", f"bias_ref_spread_pct_max {lim}", f"the dcbias verdict is not sign-off: {v.get('summary')}"))
     for key in ("cml_div2_max_toggle_ghz", "cml_div2_ghz_per_mw_min"):
         out.append(("figure", f"{key} {fig[key]}", "not measured: cml_div2 not built"))
-    out.append(("figure", f"div8_column_input_ghz {fig['div8_column_input_ghz']}", "not measured: div8_column not built"))
+    for key in ("div8_cml_input_ghz", "div8_column_input_ghz"):
+        out.append(("figure", f"{key} {fig[key]}", "not measured: div8_column not built"))
     out.append(("figure", f"cml2cmos_duty_pct {fig['cml2cmos_duty_pct']}", "not measured: cml2cmos not built"))
     for k, val in fig["capture_ff_vs_dfrbp_1"].items():
         out.append(("figure", f"capture_ff_vs_dfrbp_1 {k} {val}", "not measured: capture_ff not built"))
     out.append(("figure", "row_block_timing_met", "not measured: row block not built"))
+    known = {"cml_latch_power_mw_max", "bias_ref_spread_pct_max", "cml_div2_max_toggle_ghz",
+             "cml_div2_ghz_per_mw_min", "div8_cml_input_ghz", "div8_column_input_ghz", "cml2cmos_duty_pct",
+             "capture_ff_vs_dfrbp_1", "row_block_timing_met"}
+    for k in fig:
+        if k not in known:
+            out.append(("figure", f"{k} {fig[k]}", "a figure of the specification that this list does not read yet"))
     return out
 
 
@@ -191,9 +280,12 @@ def _row_run(measured: dict, corner: str) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--build", type=Path, default=config.BUILD)
+    ap.add_argument("--results", type=Path, default=None, help="JUnit XML of the test run "
+                    "(default <build>/test-results.xml)")
     args = ap.parse_args(argv)
-    rs = rows(args.build)
-    print(f"UNMET LIST ({len(rs)} rows; lode-slice specification; build {args.build})")
+    rs = rows(args.build, args.results)
+    print(f"UNMET LIST ({len(rs)} rows; lode-slice specification version {config.spec().get('spec_version')}; "
+          f"build {args.build})")
     for kind, item, why in rs:
         print(f"  [{kind}] {item}: {why}")
     return 0

@@ -1,9 +1,15 @@
 """One verdict file per gate and cell, so that the unmet list and the report read every gate alike.
 
 ``record`` writes ``$LODE_BUILD/verdicts/<gate>/<cell>.json`` with ``gate``, ``cell``, ``pass``,
-``summary``, the run (command, commit, date) and the gate's own details. ``$LODE_VERDICTS``, where
-set, names another folder: the test suite sets it so that the gates it runs on fixtures and planted
-faults never overwrite the build's verdicts.
+``summary``, the run (command, commit, date), the ``mode`` of the run, the SHA-256 of every input
+file the gate read (``inputs``) and the gate's own details. ``$LODE_VERDICTS``, where set, names
+another folder: the test suite sets it so that the gates it runs on fixtures and planted faults
+never overwrite the build's verdicts.
+
+A verdict is sign-off only when ``load_all`` finds all of these: mode ``full`` (the gate ran its
+whole check; no mode that skips work exists in lodeslice/), made at the checkout's commit on a
+work tree equal to it (no ``+dirty``), at least one input recorded, and every input file still
+present with the recorded hash. Anything else is returned as failed, with the reason.
 
 ``run_gate`` is how a gate runs from the command line: it deletes the gate's earlier verdicts first,
 so that a crash can never leave an old pass behind; any exception the gate did not handle becomes
@@ -11,6 +17,7 @@ a recorded failure; and a cell left without a verdict after the run is recorded 
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import subprocess
@@ -48,10 +55,39 @@ def run_info(argv: list[str] | None = None) -> dict:
             "date": datetime.now(timezone.utc).isoformat(timespec="seconds")}
 
 
-def record(gate: str, cell: str, passed: bool, summary: str, **details) -> Path:
+FULL = "full"
+
+
+def sha256(p: Path) -> str:
+    h = hashlib.sha256()
+    with open(p, "rb") as f:
+        for block in iter(lambda: f.read(1 << 20), b""):
+            h.update(block)
+    return h.hexdigest()
+
+
+def hashes(inputs) -> dict[str, str | None]:
+    """{absolute path: sha256, or None where the file is missing} of the given input files."""
+    out: dict[str, str | None] = {}
+    for p in inputs or []:
+        p = Path(p).resolve()
+        out[str(p)] = sha256(p) if p.is_file() else None
+    return out
+
+
+def record(gate: str, cell: str, passed: bool, summary: str, *, inputs=(), mode: str = FULL,
+           **details) -> Path:
+    """Write one verdict. ``inputs``: the files the gate read (design files, netlists, reports);
+    their hashes bind the verdict to them. A missing input makes the verdict a failure whatever
+    ``passed`` says."""
     out = path(gate, cell)
     out.parent.mkdir(parents=True, exist_ok=True)
+    h = hashes(inputs)
+    gone = sorted(k for k, v in h.items() if v is None)
+    if gone and passed:
+        passed, summary = False, f"input(s) missing at record time: {gone}; {summary}"
     body = {"gate": gate, "cell": cell, "pass": bool(passed), "summary": summary,
+            "mode": mode, "inputs": h,
             "run": details.pop("run", None) or run_info(), **details}
     out.write_text(json.dumps(body, indent=1, sort_keys=True, default=str) + "\n")
     return out
@@ -97,10 +133,33 @@ def head_commit() -> str:
         return "unknown"
 
 
+def not_signoff(v: dict, head: str | None = None) -> str | None:
+    """Why a verdict read from disk is not a sign-off verdict, or None when it is (module text)."""
+    head = head or head_commit()
+    made = str((v.get("run") or {}).get("git_commit", ""))
+    if v.get("mode") != FULL:
+        return f"made in mode {v.get('mode')!r}, not a full run"
+    if made.endswith("+dirty"):
+        return f"made on a work tree that differed from commit {made.removesuffix('+dirty')[:12]}"
+    if made != head:
+        return f"stale: made at commit {made or 'unknown'}, checkout is {head}"
+    if v.get("view", "pex") != "pex":
+        return f"judged the '{v['view']}' view, not the extracted one"
+    inputs = v.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        return "no input hashes recorded: not bound to its inputs"
+    for f, h in sorted(inputs.items()):
+        if h is None or not Path(f).is_file():
+            return f"input {f} missing"
+        if sha256(Path(f)) != h:
+            return f"input {f} changed since the verdict was made"
+    return None
+
+
 def load_all(base: Path) -> dict[tuple[str, str], dict]:
     """Every verdict under ``base`` (a verdicts folder), keyed by (gate, cell). A verdict that cannot
-    be read, that was made at another commit than the checkout's, or that judged another view than
-    the extracted one (``pex``) is returned as failed, with the reason in its summary."""
+    be read or is not sign-off (``not_signoff``) is returned as failed, with the reason in its
+    summary."""
     head = head_commit()
     out: dict[tuple[str, str], dict] = {}
     for p in sorted(Path(base).glob("*/*.json")):
@@ -110,22 +169,21 @@ def load_all(base: Path) -> dict[tuple[str, str], dict]:
         except (ValueError, KeyError, TypeError) as exc:
             out[(p.parent.name, p.stem)] = {"pass": False, "summary": f"unreadable verdict {p}: {exc}"}
             continue
-        made = str((v.get("run") or {}).get("git_commit", "")).removesuffix("+dirty")
-        if made != head:
-            v = dict(v, **{"pass": False, "summary": f"stale: made at commit {made or 'unknown'}, checkout is {head}"})
-        elif v.get("view", "pex") != "pex":
-            v = dict(v, **{"pass": False, "summary": f"judged the '{v['view']}' view, not the extracted one"})
+        why = not_signoff(v, head)
+        if why:
+            v = dict(v, **{"pass": False, "summary": why})
         out[key] = v
     return out
 
 
-def report(gate: str, cell: str, fails: list[str], lines: list[str], source: str, **details) -> int:
+def report(gate: str, cell: str, fails: list[str], lines: list[str], source: str, *, inputs=(),
+           **details) -> int:
     """Print a simulation gate's lines and failures and its one-line verdict, record it, and return
     its exit code (0 only without a failure)."""
     for line in lines:
         print(line)
     for x in fails:
         print("FAIL", x)
-    print(f"{gate} gate ({source}):", "FAIL" if fails else "PASS")
-    record(gate, cell, not fails, "; ".join(fails) or "; ".join(lines[-2:]), **details)
+    print(f"{gate} gate on {cell} ({source}):", "FAIL" if fails else "PASS")
+    record(gate, cell, not fails, "; ".join(fails) or "; ".join(lines[-2:]), inputs=inputs, **details)
     return 1 if fails else 0

@@ -1,25 +1,23 @@
 # mk/lvs.mk: the LVS gate (lode-slice specification, section 6): the kit's KLayout deck in deep
 # mode against the hand-written CDL, verdict from its log and lvsdb, and the .SUBCKT port order
-# against the cell's Verilog model (cells/<cell>/<cell>.v, module header).
-# Uses PY, BUILD and CELLS of the main Makefile; reads $(BUILD)/gds/<cell>.gds (make gds),
-# cells/<cell>/<cell>.cdl and cells/<cell>/<cell>.v; writes $(BUILD)/lvs/<cell>/verdict.json
-# beside the kit's runs in $(BUILD)/lvs/<cell>/kit/ and $(BUILD)/lvs/<cell>/porder/.
-#   make lvs           every cell and the column array; each is checked even when an earlier one fails
-#   make lvs-<cell>    one cell, e.g. make lvs-cml_latch
+# against the cell's Verilog model (cells/<cell>/<cell>.v, module header). A layout pin that is
+# not a CDL port (a label on an inner net) is a mismatch.
+# Uses PY, BUILD, CELLS, ARRAYS and TIMED of the main Makefile; reads $(BUILD)/gds/<cell>.gds
+# (make gds), cells/<cell>/<cell>.cdl (with the files it includes) and cells/<cell>/<cell>.v;
+# writes $(BUILD)/lvs/<cell>/verdict.json beside the kit's runs in $(BUILD)/lvs/<cell>/kit/ and
+# $(BUILD)/lvs/<cell>/porder/, and the recorded verdict bound to those files' hashes.
+#   make lvs           every cell and array, one job each (make -k -j: each is checked even when
+#                      another fails)
+#   make lvs-<cell>    one cell or array, e.g. make lvs-cml_latch
+# The gate has one mode, the full run.
 
-# the column array too: its hand-written CDL (cells/column/column.cdl) instantiates the slices'
+# the arrays too: an array's hand-written CDL (cells/<array>/<array>.cdl) includes the slices'
 LVS_UNITS := $(CELLS) $(ARRAYS)
+$(if $(TIMED),,$(error mk/lvs.mk needs TIMED of the main Makefile))
 
 .PHONY: lvs $(addprefix lvs-,$(LVS_UNITS))
 
-lvs: gds
-	@fail=0
-	for c in $(LVS_UNITS); do
-	  $(PY) -m lodeslice.gates.lvs --gds $(BUILD)/gds/$$c.gds --cdl cells/$$c/$$c.cdl --top $$c \
-	    --out $(BUILD)/lvs/$$c || fail=1
-	done
-	exit $$fail
+lvs: $(addprefix lvs-,$(LVS_UNITS))
 
-$(addprefix lvs-,$(LVS_UNITS)): lvs-%: gds
-	$(PY) -m lodeslice.gates.lvs --gds $(BUILD)/gds/$*.gds --cdl cells/$*/$*.cdl --top $* \
-	  --out $(BUILD)/lvs/$*
+$(addprefix lvs-,$(LVS_UNITS)): lvs-%: $(BUILD)/gds/%.gds
+	@$(call TIMED,lvs,$*,$(PY) -m lodeslice.gates.lvs --gds $(BUILD)/gds/$*.gds --cdl cells/$*/$*.cdl --top $* --out $(BUILD)/lvs/$*)

@@ -1,70 +1,57 @@
-# mk/sim.mk: extraction (klayout-pex 2.5D CC), function, swing, bias_ref DC test, headroom and the
-# measured table (lode-slice specification, sections 4-6). Uses PY, BUILD, CELLS and ARRAYS of the
-# main Makefile. Each recipe is one command (the main Makefile sets .ONESHELL).
-#   make pex        extract each slice and the column from $(BUILD)/gds (depends on gds)
-#   make function   extracted cml_latch vs cells/cml_latch/cml_latch.v, typ and slow
-#   make swing      single-ended and differential swing vs cells/cml_latch/stated.yaml, typ and slow
-#   make dcbias     tail current set by bias_ref vs cells/bias_ref/stated.yaml, typ, slow, fast
-#   make headroom   Vce/Vbc of every npn13G2 vs template headroom.devices and the spec's limits
-#   make headroom-stated   print the measured Vce/Vbc table in the template's format
-#   make measure    $(BUILD)/measure/<cell>.json and .md (spec views.measured_table_columns)
-# SIM_VIEW=pre runs the same benches and gates on the hand-written CDL (pre-layout), without
-# layout or extraction. The simulations write $(BUILD)/sim/$(SIM_VIEW)/{tran,op}.json and are rerun
-# when a netlist, the bench or the simulation code changes; the gates judge those reports.
+# mk/sim.mk: extraction (klayout-pex 2.5D CC), the simulation runs and the gates that judge them
+# (lode-slice specification, sections 2 and 4-6), one target per cell so that `make -j` runs the
+# cells side by side (each in its own run folder under $(BUILD)). Uses PY, BUILD, CELLS, ARRAYS,
+# LOGIC, DC and TIMED of the main Makefile. Every target runs its whole step on the current inputs.
+#   make pex            extract each slice and array from $(BUILD)/gds (pex-<cell>: one)
+#   make function       each logic cell's extracted netlist vs its Verilog model, typ and slow
+#   make swing          each logic cell's swing vs its stated minimum (cells/<cell>/cell.yaml), typ and slow
+#   make dcbias         each cell without logic: the tail current it sets vs its stated value
+#   make headroom       Vce/Vbc of every npn13G2 of each slice vs the template and the spec's limits
+#   make measure        $(BUILD)/measure/<cell>.json and .md (spec views.measured_table_columns)
+#   make coldc          each array, extracted, on its own bias
+# Each simulation target first runs the simulation it judges (python -m lodeslice.sim.runs), after
+# every extraction (a bench reads the netlists of a cell and of its bias cell).
 
-SIM_VIEW  ?= pex
-sim_empty :=
-sim_space := $(sim_empty) $(sim_empty)
-sim_comma := ,
-sim_list   = $(subst $(sim_space),$(sim_comma),$(strip $(1)))
-SIM_DIR   := $(BUILD)/sim/$(SIM_VIEW)
-SIM_STAMP := $(BUILD)/pex/extracted.stamp
-SIM_CELLS := bias_ref cml_latch
-SIM_NETS  := $(if $(filter pex,$(SIM_VIEW)),$(SIM_STAMP),$(foreach c,$(SIM_CELLS),cells/$(c)/$(c).cdl))
-SIM_CODE  := $(wildcard lodeslice/sim/*.py) lodeslice/sim/bench.yaml spec/spec.yaml template/slice.yaml \
-             lodeslice/config.py
+.PHONY: pex function swing dcbias headroom measure coldc
+# every per-cell target is a step to run, never a file (static pattern rules: make searches no
+# implicit rule for a phony target)
+.PHONY: $(foreach s,pex op tran function swing dcbias headroom measure coldc,$(addprefix $(s)-,$(UNITS)))
 
-.PHONY: pex function swing dcbias headroom headroom-stated measure sim-clean
+pex: $(addprefix pex-,$(CELLS) $(ARRAYS))
+function: $(addprefix function-,$(LOGIC))
+swing: $(addprefix swing-,$(LOGIC))
+dcbias: $(addprefix dcbias-,$(DC))
+headroom: $(addprefix headroom-,$(CELLS))
+measure: $(addprefix measure-,$(CELLS))
+coldc: $(addprefix coldc-,$(ARRAYS))
 
-# klayout-pex of each slice and of the column array, from $(BUILD)/gds
-pex: gds
-	$(PY) -m lodeslice.gates.pex --cells $(call sim_list,$(CELLS)) --arrays $(call sim_list,$(ARRAYS)) \
-	  && touch $(SIM_STAMP)
+$(addprefix pex-,$(UNITS)): pex-%: $(BUILD)/gds/%.gds
+	@$(call TIMED,pex,$*,$(PY) -m lodeslice.gates.pex --cells "$(filter $*,$(CELLS))" --arrays "$(filter $*,$(ARRAYS))")
 
-# extraction is redone when a layout or CDL is newer than the last one (or there was none)
-$(SIM_STAMP): $(wildcard $(BUILD)/gds/*.gds) $(foreach c,$(CELLS) $(ARRAYS),cells/$(c)/$(c).cdl)
-	$(MAKE) --no-print-directory pex
+# the simulations: op at every corner (each slice), the function transient at typ and slow (logic)
+$(addprefix op-,$(CELLS)): op-%: pex
+	@$(call TIMED,sim-op,$*,$(PY) -m lodeslice.sim.runs op --cell $*)
 
-# the function transient at typ and slow; the stated operating point at typ, slow and fast
-$(SIM_DIR)/tran.json: $(SIM_NETS) $(SIM_CODE)
-	$(PY) -m lodeslice.sim.runs tran --view $(SIM_VIEW)
+$(addprefix tran-,$(LOGIC)): tran-%: pex
+	@$(call TIMED,sim-tran,$*,$(PY) -m lodeslice.sim.runs tran --cell $*)
 
-$(SIM_DIR)/op.json: $(SIM_NETS) $(SIM_CODE)
-	$(PY) -m lodeslice.sim.runs op --view $(SIM_VIEW)
+$(addprefix function-,$(LOGIC)): function-%: tran-%
+	@$(call TIMED,function,$*,$(PY) -m lodeslice.gates.function --cell $*)
 
-function: $(SIM_DIR)/tran.json
-	$(PY) -m lodeslice.gates.function --view $(SIM_VIEW)
+$(addprefix swing-,$(LOGIC)): swing-%: tran-%
+	@$(call TIMED,swing,$*,$(PY) -m lodeslice.gates.swing --cell $*)
 
-swing: $(SIM_DIR)/tran.json
-	$(PY) -m lodeslice.gates.swing --view $(SIM_VIEW)
+$(addprefix dcbias-,$(DC)): dcbias-%: op-%
+	@$(call TIMED,dcbias,$*,$(PY) -m lodeslice.gates.dcbias --cell $*)
 
-dcbias: $(SIM_DIR)/op.json
-	$(PY) -m lodeslice.gates.dcbias --view $(SIM_VIEW)
+$(addprefix headroom-,$(CELLS)): headroom-%: op-%
+	@$(call TIMED,headroom,$*,$(PY) -m lodeslice.gates.headroom --cell $*)
 
-headroom: $(SIM_DIR)/op.json
-	$(PY) -m lodeslice.gates.headroom --view $(SIM_VIEW)
+$(addprefix measure-,$(LOGIC)): measure-%: op-% tran-%
+	@$(call TIMED,measure,$*,$(PY) -m lodeslice.gates.measure --cell $*)
 
-headroom-stated: $(SIM_DIR)/op.json
-	$(PY) -m lodeslice.gates.headroom --view $(SIM_VIEW) --write-stated
+$(addprefix measure-,$(DC)): measure-%: op-%
+	@$(call TIMED,measure,$*,$(PY) -m lodeslice.gates.measure --cell $*)
 
-measure: $(SIM_DIR)/tran.json $(SIM_DIR)/op.json
-	$(PY) -m lodeslice.gates.measure --view $(SIM_VIEW)
-
-sim-clean:
-	rm -rf $(BUILD)/sim $(BUILD)/measure
-
-# the extracted column array on its own bias: both latches swing with the sign of their D (typ,
-# slow, fast); lodeslice/gates/coldc.py
-.PHONY: coldc
-coldc: $(SIM_STAMP)
-	$(PY) -m lodeslice.gates.coldc
+$(addprefix coldc-,$(ARRAYS)): coldc-%: pex-%
+	@$(call TIMED,coldc,$*,$(PY) -m lodeslice.gates.coldc --cell $*)

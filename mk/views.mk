@@ -3,12 +3,16 @@
 # pex), $(BUILD)/measure/<cell>.json and $(BUILD)/sim/<view>/tran.json (make measure); those
 # targets rebuild only what is out of date. A missing input fails the gate.
 #   make lef          regenerate each slice's LEF into $(BUILD)/lef and compare with cells/<c>/<c>.lef
-#   make views        the views gate: LEF equal, pins on labelled metal, pins = CDL ports
-#   make kitcopy      KLayout XOR of Activ, GatPoly, Metal1 against every kit cell
-#   make crosscheck   independent re-simulation of $(BUILD)/measure/*.json (tests/bench_independent)
+#   make views        the views gate on each slice, one job each (views-<cell>: one): LEF equal,
+#                     pins on labelled metal, pins = CDL ports = cell.yaml pins, OpenROAD load
+#   make kitcopy      KLayout XOR of Activ, GatPoly, Metal1 against every kit cell (one run: the
+#                     kit's GDS are read once for all cells)
+#   make crosscheck   each slice's measured table, operating point and DC test against an independent
+#                     re-simulation (tests/bench_independent), one job each (crosscheck-<cell>: one)
 #   make lef-write    write the regenerated LEFs into cells/ (then review and commit them)
 
-.PHONY: lef lef-write views kitcopy crosscheck
+.PHONY: lef lef-write views kitcopy crosscheck $(addprefix views-,$(CELLS)) $(addprefix crosscheck-,$(CELLS))
+$(if $(TIMED),,$(error mk/views.mk needs TIMED of the main Makefile))
 
 lef: venv gds
 	$(PY) -m lodeslice.gates.views --only-compare --cells $(CELLS) \
@@ -19,14 +23,19 @@ lef-write: venv gds
 	  $(PY) -m lodeslice.views.lef --gds $(BUILD)/gds/$$c.gds --top $$c --out cells/$$c/$$c.lef || exit 1; \
 	done
 
-views: venv gds
-	$(PY) -m lodeslice.gates.views --cells $(CELLS) \
-	  --gds-dir $(BUILD)/gds --lef-out $(BUILD)/lef --out $(BUILD)/views
+views: $(addprefix views-,$(CELLS))
+
+$(addprefix views-,$(CELLS)): views-%: venv $(BUILD)/gds/%.gds
+	@$(call TIMED,views,$*,$(PY) -m lodeslice.gates.views --cells $* --gds-dir $(BUILD)/gds --lef-out $(BUILD)/lef --out $(BUILD)/views/$*)
 
 kitcopy: venv gds
-	$(PY) -m lodeslice.gates.kitcopy --cells $(CELLS) $(ARRAYS) \
-	  --gds-dir $(BUILD)/gds --out $(BUILD)/kitcopy
+	@$(call TIMED,kitcopy,all,$(PY) -m lodeslice.gates.kitcopy --cells $(CELLS) $(ARRAYS) --gds-dir $(BUILD)/gds --out $(BUILD)/kitcopy)
 
-crosscheck: venv measure dcbias
-	$(PY) -m lodeslice.gates.crosscheck --measure-dir $(BUILD)/measure --sim-dir $(BUILD)/sim \
-	  --pex-dir $(BUILD)/pex --out $(BUILD)/crosscheck
+crosscheck: $(addprefix crosscheck-,$(CELLS))
+
+# a cell without logic is cross-checked against its DC test's verdict too
+$(addprefix crosscheck-,$(LOGIC)): crosscheck-%: measure-%
+	@$(call TIMED,crosscheck,$*,$(PY) -m lodeslice.gates.crosscheck --cell $*)
+
+$(addprefix crosscheck-,$(DC)): crosscheck-%: measure-% dcbias-%
+	@$(call TIMED,crosscheck,$*,$(PY) -m lodeslice.gates.crosscheck --cell $*)

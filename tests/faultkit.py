@@ -109,16 +109,6 @@ def makefile_vars(*names: str) -> dict[str, list[str]]:
     return out
 
 
-def fault_ids(gate: str) -> list[str]:
-    """Every patch of tests/faults/<gate>/ and every fault the specification lists for the gate (a
-    listed fault without a patch then fails its test: it is not silently skipped)."""
-    import yaml
-    spec = yaml.safe_load((REPO / "spec" / "spec.yaml").read_text())
-    listed = {f["id"] for f in spec["faults"] if f["gate"] == gate}
-    on_disk = {p.stem for p in (FAULTS / gate).glob("*.patch")}
-    return sorted(on_disk | listed)
-
-
 def build_gds(root: Path) -> subprocess.CompletedProcess:
     """Build every layout of the project (or copy) at ``root`` into its build/gds."""
     import sys

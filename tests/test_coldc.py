@@ -1,5 +1,6 @@
-"""Column DC gate (lodeslice/gates/coldc.py): its verdict on committed report fixtures just past
-each limit, one latch at one corner failing while the rest pass, and missing or truncated inputs."""
+"""Array DC gate (lodeslice/gates/coldc.py): its verdict on committed report fixtures just past
+each limit, one instance at one corner failing while the rest pass, and a removed or truncated
+extracted netlist of the array (its input), which fails the full run."""
 from __future__ import annotations
 
 import copy
@@ -8,18 +9,15 @@ from pathlib import Path
 
 import pytest
 
+from lodeslice import cells
 from lodeslice.gates import coldc
 from lodeslice.gates.swing import stated
 
 CASES = Path(__file__).resolve().parent / "cases" / "coldc"
 GOOD = json.loads((CASES / "good.json").read_text())
-SE_MIN = stated()["se_min_mv"]
-
-
-def _run(tmp_path: Path, rep: dict | str) -> int:
-    p = tmp_path / "coldc.json"
-    p.write_text(rep if isinstance(rep, str) else json.dumps(rep))
-    return coldc.main(["--report", str(p), "--build", str(tmp_path)])
+ARRAY = cells.get("column")
+DRIVE = coldc.drive(ARRAY)
+SE = {n: stated(cells.get(c))["se_min_mv"] for n, c in coldc.instances(ARRAY).items() if n in DRIVE}
 
 
 def _with(corner: str, inst: str, diff_mv: float) -> dict:
@@ -28,52 +26,62 @@ def _with(corner: str, inst: str, diff_mv: float) -> dict:
     return rep
 
 
-def test_good_report_passes(tmp_path):
-    assert _run(tmp_path, GOOD) == 0
+def test_good_report_passes():
+    assert coldc.judge(GOOD, SE) == ([], coldc.judge(GOOD, SE)[1])
+    assert sorted(GOOD["d"]) == sorted(DRIVE), "the fixture drives the instances the array's cell.yaml names"
 
 
 @pytest.mark.parametrize("corner", coldc.CORNERS)
-@pytest.mark.parametrize("inst", list(coldc.LATCHES))
-def test_one_latch_just_below_the_stated_swing_fails_the_rest_pass(tmp_path, corner, inst):
-    sign = 1 if coldc.LATCHES[inst] else -1
-    rep = _with(corner, inst, sign * (SE_MIN - 0.1))
-    fails, _ = coldc.judge(rep, SE_MIN)
+@pytest.mark.parametrize("inst", sorted(DRIVE))
+def test_one_instance_just_below_the_stated_swing_fails_the_rest_pass(corner, inst):
+    sign = 1 if DRIVE[inst] else -1
+    fails, _ = coldc.judge(_with(corner, inst, sign * (SE[inst] - 0.1)), SE)
     assert len(fails) == 1 and corner in fails[0] and inst in fails[0]
-    assert _run(tmp_path, rep) == 1
-    assert coldc.judge(_with(corner, inst, sign * (SE_MIN + 0.1)), SE_MIN)[0] == []
+    assert coldc.judge(_with(corner, inst, sign * (SE[inst] + 0.1)), SE)[0] == []
 
 
-@pytest.mark.parametrize("inst", list(coldc.LATCHES))
-def test_a_latch_with_the_wrong_sign_fails(tmp_path, inst):
-    sign = 1 if coldc.LATCHES[inst] else -1
-    rep = _with("typ", inst, -sign * 300.0)
-    fails, _ = coldc.judge(rep, SE_MIN)
+@pytest.mark.parametrize("inst", sorted(DRIVE))
+def test_an_instance_with_the_wrong_sign_fails(inst):
+    sign = 1 if DRIVE[inst] else -1
+    fails, _ = coldc.judge(_with("typ", inst, -sign * 300.0), SE)
     assert len(fails) == 1 and "wrong sign" in fails[0]
-    assert _run(tmp_path, rep) == 1
 
 
-def test_outputs_exchanged_in_both_latches_fail(tmp_path):
+def test_outputs_exchanged_in_every_instance_fail():
     rep = copy.deepcopy(GOOD)
     for c in rep["corners"].values():
         c["diff_v"] = {k: -v for k, v in c["diff_v"].items()}
-    assert len(coldc.judge(rep, SE_MIN)[0]) == 2 * len(coldc.CORNERS)
+    assert len(coldc.judge(rep, SE)[0]) == len(DRIVE) * len(coldc.CORNERS)
 
 
-def test_a_missing_corner_fails(tmp_path):
+def test_a_missing_corner_fails():
     rep = copy.deepcopy(GOOD)
     del rep["corners"]["slow"]
-    assert _run(tmp_path, rep) == 1
+    with pytest.raises(Exception):
+        coldc.judge(rep, SE)
 
 
-def test_removed_report_fails(tmp_path):
-    assert coldc.main(["--report", str(tmp_path / "absent.json"), "--build", str(tmp_path)]) == 1
+def _netlist_case(tmp_path: Path, how: str, record_property) -> None:
+    record_property("fault", f"input_garbled:coldc:{how}")
+    from lodeslice import config
+    src = config.BUILD / "pex" / "column" / "column.pex.spice"
+    assert src.is_file(), f"the sign-off's extracted array {src} is missing (run `make signoff` first)"
+    d = tmp_path / "pex" / "column"
+    d.mkdir(parents=True)
+    if how == "truncated":
+        text = src.read_text()
+        (d / "column.pex.spice").write_text(text[: len(text) // 2])
+    v = tmp_path / "verdicts"
+    assert coldc.main(["--cell", "column", "--build", str(tmp_path)]) == 1
+    got = json.loads((v / "coldc" / "column.json").read_text())
+    assert got["pass"] is False
 
 
-def test_truncated_report_fails(tmp_path):
-    text = (CASES / "good.json").read_text()
-    assert _run(tmp_path, text[: len(text) // 2]) == 1
+def test_removed_netlist_fails(tmp_path, record_property, monkeypatch):
+    monkeypatch.setenv("LODE_VERDICTS", str(tmp_path / "verdicts"))
+    _netlist_case(tmp_path, "removed", record_property)
 
 
-def test_missing_extracted_netlist_fails(tmp_path):
-    """Simulating without the column's extracted netlist fails, never passes or skips."""
-    assert coldc.main(["--build", str(tmp_path)]) == 1
+def test_truncated_netlist_fails(tmp_path, record_property, monkeypatch):
+    monkeypatch.setenv("LODE_VERDICTS", str(tmp_path / "verdicts"))
+    _netlist_case(tmp_path, "truncated", record_property)

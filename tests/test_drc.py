@@ -1,13 +1,13 @@
 """DRC gate (lode-slice specification, section 6; planted faults, section 11).
 
-* the verdict parser on the committed reports of tests/cases/drc/ (clean, one violation, truncated)
-  and on copies of them with a part removed, cut mid-line or contradicting another part;
+* the judging function (``drc.judge``, called here in Python; it records nothing) on the committed
+  reports of tests/cases/drc/ (clean, one violation, truncated) and on copies of them with a part
+  removed, cut mid-line or contradicting another part; the command line has no parse-only mode;
 * the kit's deck on two probe layouts drawn here: two Metal1 squares 0.18 um apart (M1.b's limit:
-  passes) and 0.175 um apart (one error, just past errors_max 0: fails); a removed or cut GDS and a
-  top cell that is not in it fail;
-* the project: an unmodified copy, its GDS rebuilt there, passes on every cell and the column
-  array; every patch of tests/faults/drc/ (and every DRC fault the specification lists) applied to
-  a copy, rebuilt there, makes the gate fail with at least one DRC error.
+  passes) and 0.175 um apart (one error, just past errors_max 0: fails), each verdict recorded as a
+  full run bound to the GDS's hash; a removed or cut GDS and a top cell that is not in it fail;
+* the project's `make drc` runs the gate on every cell and array. The planted faults of section 11
+  on every design, with the unmodified copy passing, are in tests/test_faults.py.
 """
 from __future__ import annotations
 
@@ -25,6 +25,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import faultkit  # noqa: E402
 
 REPO = faultkit.REPO
+sys.path.insert(0, str(REPO))
+from lodeslice import cells as cellreg  # noqa: E402
+from lodeslice import verdict as verdicts  # noqa: E402
+from lodeslice.gates import drc as gate  # noqa: E402
+
 PY = sys.executable
 CASES = faultkit.CASES / "drc"
 TABLES = ("main", "sg13g2_maximal")
@@ -33,60 +38,40 @@ WORKERS = 2          # heavy jobs at once
 
 # ---- helpers ----------------------------------------------------------------------------------
 
-def drc(args: list[str], root: Path = REPO) -> subprocess.CompletedProcess:
-    return subprocess.run([PY, "-m", "lodeslice.gates.drc", *args], cwd=root, env=faultkit.gate_env(root),
-                          capture_output=True, text=True)
+def drc(args: list[str], root: Path = REPO, **env) -> subprocess.CompletedProcess:
+    return subprocess.run([PY, "-m", "lodeslice.gates.drc", *args], cwd=root,
+                          env=dict(faultkit.gate_env(root), **env), capture_output=True, text=True)
 
 
-def parse_case(folder: Path, out: Path, top: str = "m1pair", report: Path | None = None,
-               log: Path | None = None, tables: dict | None = None) -> tuple[subprocess.CompletedProcess, dict]:
+def judge_case(folder: Path, top: str = "m1pair", report: Path | None = None,
+               log: Path | None = None, tables: dict | None = None) -> dict:
+    """The gate's judging function on stored reports (in Python: nothing is recorded)."""
     report = report or folder / "report.lyrdb.xml"
     log = log or folder / "run_drc.log.txt"
     tables = tables if tables is not None else {t: folder / f"{t}.log.txt" for t in TABLES}
-    args = ["--top", top, "--report", str(report), "--log", str(log), "--out", str(out)]
-    for t, p in tables.items():
-        args += ["--table-log", f"{t}={p}"]
-    r = drc(args)
-    return r, faultkit.read_verdict(out)
+    return gate.judge(top, report, log, tables, None, gate.drc_settings()["errors_max"])
 
 
-def make_vars() -> dict[str, list[str]]:
-    return faultkit.makefile_vars("CELLS", "ARRAYS")
+def make_units() -> list[str]:
+    """Every cell and array of the registry (cells/<cell>/cell.yaml), as the Makefile takes them."""
+    return cellreg.slices() + cellreg.arrays()
 
 
-def run_units(root: Path, units: list[str]) -> dict[str, dict]:
-    res = {}
-    for u in units:
-        out = root / "build" / "drc" / u
-        r = faultkit.run_in(root, [PY, "-m", "lodeslice.gates.drc", "--gds",
-                                   str(root / "build" / "gds" / f"{u}.gds"), "--top", u,
-                                   "--out", str(out)])
-        v = json.loads((out / "verdict.json").read_text()) if (out / "verdict.json").is_file() \
-            else {"pass": False, "reasons": [f"no verdict; exit {r.returncode}: {r.stderr[-500:]}"]}
-        v["_exit"] = r.returncode
-        res[u] = v
-    return res
+def test_fixture_clean_passes():
+    v = judge_case(CASES / "clean")
+    assert v["pass"] is True and v["errors"] == 0 and v["rules"] == {}, v["reasons"]
 
 
-# ---- the parser on committed reports ----------------------------------------------------------
-
-def test_fixture_clean_passes(tmp_path):
-    r, v = parse_case(CASES / "clean", tmp_path)
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert v["pass"] is True and v["errors"] == 0 and v["rules"] == {}
-
-
-def test_fixture_one_violation_is_past_the_limit(tmp_path):
+def test_fixture_one_violation_is_past_the_limit():
     # errors_max is 0: one error is the case just past the limit
-    r, v = parse_case(CASES / "one_violation", tmp_path)
-    assert r.returncode != 0
+    assert gate.drc_settings()["errors_max"] == 0
+    v = judge_case(CASES / "one_violation")
     assert v["pass"] is False and v["errors"] == 1 and v["rules"] == {"M1.b": 1}
-    assert v["errors_max"] == 0
 
 
-def test_fixture_truncated_report_fails(tmp_path):
-    r, v = parse_case(CASES / "clean", tmp_path, report=CASES / "truncated" / "report.lyrdb.xml")
-    assert r.returncode != 0 and v["pass"] is False
+def test_fixture_truncated_report_fails():
+    v = judge_case(CASES / "clean", report=CASES / "truncated" / "report.lyrdb.xml")
+    assert v["pass"] is False
     assert any("not complete XML" in x for x in v["reasons"]), v["reasons"]
 
 
@@ -96,8 +81,8 @@ def test_removed_part_fails(tmp_path, part):
     shutil.copytree(CASES / "clean", case)
     name = {"report": "report.lyrdb.xml", "log": "run_drc.log.txt"}.get(part, f"{part}.log.txt")
     (case / name).unlink()
-    r, v = parse_case(case, tmp_path / "out")
-    assert r.returncode != 0 and v["pass"] is False
+    v = judge_case(case)
+    assert v["pass"] is False
     assert any("missing" in x for x in v["reasons"]), v["reasons"]
 
 
@@ -111,33 +96,27 @@ def test_truncated_part_fails(tmp_path, part, marker):
     case = tmp_path / "case"
     shutil.copytree(CASES / "clean", case)
     faultkit.cut_mid_line(CASES / "clean" / part, case / part, marker)
-    r, v = parse_case(case, tmp_path / "out")
-    assert r.returncode != 0 and v["pass"] is False, v
+    v = judge_case(case)
+    assert v["pass"] is False, v
 
 
-def test_stale_pass_verdict_is_replaced(tmp_path):
-    (tmp_path / "verdict.json").write_text(json.dumps({"gate": "drc", "pass": True}))
-    r, v = parse_case(CASES / "clean", tmp_path, report=CASES / "truncated" / "report.lyrdb.xml")
-    assert r.returncode != 0 and v["pass"] is False
+def test_table_log_not_given_fails():
+    v = judge_case(CASES / "clean", tables={"main": CASES / "clean" / "main.log.txt"})
+    assert v["pass"] is False
+    assert any("table logs given for" in x for x in v["reasons"]), v["reasons"]
 
 
-def test_table_log_not_given_fails(tmp_path):
-    r, v = parse_case(CASES / "clean", tmp_path,
-                      tables={"main": CASES / "clean" / "main.log.txt"})
-    assert r.returncode != 0 and v["pass"] is False
-
-
-def test_log_and_report_disagree_fails(tmp_path):
+def test_log_and_report_disagree_fails():
     # the clean run's logs with the one-violation report, and the other way round
-    r, v = parse_case(CASES / "clean", tmp_path / "a", report=CASES / "one_violation" / "report.lyrdb.xml")
-    assert r.returncode != 0 and any("says pass" in x for x in v["reasons"]), v["reasons"]
-    r, v = parse_case(CASES / "one_violation", tmp_path / "b", report=CASES / "clean" / "report.lyrdb.xml")
-    assert r.returncode != 0 and any("says fail" in x for x in v["reasons"]), v["reasons"]
+    v = judge_case(CASES / "clean", report=CASES / "one_violation" / "report.lyrdb.xml")
+    assert v["pass"] is False and any("says pass" in x for x in v["reasons"]), v["reasons"]
+    v = judge_case(CASES / "one_violation", report=CASES / "clean" / "report.lyrdb.xml")
+    assert v["pass"] is False and any("says fail" in x for x in v["reasons"]), v["reasons"]
 
 
-def test_report_of_another_top_cell_fails(tmp_path):
-    r, v = parse_case(CASES / "clean", tmp_path, top="not_this_cell")
-    assert r.returncode != 0 and any("top cell" in x for x in v["reasons"]), v["reasons"]
+def test_report_of_another_top_cell_fails():
+    v = judge_case(CASES / "clean", top="not_this_cell")
+    assert v["pass"] is False and any("top cell" in x for x in v["reasons"]), v["reasons"]
 
 
 def test_item_of_undeclared_category_fails(tmp_path):
@@ -147,8 +126,8 @@ def test_item_of_undeclared_category_fails(tmp_path):
     text = p.read_text()
     assert text.count("<category>'M1.b'</category>") == 1
     p.write_text(text.replace("<category>'M1.b'</category>", "<category>'M1.zz'</category>"))
-    r, v = parse_case(case, tmp_path / "out")
-    assert r.returncode != 0 and any("undeclared category" in x for x in v["reasons"]), v["reasons"]
+    v = judge_case(case)
+    assert v["pass"] is False and any("undeclared category" in x for x in v["reasons"]), v["reasons"]
 
 
 def test_report_without_items_section_fails(tmp_path):
@@ -158,8 +137,24 @@ def test_report_without_items_section_fails(tmp_path):
     text = p.read_text()
     text = re.sub(r"<items>.*?</items>|<items\s*/>", "", text, flags=re.S)
     p.write_text(text)
-    r, v = parse_case(case, tmp_path / "out")
-    assert r.returncode != 0 and any("no <items>" in x for x in v["reasons"]), v["reasons"]
+    v = judge_case(case)
+    assert v["pass"] is False and any("no <items>" in x for x in v["reasons"]), v["reasons"]
+
+
+@pytest.mark.parametrize("args", [
+    ["--report", "R", "--log", "L"],
+    ["--report", "R", "--log", "L", "--table-log", "main=M", "--out", "OUT"],
+])
+def test_no_parse_only_mode(tmp_path, args):
+    """The command line judges no stored report: the old parse-only switches are refused, and
+    nothing is written or recorded."""
+    c = CASES / "clean"
+    args = [str(c / "report.lyrdb.xml") if a == "R" else str(c / "run_drc.log.txt") if a == "L"
+            else f"main={c / 'main.log.txt'}" if a == "main=M" else str(tmp_path / "o") if a == "OUT"
+            else a for a in args]
+    r = drc(["--top", "m1pair", *args], LODE_VERDICTS=str(tmp_path / "v"))
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert not (tmp_path / "o").exists() and not (tmp_path / "v").exists()
 
 
 # ---- the kit's deck on probe layouts ----------------------------------------------------------
@@ -183,7 +178,8 @@ def probe_runs(tmp_path_factory):
         subprocess.run([PY, "-c", PROBE, str(gap), str(d / f"m1_{gap}.gds")], check=True)
 
     def one(gap):
-        r = drc(["--gds", str(d / f"m1_{gap}.gds"), "--top", "m1pair", "--out", str(d / f"out{gap}")])
+        r = drc(["--gds", str(d / f"m1_{gap}.gds"), "--top", "m1pair", "--out", str(d / f"out{gap}")],
+                LODE_VERDICTS=str(d / f"verdicts{gap}"))
         return gap, r, faultkit.read_verdict(d / f"out{gap}")
 
     with cf.ThreadPoolExecutor(WORKERS) as ex:
@@ -206,14 +202,51 @@ def test_probe_just_past_the_limit_fails(probe_runs):
     assert v["pass"] is False and v["errors"] == 1 and v["rules"] == {"M1.b": 1}
 
 
-def test_gds_removed_fails(tmp_path):
-    r = drc(["--gds", str(tmp_path / "nothing.gds"), "--top", "m1pair", "--out", str(tmp_path / "o")])
+@pytest.mark.parametrize("gap", [180, 175])
+def test_probe_verdict_is_recorded_full_and_bound_to_the_gds(probe_runs, gap):
+    d, res = probe_runs
+    _, v = res[gap]
+    rec = json.loads((d / f"verdicts{gap}" / "drc" / "m1pair.json").read_text())
+    gds = str((d / f"m1_{gap}.gds").resolve())
+    assert rec["pass"] is v["pass"] is (gap == 180)
+    assert rec["mode"] == "full"
+    assert rec["inputs"] == {gds: verdicts.sha256(Path(gds))}
+    assert v["inputs"] == rec["inputs"]
+    # bound to the GDS: the same verdict on a changed GDS is no sign-off
+    head = rec["run"]["git_commit"].removesuffix("+dirty")
+    assert verdicts.not_signoff(dict(rec, run=dict(rec["run"], git_commit=head)), head) is None
+    changed = dict(rec, inputs={gds: "0" * 64}, run=dict(rec["run"], git_commit=head))
+    assert "changed" in verdicts.not_signoff(changed, head)
+
+
+def test_gds_removed_fails(tmp_path, record_property):
+    record_property("fault", "input_garbled:drc:removed")
+    r = drc(["--gds", str(tmp_path / "nothing.gds"), "--top", "m1pair", "--out", str(tmp_path / "o")],
+            LODE_VERDICTS=str(tmp_path / "v"))
     v = faultkit.read_verdict(tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False
     assert any("missing GDS" in x for x in v["reasons"]), v["reasons"]
+    rec = json.loads((tmp_path / "v" / "drc" / "m1pair.json").read_text())
+    assert rec["pass"] is False and list(rec["inputs"].values()) == [None]
 
 
-def test_gds_truncated_fails(probe_runs, tmp_path):
+def test_stale_pass_verdict_is_replaced(tmp_path):
+    """An earlier pass, in the run folder and in the verdict store, never outlives a run that
+    fails (here on a GDS that is not there)."""
+    (tmp_path / "o").mkdir()
+    (tmp_path / "o" / "verdict.json").write_text(json.dumps({"gate": "drc", "pass": True}))
+    store = tmp_path / "v" / "drc" / "m1pair.json"
+    store.parent.mkdir(parents=True)
+    store.write_text(json.dumps({"gate": "drc", "cell": "m1pair", "pass": True, "mode": "full"}))
+    r = drc(["--gds", str(tmp_path / "nothing.gds"), "--top", "m1pair", "--out", str(tmp_path / "o")],
+            LODE_VERDICTS=str(tmp_path / "v"))
+    assert r.returncode != 0
+    assert faultkit.read_verdict(tmp_path / "o")["pass"] is False
+    assert json.loads(store.read_text())["pass"] is False
+
+
+def test_gds_truncated_fails(probe_runs, tmp_path, record_property):
+    record_property("fault", "input_garbled:drc:truncated")
     d, _ = probe_runs
     data = (d / "m1_180.gds").read_bytes()
     (tmp_path / "cut.gds").write_bytes(data[: len(data) // 2 + 1])
@@ -230,70 +263,17 @@ def test_unknown_top_cell_fails(probe_runs, tmp_path):
     assert any("not in" in x for x in v["reasons"]), v["reasons"]
 
 
-# ---- the project: unmodified copy and planted faults ------------------------------------------
+# ---- the project's make target (its planted faults on every design: tests/test_faults.py) ----
 
 @pytest.fixture(scope="module")
 def units():
-    v = make_vars()
-    return v["CELLS"] + v["ARRAYS"]
-
-
-@pytest.fixture(scope="module")
-def project_runs(tmp_path_factory, units):
-    """The unmodified copy and every faulted copy, each built there and checked there, at most
-    WORKERS at once."""
-    def one(fid):
-        try:
-            if fid is None:
-                copy = faultkit.project_copy(tmp_path_factory.mktemp("drc_base") / "proj")
-            else:
-                copy = faultkit.faulted_copy(tmp_path_factory.mktemp(f"drc_{fid}"), "drc", fid)
-        except Exception as exc:  # no patch, no banner, or it does not apply
-            return fid, {"error": f"{type(exc).__name__}: {exc}"}
-        b = faultkit.build_gds(copy)
-        return fid, {"build": b, "verdicts": run_units(copy, units) if b.returncode == 0 else {}}
-
-    with cf.ThreadPoolExecutor(WORKERS) as ex:
-        return dict(ex.map(one, [None] + faultkit.fault_ids("drc")))
-
-
-@pytest.fixture(scope="module")
-def baseline(project_runs):
-    return project_runs[None]
-
-
-@pytest.fixture(scope="module")
-def fault_runs(project_runs):
-    return project_runs
-
-
-def test_unmodified_copy_passes(baseline, units):
-    assert "error" not in baseline, baseline.get("error")
-    assert baseline["build"].returncode == 0, baseline["build"].stderr[-2000:]
-    bad = {u: v["reasons"] for u, v in baseline["verdicts"].items() if not v["pass"]}
-    assert set(baseline["verdicts"]) == set(units)
-    assert not bad, f"DRC fails on the unmodified project: {bad}"
-
-
-@pytest.mark.parametrize("fid", faultkit.fault_ids("drc"))
-def test_planted_fault_fails(fid, fault_runs, baseline):
-    run = fault_runs[fid]
-    assert "error" not in run, run.get("error")
-    assert "error" not in baseline, f"undecided: the unmodified copy was not made: {baseline.get('error')}"
-    assert run["build"].returncode == 0, f"the faulted copy did not build: {run['build'].stderr[-2000:]}"
-    base_bad = [u for u, v in baseline["verdicts"].items() if not v["pass"]]
-    assert baseline["verdicts"] and not base_bad, \
-        f"undecided: the unmodified copy does not pass DRC on {base_bad or 'anything'}"
-    caught = {u: v["errors"] for u, v in run["verdicts"].items()
-              if not v["pass"] and isinstance(v.get("errors"), int) and v["errors"] >= 1}
-    assert caught, ("the DRC gate did not catch the planted fault: "
-                    + json.dumps({u: v["reasons"] for u, v in run["verdicts"].items()}))
-    assert all(run["verdicts"][u]["_exit"] != 0 for u in caught)
+    return make_units()
 
 
 def test_make_drc_covers_every_cell_and_array(units, tmp_path):
     r = subprocess.run(["make", "-n", "drc", f"BUILD={tmp_path}"], cwd=REPO, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    assert "lodeslice.gates.drc" in r.stdout
-    loop = re.search(r"for c in ([^;]*); do\s*\n[^\n]*lodeslice\.gates\.drc", r.stdout)
-    assert loop and loop.group(1).split() == units, r.stdout
+    tops = re.findall(r"-m lodeslice\.gates\.drc --gds (\S+) --top (\S+) --out (\S+)", r.stdout)
+    assert sorted(t for _, t, _ in tops) == sorted(units), r.stdout
+    for gds, top, out in tops:
+        assert gds == f"{tmp_path}/gds/{top}.gds" and out == f"{tmp_path}/drc/{top}"

@@ -1,64 +1,100 @@
-"""Function gate (lodeslice/gates/function.py): the extracted cml_latch against its Verilog model,
-judged on committed report fixtures (tests/cases/sim/tran_pass.json: a run of the extracted
-netlists) and on the model itself."""
+"""Function gate (lodeslice/gates/function.py): a logic cell's extracted netlist against its
+Verilog model, judged on a committed report (tests/cases/sim/tran_pass.json: a run of the
+extracted cml_latch biased by the extracted bias_ref) and on the model itself; the gate's inputs
+removed or cut mid-line in a build folder of the test's own."""
 from __future__ import annotations
 
+import dataclasses
 import json
-import subprocess
+import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
-from lodeslice import config
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gatekit  # noqa: E402
+
+from lodeslice import cells
 from lodeslice.gates import function
-from lodeslice.sim import bench, verilog
+from lodeslice.sim import bench, kinds, verilog
 
 CASES = Path(__file__).parent / "cases" / "sim"
 PASS = CASES / "tran_pass.json"
+LATCH = cells.get("cml_latch")
 
 
 def rep():
     return json.loads(PASS.read_text())
 
 
-def cli(*args):
-    return subprocess.run([sys.executable, "-m", "lodeslice.gates.function", *map(str, args)],
-                          cwd=config.REPO, capture_output=True, text=True)
+def with_model(tmp_path: Path, text: str) -> cells.Cell:
+    """The latch's description with its Verilog model replaced (a folder of the test's own)."""
+    d = tmp_path / "cell"
+    d.mkdir(exist_ok=True)
+    (d / "cml_latch.v").write_text(text)
+    return dataclasses.replace(LATCH, folder=d)
 
 
 def test_fixture_passes():
-    fails, lines = function.judge(rep())
+    fails, lines = function.judge(rep(), LATCH)
     assert fails == [], fails
-    assert any("64/64 agree" in l for l in lines)
-    assert cli("--report", PASS).returncode == 0
+    assert sum("64/64 agree" in l for l in lines) == 2
 
 
-def test_missing_report_fails(tmp_path):
-    r = cli("--report", tmp_path / "none.json")
-    assert r.returncode == 1 and "missing report" in r.stdout
+def test_the_gate_passes_on_the_fixture_in_a_build(tmp_path):
+    gatekit.lay(tmp_path, "tran", "cml_latch", PASS)
+    r, v = gatekit.run_gate("function", "cml_latch", tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert v["pass"] is True and v["mode"] == "full" and str(tmp_path / "sim") in " ".join(v["inputs"])
 
 
-def test_truncated_report_fails(tmp_path):
-    text = PASS.read_text()
-    p = tmp_path / "cut.json"
-    p.write_text(text[: text.index('"vqb"', len(text) // 2) + 9])      # mid-line
-    r = cli("--report", p)
-    assert r.returncode == 1 and "not valid JSON" in r.stdout
+@pytest.mark.parametrize("how", ["removed", "truncated"])
+def test_removed_or_truncated_report_fails(tmp_path, how, record_property):
+    record_property("fault", f"input_garbled:function:{how}")
+    gatekit.lay(tmp_path, "tran", "cml_latch", PASS, how)
+    r, v = gatekit.run_gate("function", "cml_latch", tmp_path)
+    assert r.returncode == 1 and v["pass"] is False
+    assert ("missing report" if how == "removed" else "not valid JSON") in v["summary"]
+
+
+@pytest.mark.parametrize("how", ["removed", "truncated"])
+def test_removed_or_truncated_model_fails(tmp_path, how):
+    text = LATCH.verilog.read_text()
+    c = dataclasses.replace(LATCH, folder=tmp_path)
+    if how == "truncated":
+        (tmp_path / "cml_latch.v").write_text(text[: text.index("always @*") + 12])
+    with pytest.raises(verilog.ModelError):
+        function.judge(rep(), c)
+
+
+def test_report_of_another_cell_fails():
+    r = rep()
+    r["cell"] = "bias_ref"
+    assert any("report is of cell" in f for f in function.judge(r, LATCH)[0])
 
 
 def test_missing_corner_fails():
     r = rep()
     del r["corners"]["slow"]
-    fails, _ = function.judge(r)
+    fails, _ = function.judge(r, LATCH)
     assert any("slow" in f for f in fails)
 
 
 def test_missing_sample_fails():
     r = rep()
     r["corners"]["typ"]["samples"].pop()
-    fails, _ = function.judge(r)
+    fails, _ = function.judge(r, LATCH)
     assert any("63 samples" in f for f in fails)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_a_missing_output_change_fails(corner):
+    """An expected output change without its crossing (recorded as missing by the run) fails."""
+    r = rep()
+    r["corners"][corner]["missing"] = [{"k": 5, "cause": "clock", "what": "no rising output crossing"}]
+    fails, _ = function.judge(r, LATCH)
+    assert len(fails) == 1 and corner in fails[0] and "bit 5" in fails[0]
 
 
 def _set_vdiff(r, corner, k, vdiff):
@@ -72,17 +108,16 @@ def test_one_sample_just_undecided_at_one_corner_fails(corner, level):
     """|Q-QB| just below the decision threshold at one sample (a 1, then a 0) of one corner fails;
     just above it passes."""
     thr = bench.settings()["function"]["decide_min_v"]
-    assert function.judge(rep())[0] == []
     smp = rep()["corners"][corner]["samples"]
     k = next(i for i, s in enumerate(smp) if (s["vq"] > s["vqb"]) == bool(level))
     sign = 1 if level else -1
     r = rep()
     _set_vdiff(r, corner, k, sign * (thr - 1e-4))
-    fails, _ = function.judge(r)
+    fails, _ = function.judge(r, LATCH)
     assert len(fails) == 1 and f"{corner} sample {k}" in fails[0] and "undecided" in fails[0]
     r = rep()
     _set_vdiff(r, corner, k, sign * (thr + 1e-4))            # just inside: decided and correct
-    assert function.judge(r)[0] == []
+    assert function.judge(r, LATCH)[0] == []
 
 
 @pytest.mark.parametrize("corner,k", [("typ", 2), ("slow", 3)])
@@ -90,24 +125,24 @@ def test_one_wrong_bit_at_one_corner_fails(corner, k):
     r = rep()
     s = r["corners"][corner]["samples"][k]
     s["vq"], s["vqb"] = s["vqb"], s["vq"]
-    fails, _ = function.judge(r)
+    fails, _ = function.judge(r, LATCH)
     assert len(fails) == 1 and f"{corner} sample {k}" in fails[0]
 
 
 def test_stale_report_fails():
     r = rep()
     r["sequence"]["value"] = "0" + r["sequence"]["value"][1:]
-    assert any("stale" in f for f in function.judge(r)[0])
+    assert any("stale" in f for f in function.judge(r, LATCH)[0])
     r = rep()
     r["timing_s"]["clock_period"] *= 2
-    assert any("stale" in f for f in function.judge(r)[0])
+    assert any("stale" in f for f in function.judge(r, LATCH)[0])
 
 
 # ---- the Verilog model -------------------------------------------------------------------------
 def test_model_follows_while_transparent_and_holds_while_not(tmp_path):
     bits = bench.sequence(1, 64)
     tm = bench.timing()
-    exp = verilog.expected(bits, tm, tmp_path)
+    exp = verilog.expected(LATCH, bits, tm, tmp_path)
     for k in range(64):
         if k % 2 == 0:
             assert exp[k] == bits[k]                 # transparent: Q = D
@@ -117,33 +152,30 @@ def test_model_follows_while_transparent_and_holds_while_not(tmp_path):
 
 
 def test_broken_model_fails(tmp_path):
-    m = tmp_path / "m.v"
-    m.write_text((config.CELLS_DIR / "cml_latch" / "cml_latch.v").read_text().replace(
-        "else if (!ck_off)", "else if (1'b1)"))     # never holds: x while the clock is low
-    with pytest.raises(verilog.ModelError):
-        verilog.expected(bench.sequence(1, 64), bench.timing(), tmp_path / "run", m)
-    m.write_text("module cml_latch(D); inpu D; endmodule\n")
+    c = with_model(tmp_path, LATCH.verilog.read_text().replace("else if (!ck_off)", "else if (1'b1)"))
+    with pytest.raises(verilog.ModelError):         # never holds: x while the clock is low
+        verilog.expected(c, bench.sequence(1, 64), bench.timing(), tmp_path / "run")
+    c = with_model(tmp_path, "module cml_latch(D); inpu D; endmodule\n")
     with pytest.raises(verilog.ModelError, match="iverilog"):
-        verilog.expected(bench.sequence(1, 64), bench.timing(), tmp_path / "run2", m)
-
-
-def test_model_missing_fails(tmp_path):
-    r = cli("--report", PASS, "--model", tmp_path / "none.v")
-    assert r.returncode == 1 and "missing Verilog model" in r.stdout
+        verilog.expected(c, bench.sequence(1, 64), bench.timing(), tmp_path / "run2")
 
 
 def test_transparent_model_fails_the_gate(tmp_path):
     """A model that is always transparent disagrees with the extracted latch at the hold samples."""
-    m = tmp_path / "m.v"
-    m.write_text((config.CELLS_DIR / "cml_latch" / "cml_latch.v").read_text().replace(
-        "if (ck_on)", "if (ck_on || ck_off)"))
-    r = cli("--report", PASS, "--model", m)
-    assert r.returncode == 1 and "hold" in r.stdout
+    c = with_model(tmp_path, LATCH.verilog.read_text().replace("if (ck_on)", "if (ck_on || ck_off)"))
+    fails, _ = function.judge(rep(), c)
+    assert any("never holds" in f for f in fails)
+    assert any("typ sample 1: output 1, model 0" in f for f in fails)
 
 
-def test_truncated_model_fails(tmp_path):
-    text = (config.CELLS_DIR / "cml_latch" / "cml_latch.v").read_text()
-    m = tmp_path / "m.v"
-    m.write_text(text[: text.index("always @*") + 12])                # cut mid-line
-    r = cli("--report", PASS, "--model", m)
-    assert r.returncode == 1 and "iverilog failed" in r.stdout
+# ---- the kinds' expected changes ----------------------------------------------------------------
+def test_expected_changes_of_a_latch_and_a_buffer():
+    tm = bench.timing()
+    bits = [1, 1, 0, 1, 0, 0, 1]
+    lat = kinds.expected_changes("latch", bits, tm)
+    assert [(c.k, c.cause, c.sense) for c in lat] == [(0, "data", 1), (2, "data", -1), (3, "clock", 1),
+                                                     (4, "data", -1), (6, "data", 1)]
+    buf = kinds.expected_changes("buffer", bits, tm)
+    assert [(c.k, c.cause) for c in buf] == [(0, "data"), (2, "data"), (3, "data"), (4, "data"), (6, "data")]
+    with pytest.raises(kinds.KindError):
+        kinds.expected_changes("nokind", bits, tm)

@@ -144,7 +144,8 @@ def test_prefilter_agrees_with_full_xor():
 
 
 @pytest.mark.parametrize("how", ["missing", "truncated"])
-def test_missing_or_truncated_gds(tmp_path, real_gds, how):
+def test_missing_or_truncated_gds(tmp_path, real_gds, how, record_property):
+    record_property("fault", f"input_garbled:kitcopy:{'removed' if how == 'missing' else how}")
     import shutil
     for c in ("bias_ref", "cml_latch"):
         shutil.copy(real_gds / f"{c}.gds", tmp_path)
@@ -227,3 +228,26 @@ def test_one_slice_a_copy_the_other_not(tmp_path, real_gds, order):
     assert f"FAIL cml_latch: equals kit cell {KIT_CELL}" in r.stdout and "PASS bias_ref" in r.stdout
     assert json.loads((v / "kitcopy" / "cml_latch.json").read_text())["pass"] is False
     assert json.loads((v / "kitcopy" / "bias_ref.json").read_text())["pass"] is True
+
+
+def test_verdict_is_recorded_full_and_bound_to_the_gds_and_the_kit(tmp_path):
+    """The recorded verdict carries the hashes of the slice's GDS and of every kit GDS compared;
+    a changed slice GDS or kit GDS, or a removed one, takes its sign-off away."""
+    from lodeslice import verdict
+    g = copy_case(tmp_path / "cml_latch.gds", "cml_latch", notch=True)
+    v = tmp_path / "verdicts"
+    r = gate(tmp_path, ["cml_latch"], env=dict(os.environ, LODE_VERDICTS=str(v)))
+    assert r.returncode == 0, r.stdout
+    rec = json.loads((v / "kitcopy" / "cml_latch.json").read_text())
+    kit = sorted(str(p.resolve()) for p in (KIT / "libs.ref").glob("*/gds/*.gds"))
+    assert rec["pass"] is True and rec["mode"] == "full"
+    assert set(rec["inputs"]) == {str(g.resolve()), *kit}
+    assert rec["inputs"][str(g.resolve())] == verdict.sha256(g)
+    assert rec["inputs"][str(STDCELL.resolve())] == verdict.sha256(STDCELL)
+    head = rec["run"]["git_commit"].removesuffix("+dirty")
+    ok = dict(rec, run=dict(rec["run"], git_commit=head))
+    assert verdict.not_signoff(ok, head) is None
+    for f in (str(g.resolve()), str(STDCELL.resolve())):
+        assert "changed" in verdict.not_signoff(dict(ok, inputs=dict(ok["inputs"], **{f: "0" * 64})), head)
+    g.unlink()
+    assert "missing" in verdict.not_signoff(ok, head)

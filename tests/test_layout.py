@@ -43,7 +43,8 @@ def load(path: Path) -> tuple[kdb.Layout, kdb.Cell]:
 
 def expected_size(cell: str) -> tuple[int, int]:
     t = config.template()
-    n = 3 if cell == "column" else 1
+    from lodeslice.layout.column import STACK
+    n = len(STACK) if cell == "column" else 1
     return round(t["slice_pitch_um"] * 1000), n * round(config.slice_height_um(t) * 1000)
 
 
@@ -130,12 +131,15 @@ def test_cdl_ports_labelled(gds, cell):
                 f"{cell}: label {port} has no pin shape under it"
 
 
-def test_internal_nets_labelled(gds):
-    ly, top = load(gds["cml_latch"])
-    gen = importlib.import_module("lodeslice.layout.cml_latch")   # the module, not the cell
+@pytest.mark.parametrize("cell", ["cml_latch", "bias_ref"])
+def test_only_ports_are_labelled(gds, cell):
+    """A label on a label layer makes its net a pin: each slice labels exactly its CDL ports."""
+    from lodeslice import cells
+    from lodeslice.gates.common import cdl_ports
+    ly, top = load(gds[cell])
     lab = labels(ly, top)
-    for net in (gen.NET_NA, gen.NET_NB, gen.NET_NT, gen.NET_NE):
-        assert any(lay in LABEL_LAYERS for lay, _ in lab.get(net, [])), f"no label {net}"
+    on_label_layers = {n for n, ls in lab.items() if any(lay in LABEL_LAYERS for lay, _ in ls)}
+    assert on_label_layers == set(cdl_ports(cells.get(cell).cdl, cell))
 
 
 def test_ports_on_tracks():

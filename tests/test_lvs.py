@@ -1,16 +1,20 @@
 """LVS gate (lode-slice specification, section 6; planted faults, section 11).
 
-* the verdict parser on the committed runs of tests/cases/lvs/ (a match, a mismatch, and a
-  port-order wrapper whose ports are out of order), on a log and an lvsdb that disagree, and on
-  copies with a part removed or cut mid-line;
+* the judging function (``lvs.judge``, called here in Python; it records nothing) on the committed
+  runs of tests/cases/lvs/ (a match, a mismatch, and a port-order wrapper whose ports are out of
+  order), on a log and an lvsdb that disagree, and on copies with a part removed or cut mid-line;
+  the provenance that tests/cases/lvs/README.md states is what the stored logs show; the command
+  line has no parse-only mode;
 * the kit's deck on a probe drawn here from the kit's own npn13G2 PCell with labels C, B, E
-  (tests/cases/lvs/probe/): it matches its CDL; an emitter 5 nm longer in the CDL (the deck's
-  tolerance is exact: just past it) fails; ports out of order in the .SUBCKT line fail although
-  the deck alone says match; the wrapper run alone catches an order it is given out of order;
-  a removed or cut GDS, CDL or Verilog model and an unknown top cell fail;
-* the project: an unmodified copy, its GDS rebuilt there, passes on every cell; every patch of
-  tests/faults/lvs/ (and every LVS fault the specification lists) applied to a copy, rebuilt
-  there, makes the gate fail on an LVS finding (not on a missing input).
+  (tests/cases/lvs/probe_gds.py, tests/cases/lvs/probe/): it matches its CDL, and the verdict is
+  recorded as a full run bound to the hashes of the GDS, CDL and model; an emitter 5 nm longer in
+  the CDL (the deck's tolerance is exact: just past it) fails; ports out of order in the .SUBCKT
+  line fail although the deck alone says match; the wrapper run alone catches an order it is given
+  out of order; a removed or cut GDS, CDL or Verilog model and an unknown top cell fail;
+* the project: an unmodified copy, its GDS rebuilt there, passes on every cell; a copy of a built
+  slice's GDS with one label added on an inner net (a node of the CDL that is no port) fails: a
+  layout pin must be a CDL port. The planted faults of section 11 on every design are in
+  tests/test_faults.py.
 """
 from __future__ import annotations
 
@@ -29,6 +33,10 @@ import faultkit  # noqa: E402
 
 REPO = faultkit.REPO
 sys.path.insert(0, str(REPO))
+from lodeslice import cells as cellreg  # noqa: E402
+from lodeslice import verdict as verdicts  # noqa: E402
+from lodeslice.gates import lvs as gate  # noqa: E402
+
 PY = sys.executable
 CASES = faultkit.CASES / "lvs"
 PROBE_DIR = CASES / "probe"
@@ -37,38 +45,21 @@ WORKERS = 2          # heavy jobs at once
 
 # ---- helpers ----------------------------------------------------------------------------------
 
-def lvs(args: list[str], root: Path = REPO) -> subprocess.CompletedProcess:
-    return subprocess.run([PY, "-m", "lodeslice.gates.lvs", *args], cwd=root, env=faultkit.gate_env(root),
-                          capture_output=True, text=True)
+def lvs(args: list[str], root: Path = REPO, **env) -> subprocess.CompletedProcess:
+    return subprocess.run([PY, "-m", "lodeslice.gates.lvs", *args], cwd=root,
+                          env=dict(faultkit.gate_env(root), **env), capture_output=True, text=True)
 
 
-def parse(lvsdb: Path, log: Path, out: Path, top: str = "npnt") -> tuple[subprocess.CompletedProcess, dict]:
-    r = lvs(["--top", top, "--lvsdb", str(lvsdb), "--log", str(log), "--out", str(out)])
-    return r, faultkit.read_verdict(out)
+def parse(lvsdb: Path, log: Path, top: str = "npnt") -> dict:
+    """The gate's judging function on a stored run (in Python: nothing is recorded)."""
+    res, why = gate.judge(top, lvsdb, log, None)
+    return dict(res, reasons=why, **{"pass": not why})
 
 
 def make_cells() -> list[str]:
-    """The LVS units of the Makefile: its CELLS, then its ARRAYS (mk/lvs.mk)."""
-    v = faultkit.makefile_vars("CELLS", "ARRAYS")
-    return v["CELLS"] + v["ARRAYS"]
-
-
-def patched_files(patch: Path) -> list[str]:
-    return [l[4:].split("\t")[0].strip()[2:] for l in patch.read_text().splitlines()
-            if l.startswith("+++ ")]
-
-
-def affected_cells(patch: Path, cells: list[str]) -> list[str]:
-    """The cells a patch can change: cells/<c>/... and lodeslice/layout/<c>.py name one cell;
-    any other file may change them all."""
-    out: set[str] = set()
-    for f in patched_files(patch):
-        m = re.fullmatch(r"cells/([^/]+)/.*", f) or re.fullmatch(r"lodeslice/layout/([^/]+)\.py", f)
-        if m and m.group(1) in cells:
-            out.add(m.group(1))
-        else:
-            return list(cells)
-    return sorted(out) or list(cells)
+    """The LVS units: every cell, then every array, of the registry (cells/<cell>/cell.yaml), as
+    the Makefile takes them (mk/lvs.mk)."""
+    return cellreg.slices() + cellreg.arrays()
 
 
 def run_cells(root: Path, cells: list[str]) -> dict[str, dict]:
@@ -94,36 +85,35 @@ def lvs_finding(v: dict) -> bool:
         or str(po.get("direct", "")).startswith("differ") or po.get("wrapper") == "no match")
 
 
-# ---- the parser on committed runs -------------------------------------------------------------
+# ---- the judging function on committed runs --------------------------------------------------
 
-def test_fixture_match_passes(tmp_path):
-    r, v = parse(CASES / "match" / "npnt.lvsdb.txt", CASES / "match" / "npnt.log.txt", tmp_path)
-    assert r.returncode == 0, v["reasons"]
-    assert v["pass"] is True and v["log_says"] == "match" and v["lvsdb_says"] == "match"
+def test_fixture_match_passes():
+    v = parse(CASES / "match" / "npnt.lvsdb.txt", CASES / "match" / "npnt.log.txt")
+    assert v["pass"] is True and v["log_says"] == "match" and v["lvsdb_says"] == "match", v["reasons"]
     assert v["devices_layout"] == 1 and v["devices_schematic"] == 1
 
 
-def test_fixture_mismatch_fails(tmp_path):
+def test_fixture_mismatch_fails():
     # the CDL's emitter is 905 nm against 900 nm drawn: just past the deck's exact tolerance
-    r, v = parse(CASES / "mismatch" / "npnt.lvsdb.txt", CASES / "mismatch" / "npnt.log.txt", tmp_path)
-    assert r.returncode != 0 and v["pass"] is False
+    v = parse(CASES / "mismatch" / "npnt.lvsdb.txt", CASES / "mismatch" / "npnt.log.txt")
+    assert v["pass"] is False
     assert v["log_says"] == "mismatch" and v["lvsdb_says"] == "mismatch"
 
 
-def test_fixture_ports_out_of_order_fails_in_both(tmp_path):
+def test_fixture_ports_out_of_order_fails_in_both():
     # the deck paired P1 with P2 by topology; its log says mismatch (names), and the gate's
     # reading of the lvsdb finds the same pairs with different names
     d = CASES / "port_order_swapped"
-    r, v = parse(d / "porder_npnt.lvsdb.txt", d / "porder_npnt.log.txt", tmp_path, top="porder_npnt")
-    assert r.returncode != 0 and v["pass"] is False
+    v = parse(d / "porder_npnt.lvsdb.txt", d / "porder_npnt.log.txt", top="porder_npnt")
+    assert v["pass"] is False
     assert v["log_says"] == "mismatch" and v["lvsdb_says"] == "mismatch"
     assert any("names differ" in p for p in v["lvsdb_problems"]), v["lvsdb_problems"]
 
 
 @pytest.mark.parametrize("log_from,db_from", [("match", "mismatch"), ("mismatch", "match")])
-def test_log_and_lvsdb_disagree_fails(tmp_path, log_from, db_from):
-    r, v = parse(CASES / db_from / "npnt.lvsdb.txt", CASES / log_from / "npnt.log.txt", tmp_path)
-    assert r.returncode != 0 and v["pass"] is False
+def test_log_and_lvsdb_disagree_fails(log_from, db_from):
+    v = parse(CASES / db_from / "npnt.lvsdb.txt", CASES / log_from / "npnt.log.txt")
+    assert v["pass"] is False
     assert any("disagree" in x for x in v["reasons"]), v["reasons"]
 
 
@@ -131,8 +121,8 @@ def test_log_and_lvsdb_disagree_fails(tmp_path, log_from, db_from):
 def test_removed_report_fails(tmp_path, part):
     db, log = CASES / "match" / "npnt.lvsdb.txt", CASES / "match" / "npnt.log.txt"
     missing = tmp_path / "gone"
-    r, v = parse(missing if part == "lvsdb" else db, missing if part == "log" else log, tmp_path / "o")
-    assert r.returncode != 0 and v["pass"] is False
+    v = parse(missing if part == "lvsdb" else db, missing if part == "log" else log)
+    assert v["pass"] is False
     assert any("missing" in x for x in v["reasons"]), v["reasons"]
 
 
@@ -142,54 +132,83 @@ def test_truncated_report_fails(tmp_path, part, marker):
     src = {"lvsdb": CASES / "match" / "npnt.lvsdb.txt", "log": CASES / "match" / "npnt.log.txt"}
     cut = tmp_path / f"cut.{part}.txt"
     faultkit.cut_mid_line(src[part], cut, marker)
-    r, v = parse(cut if part == "lvsdb" else src["lvsdb"], cut if part == "log" else src["log"],
-                 tmp_path / "o")
-    assert r.returncode != 0 and v["pass"] is False, v
+    v = parse(cut if part == "lvsdb" else src["lvsdb"], cut if part == "log" else src["log"])
+    assert v["pass"] is False, v
 
 
-def test_lvsdb_of_another_top_cell_fails(tmp_path):
-    r, v = parse(CASES / "match" / "npnt.lvsdb.txt", CASES / "match" / "npnt.log.txt", tmp_path,
-                 top="other")
-    assert r.returncode != 0 and any("no circuit pair" in x for x in v["reasons"]), v["reasons"]
+def test_lvsdb_of_another_top_cell_fails():
+    v = parse(CASES / "match" / "npnt.lvsdb.txt", CASES / "match" / "npnt.log.txt", top="other")
+    assert v["pass"] is False and any("no circuit pair" in x for x in v["reasons"]), v["reasons"]
+
+
+def _readme_rows() -> dict[str, tuple[str, str]]:
+    """folder -> (layout, schematic) of the table in tests/cases/lvs/README.md."""
+    rows = {}
+    for line in (CASES / "README.md").read_text().splitlines():
+        m = re.match(r"\|\s*`([a-z_]+)/`\s*\|\s*`([^`]+)`\s*\|\s*`([^`]+)`\s*\|", line)
+        if m:
+            rows[m.group(1)] = (m.group(2), m.group(3))
+    return rows
+
+
+def test_readme_provenance_is_what_the_logs_show():
+    """Each stored log names the layout and the schematic that the README's table says, and the
+    README names every stored run folder."""
+    rows = _readme_rows()
+    folders = sorted(p.name for p in CASES.iterdir() if p.is_dir() and list(p.glob("*.log.txt")))
+    assert sorted(rows) == folders, (rows, folders)
+    for folder, (layout, schematic) in rows.items():
+        logs = list((CASES / folder).glob("*.log.txt"))
+        assert len(logs) == 1, logs
+        text = logs[0].read_text()
+        started = re.findall(r"Starting running SG13G2 Klayout LVS runset on (\S+)", text)
+        netlist = re.findall(r": Netlist file: (\S+)", text)
+        assert started == [layout], (folder, started, layout)
+        assert netlist == [schematic], (folder, netlist, schematic)
+        # the schematic is the probe file of that name (or the wrapper the gate wrote)
+        stored = CASES / "probe" / Path(schematic).name
+        if not stored.is_file():
+            stored = CASES / folder / (Path(schematic).name + ".txt")
+        assert stored.is_file(), f"{folder}: the schematic {schematic} is not stored here"
+    # the reference netlist inside each lvsdb is the stored schematic's (le=905n in mismatch/)
+    import klayout.db as kdb
+    for folder, le in (("match", "0.9"), ("mismatch", "0.905")):
+        db = kdb.LayoutVsSchematic()
+        db.read(str(CASES / folder / "npnt.lvsdb.txt"))
+        assert f"le={le}," in db.reference.to_s(), db.reference.to_s()
+    wrapper = (CASES / "port_order_swapped" / "porder_npnt.cdl.txt").read_text()
+    assert ".SUBCKT npnt B C E" in wrapper and "XW P1 P2 P3 npnt" in wrapper
+
+
+@pytest.mark.parametrize("args", [["--lvsdb", "DB", "--log", "LOG"],
+                                  ["--lvsdb", "DB", "--log", "LOG", "--out", "OUT"]])
+def test_no_parse_only_mode(tmp_path, args):
+    """The command line judges no stored run: the old parse-only switches are refused, and
+    nothing is written or recorded."""
+    m = CASES / "match"
+    args = [str(m / "npnt.lvsdb.txt") if a == "DB" else str(m / "npnt.log.txt") if a == "LOG"
+            else str(tmp_path / "o") if a == "OUT" else a for a in args]
+    r = lvs(["--top", "npnt", *args], LODE_VERDICTS=str(tmp_path / "v"))
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert not (tmp_path / "o").exists() and not (tmp_path / "v").exists()
 
 
 # ---- the kit's deck on a probe ----------------------------------------------------------------
 
-PROBE = r"""
-import os, sys
-P = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [P, P + "/pycell4klayout-api/source/python"]
-import klayout.db as kdb
-import sg13g2_pycell_lib  # registers the kit's SG13_dev library
-ly = kdb.Layout(); ly.dbu = 0.001
-top = ly.create_cell("npnt")
-pc = ly.create_cell("npn13G2", "SG13_dev", {})   # the kit's defaults: we=0.07u le=0.9u Nx=1
-assert pc is not None, "the kit's PCell npn13G2 did not load"
-top.insert(kdb.CellInstArray(pc.cell_index(), kdb.Trans()))
-top.flatten(True)
-txt = ly.layer(63, 0)
-where = {s.text.string: (s.text.x, s.text.y) for s in top.shapes(txt).each() if s.is_text()}
-top.shapes(txt).clear()
-for name, layer in (("C", (8, 25)), ("B", (8, 25)), ("E", (10, 25))):
-    x, y = where[name]
-    top.shapes(ly.layer(*layer)).insert(kdb.Text(name, kdb.Trans(x, y)))
-ly.write(sys.argv[1])
-"""
+PROBE = CASES / "probe_gds.py"     # draws the probe (tests/cases/lvs/README.md)
 
 
 @pytest.fixture(scope="module")
 def probe(tmp_path_factory):
     d = tmp_path_factory.mktemp("lvs_probe")
-    subprocess.run([PY, "-c", PROBE, str(d / "npnt.gds")], check=True)
+    subprocess.run([PY, str(PROBE), str(d / "npnt.gds")], check=True)
     for f in PROBE_DIR.iterdir():
         shutil.copy(f, d / f.name)
-    shutil.copy(d / "npnt.v", d / "npnt_le905.v")
-    shutil.copy(d / "npnt.v", d / "npnt_ports_swapped.v")
 
     def one(name):
         out = d / f"out_{name}"
         r = lvs(["--gds", str(d / "npnt.gds"), "--cdl", str(d / f"{name}.cdl"), "--top", "npnt",
-                 "--out", str(out)])
+                 "--out", str(out)], LODE_VERDICTS=str(d / f"verdicts_{name}"))
         return name, (r, faultkit.read_verdict(out))
 
     with cf.ThreadPoolExecutor(WORKERS) as ex:
@@ -204,6 +223,23 @@ def test_probe_matches(probe):
     assert v["pass"] is True and v["log_says"] == "match" and v["lvsdb_says"] == "match"
     assert v["port_order"]["pass"] is True and v["port_order"]["wrapper"] == "match"
     assert "--run_mode=deep" in v["tool"]["command"]
+
+
+@pytest.mark.parametrize("name", ["npnt", "npnt_le905", "npnt_ports_swapped"])
+def test_probe_verdict_is_recorded_full_and_bound_to_its_inputs(probe, name):
+    d, runs = probe
+    _, v = runs[name]
+    rec = json.loads((d / f"verdicts_{name}" / "lvs" / "npnt.json").read_text())
+    want = [d / "npnt.gds", d / f"{name}.cdl", d / "npnt.v"]   # the model: <top>.v beside the CDL
+    assert rec["pass"] is v["pass"] is (name == "npnt")
+    assert rec["mode"] == "full"
+    assert rec["inputs"] == {str(p.resolve()): verdicts.sha256(p) for p in want}
+    head = rec["run"]["git_commit"].removesuffix("+dirty")
+    ok = dict(rec, run=dict(rec["run"], git_commit=head))
+    assert verdicts.not_signoff(ok, head) is None
+    for p in want:   # each input is bound: a changed hash is no sign-off
+        bad = dict(ok, inputs=dict(ok["inputs"], **{str(p.resolve()): "0" * 64}))
+        assert "changed" in verdicts.not_signoff(bad, head)
 
 
 def test_probe_emitter_just_past_tolerance_fails(probe):
@@ -240,7 +276,8 @@ def test_wrapper_alone_sees_the_order(probe, tmp_path, swap):
 
 
 @pytest.mark.parametrize("part", ["gds", "cdl", "v"])
-def test_removed_input_fails(probe, tmp_path, part):
+def test_removed_input_fails(probe, tmp_path, part, record_property):
+    record_property("fault", "input_garbled:lvs:removed")
     d, _ = probe
     for f in ("npnt.gds", "npnt.cdl", "npnt.v"):
         if not f.endswith("." + part):
@@ -253,7 +290,8 @@ def test_removed_input_fails(probe, tmp_path, part):
 
 
 @pytest.mark.parametrize("part", ["gds", "cdl", "v"])
-def test_truncated_input_fails(probe, tmp_path, part):
+def test_truncated_input_fails(probe, tmp_path, part, record_property):
+    record_property("fault", "input_garbled:lvs:truncated")
     d, _ = probe
     for f in ("npnt.gds", "npnt.cdl", "npnt.v"):
         shutil.copy(d / f, tmp_path / f)
@@ -287,35 +325,16 @@ def cells():
 
 
 @pytest.fixture(scope="module")
-def project_runs(tmp_path_factory, cells):
-    """The unmodified copy (every cell) and every faulted copy (the cells its patch can change),
-    each built there and checked there, at most WORKERS at once."""
-    def one(fid):
-        try:
-            if fid is None:
-                copy = faultkit.project_copy(tmp_path_factory.mktemp("lvs_base") / "proj")
-                which = list(cells)
-            else:
-                copy = faultkit.faulted_copy(tmp_path_factory.mktemp(f"lvs_{fid}"), "lvs", fid)
-                which = affected_cells(faultkit.fault_patch("lvs", fid), cells)
-        except Exception as exc:  # no patch, no banner, or it does not apply
-            return fid, {"error": f"{type(exc).__name__}: {exc}"}
-        b = faultkit.build_gds(copy)
-        return fid, {"build": b, "cells": which,
-                     "verdicts": run_cells(copy, which) if b.returncode == 0 else {}}
-
-    with cf.ThreadPoolExecutor(WORKERS) as ex:
-        return dict(ex.map(one, [None] + faultkit.fault_ids("lvs")))
-
-
-@pytest.fixture(scope="module")
-def baseline(project_runs):
-    return project_runs[None]
-
-
-@pytest.fixture(scope="module")
-def fault_runs(project_runs):
-    return project_runs
+def baseline(tmp_path_factory, cells):
+    """An unmodified copy of the project, built there, every cell checked there (the planted
+    faults on every design are in tests/test_faults.py)."""
+    try:
+        copy = faultkit.project_copy(tmp_path_factory.mktemp("lvs_base") / "proj")
+    except Exception as exc:
+        return {"error": f"{type(exc).__name__}: {exc}"}
+    b = faultkit.build_gds(copy)
+    return {"build": b, "cells": list(cells), "root": copy,
+            "verdicts": run_cells(copy, list(cells)) if b.returncode == 0 else {}}
 
 
 def test_unmodified_copy_passes(baseline, cells):
@@ -326,34 +345,144 @@ def test_unmodified_copy_passes(baseline, cells):
     assert not bad, f"LVS fails on the unmodified project: {bad}"
 
 
-@pytest.mark.parametrize("fid", faultkit.fault_ids("lvs"))
-def test_planted_fault_fails(fid, fault_runs, baseline):
-    run = fault_runs[fid]
-    assert "error" not in run, run.get("error")
-    assert "error" not in baseline, f"undecided: the unmodified copy was not made: {baseline.get('error')}"
-    assert run["build"].returncode == 0, f"the faulted copy did not build: {run['build'].stderr[-2000:]}"
-    base_bad = [c for c in run["cells"] if not baseline["verdicts"].get(c, {}).get("pass")]
-    assert not base_bad, f"undecided: the unmodified copy does not pass LVS on {base_bad}"
-    caught = [c for c, v in run["verdicts"].items() if lvs_finding(v)]
-    assert caught, ("the LVS gate did not catch the planted fault: "
-                    + json.dumps({c: v["reasons"] for c, v in run["verdicts"].items()}))
-    assert all(run["verdicts"][c]["_exit"] != 0 for c in caught)
-
-
 def test_make_lvs_covers_every_cell(cells, tmp_path):
     r = subprocess.run(["make", "-n", "lvs", f"BUILD={tmp_path}"], cwd=REPO, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    loop = re.search(r"for c in ([^;]*); do\s*\n[^\n]*lodeslice\.gates\.lvs", r.stdout)
-    assert loop and loop.group(1).split() == cells, r.stdout
+    runs = re.findall(r"-m lodeslice\.gates\.lvs --gds (\S+) --cdl (\S+) --top (\S+) --out (\S+)", r.stdout)
+    assert sorted(t for _, _, t, _ in runs) == sorted(cells), r.stdout
+    for gds, cdl, top, out in runs:
+        assert (gds, cdl, out) == (f"{tmp_path}/gds/{top}.gds", f"cells/{top}/{top}.cdl", f"{tmp_path}/lvs/{top}")
+
+
+# ---- a label on an inner net: a layout pin that is no CDL port ----------------------------------
+
+def inner_nets(cdl: Path, cell: str) -> list[str]:
+    """The nets of ``.SUBCKT cell`` that are not its ports, sorted."""
+    from lodeslice.views import cdl as cdlread
+    return sorted(cdlread.subckt_nets(cdl, cell) - set(cdlread.subckt_ports(cdl, cell)))
+
+
+def label_inner_net(gds: Path, lvsdb: Path, cell: str, net: str, out: Path) -> tuple:
+    """A copy of ``gds`` (written to ``out``) with one label ``net`` added in the top cell, on the
+    label layer of a routing metal, at a point of that metal which belongs to the layout net that
+    the passing LVS run (``lvsdb``) paired with the CDL's net ``net``. The rule picks the place:
+    the first metal (kit order) whose layer in the lvsdb equals the GDS's drawing of that metal
+    and carries a shape of the net; in it, the first box of the net's merged shapes; its centre."""
+    import klayout.db as kdb
+    from lodeslice.views import kitlayers
+    db = kdb.LayoutVsSchematic()
+    db.read(str(lvsdb))
+    xref = db.xref()
+    lnet = None
+    for cp in xref.each_circuit_pair():
+        if cp.first() is not None and cp.first().name == cell:
+            for np_ in xref.each_net_pair(cp):
+                if np_.second() is not None and np_.second().name.upper() == net.upper() \
+                        and np_.status() == kdb.NetlistCrossReference.Match:
+                    lnet = np_.first()
+    assert lnet is not None, f"the passing LVS run paired no layout net with {net}"
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    for m in kitlayers.metals():
+        li = ly.find_layer(kdb.LayerInfo(*m.drawing))
+        if li is None:
+            continue
+        metal = kdb.Region(top.begin_shapes_rec(li)).merged()
+        for name in db.layer_names():
+            whole = db.layer_by_name(name)
+            if whole.is_empty() or not (whole ^ metal).is_empty():
+                continue
+            mine = db.shapes_of_net(lnet, whole, True).merged()
+            boxes = [t.bbox() for p in mine.each()
+                     for t in p.decompose_trapezoids(kdb.Polygon.TD_htrapezoids) if t.is_box()]
+            if not boxes:
+                continue
+            c = sorted(boxes, key=lambda b: (b.left, b.bottom))[0].center()
+            assert sum(1 for p in metal.each() if p.inside(c)) == 1
+            top.shapes(ly.layer(*m.label)).insert(kdb.Text(net, kdb.Trans(c.x, c.y)))
+            ly.write(str(out))
+            return m.name, (c.x, c.y)
+    raise AssertionError(f"no metal of net {net} found in {gds}")
+
+
+@pytest.fixture(scope="module")
+def labelled_runs(baseline, cells, tmp_path_factory):
+    """For each cell of the unmodified copy that has an inner net: its built GDS with a label on
+    its first inner net, through the whole gate."""
+    assert "error" not in baseline and baseline["build"].returncode == 0, "the unmodified copy was not built"
+    root = baseline["root"]
+    jobs = []
+    for c in cells:
+        cdl = root / "cells" / c / f"{c}.cdl"
+        nets = inner_nets(cdl, c)
+        if nets:
+            jobs.append((c, nets[0]))
+    d = tmp_path_factory.mktemp("lvs_label")
+
+    def one(job):
+        c, net = job
+        v0 = baseline["verdicts"][c]
+        assert v0["pass"], f"undecided: {c} does not pass LVS unmodified: {v0['reasons']}"
+        gds = d / c / f"{c}.gds"
+        gds.parent.mkdir()
+        where = label_inner_net(root / "build" / "gds" / f"{c}.gds", Path(v0["lvsdb"]), c, net, gds)
+        out = d / c / "lvs"
+        r = lvs(["--gds", str(gds), "--cdl", str(root / "cells" / c / f"{c}.cdl"), "--top", c,
+                 "--out", str(out)], root=root, LODE_VERDICTS=str(d / c / "verdicts"))
+        return c, {"net": net, "where": where, "exit": r.returncode, "verdict": faultkit.read_verdict(out),
+                   "recorded": json.loads((d / c / "verdicts" / "lvs" / f"{c}.json").read_text())}
+
+    with cf.ThreadPoolExecutor(WORKERS) as ex:
+        return dict(ex.map(one, jobs))
+
+
+def test_label_on_an_inner_net_fails(labelled_runs):
+    """A slice's layout pins must equal its CDL ports: one label added on an inner net (which the
+    extractor makes a top-level pin) fails LVS, although the net it names is the right one."""
+    assert labelled_runs, "no cell with an inner net: the test decides nothing"
+    for c, run in labelled_runs.items():
+        v = run["verdict"]
+        assert run["exit"] != 0 and v["pass"] is False and run["recorded"]["pass"] is False, (c, v)
+        assert lvs_finding(v), (c, v["reasons"])
+        assert any(f"pin {run['net']} / (none)" in p for p in v["lvsdb_problems"]), (c, v["lvsdb_problems"])
+
+
+def test_built_slices_label_only_their_ports(baseline, cells):
+    """No label of a built cell on a label layer (datatype 25: every layer from which the kit's
+    LVS deck reads net names, ``labels(<layer>, 25)``) carries a name that is not a CDL port. (The
+    kit's device PCells keep their own texts on TEXT 63/0, which the deck reads for device
+    recognition only.)"""
+    import klayout.db as kdb
+    from lodeslice.views import cdl as cdlread
+    root = baseline["root"]
+    for c in cells:
+        ports = set(cdlread.subckt_ports(root / "cells" / c / f"{c}.cdl", c))
+        ly = kdb.Layout()
+        ly.read(str(root / "build" / "gds" / f"{c}.gds"))
+        names = set()
+        for li in ly.layer_indexes():
+            if ly.get_info(li).datatype != 25:
+                continue
+            it = ly.cell(c).begin_shapes_rec(li)
+            while not it.at_end():
+                if it.shape().is_text():
+                    names.add(it.shape().text.string)
+                it.next()
+        assert names and names <= ports, (c, sorted(names - ports))
 
 
 # ---- the port-order wrapper of an array whose CDL includes its slices' CDLs ----------------------
 
-def test_wrapper_keeps_relative_includes_readable(tmp_path):
+def test_wrapper_keeps_relative_includes_readable():
     from lodeslice.gates.lvs import _absolute_includes
-    cells = REPO / "cells" / "column"
-    text = (cells / "column.cdl").read_text()
-    fixed = _absolute_includes(text, cells)
-    incs = re.findall(r'^\.INCLUDE\s+"([^"]+)"', fixed, re.M | re.I)
-    assert len(incs) == 2 and all(Path(p).is_absolute() and Path(p).is_file() for p in incs)
-    assert _absolute_includes(".include /a-b/x.cdl\n", cells) == '.include "/a-b/x.cdl"\n'
+    arrays = cellreg.arrays()
+    assert arrays
+    for array in arrays:
+        folder = REPO / "cells" / array
+        text = (folder / f"{array}.cdl").read_text()
+        fixed = _absolute_includes(text, folder)
+        incs = re.findall(r'^\.INCLUDE\s+"([^"]+)"', fixed, re.M | re.I)
+        n = len(re.findall(r"^\.include\s", text, re.M | re.I))
+        assert n >= 1 and len(incs) == n and all(Path(p).is_absolute() and Path(p).is_file() for p in incs)
+        assert _absolute_includes(".include /a-b/x.cdl\n", folder) == '.include "/a-b/x.cdl"\n'

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from lodeslice import cells as cellreg
 from lodeslice import config, report
 
 REL_TOL = config.spec()["reproducibility"]["liberty_rel_tol"]
@@ -50,7 +51,7 @@ def same(committed: str, fresh: str) -> list[str]:
 def fresh(tmp_path_factory) -> Path:
     d = tmp_path_factory.mktemp("report")
     cells = d / "cells"
-    for c in report.SLICES:
+    for c in cellreg.slices():
         (cells / c).mkdir(parents=True)
     assert report.main(["--build", str(config.BUILD), "--out", str(d / "column-core.md"),
                         "--cells-dir", str(cells)]) == 0
@@ -62,7 +63,7 @@ def test_committed_report_matches_build(fresh):
     assert same(committed, (fresh / "column-core.md").read_text()) == []
 
 
-@pytest.mark.parametrize("cell", report.SLICES)
+@pytest.mark.parametrize("cell", cellreg.slices())
 def test_committed_measured_table_matches_build(fresh, cell):
     committed = (config.CELLS_DIR / cell / "measured.md").read_text()
     assert same(committed, (fresh / "cells" / cell / "measured.md").read_text()) == []
@@ -107,3 +108,11 @@ def test_report_refuses_a_missing_or_failed_verdict(tmp_path, gate, cell):
     text = v.read_text().replace('"pass": true', '"pass": false')
     v.write_text(text)
     assert report.main(["--build", str(build), "--out", str(tmp_path / "r.md"), "--no-tables"]) == 1
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_latest_run_is_the_later_date_in_either_order(first):
+    early = {"command": "c", "git_commit": "a" * 40, "date": "2026-12-17T10:00:00+00:00"}
+    late = {"command": "c", "git_commit": "a" * 40, "date": "2026-12-17T11:00:00+00:00"}
+    a, b = (early, late) if first else (late, early)
+    assert report.latest(a, b) is late

@@ -61,24 +61,52 @@ def test_isolate_ground_renames_gnd_but_not_parameters():
     assert netlist.subckt_ports(out, "c") == ["A", netlist.GROUND_ALIAS]
 
 
-def test_extracted_devices_match_cdl_by_nets_in_any_order():
+def _ext():
+    return netlist.devices(netlist.plain_names((CASES / "cml_latch.pex.spice").read_text()), "cml_latch")
+
+
+PORTS = ["D", "DB", "CK", "CKB", "Q", "QB", "VB", "VCC", "GND"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_extracted_devices_match_cdl_by_topology_in_any_order(reverse):
     ref = netlist.devices(cdl.convert(CASES / "cml_latch.cdl"), "cml_latch")
-    ext_text = (CASES / "cml_latch.pex.spice").read_text()
-    ext = netlist.devices(ext_text, "cml_latch")
-    m = netlist.match_devices(ref, ext, "npn13G2")
+    ext = _ext()
+    pairs, nets = netlist.map_nets(ref, list(reversed(ext)) if reverse else ext, PORTS)
+    assert nets["na"].startswith("ls_n") and nets["na"] != nets["nb"] != nets["nt"]
+    m = netlist.match_devices(ref, ext, "npn13G2", PORTS)
     assert m["QT"].params["nx"] == "4"
     assert m["QX1"].nets["b"] == "Q" and m["QX2"].nets["b"] == "QB"
-    # reversed extraction order: the same mapping
-    m2 = netlist.match_devices(ref, list(reversed(ext)), "npn13G2")
+    m2 = netlist.match_devices(ref, list(reversed(ext)), "npn13G2", PORTS)
     assert {k: v.name for k, v in m.items()} == {k: v.name for k, v in m2.items()}
 
 
 def test_match_fails_when_a_device_is_missing():
     ref = netlist.devices(cdl.convert(CASES / "cml_latch.cdl"), "cml_latch")
-    ext = [d for d in netlist.devices((CASES / "cml_latch.pex.spice").read_text(), "cml_latch")
-           if d.nets.get("b") != "CKB"]
-    with pytest.raises(netlist.NetlistError, match="QC2"):
-        netlist.match_devices(ref, ext, "npn13G2")
+    ext = [d for d in _ext() if d.nets.get("b") != "CKB"]
+    with pytest.raises(netlist.NetlistError):
+        netlist.match_devices(ref, ext, "npn13G2", PORTS)
+
+
+def test_match_fails_when_a_device_is_rewired():
+    """QC2's base on CK instead of CKB: no extracted device of its nets, or one paired two ways."""
+    ref = netlist.devices(cdl.convert_text((CASES / "cml_latch.cdl").read_text().replace(
+        "QC2 NB CKB", "QC2 NB CK")), "cml_latch")
+    with pytest.raises(netlist.NetlistError):
+        netlist.match_devices(ref, _ext(), "npn13G2", PORTS)
+
+
+def test_match_fails_on_another_size():
+    ref = netlist.devices(cdl.convert_text((CASES / "cml_latch.cdl").read_text().replace(
+        "Nx=4", "Nx=3")), "cml_latch")
+    with pytest.raises(netlist.NetlistError, match="QT"):
+        netlist.match_devices(ref, _ext(), "npn13G2", PORTS)
+
+
+def test_plain_names_refuses_a_clash():
+    assert netlist.plain_names("X1 \\$21 a b\n") == "X1 ls_n21 a b\n"
+    with pytest.raises(netlist.NetlistError):
+        netlist.plain_names("X1 ls_n3 \\$3\n")
 
 
 def test_extracted_netlist_truncated_fails():
@@ -99,12 +127,15 @@ def test_bench_instance_connects_by_port_name():
 
 
 def test_pex_internal_ports_get_their_own_nodes():
-    spice = netlist.isolate_ground((CASES / "cml_latch.pex.spice").read_text())
-    extra = bench.internal_ports("cml_latch", spice, "l")
-    assert set(extra) == {"NA", "NB", "NT", "NTE"} and extra["NA"] == "l_na"
-    bad = spice.replace(".SUBCKT cml_latch VB", ".SUBCKT cml_latch ZZ VB")
+    """A labelled inner net that an extractor made a port gets a bench node of its own; a port
+    that is neither a CDL port nor a CDL net fails."""
+    from lodeslice import cells
+    c = cells.get("cml_latch")
+    spice = ".SUBCKT cml_latch D DB CK CKB Q QB VB VCC GND NA\n.ENDS cml_latch\n"
+    extra = bench.internal_ports(c, netlist.isolate_ground(spice), "l")
+    assert extra == {"NA": "l_na"}
     with pytest.raises(bench.BenchError, match="neither"):
-        bench.internal_ports("cml_latch", bad, "l")
+        bench.internal_ports(c, spice.replace(" NA", " ZZ"), "l")
 
 
 # ---- deck ------------------------------------------------------------------------------------------
@@ -119,7 +150,7 @@ def test_deck_has_corner_sections_temperature_and_spiceinit(tmp_path):
     p = Deck("t", "slow", [], ["V1 a 0 1"], ["op"]).write(tmp_path)
     assert (tmp_path / ".spiceinit").is_file()
     assert "set num_threads=1" in p.read_text()
-    assert bench.make_bench("pre", "slow").vcc == pytest.approx(config.template()["cml_supply_v"] * 0.9)
+    assert bench.make_bench("cml_latch", "pre", "slow").vcc == pytest.approx(config.template()["cml_supply_v"] * 0.9)
 
 
 def test_unknown_corner_fails():

@@ -1,6 +1,6 @@
 """End-to-end runs of the benches under ngspice (one thread): pre-layout on the hand-written CDL,
 and the pex view on the committed klayout-pex netlists (tests/cases/sim/*.pex.spice); the gates
-pass on both, the pex run reproduces the committed report fixture, and a missing or cut-short
+pass on both, the pex run reproduces the committed report fixtures, and a missing or cut-short
 netlist stops the run."""
 from __future__ import annotations
 
@@ -8,13 +8,14 @@ import json
 from pathlib import Path
 
 import pytest
-import yaml
 
+from lodeslice import cells
 from lodeslice.gates import dcbias, function, headroom, swing
 from lodeslice.sim import bench, runs
 from lodeslice.sim.report import load
 
 CASES = Path(__file__).parent / "cases"
+LATCH, BIAS = cells.get("cml_latch"), cells.get("bias_ref")
 
 
 def _pex_build(tmp_path: Path, cut: str | None = None) -> Path:
@@ -29,39 +30,41 @@ def _pex_build(tmp_path: Path, cut: str | None = None) -> Path:
     return b
 
 
+def _reports(b: Path, view: str):
+    return (load(runs.run_tran("cml_latch", view, ["typ", "slow"], build=b), "tran"),
+            load(runs.run_op("cml_latch", view, runs.op_corners(), build=b), "op"),
+            load(runs.run_op("bias_ref", view, runs.op_corners(), build=b), "op"))
+
+
 @pytest.fixture(scope="module")
 def pre_reports(tmp_path_factory):
-    b = tmp_path_factory.mktemp("pre")
-    return (load(runs.run_tran("pre", ["typ", "slow"], build=b), "tran"),
-            load(runs.run_op("pre", runs.op_corners(), build=b), "op"))
+    return _reports(tmp_path_factory.mktemp("pre"), "pre")
 
 
 @pytest.fixture(scope="module")
 def pex_reports(tmp_path_factory):
-    b = _pex_build(tmp_path_factory.mktemp("pex"))
-    return (load(runs.run_tran("pex", ["typ", "slow"], build=b), "tran"),
-            load(runs.run_op("pex", runs.op_corners(), build=b), "op"))
-
-
-def _stated():
-    return yaml.safe_load((CASES / "headroom" / "stated.yaml").read_text())["devices"]
+    return _reports(_pex_build(tmp_path_factory.mktemp("pex")), "pex")
 
 
 @pytest.mark.parametrize("which", ["pre_reports", "pex_reports"])
 def test_gates_pass(request, which):
-    tran, op = request.getfixturevalue(which)
-    assert function.judge(tran)[0] == []
-    assert swing.judge(tran, swing.stated())[0] == []
-    assert dcbias.judge(op, dcbias.stated_ua())[0] == []
+    tran, op, op_bias = request.getfixturevalue(which)
+    assert function.judge(tran, LATCH)[0] == []
+    assert swing.judge(tran, swing.stated(LATCH))[0] == []
+    assert dcbias.judge(op_bias, dcbias.stated_ua(BIAS), dcbias.spread_limit(BIAS))[0] == []
+    assert tran["corners"]["typ"]["missing"] == [] and tran["corners"]["slow"]["missing"] == []
 
 
 def test_headroom_passes_on_the_committed_extraction(pex_reports):
-    _, op = pex_reports
-    assert headroom.judge(op, _stated())[0] == []
+    _, op, op_bias = pex_reports
+    assert headroom.judge(op, "cml_latch", headroom.stated_of("cml_latch"))[0] == []
+    assert headroom.judge(op_bias, "bias_ref", headroom.stated_of("bias_ref"))[0] == []
 
 
-def test_pex_run_reproduces_the_committed_fixture(pex_reports):
-    tran, op = pex_reports
+def test_pex_run_reproduces_the_committed_fixtures(pex_reports):
+    """The committed netlists (labelled inner nets) and the fixtures' run (an extraction of the
+    layout without inner labels) are the same circuit."""
+    tran, op, _ = pex_reports
     ref = json.loads((CASES / "sim" / "tran_pass.json").read_text())
     for c in ("typ", "slow"):
         for a, b in zip(tran["corners"][c]["samples"], ref["corners"][c]["samples"]):
@@ -71,23 +74,36 @@ def test_pex_run_reproduces_the_committed_fixture(pex_reports):
         assert op["corners"][c]["tail_current_a"] == pytest.approx(ref_op["corners"][c]["tail_current_a"], rel=1e-4)
 
 
-def test_op_report_maps_devices_by_nets(pex_reports):
-    _, op = pex_reports
+def test_op_report_maps_devices_by_topology(pex_reports):
+    _, op, _ = pex_reports
     d = op["corners"]["typ"]["devices"]["cml_latch"]
-    assert d["QT"]["nets"] == {"c": "NT", "b": "VB", "e": "NTE"}
-    assert d["QX1"]["nets"] == {"c": "QB", "b": "Q", "e": "NB"}
+    # ports by name; the extractor's numbered inner nets, each paired once
+    assert d["QT"]["nets"]["b"] == "VB" and d["QT"]["nets"]["c"].startswith("ls_n")
+    assert (d["QX1"]["nets"]["c"], d["QX1"]["nets"]["b"]) == ("QB", "Q")
+    assert (d["QX2"]["nets"]["c"], d["QX2"]["nets"]["b"]) == ("Q", "QB")
+    assert d["QX1"]["nets"]["e"] == d["QX2"]["nets"]["e"] != d["QD1"]["nets"]["e"]
+    assert d["QT"]["nets"]["c"] == d["QC1"]["nets"]["e"] == d["QC2"]["nets"]["e"]
+
+
+def test_tail_current_is_the_tail_emitter_current(pex_reports):
+    """The tail probe reads QT's emitter current: in the latch, all of its ground-pin current but
+    the substrate's, within 0.1 %."""
+    _, op, _ = pex_reports
+    for c in runs.op_corners():
+        cr = op["corners"][c]
+        assert cr["tail_current_a"] == pytest.approx(cr["ground_current_a"], rel=1e-3)
 
 
 def test_missing_netlist_stops_the_run(tmp_path):
     b = _pex_build(tmp_path)
     (b / "pex" / "bias_ref" / "bias_ref.pex.spice").unlink()
     with pytest.raises(bench.BenchError, match="missing extracted netlist"):
-        runs.run_op("pex", ["typ"], build=b)
-    assert not runs.report_path("op", "pex", b).exists()
+        runs.run_op("cml_latch", "pex", ["typ"], build=b)
+    assert not runs.report_path("op", "pex", "cml_latch", b).exists()
 
 
 @pytest.mark.parametrize("cell", ["cml_latch", "bias_ref"])
 def test_truncated_netlist_stops_the_run(tmp_path, cell):
     b = _pex_build(tmp_path, cut=cell)
     with pytest.raises(Exception, match="ENDS"):
-        runs.run_op("pex", ["typ"], build=b)
+        runs.run_op("cml_latch", "pex", ["typ"], build=b)

@@ -1,21 +1,26 @@
 """Swing gate (lodeslice/gates/swing.py): single-ended and differential swing of Q/QB at typ and
-slow against cells/cml_latch/stated.yaml, judged on the committed report fixture
-tests/cases/sim/tran_pass.json (a run of the extracted netlists) and on copies of it."""
+slow against the cell's stated minimum (cells/<cell>/cell.yaml), judged on the committed report
+fixture tests/cases/sim/tran_pass.json (a run of the extracted cml_latch) and on copies of it; the
+gate's report removed or cut mid-line in a build folder of the test's own."""
 from __future__ import annotations
 
+import dataclasses
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from lodeslice import config
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gatekit  # noqa: E402
+
+from lodeslice import cells
 from lodeslice.gates import swing
-import faultkit
+from lodeslice.sim.report import ReportError
 
 CASES = Path(__file__).parent / "cases" / "sim"
 PASS = CASES / "tran_pass.json"
+LATCH = cells.get("cml_latch")
 
 
 def rep():
@@ -23,40 +28,32 @@ def rep():
 
 
 def st():
-    return swing.stated()
+    return swing.stated(LATCH)
 
 
-def cli(*args, cwd=config.REPO):
-    return subprocess.run([sys.executable, "-m", "lodeslice.gates.swing", *map(str, args)],
-                          cwd=cwd, capture_output=True, text=True)
-
-
-def test_fixture_passes():
+def test_fixture_passes(tmp_path):
     fails, lines, out = swing.judge(rep(), st())
     assert fails == [] and set(out) == {"typ", "slow"}
-    assert cli("--report", PASS).returncode == 0
+    gatekit.lay(tmp_path, "tran", "cml_latch", PASS)
+    r, v = gatekit.run_gate("swing", "cml_latch", tmp_path)
+    assert r.returncode == 0 and v["pass"] is True, r.stdout + r.stderr
 
 
-def test_missing_report_fails(tmp_path):
-    r = cli("--report", tmp_path / "none.json")
-    assert r.returncode == 1 and "missing report" in r.stdout
+@pytest.mark.parametrize("how", ["removed", "truncated"])
+def test_removed_or_truncated_report_fails(tmp_path, how, record_property):
+    record_property("fault", f"input_garbled:swing:{how}")
+    gatekit.lay(tmp_path, "tran", "cml_latch", PASS, how)
+    r, v = gatekit.run_gate("swing", "cml_latch", tmp_path)
+    assert r.returncode == 1 and v["pass"] is False
+    assert ("missing report" if how == "removed" else "not valid JSON") in v["summary"]
 
 
-def test_truncated_report_fails(tmp_path):
-    text = PASS.read_text()
-    p = tmp_path / "cut.json"
-    p.write_text(text[: text.index('"vq"', len(text) // 3) + 10])
-    r = cli("--report", p)
-    assert r.returncode == 1 and "not valid JSON" in r.stdout
-
-
-def test_missing_stated_value_fails(tmp_path):
-    p = tmp_path / "stated.yaml"
-    p.write_text("swing: {se_min_mv: 200}\n")
-    r = cli("--report", PASS, "--stated", p)
-    assert r.returncode == 1 and "diff_min_mv" in r.stdout
-    r = cli("--report", PASS, "--stated", tmp_path / "none.yaml")
-    assert r.returncode == 1 and "missing stated" in r.stdout
+def test_missing_stated_value_fails():
+    c = dataclasses.replace(LATCH, stated={"swing": {"se_min_mv": 200}})
+    with pytest.raises(ReportError, match="diff_min_mv"):
+        swing.stated(c)
+    with pytest.raises(ReportError, match="swing"):
+        swing.stated(dataclasses.replace(LATCH, stated={}))
 
 
 def _shift_one_high(r, corner, target_se):
@@ -96,15 +93,20 @@ def test_differential_just_below_fails_just_above_passes(corner):
         assert (diff_fails == []) == ok, (delta, fails, out[corner])
 
 
-def test_swing_of_takes_the_least_in_either_order():
-    a = [{"vq": 2.5, "vqb": 2.25}, {"vq": 2.24, "vqb": 2.5}, {"vq": 2.48, "vqb": 2.26},
-         {"vq": 2.26, "vqb": 2.49}]
-    fwd, rev = swing.swing_of(a), swing.swing_of(list(reversed(a)))
-    assert fwd == rev
-    assert fwd["se_q"] == pytest.approx(2.48 - 2.26)       # lowest high minus highest low
-    assert fwd["se_qb"] == pytest.approx(2.49 - 2.26)
-    assert fwd["se"] == pytest.approx(min(fwd["se_q"], fwd["se_qb"]))
-    assert fwd["diff"] == pytest.approx((2.48 - 2.26) - (2.26 - 2.49))
+# samples (vq, vqb): Q's swing 2.48 - 2.26 = 0.22 V and QB's 2.49 - 2.26 = 0.23 V; then the other
+# way round, QB's 0.22 V and Q's 0.23 V
+LEAST_Q = [(2.5, 2.25), (2.24, 2.5), (2.48, 2.26), (2.26, 2.49)]
+LEAST_QB = [(2.5, 2.24), (2.25, 2.5), (2.49, 2.26), (2.26, 2.48)]
+
+
+@pytest.mark.parametrize("least,data", [("q", LEAST_Q), ("qb", LEAST_QB)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_swing_of_takes_the_least_of_q_and_qb(least, data, reverse):
+    """Q's swing smaller than QB's, then QB's smaller than Q's, each in both sample orders."""
+    a = [{"vq": q, "vqb": qb} for q, qb in (reversed(data) if reverse else data)]
+    out = swing.swing_of(a)
+    assert (out["se_q"], out["se_qb"]) == pytest.approx((0.22, 0.23) if least == "q" else (0.23, 0.22))
+    assert out["se"] == pytest.approx(0.22)
 
 
 def test_worst_corner_reported_in_either_order():
@@ -126,25 +128,3 @@ def test_no_zero_means_no_swing_and_fails():
         s["vq"], s["vqb"] = max(s["vq"], s["vqb"]), min(s["vq"], s["vqb"])
     fails, _, _ = swing.judge(r, st())
     assert any("no swing" in f for f in fails)
-
-
-def test_planted_fault_swing_one_corner(tmp_path):
-    """tests/faults/swing/swing_one_corner.patch: slow just below the stated swing, typ within."""
-    clean = faultkit.project_copy(tmp_path / "clean")
-    r = faultkit.run_in(clean, [sys.executable, "-m", "lodeslice.gates.swing", "--report",
-                                "tests/cases/sim/tran_pass.json"])
-    assert r.returncode == 0, r.stdout + r.stderr
-    bad = faultkit.faulted_copy(tmp_path / "bad", "swing", "swing_one_corner")
-    r = faultkit.run_in(bad, [sys.executable, "-m", "lodeslice.gates.swing", "--report",
-                              "tests/cases/sim/tran_pass.json"])
-    assert r.returncode == 1
-    fails = [l for l in r.stdout.splitlines() if l.startswith("FAIL ")]
-    assert len(fails) == 1 and "slow: single-ended swing 199.90 mV" in fails[0], r.stdout
-
-
-def test_truncated_stated_fails(tmp_path):
-    text = swing.STATED.read_text()
-    p = tmp_path / "stated.yaml"
-    p.write_text(text[: text.index("diff_min_mv") + 6])                 # cut mid-line
-    r = cli("--report", PASS, "--stated", p)
-    assert r.returncode == 1

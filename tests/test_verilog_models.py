@@ -8,9 +8,10 @@ import subprocess
 
 import pytest
 
-from lodeslice import config
+from lodeslice import cells, config
+from lodeslice.gates.common import cdl_ports
 
-MODELS = ["bias_ref", "cml_latch", "column"]
+MODELS = cells.names()
 FILES = [str(config.CELLS_DIR / c / f"{c}.v") for c in MODELS]
 
 
@@ -21,7 +22,7 @@ def _tool(name: str) -> str:
 
 
 def test_yosys_reads_every_model_without_warnings():
-    r = subprocess.run([_tool("yosys"), "-p", f"read_verilog {' '.join(FILES)}; hierarchy -check -top column"],
+    r = subprocess.run([_tool("yosys"), "-p", f"read_verilog {' '.join(FILES)}; hierarchy -check -top {cells.arrays()[0]}"],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     warnings = [l for l in (r.stdout + r.stderr).splitlines() if "warning" in l.lower()]
@@ -36,10 +37,7 @@ def test_icarus_compiles_every_model_without_warnings(tmp_path):
 
 
 def _subckt_ports(cell: str) -> list[str]:
-    text = (config.CELLS_DIR / cell / f"{cell}.cdl").read_text()
-    m = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*)$", text, re.M | re.I)
-    assert m, f"no .SUBCKT {cell} line"
-    return m.group(1).split()
+    return cdl_ports(config.CELLS_DIR / cell / f"{cell}.cdl", cell)
 
 
 def _module_ports(cell: str) -> list[str]:

@@ -2,10 +2,14 @@
 
 Synthetic slices (tests/cases/views/synth.py, made at run time) test the writer and the gate by
 themselves; the real slices come from the layout generator (python -m lodeslice.layout), built
-into a temporary folder, and carry the planted fault tests/faults/views/lef_pin_moved.patch.
+into a temporary folder (the planted fault lef_pin_moved on every slice: tests/test_faults.py).
+Each pin's DIRECTION and USE come from its role in the cell's cell.yaml (lodeslice/cells.py); a
+label on an inner net is refused; the gate's verdict is recorded as a full run bound to the GDS,
+committed LEF, CDL and cell.yaml, and ``--only-compare`` records none.
 """
 from __future__ import annotations
 
+import json
 import shutil
 import subprocess
 import sys
@@ -13,15 +17,21 @@ from pathlib import Path
 
 import pytest
 
-from faultkit import REPO, faulted_copy, project_copy, run_in
-from lodeslice import config
-from lodeslice.views import kitlayers, lef, lefread, orcheck, pins
+from faultkit import REPO, project_copy, run_in
+from lodeslice import cells as cellreg
+from lodeslice import config, verdict
+from lodeslice.views import kitlayers, lef, lefread, orcheck
 
 sys.path.insert(0, str(REPO / "tests" / "cases" / "views"))
 import synth  # noqa: E402
 
 PY = sys.executable
-CELLS = ("bias_ref", "cml_latch")
+CELLS = ("bias_ref", "cml_latch")     # the synthetic slices are made under these cells' names
+
+
+def table(cell: str) -> dict:
+    """DIRECTION and USE of each pin, from the roles of the cell's cell.yaml."""
+    return cellreg.get(cell).lef_table()
 
 
 # ---- the kit's layers, read from the kit ----------------------------------------------------
@@ -45,10 +55,24 @@ def test_template_metals_are_kit_metals():
         assert t[key] in names
 
 
-def test_pin_table_matches_cdl_ports():
+def test_cell_pins_match_cdl_ports():
+    """Every slice's cell.yaml names exactly its CDL's .SUBCKT ports, each with a LEF direction."""
     from lodeslice.views import cdl
-    for c in CELLS:
-        assert set(pins.pin_table(c)) == set(cdl.subckt_ports(REPO / "cells" / c / f"{c}.cdl", c))
+    slices = cellreg.slices()
+    assert set(CELLS) <= set(slices)
+    for c in slices:
+        assert set(table(c)) == set(cdl.subckt_ports(REPO / "cells" / c / f"{c}.cdl", c)), c
+
+
+def test_lef_code_names_no_cell():
+    """The pin directions come from the cells' folders: no cell name in the views code or gates."""
+    names = [c.name for c in cellreg.all_cells()]
+    assert not (REPO / "lodeslice" / "views" / "pins.py").exists()
+    for f in list((REPO / "lodeslice" / "views").glob("*.py")) + \
+            [REPO / "lodeslice" / "gates" / f"{g}.py" for g in ("common", "drc", "lvs", "pex", "views", "kitcopy")]:
+        code = "\n".join(l.split("#")[0] for l in f.read_text().splitlines())
+        for n in names:
+            assert n not in code, f"{f.name} names cell {n}"
 
 
 # ---- the LEF writer on a synthetic slice ------------------------------------------------------
@@ -60,6 +84,7 @@ def syn(tmp_path):
         synth.make(tmp_path / "gds" / f"{c}.gds", c)
         (tmp_path / "cells" / c).mkdir(parents=True)
         shutil.copy(REPO / "cells" / c / f"{c}.cdl", tmp_path / "cells" / c)
+        shutil.copy(REPO / "cells" / c / "cell.yaml", tmp_path / "cells" / c)
         lef.write_lef(tmp_path / "gds" / f"{c}.gds", c, tmp_path / "cells" / c / f"{c}.lef")
     return tmp_path
 
@@ -72,9 +97,9 @@ def test_lef_block_content(syn):
     h = lef.fmt(round(config.slice_height_um() * 1000))
     assert f"  SIZE {w} BY {h} ;\n" in text
     m = lefread.read(syn / "cells" / "cml_latch" / "cml_latch.lef")["cml_latch"]
-    assert set(m.pins) == set(pins.pin_table("cml_latch"))
+    assert set(m.pins) == set(table("cml_latch"))
     for n, p in m.pins.items():
-        assert (p.direction, p.use) == pins.pin_table("cml_latch")[n]
+        assert (p.direction, p.use) == table("cml_latch")[n]
     assert m.pins["VCC"].ports[0].layer == t["supply_metal"]
     assert m.pins["VB"].ports[0].layer == t["bias_track_metal"]
     # the L-shaped pin: two rectangles that together cover the merged shape, nothing else
@@ -129,13 +154,17 @@ def test_lef_writer_refuses(tmp_path, kw, msg):
     assert not (tmp_path / "o.lef").exists()
 
 
-def test_internal_net_label_is_obs(tmp_path):
-    """A label of a CDL internal net (NA) is no pin: its metal is OBS."""
-    g = synth.make(tmp_path / "cml_latch.gds", extra_label="NA")
-    b = lef.extract(g, "cml_latch")
-    assert "NA" not in b.pins
-    obs = {p.layer.name: [s.box for s in p.shapes] for p in b.obs}
-    assert (20000, 1000, 20400, 2000) in obs["Metal2"]
+@pytest.mark.parametrize("net", ["NA", "NTE"])
+def test_internal_net_label_refused(tmp_path, net):
+    """Only ports are labelled: a label of a CDL inner net (which the extractor would make a pin)
+    is refused, by the writer and by its command line."""
+    g = synth.make(tmp_path / "cml_latch.gds", extra_label=net)
+    with pytest.raises(lef.LefError, match=f"label '{net}' .* names an inner net"):
+        lef.extract(g, "cml_latch")
+    r = subprocess.run([PY, "-m", "lodeslice.views.lef", "--gds", str(g), "--top", "cml_latch",
+                        "--out", str(tmp_path / "o.lef")], cwd=REPO, capture_output=True, text=True)
+    assert r.returncode != 0 and "only ports are labelled" in r.stderr
+    assert not (tmp_path / "o.lef").exists()
 
 
 def test_lef_writer_missing_and_truncated_gds(tmp_path):
@@ -175,7 +204,7 @@ def test_openroad_loads_synthetic_lef_cleanly(syn):
         m = r["masters"][c]
         assert (m["type"], m["width"], m["height"]) == \
             ("BLOCK", round(t["slice_pitch_um"] * 1000), round(config.slice_height_um() * 1000))
-        assert {n: (v["io"], v["sig"]) for n, v in m["pins"].items()} == pins.pin_table(c)
+        assert {n: (v["io"], v["sig"]) for n, v in m["pins"].items()} == table(c)
 
 
 def test_openroad_check_sees_a_warning(syn, tmp_path):
@@ -195,11 +224,85 @@ def gate(root: Path, *extra, cells=CELLS):
                           cwd=REPO, capture_output=True, text=True)
 
 
+def gate_v(root: Path, *extra, cells=CELLS):
+    """The gate with its own verdict folder (root/verdicts)."""
+    import os
+    return subprocess.run([PY, "-m", "lodeslice.gates.views", "--cells", *cells,
+                           "--gds-dir", str(root / "gds"), "--cells-dir", str(root / "cells"),
+                           "--out", str(root / "build" / "views"), *extra],
+                          cwd=REPO, capture_output=True, text=True,
+                          env=dict(os.environ, LODE_VERDICTS=str(root / "verdicts")))
+
+
 def test_gate_passes_synthetic(syn):
     r = gate(syn)
     assert r.returncode == 0, r.stdout + r.stderr
     assert r.stdout.startswith("PASS bias_ref:") and "\nPASS cml_latch:" in r.stdout
     assert (syn / "build" / "views" / "report.txt").read_text().endswith("views gate: PASS (2 cells)\n")
+
+
+def test_gate_records_a_full_verdict_bound_to_its_inputs(syn):
+    r = gate_v(syn)
+    assert r.returncode == 0, r.stdout + r.stderr
+    for c in CELLS:
+        rec = json.loads((syn / "verdicts" / "views" / f"{c}.json").read_text())
+        want = [syn / "gds" / f"{c}.gds", *(syn / "cells" / c / f for f in (f"{c}.lef", f"{c}.cdl", "cell.yaml"))]
+        assert rec["pass"] is True and rec["mode"] == "full"
+        assert rec["inputs"] == {str(p.resolve()): verdict.sha256(p) for p in want}
+        head = rec["run"]["git_commit"].removesuffix("+dirty")
+        assert verdict.not_signoff(dict(rec, run=dict(rec["run"], git_commit=head)), head) is None
+    # a committed LEF edited after the run: the verdict no longer signs off
+    p = syn / "cells" / "cml_latch" / "cml_latch.lef"
+    p.write_text(p.read_text() + "\n")
+    rec = json.loads((syn / "verdicts" / "views" / "cml_latch.json").read_text())
+    head = rec["run"]["git_commit"].removesuffix("+dirty")
+    assert "changed" in verdict.not_signoff(dict(rec, run=dict(rec["run"], git_commit=head)), head)
+
+
+def test_only_compare_records_no_verdict(syn):
+    r = gate_v(syn, "--only-compare")
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert not (syn / "verdicts").exists()
+
+
+def test_gate_missing_cell_description(syn):
+    (syn / "cells" / "cml_latch" / "cell.yaml").unlink()
+    r = gate_v(syn)
+    assert r.returncode == 1 and "FAIL cml_latch" in r.stdout and "missing cell description" in r.stdout
+    rec = json.loads((syn / "verdicts" / "views" / "cml_latch.json").read_text())
+    assert rec["pass"] is False
+
+
+def test_gate_truncated_cell_description(syn):
+    p = syn / "cells" / "cml_latch" / "cell.yaml"
+    text = p.read_text()
+    p.write_text(text[: text.index("CKB:") + 6])       # mid-line, inside the pins
+    r = gate(syn)
+    assert r.returncode == 1 and "FAIL cml_latch" in r.stdout
+
+
+def test_gate_role_changed_in_cell_description(syn):
+    """VB's role bias_in (INPUT ANALOG) changed to bias_out (OUTPUT ANALOG) in cell.yaml only:
+    the committed LEF now disagrees with the cell's description."""
+    p = syn / "cells" / "cml_latch" / "cell.yaml"
+    text = p.read_text()
+    assert text.count("{role: bias_in}") == 1
+    p.write_text(text.replace("{role: bias_in}", "{role: bias_out}"))
+    r = gate(syn)
+    assert r.returncode == 1
+    assert "PIN VB: DIRECTION INPUT USE ANALOG, its role in cell.yaml says OUTPUT ANALOG" in r.stdout
+    assert "differs from the regenerated" in r.stdout
+
+
+def test_gate_cell_description_pins_differ_from_cdl(syn):
+    """A pin in cell.yaml that the CDL lacks."""
+    import yaml
+    p = syn / "cells" / "bias_ref" / "cell.yaml"
+    d = yaml.safe_load(p.read_text())
+    d["pins"]["VX"] = {"role": "supply"}
+    p.write_text(yaml.safe_dump(d))
+    r = gate(syn)
+    assert r.returncode == 1 and "cell.yaml ['GND', 'VB', 'VCC', 'VX'] are not the CDL ports" in r.stdout
 
 
 def test_gate_pin_moved_off_shape(syn):
@@ -253,13 +356,15 @@ def test_gate_truncated_lef_at_line_end(syn):
     assert r.returncode == 1 and "truncated" in r.stdout
 
 
-def test_gate_missing_gds(syn):
+def test_gate_missing_gds(syn, record_property):
+    record_property("fault", "input_garbled:views:removed")
     (syn / "gds" / "bias_ref.gds").unlink()
     r = gate(syn)
     assert r.returncode == 1 and "missing GDS" in r.stdout
 
 
-def test_gate_truncated_gds(syn):
+def test_gate_truncated_gds(syn, record_property):
+    record_property("fault", "input_garbled:views:truncated")
     g = syn / "gds" / "bias_ref.gds"
     data = g.read_bytes()
     g.write_bytes(data[: len(data) // 2 + 1])
@@ -362,13 +467,6 @@ def test_real_committed_lef_loads_in_openroad():
     r = orcheck.load([REPO / "cells" / c / f"{c}.lef" for c in CELLS])
     assert r["problems"] == [], r["output"]
     assert set(CELLS) <= set(r["masters"])
-
-
-def test_planted_fault_lef_pin_moved(real_gds, tmp_path):
-    copy = faulted_copy(tmp_path, "views", "lef_pin_moved")
-    r = real_gate(copy, real_gds)
-    assert r.returncode == 1, r.stdout
-    assert "not on the" in r.stdout and "shape labelled" in r.stdout
 
 
 @pytest.mark.parametrize("how", ["missing", "truncated"])

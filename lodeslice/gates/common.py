@@ -151,6 +151,33 @@ def cdl_ports(cdl: Path, cell: str) -> list[str]:
     return found
 
 
+_INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I | re.M)
+
+
+def cdl_files(cdl: Path) -> list[Path]:
+    """The CDL and every file it ``.INCLUDE``s, recursively (a relative path is read from the
+    including file's folder), each once, in the order first met: the files a gate that reads
+    this CDL depends on. A file that is missing or unreadable is listed and not followed (the
+    gate that reads it fails on it; its missing hash fails the verdict)."""
+    out: list[Path] = []
+
+    def walk(p: Path) -> None:
+        p = Path(p).resolve() if Path(p).exists() else Path(p)
+        if p in out:
+            return
+        out.append(p)
+        try:
+            text = p.read_text(encoding="utf-8")
+        except (OSError, UnicodeDecodeError):
+            return
+        for m in _INCLUDE.finditer(text):
+            inc = Path(m.group(1).strip("'\""))
+            walk(inc if inc.is_absolute() else p.parent / inc)
+
+    walk(Path(cdl))
+    return out
+
+
 _MODULE = re.compile(r"\bmodule\s+(\w+)\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", re.S)
 
 
@@ -232,10 +259,15 @@ def clear_verdict(out: Path) -> None:
         p.unlink()
 
 
-def guarded(gate: str, cell: str, out: Path | None, fn) -> int:
-    """Run ``fn() -> verdict`` and finish; an unexpected exception is a failed verdict too."""
-    if out is not None:
-        clear_verdict(out)
+def guarded(gate: str, cell: str, out: Path, fn, inputs) -> int:
+    """Run ``fn() -> verdict`` and finish; an unexpected exception is a failed verdict too.
+
+    ``inputs``: the files the gate reads (design files, netlists, the reference model); their
+    hashes bind the recorded verdict to them (lodeslice/verdict.py). A verdict that names its own
+    ``inputs`` (for instance files found only while it ran) adds them."""
+    from lodeslice import verdict as verdicts
+    clear_verdict(out)
+    verdicts.path(gate, cell).unlink(missing_ok=True)   # an old recorded pass never outlives this run
     try:
         verdict = fn()
     except Exception as exc:  # a crash of the gate itself is never a pass
@@ -243,16 +275,34 @@ def guarded(gate: str, cell: str, out: Path | None, fn) -> int:
         verdict = {"gate": gate, "cell": cell, "pass": False, "errors": None,
                    "reasons": [f"the gate crashed: {type(exc).__name__}: {exc}"],
                    "traceback": traceback.format_exc()}
-    return finish(verdict, out)
+    return finish(verdict, out, inputs)
 
 
-def finish(verdict: dict, out: Path | None) -> int:
-    """Write the verdict (if ``out``), print a one-line summary and return the exit code."""
-    if out is not None:
-        write_verdict(out, verdict)
-        from lodeslice import verdict as verdicts     # the unmet list's and the report's copy
-        verdicts.record(verdict["gate"], str(verdict.get("cell")), verdict["pass"],
-                        "; ".join(verdict.get("reasons", [])) or "no finding", errors=verdict.get("errors"))
+def finish(verdict: dict, out: Path, inputs) -> int:
+    """Write the verdict to ``out``/verdict.json and record it (lodeslice/verdict.py) with the
+    hashes of ``inputs`` (and of the verdict's own ``inputs`` list, if any), print a one-line
+    summary and return the exit code. Only full runs exist: every verdict is recorded."""
+    from lodeslice import verdict as verdicts     # the unmet list's and the report's copy
+    files = [str(Path(p)) for p in (inputs or [])]
+    files += [str(Path(p)) for p in verdict.get("inputs", []) if str(Path(p)) not in files]
+    verdict["inputs"] = verdicts.hashes(files)
+    for what in ("gds", "cdl"):     # the hash the gate took when it read the file, against now
+        at_start, f = verdict.get(f"{what}_sha256"), verdict.get(what)
+        now = verdict["inputs"].get(str(Path(f).resolve())) if f else None
+        if at_start and now and at_start != now and verdict["pass"]:
+            verdict["pass"] = False
+            verdict.setdefault("reasons", []).append(f"the {what} {f} changed while the gate ran")
+    gone = sorted(f for f, h in verdict["inputs"].items() if h is None)
+    if gone and verdict["pass"]:
+        verdict["pass"] = False
+        verdict.setdefault("reasons", []).append(f"input(s) missing: {gone}")
+    if not files:
+        verdict["pass"] = False
+        verdict.setdefault("reasons", []).append("no input files named: the verdict is bound to nothing")
+    write_verdict(out, verdict)
+    verdicts.record(verdict["gate"], str(verdict.get("cell")), verdict["pass"],
+                    "; ".join(verdict.get("reasons", [])) or "no finding", inputs=files,
+                    errors=verdict.get("errors"))
     status = "PASS" if verdict["pass"] else "FAIL"
     line = f"{verdict['gate']} {verdict.get('cell')}: {status}"
     if verdict.get("errors") is not None:

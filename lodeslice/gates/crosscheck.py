@@ -1,64 +1,97 @@
-"""Cross-check gate (lode-slice specification, section 5): every figure of the measured table
-against an independent simulation.
+"""Cross-check gate (lode-slice specification, section 5: "every reported figure is compared with an
+independent simulation tightly enough to catch a factor of 2, a swapped edge or sense and min for
+max"): one cell's measured table, transitions, operating point and DC test against the
+independent bench, tests/bench_independent/bench.py (its own netlist reading, device mapping,
+tail-current probe, deck writer, stimulus and ngspice .meas measurement; it shares no code with the
+characterization). Everything about the cell comes from its description (cells/<cell>/cell.yaml,
+lodeslice/cells.py): kind, pin roles and levels, bias cell, probe, tail device, stated values.
 
-    python -m lodeslice.gates.crosscheck [--measure-dir D] [--sim-dir D] [--pex-dir D]
-                                         [--out D] [--bench-dir D] [--dcbias PATH] [--bias-stated PATH]
+    python -m lodeslice.gates.crosscheck --cell C
 
-Inputs: ``<measure-dir>/cml_latch.json`` and ``bias_ref.json`` (lodeslice/gates/measure.py;
-schema in tests/cases/crosscheck/README.md) and the characterization's event list
-``<sim-dir>/<view>/tran.json`` (its D->Q and CK->Q transitions). The independent bench,
-tests/bench_independent/bench.py (its own deck writer and ngspice .meas measurement, sharing no
-code with lodeslice/sim), re-simulates the same view's netlists (pex: ``<pex-dir>/<cell>/<cell>.pex.spice``;
-pre: the hand-written CDL) at each corner of the table, and at each further corner of the
-specification (fast) its DC deck alone; ``--bench-dir`` reuses its results. Also read: the
-characterization's operating point ``<sim-dir>/<view>/op.json`` (lodeslice/sim/runs.py op, what
-the headroom gate judges), the dcbias gate's verdict (``--dcbias``, default
-``<verdicts>/dcbias/bias_ref.json``, its ``deviation_pct`` per corner) and bias_ref's stated tail
-current (``--bias-stated``, default cells/bias_ref/stated.yaml).
+One cell per run, so that cells run in parallel. Inputs, from the build's fixed places (no switch
+chooses or skips any of them):
+* the measured table ``$(BUILD)/measure/<C>.json`` (lodeslice/gates/measure.py);
+* the characterization's transient ``$(BUILD)/sim/pex/<C>/tran.json`` (cells with logic: its
+  ``delays`` per column, each event's ``delay_s``, and its ``missing`` changes) and operating point
+  ``$(BUILD)/sim/pex/<C>/op.json`` (``corners.<c>.devices.<C>.<device>.v{c,b,e}``, the terminal
+  voltages the headroom gate judges; ``state``, the static state it was taken at);
+* for a cell without logic (kind dc) the dcbias gate's verdict ``<verdicts>/dcbias/<C>.json``
+  (``deviation_pct`` per corner, ``spread_pct``);
+* what the bench reads: the extracted netlists ``$(BUILD)/pex/<cell>/<cell>.pex.spice`` of the
+  bench's cells, their hand-written CDL and cell.yaml, lodeslice/sim/bench.yaml, the
+  specification and the slice template.
+The bench runs the table's view at each corner of the table (typ, slow: transient and DC) and at
+each further corner of the specification (fast: its DC deck alone); a cell without logic runs
+the DC deck alone everywhere. Output: ``$(BUILD)/crosscheck/<C>/crosscheck.json``, ``crosscheck.txt``
+and the bench's decks and results under ``bench/``; the verdict ``crosscheck/<C>`` is bound to the
+hashes of every input above (lodeslice/verdict.py).
+
+Figures compared, by kind:
+* latch (data pair, clock pair at the levels its pins state): swing_se_mv, swing_diff_mv,
+  tail_current_ua, delay_ps (data->Q, worst), ck_to_q_ps (clock->Q, worst), power_mw;
+* buffer (data pair, no clock): swing_se_mv, swing_diff_mv, tail_current_ua, delay_ps (data->Q,
+  worst), power_mw;
+* dc (a cell without logic, benched as the bias cell of its probe ``tests.dc.probe``):
+  tail_current_ua (the probe's tail, which it sets), power_mw (its own supply).
+A delay column exists for each input pair the cell has (data: delay_ps, clock: ck_to_q_ps).
 
 Checks, each corner of the specification's signoff.function.corners (typ, slow), each row:
-1. value: each number of the table against the bench's figure of the same name, within the
-   specification's crosscheck tolerance: relative ``one_arc_rel_tol`` (5 %); for times, or
-   ``one_arc_abs_tol_ns`` (2 ps), whichever is larger. A factor of 2 is far outside both. The
-   bench's differential swing is signed (Q-QB at D=1 minus at D=0), so an exchanged output
-   polarity, in the netlist or in the table, gives opposite signs and fails.
-2. extreme: delay_ps and ck_to_q_ps are worst (largest) values: each must equal (to the table's
-   0.01 ps rounding) the largest delay of the characterization's own transitions, never their
-   least; the bench's worst is the value compared in 1. Where the bench's worst and least differ
-   by more than the tolerance, a reported value within tolerance of the least is named as min
-   for max. (In this symmetric latch rise and fall differ by a few per cent, less than the
-   tolerance, so check 2 is what catches a min taken for max there.)
-3. completeness: every column of the specification's measured table is in every row; a column
-   may hold a string (no figure) only where ALLOWED_TEXT says why (max_toggle_ghz of cml_latch
-   needs cml_div2; bias_ref has no logic); the corners are exactly typ and slow, once each; both
-   files are of the same view.
-4. headroom, each corner of the specification (typ, slow, fast), each npn13G2 of cml_latch and
-   bias_ref (the hand-written CDL's devices, counted here from the CDL text): Vce = V(c) - V(e)
-   and Vbc = V(b) - V(c) from op.json's terminal voltages (as the headroom gate takes them)
+1. value: each compared figure of the table against the bench's figure of the same name, within
+   the specification's crosscheck tolerance: relative ``one_arc_rel_tol`` (5 %) of the bench's
+   value; for times, or ``one_arc_abs_tol_ns`` (2 ps), whichever is larger. Section 5 also asks
+   that every reported figure be compared tightly enough to catch a factor of 2: for a delay
+   below 4 ps, 2 ps is half of it or more, so a halved delay would pass (the buffer's pre-layout
+   D->Q is 3.99 ps at typ). A time's tolerance is therefore also kept below FACTOR2_CAP (a third)
+   of the bench's value, which bites below 6 ps only and leaves a halved value (half the value
+   away) and a doubled one outside; the benches' worst delays, from patterns of different
+   history, agree within 0.5 ps on these cells (the latch's CK->Q 0.41 ps, its D->Q 0.1 ps, the
+   buffer's 0.01 ps). Other figures: 5 %, far inside a factor of 2. The bench's differential
+   swing is signed (Q-QB at a 1 of the stimulus minus at a 0), so an exchanged output polarity, in
+   the netlist or in the table, gives opposite signs and fails. The tail current is the emitter
+   current of the stated tail device on both sides, each bench inserting its own 0 V source.
+2. extreme (cells with logic): each delay column is a worst (largest) value: it must equal (to
+   the table's 0.01 ps rounding) the largest of the characterization's own transitions of that
+   column in tran.json, never their least; a corner whose tran.json lists expected changes without
+   a delay (``missing``) fails, since its largest is unknown. Where the bench's worst and least
+   differ by more than the tolerance, a reported value within tolerance of the least is named as
+   min for max in check 1 too.
+3. completeness: every column of the specification's measured table, and every compared column,
+   is in every row; a column may hold a string (no figure) only where ALLOWED_TEXT says so for the
+   cell's kind (max_toggle_ghz of a cell with logic: "not built", it needs the divider; the
+   figures a cell without logic has not: "n/a"); the corners are exactly typ and slow, once each;
+   every input is of the same view and of this cell.
+4. headroom, each corner of the specification (typ, slow, fast), each npn13G2 of the cell's
+   hand-written CDL (followers and tails included; counted here from the CDL text): Vce = V(c) -
+   V(e) and Vbc = V(b) - V(c) from op.json's terminal voltages (as the headroom gate takes them)
    against the bench's own .meas of the same device (the bench finds each CDL device in the
    netlist by its terminal nets itself), within HEADROOM_TOL_V = 1 mV on either side. Why 1 mV:
    both benches solve the same circuit at the same operating point; on the extracted netlists
-   they agree within 2.1 uV (the print resolution), so 1 mV leaves a margin of ~500; and it is
-   below the smallest difference a fault makes in these cells: Vce and Vbc exchanged at QX1 slow
-   (0.2609 vs 0.2648 V) differ by 4.0 mV, the smallest non-zero |Vbc| (QC1 fast, 14.9 mV) doubled
-   or with its sign flipped moves by 14.9 or 29.8 mV, and the closest two devices' (Vce, Vbc)
-   differ by 22 mV. (bias_ref's QD is diode-connected: its Vbc is 0 V, which no sign or factor
-   changes.) A miss names what the reported value matches: the opposite sign, the other
-   quantity, another device's value.
-5. tail deviation, each corner of the specification: the dcbias gate's deviation_pct against
-   (I_bench - I_stated) / I_stated * 100, I_bench the bench's latch ground-pin current at D=1,
-   CK=1 (the figure compared in 1 at typ and slow), within DEVIATION_TOL_PCT = 0.05 percentage
-   points (0.25 uA at 500 uA): the benches agree within 1e-4 points; the smallest deviation here
-   (-0.25 % at typ) with its sign flipped moves by 0.5 points, and a current doubled by 100.
-6. tail spread: the dcbias verdict's spread_pct (the largest |deviation| over the corners, which
-   the report prints) against the largest |bench deviation| over the same corners, within
-   DEVIATION_TOL_PCT (its rounding to 0.001 is far inside); taken with min for max, or as the
-   largest signed deviation, it names the corner it matches instead. A verdict without
-   spread_pct (the dcbias gate writes none when it fails) fails this check.
-Checks made = (table corners) x (compared figures + extreme checks) + (specification corners) x
-(2 x npn13G2 of both CDLs + 1) + 1; any other count is an error.
-Any miss, a missing or truncated input, or a bench run that fails exits 1.
-Report: <out>/crosscheck.json and crosscheck.txt.
+   they agree within a few uV (op.json's print resolution), so 1 mV leaves a margin of a hundred
+   or more; and it is below the smallest difference a fault makes in these cells: Vce and Vbc
+   exchanged on the latch's QX1 at slow (0.2609 vs 0.2648 V) differ by 4.0 mV; the smallest
+   |Vbc| of a switching or tail device (the latch's QC1 at fast, 14.9 mV) moves by 14.9 or
+   29.8 mV when doubled or its sign flipped. Below 1 mV lie only a diode-connected device's Vbc
+   (0 V, which no sign or factor changes) and a follower's collector-base on the supply (the
+   buffer's QF1, -0.06 to -0.9 mV: its base current through a load), where a factor of 2 moves less
+   than the tolerance but stays 300 times below the 0.3 V limit it is judged against. A miss
+   names what the reported value matches: the opposite sign, the other quantity, twice or half
+   the bench's value, another device's value. op.json's static state and bench cells must be the
+   bench's (the template's stated state).
+5. tail deviation (kind dc), each corner of the specification: the dcbias gate's deviation_pct
+   against (I_bench - I_stated) / I_stated * 100, I_bench the bench's tail current of the probe
+   (the figure compared in 1 at typ and slow), I_stated the cell's ``stated.tail_current_ua``,
+   within DEVIATION_TOL_PCT = 0.05 percentage points (0.25 uA at 500 uA): the benches agree within
+   1e-4 points; the smallest deviation here (-0.25 % at typ) with its sign flipped moves by 0.5
+   points, and a current doubled by 100.
+6. tail spread (kind dc): the dcbias verdict's spread_pct (the largest |deviation| over the
+   corners) against the largest |bench deviation| over the same corners, within
+   DEVIATION_TOL_PCT; taken with min for max, or as the largest signed deviation, it names the
+   corner it matches instead. A verdict without spread_pct (the dcbias gate writes none when it
+   fails) fails this check.
+Checks made = (table corners) x (compared figures + delay columns) + (specification corners) x
+(2 x npn13G2 of the cell's CDL [+ 1 for kind dc]) [+ 1 for kind dc]; any other count is an error.
+Any miss, a missing or truncated input, a kind this gate has no figures for, or a bench run that
+fails exits 1 and records a failed verdict; nothing is skipped.
 """
 from __future__ import annotations
 
@@ -68,43 +101,44 @@ import math
 import os
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
+from lodeslice import cells as cellreg
 from lodeslice import config, verdict
 
-CELLS = ("cml_latch", "bias_ref")
+GATE = "crosscheck"
 BENCH = config.REPO / "tests" / "bench_independent" / "bench.py"
-TIME_FIGURES = {"delay_ps", "ck_to_q_ps"}
-WORST_FIGURES = {"delay_ps": "d_to_q", "ck_to_q_ps": "ck_to_q"}    # figure -> event list in tran.json
-# figures compared per cell (the bench measures each under the same name)
-COMPARED = {
-    "cml_latch": ["swing_se_mv", "swing_diff_mv", "tail_current_ua", "delay_ps", "ck_to_q_ps", "power_mw"],
-    "bias_ref": ["tail_current_ua", "power_mw"],
-}
-# columns that may hold a string instead of a number, and the start of that string
+LOGIC_KINDS = ("latch", "buffer")
+DC_KINDS = ("dc",)
+DELAY_COLUMNS = {"data": "delay_ps", "clock": "ck_to_q_ps"}     # input pair role -> its delay column
+TIME_FIGURES = set(DELAY_COLUMNS.values())
+# columns that may hold a string instead of a number, by kind, and the start of that string
 ALLOWED_TEXT = {
-    "cml_latch": {"max_toggle_ghz": "not built"},
-    "bias_ref": {"swing_se_mv": "n/a", "swing_diff_mv": "n/a", "delay_ps": "n/a", "max_toggle_ghz": "n/a"},
+    "logic": {"max_toggle_ghz": "not built"},
+    "dc": {"swing_se_mv": "n/a", "swing_diff_mv": "n/a", "delay_ps": "n/a", "max_toggle_ghz": "n/a"},
 }
 ROUNDING_PS = 0.006          # measure.py rounds delays to 0.01 ps
-HEADROOM_TOL_V = 0.001       # Vce, Vbc: op.json vs the bench (check 4; why in the docstring)
-DEVIATION_TOL_PCT = 0.05     # dcbias deviation_pct vs the bench (check 5), percentage points
+FACTOR2_CAP = 1 / 3          # a time's tolerance stays below a third of the bench's value (check 1)
+HEADROOM_TOL_V = 0.001       # Vce, Vbc: op.json vs the bench (check 4; why in the module text)
+DEVIATION_TOL_PCT = 0.05     # dcbias deviation_pct vs the bench (checks 5, 6), percentage points
 HEADROOM_Q = ("vce", "vbc")
-BIAS_STATED = config.CELLS_DIR / "bias_ref" / "stated.yaml"
 
 
 class CrossError(RuntimeError):
     pass
 
 
+# ---- the specification and the cell's description ----------------------------------------------
+
 def tolerances() -> tuple[float, float]:
+    """(relative tolerance, absolute tolerance in ps) of the specification's crosscheck."""
     x = config.spec()["crosscheck"]
     return float(x["one_arc_rel_tol"]), float(x["one_arc_abs_tol_ns"]) * 1e3
 
 
 def corners() -> list[str]:
+    """The corners of the measured table (simulations after extraction, section 4)."""
     return list(config.spec()["signoff"]["function"]["corners"])
 
 
@@ -117,10 +151,55 @@ def all_corners() -> list[str]:
     return list(dict.fromkeys(corners() + op_corners()))
 
 
-def cdl_npns(cell: str) -> list[str]:
+def group(cell: cellreg.Cell) -> str:
+    """'logic' or 'dc': which figures the cell has; another kind is an error, never a skip."""
+    if cell.kind in LOGIC_KINDS:
+        return "logic"
+    if cell.kind in DC_KINDS:
+        return "dc"
+    raise CrossError(f"{cell.name} is of kind {cell.kind}: the cross-check has figures for kinds "
+                     f"{LOGIC_KINDS + DC_KINDS} only")
+
+
+def delay_columns(cell: cellreg.Cell) -> dict[str, str]:
+    """{delay column: input pair role} of a cell with logic: one per input pair it has."""
+    if group(cell) != "logic":
+        return {}
+    out = {col: role for role, col in DELAY_COLUMNS.items() if cell.pair(role) is not None}
+    if "delay_ps" not in out:
+        raise CrossError(f"{cell.name}: a cell with logic and no data pair")
+    return out
+
+
+def compared(cell: cellreg.Cell) -> list[str]:
+    """The table's figures the bench measures under the same names, by kind."""
+    if group(cell) == "dc":
+        return ["tail_current_ua", "power_mw"]
+    return ["swing_se_mv", "swing_diff_mv", "tail_current_ua", *delay_columns(cell), "power_mw"]
+
+
+def stated_tail_ua(cell: cellreg.Cell) -> float:
+    v = cell.stated.get("tail_current_ua") if isinstance(cell.stated, dict) else None
+    if not _is_num(v) or v <= 0:
+        raise CrossError(f"{cell.folder / 'cell.yaml'}: stated tail_current_ua is {v!r}, not a positive number")
+    return float(v)
+
+
+def bench_cells(cell: cellreg.Cell) -> list[str]:
+    """The cells of the cell's bench (the characterization's and the independent one's): a cell
+    with logic and the bias cell it names; a cell without logic and its probe."""
+    if group(cell) == "logic":
+        return [cell.name] + ([cell.bias] if cell.pins_of("bias_in") and cell.bias else [])
+    probe = (cell.tests.get("dc") or {}).get("probe") if isinstance(cell.tests, dict) else None
+    if not probe:
+        raise CrossError(f"{cell.folder / 'cell.yaml'}: a cell without logic names its probe (tests.dc.probe)")
+    return [probe, cell.name]
+
+
+def cdl_npns(cell: cellreg.Cell) -> list[str]:
     """Names of the npn13G2 of a cell's hand-written CDL (a reader of this gate's own: the model
     is the token before the first name=value)."""
-    path = config.CELLS_DIR / cell / f"{cell}.cdl"
+    path = cell.cdl
     if not path.is_file():
         raise CrossError(f"missing CDL {path}")
     lines: list[str] = []
@@ -135,7 +214,7 @@ def cdl_npns(cell: str) -> list[str]:
         if not f or f[0].startswith("*"):
             continue
         if f[0].upper() == ".SUBCKT":
-            inside = len(f) > 1 and f[1] == cell
+            inside = len(f) > 1 and f[1] == cell.name
         elif f[0].upper() == ".ENDS":
             ended = ended or inside
             inside = False
@@ -144,10 +223,105 @@ def cdl_npns(cell: str) -> list[str]:
             if eq >= 2 and f[eq - 1].lower() == "npn13g2":
                 out.append(f[0])
     if not ended:
-        raise CrossError(f"{path}: no complete .SUBCKT {cell}")
+        raise CrossError(f"{path}: no complete .SUBCKT {cell.name}")
     if not out:
         raise CrossError(f"{path}: no npn13G2")
     return out
+
+
+# ---- inputs --------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Inputs:
+    """The files the gate reads for one cell (``fixed_inputs``: the build's fixed places)."""
+    table: Path
+    op: Path
+    tran: Path | None          # cells with logic
+    dcbias: Path | None        # cells without logic
+    pex_dir: Path              # the extracted netlists the bench runs (view pex)
+
+    def files(self) -> list[Path]:
+        return [p for p in (self.table, self.tran, self.op, self.dcbias) if p is not None]
+
+
+def fixed_inputs(cell: cellreg.Cell, build: Path | None = None, verdicts: Path | None = None) -> Inputs:
+    """The inputs of ``cell`` at the fixed places of a build folder (default: the project's build)
+    and of a verdicts folder (default: where lodeslice/verdict.py records them)."""
+    build = Path(build) if build else config.BUILD
+    verdicts = Path(verdicts) if verdicts else verdict.folder()
+    g = group(cell)
+    sim = build / "sim" / "pex" / cell.name
+    return Inputs(table=build / "measure" / f"{cell.name}.json", op=sim / "op.json",
+                  tran=sim / "tran.json" if g == "logic" else None,
+                  dcbias=verdicts / "dcbias" / f"{cell.name}.json" if g == "dc" else None,
+                  pex_dir=build / "pex")
+
+
+def _load(path: Path, what: str) -> dict:
+    if not Path(path).is_file():
+        raise CrossError(f"missing {what}: {path}")
+    try:
+        d = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as exc:
+        raise CrossError(f"{what} {path} is not complete JSON (truncated?): {exc}") from exc
+    if not isinstance(d, dict):
+        raise CrossError(f"{what} {path}: not a JSON object")
+    return d
+
+
+def _is_num(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def load_table(path: Path, cell: cellreg.Cell) -> tuple[str, dict[str, dict]]:
+    """(view, {corner: row}) of the cell's measured table, checked for completeness (check 3)."""
+    d = _load(path, f"measured table of {cell.name}")
+    if d.get("cell") != cell.name:
+        raise CrossError(f"{path}: cell {d.get('cell')!r}, expected {cell.name}")
+    view = d.get("view")
+    if view not in ("pex", "pre"):
+        raise CrossError(f"{path}: view {view!r} is neither pex nor pre")
+    rows = d.get("rows")
+    if not isinstance(rows, list) or not rows:
+        raise CrossError(f"{path}: no rows")
+    cols = list(dict.fromkeys(config.spec()["views"]["measured_table_columns"] + compared(cell)))
+    allowed = ALLOWED_TEXT[group(cell)]
+    out: dict[str, dict] = {}
+    for i, r in enumerate(rows):
+        if not isinstance(r, dict):
+            raise CrossError(f"{path}: row {i} is not an object")
+        missing = [c for c in cols if c not in r]
+        if missing:
+            raise CrossError(f"{path}: row {i} lacks columns {missing}")
+        c = r["corner"]
+        if c in out:
+            raise CrossError(f"{path}: corner {c} twice")
+        for k in cols:
+            if k in ("corner", "run"):
+                continue
+            v = r[k]
+            if isinstance(v, str) and k not in compared(cell):
+                if k not in allowed or not v.startswith(allowed[k]):
+                    raise CrossError(f"{path}: {c} {k} is {v!r}, not a number")
+            elif not _is_num(v):
+                raise CrossError(f"{path}: {c} {k} is {v!r}, not a number")
+        out[c] = r
+    if sorted(out) != sorted(corners()):
+        raise CrossError(f"{path}: corners {sorted(out)}, expected {sorted(corners())}")
+    return view, out
+
+
+def load_tran(path: Path, cell: cellreg.Cell, view: str) -> dict:
+    d = _load(path, "characterization transient report")
+    if d.get("kind") != "tran":
+        raise CrossError(f"{path}: kind {d.get('kind')!r}, expected tran")
+    if d.get("cell") != cell.name:
+        raise CrossError(f"{path}: a report of {d.get('cell')!r}, expected {cell.name}")
+    if d.get("view") != view:
+        raise CrossError(f"{path}: view {d.get('view')!r}, table view {view}")
+    if not isinstance(d.get("corners"), dict):
+        raise CrossError(f"{path}: no corners")
+    return d
 
 
 def headroom_of(v: dict, where: str) -> dict[str, float]:
@@ -162,58 +336,48 @@ def headroom_of(v: dict, where: str) -> dict[str, float]:
     return {"vce": t["c"] - t["e"], "vbc": t["b"] - t["c"]}
 
 
-def load_op(path: Path, view: str) -> dict[str, dict]:
-    """{corner: {cell: {device: {vce, vbc}}}} from the characterization's op.json: every corner
-    of the specification once, every CDL npn13G2 of both cells, nothing else."""
+def load_op(path: Path, cell: cellreg.Cell, view: str) -> tuple[dict[str, dict], dict]:
+    """({corner: {device: {vce, vbc}}} of the cell's own npn13G2, the report) from the
+    characterization's op.json: every corner of the specification once, every CDL npn13G2 of the
+    cell, nothing else of it; other cells only of the cell's bench."""
     d = _load(path, "characterization operating point")
     if d.get("kind") != "op":
         raise CrossError(f"{path}: kind {d.get('kind')!r}, expected op")
+    if d.get("cell") != cell.name:
+        raise CrossError(f"{path}: a report of {d.get('cell')!r}, expected {cell.name}")
     if d.get("view") != view:
         raise CrossError(f"{path}: view {d.get('view')!r}, table view {view}")
     cs = d.get("corners")
     if not isinstance(cs, dict) or sorted(cs) != sorted(op_corners()):
         raise CrossError(f"{path}: corners {sorted(cs) if isinstance(cs, dict) else cs!r}, "
                          f"expected {sorted(op_corners())}")
+    want = cdl_npns(cell)
+    others = set(bench_cells(cell)) - {cell.name}
     out: dict = {}
     for c in op_corners():
         devs = cs[c].get("devices") if isinstance(cs[c], dict) else None
         if not isinstance(devs, dict):
             raise CrossError(f"{path}: {c} has no devices")
-        for cell in CELLS:
-            want = cdl_npns(cell)
-            got = devs.get(cell)
-            if not isinstance(got, dict) or sorted(got) != sorted(want):
-                raise CrossError(f"{path}: {c} {cell} devices "
-                                 f"{sorted(got) if isinstance(got, dict) else got!r}, CDL has {sorted(want)}")
-            for dev in want:
-                rec = got[dev]
-                out.setdefault(c, {}).setdefault(cell, {})[dev] = headroom_of(
-                    rec.get("v") if isinstance(rec, dict) else None, f"{path}: {c} {cell}/{dev}")
-        extra = sorted(set(devs) - set(CELLS))
+        got = devs.get(cell.name)
+        if not isinstance(got, dict) or sorted(got) != sorted(want):
+            raise CrossError(f"{path}: {c} {cell.name} devices "
+                             f"{sorted(got) if isinstance(got, dict) else got!r}, CDL has {sorted(want)}")
+        for dev in want:
+            rec = got[dev]
+            out.setdefault(c, {})[dev] = headroom_of(rec.get("v") if isinstance(rec, dict) else None,
+                                                     f"{path}: {c} {cell.name}/{dev}")
+        extra = sorted(set(devs) - {cell.name} - others)
         if extra:
-            raise CrossError(f"{path}: {c} has cells {extra} beyond {list(CELLS)}")
-    return out
+            raise CrossError(f"{path}: {c} has cells {extra} that are not of {cell.name}'s bench")
+    return out, d
 
 
-def verdicts_dir() -> Path:
-    """Where the gates record their verdicts (as lodeslice/verdict.py writes them)."""
-    return Path(os.environ["LODE_VERDICTS"]) if os.environ.get("LODE_VERDICTS") else config.BUILD / "verdicts"
-
-
-def spread(dev: dict[str, float]) -> tuple[float, str]:
-    """(largest |deviation|, its corner) over the corners; an empty dict is an error."""
-    if not dev:
-        raise CrossError("no deviations: no spread")
-    c = max(dev, key=lambda k: abs(dev[k]))
-    return abs(dev[c]), c
-
-
-def load_dcbias(path: Path, view: str) -> dict[str, float]:
-    """{corner: deviation_pct} of the dcbias gate's verdict, every corner of the specification;
-    its spread_pct (None if it wrote none) under the key "_spread"."""
+def load_dcbias(path: Path, cell: cellreg.Cell, view: str) -> dict[str, float]:
+    """{corner: deviation_pct} of the dcbias gate's verdict on the cell, every corner of the
+    specification; its spread_pct (None if it wrote none) under the key "_spread"."""
     d = _load(path, "dcbias verdict")
-    if d.get("gate") != "dcbias" or d.get("cell") != "bias_ref":
-        raise CrossError(f"{path}: gate/cell {d.get('gate')!r}/{d.get('cell')!r}, expected dcbias/bias_ref")
+    if d.get("gate") != "dcbias" or d.get("cell") != cell.name:
+        raise CrossError(f"{path}: gate/cell {d.get('gate')!r}/{d.get('cell')!r}, expected dcbias/{cell.name}")
     if d.get("view") != view:
         raise CrossError(f"{path}: view {d.get('view')!r}, table view {view}")
     dev = d.get("deviation_pct")
@@ -229,17 +393,231 @@ def load_dcbias(path: Path, view: str) -> dict[str, float]:
     return {**{c: float(v) for c, v in dev.items()}, "_spread": sp}
 
 
-def stated_tail_ua(path: Path) -> float:
-    if not path.is_file():
-        raise CrossError(f"missing stated values {path}")
+# ---- worst, least, largest -----------------------------------------------------------------------
+
+def worst_of(events, where: str) -> tuple[float, float]:
+    """(largest, least) delay in ps of a list of transition events; none is an error."""
+    if not isinstance(events, list) or not events:
+        raise CrossError(f"{where}: no transitions")
+    ds = []
+    for i, e in enumerate(events):
+        v = e.get("delay_s") if isinstance(e, dict) else None
+        if not _is_num(v):
+            raise CrossError(f"{where}: event {i} has no numeric delay_s")
+        ds.append(v * 1e12)
+    return max(ds), min(ds)
+
+
+def spread(dev: dict[str, float]) -> tuple[float, str]:
+    """(largest |deviation|, its corner) over the corners; an empty dict is an error."""
+    if not dev:
+        raise CrossError("no deviations: no spread")
+    c = max(dev, key=lambda k: abs(dev[k]))
+    return abs(dev[c]), c
+
+
+def largest_miss(items: list[dict]) -> dict | None:
+    """The check with the largest |reported - bench| (None if none has both)."""
+    best = None
+    for it in items:
+        if _is_num(it.get("reported")) and _is_num(it.get("bench")):
+            d = abs(it["reported"] - it["bench"])
+            if best is None or d > best[0]:
+                best = (d, it)
+    return None if best is None else {**best[1], "difference": best[0]}
+
+
+def within(reported: float, bench: float, figure: str) -> tuple[bool, float]:
+    """Whether a reported figure lies within the crosscheck tolerance of the bench's: relative
+    to the bench's value; for times, or the absolute tolerance, whichever is larger, but never
+    FACTOR2_CAP of the bench's value or more (so that a delay below 6 ps, where 2 ps is a third
+    of it or more, still fails when halved: module text, check 1)."""
+    rel, abs_ps = tolerances()
+    tol = abs(bench) * rel
+    if figure in TIME_FIGURES:
+        tol = min(max(tol, abs_ps), abs(bench) * FACTOR2_CAP)
+    return abs(reported - bench) <= tol, tol
+
+
+# ---- the independent bench -----------------------------------------------------------------------
+
+def run_bench(cell: str, corner: str, view: str, pex_dir: Path, out: Path, dc_only: bool) -> dict:
+    """Run the independent bench (a separate process, one ngspice thread) for one corner; its
+    JSON result."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"bench_{corner}.json").unlink(missing_ok=True)      # never an earlier run's result
+    r = subprocess.run([sys.executable, str(BENCH), "--cell", cell, "--corner", corner, "--view", view,
+                        "--pex-dir", str(pex_dir), "--out", str(out)] + (["--dc-only"] if dc_only else []),
+                       cwd=config.REPO, env=env, capture_output=True, text=True)
+    (out / f"bench_{corner}.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    if r.returncode not in (0, 2):        # 2: ran, some measurements missing (their figures None)
+        raise CrossError(f"independent bench failed at {corner}: {r.stderr.strip()[-2000:]}")
+    res = load_bench(out / f"bench_{corner}.json", cell, corner, view)
+    if r.returncode == 2 and not res.get("missing"):
+        raise CrossError(f"independent bench at {corner} exited 2 but lists nothing missing")
+    return res
+
+
+def load_bench(path: Path, cell: str, corner: str, view: str) -> dict:
+    res = _load(path, f"bench result {corner}")
+    if (res.get("cell"), res.get("corner"), res.get("view")) != (cell, corner, view):
+        raise CrossError(f"{path}: a bench result of {res.get('cell')}/{res.get('corner')}/{res.get('view')}, "
+                         f"expected {cell}/{corner}/{view}")
+    return res
+
+
+def bench_plan(cell: cellreg.Cell) -> list[tuple[str, bool]]:
+    """(corner, dc_only) of each bench run the cell needs."""
+    logic = group(cell) == "logic"
+    return [(c, not (logic and c in corners())) for c in all_corners()]
+
+
+def run_benches(cell: cellreg.Cell, view: str, pex_dir: Path, out: Path) -> dict[str, dict | CrossError]:
+    """{corner: bench result, or the error that stopped it} for every run of ``bench_plan``."""
+    res: dict = {}
+    for corner, dc_only in bench_plan(cell):
+        try:
+            res[corner] = run_bench(cell.name, corner, view, pex_dir, out, dc_only)
+        except CrossError as exc:
+            res[corner] = exc
+    return res
+
+
+# ---- the checks ----------------------------------------------------------------------------------
+
+def check(cell: cellreg.Cell, inp: Inputs, benches: dict[str, dict | Exception] | None = None,
+          bench_out: Path | None = None) -> dict:
+    """Every check of the module text on one cell. ``benches``: {corner: bench result} of runs
+    already made (tests pass one run's results to many cases); None runs the bench here (into
+    ``bench_out``), as the gate's command always does."""
+    rep: dict = {"cell": cell.name, "kind": cell.kind, "checks": [], "errors": [],
+                 "tolerance": dict(zip(("rel", "abs_ps"), tolerances()))}
+    rep["tolerance"].update(headroom_v=HEADROOM_TOL_V, deviation_pct=DEVIATION_TOL_PCT)
+    rep["inputs"] = [str(p) for p in inp.files()] + [str(cell.folder / "cell.yaml"), str(cell.cdl), str(BENCH)]
     try:
-        d = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as exc:
-        raise CrossError(f"{path}: not valid YAML: {exc}") from exc
-    v = d.get("tail_current_ua") if isinstance(d, dict) else None
-    if not _is_num(v) or v <= 0:
-        raise CrossError(f"{path}: tail_current_ua is {v!r}, not a positive number")
-    return float(v)
+        g = group(cell)
+        view, table = load_table(inp.table, cell)
+    except CrossError as exc:
+        rep["errors"].append(str(exc))
+        return rep
+    rep["view"] = view
+    tran = op = opdoc = dev_pct = stated = None
+    if g == "logic":
+        try:
+            tran = load_tran(inp.tran, cell, view)
+        except (CrossError, TypeError) as exc:
+            rep["errors"].append(str(exc))
+    try:
+        op, opdoc = load_op(inp.op, cell, view)
+    except CrossError as exc:
+        rep["errors"].append(str(exc))
+    if g == "dc":
+        try:
+            dev_pct = load_dcbias(inp.dcbias, cell, view)
+        except (CrossError, TypeError) as exc:
+            rep["errors"].append(str(exc))
+        try:
+            stated = stated_tail_ua(cell)
+        except CrossError as exc:
+            rep["errors"].append(str(exc))
+    if benches is None:
+        if bench_out is None:
+            raise CrossError("check: neither bench results nor a folder to run the bench in")
+        benches = run_benches(cell, view, inp.pex_dir, bench_out)
+    bench_dev: dict[str, float] = {}
+    for corner, dc_only in bench_plan(cell):
+        b = benches.get(corner)
+        try:
+            if b is None:
+                raise CrossError(f"no bench result at {corner}")
+            if isinstance(b, Exception):
+                raise CrossError(str(b))
+            if (b.get("cell"), b.get("corner"), b.get("view")) != (cell.name, corner, view):
+                raise CrossError(f"bench result is of {b.get('cell')}/{b.get('corner')}/{b.get('view')}, "
+                                 f"expected {cell.name}/{corner}/{view}")
+            if not dc_only and "tran" not in (b.get("decks") or []):
+                raise CrossError(f"bench result {corner} has no transient deck")
+        except CrossError as exc:
+            rep["errors"].append(str(exc))
+            continue
+        for f in b.get("inputs") or []:
+            if f not in rep["inputs"]:
+                rep["inputs"].append(f)
+        if opdoc is not None:
+            state_check(rep, corner, b, opdoc)
+        if corner in corners():
+            table_checks(rep, cell, corner, b, table[corner], tran)
+        if op is not None:
+            headroom_checks(rep, cell, corner, b, op[corner])
+        if g == "dc" and dev_pct is not None and stated is not None:
+            bd = deviation_check(rep, cell, corner, b, dev_pct, stated)
+            if bd is not None:
+                bench_dev[corner] = bd
+    if g == "dc" and dev_pct is not None and stated is not None:
+        spread_check(rep, cell, dev_pct, bench_dev)
+    return rep
+
+
+def state_check(rep: dict, corner: str, b: dict, opdoc: dict) -> None:
+    """op.json must be taken in the bench the independent bench builds: the same cells at the
+    same static state (the template's stated state); otherwise its figures are of another point."""
+    bl = (b.get("bench_cells") or {}).get("logic")
+    if opdoc.get("bench_logic") != bl:
+        rep["errors"].append(f"op.json's bench logic cell {opdoc.get('bench_logic')!r}, the bench's {bl!r} ({corner})")
+    if opdoc.get("state") != b.get("state"):
+        rep["errors"].append(f"op.json taken at state {opdoc.get('state')!r}, the bench at {b.get('state')!r} "
+                             f"(the template's stated state; {corner})")
+
+
+def table_checks(rep: dict, cell: cellreg.Cell, corner: str, b: dict, row: dict, tran: dict | None) -> None:
+    """Checks 1 and 2 at one corner of the measured table."""
+    fig = b.get("figures") if isinstance(b.get("figures"), dict) else {}
+    for k in compared(cell):
+        item = {"cell": cell.name, "corner": corner, "figure": k, "reported": row[k]}
+        if not _is_num(fig.get(k)):
+            item.update(ok=False, why=f"the independent bench could not measure {k} "
+                                      f"(missing: {b.get('missing')})")
+            rep["checks"].append(item)
+            continue
+        ok, tol = within(row[k], fig[k], k)
+        item.update(bench=round(fig[k], 4), tol=round(tol, 4), ok=ok)
+        if not ok:
+            why = f"{row[k]} vs independent {fig[k]:.4g} (tolerance {tol:.3g})"
+            least = fig.get(k.removesuffix("_ps") + "_least_ps") if k in TIME_FIGURES else None
+            if _is_num(least) and abs(fig[k] - least) > tol and abs(row[k] - least) <= tol:
+                why += f"; it matches the bench's least {least:.4g}: min taken for max"
+            if k == "swing_diff_mv" and row[k] * fig[k] < 0:
+                why += "; opposite sign: output polarity exchanged"
+            if fig[k] != 0 and abs(row[k] / fig[k] - 2) < 0.1:
+                why += "; it is twice the bench's value"
+            if fig[k] != 0 and abs(row[k] / fig[k] - 0.5) < 0.05:
+                why += "; it is half the bench's value"
+            item["why"] = why
+        rep["checks"].append(item)
+    # 2. each reported delay is the largest of the characterization's own transitions
+    for k in delay_columns(cell):
+        item = {"cell": cell.name, "corner": corner, "figure": f"{k} is the worst transition",
+                "reported": row[k]}
+        try:
+            tc = (tran or {}).get("corners", {}).get(corner)
+            if not isinstance(tc, dict):
+                raise CrossError(f"tran.json has no corner {corner}")
+            miss = tc.get("missing")
+            if not isinstance(miss, list):
+                raise CrossError(f"tran.json {corner} has no list of missing changes")
+            if miss:
+                raise CrossError(f"tran.json {corner} lists {len(miss)} expected change(s) without a delay "
+                                 f"(e.g. {miss[0]}): the largest is unknown")
+            hi, lo = worst_of((tc.get("delays") or {}).get(k), f"tran.json {corner} {k}")
+            ok = abs(row[k] - hi) <= ROUNDING_PS
+            item.update(largest=round(hi, 4), least=round(lo, 4), ok=ok)
+            if not ok:
+                item["why"] = (f"{row[k]} is not the largest of {k} ({hi:.4f} ps)"
+                               + ("; it is the least: min taken for max" if abs(row[k] - lo) <= ROUNDING_PS else ""))
+        except CrossError as exc:
+            item.update(ok=False, why=str(exc))
+        rep["checks"].append(item)
 
 
 def headroom_check(rep_q: dict[str, dict[str, float]], bench_q: dict[str, dict], dev: str, q: str) -> dict:
@@ -254,7 +632,7 @@ def headroom_check(rep_q: dict[str, dict[str, float]], bench_q: dict[str, dict],
         other = "vbc" if q == "vce" else "vce"
         if abs(r + b) <= HEADROOM_TOL_V:
             why += "; it is the bench's value with the sign flipped"
-        if abs(r - bench_q[dev][other]) <= HEADROOM_TOL_V:
+        if _is_num(bench_q[dev].get(other)) and abs(r - bench_q[dev][other]) <= HEADROOM_TOL_V:
             why += f"; it matches the bench's {other}: Vce and Vbc exchanged"
         if b != 0 and abs(r - 2 * b) <= HEADROOM_TOL_V:
             why += "; it is twice the bench's value"
@@ -268,178 +646,61 @@ def headroom_check(rep_q: dict[str, dict[str, float]], bench_q: dict[str, dict],
     return item
 
 
-def largest_miss(items: list[dict]) -> dict | None:
-    """The check with the largest |reported - bench| (None if none has both)."""
-    best = None
-    for it in items:
-        if _is_num(it.get("reported")) and _is_num(it.get("bench")):
-            d = abs(it["reported"] - it["bench"])
-            if best is None or d > best[0]:
-                best = (d, it)
-    return None if best is None else {**best[1], "difference": best[0]}
-
-
-def _load(path: Path, what: str) -> dict:
-    if not path.is_file():
-        raise CrossError(f"missing {what}: {path}")
-    try:
-        d = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise CrossError(f"{what} {path} is not complete JSON (truncated?): {exc}") from exc
-    if not isinstance(d, dict):
-        raise CrossError(f"{what} {path}: not a JSON object")
-    return d
-
-
-def _is_num(v) -> bool:
-    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
-
-
-def load_table(path: Path, cell: str) -> tuple[str, dict[str, dict]]:
-    """(view, {corner: row}) of one cell's measured table, checked for completeness."""
-    d = _load(path, f"measured table of {cell}")
-    if d.get("cell") != cell:
-        raise CrossError(f"{path}: cell {d.get('cell')!r}, expected {cell}")
-    view = d.get("view")
-    if view not in ("pex", "pre"):
-        raise CrossError(f"{path}: view {view!r} is neither pex nor pre")
-    rows = d.get("rows")
-    if not isinstance(rows, list) or not rows:
-        raise CrossError(f"{path}: no rows")
-    cols = config.spec()["views"]["measured_table_columns"]
-    out: dict[str, dict] = {}
-    for i, r in enumerate(rows):
-        if not isinstance(r, dict):
-            raise CrossError(f"{path}: row {i} is not an object")
-        missing = [c for c in cols if c not in r]
-        if missing:
-            raise CrossError(f"{path}: row {i} lacks columns {missing}")
-        c = r["corner"]
-        if c in out:
-            raise CrossError(f"{path}: corner {c} twice")
-        for k in cols:
-            if k in ("corner", "run"):
-                continue
-            v = r[k]
-            if isinstance(v, str):
-                allowed = ALLOWED_TEXT.get(cell, {}).get(k)
-                if not allowed or not v.startswith(allowed):
-                    raise CrossError(f"{path}: {c} {k} is {v!r}, not a number")
-            elif not _is_num(v):
-                raise CrossError(f"{path}: {c} {k} is {v!r}, not a number")
-        for k in COMPARED[cell]:
-            if not _is_num(r.get(k)):
-                raise CrossError(f"{path}: {c} {k} is {r.get(k)!r}: a compared figure must be a number")
-        out[c] = r
-    if sorted(out) != sorted(corners()):
-        raise CrossError(f"{path}: corners {sorted(out)}, expected {sorted(corners())}")
-    return view, out
-
-
-def worst_of(events: list, where: str) -> tuple[float, float]:
-    """(largest, least) delay in ps of a list of transition events; none is an error."""
-    if not isinstance(events, list) or not events:
-        raise CrossError(f"{where}: no transitions")
-    ds = []
-    for i, e in enumerate(events):
-        v = e.get("delay_s") if isinstance(e, dict) else None
-        if not _is_num(v):
-            raise CrossError(f"{where}: event {i} has no numeric delay_s")
-        ds.append(v * 1e12)
-    return max(ds), min(ds)
-
-
-def within(reported: float, bench: float, figure: str) -> tuple[bool, float]:
-    rel, abs_ps = tolerances()
-    tol = abs(bench) * rel
-    if figure in TIME_FIGURES:
-        tol = max(tol, abs_ps)
-    return abs(reported - bench) <= tol, tol
-
-
-def run_bench(corner: str, view: str, pex_dir: Path, out: Path, dc_only: bool = False) -> dict:
-    """Run the independent bench (a separate process) for one corner; its JSON result."""
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    r = subprocess.run([sys.executable, str(BENCH), "--corner", corner, "--view", view,
-                        "--pex-dir", str(pex_dir), "--out", str(out)] + (["--dc-only"] if dc_only else []),
-                       cwd=config.REPO, env=env, capture_output=True, text=True)
-    (out / f"bench_{corner}.log").parent.mkdir(parents=True, exist_ok=True)
-    (out / f"bench_{corner}.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
-    if r.returncode not in (0, 2):        # 2: ran, some measurements missing (their figures None)
-        raise CrossError(f"independent bench failed at {corner}: {r.stderr.strip()[-2000:]}")
-    res = _load(out / f"bench_{corner}.json", f"bench result {corner}")
-    if r.returncode == 2 and not res.get("missing"):
-        raise CrossError(f"independent bench at {corner} exited 2 but lists nothing missing")
-    return res
-
-
-def check(measure_dir: Path, sim_dir: Path, pex_dir: Path, out: Path,
-          bench_dir: Path | None = None, dcbias: Path | None = None,
-          bias_stated: Path | None = None) -> dict:
-    rep: dict = {"checks": [], "errors": [], "tolerance": dict(zip(("rel", "abs_ps"), tolerances()))}
-    rep["tolerance"].update(headroom_v=HEADROOM_TOL_V, deviation_pct=DEVIATION_TOL_PCT)
-    tables = {}
-    views = set()
-    for cell in CELLS:
-        try:
-            v, rows = load_table(measure_dir / f"{cell}.json", cell)
-            tables[cell] = rows
-            views.add(v)
-        except CrossError as exc:
-            rep["errors"].append(str(exc))
-    if len(views) > 1:
-        rep["errors"].append(f"measured tables of different views {sorted(views)}")
-    if rep["errors"]:
-        return rep
-    view = views.pop()
-    rep["view"] = view
-    tran = None
-    try:
-        tran = _load(sim_dir / view / "tran.json", "characterization transient report")
-        if tran.get("view") != view:
-            raise CrossError(f"{sim_dir / view / 'tran.json'}: view {tran.get('view')!r}, table view {view}")
-    except CrossError as exc:
-        rep["errors"].append(str(exc))
-    op = dev_pct = stated = None
-    try:
-        op = load_op(sim_dir / view / "op.json", view)
-    except CrossError as exc:
-        rep["errors"].append(str(exc))
-    try:
-        dev_pct = load_dcbias(Path(dcbias) if dcbias else verdicts_dir() / "dcbias" / "bias_ref.json", view)
-    except CrossError as exc:
-        rep["errors"].append(str(exc))
-    try:
-        stated = stated_tail_ua(Path(bias_stated) if bias_stated else BIAS_STATED)
-    except CrossError as exc:
-        rep["errors"].append(str(exc))
-    bench_dev: dict[str, float] = {}
-    for corner in all_corners():
-        try:
-            if bench_dir is not None:
-                b = _load(Path(bench_dir) / f"bench_{corner}.json", f"bench result {corner}")
+def headroom_checks(rep: dict, cell: cellreg.Cell, corner: str, b: dict, op_c: dict) -> None:
+    """Check 4 at one corner of the specification: every npn13G2 of the cell."""
+    bh = b.get("headroom")
+    bc = bh.get(cell.name) if isinstance(bh, dict) else None
+    for dev in cdl_npns(cell):
+        for q in HEADROOM_Q:
+            item = {"cell": cell.name, "corner": corner, "figure": f"{dev} {q}",
+                    "reported": round(op_c[dev][q], 6)}
+            bd = bc.get(dev) if isinstance(bc, dict) else None
+            if not isinstance(bd, dict) or not _is_num(bd.get(q)):
+                item.update(ok=False, why=f"the independent bench did not measure {cell.name}/{dev} {q} "
+                                          f"(missing: {b.get('missing')})")
             else:
-                b = run_bench(corner, view, pex_dir, out / "bench", dc_only=corner not in corners())
-            if b.get("corner") != corner or b.get("view") != view:
-                raise CrossError(f"bench result is of {b.get('corner')}/{b.get('view')}, expected {corner}/{view}")
-        except CrossError as exc:
-            rep["errors"].append(str(exc))
-            continue
-        if corner in corners():
-            table_checks(rep, corner, b, tables, tran)
-        if corner in op_corners():
-            bd = headroom_checks(rep, corner, b, op, dev_pct, stated)
-            if bd is not None:
-                bench_dev[corner] = bd
-    if dev_pct is not None and stated is not None:
-        spread_check(rep, dev_pct, bench_dev)
-    return rep
+                bench_q = {d: v for d, v in bc.items() if isinstance(v, dict)}
+                item.update(headroom_check(op_c, bench_q, dev, q))
+            rep["checks"].append(item)
+    if isinstance(bc, dict):
+        extra = sorted(set(bc) - set(cdl_npns(cell)))
+        if extra:
+            rep["errors"].append(f"bench {corner}: {cell.name} devices {extra} that the CDL lacks")
 
 
-def spread_check(rep: dict, dev_pct: dict, bench_dev: dict[str, float]) -> None:
+def deviation_check(rep: dict, cell: cellreg.Cell, corner: str, b: dict, dev_pct: dict,
+                    stated: float) -> float | None:
+    """Check 5 at one corner; returns the bench's deviation (percent), None if it has none."""
+    i = (b.get("figures") or {}).get("tail_current_ua")
+    r = dev_pct[corner]
+    item = {"cell": cell.name, "corner": corner, "figure": "tail deviation_pct (dcbias)", "reported": r}
+    bd = None
+    if not _is_num(i):
+        item.update(ok=False, why=f"the independent bench could not measure the tail current "
+                                  f"(missing: {b.get('missing')})")
+    else:
+        bd = (i - stated) / stated * 100
+        ok = abs(r - bd) <= DEVIATION_TOL_PCT
+        item.update(bench=round(bd, 5), tol=DEVIATION_TOL_PCT, ok=ok, bench_current_ua=round(i, 4),
+                    stated_ua=stated)
+        if not ok:
+            why = (f"{r:+.4f} % vs independent {bd:+.4f} % ({i:.2f} uA against the stated {stated:g} uA; "
+                   f"tolerance {DEVIATION_TOL_PCT} points); reported current "
+                   f"{stated * (1 + r / 100):.2f} uA")
+            if abs(r + bd) <= DEVIATION_TOL_PCT:
+                why += "; opposite sign: deviation taken the wrong way round"
+            ratio = (1 + r / 100) / (1 + bd / 100)
+            if abs(ratio - 2) < 0.01 or abs(ratio - 0.5) < 0.005:
+                why += f"; the reported current is {ratio:.3g} x the bench's"
+            item["why"] = why
+    rep["checks"].append(item)
+    return bd
+
+
+def spread_check(rep: dict, cell: cellreg.Cell, dev_pct: dict, bench_dev: dict[str, float]) -> None:
     """Check 6: the dcbias verdict's spread_pct against the bench's largest |deviation|."""
     r = dev_pct.get("_spread")
-    item = {"cell": "bias_ref", "corner": "all", "figure": "tail spread_pct (dcbias)", "reported": r}
+    item = {"cell": cell.name, "corner": "all", "figure": "tail spread_pct (dcbias)", "reported": r}
     if not _is_num(r):
         item.update(ok=False, why="the dcbias verdict has no spread_pct (it writes none when the DC test fails)")
     elif sorted(bench_dev) != sorted(op_corners()):
@@ -461,134 +722,30 @@ def spread_check(rep: dict, dev_pct: dict, bench_dev: dict[str, float]) -> None:
     rep["checks"].append(item)
 
 
-def table_checks(rep: dict, corner: str, b: dict, tables: dict, tran: dict | None) -> None:
-    """Checks 1 and 2 at one corner of the measured table."""
-    for cell in CELLS:
-        row = tables[cell][corner]
-        fig = b.get("figures", {}).get(cell, {})
-        for k in COMPARED[cell]:
-            item = {"cell": cell, "corner": corner, "figure": k, "reported": row[k]}
-            if not _is_num(fig.get(k)):
-                item.update(ok=False, why=f"the independent bench could not measure {k} "
-                                          f"(missing: {b.get('missing')})")
-                rep["checks"].append(item)
-                continue
-            ok, tol = within(row[k], fig[k], k)
-            item.update(bench=round(fig[k], 4), tol=round(tol, 4), ok=ok)
-            if not ok:
-                why = f"{row[k]} vs independent {fig[k]:.4g} (tolerance {tol:.3g})"
-                least = fig.get(k.replace("_ps", "_least_ps")) if k in TIME_FIGURES else None
-                if _is_num(least) and abs(fig[k] - least) > tol and abs(row[k] - least) <= tol:
-                    why += f"; it matches the bench's least {least:.4g}: min taken for max"
-                if k == "swing_diff_mv" and row[k] * fig[k] < 0:
-                    why += "; opposite sign: output polarity exchanged"
-                item["why"] = why
-            rep["checks"].append(item)
-        # 2. the reported worst is the largest of the characterization's own transitions
-        if cell == "cml_latch" and tran is not None:
-            for k, ev in WORST_FIGURES.items():
-                item = {"cell": cell, "corner": corner, "figure": f"{k} is the worst transition",
-                        "reported": row[k]}
-                try:
-                    hi, lo = worst_of(tran.get("corners", {}).get(corner, {}).get(ev),
-                                      f"tran.json {corner} {ev}")
-                    ok = abs(row[k] - hi) <= ROUNDING_PS
-                    item.update(largest=round(hi, 4), least=round(lo, 4), ok=ok)
-                    if not ok:
-                        item["why"] = (f"{row[k]} is not the largest of {ev} ({hi:.4f} ps)"
-                                       + ("; it is the least: min taken for max"
-                                          if abs(row[k] - lo) <= ROUNDING_PS else ""))
-                except CrossError as exc:
-                    item.update(ok=False, why=str(exc))
-                rep["checks"].append(item)
+def n_expected_checks(cell: cellreg.Cell) -> int:
+    npn = len(cdl_npns(cell))
+    if group(cell) == "dc":
+        return len(corners()) * len(compared(cell)) + len(op_corners()) * (len(HEADROOM_Q) * npn + 1) + 1
+    return (len(corners()) * (len(compared(cell)) + len(delay_columns(cell)))
+            + len(op_corners()) * len(HEADROOM_Q) * npn)
 
 
-def headroom_checks(rep: dict, corner: str, b: dict, op: dict | None, dev_pct: dict | None,
-                    stated: float | None) -> float | None:
-    """Checks 4 and 5 at one corner of the specification. Inputs that could not be read are
-    errors already (recorded by the caller); their checks are not made. Returns the bench's
-    deviation (percent) at this corner, None if it has none."""
-    bd = None
-    bh = b.get("headroom")
-    if op is not None:
-        for cell in CELLS:
-            devs = cdl_npns(cell)
-            bc = bh.get(cell) if isinstance(bh, dict) else None
-            for dev in devs:
-                for q in HEADROOM_Q:
-                    item = {"cell": cell, "corner": corner, "figure": f"{dev} {q}",
-                            "reported": round(op[corner][cell][dev][q], 6)}
-                    bd = bc.get(dev) if isinstance(bc, dict) else None
-                    if not isinstance(bd, dict) or not _is_num(bd.get(q)):
-                        item.update(ok=False, why=f"the independent bench did not measure {cell}/{dev} {q} "
-                                                  f"(missing: {b.get('missing')})")
-                    else:
-                        bench_q = {d: v for d, v in bc.items() if isinstance(v, dict)}
-                        item.update(headroom_check(op[corner][cell], bench_q, dev, q))
-                    rep["checks"].append(item)
-            if isinstance(bc, dict):
-                extra = sorted(set(bc) - set(devs))
-                if extra:
-                    rep["errors"].append(f"bench {corner}: {cell} devices {extra} that the CDL lacks")
-    if dev_pct is not None and stated is not None:
-        i = b.get("figures", {}).get("bias_ref", {}).get("tail_current_ua")
-        r = dev_pct[corner]
-        item = {"cell": "bias_ref", "corner": corner, "figure": "tail deviation_pct (dcbias)", "reported": r}
-        if not _is_num(i):
-            item.update(ok=False, why=f"the independent bench could not measure the tail current "
-                                      f"(missing: {b.get('missing')})")
-        else:
-            bd = (i - stated) / stated * 100
-            ok = abs(r - bd) <= DEVIATION_TOL_PCT
-            item.update(bench=round(bd, 5), tol=DEVIATION_TOL_PCT, ok=ok, bench_current_ua=round(i, 4),
-                        stated_ua=stated)
-            if not ok:
-                why = (f"{r:+.4f} % vs independent {bd:+.4f} % ({i:.2f} uA against the stated {stated:g} uA; "
-                       f"tolerance {DEVIATION_TOL_PCT} points); reported current "
-                       f"{stated * (1 + r / 100):.2f} uA")
-                if abs(r + bd) <= DEVIATION_TOL_PCT:
-                    why += "; opposite sign: deviation taken the wrong way round"
-                ratio = (1 + r / 100) / (1 + bd / 100)
-                if abs(ratio - 2) < 0.01 or abs(ratio - 0.5) < 0.005:
-                    why += f"; the reported current is {ratio:.3g} x the bench's"
-                item["why"] = why
-        rep["checks"].append(item)
-    return bd
+# ---- the gate ------------------------------------------------------------------------------------
 
-
-def n_expected_checks() -> int:
-    npn = sum(len(cdl_npns(c)) for c in CELLS)
-    return (len(corners()) * (sum(len(v) for v in COMPARED.values()) + len(WORST_FIGURES))
-            + len(op_corners()) * (len(HEADROOM_Q) * npn + 1) + 1)
-
-
-def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.crosscheck")
-    ap.add_argument("--measure-dir", type=Path, default=config.BUILD / "measure")
-    ap.add_argument("--sim-dir", type=Path, default=config.BUILD / "sim")
-    ap.add_argument("--pex-dir", type=Path, default=config.BUILD / "pex")
-    ap.add_argument("--out", type=Path, default=config.BUILD / "crosscheck")
-    ap.add_argument("--bench-dir", type=Path, default=None,
-                    help="reuse bench_<corner>.json results here instead of running the bench")
-    ap.add_argument("--dcbias", type=Path, default=None,
-                    help="the dcbias gate's verdict (default <verdicts>/dcbias/bias_ref.json)")
-    ap.add_argument("--bias-stated", type=Path, default=None,
-                    help="bias_ref's stated values (default cells/bias_ref/stated.yaml)")
-    a = ap.parse_args(argv)
-    a.out.mkdir(parents=True, exist_ok=True)
+def finish(rep: dict, cell: cellreg.Cell | None) -> list[str]:
+    """Count the checks against the expected number, decide ``pass`` and return the report lines."""
     try:
-        rep = check(a.measure_dir, a.sim_dir, a.pex_dir, a.out, a.bench_dir, a.dcbias, a.bias_stated)
-        n_expected = n_expected_checks()
-    except (config.ConfigError, CrossError, KeyError, TypeError, AttributeError) as exc:
-        rep = {"checks": [], "errors": [f"{type(exc).__name__}: {exc}"]}
+        n_expected = n_expected_checks(cell) if cell is not None else None
+    except CrossError as exc:
         n_expected = None
+        rep["errors"].append(str(exc))
     bad = [c for c in rep["checks"] if not c.get("ok")]
     if not rep["errors"] and len(rep["checks"]) != n_expected:
         rep["errors"].append(f"{len(rep['checks'])} checks made, {n_expected} expected")
     hm = largest_miss([c for c in rep["checks"] if c["figure"].endswith((" vce", " vbc"))])
     if hm:
         rep["largest_headroom_difference"] = hm
-    rep["pass"] = not rep["errors"] and not bad
+    rep["pass"] = not rep["errors"] and not bad and bool(rep["checks"])
     lines = [f"ERROR {e}" for e in rep["errors"]]
     for c in rep["checks"]:
         tag = "PASS" if c.get("ok") else "FAIL"
@@ -598,18 +755,53 @@ def main(argv: list[str] | None = None) -> int:
     if hm:
         lines.append(f"largest |op.json - bench| of Vce/Vbc: {hm['difference'] * 1e3:.4f} mV at "
                      f"{hm['corner']} {hm['cell']}/{hm['figure']} (tolerance {HEADROOM_TOL_V * 1e3:.0f} mV)")
-    lines.append(f"crosscheck gate: {'PASS' if rep['pass'] else 'FAIL'} "
+    name = rep.get("cell", "?")
+    lines.append(f"crosscheck gate on {name}: {'PASS' if rep['pass'] else 'FAIL'} "
                  f"({len(rep['checks'])} checks, {len(bad)} failed, {len(rep['errors'])} errors)")
-    (a.out / "crosscheck.json").write_text(json.dumps(rep, indent=1, sort_keys=True) + "\n")
-    (a.out / "crosscheck.txt").write_text("\n".join(lines) + "\n")
-    for cell in sorted({c["cell"] for c in rep["checks"]} | {"cml_latch", "bias_ref"}):
-        mine = [c for c in rep["checks"] if c["cell"] == cell]
-        ok = bool(mine) and not rep["errors"] and all(c.get("ok") for c in mine)
-        verdict.record("crosscheck", cell, ok, "; ".join(rep["errors"]) or
-                       f"{sum(1 for c in mine if c.get('ok'))} of {len(mine)} figures agree")
+    return lines
+
+
+def evaluate(cell: cellreg.Cell, inp: Inputs, out: Path,
+             benches: dict[str, dict | Exception] | None = None) -> tuple[dict, list[str]]:
+    """Check one cell and write ``<out>/crosscheck.json`` and ``crosscheck.txt``; the bench runs
+    into ``<out>/bench`` unless ``benches`` are given. Records nothing (``main`` records)."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for f in ("crosscheck.json", "crosscheck.txt"):
+        (out / f).unlink(missing_ok=True)
+    try:
+        rep = check(cell, inp, benches, out / "bench")
+    except (config.ConfigError, cellreg.CellError, CrossError, KeyError, TypeError, AttributeError) as exc:
+        rep = {"cell": cell.name, "checks": [], "errors": [f"{type(exc).__name__}: {exc}"],
+               "inputs": [str(p) for p in inp.files()]}
+    lines = finish(rep, cell)
+    (out / "crosscheck.json").write_text(json.dumps(rep, indent=1, sort_keys=True, default=str) + "\n")
+    (out / "crosscheck.txt").write_text("\n".join(lines) + "\n")
+    return rep, lines
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.crosscheck")
+    ap.add_argument("--cell", required=True, help="the cell to cross-check (one per run)")
+    a = ap.parse_args(argv)
+    out = config.BUILD / GATE / a.cell
+    try:
+        cell = cellreg.get(a.cell)
+        inp = fixed_inputs(cell)
+    except (config.ConfigError, cellreg.CellError, CrossError) as exc:
+        msg = f"{type(exc).__name__}: {exc}"
+        print(f"ERROR {msg}\ncrosscheck gate on {a.cell}: FAIL")
+        verdict.record(GATE, a.cell, False, msg, inputs=[config.CELLS_DIR / a.cell / "cell.yaml"])
+        return 1
+    rep, lines = evaluate(cell, inp, out)
     print("\n".join(lines))
+    mine = rep["checks"]
+    summary = "; ".join(rep["errors"]) or (
+        f"{sum(1 for c in mine if c.get('ok'))} of {len(mine)} figures agree with the independent bench")
+    verdict.record(GATE, a.cell, rep["pass"], summary, inputs=rep.get("inputs") or inp.files(),
+                   view=rep.get("view"), report=str(out / "crosscheck.json"))
     return 0 if rep["pass"] else 1
 
 
 if __name__ == "__main__":
-    sys.exit(verdict.run_gate(main, "crosscheck", ["cml_latch", "bias_ref"]))
+    sys.exit(verdict.run_gate(main, GATE, verdict.argv_cells("--cell", [])))

@@ -1,34 +1,31 @@
-"""bias_ref DC test (lode-slice specification, section 6: a cell without logic passes a stated
-DC test; spec figures.bias_ref_spread_pct_max).
+"""DC test of a cell without logic (lode-slice specification, section 6: a cell without logic
+passes a stated DC test; section 8: the spread figure its cell.yaml names, ``figures.spread_pct_max``).
 
-The tail current of one cml_latch (its ground-pin current: QT through RE), biased from bias_ref,
-both extracted, at the stated operating point, at every corner of the specification (typ, slow,
-fast) (``python -m lodeslice.sim.runs op``). Each corner's current must lie within
-figures.bias_ref_spread_pct_max percent of the stated tail current (cells/bias_ref/stated.yaml),
-on either side; the corner furthest from it is reported.
+The cell's operating-point report (``python -m lodeslice.sim.runs op --cell C``: its probe cell,
+``tests.dc.probe`` of cells/C/cell.yaml, biased from it, both extracted, at the probe's stated
+state) at every corner of the specification (typ, slow, fast) gives the probe's tail current (the
+emitter current of its tail device). Each corner's current must lie within
+figures.bias_ref_spread_pct_max percent of the cell's stated tail current
+(``stated.tail_current_ua``), on either side; the corner furthest from it is reported and its
+deviation recorded as the cell's spread.
 
-    python -m lodeslice.gates.dcbias [--view pex|pre] [--report PATH] [--stated PATH]
+    python -m lodeslice.gates.dcbias --cell C
 """
 from __future__ import annotations
 
 import argparse
 import sys
-from pathlib import Path
+
+from lodeslice import cells as cellreg
+from lodeslice import verdict
+from lodeslice.sim import runs
+from lodeslice.sim.report import ReportError, load, need, num
 
 
-from lodeslice import config, verdict
-from lodeslice.sim import bench, runs
-from lodeslice.sim.report import ReportError, load, load_yaml, need, num
-
-STATED = config.CELLS_DIR / "bias_ref" / "stated.yaml"
-
-
-def stated_ua(path: Path | None = None) -> float:
-    path = Path(path) if path else STATED
-    d = load_yaml(path)
-    v = num(need(d, "tail_current_ua", where=str(path)), "tail_current_ua")
+def stated_ua(c: cellreg.Cell) -> float:
+    v = num(need(c.stated, "tail_current_ua", where=str(c.folder / "cell.yaml")), "tail_current_ua")
     if v <= 0:
-        raise ReportError(f"{path}: tail_current_ua must be positive")
+        raise ReportError(f"{c.folder / 'cell.yaml'}: tail_current_ua must be positive")
     return v
 
 
@@ -36,9 +33,13 @@ def corners() -> list[str]:
     return runs.op_corners()
 
 
-def judge(rep: dict, stated: float) -> tuple[list[str], list[str], dict]:
+def spread_limit(c: cellreg.Cell) -> float:
+    key, v = c.figure("spread_pct_max")
+    return num(v, key)
+
+
+def judge(rep: dict, stated: float, lim: float) -> tuple[list[str], list[str], dict]:
     fails, lines, dev = [], [], {}
-    lim = num(config.spec()["figures"]["bias_ref_spread_pct_max"], "bias_ref_spread_pct_max")
     for c in corners():
         try:
             i = num(need(rep, "corners", c, "tail_current_a", where="op report"), f"{c} tail") * 1e6
@@ -67,25 +68,25 @@ def spread_pct(dev: dict[str, float]) -> float:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.dcbias")
-    ap.add_argument("--view", choices=bench.VIEWS, default="pex")
-    ap.add_argument("--report", type=Path, default=None)
-    ap.add_argument("--stated", type=Path, default=None)
+    ap.add_argument("--cell", required=True)
     a = ap.parse_args(argv)
-    path = a.report or runs.report_path("op", a.view)
+    path = runs.report_path("op", "pex", a.cell)
+    inputs = [path]
+    dev: dict = {}
     try:
-        fails, lines, dev = judge(load(path, "op"), stated_ua(a.stated))
-    except (ReportError, OSError, TypeError, ValueError) as exc:
-        fails, lines, dev = [f"{type(exc).__name__}: {exc}"], [], {}
-    for l in lines:
-        print(l)
-    for x in fails:
-        print("FAIL", x)
-    print(f"dcbias gate ({path}):", "FAIL" if fails else "PASS")
+        c = cellreg.get(a.cell)
+        inputs.append(c.folder / "cell.yaml")
+        rep = load(path, "op")
+        if rep.get("cell") != a.cell:
+            raise ReportError(f"{path} is a report of {rep.get('cell')!r}")
+        inputs += list((rep.get("inputs") or {}).keys())
+        fails, lines, dev = judge(rep, stated_ua(c), spread_limit(c))
+    except (ReportError, cellreg.CellError, OSError, TypeError, ValueError) as exc:
+        fails, lines = [f"{type(exc).__name__}: {exc}"], []
     spread = {"spread_pct": spread_pct(dev)} if dev else {}
-    verdict.record("dcbias", "bias_ref", not fails, "; ".join(fails) or "; ".join(lines[-1:]),
-                   view=a.view, report=str(path), deviation_pct=dev, **spread)
-    return 1 if fails else 0
+    return verdict.report("dcbias", a.cell, fails, lines, str(path), inputs=inputs, view="pex",
+                          report=str(path), deviation_pct=dev, **spread)
 
 
 if __name__ == "__main__":
-    sys.exit(verdict.run_gate(main, "dcbias", ["bias_ref"]))
+    sys.exit(verdict.run_gate(main, "dcbias", verdict.argv_cells("--cell", [])))

@@ -12,10 +12,10 @@ or has no shapes, a missing, truncated or garbled .lyrdb, a log without the deck
 line, a report whose items name an unknown category, reports that disagree with the log or the
 tool's exit code.
 
-The verdict parser runs on its own on a stored report (tests/cases/drc/):
-
-    python -m lodeslice.gates.drc --top T --report R.lyrdb --log RUN.log \
-        --table-log MAIN.log --table-log MAXIMAL.log [--out DIR]
+The verdict is recorded (lodeslice/verdict.py) with the SHA-256 of the GDS it checked. The gate
+has one mode, the full run: there is no switch that judges stored reports from the command line.
+The judging functions (``judge``, ``parse_lyrdb``, ``parse_runner_log``, ``check_table_log``) are
+plain functions; the tests call them on the stored reports of tests/cases/drc/ and record nothing.
 """
 from __future__ import annotations
 
@@ -230,6 +230,12 @@ def judge(top: str, report: Path, runner_log: Path, table_logs: dict[str, Path],
         reasons.append(str(exc))
     if not table_logs:
         reasons.append("no table log given: the deck's completion cannot be checked")
+    try:
+        want = tables_for(drc_settings()["options"])
+        if sorted(table_logs) != sorted(want):
+            reasons.append(f"table logs given for {sorted(table_logs)}, the specification's run has {want}")
+    except (GateError, config.ConfigError) as exc:
+        reasons.append(str(exc))
     for table, p in table_logs.items():
         try:
             check_table_log(p, table)
@@ -296,49 +302,13 @@ def run_gate(gds: Path, top: str, out: Path, threads: int) -> dict:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.drc", description=__doc__.split("\n")[0])
     ap.add_argument("--top", required=True, help="top cell")
-    ap.add_argument("--gds", help="layout to check (runs the kit's DRC)")
-    ap.add_argument("--out", help="folder for verdict.json (and the kit's run, in OUT/kit)")
+    ap.add_argument("--gds", required=True, help="layout to check (runs the kit's DRC)")
+    ap.add_argument("--out", required=True, help="folder for verdict.json (and the kit's run, in OUT/kit)")
     ap.add_argument("--threads", type=int, default=2,
                     help="threads of each KLayout deck run (run_drc.py --density_thr); speed only")
-    ap.add_argument("--report", help="parse only: a stored .lyrdb")
-    ap.add_argument("--log", help="parse only: the stored run_drc.py log")
-    ap.add_argument("--table-log", action="append", default=[], metavar="TABLE=PATH",
-                    help="parse only: a stored table log, e.g. main=PATH (repeat for each table)")
     a = ap.parse_args(argv)
-    if a.gds:
-        if a.report or a.log or a.table_log:
-            ap.error("--gds runs the deck; --report/--log/--table-log are for parse-only mode")
-        if not a.out:
-            ap.error("--gds needs --out")
-        return guarded("drc", a.top, Path(a.out),
-                       lambda: run_gate(Path(a.gds), a.top, Path(a.out), a.threads))
-    if not (a.report and a.log):
-        ap.error("give --gds (run) or --report and --log (parse only)")
-
-    def parse_only() -> dict:
-        verdict: dict = {"gate": "drc", "cell": a.top, "pass": False, "errors": None, "rules": None,
-                         "spec": SPEC_REF, "mode": "parse-only", "report": a.report,
-                         "logs": [a.log], "reasons": []}
-        try:
-            settings = drc_settings()
-            verdict["errors_max"] = settings["errors_max"]
-            tables = tables_for(settings["options"])
-            tl: dict[str, Path] = {}
-            for t in a.table_log:
-                if "=" not in t:
-                    raise GateError(f"--table-log '{t}': expected TABLE=PATH")
-                name, path = t.split("=", 1)
-                tl[name] = Path(path)
-            if sorted(tl) != sorted(tables):
-                raise GateError(f"table logs given for {sorted(tl)}, the specification's run has {tables}")
-            verdict["logs"] += [str(p) for p in tl.values()]
-            verdict.update(judge(a.top, Path(a.report), Path(a.log), tl, None, settings["errors_max"]))
-        except (GateError, config.ConfigError) as exc:
-            verdict["reasons"].append(str(exc))
-            verdict["pass"] = False
-        return verdict
-
-    return guarded("drc", a.top, Path(a.out) if a.out else None, parse_only)
+    return guarded("drc", a.top, Path(a.out),
+                   lambda: run_gate(Path(a.gds), a.top, Path(a.out), a.threads), inputs=[a.gds])
 
 
 if __name__ == "__main__":

@@ -1,19 +1,21 @@
 """Function gate (lode-slice specification, section 6; spec signoff.function).
 
-The extracted cml_latch (biased by the extracted bias_ref) runs, at each corner of
-signoff.function (typ, slow), a 64-bit sequence from Python's ``random.Random(1).getrandbits(64)``
-taken MSB first (seed and length: lodeslice/sim/bench.yaml, checked against the specification).
-Clock: period T, high for the first half; bit k reaches D a quarter period before clock edge k,
-so that D changes both while the latch is transparent and while it holds. Q - QB is sampled
-just before every clock edge (before a falling edge: transparent, Q = D; before a rising edge:
-holding, Q = the bit captured at the previous falling edge). Each sample is compared, bit by bit,
-with the Verilog model cells/cml_latch/cml_latch.v run under iverilog on the same events.
+A logic cell (biased by its bias cell), extracted, runs at each corner of signoff.function (typ,
+slow) a 64-bit sequence from Python's ``random.Random(1).getrandbits(64)`` taken MSB first (seed
+and length: lodeslice/sim/bench.yaml, checked against the specification) on the inputs its kind
+drives (lodeslice/sim/kinds.py; a latch's clock toggles so that the data changes both while it is
+transparent and while it holds). The output pair is sampled just before every clock edge of the
+bench's grid, and each sample is compared, bit by bit, with the cell's Verilog model
+(cells/<cell>/<cell>.v) run under iverilog on the same events.
 
 A sample whose |Q - QB| is below ``function.decide_min_v`` is undecided and fails; a missing
-corner, sample or report fails. The simulation is ``python -m lodeslice.sim.runs tran``; this
-gate judges its report:
+corner, sample or report fails; an output change that the sequence must cause and that the run
+does not show (``missing`` in the report) fails. A cell whose description has ``tests.sine``
+(a buffer) also passes its sine test at each corner: a differential sine on its input comes out
+with square edges, each output 20-80 % transition time at most ``edge_ratio_max`` of the input's.
+The simulation is ``python -m lodeslice.sim.runs tran --cell C``; this gate judges its report:
 
-    python -m lodeslice.gates.function [--view pex|pre] [--report PATH]
+    python -m lodeslice.gates.function --cell C
 """
 from __future__ import annotations
 
@@ -22,12 +24,13 @@ import sys
 import tempfile
 from pathlib import Path
 
+from lodeslice import cells as cellreg
 from lodeslice import config, verdict
 from lodeslice.sim import bench, runs, verilog
 from lodeslice.sim.report import ReportError, load, need, num
 
 
-def judge(rep: dict, model: Path | None = None) -> tuple[list[str], list[str]]:
+def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
     """Returns (failures, table lines). Any failure fails the gate."""
     fails, lines = [], []
     s = bench.settings()
@@ -36,6 +39,9 @@ def judge(rep: dict, model: Path | None = None) -> tuple[list[str], list[str]]:
     if f["seed"] != sign["seed"] or f["bits"] != sign["sequence_bits"]:
         fails.append(f"bench seed/bits {f['seed']}/{f['bits']} differ from the specification's "
                      f"{sign['seed']}/{sign['sequence_bits']}")
+        return fails, lines
+    if rep.get("cell") != c.name:
+        fails.append(f"the report is of cell {rep.get('cell')!r}, not {c.name}")
         return fails, lines
     bits = bench.sequence(f["seed"], f["bits"])
     tm = bench.timing(s)
@@ -49,28 +55,35 @@ def judge(rep: dict, model: Path | None = None) -> tuple[list[str], list[str]]:
             fails.append(f"report's {k} differs from the bench's (stale report?)")
             return fails, lines
     with tempfile.TemporaryDirectory(prefix="lode_vlog_") as tmp:
-        exp = verilog.expected(bits, tm, Path(tmp), model)
-    holds = sum(1 for k in range(1, len(bits), 2) if exp[k] != bits[k])
-    passes = sum(1 for k in range(2, len(bits), 2) if exp[k] != exp[k - 1])
-    if holds == 0 or passes == 0:
-        fails.append(f"stimulus exercises hold {holds} times and transparent changes {passes} "
-                     "times: both must be > 0")
+        exp = verilog.expected(c, bits, tm, Path(tmp))
+    changes = sum(1 for k in range(1, len(bits)) if exp[k] != exp[k - 1])
+    if changes == 0:
+        fails.append("the model's output never changes on the sequence: nothing is exercised")
+    if c.kind == "latch":
+        holds = sum(1 for k in range(1, len(bits), 2) if exp[k] != bits[k])
+        if holds == 0:
+            fails.append("the stimulus never holds a value against a different D")
+        lines.append(f"hold with D != Q: {holds} samples")
     lines.append(f"sequence {seq['generator']}: {''.join(map(str, bits))}")
-    lines.append(f"model Q at samples: {''.join(map(str, exp))} (hold with D != Q: {holds}, "
-                 f"transparent changes: {passes})")
+    lines.append(f"model output at samples: {''.join(map(str, exp))} ({changes} changes)")
     thr = f["decide_min_v"]
-    for c in sign["corners"]:
+    for corner in sign["corners"]:
         try:
-            samples = need(rep, "corners", c, "samples", where="tran report")
+            cr = need(rep, "corners", corner, where="tran report")
+            samples = need(cr, "samples", where=f"tran report {corner}")
+            missing = need(cr, "missing", where=f"tran report {corner}")
         except ReportError as exc:
             fails.append(str(exc))
             continue
+        for m in missing:
+            fails.append(f"{corner}: expected output change at bit {m.get('k')} ({m.get('cause')}) "
+                         f"not seen: {m.get('what')}")
         if len(samples) != len(bits):
-            fails.append(f"{c}: {len(samples)} samples, expected {len(bits)}")
+            fails.append(f"{corner}: {len(samples)} samples, expected {len(bits)}")
             continue
         got, bad = [], 0
         for k, smp in enumerate(samples):
-            w = f"{c} sample {k}"
+            w = f"{corner} sample {k}"
             if need(smp, "k", where=w) != k:
                 fails.append(f"{w}: out of order")
                 bad += 1
@@ -84,25 +97,57 @@ def judge(rep: dict, model: Path | None = None) -> tuple[list[str], list[str]]:
             b = 1 if vd > 0 else 0
             got.append(str(b))
             if b != exp[k]:
-                fails.append(f"{w} ({smp.get('phase', '')}): Q={b}, model {exp[k]}")
+                fails.append(f"{w}: output {b}, model {exp[k]}")
                 bad += 1
-        lines.append(f"{c}: Q at samples {''.join(got)}: {len(bits) - bad}/{len(bits)} agree")
+        lines.append(f"{corner}: output at samples {''.join(got)}: {len(bits) - bad}/{len(bits)} agree")
+        sine = c.tests.get("sine")
+        if sine:
+            fails_s, lines_s = judge_sine(cr, sine, corner)
+            fails += fails_s
+            lines += lines_s
+    return fails, lines
+
+
+def judge_sine(cr: dict, sine: dict, corner: str) -> tuple[list[str], list[str]]:
+    """The sine test at one corner: both output transition times (rise and fall) at most
+    ``edge_ratio_max`` of the input's (each the largest over the settled periods)."""
+    fails = []
+    ratio = num(need(sine, "edge_ratio_max", where="tests.sine"), "edge_ratio_max")
+    sr = need(cr, "sine", where=f"tran report {corner}")
+    ins, outs = need(sr, "input", where="sine"), need(sr, "output", where="sine")
+    lines = []
+    for k in ("rise_s", "fall_s"):
+        i = num(need(ins, k, where="sine input"), f"sine input {k}")
+        o = num(need(outs, k, where="sine output"), f"sine output {k}")
+        if not i > 0 or not o > 0:
+            fails.append(f"{corner} sine: {k} input {i} s, output {o} s: not both positive")
+            continue
+        lines.append(f"{corner} sine {sr.get('freq_hz', 0) / 1e9:g} GHz: output {k[:-2]} 20-80 % "
+                     f"{o * 1e12:.1f} ps, input {i * 1e12:.1f} ps (ratio {o / i:.3f}, at most {ratio})")
+        if o > ratio * i:
+            fails.append(f"{corner} sine: output {k[:-2]} time {o * 1e12:.1f} ps is more than {ratio} x "
+                         f"the input's {i * 1e12:.1f} ps: not square")
     return fails, lines
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.function")
-    ap.add_argument("--view", choices=bench.VIEWS, default="pex")
-    ap.add_argument("--report", type=Path, default=None)
-    ap.add_argument("--model", type=Path, default=None)
+    ap.add_argument("--cell", required=True)
     a = ap.parse_args(argv)
-    path = a.report or runs.report_path("tran", a.view)
+    path = runs.report_path("tran", "pex", a.cell)
+    inputs = [path]
     try:
-        fails, lines = judge(load(path, "tran"), a.model)
-    except (ReportError, verilog.ModelError, OSError, TypeError, ValueError) as exc:
+        c = cellreg.get(a.cell)
+        inputs += [c.verilog, c.folder / "cell.yaml", bench.BENCH_FILE]
+        rep = load(path, "tran")
+        inputs += list((rep.get("inputs") or {}).keys())
+        fails, lines = judge(rep, c)
+    except (ReportError, verilog.ModelError, cellreg.CellError, bench.BenchError, OSError, TypeError,
+            ValueError) as exc:
         fails, lines = [f"{type(exc).__name__}: {exc}"], []
-    return verdict.report("function", "cml_latch", fails, lines, str(path), view=a.view, report=str(path))
+    return verdict.report("function", a.cell, fails, lines, str(path), inputs=inputs, view="pex",
+                          report=str(path))
 
 
 if __name__ == "__main__":
-    sys.exit(verdict.run_gate(main, "function", ["cml_latch"]))
+    sys.exit(verdict.run_gate(main, "function", verdict.argv_cells("--cell", [])))

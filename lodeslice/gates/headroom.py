@@ -1,43 +1,39 @@
 """Headroom gate (lode-slice specification, section 2; spec headroom).
 
-Reads Vce = V(c) - V(e) and Vbc = V(b) - V(c) of every npn13G2 of cml_latch and bias_ref from
-the extracted operating point (``python -m lodeslice.sim.runs op``: template
-headroom.operating_point, D=1, CK=1, inputs from the bench's drivers) at every corner of the
-specification (typ, slow, fast, the fast corner's supply +10 % included). Devices are mapped to
-their CDL names by their terminal nets (c, b, e), never by extraction order. Each value must
-* match the template's stated value (template headroom.devices) within headroom.readback_tol_v,
+Reads Vce = V(c) - V(e) and Vbc = V(b) - V(c) of every npn13G2 of a slice from its extracted
+operating-point report (``python -m lodeslice.sim.runs op --cell C``: the cell's stated static
+state, slice template ``headroom.<C>.state``, inputs from the bench's drivers) at every corner of
+the specification (typ, slow, fast, the fast corner's supply +10 % included). Devices are mapped
+to their CDL names by their terminal nets (c, b, e), never by extraction order. Each value must
+* match the template's stated value (``headroom.<C>.devices``) within headroom.readback_tol_v,
   on either side;
 * stay at or below headroom.vce_max_v (Vce) and headroom.vbc_forward_max_v (Vbc);
 and each stated value must itself lie within those limits. A device, corner or stated value that
-is missing fails. The worst Vce, Vbc and read-back difference are reported.
+is missing fails, and so does a stated device that the CDL lacks. The worst Vce, Vbc and
+read-back difference are reported.
 
-    python -m lodeslice.gates.headroom [--view pex|pre] [--report PATH] [--template PATH | --stated PATH]
-    python -m lodeslice.gates.headroom --write-stated [--view pex]   # print the measured table
+    python -m lodeslice.gates.headroom --cell C
 """
 from __future__ import annotations
 
 import argparse
 import sys
-from pathlib import Path
 
-import yaml
-
+from lodeslice import cells as cellreg
 from lodeslice import config, verdict
-from lodeslice.sim import bench, cdl, netlist, runs
+from lodeslice.sim import cdl, netlist, runs
 from lodeslice.sim.report import ReportError, load, need, num
 
-CELLS = (bench.LATCH, bench.BIAS)
 QUANTITIES = ("vce", "vbc")
 
 
-def cdl_npns() -> dict[str, list[str]]:
-    """The npn13G2 of each cell's hand-written CDL, by name."""
-    out = {}
-    for cell in CELLS:
-        devs = netlist.devices(cdl.convert(config.CELLS_DIR / cell / f"{cell}.cdl"), cell)
-        out[cell] = [d.name[1:] for d in devs if d.model.lower() == "npn13g2"]
-        if not out[cell]:
-            raise ReportError(f"{cell}: no npn13G2 in its CDL")
+def cdl_npns(cell: str) -> list[str]:
+    """The npn13G2 of the cell's hand-written CDL, by name."""
+    c = cellreg.get(cell)
+    devs = netlist.devices(cdl.convert(c.cdl), cell)
+    out = [d.name[1:] for d in devs if d.model.lower() == "npn13g2"]
+    if not out:
+        raise ReportError(f"{cell}: no npn13G2 in its CDL")
     return out
 
 
@@ -58,9 +54,14 @@ def limits() -> dict:
             "tol": num(h["readback_tol_v"], "readback_tol_v")}
 
 
-def judge(rep: dict, stated: dict, devices: dict[str, list[str]] | None = None) -> tuple[list[str], list[str], dict]:
-    """Returns (failures, table lines, worst values)."""
-    devices = devices or cdl_npns()
+def stated_of(cell: str, template: dict | None = None) -> dict:
+    t = template if template is not None else config.template()
+    return need(t, "headroom", cell, "devices", where="slice template")
+
+
+def judge(rep: dict, cell: str, stated: dict, devices: list[str] | None = None) -> tuple[list[str], list[str], dict]:
+    """Returns (failures, table lines, worst values) for the devices of ``cell``."""
+    devices = devices if devices is not None else cdl_npns(cell)
     lim = limits()
     fails, lines = [], []
     worst = {"vce": None, "vbc": None, "readback": None}
@@ -69,56 +70,48 @@ def judge(rep: dict, stated: dict, devices: dict[str, list[str]] | None = None) 
         if worst[key] is None or val > worst[key][0]:
             worst[key] = (val, where)
 
-    corners = runs.op_corners()
     if not isinstance(stated, dict):
-        fails.append("template headroom.devices is not a mapping")
-        return fails, lines, worst
-    for cell in stated:
-        if cell not in devices:
-            fails.append(f"stated values for unknown cell {cell}")
-            continue
-        for d in stated[cell] or {}:
-            if d not in devices[cell]:
-                fails.append(f"stated values for {cell}/{d}, which its CDL lacks")
-    for c in corners:
+        return [f"template headroom.{cell}.devices is not a mapping"], lines, worst
+    for d in stated:
+        if d not in devices:
+            fails.append(f"stated values for {cell}/{d}, which its CDL lacks")
+    for c in runs.op_corners():
         try:
-            repdevs = need(rep, "corners", c, "devices", where="op report")
+            repdevs = need(rep, "corners", c, "devices", cell, where="op report")
         except ReportError as exc:
             fails.append(str(exc))
             continue
-        for cell in repdevs:
-            for d in repdevs[cell]:
-                if cell not in devices or d not in devices[cell]:
-                    fails.append(f"{c}: report has {cell}/{d}, which the CDL lacks")
-        for cell in CELLS:
-            for d in devices[cell]:
-                row = []
-                for q in QUANTITIES:
-                    w = f"{c} {cell}/{d} {q}"
-                    try:
-                        m = quantity(need(repdevs, cell, d, where=f"op report {c}"), q, w)
-                    except ReportError as exc:
-                        fails.append(str(exc))
-                        row.append(f"{q} ?")
-                        continue
-                    keep(q, m, w)
-                    if m > lim[q]:
-                        fails.append(f"{w} = {m:.4f} V exceeds the limit {lim[q]} V")
-                    try:
-                        s = num(need(stated, cell, d, q, c, where="template headroom.devices"), w)
-                    except ReportError as exc:
-                        fails.append(f"{w}: no stated value ({exc})")
-                        row.append(f"{q} {m:.3f} (stated ?)")
-                        continue
-                    if s > lim[q]:
-                        fails.append(f"{w}: stated {s:.4f} V exceeds the limit {lim[q]} V")
-                    diff = m - s
-                    keep("readback", abs(diff), w)
-                    if abs(diff) > lim["tol"]:
-                        fails.append(f"{w} = {m:.4f} V differs from the stated {s:.4f} V by "
-                                     f"{diff * 1e3:+.1f} mV (tolerance {lim['tol'] * 1e3:.0f} mV)")
-                    row.append(f"{q} {m:.3f} (stated {s:.3f})")
-                lines.append(f"{c} {cell}/{d}: " + ", ".join(row))
+        for d in repdevs:
+            if d not in devices:
+                fails.append(f"{c}: report has {cell}/{d}, which the CDL lacks")
+        for d in devices:
+            row = []
+            for q in QUANTITIES:
+                w = f"{c} {cell}/{d} {q}"
+                try:
+                    m = quantity(need(repdevs, d, where=f"op report {c} {cell}"), q, w)
+                except ReportError as exc:
+                    fails.append(str(exc))
+                    row.append(f"{q} ?")
+                    continue
+                keep(q, m, w)
+                if m > lim[q]:
+                    fails.append(f"{w} = {m:.4f} V exceeds the limit {lim[q]} V")
+                try:
+                    s = num(need(stated, d, q, c, where=f"template headroom.{cell}.devices"), w)
+                except ReportError as exc:
+                    fails.append(f"{w}: no stated value ({exc})")
+                    row.append(f"{q} {m:.3f} (stated ?)")
+                    continue
+                if s > lim[q]:
+                    fails.append(f"{w}: stated {s:.4f} V exceeds the limit {lim[q]} V")
+                diff = m - s
+                keep("readback", abs(diff), w)
+                if abs(diff) > lim["tol"]:
+                    fails.append(f"{w} = {m:.4f} V differs from the stated {s:.4f} V by "
+                                 f"{diff * 1e3:+.1f} mV (tolerance {lim['tol'] * 1e3:.0f} mV)")
+                row.append(f"{q} {m:.3f} (stated {s:.3f})")
+            lines.append(f"{c} {cell}/{d}: " + ", ".join(row))
     for k, lab in (("vce", f"Vce (limit {lim['vce']} V)"), ("vbc", f"Vbc (limit {lim['vbc']} V)"),
                    ("readback", f"|read-back - stated| (tolerance {lim['tol']} V)")):
         if worst[k] is not None:
@@ -126,80 +119,37 @@ def judge(rep: dict, stated: dict, devices: dict[str, list[str]] | None = None) 
     return fails, lines, worst
 
 
-def stated_table(rep: dict, devices: dict[str, list[str]] | None = None) -> dict:
-    """The measured table in the template's format (headroom.devices), rounded to 1 mV."""
-    devices = devices or cdl_npns()
+def measured_table(rep: dict, cell: str, devices: list[str] | None = None) -> dict:
+    """{device: {vce|vbc: {corner: value}}} read back from an op report (for the report's table)."""
+    devices = devices if devices is not None else cdl_npns(cell)
     out: dict = {}
-    for cell in CELLS:
-        for d in devices[cell]:
-            for q in QUANTITIES:
-                for c in runs.op_corners():
-                    v = quantity(need(rep, "corners", c, "devices", cell, d, where="op report"), q, f"{c} {d}")
-                    out.setdefault(cell, {}).setdefault(d, {}).setdefault(q, {})[c] = round(v, 3)
+    for d in devices:
+        for q in QUANTITIES:
+            for c in runs.op_corners():
+                v = quantity(need(rep, "corners", c, "devices", cell, d, where="op report"), q, f"{c} {d}")
+                out.setdefault(d, {}).setdefault(q, {})[c] = v
     return out
-
-
-def format_stated(table: dict) -> str:
-    lines = ["  devices:"]
-    for cell, devs in table.items():
-        lines.append(f"    {cell}:")
-        for d, qs in devs.items():
-            parts = []
-            for q, cs in qs.items():
-                parts.append(f"{q}: {{" + ", ".join(f"{c}: {v:.3f}" for c, v in cs.items()) + "}")
-            lines.append(f"      {d}: {{" + ", ".join(parts) + "}")
-    return "\n".join(lines) + "\n"
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.headroom")
-    ap.add_argument("--view", choices=bench.VIEWS, default="pex")
-    ap.add_argument("--report", type=Path, default=None)
-    ap.add_argument("--template", type=Path, default=None, help="template with the stated values")
-    ap.add_argument("--stated", type=Path, default=None,
-                    help="YAML file whose 'devices' mapping holds the stated values (instead of the template's)")
-    ap.add_argument("--write-stated", action="store_true",
-                    help="print the measured Vce/Vbc table in the template's format and exit")
+    ap.add_argument("--cell", required=True)
     a = ap.parse_args(argv)
-    path = a.report or runs.report_path("op", a.view)
-    if a.write_stated:
-        try:
-            rep = load(path, "op")
-            print(f"# measured from {path} ({rep.get('view')} view, run {rep.get('run', {}).get('git_commit')}, "
-                  f"{rep.get('run', {}).get('date')}); paste under headroom: in template/slice.yaml")
-            print(format_stated(stated_table(rep)), end="")
-            return 0
-        except (ReportError, OSError) as exc:
-            print("FAIL", exc)
-            return 1
+    path = runs.report_path("op", "pex", a.cell)
+    inputs = [path, config.TEMPLATE_FILE]
     try:
-        if a.stated:
-            if not a.stated.is_file():
-                raise ReportError(f"missing stated values {a.stated}")
-            try:
-                stated = need(yaml.safe_load(a.stated.read_text()), "devices", where=str(a.stated))
-            except yaml.YAMLError as exc:
-                raise ReportError(f"{a.stated}: not valid YAML: {exc}") from exc
-        else:
-            t = config.load_template(a.template) if a.template else config.template()
-            stated = need(t, "headroom", "devices", where="template")
-        fails, lines, _ = judge(load(path, "op"), stated)
-    except (ReportError, config.ConfigError, OSError, TypeError, ValueError, cdl.CdlError,
-            netlist.NetlistError) as exc:
+        inputs.append(cellreg.get(a.cell).cdl)
+        rep = load(path, "op")
+        if rep.get("cell") != a.cell:
+            raise ReportError(f"{path} is a report of {rep.get('cell')!r}")
+        inputs += list((rep.get("inputs") or {}).keys())
+        fails, lines, _ = judge(rep, a.cell, stated_of(a.cell))
+    except (ReportError, config.ConfigError, cellreg.CellError, OSError, TypeError, ValueError,
+            cdl.CdlError, netlist.NetlistError) as exc:
         fails, lines = [f"{type(exc).__name__}: {exc}"], []
-    for l in lines:
-        print(l)
-    for x in fails:
-        print("FAIL", x)
-    print(f"headroom gate ({path}):", "FAIL" if fails else "PASS")
-    for cell in ("cml_latch", "bias_ref"):
-        mine = [x for x in fails if cell in x or not any(c in x for c in ("cml_latch", "bias_ref"))]
-        verdict.record("headroom", cell, not mine, "; ".join(mine) or "every device within", view=a.view,
-                       report=str(path))
-    return 1 if fails else 0
+    return verdict.report("headroom", a.cell, fails, lines, str(path), inputs=inputs, view="pex",
+                          report=str(path))
 
 
-if __name__ == "__main__" and "--write-stated" in sys.argv:
-    sys.exit(main())                      # no verdict: prints the measured table
-elif __name__ == "__main__":
-    sys.exit(verdict.run_gate(main, "headroom", ["cml_latch", "bias_ref"]))
+if __name__ == "__main__":
+    sys.exit(verdict.run_gate(main, "headroom", verdict.argv_cells("--cell", [])))

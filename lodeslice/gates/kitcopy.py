@@ -1,6 +1,6 @@
 """Kit-copy gate (lode-slice specification, section 6): no slice equals a kit cell.
 
-    python -m lodeslice.gates.kitcopy --cells bias_ref cml_latch column [--gds-dir D]
+    python -m lodeslice.gates.kitcopy --cells A B ... [--gds-dir D]
                                       [--kit ihp-sg13g2] [--pdk-root P] [--out D] [--full-xor]
 
 Compared: every cell (top cells and their subcells) of every GDS under
@@ -28,7 +28,9 @@ flattened and XORed. ``--full-xor`` flattens and XORs every kit cell in every or
 show that both give the same verdicts.
 
 Any equal pair, a missing or unreadable GDS, a missing kit or library, a slice with none of the
-three layers, or an empty cell list exits 1. Report: <out>/kitcopy.json and kitcopy.txt.
+three layers, or an empty cell list exits 1. Report: <out>/kitcopy.json and kitcopy.txt. Each
+cell's verdict is recorded (lodeslice/verdict.py) with the SHA-256 of the files compared: the
+cell's GDS and every kit GDS.
 """
 from __future__ import annotations
 
@@ -180,6 +182,7 @@ def run(cells: list[str], gds_dir: Path, kit: str, pdk_root: Path, full: bool) -
     except KitCopyError as exc:
         result["errors"].append(str(exc))
         files = []
+    result["kit_files"] = [str(f) for f in files]
     total = empty = 0
     names = set()
     for f in files:
@@ -252,7 +255,8 @@ def main(argv: list[str] | None = None) -> int:
         v = r["slices"].get(c)
         ok = bool(r["pass"] or (v is not None and not v["equal_to"] and not r["errors"]))
         verdict.record("kitcopy", c, ok, "; ".join(r["errors"]) or
-                       (f"equals none of {r['kit_cells_compared']} kit cells" if ok else "equals a kit cell"))
+                       (f"equals none of {r['kit_cells_compared']} kit cells" if ok else "equals a kit cell"),
+                       inputs=[a.gds_dir / f"{c}.gds", *r.get("kit_files", [])])
     print("\n".join(lines))
     return 0 if r["pass"] else 1
 

@@ -20,9 +20,15 @@ Two checks, both must pass:
   CDL's order), the layout side is a cell holding one instance of T with labels P1 .. Pn placed on
   T's own labels of the model's ports 1 .. n. Ports out of order give different nets: no match.
 
-The verdict parser runs on its own on a stored run (tests/cases/lvs/):
+A slice's layout pins must equal its CDL ports: a top-level pin that the layout has and the
+schematic lacks (a label on an inner net, which the extractor makes a pin) is a mismatch like any
+other unpaired pin, whatever net it names.
 
-    python -m lodeslice.gates.lvs --top T --lvsdb R.lvsdb --log R.log [--out DIR]
+The verdict is recorded (lodeslice/verdict.py) with the SHA-256 of the files it read: the GDS, the
+CDL and every file it includes, and the Verilog model. The gate has one mode, the full run: there
+is no switch that judges a stored run from the command line. The judging functions (``judge``,
+``parse_log``, ``parse_lvsdb``) are plain functions; the tests call them on the stored runs of
+tests/cases/lvs/ and record nothing.
 """
 from __future__ import annotations
 
@@ -32,7 +38,7 @@ import sys
 from pathlib import Path
 
 from lodeslice import config
-from lodeslice.gates.common import (GateError, cdl_ports, check_layout, command_text,
+from lodeslice.gates.common import (GateError, cdl_files, cdl_ports, check_layout, command_text,
                                     fresh_dir, guarded, kit_tool, read_text, run_tool, sha256,
                                     verilog_ports)
 
@@ -108,7 +114,6 @@ def parse_lvsdb(lvsdb: Path, top: str) -> dict:
     top_pair = None
     circuits = 0
     unpaired: list[str] = []
-    inner_labels: list[str] = []
 
     def name(o) -> str:
         if o is None:
@@ -140,18 +145,6 @@ def parse_lvsdb(lvsdb: Path, top: str) -> dict:
                     # the schematic carries as a global): the comparer matched it; not a pin
                     unpaired.append(f"{cname} pin {name(f)}")
                     continue
-                if kind == "pin" and p.status() == Match and is_top and s is None and f is not None:
-                    # a layout-only top-level label on an inner node: accepted only where the
-                    # node it names is matched to the schematic's node of the same name
-                    net = a.net_for_pin(f)
-                    other = xref.other_net_for(net) if net is not None else None
-                    npair = [q for q in xref.each_net_pair(cp) if q.first() is not None and net is not None
-                             and q.first().cluster_id == net.cluster_id]
-                    if other is not None and net.name and other.name.upper() == net.name.upper() \
-                            and name(f).upper() == net.name.upper() and npair \
-                            and npair[0].status() == Match:
-                        inner_labels.append(name(f))
-                        continue
                 if f is None or s is None or p.status() != Match:
                     problems.append(f"{cname} {kind} {name(f)} / {name(s)}: "
                                     f"{_status_name(p.status())}")
@@ -173,8 +166,7 @@ def parse_lvsdb(lvsdb: Path, top: str) -> dict:
         problems.append(f"top cell '{top}': {d_lay} layout and {d_ref} schematic devices; "
                         f"an empty comparison decides nothing")
     return {"match": not problems, "problems": problems, "circuits": circuits,
-            "devices_layout": d_lay, "devices_schematic": d_ref, "unpaired_subcell_pins": unpaired,
-            "inner_node_labels": inner_labels}
+            "devices_layout": d_lay, "devices_schematic": d_ref, "unpaired_subcell_pins": unpaired}
 
 
 def judge(top: str, lvsdb: Path, log: Path, exit_code: int | None, label: str = "") -> tuple[dict, list[str]]:
@@ -196,8 +188,6 @@ def judge(top: str, lvsdb: Path, log: Path, exit_code: int | None, label: str = 
         res["lvsdb_problem_count"] = len(db["problems"])
         res["devices_layout"] = db["devices_layout"]
         res["devices_schematic"] = db["devices_schematic"]
-        if db["inner_node_labels"]:
-            res["inner_node_labels"] = db["inner_node_labels"]
         if db["unpaired_subcell_pins"]:
             res["unpaired_subcell_pins"] = db["unpaired_subcell_pins"]
     except GateError as exc:
@@ -382,39 +372,25 @@ def run_gate(gds: Path, cdl: Path, top: str, out: Path, ports_ref: Path | None) 
     return verdict
 
 
+def inputs_of(gds: Path, cdl: Path, top: str, ports_ref: Path | None) -> list[Path]:
+    """The files a run reads: the GDS, the CDL with every file it includes, the Verilog model."""
+    ref = Path(ports_ref) if ports_ref else Path(cdl).parent / f"{top}.v"
+    return [Path(gds), *cdl_files(Path(cdl)), ref]
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.lvs", description=__doc__.split("\n")[0])
     ap.add_argument("--top", required=True, help="top cell (the .SUBCKT name)")
-    ap.add_argument("--gds", help="layout (runs the kit's LVS)")
-    ap.add_argument("--cdl", help="hand-written CDL")
-    ap.add_argument("--out", help="folder for verdict.json and the kit's runs")
+    ap.add_argument("--gds", required=True, help="layout (runs the kit's LVS)")
+    ap.add_argument("--cdl", required=True, help="hand-written CDL")
+    ap.add_argument("--out", required=True, help="folder for verdict.json and the kit's runs")
     ap.add_argument("--ports-ref", help="Verilog model whose module header gives the port order "
                                         "(default: <top>.v beside the CDL)")
-    ap.add_argument("--lvsdb", help="parse only: a stored .lvsdb")
-    ap.add_argument("--log", help="parse only: the deck's stored log")
     a = ap.parse_args(argv)
-    if a.gds or a.cdl:
-        if not (a.gds and a.cdl and a.out):
-            ap.error("a run needs --gds, --cdl and --out")
-        if a.lvsdb or a.log:
-            ap.error("--lvsdb/--log are for parse-only mode")
-        return guarded("lvs", a.top, Path(a.out),
-                       lambda: run_gate(Path(a.gds), Path(a.cdl), a.top, Path(a.out),
-                                        Path(a.ports_ref) if a.ports_ref else None))
-    if not (a.lvsdb and a.log):
-        ap.error("give --gds/--cdl (run) or --lvsdb and --log (parse only)")
-    def parse_only() -> dict:
-        verdict: dict = {"gate": "lvs", "cell": a.top, "pass": False, "spec": SPEC_REF,
-                         "mode": "parse-only", "lvsdb": a.lvsdb, "log": a.log,
-                         "port_order": "not checked in parse-only mode", "reasons": []}
-        res, why = judge(a.top, Path(a.lvsdb), Path(a.log), None)
-        verdict.update(res)
-        verdict["errors"] = res.get("lvsdb_problem_count")
-        verdict["reasons"] = why
-        verdict["pass"] = not why
-        return verdict
-
-    return guarded("lvs", a.top, Path(a.out) if a.out else None, parse_only)
+    ref = Path(a.ports_ref) if a.ports_ref else None
+    return guarded("lvs", a.top, Path(a.out),
+                   lambda: run_gate(Path(a.gds), Path(a.cdl), a.top, Path(a.out), ref),
+                   inputs=inputs_of(Path(a.gds), Path(a.cdl), a.top, ref))
 
 
 if __name__ == "__main__":

@@ -1,25 +1,28 @@
-"""Measured table of each slice (lode-slice specification, section 5; spec
+"""Measured table of a slice (lode-slice specification, section 5; spec
 views.measured_table_columns), at every corner where simulations run after extraction (typ and
 slow, section 4).
 
-Inputs: the function transient (``$(BUILD)/sim/<view>/tran.json``) and the operating point
-(``$(BUILD)/sim/<view>/op.json``) of ``python -m lodeslice.sim.runs``. Output, per slice:
+Inputs: the cell's function transient (``$(BUILD)/sim/pex/<cell>/tran.json``, logic cells) and its
+operating point (``$(BUILD)/sim/pex/<cell>/op.json``) of ``python -m lodeslice.sim.runs``. Output:
 ``$(BUILD)/measure/<cell>.json`` (one row per corner, keyed by the specification's column names)
 and ``$(BUILD)/measure/<cell>.md``.
 
 Columns (values are numbers, or a string saying why there is none):
 * swing_se_mv, swing_diff_mv: as the swing gate measures them (lodeslice/gates/swing.py).
-* tail_current_ua: cml_latch's tail (its ground-pin current) at the stated operating point,
-  biased from bias_ref; for bias_ref, the same current (the tail it sets).
-* delay_ps: D->Q while transparent: from the 50 % crossing of D-DB at the latch's pins to the
-  crossing of Q-QB, the LARGEST over all such transitions of the sequence, both senses; beside it
-  ck_to_q_ps: CK->Q, from the crossing of CK-CKB at the latch's pins (level 2) to Q-QB, largest.
+* tail_current_ua: the emitter current of the logic cell's tail device at its stated static state,
+  biased from its bias cell; for a cell without logic, the same current in its probe cell (the
+  tail it sets).
+* delay_ps: data input to output (D->Q of a transparent latch, A->Q of a buffer): from the 50 %
+  crossing of the input pair's difference at the cell's pins to the crossing of Q-QB, the LARGEST
+  over all such transitions of the sequence, both senses; a latch also has ck_to_q_ps beside it:
+  CK->Q, from the crossing of CK-CKB at the cell's pins (level 2) to Q-QB, largest. An expected
+  transition that the run lacks fails the table (its delay would be left out of the largest).
 * max_toggle_ghz: 'not built': it needs cml_div2, which is not built yet.
-* power_mw: cml_latch: its own supply current (VCCL) averaged over the sequence, times the
-  corner's CML supply; bias_ref: its supply current at the operating point times the supply.
+* power_mw: a logic cell: its own supply current averaged over the sequence, times the corner's
+  CML supply; a cell without logic: its supply current at the operating point times the supply.
 * corner, run: the corner and the runs (command, git commit, date) that made the row.
 
-    python -m lodeslice.gates.measure [--view pex|pre] [--tran PATH] [--op PATH]
+    python -m lodeslice.gates.measure --cell C
 """
 from __future__ import annotations
 
@@ -28,23 +31,25 @@ import json
 import sys
 from pathlib import Path
 
+from lodeslice import cells as cellreg
 from lodeslice import config, verdict
 from lodeslice.gates.swing import swing_of
-from lodeslice.sim import bench, runs
+from lodeslice.sim import kinds, runs
 from lodeslice.sim.report import ReportError, load, need, num
 
 NOT_BUILT = "not built: needs cml_div2"
+NO_LOGIC = "n/a: no logic"
 DEFINITIONS = {
     "swing_se_mv": "lowest Q (QB) high sample minus highest low sample, the smaller of Q and QB; samples 10 ps "
                    "before every clock edge of the function sequence (lodeslice/sim/bench.yaml)",
     "swing_diff_mv": "lowest Q-QB at a 1 minus highest Q-QB at a 0 (peak to peak)",
-    "tail_current_ua": "cml_latch ground-pin current at D=1, CK=1 (op), biased from bias_ref",
-    "delay_ps": "D->Q: 50 % crossing of D-DB at the latch pins to the crossing of Q-QB while transparent; "
+    "tail_current_ua": "emitter current of the tail device at the stated static state (op), biased from the bias cell",
+    "delay_ps": "data input to output: 50 % crossing of the input pair at the cell's pins to the crossing of Q-QB; "
                 "largest over the sequence, both senses",
-    "ck_to_q_ps": "CK->Q: crossing of CK-CKB at the latch pins (level 2, after the bench's followers) to Q-QB; largest",
-    "power_mw": "cml_latch: VCCL current averaged over the sequence times the supply; bias_ref: its supply "
-                "current at the operating point times the supply",
-    "loads": "each of Q and QB loaded by load_ff to the latch's ground; inputs driven by the bench (bench.yaml)",
+    "ck_to_q_ps": "CK->Q: crossing of CK-CKB at the cell's pins (level 2, after the bench's followers) to Q-QB; largest",
+    "power_mw": "logic cell: its supply current averaged over the sequence times the supply; cell without logic: "
+                "its supply current at the operating point times the supply",
+    "loads": "each of Q and QB loaded by load_ff to the cell's ground; inputs driven by the bench (bench.yaml)",
 }
 
 
@@ -68,42 +73,39 @@ def _run(rep: dict) -> dict:
     return {k: need(r, k, where="run") for k in ("command", "git_commit", "date")}
 
 
-def rows(tran: dict, op: dict) -> dict[str, list[dict]]:
-    out = {bench.LATCH: [], bench.BIAS: []}
-    if tran.get("view") != op.get("view"):
+def rows(c: cellreg.Cell, op: dict, tran: dict | None) -> list[dict]:
+    out = []
+    if tran is not None and tran.get("view") != op.get("view"):
         raise ReportError(f"tran report of view {tran.get('view')} and op report of view {op.get('view')}")
-    for c in corners():
-        tc = need(tran, "corners", c, where="tran report")
-        oc = need(op, "corners", c, where="op report")
-        sw = swing_of(need(tc, "samples", where=f"tran {c}"), c)
-        tail = num(need(oc, "tail_current_a", where=f"op {c}"), f"{c} tail") * 1e6
-        vcc = num(need(oc, "vcc_v", where=f"op {c}"), f"{c} vcc")
-        latch = {
-            "swing_se_mv": round(sw["se"] * 1e3, 2),
-            "swing_diff_mv": round(sw["diff"] * 1e3, 2),
-            "tail_current_ua": round(tail, 2),
-            "delay_ps": round(worst_delay(need(tc, "d_to_q", where=f"tran {c}"), f"{c} D->Q") * 1e12, 2),
-            "ck_to_q_ps": round(worst_delay(need(tc, "ck_to_q", where=f"tran {c}"), f"{c} CK->Q") * 1e12, 2),
-            "max_toggle_ghz": NOT_BUILT,
-            "power_mw": round(num(need(tc, "latch_power_w", where=f"tran {c}"), f"{c} power") * 1e3, 4),
-            "corner": c,
-            "run": {"tran": _run(tran), "op": _run(op)},
-        }
-        bias = {
-            "swing_se_mv": "n/a: no logic", "swing_diff_mv": "n/a: no logic",
-            "tail_current_ua": round(tail, 2),
-            "delay_ps": "n/a: no logic", "max_toggle_ghz": "n/a: no logic",
-            "power_mw": round(num(need(oc, "bias_supply_current_a", where=f"op {c}"), f"{c} bias I") * vcc * 1e3, 4),
-            "corner": c,
-            "run": {"op": _run(op)},
-        }
-        out[bench.LATCH].append(latch)
-        out[bench.BIAS].append(bias)
-    for cell, rs in out.items():
-        for r in rs:
-            missing = [k for k in columns() if k not in r]
-            if missing:
-                raise ReportError(f"{cell}: row lacks columns {missing}")
+    for corner in corners():
+        oc = need(op, "corners", corner, where="op report")
+        vcc = num(need(oc, "vcc_v", where=f"op {corner}"), f"{corner} vcc")
+        tail = num(need(oc, "tail_current_a", where=f"op {corner}"), f"{corner} tail") * 1e6
+        if c.logic:
+            tc = need(tran, "corners", corner, where="tran report")
+            miss = need(tc, "missing", where=f"tran {corner}")
+            if miss:
+                raise ReportError(f"{corner}: {len(miss)} expected output change(s) missing, e.g. "
+                                  f"bit {miss[0].get('k')}: {miss[0].get('what')}: no delay can be the largest")
+            sw = swing_of(need(tc, "samples", where=f"tran {corner}"), corner)
+            row = {"swing_se_mv": round(sw["se"] * 1e3, 2), "swing_diff_mv": round(sw["diff"] * 1e3, 2),
+                   "tail_current_ua": round(tail, 2)}
+            delays = need(tc, "delays", where=f"tran {corner}")
+            for cause, col in kinds.delay_names(c.kind).items():
+                row[col] = round(worst_delay(delays.get(col, []), f"{corner} {col}") * 1e12, 2)
+            row.update({"max_toggle_ghz": NOT_BUILT,
+                        "power_mw": round(num(need(tc, "power_w", where=f"tran {corner}"), f"{corner} power") * 1e3, 4),
+                        "corner": corner, "run": {"tran": _run(tran), "op": _run(op)}})
+        else:
+            row = {"swing_se_mv": NO_LOGIC, "swing_diff_mv": NO_LOGIC, "tail_current_ua": round(tail, 2),
+                   "delay_ps": NO_LOGIC, "max_toggle_ghz": NO_LOGIC,
+                   "power_mw": round(num(need(oc, "bias_supply_current_a", where=f"op {corner}"),
+                                         f"{corner} bias I") * vcc * 1e3, 4),
+                   "corner": corner, "run": {"op": _run(op)}}
+        missing = [k for k in columns() if k not in row]
+        if missing:
+            raise ReportError(f"{c.name}: row lacks columns {missing}")
+        out.append(row)
     return out
 
 
@@ -121,44 +123,50 @@ def markdown(cell: str, rs: list[dict], view: str) -> str:
                 v = "; ".join(f"{k}: `{x['command']}` at {x['git_commit'][:12]} {x['date']}" for k, x in v.items())
             cells.append(str(v))
         lines.append("| " + " | ".join(cells) + " |")
-    lines += ["", "delay_ps: D->Q, largest over the sequence's transparent transitions; ck_to_q_ps: "
-              "CK->Q, largest; max_toggle_ghz needs cml_div2 (not built)."]
+    lines += ["", "delay_ps: data input to output, largest over the sequence's transitions"
+              + ("; ck_to_q_ps: CK->Q, largest" if "ck_to_q_ps" in head else "")
+              + "; max_toggle_ghz needs cml_div2 (not built)."]
     return "\n".join(lines) + "\n"
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.measure")
-    ap.add_argument("--view", choices=bench.VIEWS, default="pex")
-    ap.add_argument("--tran", type=Path, default=None)
-    ap.add_argument("--op", type=Path, default=None)
-    ap.add_argument("--out", type=Path, default=None, help="folder (default $(BUILD)/measure)")
+    ap.add_argument("--cell", required=True)
     a = ap.parse_args(argv)
-    out = a.out or config.BUILD / "measure"
-    for cell in ("bias_ref", "cml_latch"):            # a failed run never leaves old tables behind
-        for ext in ("json", "md"):
-            (out / f"{cell}.{ext}").unlink(missing_ok=True)
+    out = config.BUILD / "measure"
+    for ext in ("json", "md"):             # a failed run never leaves an old table behind
+        (out / f"{a.cell}.{ext}").unlink(missing_ok=True)
+    op_path = runs.report_path("op", "pex", a.cell)
+    tran_path = runs.report_path("tran", "pex", a.cell)
+    inputs = [op_path]
     try:
-        table = rows(load(a.tran or runs.report_path("tran", a.view), "tran"),
-                     load(a.op or runs.report_path("op", a.view), "op"))
-    except (ReportError, OSError, TypeError, ValueError) as exc:
-        print(f"FAIL measure: {type(exc).__name__}: {exc}")
-        for cell in ("bias_ref", "cml_latch"):
-            verdict.record("measure", cell, False, f"{type(exc).__name__}: {exc}", view=a.view)
+        c = cellreg.get(a.cell)
+        op = load(op_path, "op")
+        tran = load(tran_path, "tran") if c.logic else None
+        for r in (op, tran):
+            if r is not None and r.get("cell") != a.cell:
+                raise ReportError(f"a report of {r.get('cell')!r} given for {a.cell}")
+        if tran is not None:
+            inputs.append(tran_path)
+        for r in (op, tran):
+            inputs += list(((r or {}).get("inputs") or {}).keys())
+        table = rows(c, op, tran)
+    except (ReportError, cellreg.CellError, OSError, TypeError, ValueError) as exc:
+        print(f"FAIL measure {a.cell}: {type(exc).__name__}: {exc}")
+        verdict.record("measure", a.cell, False, f"{type(exc).__name__}: {exc}", inputs=inputs, view="pex")
         return 1
     out.mkdir(parents=True, exist_ok=True)
-    tran = load(a.tran or runs.report_path("tran", a.view), "tran")
-    conditions = {"bench": tran.get("bench"), "timing_s": tran.get("timing_s"),
+    conditions = {"bench": (tran or op).get("bench"), "timing_s": (tran or {}).get("timing_s"),
                   "definitions": DEFINITIONS}
-    for cell, rs in table.items():
-        (out / f"{cell}.json").write_text(json.dumps({"cell": cell, "view": a.view, "rows": rs,
-                                                      "conditions": conditions}, indent=1) + "\n")
-        md = markdown(cell, rs, a.view)
-        (out / f"{cell}.md").write_text(md)
-        print(md)
-        verdict.record("measure", cell, True, f"measured table written to {out / (cell + '.json')}", view=a.view)
-    print(f"measure: wrote {out}/<cell>.json and .md")
+    (out / f"{a.cell}.json").write_text(json.dumps({"cell": a.cell, "view": "pex", "rows": table,
+                                                    "conditions": conditions}, indent=1) + "\n")
+    md = markdown(a.cell, table, "pex")
+    (out / f"{a.cell}.md").write_text(md)
+    print(md)
+    verdict.record("measure", a.cell, True, f"measured table written to {out / (a.cell + '.json')}",
+                   inputs=inputs, view="pex")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(verdict.run_gate(main, "measure", ["bias_ref", "cml_latch"]))
+    sys.exit(verdict.run_gate(main, "measure", verdict.argv_cells("--cell", [])))

@@ -1,23 +1,34 @@
 """Extraction gate (lode-slice specification, sections 1 and 6: klayout-pex, 2.5D, CC).
 
-For each slice in CELLS and for each column array, runs
+    python -m lodeslice.gates.pex --cells A,B --arrays C
+
+Each name is a folder of cells/ (slices in ``--cells``, arrays in ``--arrays``; either list may be
+empty, not both; the code names no cell). For each one it runs
 
     kpex extract --pdk ihp-sg13g2 --gds $(BUILD)/gds/<cell>.gds --schematic cells/<cell>/<cell>.cdl
                  --cell <cell> --2.5D --mode CC --threads 1
                  --out-dir $(BUILD)/pex/<cell>/kpex -o $(BUILD)/pex/<cell>/<cell>.pex.spice
 
-and fails on a missing input, a kpex error, a missing or truncated netlist, or a netlist whose
-devices differ from the expected ones:
-* a slice: the same multiset of devices (model, emitter le/we/Nx; resistor w/l) as its CDL;
-* a column: the sum over the slice instances found in its GDS (counted with klayout.db).
+and fails on a missing input, a kpex error, kpex's own LVS not saying match, a missing or
+truncated netlist, a netlist whose .SUBCKT ports are not the CDL's ports (a labelled inner net
+would be one more port), or whose devices differ from the expected ones: the multiset of devices
+(model, emitter le/we/Nx; resistor w/l) of the cell's CDL, where an instance of another
+``.SUBCKT`` (an array's slices, read from the files its CDL includes) counts with that
+sub-circuit's devices. The expectation comes from the CDLs alone, so an array is judged without
+its slices being extracted in the same run and each cell can run on its own (``make -j``).
 An extracted netlist that lacks coupling capacitors is not a 2.5D CC extraction and fails too.
 
-    python -m lodeslice.gates.pex [--cells bias_ref,cml_latch] [--arrays column] [--check-only]
+Each verdict is recorded with the SHA-256 of its inputs: the GDS, the CDL and every file it
+includes, and the extracted netlist written. Beside the netlist, ``<cell>.nets.json`` maps each
+extracted net to the CDL net that kpex's LVS paired it with (inner nets carry no label, so the
+netlist names them ``$<n>``, written ``\\$<n>``).
 """
 from __future__ import annotations
 
 import argparse
 import collections
+import gzip
+import json
 import os
 import shutil
 import subprocess
@@ -26,6 +37,7 @@ import time
 from pathlib import Path
 
 from lodeslice import config, verdict
+from lodeslice.gates.common import cdl_files
 from lodeslice.sim import cdl, netlist
 from lodeslice.sim.report import ReportError, spice_number
 
@@ -83,68 +95,120 @@ def device_counts(devs: list[netlist.Device]) -> collections.Counter:
     return collections.Counter(signature(d) for d in devs)
 
 
-def expected_slice(cell: str, cdl_path: Path | None = None) -> collections.Counter:
-    """The devices of a slice's CDL (default: cells/<cell>/<cell>.cdl)."""
-    path = Path(cdl_path) if cdl_path else config.CELLS_DIR / cell / f"{cell}.cdl"
-    return device_counts(netlist.devices(cdl.convert(path), cell))
-
-
-def slice_instances(gds: Path, top: str, slices: list[str]) -> collections.Counter:
-    """How many times each slice cell is placed (flattened) under ``top`` in a GDS."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    tc = ly.cell(top)
-    if tc is None:
-        raise PexError(f"{gds}: no cell '{top}'")
-    counts: collections.Counter = collections.Counter()
-
-    def walk(cell, mult):
-        for inst in cell.each_inst():
-            child = ly.cell(inst.cell_index)
-            n = mult * inst.size()
-            if child.name in slices:
-                counts[child.name] += n
-            else:
-                walk(child, n)
-    walk(tc, 1)
-    return counts
-
-
-def array_slices(array: str, cells: list[str], build: Path | None = None) -> collections.Counter:
-    """The slices an array holds: from its GDS hierarchy, or, when the generator writes it flat,
-    from the generator's own list (``STACK`` of lodeslice.layout.<array>)."""
-    gds = gds_path(array, build)
-    if not gds.is_file():
-        raise PexError(f"missing layout {gds} (run `make gds`)")
-    inst = slice_instances(gds, array, cells)
-    if inst:
-        return inst
-    import importlib
+def _statements(path: Path) -> list[str]:
+    if not Path(path).is_file():
+        raise PexError(f"missing CDL {path}")
     try:
-        mod = importlib.import_module(f"lodeslice.layout.{array}")
-        stack = getattr(mod, "STACK")
-    except (ImportError, AttributeError) as exc:
-        raise PexError(f"{array}: flat layout and no STACK in lodeslice.layout.{array}: "
-                       f"expected devices unknown") from exc
-    inst = collections.Counter(name for name, *_ in stack)
-    unknown = [n for n in inst if n not in cells]
-    if unknown:
-        raise PexError(f"{array}: slices {unknown} have no CDL among {cells}")
-    return inst
+        return [t for _, t in cdl.logical_lines(Path(path).read_text())]
+    except (OSError, UnicodeDecodeError) as exc:
+        raise PexError(f"unreadable CDL {path}: {exc}") from exc
 
 
-def check_netlist(path: Path, cell: str, expected: collections.Counter) -> dict:
-    """Check one extracted netlist; returns a summary, raises PexError on a miss."""
+def definitions(path: Path) -> dict[str, Path]:
+    """{.SUBCKT name (lower case): the file defining it} over a CDL and every file it includes.
+    A sub-circuit defined twice, or an included file that is missing, raises PexError."""
+    out: dict[str, Path] = {}
+    for f in cdl_files(Path(path)):
+        for st in _statements(f):
+            tok = st.split()
+            if tok[0].lower() == ".subckt" and len(tok) > 1:
+                if tok[1].lower() in out and out[tok[1].lower()] != f:
+                    raise PexError(f".SUBCKT {tok[1]} is defined in {out[tok[1].lower()]} and {f}")
+                out[tok[1].lower()] = f
+    return out
+
+
+def instances(path: Path, cell: str) -> collections.Counter:
+    """The sub-circuit instances (X lines whose model is not a kit device) of ``.SUBCKT cell``
+    in one CDL file: {sub-circuit name (lower case): count}."""
+    out: collections.Counter = collections.Counter()
+    inside = found = False
+    for st in _statements(path):
+        tok = st.split()
+        h = tok[0].lower()
+        if h == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == cell.lower()
+            found = found or inside
+            continue
+        if h == ".ends":
+            inside = False
+            continue
+        if inside and h.startswith("x"):
+            pos = [t for t in tok[1:] if "=" not in t and t != "/"]
+            if not pos:
+                raise PexError(f"{path}: sub-circuit call without a model: {st}")
+            if pos[-1].lower() not in netlist.TERMINALS:
+                out[pos[-1].lower()] += 1
+    if not found:
+        raise PexError(f"{path}: no .SUBCKT {cell}")
+    return out
+
+
+def _own_devices(path: Path, cell: str) -> collections.Counter:
+    """The kit devices drawn directly in ``.SUBCKT cell`` of one CDL file (its .INCLUDE lines,
+    read by ``definitions``, are left out of the conversion)."""
+    text = "\n".join(l for l in Path(path).read_text().splitlines()
+                     if not l.strip().lower().startswith(".include"))
+    return device_counts(netlist.devices(cdl.convert_text(text, str(path)), cell))
+
+
+def expected_devices(cdl_path: Path, cell: str, _seen: tuple = ()) -> collections.Counter:
+    """The devices of ``cell`` from its CDL: its own kit devices, plus, for each instance of
+    another .SUBCKT (defined in the CDL or a file it includes), that sub-circuit's devices."""
+    if cell.lower() in _seen:
+        raise PexError(f"{cdl_path}: .SUBCKT {cell} instantiates itself")
+    defs = definitions(cdl_path)
+    where = defs.get(cell.lower())
+    if where is None:
+        raise PexError(f"{cdl_path}: no .SUBCKT {cell} in it or in the files it includes")
+    out = _own_devices(where, cell)
+    for sub, n in instances(where, cell).items():
+        if sub not in defs:
+            raise PexError(f"{where}: .SUBCKT {cell} instantiates {sub}, defined in no file it reads")
+        for sig, k in expected_devices(defs[sub], sub, _seen + (cell.lower(),)).items():
+            out[sig] += k * n
+    if not out:
+        raise PexError(f"{cdl_path}: .SUBCKT {cell} holds no device: nothing to compare")
+    return out
+
+
+def expected_slice(cell: str, cdl_path: Path | None = None) -> collections.Counter:
+    """The devices of a cell's CDL (default: cells/<cell>/<cell>.cdl)."""
+    path = Path(cdl_path) if cdl_path else config.CELLS_DIR / cell / f"{cell}.cdl"
+    return expected_devices(path, cell)
+
+
+def cdl_port_list(cdl_path: Path, cell: str) -> list[str]:
+    """The ports of ``.SUBCKT cell`` in its CDL file."""
+    try:
+        ports = cdl.subckt_ports(Path(cdl_path).read_text(), cell)
+    except OSError as exc:
+        raise PexError(f"unreadable CDL {cdl_path}: {exc}") from exc
+    if not ports:
+        raise PexError(f"{cdl_path}: .SUBCKT {cell} has no ports")
+    return ports
+
+
+def check_netlist(path: Path, cell: str, expected: collections.Counter,
+                  ports: list[str] | None = None) -> dict:
+    """Check one extracted netlist against the expected devices and, where given, the CDL's
+    ports (as a set: kpex orders them its own way); returns a summary, raises PexError on a
+    miss."""
     if not path.is_file():
         raise PexError(f"missing extracted netlist {path}")
     text = path.read_text()
     try:
-        ports = netlist.subckt_ports(text, cell)
+        ports_ = netlist.subckt_ports(text, cell)
         body = netlist.subckt_body(text, cell)           # raises on a missing .ENDS (cut short)
         devs = netlist.devices(text, cell)
     except (netlist.NetlistError, cdl.CdlError) as exc:
         raise PexError(f"{path}: {exc}") from exc
+    if ports is not None:
+        want = {p.upper() for p in ports}
+        have = {p.upper() for p in ports_}
+        if want != have:
+            raise PexError(f"{path}: .SUBCKT {cell} ports {sorted(have)} are not the CDL's ports "
+                           f"{sorted(want)}: extra {sorted(have - want)}, missing {sorted(want - have)}")
     got = device_counts(devs)
     if got != expected:
         missing = expected - got
@@ -157,7 +221,7 @@ def check_netlist(path: Path, cell: str, expected: collections.Counter) -> dict:
     unknown = [s for _, s in body if s[0] not in "cCxX"]
     if unknown:
         raise PexError(f"{path}: unexpected element lines, e.g. '{unknown[0]}'")
-    return {"cell": cell, "ports": ports, "devices": sum(got.values()), "capacitors": len(caps)}
+    return {"cell": cell, "ports": ports_, "devices": sum(got.values()), "capacitors": len(caps)}
 
 
 def extract(cell: str, schematic: Path | None, build: Path | None = None) -> tuple[Path, float]:
@@ -204,45 +268,75 @@ def lvs_note(cell: str, build: Path | None = None) -> str:
     return "kpex LVS: no verdict found"
 
 
+def net_names(cell: str, build: Path | None = None) -> dict[str, str]:
+    """{extracted net: CDL net} from kpex's own LVS cross-reference (its .lvsdb); raises PexError
+    when there is none or a net is left unpaired."""
+    import klayout.db as kdb
+    dbs = sorted((out_dir(cell, build) / "kpex").glob("*/*.lvsdb.gz")) + \
+        sorted((out_dir(cell, build) / "kpex").glob("*/*.lvsdb"))
+    if len(dbs) != 1:
+        raise PexError(f"{cell}: expected one kpex LVS database, found {[str(d) for d in dbs]}")
+    tmp = out_dir(cell, build) / f"{cell}.kpex.lvsdb"
+    data = gzip.decompress(dbs[0].read_bytes()) if dbs[0].suffix == ".gz" else dbs[0].read_bytes()
+    tmp.write_bytes(data)
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(tmp))
+    except Exception as exc:  # a cut or garbled database
+        raise PexError(f"{cell}: kpex LVS database {dbs[0]} unreadable: {exc}") from exc
+    xref = lvs.xref()
+    out: dict[str, str] = {}
+    for cp in xref.each_circuit_pair():
+        a = cp.first()
+        if a is None or a.name != cell:
+            continue
+        for np_ in xref.each_net_pair(cp):
+            f, s_ = np_.first(), np_.second()
+            if f is None or s_ is None:
+                raise PexError(f"{cell}: kpex LVS left a net unpaired: "
+                               f"{f.expanded_name() if f else None} / {s_.expanded_name() if s_ else None}")
+            out[f.expanded_name()] = s_.expanded_name()
+    if not out:
+        raise PexError(f"{cell}: no net pairs of {cell} in {dbs[0]}")
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.pex")
-    ap.add_argument("--cells", default="bias_ref,cml_latch")
-    ap.add_argument("--arrays", default="column")
-    ap.add_argument("--check-only", action="store_true", help="check existing netlists, do not extract")
+    ap.add_argument("--cells", default="", help="slices, comma-separated (may be empty)")
+    ap.add_argument("--arrays", default="", help="arrays, comma-separated (may be empty)")
     a = ap.parse_args(argv)
-    cells = [c for c in a.cells.split(",") if c]
-    arrays = [c for c in a.arrays.split(",") if c]
+    cells = [c for c in a.cells.split(",") if c.strip()]
+    arrays = [c for c in a.arrays.split(",") if c.strip()]
+    if not cells + arrays:
+        ap.error("no cell given: name the cells with --cells and/or --arrays")
     fails = []
     for cell in cells + arrays:
+        sch = config.CELLS_DIR / cell / f"{cell}.cdl"
+        inputs = [gds_path(cell), *cdl_files(sch)]
         try:
-            if cell in cells:
-                sch = config.CELLS_DIR / cell / f"{cell}.cdl"
-                exp = expected_slice(cell)
-            else:
-                sch = config.CELLS_DIR / cell / f"{cell}.cdl"
-                inst = array_slices(cell, cells)
-                exp = collections.Counter()
-                for sl, n in inst.items():
-                    for sig, k in expected_slice(sl).items():
-                        exp[sig] += k * n
-            dt = 0.0
-            if not a.check_only:
-                _, dt = extract(cell, sch)
-                # the extraction's device recognition must agree with the hand-written CDL
-                if lvs_note(cell) != "kpex LVS: match":
-                    raise PexError(f"{lvs_note(cell)} against {sch}")
-            s = check_netlist(netlist_path(cell), cell, exp)
+            exp = expected_devices(sch, cell)
+            ports = cdl_port_list(sch, cell)
+            out, dt = extract(cell, sch)
+            inputs.append(out)
+            # the extraction's device recognition must agree with the hand-written CDL
+            note = lvs_note(cell)
+            if note != "kpex LVS: match":
+                raise PexError(f"{note} against {sch}")
+            s = check_netlist(out, cell, exp, ports)
+            nets = net_names(cell)
+            (out_dir(cell) / f"{cell}.nets.json").write_text(json.dumps(nets, indent=1, sort_keys=True) + "\n")
             print(f"PASS pex {cell}: {s['devices']} devices, {s['capacitors']} capacitors, "
-                  f"ports {s['ports']} ({dt:.1f} s; {lvs_note(cell)})")
-            verdict.record("pex", cell, True, f"{s['devices']} devices, {s['capacitors']} capacitors")
+                  f"ports {s['ports']} ({dt:.1f} s; {note})")
+            verdict.record("pex", cell, True, f"{s['devices']} devices, {s['capacitors']} capacitors",
+                           inputs=inputs)
         except (PexError, cdl.CdlError, netlist.NetlistError, OSError) as exc:
             fails.append(f"{cell}: {exc}")
             print(f"FAIL pex {cell}: {exc}")
-            verdict.record("pex", cell, False, str(exc))
+            verdict.record("pex", cell, False, str(exc), inputs=inputs)
     print("pex gate:", "FAIL" if fails else "PASS")
     return 1 if fails else 0
 
 
 if __name__ == "__main__":
-    sys.exit(verdict.run_gate(main, "pex", verdict.argv_cells("--cells", ["bias_ref", "cml_latch"])
-                              + verdict.argv_cells("--arrays", ["column"])))
+    sys.exit(verdict.run_gate(main, "pex", verdict.argv_cells("--cells", []) + verdict.argv_cells("--arrays", [])))

@@ -1,36 +1,32 @@
 """Swing gate (lode-slice specification, section 6; spec signoff.swing: corners typ and slow,
-minimum: the cell's stated value, cells/cml_latch/stated.yaml).
+minimum: the cell's stated value, ``stated.swing`` of cells/<cell>/cell.yaml).
 
-From the function transient's samples (``python -m lodeslice.sim.runs tran``), each sample is a
-1 where Q > QB and a 0 where Q < QB; then
+From the function transient's samples (``python -m lodeslice.sim.runs tran --cell C``), each
+sample is a 1 where Q > QB and a 0 where Q < QB (Q, QB: the cell's output pair); then
 * single-ended swing of Q: the lowest Q among the 1s minus the highest Q among the 0s; of QB the
   same with QB's high and low samples; the cell's single-ended swing is the smaller of the two;
 * differential swing (peak-to-peak): the lowest Q-QB among the 1s minus the highest among the 0s.
 Each corner's figures must reach the stated minimum (>=); the worst corner is reported.
 A corner without both a 1 and a 0 cannot show a swing and fails.
 
-    python -m lodeslice.gates.swing [--view pex|pre] [--report PATH] [--stated PATH]
+    python -m lodeslice.gates.swing --cell C
 """
 from __future__ import annotations
 
 import argparse
 import sys
-from pathlib import Path
 
-
+from lodeslice import cells as cellreg
 from lodeslice import config, verdict
-from lodeslice.sim import bench, runs
-from lodeslice.sim.report import ReportError, load, load_yaml, need, num
-
-STATED = config.CELLS_DIR / "cml_latch" / "stated.yaml"
+from lodeslice.sim import runs
+from lodeslice.sim.report import ReportError, load, need, num
 
 
-def stated(path: Path | None = None) -> dict:
-    path = Path(path) if path else STATED
-    d = load_yaml(path)
-    sw = need(d, "swing", where=str(path))
-    return {"se_min_mv": num(need(sw, "se_min_mv", where=str(path)), "se_min_mv"),
-            "diff_min_mv": num(need(sw, "diff_min_mv", where=str(path)), "diff_min_mv")}
+def stated(c: cellreg.Cell) -> dict:
+    where = str(c.folder / "cell.yaml")
+    sw = need(c.stated, "swing", where=where)
+    return {"se_min_mv": num(need(sw, "se_min_mv", where=where), "se_min_mv"),
+            "diff_min_mv": num(need(sw, "diff_min_mv", where=where), "diff_min_mv")}
 
 
 def swing_of(samples: list[dict], where: str = "") -> dict:
@@ -82,17 +78,23 @@ def judge(rep: dict, st: dict) -> tuple[list[str], list[str], dict]:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.gates.swing")
-    ap.add_argument("--view", choices=bench.VIEWS, default="pex")
-    ap.add_argument("--report", type=Path, default=None)
-    ap.add_argument("--stated", type=Path, default=None)
+    ap.add_argument("--cell", required=True)
     a = ap.parse_args(argv)
-    path = a.report or runs.report_path("tran", a.view)
+    path = runs.report_path("tran", "pex", a.cell)
+    inputs = [path]
     try:
-        fails, lines, _ = judge(load(path, "tran"), stated(a.stated))
-    except (ReportError, OSError, TypeError, ValueError) as exc:
+        c = cellreg.get(a.cell)
+        inputs.append(c.folder / "cell.yaml")
+        rep = load(path, "tran")
+        if rep.get("cell") != a.cell:
+            raise ReportError(f"{path} is a report of {rep.get('cell')!r}")
+        inputs += list((rep.get("inputs") or {}).keys())
+        fails, lines, _ = judge(rep, stated(c))
+    except (ReportError, cellreg.CellError, OSError, TypeError, ValueError) as exc:
         fails, lines = [f"{type(exc).__name__}: {exc}"], []
-    return verdict.report("swing", "cml_latch", fails, lines, str(path), view=a.view, report=str(path))
+    return verdict.report("swing", a.cell, fails, lines, str(path), inputs=inputs, view="pex",
+                          report=str(path))
 
 
 if __name__ == "__main__":
-    sys.exit(verdict.run_gate(main, "swing", ["cml_latch"]))
+    sys.exit(verdict.run_gate(main, "swing", verdict.argv_cells("--cell", [])))

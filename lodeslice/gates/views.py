@@ -1,10 +1,10 @@
 """Views gate (lode-slice specification, sections 5 and 6): each slice's committed LEF block.
 
-    python -m lodeslice.gates.views --cells bias_ref cml_latch [--gds-dir D] [--cells-dir D]
+    python -m lodeslice.gates.views --cells A B ... [--gds-dir D] [--cells-dir D]
                                     [--out D] [--only-compare]
 
 For each cell, with inputs ``<gds-dir>/<cell>.gds`` (default $(BUILD)/gds) and
-``<cells-dir>/<cell>/<cell>.lef`` and ``.cdl`` (default cells/):
+``<cells-dir>/<cell>/<cell>.lef``, ``.cdl`` and ``cell.yaml`` (default cells/):
 
 1. the committed LEF parses strictly (lodeslice/views/lefread.py: a truncated or unparsed file
    fails);
@@ -13,14 +13,17 @@ For each cell, with inputs ``<gds-dir>/<cell>.gds`` (default $(BUILD)/gds) and
 3. every PIN rectangle or polygon lies inside a metal shape (drawing datatype, merged over the
    hierarchy) of the same layer that carries a top-cell label with the pin's name on that
    metal's label layer; every OBS piece lies on metal of its layer;
-4. the LEF's pins are exactly the CDL's .SUBCKT ports, and each pin's DIRECTION and USE are the
-   pin table's (lodeslice/views/pins.py);
+4. the LEF's pins are exactly the CDL's .SUBCKT ports, so are the pins of the cell's
+   ``cell.yaml``, and each pin's DIRECTION and USE are those of its role there
+   (lodeslice/cells.py, ``Cell.lef_table``);
 5. MACRO name, CLASS BLOCK, FOREIGN, ORIGIN 0 0 and SIZE = the template's pitch x height;
 6. the committed LEF loads in OpenROAD beside the kit's tech LEF with no warning or error, and
    OpenROAD reads back the size and each pin's direction and use (lodeslice/views/orcheck.py).
 
 Every check of every cell runs and is reported (<out>/report.txt); any failure, a missing input,
-or an empty cell list exits 1. ``--only-compare`` runs 1 and 2 alone (make target ``lef``).
+or an empty cell list exits 1. Each cell's verdict is recorded (lodeslice/verdict.py) with the
+SHA-256 of its GDS, committed LEF, CDL and cell.yaml. ``--only-compare`` runs 1 and 2 alone (make
+target ``lef``) and records no verdict.
 """
 from __future__ import annotations
 
@@ -31,8 +34,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from lodeslice import config, verdict
-from lodeslice.views import cdl, kitlayers, lef, lefread, orcheck, pins
+from lodeslice import cells, config, verdict
+from lodeslice.views import cdl, kitlayers, lef, lefread, orcheck
 
 
 def _label_regions(layout: kdb.Layout, cell: kdb.Cell, metal: kitlayers.Metal):
@@ -119,7 +122,8 @@ def check_cell(cell: str, gds_dir: Path, cells_dir: Path, lef_out: Path,
     try:
         if not gds.is_file():
             raise lef.LefError(f"missing GDS: {gds}")
-        text = lef.write_lef(gds, cell, regen, cdl_path=cells_dir / cell / f"{cell}.cdl")
+        text = lef.write_lef(gds, cell, regen, cdl_path=cells_dir / cell / f"{cell}.cdl",
+                             cells_dir=cells_dir)
         if committed.is_file():
             old = committed.read_text()
             if old != text:
@@ -127,7 +131,7 @@ def check_cell(cell: str, gds_dir: Path, cells_dir: Path, lef_out: Path,
                                                  str(committed), str(regen), lineterm="", n=1))
                 fails.append("committed LEF differs from the regenerated one:\n    "
                              + "\n    ".join(diff[:40]) + ("\n    ..." if len(diff) > 40 else ""))
-    except (lef.LefError, kitlayers.KitLayerError, pins.PinTableError, config.ConfigError) as exc:
+    except (lef.LefError, kitlayers.KitLayerError, cells.CellError, config.ConfigError) as exc:
         fails.append(f"regeneration: {exc}")
     if only_compare:
         return fails
@@ -142,32 +146,37 @@ def check_cell(cell: str, gds_dir: Path, cells_dir: Path, lef_out: Path,
             fails.append(f"FOREIGN {macro.foreign}, expected {cell}")
         if macro.size != want_size:
             fails.append(f"SIZE {macro.size} nm, expected the template's {want_size} nm")
+        table = None
+        try:
+            table = cells.get(cell, cells_dir).lef_table()
+        except cells.CellError as exc:
+            fails.append(f"cell description: {exc}")
         try:
             ports = cdl.subckt_ports(cells_dir / cell / f"{cell}.cdl", cell)
             if set(macro.pins) != set(ports):
                 fails.append(f"LEF pins {sorted(macro.pins)} are not the CDL ports {sorted(ports)}")
+            if table is not None and set(table) != set(ports):
+                fails.append(f"pins of {cell}/cell.yaml {sorted(table)} are not the CDL ports {sorted(ports)}")
         except cdl.CdlError as exc:
             fails.append(f"CDL: {exc}")
-        try:
-            table = pins.pin_table(cell)
+        if table is not None:
             for name, p in sorted(macro.pins.items()):
                 if name in table and (p.direction, p.use) != table[name]:
-                    fails.append(f"PIN {name}: DIRECTION {p.direction} USE {p.use}, the pin table "
-                                 f"says {table[name][0]} {table[name][1]}")
-        except pins.PinTableError as exc:
-            fails.append(str(exc))
+                    fails.append(f"PIN {name}: DIRECTION {p.direction} USE {p.use}, its role in "
+                                 f"cell.yaml says {table[name][0]} {table[name][1]}")
         if gds.is_file():
             try:
                 fails += check_geometry(macro, gds, cell)
             except Exception as exc:  # a GDS that klayout cannot read
                 fails.append(f"geometry check: {exc}")
-        fails += check_openroad(committed, cell, want_size)
+        fails += check_openroad(committed, cell, want_size, table)
     return fails
 
 
-def check_openroad(path: Path, cell: str, size: tuple[int, int]) -> list[str]:
+def check_openroad(path: Path, cell: str, size: tuple[int, int], table: dict | None) -> list[str]:
     """The LEF loads in OpenROAD beside the kit's tech LEF with no warning or error, and
-    OpenROAD reads back the block's size and the pin table's directions and uses."""
+    OpenROAD reads back the block's size and the cell's pin directions and uses (``table``; a
+    cell without a readable description fails)."""
     try:
         r = orcheck.load([path])
     except orcheck.OpenroadError as exc:
@@ -178,11 +187,18 @@ def check_openroad(path: Path, cell: str, size: tuple[int, int]) -> list[str]:
         return fails + [f"OpenROAD load: no master {cell} read back"]
     if (m["type"], m["width"], m["height"]) != ("BLOCK", *size):
         fails.append(f"OpenROAD load: {cell} read back as {m['type']} {m['width']}x{m['height']} nm")
-    table = pins.pin_table(cell)
+    if table is None:
+        return fails + ["OpenROAD load: pins not compared: no cell description"]
     got = {n: (v["io"], v["sig"]) for n, v in m["pins"].items()}
     if got != table:
-        fails.append(f"OpenROAD load: pins read back {sorted(got.items())}, pin table {sorted(table.items())}")
+        fails.append(f"OpenROAD load: pins read back {sorted(got.items())}, cell.yaml {sorted(table.items())}")
     return fails
+
+
+def inputs_of(cell: str, gds_dir: Path, cells_dir: Path) -> list[Path]:
+    """The files the gate reads for one cell."""
+    d = cells_dir / cell
+    return [gds_dir / f"{cell}.gds", d / f"{cell}.lef", d / f"{cell}.cdl", d / "cell.yaml"]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -195,15 +211,16 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--only-compare", action="store_true")
     a = ap.parse_args(argv)
     lef_out = a.lef_out or a.out.parent / "lef"
-    cells = [c for c in a.cells if c.strip()]
+    names = [c for c in a.cells if c.strip()]
     lines = []
-    ok = bool(cells)
-    if not cells:
+    ok = bool(names)
+    if not names:
         lines.append("FAIL: no cells given")
-    for c in cells:
+    for c in names:
         fails = check_cell(c, a.gds_dir, a.cells_dir, lef_out, a.only_compare)
         if not a.only_compare:
-            verdict.record("views", c, not fails, "; ".join(fails) or "LEF, pins and ports agree")
+            verdict.record("views", c, not fails, "; ".join(fails) or "LEF, pins and ports agree",
+                           inputs=inputs_of(c, a.gds_dir, a.cells_dir))
         if fails:
             ok = False
             lines += [f"FAIL {c}: {f}" for f in fails]
@@ -211,7 +228,7 @@ def main(argv: list[str] | None = None) -> int:
             what = "regenerated LEF equals committed" if a.only_compare else \
                 "LEF equals regenerated; pins on labelled metal; pins = CDL ports; size = template; loads in OpenROAD"
             lines.append(f"PASS {c}: {what}")
-    lines.append(f"views gate: {'PASS' if ok else 'FAIL'} ({len(cells)} cells)")
+    lines.append(f"views gate: {'PASS' if ok else 'FAIL'} ({len(names)} cells)")
     a.out.mkdir(parents=True, exist_ok=True)
     (a.out / ("lef_compare.txt" if a.only_compare else "report.txt")).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from lodeslice.config import ConfigError
+from lodeslice.layout import GENERATORS
 from lodeslice.layout.frame import frame
 
 
@@ -18,7 +19,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cell", action="append", default=None, help="cell name (repeatable); default all")
     ap.add_argument("--template", default=None, help="slice template (default template/slice.yaml)")
     a = ap.parse_args(argv)
-    known = ("bias_ref", "cml_latch", "column")
+    known = GENERATORS
     names = a.cell or list(known)
     bad = [n for n in names if n not in known]
     if bad:

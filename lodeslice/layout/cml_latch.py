@@ -24,8 +24,10 @@ RE_W_UM = 2.0          # RE: rppd width
 RE_L_UM = 0.5          # RE: rppd length
 TAIL_NX = 4            # QT: emitters of the tail npn13G2 (all others Nx = 1)
 
-# --- internal net names, labelled on the label layers --------------------------------------
-NET_NA, NET_NB, NET_NT, NET_NE = "NA", "NB", "NT", "NTE"
+# Only the cell's ports (the .SUBCKT ports of cells/cml_latch/cml_latch.cdl) carry a label on a
+# label layer: the extractor makes every labelled top-level net a pin, and a slice's layout pins
+# must equal its CDL ports. The inner nets (NA, NB, NT, NTE of the CDL) stay unlabelled; LVS
+# pairs them by topology.
 
 # --- placement (um; tracks of the template) ----------------------------------------------------
 RING_UM = 0.5          # width of an npn13G2's substrate-tie ring; neighbours share one
@@ -170,8 +172,6 @@ def cml_latch(template: str | None = None) -> gf.Component:
         cv.box("Metal2", x - WIRE // 2, ye, x + WIRE // 2, y1)
     cv.hwire("Metal2", x2, x3, y_nb)
     cv.hwire("Metal2", x1, x4, y_na)
-    cv.label(NET_NB, "Metal2", xc, y_nb)
-    cv.label(NET_NA, "Metal2", xc, y_na)
 
     # ---- row 2: clock pair (QC1 -> NA, QC2 -> NB) ----
     for x, ye in ((x2, y_na), (x3, y_nb)):
@@ -185,7 +185,6 @@ def cml_latch(template: str | None = None) -> gf.Component:
     for x in (x2, x3):                                        # emitters down to NT
         cv.box("Metal2", x - WIRE // 2, y_nt, x + WIRE // 2, y2)
     cv.hwire("Metal2", x2, x3, y_nt)
-    cv.label(NET_NT, "Metal2", xc, y_nt)
 
     # ---- loads: VCC track on top, Metal3 risers from the bottom pads to QB / Q ----
     y_p2 = rl_bot + rl.term("P2").center().y
@@ -209,7 +208,6 @@ def cml_latch(template: str | None = None) -> gf.Component:
     # emitter -> RE top (NE); RE bottom -> the GND rail
     cv.via("Via1", xre, y_ne)
     cv.hwire("Metal2", xre, xqt + etail.left + PAD // 2, y_ne)
-    cv.label(NET_NE, "Metal2", xqt + etail.center().x, y3)
     y_re2 = re_top - nm(RE_L_UM) + re_.term("P2").center().y
     via12(cv, xre, y_re2)
     cv.hwire("Metal2", f.gnd_x, xre, y_re2)

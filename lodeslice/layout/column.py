@@ -1,17 +1,17 @@
-"""column: the DRC array of lode-slice specification, section 6 — bias_ref at the bottom, one
-cml_latch above it and a second cml_latch mirrored in y above that, abutted so that the rails
-run continuously through the three slices."""
+"""column: the array of lode-slice specification, section 6 — bias_ref at the bottom, one
+cml_latch above it, a second cml_latch mirrored in y above that and cml_buf on top, abutted so
+that the rails run continuously through the four slices."""
 from __future__ import annotations
+
+import importlib
 
 import gdsfactory as gf
 import klayout.db as kdb
 
-from lodeslice.layout.bias_ref import bias_ref
-from lodeslice.layout.cml_latch import cml_latch
 from lodeslice.layout.common import L, frame
 
 # bottom to top; True = mirrored in y
-STACK = (("bias_ref", False), ("cml_latch", False), ("cml_latch", True))
+STACK = (("bias_ref", False), ("cml_latch", False), ("cml_latch", True), ("cml_buf", False))
 
 
 @gf.cell
@@ -24,10 +24,9 @@ def column(template: str | None = None) -> gf.Component:
     Ports: VCC, GND (Metal3) and VB (Metal4), the rails at the column's bottom edge.
     """
     f = frame(template)
-    makers = {"bias_ref": bias_ref, "cml_latch": cml_latch}
     c = gf.Component()
     for i, (name, mirrored) in enumerate(STACK):
-        s = makers[name](template=template)
+        s = getattr(importlib.import_module(f"lodeslice.layout.{name}"), name)(template=template)
         if mirrored:
             t = kdb.Trans(kdb.Trans.M0, 0, (i + 1) * f.height)
         else:

@@ -1,31 +1,38 @@
-"""The benches of lode-slice's gates: one cml_latch biased by one bias_ref.
+"""The benches of lode-slice's gates: one logic cell biased by its bias cell, built from the cells'
+descriptions (cells/<cell>/cell.yaml, lodeslice/cells.py); no cell is named here.
 
 Views: ``pre`` runs the hand-written CDL (converted by ``lodeslice.sim.cdl``); ``pex`` runs the
 klayout-pex netlists under ``$(BUILD)/pex/<cell>/`` (``lodeslice.gates.pex``). Cells are
 connected by port NAME, read from the netlist's own ``.SUBCKT`` line.
 
-Bench (bench-side, not part of the slices): separate supplies for the latch (VCCL), bias_ref
-(VCCB) and the bench's drivers (VCCD), all at the corner's CML supply; the latch's and
-bias_ref's grounds return through 0 V sources (VGL, VGB) so that their currents are read; ideal
-level-1 differential sources drive D/DB; an ideal level-1 differential clock drives CK/CKB
-through emitter followers (npn13G2 with an ideal current sink) that shift it to level 2.
+Bench (bench-side, not part of the slices): the logic cell (``L``) and its bias cell (``B``, which
+drives the logic cell's bias_in pin) on separate supplies VCCL and VCCB, the drivers on VCCD, all
+at the corner's CML supply; their grounds return through 0 V sources (VGL, VGB) so that their
+currents are read. Each differential input pair is driven by ideal sources between VCC (1) and
+VCC - input_swing (0): a level-1 pair directly, a level-2 pair through the bench's emitter
+followers (npn13G2 and an ideal sink), which shift it down one Vbe. Each output pair is loaded by
+``load_ff`` to the logic cell's ground. The tail current is the emitter current of the cell's
+stated tail device, read through a 0 V source (``VTP``) that the bench puts in series with that
+emitter inside the logic cell's netlist (the device found by its terminal nets, never by order).
 Settings: ``lodeslice/sim/bench.yaml``.
 """
 from __future__ import annotations
 
 import random
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
+from lodeslice import cells as cellreg
 from lodeslice import config
 from lodeslice.sim import cdl, netlist, parse, runner
 from lodeslice.sim.deck import Deck
 
 BENCH_FILE = Path(__file__).resolve().parent / "bench.yaml"
 VIEWS = ("pre", "pex")
-LATCH, BIAS = "cml_latch", "bias_ref"
+TAIL_PROBE = "VTP"
 
 
 class BenchError(RuntimeError):
@@ -68,18 +75,25 @@ def pex_netlist_path(cell: str, build: Path | None = None) -> Path:
     return build / "pex" / cell / f"{cell}.pex.spice"
 
 
+def netlist_file(cell: str, view: str, build: Path | None = None) -> Path:
+    """The file a view of a cell is read from (the verdicts bind to its hash)."""
+    if view == "pre":
+        return cellreg.get(cell).cdl
+    if view == "pex":
+        return pex_netlist_path(cell, build)
+    raise BenchError(f"unknown view '{view}', expected one of {VIEWS}")
+
+
 def cell_spice(cell: str, view: str, build: Path | None = None) -> str:
     """SPICE text of a cell in a view, with its ground net isolated from ngspice's node 0."""
+    p = netlist_file(cell, view, build)
     if view == "pre":
-        text = cdl.convert(config.CELLS_DIR / cell / f"{cell}.cdl")
-    elif view == "pex":
-        p = pex_netlist_path(cell, build)
+        text = cdl.convert(p)
+    else:
         if not p.is_file():
             raise BenchError(f"missing extracted netlist {p} (run `make pex`)")
-        text = p.read_text()
+        text = netlist.plain_names(p.read_text())
         netlist.subckt_body(text, cell)          # raises if the .SUBCKT is absent or cut short
-    else:
-        raise BenchError(f"unknown view '{view}', expected one of {VIEWS}")
     return netlist.isolate_ground(text)
 
 
@@ -113,6 +127,43 @@ def node_of(net: str, ports: list[str], conn: dict, inst: str) -> str:
     return f"x{inst.lower()}.{net.lower()}"
 
 
+def insert_tail_probe(spice: str, cell: str, device: str) -> str:
+    """The netlist with a 0 V source ``VTP`` in series with the emitter of ``device`` (its CDL
+    name; found in the netlist by its terminal nets): i(v.x<inst>.vtp) is its emitter current."""
+    c = cellreg.get(cell)
+    ref = netlist.devices(netlist.isolate_ground(cdl.convert(c.cdl)), cell)
+    ext = netlist.devices(spice, cell)
+    m = netlist.match_devices(ref, ext, "npn13G2", netlist.subckt_ports(spice, cell))
+    if device not in m:
+        raise BenchError(f"{cell}: tail device {device} is not an npn13G2 of its CDL")
+    dev = m[device]
+    e = dev.nets["e"]
+    probe_net = f"{e}_tp"
+    out, inside, done = [], False, False
+    for raw in spice.splitlines():
+        tok = raw.split()
+        if tok and tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == cell.lower()
+        elif tok and tok[0].lower() == ".ends":
+            if inside and not done:
+                raise BenchError(f"{cell}: tail device {dev.name} not found on one line")
+            inside = False
+        elif inside and tok and tok[0] == dev.name and not done:
+            pos = [i for i, t in enumerate(tok) if "=" not in t]
+            # X name c b e bn model ...: the emitter is the third node
+            if len(pos) < 6 or tok[pos[3]] != e:
+                raise BenchError(f"{cell}: cannot read the emitter of {dev.name}: {raw}")
+            tok[pos[3]] = probe_net
+            out.append(" ".join(tok))
+            out.append(f"{TAIL_PROBE} {probe_net} {e} 0")
+            done = True
+            continue
+        out.append(raw)
+    if not done:
+        raise BenchError(f"{cell}: tail device {dev.name} not found")
+    return "\n".join(out) + "\n"
+
+
 # ---------------------------------------------------------------------------------------------
 def sequence(seed: int, bits: int) -> list[int]:
     """The function test's sequence: random.Random(seed).getrandbits(bits), MSB first."""
@@ -123,10 +174,10 @@ def sequence(seed: int, bits: int) -> list[int]:
 @dataclass
 class Timing:
     """Times (s) of the function stimulus. Clock period T, high for the first half of each period
-    from t=0. Lead-in of one period with D=0. Bit k is applied at T + T/4 + k*T/2, a quarter
-    period before clock edge k (at T + (k+1)*T/2, falling for even k, rising for odd k); Q - QB is
-    sampled ``sample_before_edge`` before that edge: even k samples a transparent latch (Q = bit k),
-    odd k a holding one (Q = the bit captured at the previous falling edge)."""
+    from t=0 (a clocked cell's clock; a cell without clock sees the same grid). Lead-in of one
+    period with the data input at 0. Bit k is applied at T + T/4 + k*T/2, a quarter period before
+    clock edge k (at T + (k+1)*T/2, falling for even k, rising for odd k); the outputs are sampled
+    ``sample_before_edge`` before that edge."""
     period: float
     edge: float
     sample_before: float
@@ -152,6 +203,11 @@ class Timing:
     def clock_high(self, t: float) -> bool:
         return (t % self.period) < self.half
 
+    def clock_events(self) -> list[tuple[float, int]]:
+        """(time, level) of every clock edge after t=0 up to the stop time."""
+        n = int(round(self.stop / self.half)) + 1
+        return [(i * self.half, 1 if i % 2 == 0 else 0) for i in range(1, n) if i * self.half < self.stop]
+
 
 def timing(s: dict | None = None) -> Timing:
     s = s or settings()
@@ -164,112 +220,166 @@ def _pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def stimulus(bits: list[int], tm: Timing, vhi: float, vlo: float) -> dict[str, str]:
-    """PWL sources of D, DB, CKI, CKBI (the ideal level-1 clock before the followers).
-    Each transition is a ramp of ``tm.edge`` centred on its nominal time."""
-    e = tm.edge
-    def wave(levels: list[tuple[float, int]], first: int) -> list[tuple[float, float]]:
-        pts = [(0.0, vhi if first else vlo)]
-        cur = first
-        for t, b in levels:
-            if b == cur:
-                continue
-            pts.append((t - e / 2, vhi if cur else vlo))
-            pts.append((t + e / 2, vhi if b else vlo))
-            cur = b
-        return pts
-    d_ev = [(tm.bit_time(k), b) for k, b in enumerate(bits)]
-    n_edges = int(round(tm.stop / tm.half)) + 1
-    ck_ev = [(i * tm.half, 1 if i % 2 == 0 else 0) for i in range(1, n_edges)]
-    ck_ev = [(t, b) for t, b in ck_ev if t < tm.stop]
-    return {
-        "D": _pwl(wave(d_ev, 0)),
-        "DB": _pwl(wave([(t, 1 - b) for t, b in d_ev], 1)),
-        "CKI": _pwl(wave(ck_ev, 1)),
-        "CKBI": _pwl(wave([(t, 1 - b) for t, b in ck_ev], 0)),
-    }
+def ramp_wave(events: list[tuple[float, int]], first: int, vhi: float, vlo: float, edge: float) -> str:
+    """PWL of a logic level that starts at ``first`` and changes at each event, each transition a
+    ramp of ``edge`` centred on its nominal time."""
+    pts = [(0.0, vhi if first else vlo)]
+    cur = first
+    for t, b in events:
+        if b == cur:
+            continue
+        pts.append((t - edge / 2, vhi if cur else vlo))
+        pts.append((t + edge / 2, vhi if b else vlo))
+        cur = b
+    return _pwl(pts)
 
 
 # ---------------------------------------------------------------------------------------------
 @dataclass
 class Bench:
+    """A logic cell (``logic``) biased by its bias cell (``bias``) in one view at one corner."""
     view: str
     corner: str
-    latch_spice: str
-    bias_spice: str
-    latch_conn: dict
+    logic: cellreg.Cell
+    bias: cellreg.Cell | None
+    logic_spice: str
+    bias_spice: str | None
+    logic_conn: dict
     bias_conn: dict
+    logic_plain: str = ""      # the logic cell's netlist without the tail probe (for device lookup)
 
     @property
     def vcc(self) -> float:
         return config.cml_supply(self.corner)
 
+    @property
+    def netlists(self) -> list[str]:
+        return [s for s in (self.bias_spice, self.logic_spice) if s]
 
-def make_bench(view: str, corner: str, build: Path | None = None) -> Bench:
+    @property
+    def tail_current(self) -> str:
+        return f"i(v.xl.{TAIL_PROBE.lower()})"
+
+
+def net(pin: str) -> str:
+    """The bench net of a logic cell's signal pin (ngspice reads 'gnd' as node 0: never a pin net)."""
+    n = pin.lower()
+    if n in ("gnd", "0"):
+        raise BenchError(f"pin {pin} cannot be a bench signal net")
+    return n
+
+
+def make_bench(logic: str, view: str, corner: str, build: Path | None = None) -> Bench:
+    """The bench of logic cell ``logic`` with the bias cell its description names."""
     config.corner(corner)
-    latch = cell_spice(LATCH, view, build)
-    bias = cell_spice(BIAS, view, build)
-    lconn = {"D": "d", "DB": "db", "CK": "ck", "CKB": "ckb", "Q": "q", "QB": "qb", "VB": "vb",
-             "VCC": "vccl", "GND": "gndl"}
-    bconn = {"VCC": "vccb", "VB": "vb", "GND": "gndb"}
-    lconn.update(internal_ports(LATCH, latch, "l"))
-    bconn.update(internal_ports(BIAS, bias, "b"))
-    return Bench(view, corner, latch, bias, lconn, bconn)
+    lc = cellreg.get(logic)
+    if not lc.logic:
+        raise BenchError(f"{logic} is a {lc.kind} cell: a bench's logic cell has logic")
+    plain = cell_spice(logic, view, build)
+    tail = lc.stated.get("tail_device")
+    if not tail:
+        raise BenchError(f"{lc.folder / 'cell.yaml'}: no stated tail_device")
+    lspice = insert_tail_probe(plain, logic, tail)
+    lconn = {}
+    for pin, d in lc.pins.items():
+        role = d["role"]
+        lconn[pin] = {"supply": "vccl", "ground": "gndl", "bias_in": "vb"}.get(role, None) or net(pin)
+    bc = bspice = None
+    bconn: dict = {}
+    if any(d["role"] == "bias_in" for d in lc.pins.values()):
+        bc = cellreg.get(lc.bias)
+        bspice = cell_spice(bc.name, view, build)
+        for pin, d in bc.pins.items():
+            role = d["role"]
+            if role not in ("supply", "ground", "bias_out"):
+                raise BenchError(f"{bc.name}: pin {pin} of role {role}: a bias cell has supply, ground "
+                                 f"and bias_out pins only")
+            bconn[pin] = {"supply": "vccb", "ground": "gndb", "bias_out": "vb"}[role]
+    lconn.update(internal_ports(lc, lspice, "l"))
+    if bc is not None:
+        bconn.update(internal_ports(bc, bspice, "b"))
+    return Bench(view, corner, lc, bc, lspice, bspice, lconn, bconn, plain)
 
 
-def internal_ports(cell: str, spice: str, prefix: str) -> dict:
-    """klayout-pex makes a labelled internal net (NA, NB, NT, ...) a port of the extracted
-    .SUBCKT. Each such port must be an internal net of the CDL; the bench gives it a node of its
-    own (``<prefix>_<net>``), so it stays internal. A port that is neither a CDL port nor a CDL
-    net is an error."""
-    ref = cdl.convert(config.CELLS_DIR / cell / f"{cell}.cdl")
-    ref_ports = {p.lower() for p in netlist.subckt_ports(ref, cell)}
-    ref_nets = {n.lower() for d in netlist.devices(ref, cell) for n in d.nets.values()}
+def internal_ports(c: cellreg.Cell, spice: str, prefix: str) -> dict:
+    """A port of the netlist that is not a CDL port must be an internal net of the CDL (an
+    extractor may make a labelled net a port); the bench gives it a node of its own, so it stays
+    internal. A port that is neither a CDL port nor a CDL net is an error."""
+    ref = cdl.convert(c.cdl)
+    ref_ports = {p.lower() for p in netlist.subckt_ports(ref, c.name)}
+    ref_nets = {n.lower() for d in netlist.devices(ref, c.name) for n in d.nets.values()}
     out = {}
-    for p in netlist.subckt_ports(spice, cell):
+    for p in netlist.subckt_ports(spice, c.name):
         pl = p.lower()
         if pl in ref_ports or pl == netlist.GROUND_ALIAS.lower():
             continue
         if pl not in ref_nets:
-            raise BenchError(f"{cell}: port {p} of the netlist is neither a port nor a net of its CDL")
+            raise BenchError(f"{c.name}: port {p} of the netlist is neither a port nor a net of its CDL")
         out[p] = f"{prefix}_{pl}"
     return out
 
 
+def input_pairs(c: cellreg.Cell) -> list[tuple[str, cellreg.Pair]]:
+    """(role, pair) of each differential input of the cell: data first, then clock."""
+    return [(r, p) for r in ("data", "clock") if (p := c.pair(r)) is not None]
+
+
 def bench_lines(b: Bench, sources: dict[str, str]) -> list[str]:
+    """Supplies, the two cells, loads and the input drivers. ``sources`` maps each input pin to
+    its source value (a PWL or a DC value), keyed by pin name."""
     s = settings()
     dr = s["drivers"]
     f = dr["follower"]
     fol = f"npn13G2 le={f['le']} we={f['we']} Nx={f['Nx']}"
     v = b.vcc
     load = s["load_ff"]
-    return [
-        f"VCCL vccl 0 {v}", f"VCCB vccb 0 {v}", f"VCCD vccd 0 {v}",
-        "VGL gndl 0 0", "VGB gndb 0 0",
-        instance("B", BIAS, b.bias_spice, b.bias_conn),
-        instance("L", LATCH, b.latch_spice, b.latch_conn),
-        f"CLQ q gndl {load}f", f"CLQB qb gndl {load}f",
-        f"XF1 vccd cki ck 0 {fol}", f"IF1 ck 0 dc {dr['follower_sink_ua']}u",
-        f"XF2 vccd ckbi ckb 0 {fol}", f"IF2 ckb 0 dc {dr['follower_sink_ua']}u",
-        f"VD d 0 {sources['D']}", f"VDB db 0 {sources['DB']}",
-        f"VCKI cki 0 {sources['CKI']}", f"VCKBI ckbi 0 {sources['CKBI']}",
-    ]
+    lines = [f"VCCL vccl 0 {v}", f"VCCB vccb 0 {v}", f"VCCD vccd 0 {v}", "VGL gndl 0 0", "VGB gndb 0 0"]
+    if b.bias is not None:
+        lines.append(instance("B", b.bias.name, b.bias_spice, b.bias_conn))
+    lines.append(instance("L", b.logic.name, b.logic_spice, b.logic_conn))
+    outp = b.logic.pair("out")
+    if outp is None:
+        raise BenchError(f"{b.logic.name}: no output pair")
+    lines += [f"CLQ {net(outp.true)} gndl {load}f", f"CLQB {net(outp.comp)} gndl {load}f"]
+    for _, p in input_pairs(b.logic):
+        for pin in (p.true, p.comp):
+            if pin not in sources:
+                raise BenchError(f"no source for input pin {pin}")
+            n = net(pin)
+            if p.level == 1:
+                lines.append(f"V{pin} {n} 0 {sources[pin]}")
+            elif p.level == 2:
+                lines += [f"V{pin}I {n}_i 0 {sources[pin]}", f"XF{pin} vccd {n}_i {n} 0 {fol}",
+                          f"IF{pin} {n} 0 dc {dr['follower_sink_ua']}u"]
+            else:
+                raise BenchError(f"{b.logic.name}: input pin {pin} at level {p.level}")
+    return lines
 
 
-def op_sources(b: Bench, d: int = 1, ck: int = 1) -> dict[str, str]:
-    """DC sources of the stated operating point (template headroom.operating_point: D=1, CK=1)."""
+def dc_sources(b: Bench, state: dict[str, int]) -> dict[str, str]:
+    """DC sources of a static input state {true pin of a pair: 0 or 1} (every input pair given)."""
     sw = settings()["drivers"]["input_swing_v"]
     hi, lo = b.vcc, b.vcc - sw
-    return {"D": f"dc {hi if d else lo}", "DB": f"dc {lo if d else hi}",
-            "CKI": f"dc {hi if ck else lo}", "CKBI": f"dc {lo if ck else hi}"}
+    out = {}
+    for _, p in input_pairs(b.logic):
+        if p.true not in state:
+            raise BenchError(f"{b.logic.name}: the static state {state} does not set {p.true}")
+        x = int(state[p.true])
+        out[p.true] = f"dc {hi if x else lo}"
+        out[p.comp] = f"dc {lo if x else hi}"
+    extra = sorted(set(state) - {p.true for _, p in input_pairs(b.logic)})
+    if extra:
+        raise BenchError(f"{b.logic.name}: the static state sets {extra}, which are no input pair")
+    return out
 
 
-def run_op(b: Bench, folder: Path, nodes: list[str], currents: list[str]) -> dict[str, float]:
-    """Operating point: node voltages v(<node>) and source currents i(<source>)."""
-    names = [f"v({n})" for n in nodes] + [f"i({c})" for c in currents]
+def run_op(b: Bench, state: dict[str, int], folder: Path, nodes: list[str],
+           currents: list[str]) -> dict[str, float]:
+    """Operating point: node voltages v(<node>) and currents i(<source>)."""
+    names = [f"v({n})" for n in nodes] + [f"i({c})" if not c.startswith("i(") else c for c in currents]
     ctl = ["op", f"echo {parse.BEGIN}"] + [f"print {n}" for n in names] + [f"echo {parse.END}"]
-    d = Deck(f"lode-slice op, {b.view}, {b.corner}", b.corner, [b.bias_spice, b.latch_spice],
-             bench_lines(b, op_sources(b)), ctl)
+    d = Deck(f"lode-slice op, {b.logic.name}, {b.view}, {b.corner}", b.corner, b.netlists,
+             bench_lines(b, dc_sources(b, state)), ctl)
     deck = d.write(folder)
     res = runner.run(deck)
     vals = parse.op_block(res.stdout, names)
@@ -277,26 +387,35 @@ def run_op(b: Bench, folder: Path, nodes: list[str], currents: list[str]) -> dic
     return vals
 
 
-TRAN_VECTORS = ["v(d)", "v(db)", "v(ck)", "v(ckb)", "v(q)", "v(qb)", "i(vccl)", "i(vgl)"]
+def tran_vectors(b: Bench) -> list[str]:
+    vs = []
+    for _, p in input_pairs(b.logic):
+        vs += [f"v({net(p.true)})", f"v({net(p.comp)})"]
+    o = b.logic.pair("out")
+    return vs + [f"v({net(o.true)})", f"v({net(o.comp)})", "i(vccl)", "i(vgl)"]
 
 
-def run_function(b: Bench, folder: Path) -> dict:
-    """The function transient: returns the table (by vector name), the bits and the timing."""
-    folder = Path(folder)
-    s = settings()
-    f = s["function"]
-    bits = sequence(f["seed"], f["bits"])
-    tm = timing(s)
-    sw = s["drivers"]["input_swing_v"]
-    src = stimulus(bits, tm, b.vcc, b.vcc - sw)
-    step = f["max_step_ps"] * 1e-12
+def run_tran(b: Bench, folder: Path, sources: dict[str, str], stop: float, step: float) -> dict:
+    """A transient of the bench with the given sources; returns the table and the run's time."""
+    vecs = tran_vectors(b)
     ctl = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-           f"tran {step:.4e} {tm.stop:.6e} 0 {step:.4e}",
-           "wrdata tran.txt " + " ".join(TRAN_VECTORS)]
-    d = Deck(f"lode-slice function, {b.view}, {b.corner}", b.corner, [b.bias_spice, b.latch_spice],
-             bench_lines(b, src), ctl)
+           f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata tran.txt " + " ".join(vecs)]
+    d = Deck(f"lode-slice transient, {b.logic.name}, {b.view}, {b.corner}", b.corner, b.netlists,
+             bench_lines(b, sources), ctl)
     deck = d.write(folder)
     res = runner.run(deck, outputs=["tran.txt"])
-    table = parse.wrdata(folder / "tran.txt", TRAN_VECTORS, t_end=tm.stop)
-    return {"table": table, "bits": bits, "timing": tm, "seconds": res.seconds,
-            "vcc": b.vcc, "deck": str(deck)}
+    table = parse.wrdata(Path(folder) / "tran.txt", vecs, t_end=stop)
+    return {"table": table, "seconds": res.seconds, "deck": str(deck)}
+
+
+def sine_sources(b: Bench, pin_true: str, pin_comp: str, freq: float, others: dict[str, str]) -> dict[str, str]:
+    """A differential sine between the input levels on one pair (the others held by ``others``)."""
+    sw = settings()["drivers"]["input_swing_v"]
+    mid, amp = b.vcc - sw / 2, sw / 2
+    out = dict(others)
+    out[pin_true] = f"sin({mid:.6g} {amp:.6g} {freq:.6g} 0 0 0)"
+    out[pin_comp] = f"sin({mid:.6g} {amp:.6g} {freq:.6g} 0 0 180)"
+    return out
+
+
+_SAFE = re.compile(r"^[a-z_][a-z0-9_]*$")

@@ -9,6 +9,7 @@
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -113,23 +114,114 @@ def cdl_devices(path: Path, cell: str) -> list[Device]:
     return devices(convert(Path(path)), cell)
 
 
-def match_devices(reference: list[Device], extracted: list[Device], model: str) -> dict:
-    """Map each reference device of ``model`` to the one extracted device with the same c/b/e
-    (or 1/2) nets. Raises if a reference device has no match, or more than one."""
-    def key(d: Device):
-        m = d.model.lower()
-        if m.startswith("npn"):
-            return tuple(d.nets[t].lower() for t in ("c", "b", "e"))
-        if m in ("rppd", "rsil", "rhigh"):
-            return frozenset(d.nets[t].lower() for t in ("1", "2"))
-        return tuple(d.nets[t].lower() for t in TERMINALS[m] if t != "b")
-    ref = [d for d in reference if d.model.lower() == model.lower()]
-    ext = [d for d in extracted if d.model.lower() == model.lower()]
-    out = {}
-    for r in ref:
-        hits = [e for e in ext if key(e) == key(r)]
-        if len(hits) != 1:
-            raise NetlistError(f"{r.name.lstrip('Xx')} ({model}, nets {r.nets}): {len(hits)} extracted "
-                               f"devices with the same terminal nets, expected exactly 1")
-        out[r.name[1:] if r.name[0] in "xX" else r.name] = hits[0]
-    return out
+def _key_terms(model: str) -> tuple[str, ...]:
+    m = model.lower()
+    if m.startswith("npn"):
+        return ("c", "b", "e")
+    if m in ("rppd", "rsil", "rhigh"):
+        return ("1", "2")
+    return tuple(t for t in TERMINALS[m] if t != "b")
+
+
+def _size(d: Device) -> tuple:
+    from lodeslice.sim.report import ReportError, spice_number
+    out = []
+    for k, v in sorted(d.params.items()):
+        if k in ("nx", "w", "l", "le", "we"):
+            try:
+                out.append((k, round(spice_number(v) * (1 if k == "nx" else 1e9), 3)))
+            except ReportError as exc:
+                raise NetlistError(f"{d.name}: parameter {k}={v}: {exc}") from exc
+    return tuple(out)
+
+
+def map_nets(reference: list[Device], extracted: list[Device], ports: list[str]) -> tuple[dict, dict]:
+    """Pair the devices and nets of a reference netlist (the hand-written CDL) with an extracted
+    one by topology, never by order or by the names of inner nets (an extractor names an
+    unlabelled net after a number). Ports are known by name. Repeatedly, a reference device whose
+    known nets leave exactly one candidate among the unpaired extracted devices of the same model
+    and size is paired, and its other nets are paired with the candidate's. Resistor terminals
+    are taken as a set. Returns ({reference device: extracted device}, {reference net: extracted
+    net}); a device left unpaired, two candidates that stay equal, or a net paired two ways
+    raises NetlistError."""
+    nets = {p.lower(): p.lower() for p in ports}
+    ref = [d for d in reference if d.model.lower() in TERMINALS]
+    ext = [d for d in extracted if d.model.lower() in TERMINALS]
+    if len(ref) != len(ext):
+        raise NetlistError(f"{len(ref)} devices in the reference, {len(ext)} extracted")
+    pairs: dict[str, Device] = {}
+    free = list(ext)
+
+    def fits(r: Device, e: Device) -> bool:
+        if r.model.lower() != e.model.lower() or _size(r) != _size(e):
+            return False
+        terms = _key_terms(r.model)
+        rn = [r.nets[t].lower() for t in terms]
+        en = [e.nets[t].lower() for t in terms]
+        if r.model.lower() in ("rppd", "rsil", "rhigh"):
+            known = [nets[n] for n in rn if n in nets]
+            return all(k in en for k in known) and (len(known) < 2 or sorted(known) == sorted(en))
+        return all(nets[a] == b for a, b in zip(rn, en) if a in nets) and \
+            all(b not in nets.values() or a in nets for a, b in zip(rn, en))
+
+    progress = True
+    while progress and len(pairs) < len(ref):
+        progress = False
+        for r in ref:
+            if r.name in pairs:
+                continue
+            cands = [e for e in free if fits(r, e)]
+            if len(cands) == 0:
+                raise NetlistError(f"{r.name.lstrip('Xx')} ({r.model}, nets {r.nets}): no extracted device "
+                                   f"of the same model, size and known nets")
+            if len(cands) > 1:
+                continue
+            e = cands[0]
+            terms = _key_terms(r.model)
+            rn = [r.nets[t].lower() for t in terms]
+            en = [e.nets[t].lower() for t in terms]
+            if r.model.lower() in ("rppd", "rsil", "rhigh"):
+                unknown_r = [n for n in rn if n not in nets]
+                unknown_e = [n for n in en if n not in nets.values()]
+                if len(unknown_r) == 2:
+                    continue                      # a resistor between two unknown nets: wait
+                zipped = list(zip(unknown_r, unknown_e))
+            else:
+                zipped = list(zip(rn, en))
+            for a, b in zipped:
+                if a in nets and nets[a] != b:
+                    raise NetlistError(f"net {a} paired with both {nets[a]} and {b}")
+                if a not in nets:
+                    if b in nets.values():
+                        raise NetlistError(f"extracted net {b} paired with two reference nets")
+                    nets[a] = b
+            pairs[r.name] = e
+            free.remove(e)
+            progress = True
+    left = [r.name for r in ref if r.name not in pairs]
+    if left:
+        raise NetlistError(f"devices {left} cannot be paired by topology: equal candidates remain")
+    return pairs, nets
+
+
+def match_devices(reference: list[Device], extracted: list[Device], model: str,
+                  ports: list[str] | None = None) -> dict:
+    """Map each reference device of ``model`` (its name without the leading X) to its extracted
+    device, by topology (``map_nets``) from the cell's ports."""
+    if ports is None:
+        ports = sorted({n for d in reference for n in d.nets.values()}
+                       & {n for d in extracted for n in d.nets.values()})
+    pairs, _ = map_nets(reference, extracted, ports)
+    return {(k[1:] if k[0] in "xX" else k): v for k, v in pairs.items()
+            if v.model.lower() == model.lower()}
+
+
+_NUMBERED = re.compile(r"\\\$(\d+)")
+
+
+def plain_names(text: str) -> str:
+    """An extractor's numbered net names (``\\$21``) as names ngspice and the benches can address
+    (``ls_n21``); a netlist that already uses such a name is refused."""
+    if re.search(r"\bls_n\d+\b", text):
+        raise NetlistError("the netlist already has a net named ls_n<number>")
+    return _NUMBERED.sub(lambda m: f"ls_n{m.group(1)}", text)

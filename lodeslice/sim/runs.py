@@ -1,26 +1,33 @@
-"""The simulation runs behind the gates; each writes one JSON report that the gates judge.
+"""The simulation runs behind the gates; each writes one JSON report per cell that the gates judge.
 
-* ``tran``: the function transient of cml_latch (biased by bias_ref) at each corner of
-  signoff.function; Q, QB, D, DB sampled at the stated times, D->Q and CK->Q events, the latch's
-  supply and ground currents. Report: ``$(BUILD)/sim/<view>/tran.json``.
-* ``op``: the stated operating point (template headroom.operating_point: D=1, CK=1) at typ, slow
-  and fast; the terminal voltages of every npn13G2 of cml_latch and bias_ref (mapped to the CDL's
-  devices by their terminal nets, never by order) and the latch's tail current.
-  Report: ``$(BUILD)/sim/<view>/op.json``.
+* ``tran --cell C``: the function transient of logic cell C (biased by its bias cell) at each
+  corner of signoff.function: the outputs sampled at the stated times, every output change the
+  sequence must cause measured as a delay from its cause's crossing (lodeslice/sim/kinds.py) or
+  listed as missing, the cell's supply and ground currents; for a cell whose description has a
+  ``tests.sine`` section, also a sine transient (input and output 20-80 % transition times).
+  Report: ``$(BUILD)/sim/<view>/<C>/tran.json``.
+* ``op --cell C``: the stated static state (slice template, headroom.<C>.state) at every corner of
+  the specification: the terminal voltages of every npn13G2 of the bench's cells (mapped to the
+  CDL's devices by their terminal nets, never by order) and the tail current. For a cell without
+  logic (kind dc) the bench is its probe cell (``tests.dc.probe``) biased by it, at the probe's
+  stated state. Report: ``$(BUILD)/sim/<view>/<C>/op.json``.
 
-    python -m lodeslice.sim.runs tran|op [--view pex|pre] [--corners typ,slow]
+Each report names the netlists it simulated with their SHA-256 (``inputs``).
+
+    python -m lodeslice.sim.runs tran|op --cell C [--view pex|pre] [--corners typ,slow]
 """
 from __future__ import annotations
 
 import argparse
-import datetime as _dt
 import json
-import subprocess
+import math
 import sys
 from pathlib import Path
 
-from lodeslice import config
-from lodeslice.sim import bench, cdl, netlist, parse
+from lodeslice import cells as cellreg
+from lodeslice import config, verdict
+from lodeslice.sim import bench, cdl, kinds, netlist, parse
+
 
 def op_corners() -> list[str]:
     """Headroom and the DC test run at every corner of the specification (section 4)."""
@@ -28,24 +35,15 @@ def op_corners() -> list[str]:
 
 
 def run_info(argv: list[str] | None = None) -> dict:
-    try:
-        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=config.REPO, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=config.REPO, capture_output=True,
-                               text=True).stdout.strip() != ""
-    except OSError:
-        commit, dirty = "unknown", True
-    return {"command": " ".join(argv if argv is not None else sys.argv),
-            "git_commit": commit + ("+dirty" if dirty else ""),
-            "date": _dt.datetime.now(_dt.timezone.utc).isoformat(timespec="seconds")}
+    return verdict.run_info(argv)
 
 
 def sim_dir(view: str, build: Path | None = None) -> Path:
     return (Path(build) if build else config.BUILD) / "sim" / view
 
 
-def report_path(kind: str, view: str, build: Path | None = None) -> Path:
-    return sim_dir(view, build) / f"{kind}.json"
+def report_path(kind: str, view: str, cell: str, build: Path | None = None) -> Path:
+    return sim_dir(view, build) / cell / f"{kind}.json"
 
 
 def _drop(path: Path) -> None:
@@ -60,6 +58,15 @@ def write_json(path: Path, data: dict) -> Path:
     tmp.write_text(json.dumps(data, indent=1) + "\n")
     tmp.replace(path)
     return path
+
+
+def inputs_of(b: bench.Bench, build: Path | None = None) -> dict[str, str | None]:
+    """The netlist files (and hand-written CDL) the bench read, with their hashes."""
+    files = []
+    for c in (b.logic, b.bias):
+        if c is not None:
+            files += [bench.netlist_file(c.name, b.view, build), c.cdl]
+    return verdict.hashes(files)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -79,146 +86,259 @@ def _avg(t: list[float], y: list[float], t0: float, t1: float) -> float:
     return acc / span
 
 
-def _first_crossing(cr: list[tuple[float, int]], t0: float, t1: float) -> tuple[float, int] | None:
-    hits = [c for c in cr if t0 <= c[0] <= t1]
+def _first_crossing(cr: list[tuple[float, int]], t0: float, t1: float,
+                    sense: int | None = None) -> tuple[float, int] | None:
+    hits = [c for c in cr if t0 <= c[0] <= t1 and (sense is None or c[1] == sense)]
     return hits[0] if hits else None
 
 
-def analyse_tran(table: dict, bits: list[int], tm: bench.Timing, vcc: float) -> dict:
+def diff(table: dict, pair: cellreg.Pair) -> list[float]:
+    a, b = table[f"v({bench.net(pair.true)})"], table[f"v({bench.net(pair.comp)})"]
+    return [x - y for x, y in zip(a, b)]
+
+
+def analyse_tran(table: dict, bits: list[int], tm: bench.Timing, vcc: float, c: cellreg.Cell) -> dict:
+    """Samples of the output pair, one delay per expected output change (kinds.expected_changes)
+    and the cell's supply and ground currents. An expected change without its input crossing or
+    without its output crossing in the window is listed under ``missing``, never left out."""
     t = table["time"]
-    q, qb = table["v(q)"], table["v(qb)"]
-    d, db = table["v(d)"], table["v(db)"]
-    ck, ckb = table["v(ck)"], table["v(ckb)"]
-    vq = [a - b for a, b in zip(q, qb)]
-    vd = [a - b for a, b in zip(d, db)]
-    vck = [a - b for a, b in zip(ck, ckb)]
+    out = c.pair("out")
+    q, qb = table[f"v({bench.net(out.true)})"], table[f"v({bench.net(out.comp)})"]
+    vq = diff(table, out)
     samples = []
     for k in range(len(bits)):
         ts = tm.sample_time(k)
-        samples.append({"k": k, "t_s": ts, "phase": "transparent" if k % 2 == 0 else "hold",
-                        "d": bits[k], "vq": parse.interp(t, q, ts), "vqb": parse.interp(t, qb, ts)})
-    cq, cd, cck = parse.crossings(t, vq), parse.crossings(t, vd), parse.crossings(t, vck)
-    d2q, ck2q = [], []
-    for k in range(len(bits)):
-        if k % 2 == 0:
-            # transparent: a D edge at bit_time(k) moves Q before the falling clock edge
-            din = _first_crossing(cd, tm.bit_time(k) - tm.edge, tm.bit_time(k) + tm.edge)
-            if din is None:
-                continue
-            out = _first_crossing(cq, din[0], tm.edge_time(k))
-            if out is None or out[1] != din[1]:
-                continue
-            d2q.append({"k": k, "t_in_s": din[0], "t_out_s": out[0], "delay_s": out[0] - din[0],
-                        "sense": "rise" if out[1] > 0 else "fall"})
-        else:
-            # rising clock edge k: Q moves to D if the held value differs
-            cin = _first_crossing(cck, tm.edge_time(k) - tm.edge, tm.edge_time(k) + tm.edge)
-            if cin is None or cin[1] < 0:
-                continue
-            out = _first_crossing(cq, cin[0], tm.bit_time(k + 1))
-            if out is None:
-                continue
-            ck2q.append({"k": k, "t_in_s": cin[0], "t_out_s": out[0], "delay_s": out[0] - cin[0],
-                         "sense": "rise" if out[1] > 0 else "fall"})
+        samples.append({"k": k, "t_s": ts, "d": bits[k],
+                        "vq": parse.interp(t, q, ts), "vqb": parse.interp(t, qb, ts)})
+    cq = parse.crossings(t, vq)
+    cross = {}
+    for role in ("data", "clock"):
+        p = c.pair(role)
+        if p is not None:
+            cross[role] = parse.crossings(t, diff(table, p))
+    delays: dict[str, list[dict]] = {}
+    missing: list[dict] = []
+    for ch in kinds.expected_changes(c.kind, bits, tm):
+        name = kinds.delay_names(c.kind)[ch.cause]
+        want_in = ch.sense if ch.cause == "data" else 1         # a clock change starts at a rising edge
+        cin = _first_crossing(cross.get(ch.cause, []), ch.t_in - tm.edge, ch.t_in + tm.edge, want_in)
+        if cin is None:
+            missing.append({"k": ch.k, "cause": ch.cause, "what": f"no {ch.cause} crossing near "
+                            f"{ch.t_in * 1e12:.1f} ps"})
+            continue
+        o = _first_crossing(cq, cin[0], ch.window_end)
+        if o is None or o[1] != ch.sense:
+            missing.append({"k": ch.k, "cause": ch.cause,
+                            "what": f"no {'rising' if ch.sense > 0 else 'falling'} output crossing between "
+                                    f"{cin[0] * 1e12:.1f} and {ch.window_end * 1e12:.1f} ps"
+                                    + (f" (first crossing has the other sense at {o[0] * 1e12:.1f} ps)" if o else "")})
+            continue
+        delays.setdefault(name, []).append({"k": ch.k, "t_in_s": cin[0], "t_out_s": o[0],
+                                            "delay_s": o[0] - cin[0],
+                                            "sense": "rise" if o[1] > 0 else "fall"})
     t0, t1 = tm.period, tm.stop
     i_vcc = _avg(t, [-x for x in table["i(vccl)"]], t0, t1)
     i_gnd = _avg(t, table["i(vgl)"], t0, t1)
-    return {"samples": samples, "d_to_q": d2q, "ck_to_q": ck2q,
-            "latch_supply_current_a": i_vcc, "latch_ground_current_a": i_gnd,
-            "latch_power_w": i_vcc * vcc, "average_window_s": [t0, t1]}
+    return {"samples": samples, "delays": delays, "missing": missing,
+            "supply_current_a": i_vcc, "ground_current_a": i_gnd,
+            "power_w": i_vcc * vcc, "average_window_s": [t0, t1]}
 
 
-def run_tran(view: str, corners: list[str], build: Path | None = None, argv=None) -> Path:
-    _drop(report_path("tran", view, build))
+def edge_time_2080(t: list[float], y: list[float], t0: float) -> dict:
+    """The 20-80 % transition times of a periodic waveform after ``t0``, each edge's own 20 and
+    80 % points of the range [min, max] over that span; the largest rise and fall are returned."""
+    idx = [i for i, x in enumerate(t) if x >= t0]
+    if len(idx) < 10:
+        raise parse.ParseError(f"too few points after {t0} s")
+    ts, ys = [t[i] for i in idx], [y[i] for i in idx]
+    lo, hi = min(ys), max(ys)
+    if not hi > lo:
+        raise parse.ParseError("a flat waveform has no edges")
+    v20, v80 = lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo)
+    c20, c80 = parse.crossings(ts, ys, v20), parse.crossings(ts, ys, v80)
+    rises, falls = [], []
+    for tc, s in c20:
+        if s > 0:
+            nxt = [x for x, s2 in c80 if s2 > 0 and x > tc]
+            if nxt:
+                rises.append(nxt[0] - tc)
+    for tc, s in c80:
+        if s < 0:
+            nxt = [x for x, s2 in c20 if s2 < 0 and x > tc]
+            if nxt:
+                falls.append(nxt[0] - tc)
+    if not rises or not falls:
+        raise parse.ParseError("no complete rising and falling edge after the settling time")
+    return {"rise_s": max(rises), "fall_s": max(falls), "edges": len(rises) + len(falls),
+            "range_v": [lo, hi]}
+
+
+def run_tran(cell: str, view: str, corners: list[str], build: Path | None = None, argv=None) -> Path:
+    path = report_path("tran", view, cell, build)
+    _drop(path)
+    c = cellreg.get(cell)
     s = bench.settings()
     f = s["function"]
     tm = bench.timing(s)
-    rep = {"kind": "tran", "cell": bench.LATCH, "view": view, "run": run_info(argv),
+    bits = bench.sequence(f["seed"], f["bits"])
+    rep = {"kind": "tran", "cell": cell, "cell_kind": c.kind, "view": view, "run": run_info(argv),
            "sequence": {"generator": f"random.Random({f['seed']}).getrandbits({f['bits']}), MSB first",
-                        "seed": f["seed"], "bits": f["bits"],
-                        "value": "".join(map(str, bench.sequence(f["seed"], f["bits"])))},
+                        "seed": f["seed"], "bits": f["bits"], "value": "".join(map(str, bits))},
            "timing_s": {"clock_period": tm.period, "edge": tm.edge, "sample_before_edge": tm.sample_before,
                         "stop": tm.stop},
-           "bench": s, "corners": {}}
-    for c in corners:
-        b = bench.make_bench(view, c, build)
-        folder = sim_dir(view, build) / f"tran_{c}"
-        r = bench.run_function(b, folder)
-        a = analyse_tran(r["table"], r["bits"], r["timing"], r["vcc"])
-        a.update({"vcc_v": r["vcc"], "seconds": round(r["seconds"], 3),
+           "bench": s, "corners": {}, "inputs": {}}
+    sw = s["drivers"]["input_swing_v"]
+    for corner in corners:
+        b = bench.make_bench(cell, view, corner, build)
+        rep["inputs"].update(inputs_of(b, build))
+        hi, lo = b.vcc, b.vcc - sw
+        src = {}
+        for role, (first, events) in kinds.stimulus(c.kind, bits, tm).items():
+            p = c.pair(role)
+            src[p.true] = bench.ramp_wave(events, first, hi, lo, tm.edge)
+            src[p.comp] = bench.ramp_wave([(x, 1 - v) for x, v in events], 1 - first, hi, lo, tm.edge)
+        folder = sim_dir(view, build) / cell / f"tran_{corner}"
+        r = bench.run_tran(b, folder, src, tm.stop, f["max_step_ps"] * 1e-12)
+        a = analyse_tran(r["table"], bits, tm, b.vcc, c)
+        a.update({"vcc_v": b.vcc, "seconds": round(r["seconds"], 3),
                   "deck": str(Path(r["deck"]).relative_to(sim_dir(view, build))),
                   "points": len(r["table"]["time"])})
-        rep["corners"][c] = a
-        print(f"tran {view} {c}: {len(r['table']['time'])} points in {r['seconds']:.1f} s")
-    return write_json(report_path("tran", view, build), rep)
+        sine = c.tests.get("sine")
+        if sine:
+            a["sine"] = run_sine(b, c, sine, sim_dir(view, build) / cell / f"sine_{corner}", f["max_step_ps"])
+        rep["corners"][corner] = a
+        print(f"tran {cell} {view} {corner}: {len(r['table']['time'])} points in {r['seconds']:.1f} s, "
+              f"{len(a['missing'])} expected changes missing")
+    return write_json(path, rep)
+
+
+def run_sine(b: bench.Bench, c: cellreg.Cell, sine: dict, folder: Path, step_ps: float) -> dict:
+    """The sine test: a differential sine on the data pair (any clock held at 1), run for
+    ``periods`` periods; transition times measured over the periods after ``settle_periods``."""
+    try:
+        freq = float(sine["freq_ghz"]) * 1e9
+        periods, settle = int(sine["periods"]), int(sine["settle_periods"])
+    except (KeyError, TypeError, ValueError) as exc:
+        raise bench.BenchError(f"{c.folder / 'cell.yaml'}: tests.sine needs freq_ghz, periods, "
+                               f"settle_periods: {exc}") from exc
+    if not 0 <= settle < periods:
+        raise bench.BenchError(f"{c.folder / 'cell.yaml'}: tests.sine: settle_periods must be below periods")
+    dp = c.pair("data")
+    held = {}
+    clk = c.pair("clock")
+    if clk is not None:
+        held = bench.dc_sources(b, {dp.true: 1, clk.true: 1})
+        held.pop(dp.true), held.pop(dp.comp)
+    src = bench.sine_sources(b, dp.true, dp.comp, freq, held)
+    stop = periods / freq
+    r = bench.run_tran(b, folder, src, stop, step_ps * 1e-12)
+    t = r["table"]["time"]
+    t0 = settle / freq
+    ein = edge_time_2080(t, diff(r["table"], dp), t0)
+    eout = edge_time_2080(t, diff(r["table"], c.pair("out")), t0)
+    return {"freq_hz": freq, "periods": periods, "settle_periods": settle, "input": ein, "output": eout,
+            "seconds": round(r["seconds"], 3)}
 
 
 # ---------------------------------------------------------------------------------------------
 NPN = "npn13G2"
 
 
+def stated_state(cell: str) -> dict:
+    """The static input state of the template's stated headroom figures of ``cell``."""
+    h = config.template().get("headroom", {})
+    e = h.get(cell) if isinstance(h, dict) else None
+    if not isinstance(e, dict) or not isinstance(e.get("state"), dict):
+        raise bench.BenchError(f"template headroom.{cell}.state missing")
+    return dict(e["state"])
+
+
+def op_bench_cells(cell: str) -> tuple[str, dict]:
+    """(logic cell of the op bench, its static state) for ``cell``: itself at its stated state, or,
+    for a cell without logic, its probe at the probe's stated state."""
+    c = cellreg.get(cell)
+    if c.logic:
+        return cell, stated_state(cell)
+    probe = (c.tests.get("dc") or {}).get("probe")
+    if not probe:
+        raise bench.BenchError(f"{c.folder / 'cell.yaml'}: a {c.kind} cell names its probe (tests.dc.probe)")
+    pc = cellreg.get(probe)
+    if pc.bias != cell:
+        raise bench.BenchError(f"{cell}'s probe {probe} is biased by {pc.bias}, not by {cell}")
+    return probe, stated_state(probe)
+
+
 def device_nodes(b: bench.Bench) -> dict:
-    """For each CDL npn13G2 of cml_latch and bias_ref: its bench nodes (c, b, e), found in the
-    view's netlist by terminal nets."""
+    """For each CDL npn13G2 of the bench's cells: its bench nodes (c, b, e), found in the view's
+    netlist by terminal nets."""
     out = {}
-    for cell, spice, conn, inst in ((bench.LATCH, b.latch_spice, b.latch_conn, "L"),
-                                    (bench.BIAS, b.bias_spice, b.bias_conn, "B")):
-        ref_text = netlist.isolate_ground(cdl.convert(config.CELLS_DIR / cell / f"{cell}.cdl"))
-        ref = netlist.devices(ref_text, cell)
-        ext = netlist.devices(spice, cell)
+    parts = [(b.logic, b.logic_plain, b.logic_conn, "L")]
+    if b.bias is not None:
+        parts.append((b.bias, b.bias_spice, b.bias_conn, "B"))
+    for c, spice, conn, inst in parts:
+        ref_text = netlist.isolate_ground(cdl.convert(c.cdl))
+        ref = netlist.devices(ref_text, c.name)
+        ext = netlist.devices(spice, c.name)
         n_ref = len([d for d in ref if d.model.lower() == NPN.lower()])
         n_ext = len([d for d in ext if d.model.lower() == NPN.lower()])
         if n_ref != n_ext:
-            raise netlist.NetlistError(f"{cell}: {n_ext} {NPN} in the {b.view} netlist, "
-                                       f"{n_ref} in the CDL")
-        m = netlist.match_devices(ref, ext, NPN)
-        ports = netlist.subckt_ports(spice, cell)
+            raise netlist.NetlistError(f"{c.name}: {n_ext} {NPN} in the {b.view} netlist, {n_ref} in the CDL")
+        ports = netlist.subckt_ports(spice, c.name)
+        m = netlist.match_devices(ref, ext, NPN, ports)
         for name, dev in m.items():
-            out.setdefault(cell, {})[name] = {
-                t: bench.node_of(dev.nets[t], ports, conn, inst) for t in ("c", "b", "e")}
-            out[cell][name]["nets"] = {t: dev.nets[t] for t in ("c", "b", "e")}
-            out[cell][name]["instance"] = dev.name
+            nets = dict(dev.nets)
+            out.setdefault(c.name, {})[name] = {
+                t: bench.node_of(nets[t], ports, conn, inst) for t in ("c", "b", "e")}
+            out[c.name][name]["nets"] = {t: nets[t] for t in ("c", "b", "e")}
+            out[c.name][name]["instance"] = dev.name
     return out
 
 
-def run_op(view: str, corners: list[str], build: Path | None = None, argv=None) -> Path:
-    _drop(report_path("op", view, build))
-    rep = {"kind": "op", "view": view, "run": run_info(argv),
-           "operating_point": config.template()["headroom"]["operating_point"], "corners": {}}
-    for c in corners:
-        b = bench.make_bench(view, c, build)
+def run_op(cell: str, view: str, corners: list[str], build: Path | None = None, argv=None) -> Path:
+    path = report_path("op", view, cell, build)
+    _drop(path)
+    logic, state = op_bench_cells(cell)
+    rep = {"kind": "op", "cell": cell, "view": view, "run": run_info(argv), "bench_logic": logic,
+           "state": state, "corners": {}, "inputs": {}}
+    for corner in corners:
+        b = bench.make_bench(logic, view, corner, build)
+        rep["inputs"].update(inputs_of(b, build))
         devs = device_nodes(b)
-        nodes = sorted({dn[t] for cell in devs.values() for dn in cell.values() for t in ("c", "b", "e")})
-        currents = ["vgl", "vccl", "vgb", "vccb"]
-        vals = bench.run_op(b, sim_dir(view, build) / f"op_{c}", nodes, currents)
+        nodes = sorted({dn[t] for cd in devs.values() for dn in cd.values() for t in ("c", "b", "e")})
+        vals = bench.run_op(b, state, sim_dir(view, build) / cell / f"op_{corner}", nodes,
+                            ["vgl", "vccl", "vgb", "vccb", b.tail_current])
         cr = {"vcc_v": b.vcc, "seconds": round(vals["_seconds"], 3), "devices": {},
-              "tail_current_a": vals["i(vgl)"], "latch_supply_current_a": -vals["i(vccl)"],
+              "tail_current_a": vals[b.tail_current], "ground_current_a": vals["i(vgl)"],
+              "supply_current_a": -vals["i(vccl)"],
               "bias_supply_current_a": -vals["i(vccb)"], "bias_ground_current_a": vals["i(vgb)"]}
-        for cell, dd in devs.items():
+        for cn, dd in devs.items():
             for name, dn in dd.items():
                 vc, vb, ve = (vals[f"v({dn[t]})"] for t in ("c", "b", "e"))
                 # Vce and Vbc are derived from these by the headroom gate (one source of truth)
-                cr["devices"].setdefault(cell, {})[name] = {
-                    "v": {"c": vc, "b": vb, "e": ve},
-                    "nets": dn["nets"], "instance": dn["instance"]}
-        rep["corners"][c] = cr
-        print(f"op {view} {c}: tail {vals['i(vgl)'] * 1e6:.1f} uA in {vals['_seconds']:.2f} s")
-    return write_json(report_path("op", view, build), rep)
+                cr["devices"].setdefault(cn, {})[name] = {
+                    "v": {"c": vc, "b": vb, "e": ve}, "nets": dn["nets"], "instance": dn["instance"]}
+        for k in ("tail_current_a",):
+            if not math.isfinite(cr[k]):
+                raise parse.ParseError(f"{cell} {corner}: {k} is not finite")
+        rep["corners"][corner] = cr
+        print(f"op {cell} {view} {corner}: tail {cr['tail_current_a'] * 1e6:.1f} uA in {vals['_seconds']:.2f} s")
+    return write_json(path, rep)
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodeslice.sim.runs")
     ap.add_argument("kind", choices=["tran", "op"])
+    ap.add_argument("--cell", required=True)
     ap.add_argument("--view", choices=bench.VIEWS, default="pex")
     ap.add_argument("--corners", default=None, help="comma-separated; default: the specification's")
     a = ap.parse_args(argv)
     full = ["python -m lodeslice.sim.runs", *(argv if argv is not None else sys.argv[1:])]
     if a.kind == "tran":
         corners = a.corners.split(",") if a.corners else config.spec()["signoff"]["function"]["corners"]
-        p = run_tran(a.view, corners, argv=full)
+        p = run_tran(a.cell, a.view, corners, argv=full)
     else:
         corners = a.corners.split(",") if a.corners else op_corners()
-        p = run_op(a.view, corners, argv=full)
+        p = run_op(a.cell, a.view, corners, argv=full)
     print(f"wrote {p}")
     return 0
 

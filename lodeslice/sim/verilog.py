@@ -11,7 +11,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from lodeslice import config
 from lodeslice.sim.bench import Timing
 
 
@@ -26,28 +25,35 @@ def _ps(t: float) -> int:
     return int(round(v))
 
 
-def testbench(bits: list[int], tm: Timing) -> str:
+def testbench(c, bits: list[int], tm: Timing) -> str:
+    """A testbench of cell ``c`` (lodeslice.cells.Cell): its input pairs take the kind's events
+    (lodeslice/sim/kinds.py) at the same times as the analog bench (each at the midpoint of its
+    ramp), and the output pair is printed at every sample time."""
+    from lodeslice.sim import kinds
     ev: list[tuple[int, int, str]] = []      # (time ps, order, statement)
-    for k, b in enumerate(bits):
-        ev.append((_ps(tm.bit_time(k)), 1, f"D = 1'b{b}; DB = 1'b{1 - b};"))
-    i = 1
-    while i * tm.half < tm.stop:
-        hi = 1 if i % 2 == 0 else 0
-        ev.append((_ps(i * tm.half), 1, f"CK = 1'b{hi}; CKB = 1'b{1 - hi};"))
-        i += 1
+    init = []
+    for role, (first, events) in kinds.stimulus(c.kind, bits, tm).items():
+        p = c.pair(role)
+        init += [f"{p.true} = 1'b{first}", f"{p.comp} = 1'b{1 - first}"]
+        for t, b in events:
+            ev.append((_ps(t), 1, f"{p.true} = 1'b{b}; {p.comp} = 1'b{1 - b};"))
+    out = c.pair("out")
     for k in range(len(bits)):
-        ev.append((_ps(tm.sample_time(k)), 0, f'$display("S %0d %b %b", {k}, Q, QB);'))
+        ev.append((_ps(tm.sample_time(k)), 0, f'$display("S %0d %b %b", {k}, {out.true}, {out.comp});'))
     ev.sort()
     body, now = [], 0
     for t, _, st in ev:
         body.append(f"    #{t - now} {st}")
         now = t
+    inputs = [p for role in ("data", "clock") if (pp := c.pair(role)) for p in (pp.true, pp.comp)]
+    conns = ", ".join(f".{pin}({pin if pin in inputs or pin in (out.true, out.comp) else ''})"
+                      for pin in c.pins)
     return "\n".join([
         "`timescale 1ps/1ps",
         "module tb;",
-        "  reg D = 1'b0, DB = 1'b1, CK = 1'b1, CKB = 1'b0;",
-        "  wire Q, QB;",
-        "  cml_latch dut (.D(D), .DB(DB), .CK(CK), .CKB(CKB), .Q(Q), .QB(QB), .VB(), .VCC(), .GND());",
+        f"  reg {', '.join(init)};",
+        f"  wire {out.true}, {out.comp};",
+        f"  {c.name} dut ({conns});",
         "  initial begin",
         *body,
         '    $display("END");',
@@ -56,9 +62,9 @@ def testbench(bits: list[int], tm: Timing) -> str:
         "endmodule", ""])
 
 
-def expected(bits: list[int], tm: Timing, folder: Path, model: Path | None = None) -> list[int]:
-    """Q of the Verilog model at each sample time."""
-    model = Path(model) if model else config.CELLS_DIR / "cml_latch" / "cml_latch.v"
+def expected(c, bits: list[int], tm: Timing, folder: Path) -> list[int]:
+    """The output (true pin of the out pair) of cell ``c``'s Verilog model at each sample time."""
+    model = c.verilog
     if not model.is_file():
         raise ModelError(f"missing Verilog model {model}")
     for exe in ("iverilog", "vvp"):
@@ -67,7 +73,7 @@ def expected(bits: list[int], tm: Timing, folder: Path, model: Path | None = Non
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tb = folder / "tb.v"
-    tb.write_text(testbench(bits, tm))
+    tb.write_text(testbench(c, bits, tm))
     out = folder / "tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(tb), str(model)],
                        capture_output=True, text=True)
@@ -87,7 +93,7 @@ def expected(bits: list[int], tm: Timing, folder: Path, model: Path | None = Non
             continue
         k, q, qb = int(m.group(1)), m.group(2), m.group(3)
         if q not in "01" or qb not in "01" or q == qb:
-            raise ModelError(f"model sample {k}: Q={q} QB={qb} is not a clean 0/1 pair")
+            raise ModelError(f"model sample {k}: outputs {q} {qb} are not a clean 0/1 pair")
         got[k] = int(q)
     missing = [k for k in range(len(bits)) if k not in got]
     if missing:

@@ -5,13 +5,14 @@
 * MACRO T, CLASS BLOCK, ORIGIN 0 0, SIZE = the template's slice_pitch_um BY
   slice_height_tracks x track_um (never measured from the drawing); every drawn shape must lie
   inside that box, or the LEF would lie about the footprint.
-* One PIN per port of the cell's pin table (lodeslice/views/pins.py; DIRECTION and USE come from
-  that table, never from the name). Labels of the cell's internal nets (any other net of its
-  hand-written CDL, e.g. NA for LVS) are not pins: their metal is OBS like any other. A pin's geometry is the merged metal (drawing datatype) of
-  the whole hierarchy under each label that the top cell carries on that metal's label layer
-  (the kit's stream map: ``NAME <metal>/PIN``). One PORT per distinct shape. A pin label with no metal
-  under it, a label that is neither a pin nor a net of the CDL, a pin of the table with no
-  label, or one metal shape that carries two pin names is an error.
+* One PIN per port of the cell (its ``cells/<cell>/cell.yaml``, read by lodeslice/cells.py; the
+  DIRECTION and USE come from each pin's role there, never from the name). A pin's geometry is
+  the merged metal (drawing datatype) of the whole hierarchy under each label that the top cell
+  carries on that metal's label layer (the kit's stream map: ``NAME <metal>/PIN``). One PORT per
+  distinct shape. Only ports are labelled: a label on a label layer that is not a port (an inner
+  net of the CDL, which the extractor would make a pin, or a name the CDL does not know), a pin
+  label with no metal under it, a port with no label, or one metal shape that carries two pin
+  names is an error.
 * OBS: on each metal used, the rest of that metal (merged metal minus the pins' shapes).
 * Determinism: coordinates are exact integers of the GDS's 1 nm database unit printed with three
   decimals; pins sorted by name, PORTs by (layer order, first rectangle), rectangles by
@@ -26,8 +27,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from lodeslice import config
-from lodeslice.views import cdl, kitlayers, pins
+from lodeslice import cells, config
+from lodeslice.views import cdl, kitlayers
 
 DBU_UM = 0.001
 
@@ -99,11 +100,14 @@ def _label_layer_index(layout: kdb.Layout, ld: tuple[int, int]):
 
 
 def extract(gds: Path, top: str, template_path: Path | None = None,
-            kit: Path | None = None, cdl_path: Path | None = None) -> Block:
+            kit: Path | None = None, cdl_path: Path | None = None,
+            cells_dir: Path | None = None) -> Block:
     gds = Path(gds)
-    cdl_path = Path(cdl_path) if cdl_path else config.CELLS_DIR / top / f"{top}.cdl"
+    cells_dir = Path(cells_dir) if cells_dir else config.CELLS_DIR
+    cdl_path = Path(cdl_path) if cdl_path else cells_dir / top / f"{top}.cdl"
+    table = cells.get(top, cells_dir).lef_table()
     try:
-        internal = cdl.subckt_nets(cdl_path, top) - set(pins.pin_table(top))
+        internal = cdl.subckt_nets(cdl_path, top) - set(table)
     except cdl.CdlError as exc:
         raise LefError(str(exc)) from exc
     if not gds.is_file():
@@ -111,7 +115,6 @@ def extract(gds: Path, top: str, template_path: Path | None = None,
     t = config.load_template(template_path) if template_path else config.template()
     width = round(t["slice_pitch_um"] / DBU_UM)
     height = round(config.slice_height_um(t) / DBU_UM)
-    table = pins.pin_table(top)
 
     layout = kdb.Layout()
     try:
@@ -148,10 +151,12 @@ def extract(gds: Path, top: str, template_path: Path | None = None,
                     labels.append((tx.string, tx.trans.disp.x, tx.trans.disp.y))
             for name, x, y in sorted(labels):
                 if name in internal:
-                    continue
+                    raise LefError(f"{gds}: label '{name}' on {m.name} at ({fmt(x)}, {fmt(y)}) names "
+                                   f"an inner net of {cdl_path.name}: only ports are labelled (the "
+                                   f"extractor makes every labelled net a pin; pins {sorted(table)})")
                 if name not in table:
                     raise LefError(f"{gds}: label '{name}' on {m.name} at ({fmt(x)}, {fmt(y)}) "
-                                   f"is neither a pin of {top} (pin table: {sorted(table)}) nor a net of {cdl_path.name}")
+                                   f"is neither a pin of {top} (pins: {sorted(table)}) nor a net of {cdl_path.name}")
                 seen_labels.add(name)
                 hits = [i for i, p in enumerate(polys) if p.inside(kdb.Point(x, y))]
                 if not hits:
@@ -215,8 +220,9 @@ def render(block: Block, source_name: str) -> str:
 
 
 def write_lef(gds: Path, top: str, out: Path, template_path: Path | None = None,
-              cdl_path: Path | None = None) -> str:
-    text = render(extract(gds, top, template_path, cdl_path=cdl_path), Path(gds).name)
+              cdl_path: Path | None = None, cells_dir: Path | None = None) -> str:
+    text = render(extract(gds, top, template_path, cdl_path=cdl_path, cells_dir=cells_dir),
+                  Path(gds).name)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -229,11 +235,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--top", required=True)
     ap.add_argument("--out", required=True, type=Path)
     ap.add_argument("--template", type=Path, default=None, help="slice template (default: the project's)")
-    ap.add_argument("--cdl", type=Path, default=None, help="the cell's CDL (default cells/T/T.cdl)")
+    ap.add_argument("--cdl", type=Path, default=None, help="the cell's CDL (default <cells-dir>/T/T.cdl)")
+    ap.add_argument("--cells-dir", type=Path, default=None,
+                    help="folder of the cell folders (default: the project's cells/)")
     a = ap.parse_args(argv)
     try:
-        write_lef(a.gds, a.top, a.out, a.template, a.cdl)
-    except (LefError, kitlayers.KitLayerError, pins.PinTableError, config.ConfigError) as exc:
+        write_lef(a.gds, a.top, a.out, a.template, a.cdl, a.cells_dir)
+    except (LefError, kitlayers.KitLayerError, cells.CellError, config.ConfigError) as exc:
         print(f"lef: error: {exc}", file=sys.stderr)
         return 1
     print(f"lef: wrote {a.out}")

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from lodeslice import config
-from lodeslice.views import kitlayers, pins
+from lodeslice import cells, config
+from lodeslice.views import kitlayers
 
 
 def make(path: Path, cell: str = "cml_latch", *, extra_label: str | None = None,
@@ -35,7 +35,7 @@ def make(path: Path, cell: str = "cml_latch", *, extra_label: str | None = None,
             px, py = at or ((x1 + x2) // 2, (y1 + y2) // 2)
             top.shapes(ly.layer(*m.label)).insert(kdb.Text(name, kdb.Trans(px, py)))
 
-    table = pins.pin_table(cell)
+    table = cells.get(cell).lef_table()
     rails = {"VCC": t["supply_metal"], "GND": t["ground_metal"], "VB": t["bias_track_metal"]}
     x = 1000
     for name in ("VCC", "GND", "VB"):

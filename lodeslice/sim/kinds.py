@@ -1,0 +1,71 @@
+"""What each kind of logic cell does on the function stimulus (lodeslice/cells.py names the kinds).
+
+For a kind, ``stimulus`` gives the input events of every differential input pair (by role) on the
+bench's time grid (``bench.Timing``), and ``expected_changes`` the output changes that the
+sequence must cause, each with its cause (the input pair whose crossing starts it), the nominal
+time of that crossing and the window in which the output must cross. The analysis of a transient
+(``lodeslice.sim.runs``) measures each change as a delay; a change whose output crossing is
+missing is recorded as missing, and the gates fail on it (never a shorter list of delays).
+
+* latch: data on D (bit k at bit_time(k)), the clock toggling every half period, transparent while
+  the clock is 1. Even k: bit k arrives while transparent: a data change (D->Q). Odd k: bit k
+  arrives while holding; the rising clock edge k makes Q take it: a clock change (CK->Q).
+* buffer: data only; every change of the data moves the output (A->Q).
+The previous output before bit 0 is 0 (the lead-in holds the data input at 0 for one period).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from lodeslice.sim.bench import Timing
+
+SUPPORTED = ("latch", "buffer")
+
+
+class KindError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Change:
+    k: int                 # the bit (sample) index
+    cause: str             # "data" or "clock": the input pair whose crossing starts the change
+    t_in: float            # nominal time of that crossing
+    window_end: float      # the output must cross before this
+    sense: int             # +1: the output rises (to 1), -1: falls
+
+
+def _check(kind: str) -> None:
+    if kind not in SUPPORTED:
+        raise KindError(f"no function stimulus for cells of kind {kind!r} (supported: {SUPPORTED})")
+
+
+def stimulus(kind: str, bits: list[int], tm: Timing) -> dict[str, tuple[int, list[tuple[float, int]]]]:
+    """{role: (level at t=0, [(time, level), ...])} of each input pair's logic level."""
+    _check(kind)
+    out = {"data": (0, [(tm.bit_time(k), b) for k, b in enumerate(bits)])}
+    if kind == "latch":
+        out["clock"] = (1, tm.clock_events())
+    return out
+
+
+def expected_changes(kind: str, bits: list[int], tm: Timing) -> list[Change]:
+    _check(kind)
+    out = []
+    prev = 0
+    for k, b in enumerate(bits):
+        if b == prev:
+            continue
+        sense = 1 if b else -1
+        if kind == "buffer" or k % 2 == 0:
+            out.append(Change(k, "data", tm.bit_time(k), tm.bit_time(k + 1), sense))
+        else:
+            out.append(Change(k, "clock", tm.edge_time(k), tm.bit_time(k + 1), sense))
+        prev = b
+    return out
+
+
+def delay_names(kind: str) -> dict[str, str]:
+    """{cause: measured-table column} of the delays each kind reports."""
+    _check(kind)
+    return {"data": "delay_ps", "clock": "ck_to_q_ps"} if kind == "latch" else {"data": "delay_ps"}

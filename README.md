@@ -11,12 +11,21 @@ shared specification by `make spec`; cite it by section).
 On a fresh machine of the project's kind (the process kit under `$PDK_ROOT`, ngspice 45, KLayout,
 Icarus Verilog, OpenROAD and Yosys on `PATH`, a Python 3.12 from pyenv), these do all set-up:
 
-    make          # builds the Python 3.12 environment, then builds and signs off every built slice
+    make          # builds the Python 3.12 environment, then builds and signs off every built cell
     make test     # the same sign-off, then the test suite (planted faults, garbled inputs, limits)
 
-`bash .ci/run` installs what the tests use, runs `make test` and prints the unmet list
-(`make unmet`): every figure, cell, corner, view, row and fault of the specification not yet built
-or not met. A release waits until that list is empty.
+Both use every core: each gate on each cell is its own make job (`make -k -j$(nproc)`, one run
+folder per job under `build/`), and the tests run in pytest-xdist workers, each in its own
+folder. `bash .ci/run` installs what the tests use, runs `make test`, prints each gate's time and
+the total, and prints the unmet list (`make unmet`): every figure, cell, corner, view, row and
+fault of the specification not yet built or not met, the planted faults read from the test run's
+results (`build/test-results.xml`). A release waits until that list is empty.
+
+A verdict counts as sign-off only when it comes from a full run of its gate on the current inputs:
+each verdict records the SHA-256 of every file it read, the commit of a clean work tree and its
+mode, and the report and the unmet list refuse anything else (`lodeslice/verdict.py`). No gate has
+a mode that skips work; the tests judge fixtures through the gates' Python functions or lay them
+out in a build folder of their own.
 
 ## Layout route
 
@@ -31,18 +40,26 @@ grid; vias, taps, rails and routing are drawn by the project.
 |---|---|
 | `spec/` | the lode-slice specification, copied by `make spec` |
 | `template/slice.yaml` | the slice template (section 2): pitch, height in tracks, rails, supplies, headroom |
-| `cells/<cell>/` | one cell's hand-written CDL, Verilog model, LEF, notes and measured table |
-| `lodeslice/layout/` | the layout generators |
-| `lodeslice/gates/` | one module per gate: DRC, LVS, extraction, function, swing, DC bias, headroom, views, kit-copy, cross-check |
-| `lodeslice/sim/` | deck writer, ngspice runner and parsers |
+| `cells/<cell>/` | everything about one cell: `cell.yaml` (its kind, pins with roles and levels, bias cell, stated figures, test settings), hand-written CDL, Verilog model, LEF, notes and measured table |
+| `lodeslice/cells.py` | reads the cell folders; every gate, bench, report and list takes its cells from here |
+| `lodeslice/layout/` | the layout generators, registered in `lodeslice/layout/__init__.py` (`GENERATORS`) |
+| `lodeslice/gates/` | one module per gate: DRC, LVS, extraction, function, swing, DC test, headroom, measure, array DC, views, kit-copy, cross-check; none names a cell |
+| `lodeslice/sim/` | deck writer, ngspice runner, parsers, the benches and what each kind of cell does (`kinds.py`) |
 | `lodeslice/unmet.py` | the unmet list |
-| `mk/` | one Makefile fragment per step; `make gds`, `make drc`, `make lvs`, ... rerun one step |
-| `tests/` | pytest; `tests/faults/<gate>/` planted-fault patches, `tests/cases/` test inputs written here |
+| `mk/` | one Makefile fragment per step; `make drc`, `make lvs`, `make drc-<cell>`, ... rerun one step |
+| `tests/` | pytest; `tests/faults/table.yaml` the fixed fault list of section 11 on every cell, `tests/faults/<gate>/` planted-fault patches, `tests/cases/` test inputs written here |
 | `reports/column-core.md` | the template's numbers, measured tables and headroom, each with the run that made it |
 
 ## Cells built
 
-`bias_ref` and `cml_latch` (release 1) and the column array `column` (`bias_ref` under two
-`cml_latch`, the upper one mirrored, joined by abutment only), with its own hand-written CDL
-(`cells/column/column.cdl`, which includes the slices' CDL) so that DRC, LVS and extraction judge the
-array as well. Everything else of the specification is on the unmet list.
+`bias_ref`, `cml_latch` and `cml_buf` (release 1) and the column array `column` (`bias_ref`, two
+`cml_latch`, the upper one mirrored, and `cml_buf`, joined by abutment only), with its own
+hand-written CDL (`cells/column/column.cdl`, which includes the slices' CDL) so that DRC, LVS and
+extraction judge the array as well. Everything else of the specification is on the unmet list.
+
+## Adding a cell
+
+A folder `cells/<cell>/` with its `cell.yaml`, CDL, Verilog model and notes; a generator
+`lodeslice/layout/<cell>.py`; one line in `GENERATORS` (`lodeslice/layout/__init__.py`); its stated
+headroom in `template/slice.yaml`; its rows in `tests/faults/table.yaml`. The Makefile, the gates,
+the benches, the report and the unmet list find it from there.

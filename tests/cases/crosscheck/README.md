@@ -1,52 +1,76 @@
 # Cross-check fixtures (lodeslice/gates/crosscheck.py)
 
-Written by `make_fixtures.py` beside this file from the characterization's own pre-layout output
-(`python -m lodeslice.sim.runs tran|op --view pre`, then `python -m lodeslice.gates.measure
---view pre`); rerun it after the CDL, the bench conditions (`lodeslice/sim/bench.yaml`) or the
-measurement change. Each folder holds `measure/cml_latch.json`, `measure/bias_ref.json`,
-`sim/pre/tran.json` (cut down to the D->Q and CK->Q events), `sim/pre/op.json` (the operating
-point the headroom gate reads, typ/slow/fast) and `verdicts/dcbias/bias_ref.json` (the dcbias
-gate's verdict: `deviation_pct` per corner, `spread_pct`). The same script writes the headroom and
-DC-test faults into `../crosscheck_headroom/` (its README lists them).
+Written by `make_fixtures.py` beside this file (its docstring says how) from the characterization's
+own run on the extracted netlists of cml_latch and bias_ref, into a temporary build folder; rerun
+it after the netlists, the CDL, the bench conditions (`lodeslice/sim/bench.yaml`), the
+characterization or the measured table change. The tests (tests/test_crosscheck.py) call the gate's
+functions with these paths, never the build's.
+
+## This set
+
+* Netlists: klayout-pex 0.6.12 (KPEX/2.5D) extractions dated 2026-12-17 15:35 (their header lines)
+  of the layouts that label their ports only. Their inner nets are therefore numbered: cml_latch's
+  `\$21`, `\$28`, `\$7`, `\$5` (NA, NB, NT and NTE of the CDL, as that extraction's own
+  `cml_latch.nets.json` records; not kept here), and its `.SUBCKT` has the nine CDL ports only;
+  bias_ref has no inner net. Taken from a fresh extraction outside the project's build
+  (`/tmp/me/build/pex/<cell>/<cell>.pex.spice`), only the `.pex.spice` kept.
+* Made with `.venv/bin/python tests/cases/crosscheck/make_fixtures.py --pex /tmp/me/build/pex
+  --no-buffer` on the working tree of 884a1e4 (the reports say `+dirty`), 2026-12-17 15:57;
+  `--no-buffer` left `../crosscheck_buf/` as it was (its README says why). The same six runs, made
+  by hand beforehand in another temporary build, gave the same figures, and the gate
+  (`python -m lodeslice.gates.crosscheck --cell C` there) passed on both cells.
+* The characterization names the numbered nets after its own rule (`ls_n21` ..., in op.json's
+  device nets); the independent bench after its own (`pexn21` ..., tests/bench_independent/README.md)
+  and pairs the CDL's devices with them by topology.
+* Every figure equals that of the previous set, which was extracted from a layout that still
+  labelled NA, NB, NT and NTE (they were ports there): only the net names and the run dates differ.
+
+`good/` is a build folder as the gate reads it at its fixed places:
+
+| file | from |
+|---|---|
+| `measure/cml_latch.json`, `measure/bias_ref.json` | `python -m lodeslice.gates.measure --cell C` |
+| `sim/pex/cml_latch/tran.json` | `python -m lodeslice.sim.runs tran --cell cml_latch` |
+| `sim/pex/cml_latch/op.json`, `sim/pex/bias_ref/op.json` | `python -m lodeslice.sim.runs op --cell C` |
+| `verdicts/dcbias/bias_ref.json` | `python -m lodeslice.gates.dcbias --cell bias_ref` |
+| `pex/<cell>/<cell>.pex.spice` | the extracted netlists the above ran on (the bench runs them too) |
+
+(The temporary folder's path reads `$(BUILD)` or `$(VERDICTS)` in the copied reports.)
+
+Each other folder is an overlay: the one file of `good/` it changes, at the same path; a test
+copies `good/` and lays the overlay over it.
 
 | folder | planted change | must |
 |---|---|---|
-| good | none | pass |
 | delay_halved | cml_latch typ `delay_ps` halved | fail (value, and not the largest transition) |
 | polarity_swapped | cml_latch slow `swing_diff_mv` with its sign exchanged | fail (opposite sign) |
 | min_for_max | cml_latch typ `delay_ps` = least D->Q transition, not the largest | fail (extreme check) |
 | power_doubled | bias_ref slow `power_mw` doubled | fail |
 | tail_halved | cml_latch typ `tail_current_ua` halved | fail |
 
-## Schema the gate reads (agreed with lodeslice/gates/measure.py as written)
+The headroom and DC-test faults are in `../crosscheck_headroom/`, the buffer kind's fixtures in
+`../crosscheck_buf/` (their READMEs list them).
 
-`$(BUILD)/measure/<cell>.json`, cell in {cml_latch, bias_ref}:
+## What the gate reads (as lodeslice/gates/measure.py and lodeslice/sim/runs.py write it)
 
-    {"cell": "<cell>", "view": "pex" | "pre",
-     "rows": [ {"corner": "typ" | "slow",
-                "swing_se_mv": num, "swing_diff_mv": num, "tail_current_ua": num,
-                "delay_ps": num, "ck_to_q_ps": num (cml_latch), "max_toggle_ghz": num | str,
-                "power_mw": num, "run": {...}}, ...]}
+`measure/<cell>.json`: `{"cell", "view": "pex", "rows": [{"corner": "typ" | "slow", "swing_se_mv",
+"swing_diff_mv", "tail_current_ua", "delay_ps", ["ck_to_q_ps",] "max_toggle_ghz", "power_mw",
+"run"}, ...]}`; every column of spec `views.measured_table_columns` and every compared column of the
+cell's kind in every row; a string only where the gate's `ALLOWED_TEXT` allows it for the kind
+("not built..." for max_toggle_ghz of a cell with logic; "n/a..." for the swing, delay and toggle
+rate of a cell without logic).
 
-* one row per corner of spec `signoff.function.corners` (typ, slow), each once;
-* every column of spec `views.measured_table_columns` in every row; a string stands for "no
-  figure" only where the gate's `ALLOWED_TEXT` allows it (cml_latch `max_toggle_ghz`: "not
-  built..."; bias_ref swing, delay and toggle rate: "n/a...");
-* units: mV, uA, ps, mW; `delay_ps` is the largest D->Q of the transparent transitions (both
-  senses), `ck_to_q_ps` the largest CK->Q; `swing_se_mv` the least of Q's and QB's; `tail_current_ua`
-  the latch's ground-pin current at D=1, CK=1; `power_mw` the latch's average supply current
-  (bias_ref: its supply current at that point) times the corner's supply.
+`sim/pex/<cell>/tran.json` (cells with logic): per corner `samples`, `delays` keyed by column
+(`delay_ps`, `ck_to_q_ps`: events with `delay_s`), `missing` (expected changes without a delay; any
+fails the extreme check) and `power_w`; the gate checks each reported delay is the largest of its
+column's events.
 
-`$(BUILD)/sim/<view>/tran.json`: `{"view": ..., "corners": {<corner>: {"d_to_q": [{"delay_s":
-s, ...}], "ck_to_q": [...]}}}` (the characterization's transitions; the gate checks that
-`delay_ps` and `ck_to_q_ps` are their largest).
+`sim/pex/<cell>/op.json`: `{"kind": "op", "cell", "view", "bench_logic", "state", "corners":
+{<typ|slow|fast>: {"devices": {<cell>: {<CDL device>: {"v": {"c", "b", "e"}}}}, "tail_current_a",
+...}}}`; the gate takes Vce = c - e and Vbc = b - c of every npn13G2 of the cell's CDL, and fails a
+missing or extra device, corner or cell, and a state or bench cell other than the bench's.
 
-`$(BUILD)/sim/<view>/op.json` (lodeslice/sim/runs.py op): `{"kind": "op", "view": ..., "corners":
-{<typ|slow|fast>: {"devices": {<cell>: {<CDL device>: {"v": {"c": V, "b": V, "e": V}, ...}}}}}}`;
-the gate takes Vce = c - e and Vbc = b - c, as the headroom gate does, for every npn13G2 of both
-CDLs, and fails a missing or extra device or corner.
-
-`<verdicts>/dcbias/bias_ref.json` (lodeslice/gates/dcbias.py): `{"gate": "dcbias", "cell":
-"bias_ref", "view": ..., "deviation_pct": {<corner>: percent}, "spread_pct": percent}`; the gate
-compares each deviation with (I_bench - I_stated) / I_stated x 100 (I_stated from
-cells/bias_ref/stated.yaml) and spread_pct with the largest |bench deviation|.
+`verdicts/dcbias/<cell>.json` (cells without logic): `{"gate": "dcbias", "cell", "view",
+"deviation_pct": {<corner>: percent}, "spread_pct": percent}`; each deviation is compared with
+(I_bench - I_stated) / I_stated x 100 (I_stated: the cell's `stated.tail_current_ua`), spread_pct
+with the largest |bench deviation|.

@@ -13,9 +13,12 @@ squares side by side, drawn by the `PROBE` script in tests/test_drc.py.
 Each run folder holds the merged report (`report.lyrdb.xml`, the kit's `<layout>_<top>_full.lyrdb`),
 the runner's log (`run_drc.log.txt`, the kit's `drc_run_<time>.log`) and the two table logs
 (`main.log.txt`, `sg13g2_maximal.log.txt`), unchanged. They are stored under these names because
-the project's .gitignore drops `*.lyrdb` and `*.log`. Parse one by hand:
+the project's .gitignore drops `*.lyrdb` and `*.log`.
 
-    python -m lodeslice.gates.drc --top m1pair --report tests/cases/drc/clean/report.lyrdb.xml \
-      --log tests/cases/drc/clean/run_drc.log.txt \
-      --table-log main=tests/cases/drc/clean/main.log.txt \
-      --table-log sg13g2_maximal=tests/cases/drc/clean/sg13g2_maximal.log.txt
+The gate has no mode that judges stored reports from the command line (a verdict is recorded only
+by a full run). The tests read these files through the gate's judging function, which records
+nothing:
+
+    .venv/bin/python -c "from pathlib import Path; from lodeslice.gates import drc; d = Path('tests/cases/drc/clean'); \
+      print(drc.judge('m1pair', d / 'report.lyrdb.xml', d / 'run_drc.log.txt', \
+            {t: d / f'{t}.log.txt' for t in ('main', 'sg13g2_maximal')}, None, 0))"

@@ -1,0 +1,196 @@
+# cml_buf — notes
+
+## What the sources fix
+
+- lode-slice specification, section 3: `cml_buf` is a release-1 logic slice, the CML clock buffer of
+  the divider column (`div8_column`: input termination, cml_buf, three cml_div2, ...).
+- Section 2 and `headroom`: every npn13G2, followers included, keeps Vce <= 1.40 V and its
+  base-collector forward bias <= 0.30 V at every corner (typ 2.5 V / 25 C, slow 2.25 V / 125 C,
+  fast 2.75 V / -40 C, section 4) and in every static input state (here A=1 and A=0).
+- The slice template: pitch 24.5 um, 48 tracks (20.16 um), VCC/GND on Metal3 rails, VB on the
+  Metal4 rail, every non-rail shape `edge_margin_um` from the top/bottom edges.
+- `cell.yaml` (beside this file): swing at least 200 mV single-ended / 400 mV differential at typ
+  and slow; a 1 GHz sine at the input comes out with each 20-80 % transition at most 0.35 times
+  the input's (`tests.sine.edge_ratio_max`); the tail device is `QT`.
+- The kit's LVS recognises npn13G2 only at we=70n le=900n; rppd sizes compare exactly.
+
+## Levels (chosen, and what the benches drive)
+
+- Inputs A/AB at **level 1**: high = VCC, low = VCC - 0.25 V. This is what the column's input
+  termination to VCC delivers (a 250 mV single-ended swing hanging from VCC), and what every
+  bench here drives (ideal sources; the sine is VCC - 0.125 V +/- 0.125 V).
+- Outputs Q/QB at **level 2**: one Vbe (of a follower at ~300 uA) below level 1, the level that
+  cml_latch's clock pair CK/CKB expects (cml_latch.cdl; its bench shifts CK with the same
+  300 uA followers). Q high = VCC - Vbe(QF) = 1.670 V at typ, swing ~215 mV.
+
+## Topology (and why it differs from the single stage first suggested)
+
+    stage 1   Q1/Q2 (bases A/AB)   loads RL1/RL2 to VCC   resistor tail RT1: NS1 -> GND
+    stage 2   Q3/Q4 (bases N1/N1B) loads RL3/RL4 to VCC   RS: NS -> NT, tail QT (Nx=4, base VB) over RE
+    output    followers QF1/QF2 (collectors VCC, bases NQ/NQB) -> Q/QB, pull-downs RF1/RF2 to GND
+
+1. **Why two stages.** The single stage (pair + RS + tail + followers) was built first, drawn,
+   signed off and extracted (DRC/LVS/kpex clean). With a level-1 input the on device's Vbc equals
+   the swing, so the swing cannot be raised, and the pair's transfer only reaches 20-80 % over
+   ~92 mV (typ) / ~123 mV (slow) of A-AB (ideal tanh: 2*2*VT*atanh(0.6) = 71 / 95 mV). A 1 GHz sine
+   of +/-0.25 V differential crosses that window at 1.57 mV/ps, so its output edges were 64.9 ps (typ)
+   and **86.6 ps (slow)** against the input's 204.8 ps: ratio 0.32 / **0.42**, which misses
+   `edge_ratio_max` 0.35 at slow (even an ideal tanh gives 0.30 at 125 C). A second gain stage
+   narrows the window to 31 mV (typ) / 63 mV (slow) and gives 0.13 / 0.23 after extraction.
+2. **Why a resistor tail in stage 1.** Stage 1's common emitter NS1 sits one Vbe below level 1
+   (VCC - Vbe = 1.67 V at typ, 1.87 V at fast). An npn tail there needs a series resistor of
+   ~2.6 kohm at 250 uA (and a second Nx=2 device); it did not fit the slice beside stage 2's
+   resistors. A resistor from NS1 to GND has no headroom at all to respect, and its current,
+   I1 = (VCC - Vbe)/RT1, sets stage 1's swing I1*RL1 = (VCC - Vbe)*RL1/RT1: the rppd ratio
+   cancels the sheet-resistance corner, only VCC - Vbe moves it (1.51 / 1.67 / 1.87 V at
+   slow / typ / fast). Stage 1 only has to switch stage 2 fully; the output swing and the
+   bias_ref-referenced tail current are stage 2's.
+3. **Stage 2** is the suggested single stage: tail QT (Nx=4) with RE = rppd 2 x 0.5 um as in
+   cml_latch, so bias_ref sets ~500 uA (I_T*RE = Vbe(QD) - Vbe(QT)); RS between the pair's common
+   emitter and the tail's collector keeps QT's Vce within the limit.
+4. **Followers** QF1/QF2 with rppd pull-downs (an npn current source under a level-2 node would see
+   Vce ~ 1.6-1.8 V, past the limit).
+
+Q follows A: A high -> Q1 on -> N1B low -> Q4 off -> NQ high -> Q high (the Verilog model's
+function, checked by the function gate below: 64/64 samples at typ and slow).
+
+## Sizes and design equations
+
+rppd resistance, from the kit's model (resistors_mod.lib): R = rsh*l/(w + 0.006 um) + 2*35 ohm*um/w,
+rsh = 260 / 286 / 234 ohm/sq at typ / slow (res_wcs) / fast (res_bcs).
+
+| device | size | R typ / slow / fast (ohm) | role |
+|---|---|---|---|
+| Q1, Q2, Q3, Q4, QF1, QF2 | npn13G2 we=70n le=900n Nx=1 | | pairs, followers |
+| QT | npn13G2 Nx=4 | | stage-2 tail |
+| RL1, RL2 | rppd w=0.5 l=1.05 | 680 / 734 / 626 | stage-1 loads |
+| RT1 | rppd w=0.5 l=11 | 5792 / 6357 / 5227 | stage-1 resistor tail |
+| RL3, RL4 | rppd w=1 l=1.45 | 445 / 482 / 407 | stage-2 loads |
+| RS | rppd w=0.5 l=2.4 | 1373 / 1497 / 1250 | series, NS -> NT |
+| RE | rppd w=2 l=0.5 | 82 / 89 / 76 | tail emitter (= cml_latch's RE) |
+| RF1, RF2 | rppd w=0.5 l=10 | 5278 / 5792 / 4765 | follower pull-downs |
+
+Equations (Vbe of a device at its current; V(NTE) = I_T * RE_eff ~ 0.05 V):
+- Stage 1: I1 = (VCC - Vbe1)/RT1 = (2.5 - 0.83)/5792 = 289 uA (sim 292); swing
+  dV1 = I1*RL1 = 196 mV typ, 175 mV slow, 224 mV fast (sim Vbc of the on device: 0.197 / 0.171 / 0.227).
+- Stage 2: I_T from bias_ref ~500 uA (sim 499 / 509 / 490 uA); dV2 = Ic(on)*RL3 = 222 mV typ,
+  241 mV slow, 199 mV fast (sim NQ - NQB = Vbc(Q3 on) = 0.220 / 0.239 / 0.199; at slow the off
+  device still carries 8 uA of the 509 uA, stage 1's 171 mV at 125 C leaving it 1.5 %).
+- Output swing: dV2 minus the followers' Vbe difference, VT*ln(I_Fhigh/I_Flow) ~ 5 mV:
+  215 / 228 / 195 mV single-ended.
+- Headroom, on/off devices of a pair: Vbc(on) = dV (its base at the stage's high level, its
+  collector one swing lower), Vce(on) = Vbe - dV; Vce(off) = Vbe(on), Vbc(off) = -dV(previous).
+  Window: dV2(typ) >= 0.20 V (swing) and dV2(slow) = 1.085 dV2(typ) <= 0.25 V (Vbc aim) ->
+  dV2(typ) in 0.20..0.23 V: chosen 0.222 V.
+- Tail: Vce(QT) = VCC - Vbe3 - I_T*RS - V(NTE); Vbc(QT) = VB - (VCC - Vbe3 - I_T*RS).
+  Fast Vce <= 1.30 needs I_T*RS >= 2.75 - 0.89 - 0.05 - 1.30 = 0.51 V (fast R); slow Vbc <= 0.25
+  needs I_T*RS <= 2.25 - 0.775 - 0.764 + 0.25 = 0.96 V (slow R). RS = 1373 ohm: 0.61 V fast,
+  0.76 V slow -> Vce 1.209 V fast, Vbc +0.051 V slow (typ Vce 0.917 by the equation, 0.924 sim).
+- Followers: Vce = VCC - V(out) = Vbe_F (+ dV2 on the low side) <= 0.88 + 0.20 = 1.08 V (fast);
+  Vbc = V(base) - VCC <= 0. I_F = V(out)/RF = 1.670 V / 5278 ohm = 316 uA (sim 320 / 279 uA).
+- Power: VCC*(I1 + I_T + I_F1 + I_F2) = 2.5 V * 1.391 mA = 3.48 mW typ (bias_ref excluded).
+
+## Simulations
+
+Scratch folder `/tmp/cmlbuf` (never the repo), ngspice 45, the kit's `.spiceinit` beside each
+deck (decks written with `lodeslice.sim.deck.Deck`, which copies it), `PDK=ihp-sg13g2`,
+`set num_threads=1`, models `.lib cornerHBT.lib hbt_typ|hbt_wcs|hbt_bcs`, `.lib cornerRES.lib
+res_typ|res_wcs|res_bcs`, `.temp 25|125|-40`. Every log checked with `lodeslice.sim.runner.check_log`
+(no singular-matrix or convergence message in any final run). CDL converted with
+`lodeslice.sim.cdl.convert`. Bench: cml_buf biased by bias_ref's CDL (own supply), loaded by one
+cml_latch (its CK/CKB on Q/QB, D=1 static at level 1) plus 5 fF on each of Q and QB, separate
+supplies and 0 V ground sources for buffer, bias_ref and latch. Extracted view: the kpex netlist
+(2.5D CC) with its unnamed nets renamed (\$N -> pexN) in a scratch copy, devices mapped to their
+CDL names by topology. Scripts (scratch, 2026-12-17): `op.py pre|pex` (operating points, 3 corners
+x 2 states), `tran.py` (1 GHz sine and 2 GHz square with 20 ps edges), `hf.py` (20-50 GHz sine),
+`ac.py`, `dcsweep.py`, `latchop.py`, `abut.py` (abutment array).
+
+### Static headroom, Vce / Vbc (V) — pre-layout; the extracted netlist gives identical values
+(CC extraction adds capacitances only; max difference 0.000 V)
+
+| device | typ A=1 | typ A=0 | slow A=1 | slow A=0 | fast A=1 | fast A=0 |
+|---|---|---|---|---|---|---|
+| Q1 | 0.630 / +0.197 | 0.826 / -0.249 | 0.567 / +0.171 | 0.736 / -0.248 | 0.653 / +0.227 | 0.881 / -0.250 |
+| Q2 | 0.826 / -0.249 | 0.630 / +0.197 | 0.736 / -0.248 | 0.567 / +0.171 | 0.881 / -0.250 | 0.653 / +0.227 |
+| Q3 | 0.627 / +0.220 | 0.847 / -0.196 | 0.535 / +0.239 | 0.772 / -0.167 | 0.691 / +0.199 | 0.890 / -0.227 |
+| Q4 | 0.847 / -0.196 | 0.627 / +0.220 | 0.772 / -0.167 | 0.535 / +0.239 | 0.890 / -0.227 | 0.691 / +0.199 |
+| QT | 0.924 / -0.126 | 0.924 / -0.126 | 0.659 / +0.051 | 0.659 / +0.051 | 1.209 / -0.357 | 1.209 / -0.357 |
+| QF1 | 0.830 / -0.000 | 1.044 / -0.221 | 0.745 / -0.004 | 0.974 / -0.241 | 0.883 / -0.000 | 1.078 / -0.199 |
+| QF2 | 1.044 / -0.221 | 0.830 / -0.000 | 0.974 / -0.241 | 0.745 / -0.004 | 1.078 / -0.199 | 0.883 / -0.000 |
+| Ic (uA) Q1/Q2/Q3/Q4/QT/QF1/QF2 | 292/0/498/0/499/320/279 | 0/292/0/498/499/279/320 | 235/0/499/8/509/259/218 | 0/235/8/499/509/218/259 | 364/0/490/0/490/399/358 | 0/364/0/490/490/358/399 |
+| I(VCC), P | 1391 uA, 3.478 mW | same | 1224 uA, 2.754 mW | same | 1611 uA, 4.431 mW | same |
+
+Worst: Vce 1.209 V (QT, fast), Vbc +0.239 V (Q3/Q4 on, slow): inside the limits (1.40 / 0.30) and
+the aims (1.30 / 0.25). Transient peaks over the extracted runs (sine and 20 ps-edge square, all
+corners): Vce 1.211 V (QT, fast), 1.092 V (followers); Vbc +0.250 V (Q3/Q4, slow, 20 ps square
+edges; 0.240 V with the sine), +0.228 V (Q1/Q2, fast), +0.091 V (QT, slow sine crossing).
+The load latch, driven by this buffer, keeps its own figures (QC1 Vbc 0.017 / 0.030 / 0.007 V,
+CK=1, typ / slow / fast, `latchop.py`).
+
+### Transient (extracted cml_buf; load latch from its CDL; the project's extracted latch gives the same within 0.5 ps)
+
+| corner | input | swing SE / diff (mV) | Q 20-80 % rise / fall (ps) | input 20-80 % (ps) | delay A->Q, diff. 0-crossings (ps) | delay, single-ended 50 % (ps) | power (mW) |
+|---|---|---|---|---|---|---|---|
+| typ | 1 GHz sine | 214.8 / 429.7 | 26.7 / 25.9 | 204.8 | 15.5..19.0 | 15.0..19.3 | 3.46 |
+| slow | 1 GHz sine | 228.1 / 456.3 | 48.2 / 47.5 | 204.8 | 20.7..24.2 | 20.2..24.4 | 2.74 |
+| fast | 1 GHz sine | 195.4 / 390.8 | 16.2 / 15.1 | 204.8 | 11.4..15.2 | 10.9..15.6 | 4.41 |
+| typ | square, 20 ps edges | 214.8 / 429.6 | 8.5 / 8.2 | 12.0 | 11.5..11.9 | 11.0..12.3 | 3.48 |
+| slow | square, 20 ps edges | 227.9 / 455.9 | 13.0 / 13.8 | 12.0 | 15.8..16.3 | 15.2..16.8 | 2.75 |
+| fast | square, 20 ps edges | 195.4 / 390.8 | 6.5 / 5.2 | 12.0 | 8.7..9.1 | 8.1..9.4 | 4.43 |
+
+Pre-layout: sine edges 25.7 / 47.1 ps (typ / slow), square delay 10.1..10.5 / 14.1..14.6 ps.
+
+The project's own bench and gates, run in the scratch build (`LODE_BUILD=/tmp/cmlbuf/build`,
+bias_ref's and cml_latch's extracted netlists copied there from the project's build):
+`python -m lodeslice.sim.runs tran --cell cml_buf --view pex --corners typ,slow` (2026-12-17T16:02Z),
+then `python -m lodeslice.gates.function --cell cml_buf`: PASS (64/64 samples at typ and slow;
+sine ratio 0.131 typ, 0.231 slow, at most 0.35) and `python -m lodeslice.gates.swing --cell cml_buf`:
+PASS (215.0 / 429.9 mV typ, 228.7 / 457.5 mV slow). Its delays A->Q: 10.7..11.1 ps (typ),
+14.4..14.8 ps (slow); power 3.475 / 2.750 mW.
+
+### High-frequency amplitude (sine +/-0.25 V differential; Q - QB peak-to-peak, mV)
+
+| | 20 GHz | 40 GHz | 50 GHz |
+|---|---|---|---|
+| pre-layout typ / slow | 460 / 422 | 385 / 221 | 309 / 162 |
+| extracted typ / slow | 457 / 388 | 330 / 182 | 251 / 128 |
+
+Small signal at the input crossing: gain 8.7 (typ) / 4.8 (slow), -3 dB at 12.6 / 10.0 GHz
+extracted (stage 1: 2.9 / 1.9, pole ~11-14 GHz: RL1 with stage 2's input capacitance).
+
+### Alternatives simulated (2026-12-17), for the record
+- Single stage (the first design, drawn and signed off): edges 64.9 / 86.6 ps extracted (ratio
+  0.32 / 0.42: fails at slow); 40 GHz 386 / 289 mV; 2.75 mW typ.
+- Stage 1 with an npn tail (Nx=2, 250 uA, RS1 of l=4.75 um): edges 23.6 / 36.3 ps pre-layout,
+  40 GHz 378 / 243 mV; did not fit the slice (RS1 and RE1 beside stage 2's resistors).
+- Stage 1 resistor tail with more current (the knob if the divider needs more amplitude at
+  40-50 GHz): RT1 l=5.4 um, RL1 1 x 1.0 um (~570 uA): 40 GHz 434 / 275 mV pre-layout, edges
+  28.5 / 51.5 ps, 4.18 mW typ, 5.39 mW fast. RT1 l=7.3, RL1 1 x 1.45 (~430 uA): 419 / 255 mV,
+  3.83 mW, but one of its operating points reported a singular matrix during gmin stepping, which
+  the project's runner rejects. Chosen: the lowest power that meets the brief (RT1 l=11).
+
+## Layout
+
+`lodeslice/layout/cml_buf.py`: three rows of npn13G2 with overlapping substrate-tie rings (one tie
+column under the GND rail, on QF2's ring): row 1 QF2 Q3 | Q4 QF1, row 2 Q2 | Q1 (under Q3/Q4, each
+collector joined on Metal1 straight up to the base above it), row 3 QT centred (base on the VB rail
+at the slice centre). Follower pull-downs RF2/RF1 under the rails; RL3 over RL2 and RT1 on the left,
+RL4 over RL1, RS and RE on the right. Labels only on the ports (A, AB, Q, QB on Metal2; rails).
+
+- DRC (`python -m lodeslice.gates.drc`, kit run_drc.py --no_density): PASS, 0 errors.
+- LVS (`python -m lodeslice.gates.lvs`, deep mode, with the port-order wrapper): PASS, 16 devices
+  each side, port order equal to cml_buf.v and matched by the wrapper.
+- klayout-pex 2.5D CC: its LVS log says "Congratulations! Netlists match."; 92 coupling
+  capacitors; wiring ~2 fF on each internal node.
+- Abutment: a scratch array of 15 slices (bias_ref, cml_latch, cml_buf, plain and mirrored, every
+  top/bottom pairing of cml_buf with each of them and with itself): DRC PASS, 0 errors.
+
+## Open items
+
+- The template's `headroom.devices` has no cml_buf entries (the template is not this cell's file):
+  the table above gives each device per corner and state; the worst state per device is the "on"
+  state of each pair half.
+- Amplitude at 40 GHz, slow, extracted: 182 mV peak-to-peak differential (the single stage gave
+  289 mV). Whether the divider's latches clock correctly with it is a question for cml_div2; the
+  stage-1 current is the knob (above).
+- No LEF or measured table for cml_buf yet.
