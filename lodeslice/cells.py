@@ -26,8 +26,6 @@ import functools
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from lodeslice import config
 
 KINDS = ("latch", "buffer", "divider", "dc", "array", "row_ff")
@@ -134,11 +132,9 @@ def _read(folder: Path) -> Cell:
     if not f.is_file():
         raise CellError(f"missing cell description {f}")
     try:
-        d = yaml.safe_load(f.read_text())
-    except yaml.YAMLError as exc:
-        raise CellError(f"{f}: not valid YAML: {exc}") from exc
-    if not isinstance(d, dict):
-        raise CellError(f"{f}: expected a mapping")
+        d = config.load_yaml(f)
+    except config.ConfigError as exc:
+        raise CellError(str(exc)) from exc
     kind = d.get("kind")
     if kind not in KINDS:
         raise CellError(f"{f}: kind {kind!r} is not one of {KINDS}")

@@ -22,7 +22,8 @@ class ConfigError(RuntimeError):
     """A file, field or tool that the kit needs is missing or malformed."""
 
 
-def _load_yaml(path: Path) -> dict:
+def load_yaml(path: Path) -> dict:
+    """A YAML file holding a mapping; a missing, malformed or non-mapping file raises ConfigError."""
     if not path.is_file():
         raise ConfigError(f"missing file: {path}")
     try:
@@ -37,13 +38,13 @@ def _load_yaml(path: Path) -> dict:
 @functools.cache
 def spec() -> dict:
     """The lode-slice specification's values (spec/spec.yaml)."""
-    return _load_yaml(SPEC_FILE)
+    return load_yaml(SPEC_FILE)
 
 
 def load_template(path: Path | None = None) -> dict:
     """Read and check a slice template (lode-slice specification, section 2)."""
     path = Path(path) if path else TEMPLATE_FILE
-    t = _load_yaml(path)
+    t = load_yaml(path)
     required = spec()["template"]["required_fields"]
     missing = [f for f in required if f not in t]
     if missing:

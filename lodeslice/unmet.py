@@ -106,6 +106,10 @@ def fault_rows(results: dict[str, list[str]] | None, results_path: Path) -> list
                 continue
             if not r.get("applies"):
                 continue                      # written there with its reason
+            if r.get("how") == "gate_not_built":
+                out.append(("fault", f"{fid} on {cell} (gate {gate})",
+                            f"not built: {' '.join(str(r.get('why', 'its gate is not built')).split())}"))
+                continue
             out += _result_row(results, results_path, f"{fid}:{cell}", f"{fid} on {cell} (gate {gate})")
     return out
 

@@ -39,3 +39,16 @@ def run_gate(gate: str, cell: str, build: Path, *extra: str) -> tuple[subprocess
                        cwd=REPO, env=env, capture_output=True, text=True)
     p = v / gate / f"{cell}.json"
     return r, (json.loads(p.read_text()) if p.is_file() else {})
+
+
+def garbled_report_fails(tmp_path: Path, gate: str, cell: str, kind: str, src: Path, how: str,
+                         record_property) -> dict:
+    """The gate on its report ``kind`` of ``cell`` removed or cut mid-line (``how``) in a build of
+    the test's own: it must exit 1, record a failed verdict and say why. Records the test as the
+    input_garbled case of the gate (the unmet list reads it)."""
+    record_property("fault", f"input_garbled:{gate}:{how}")
+    lay(tmp_path, kind, cell, src, how)
+    r, v = run_gate(gate, cell, tmp_path)
+    assert r.returncode == 1 and v["pass"] is False, r.stdout + r.stderr
+    assert ("missing report" if how == "removed" else "not valid JSON") in v["summary"], v["summary"]
+    return v

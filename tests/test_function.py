@@ -51,11 +51,7 @@ def test_the_gate_passes_on_the_fixture_in_a_build(tmp_path):
 
 @pytest.mark.parametrize("how", ["removed", "truncated"])
 def test_removed_or_truncated_report_fails(tmp_path, how, record_property):
-    record_property("fault", f"input_garbled:function:{how}")
-    gatekit.lay(tmp_path, "tran", "cml_latch", PASS, how)
-    r, v = gatekit.run_gate("function", "cml_latch", tmp_path)
-    assert r.returncode == 1 and v["pass"] is False
-    assert ("missing report" if how == "removed" else "not valid JSON") in v["summary"]
+    gatekit.garbled_report_fails(tmp_path, "function", "cml_latch", "tran", PASS, how, record_property)
 
 
 @pytest.mark.parametrize("how", ["removed", "truncated"])

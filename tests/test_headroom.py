@@ -54,11 +54,7 @@ def test_fixture_passes_in_a_build(tmp_path, cell):
 
 @pytest.mark.parametrize("how", ["removed", "truncated"])
 def test_removed_or_truncated_report_fails(tmp_path, how, record_property):
-    record_property("fault", f"input_garbled:headroom:{how}")
-    gatekit.lay(tmp_path, "op", "cml_latch", OPS["cml_latch"], how)
-    r, v = gatekit.run_gate("headroom", "cml_latch", tmp_path)
-    assert r.returncode == 1 and v["pass"] is False
-    assert ("missing report" if how == "removed" else "not valid JSON") in v["summary"]
+    gatekit.garbled_report_fails(tmp_path, "headroom", "cml_latch", "op", OPS["cml_latch"], how, record_property)
 
 
 def test_report_of_another_cell_fails(tmp_path):

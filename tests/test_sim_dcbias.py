@@ -58,11 +58,7 @@ def test_just_within_on_both_sides_passes(tmp_path):
 
 @pytest.mark.parametrize("how", ["removed", "truncated"])
 def test_removed_or_truncated_report_fails(tmp_path, how, record_property):
-    record_property("fault", f"input_garbled:dcbias:{how}")
-    gatekit.lay(tmp_path, "op", "bias_ref", OP, how)
-    r, v = gatekit.run_gate("dcbias", "bias_ref", tmp_path)
-    assert r.returncode == 1 and v["pass"] is False
-    assert ("missing report" if how == "removed" else "not valid JSON") in v["summary"]
+    gatekit.garbled_report_fails(tmp_path, "dcbias", "bias_ref", "op", OP, how, record_property)
 
 
 def test_missing_corner_fails():

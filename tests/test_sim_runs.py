@@ -107,3 +107,45 @@ def test_truncated_netlist_stops_the_run(tmp_path, cell):
     b = _pex_build(tmp_path, cut=cell)
     with pytest.raises(Exception, match="ENDS"):
         runs.run_op("cml_latch", "pex", ["typ"], build=b)
+
+
+# ---- the analysis of a transient: a change without its crossing is missing, never left out ----
+def _synthetic(bits, tm, skip: int | None, delay=10e-12, dt=1e-12):
+    """A table of cml_buf's vectors: A-AB follows the bits (ramps of tm.edge), Q-QB follows A-AB
+    ``delay`` later, except that the change of bit ``skip`` never reaches the output."""
+    from lodeslice.sim import kinds
+    first, events = kinds.stimulus("buffer", bits, tm)["data"]
+    n = int(tm.stop / dt) + 1
+    t = [i * dt for i in range(n)]
+
+    def level(x, evs, start):
+        v = start
+        for te, b in evs:
+            if x >= te:
+                v = b
+        return v
+    out_events = [(te + delay, b) for k, (te, b) in enumerate(events) if k != skip]
+    a = [0.25 if level(x, events, first) else -0.25 for x in t]
+    q = [0.2 if level(x, out_events, first) else -0.2 for x in t]
+    return {"time": t, "v(a)": [1.0 + x / 2 for x in a], "v(ab)": [1.0 - x / 2 for x in a],
+            "v(q)": [1.0 + x / 2 for x in q], "v(qb)": [1.0 - x / 2 for x in q],
+            "i(vccl)": [-1e-3] * n, "i(vgl)": [1e-3] * n}
+
+
+@pytest.mark.parametrize("skip", [None, 2, 3])
+def test_analyse_tran_lists_a_change_without_its_crossing(skip):
+    buf = cells.get("cml_buf")
+    tm = bench.Timing(period=400e-12, edge=20e-12, sample_before=10e-12, bits=6)
+    bits = [1, 1, 0, 1, 0, 0]
+    a = runs.analyse_tran(_synthetic(bits, tm, skip), bits, tm, 2.5, buf)
+    changes = [k for k in range(len(bits)) if bits[k] != (bits[k - 1] if k else 0)]
+    got = [e["k"] for e in a["delays"]["delay_ps"]]
+    if skip is None or skip not in changes:
+        assert a["missing"] == [] and got == changes
+        assert all(abs(e["delay_s"] - 10e-12) < 2e-12 for e in a["delays"]["delay_ps"])
+    else:
+        # the skipped change is missing (and the next one too, when the output already sits at
+        # its level); every expected change is either measured or listed
+        missing = [m["k"] for m in a["missing"]]
+        assert skip in missing and skip not in got
+        assert sorted(got + missing) == changes

@@ -41,11 +41,7 @@ def test_fixture_passes(tmp_path):
 
 @pytest.mark.parametrize("how", ["removed", "truncated"])
 def test_removed_or_truncated_report_fails(tmp_path, how, record_property):
-    record_property("fault", f"input_garbled:swing:{how}")
-    gatekit.lay(tmp_path, "tran", "cml_latch", PASS, how)
-    r, v = gatekit.run_gate("swing", "cml_latch", tmp_path)
-    assert r.returncode == 1 and v["pass"] is False
-    assert ("missing report" if how == "removed" else "not valid JSON") in v["summary"]
+    gatekit.garbled_report_fails(tmp_path, "swing", "cml_latch", "tran", PASS, how, record_property)
 
 
 def test_missing_stated_value_fails():

@@ -137,7 +137,7 @@ def _expected_keys() -> list[str]:
     keys = []
     for r in unmet.fault_table():
         f = next(x for x in config.spec()["faults"] if x["id"] == r["fault"])
-        if r.get("applies") and f["gate"] in unmet.GATES_BUILT:
+        if r.get("applies") and f["gate"] in unmet.GATES_BUILT and r.get("how") != "gate_not_built":
             keys.append(f"{r['fault']}:{r['cell']}")
     for g in unmet.GATES_BUILT:
         keys += [f"input_garbled:{g}:removed", f"input_garbled:{g}:truncated"]
@@ -147,7 +147,7 @@ def _expected_keys() -> list[str]:
 def test_faults_all_caught_leave_only_unbuilt_gates(tmp_path):
     res = _junit(tmp_path / "r.xml", {k: "passed" for k in _expected_keys()})
     rows = [i for i in _items(tmp_path, res) if i.startswith("fault|")]
-    assert rows and all("its gate is not built" in r for r in rows), rows
+    assert rows and all("not built" in r for r in rows), rows
 
 
 @pytest.mark.parametrize("outcome", ["failed", "skipped", "error", "absent"])
@@ -160,7 +160,7 @@ def test_one_fault_whose_test_did_not_pass_is_listed(tmp_path, outcome):
     else:
         cases[one] = outcome
     rows = [i for i in _items(tmp_path, _junit(tmp_path / "r.xml", cases))
-            if i.startswith("fault|") and "its gate is not built" not in i]
+            if i.startswith("fault|") and "not built" not in i]
     assert len(rows) == 1, rows
     assert ("did not run" if outcome == "absent" else "did not pass") in rows[0]
 

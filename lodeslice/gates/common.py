@@ -6,7 +6,6 @@ turns that into a failed verdict. Nothing here reads the kit tool's exit code as
 """
 from __future__ import annotations
 
-import hashlib
 import json
 import os
 import re
@@ -40,11 +39,8 @@ def read_text(path: Path, what: str) -> str:
 
 
 def sha256(path: Path) -> str:
-    h = hashlib.sha256()
-    with open(path, "rb") as f:
-        for block in iter(lambda: f.read(1 << 20), b""):
-            h.update(block)
-    return h.hexdigest()
+    from lodeslice.verdict import sha256 as _sha256     # one hash for the gates and the verdicts
+    return _sha256(Path(path))
 
 
 def fresh_dir(path: Path) -> Path:

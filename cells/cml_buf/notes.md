@@ -185,12 +185,26 @@ RL4 over RL1, RS and RE on the right. Labels only on the ports (A, AB, Q, QB on 
 - Abutment: a scratch array of 15 slices (bias_ref, cml_latch, cml_buf, plain and mirrored, every
   top/bottom pairing of cml_buf with each of them and with itself): DRC PASS, 0 errors.
 
+## Change after the design runs: stage-2 loads 1.45 -> 1.55 um
+
+The column's DC test (`lodeslice/gates/coldc.py`) asks every logic instance of the array for at
+least its cell's stated single-ended swing at typ, slow and fast. With RL3/RL4 at 1.45 um the
+buffer's swing at fast was 195.1 mV (below the stated 200 mV; `make signoff BUILD=/tmp/sign1`,
+2026-12-17, work tree on 884a1e4). The loads were lengthened to 1.55 um (+7 %), the stated minimum
+left as it was: the array then shows 206.1 mV at fast. The tables above are of the 1.45 um loads;
+the figures of the 1.55 um loads are in `measured.md` and reports/column-core.md (each with its
+run), and in the template's stated headroom, typed from the extracted operating point of that
+sign-off run: Q3's Vbc rises to 0.233 / 0.254 / 0.210 V (typ / slow / fast), still inside the
+0.30 V limit, above the 0.25 V aim of this design at slow.
+
 ## Open items
 
-- The template's `headroom.devices` has no cml_buf entries (the template is not this cell's file):
-  the table above gives each device per corner and state; the worst state per device is the "on"
-  state of each pair half.
+- The template states cml_buf's headroom at the state A=1 only, typed from the extracted
+  operating point (not from the design equations above, as specification version 2 asks); the
+  state A=0 and the transient peaks are checked here, in the design runs, not by a gate. Both are
+  on the unmet list.
 - Amplitude at 40 GHz, slow, extracted: 182 mV peak-to-peak differential (the single stage gave
   289 mV). Whether the divider's latches clock correctly with it is a question for cml_div2; the
   stage-1 current is the knob (above).
-- No LEF or measured table for cml_buf yet.
+- The LEF (`cml_buf.lef`) and the measured table (`measured.md`) are written by the project's
+  views and report steps.

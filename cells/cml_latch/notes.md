@@ -16,3 +16,8 @@ What was chosen here (inferred, not fixed by any source):
 - CML supply 2.5 V (template): every device's Vce and Vbc at typ, slow and fast are stated in the
   template and read back from the extracted operating point (reports/column-core.md, headroom).
 - The tail emitter net is named NTE, not NE: ngspice reads `ne` as an operator in expressions.
+- Only the ports carry text labels. The inner nets (NA, NB, NT, NTE of the CDL) are unlabelled:
+  a label on a label layer makes its net a pin, and the slice's layout pins must equal its CDL
+  ports. The extractor numbers the inner nets; the benches pair them with the CDL's by topology.
+- What the gates need to know of the cell (its kind, pin roles and levels, its bias cell, the
+  stated swing and tail device) is in `cell.yaml` beside this file.
