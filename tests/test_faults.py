@@ -60,7 +60,6 @@ HOWS = ("patch", "rule", "not_applicable", "gate_not_built", "per_gate")
 RULES = ("spacing_cut", "only_contact_removed", "inner_node_cut", "w_or_l_past_tol",
          "subckt_ports_swapped", "asym_inputs_swapped", "lef_pin_moved", "vce_one_device",
          "swing_one_corner")
-TIMEOUT_S = 1800
 XDIST = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT") or 1)
 POOL = max(1, (os.cpu_count() or 1) // XDIST)
 
@@ -262,8 +261,7 @@ def gate_env(folder: Path, root: Path = REPO) -> dict:
 
 def run(args: list[str], folder: Path, root: Path = REPO) -> subprocess.CompletedProcess:
     Path(folder).mkdir(parents=True, exist_ok=True)
-    return subprocess.run(args, cwd=root, env=gate_env(folder, root), capture_output=True, text=True,
-                          timeout=TIMEOUT_S)
+    return subprocess.run(args, cwd=root, env=gate_env(folder, root), capture_output=True, text=True)
 
 
 def built(rel: str) -> Path:

@@ -4,8 +4,8 @@ passes a stated DC test; section 8: the spread figure its cell.yaml names, ``fig
 The cell's operating-point report (``python -m lodeslice.sim.runs op --cell C``: its probe cell,
 ``tests.dc.probe`` of cells/C/cell.yaml, biased from it, both extracted, at the probe's stated
 state) at every corner of the specification (typ, slow, fast) gives the probe's tail current (the
-emitter current of its tail device). Each corner's current must lie within
-figures.bias_ref_spread_pct_max percent of the cell's stated tail current
+emitter current of its tail device). Each corner's current must lie within the spread figure
+(percent) of the cell's stated tail current
 (``stated.tail_current_ua``), on either side; the corner furthest from it is reported and its
 deviation recorded as the cell's spread.
 
