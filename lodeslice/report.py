@@ -180,7 +180,20 @@ def render(build: Path, cells_dir: Path, write_tables: bool) -> str:
     lines += measured_section(build, cells_dir, write_tables)
     lines += headroom_section(build)
     lines += dcbias_section(build)
+    lines += ci_time_section()
     return "\n".join(lines).rstrip() + "\n"
+
+
+CI_TIME = config.REPO / "reports" / "ci-time.md"
+
+
+def ci_time_section() -> list[str]:
+    """The CI times measured on this kind of machine (reports/ci-time.md: each with the run that
+    made it; written there by hand from .ci/run's own output, never by this program)."""
+    if not CI_TIME.is_file():
+        raise ReportInputError(f"missing {CI_TIME}: the CI times of the report")
+    text = CI_TIME.read_text().strip()
+    return [text.replace("# ", "## ", 1), ""]
 
 
 def main(argv: list[str] | None = None) -> int:
