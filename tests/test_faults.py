@@ -538,14 +538,17 @@ class Plans:
         return cases
 
     # ---- headroom ----
-    def headroom_control(self, cell: str) -> dict:
+    def report_control(self, gate: str, kind: str, cell: str) -> dict:
+        """The gate on an unmodified copy of the cell's built report ``kind`` (tran, op), once."""
         def fn(d):
-            op = built(f"sim/pex/{cell}/op.json")
-            dst = d / "build" / "sim" / "pex" / cell / "op.json"
+            dst = d / "build" / "sim" / "pex" / cell / f"{kind}.json"
             dst.parent.mkdir(parents=True)
-            shutil.copy(op, dst)
-            return sim_gate_run("headroom", cell, d)
-        return self.s.once(f"headroom-control-{cell}", fn)
+            shutil.copy(built(f"sim/pex/{cell}/{kind}.json"), dst)
+            return sim_gate_run(gate, cell, d)
+        return self.s.once(f"{gate}-control-{cell}", fn)
+
+    def headroom_control(self, cell: str) -> dict:
+        return self.report_control("headroom", "op", cell)
 
     def vce_one_device(self, cell: str, folder: Path) -> list[dict]:
         from lodeslice.gates import headroom
@@ -582,13 +585,7 @@ class Plans:
 
     # ---- swing ----
     def swing_control(self, cell: str) -> dict:
-        def fn(d):
-            tran = built(f"sim/pex/{cell}/tran.json")
-            dst = d / "build" / "sim" / "pex" / cell / "tran.json"
-            dst.parent.mkdir(parents=True)
-            shutil.copy(tran, dst)
-            return sim_gate_run("swing", cell, d)
-        return self.s.once(f"swing-control-{cell}", fn)
+        return self.report_control("swing", "tran", cell)
 
     def swing_one_corner(self, cell: str, folder: Path) -> list[dict]:
         from lodeslice.gates import swing
