@@ -6,4 +6,7 @@ import tempfile
 
 # Gates run by the tests (on fixtures, copies and planted faults) record their verdicts here, never
 # over the build's own verdicts, which the report and the unmet list read (lodeslice/verdict.py).
-os.environ.setdefault("LODE_VERDICTS", tempfile.mkdtemp(prefix="lode-verdicts-"))
+# One folder per process: each pytest-xdist worker imports this file itself and gets its own (the
+# workers inherit the controller's environment, so a folder set there would be shared, and a gate
+# run of one worker would clear another's verdicts while it runs).
+os.environ["LODE_VERDICTS"] = tempfile.mkdtemp(prefix=f"lode-verdicts-{os.environ.get('PYTEST_XDIST_WORKER', 'main')}-")
