@@ -311,14 +311,20 @@ def load_table(path: Path, cell: cellreg.Cell) -> tuple[str, dict[str, dict]]:
     return view, out
 
 
-def load_tran(path: Path, cell: cellreg.Cell, view: str) -> dict:
-    d = _load(path, "characterization transient report")
-    if d.get("kind") != "tran":
-        raise CrossError(f"{path}: kind {d.get('kind')!r}, expected tran")
+def _load_report(path: Path, kind: str, what: str, cell: cellreg.Cell, view: str) -> dict:
+    """A characterization report of ``kind`` that must be of ``cell`` and of the table's view."""
+    d = _load(path, what)
+    if d.get("kind") != kind:
+        raise CrossError(f"{path}: kind {d.get('kind')!r}, expected {kind}")
     if d.get("cell") != cell.name:
         raise CrossError(f"{path}: a report of {d.get('cell')!r}, expected {cell.name}")
     if d.get("view") != view:
         raise CrossError(f"{path}: view {d.get('view')!r}, table view {view}")
+    return d
+
+
+def load_tran(path: Path, cell: cellreg.Cell, view: str) -> dict:
+    d = _load_report(path, "tran", "characterization transient report", cell, view)
     if not isinstance(d.get("corners"), dict):
         raise CrossError(f"{path}: no corners")
     return d
@@ -340,13 +346,7 @@ def load_op(path: Path, cell: cellreg.Cell, view: str) -> tuple[dict[str, dict],
     """({corner: {device: {vce, vbc}}} of the cell's own npn13G2, the report) from the
     characterization's op.json: every corner of the specification once, every CDL npn13G2 of the
     cell, nothing else of it; other cells only of the cell's bench."""
-    d = _load(path, "characterization operating point")
-    if d.get("kind") != "op":
-        raise CrossError(f"{path}: kind {d.get('kind')!r}, expected op")
-    if d.get("cell") != cell.name:
-        raise CrossError(f"{path}: a report of {d.get('cell')!r}, expected {cell.name}")
-    if d.get("view") != view:
-        raise CrossError(f"{path}: view {d.get('view')!r}, table view {view}")
+    d = _load_report(path, "op", "characterization operating point", cell, view)
     cs = d.get("corners")
     if not isinstance(cs, dict) or sorted(cs) != sorted(op_corners()):
         raise CrossError(f"{path}: corners {sorted(cs) if isinstance(cs, dict) else cs!r}, "

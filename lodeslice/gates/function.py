@@ -27,7 +27,7 @@ from pathlib import Path
 from lodeslice import cells as cellreg
 from lodeslice import config, verdict
 from lodeslice.sim import bench, runs, verilog
-from lodeslice.sim.report import ReportError, load, need, num
+from lodeslice.sim.report import ReportError, load_cell_report, need, num
 
 
 def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
@@ -139,8 +139,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         c = cellreg.get(a.cell)
         inputs += [c.verilog, c.folder / "cell.yaml", bench.BENCH_FILE]
-        rep = load(path, "tran")
-        inputs += list((rep.get("inputs") or {}).keys())
+        rep = load_cell_report(path, "tran", a.cell, inputs)
         fails, lines = judge(rep, c)
     except (ReportError, verilog.ModelError, cellreg.CellError, bench.BenchError, OSError, TypeError,
             ValueError) as exc:

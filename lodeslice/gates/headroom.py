@@ -22,7 +22,7 @@ import sys
 from lodeslice import cells as cellreg
 from lodeslice import config, verdict
 from lodeslice.sim import cdl, netlist, runs
-from lodeslice.sim.report import ReportError, load, need, num
+from lodeslice.sim.report import ReportError, load_cell_report, need, num
 
 QUANTITIES = ("vce", "vbc")
 
@@ -139,10 +139,7 @@ def main(argv: list[str] | None = None) -> int:
     inputs = [path, config.TEMPLATE_FILE]
     try:
         inputs.append(cellreg.get(a.cell).cdl)
-        rep = load(path, "op")
-        if rep.get("cell") != a.cell:
-            raise ReportError(f"{path} is a report of {rep.get('cell')!r}")
-        inputs += list((rep.get("inputs") or {}).keys())
+        rep = load_cell_report(path, "op", a.cell, inputs)
         fails, lines, _ = judge(rep, a.cell, stated_of(a.cell))
     except (ReportError, config.ConfigError, cellreg.CellError, OSError, TypeError, ValueError,
             cdl.CdlError, netlist.NetlistError) as exc:

@@ -19,7 +19,7 @@ import sys
 from lodeslice import cells as cellreg
 from lodeslice import config, verdict
 from lodeslice.sim import runs
-from lodeslice.sim.report import ReportError, load, need, num
+from lodeslice.sim.report import ReportError, load_cell_report, need, num
 
 
 def stated(c: cellreg.Cell) -> dict:
@@ -85,10 +85,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         c = cellreg.get(a.cell)
         inputs.append(c.folder / "cell.yaml")
-        rep = load(path, "tran")
-        if rep.get("cell") != a.cell:
-            raise ReportError(f"{path} is a report of {rep.get('cell')!r}")
-        inputs += list((rep.get("inputs") or {}).keys())
+        rep = load_cell_report(path, "tran", a.cell, inputs)
         fails, lines, _ = judge(rep, stated(c))
     except (ReportError, cellreg.CellError, OSError, TypeError, ValueError) as exc:
         fails, lines = [f"{type(exc).__name__}: {exc}"], []

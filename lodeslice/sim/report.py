@@ -30,6 +30,16 @@ def load(path: Path, kind: str | None = None) -> dict:
     return data
 
 
+def load_cell_report(path: Path, kind: str, cell: str, inputs: list) -> dict:
+    """A report of ``kind`` that must be of ``cell``; the files the report names as its own inputs
+    (the netlists it simulated) are added to ``inputs``, so that a gate's verdict is bound to them."""
+    rep = load(path, kind)
+    if rep.get("cell") != cell:
+        raise ReportError(f"{path} is a report of {rep.get('cell')!r}")
+    inputs += list((rep.get("inputs") or {}).keys())
+    return rep
+
+
 def load_yaml(path: Path, what: str = "stated values") -> dict:
     """A YAML mapping; a missing, cut-short or non-mapping file raises ``ReportError``."""
     import yaml
