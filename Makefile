@@ -31,9 +31,12 @@ ARRAYS      := $(foreach c,$(ALL_UNITS),$(if $(filter array,$(call kind_of,$(c))
 CELLS       := $(filter-out $(ARRAYS),$(ALL_UNITS))
 LOGIC       := $(foreach c,$(CELLS),$(if $(filter latch buffer divider row_ff,$(call kind_of,$(c))),$(c)))
 DC          := $(foreach c,$(CELLS),$(if $(filter dc,$(call kind_of,$(c))),$(c)))
+DIVIDERS    := $(foreach c,$(CELLS),$(if $(filter divider,$(call kind_of,$(c))),$(c)))
 UNITS       := $(CELLS) $(ARRAYS)
 # parallel jobs of the sign-off (each gate and cell is its own target, in its own run folder)
 JOBS        ?= $(shell nproc)
+# parallel runs of one toggle search (each its own run folder and ngspice thread)
+TOGGLE_JOBS ?= $(JOBS)
 
 # $(call TIMED,gate,cell,command): run the command, append "gate cell seconds exit" to
 # $(BUILD)/gate-times.txt (printed by .ci/run), keep its exit code
@@ -63,10 +66,18 @@ include mk/*.mk
 
 # every gate of lode-slice specification, section 6, on every cell, as parallel jobs; -k: every
 # gate runs even when another fails, and the sign-off fails if any did
-SIGNOFF_STEPS := drc lvs pex coldc function swing dcbias headroom measure views kitcopy crosscheck
+SIGNOFF_STEPS := drc lvs pex coldc function swing toggle dcbias headroom measure views kitcopy crosscheck
+# the central cells' gates are named first, so that make starts them first (lode-slice
+# specification, section 6: CI runs the central cells first); every other gate follows in the
+# same run (a target runs once however often it is named)
+CENTRAL     := $(filter $(CELLS),$(shell sed -n 's/^ *- {name: *\([a-z0-9_]*\),.*central: true.*/\1/p' spec/spec.yaml))
+CENTRAL_TARGETS := $(filter $(addprefix %-,$(CENTRAL)),$(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) \
+                   $(addprefix pex-,$(CELLS)) $(addprefix function-,$(LOGIC)) $(addprefix swing-,$(LOGIC)) \
+                   $(addprefix toggle-,$(DIVIDERS)) $(addprefix headroom-,$(CELLS)) $(addprefix measure-,$(CELLS)) \
+                   $(addprefix views-,$(CELLS)) $(addprefix crosscheck-,$(CELLS)))
 signoff: venv
 	rm -f $(BUILD)/gate-times.txt
-	$(MAKE) --no-print-directory -k -j$(JOBS) $(SIGNOFF_STEPS)
+	$(MAKE) --no-print-directory -k -j$(JOBS) $(CENTRAL_TARGETS) $(SIGNOFF_STEPS)
 
 # sign-off first (a missed gate fails here), then the suite of planted faults, garbled inputs
 # and limits

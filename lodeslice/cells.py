@@ -10,6 +10,8 @@ A cell's folder holds its hand-written CDL (``<cell>.cdl``), Verilog model (``<c
       DB:  {role: data_b, level: 1}
       ...
     bias: bias_ref                           # the cell that drives the bias_in pin in every bench
+    drivers: {clock: cml_buf}                # an input pair that every bench drives through a cell
+    slices: 2                                # height in slices of the template (default 1)
     stated: {...}                            # the cell's stated figures (swing, tail current)
     tests: {...}                             # kind-specific test settings
 
@@ -63,6 +65,8 @@ class Cell:
     tests: dict
     folder: Path
     figures: dict = field(default_factory=dict)  # role of a figure -> its key in the specification's figures
+    drivers: dict = field(default_factory=dict)  # input role -> the cell that drives that pair in every bench
+    slices: int = 1                              # its height in slices of the template (cml_div2: 2)
     spec: dict = field(default_factory=dict)    # the cell's row in the specification (section 3)
 
     # ---- files ----
@@ -117,6 +121,19 @@ class Cell:
             raise CellError(f"{self.folder / 'cell.yaml'}: no figure for {role} (figures:)")
         return key, config.spec()["figures"][key]
 
+    def bench_cell(self) -> str:
+        """The logic cell of the benches in which this cell is read: itself, or for a cell without
+        logic its probe (``tests.dc.probe``), which it must bias."""
+        if self.logic:
+            return self.name
+        probe = (self.tests.get("dc") or {}).get("probe")
+        if not probe:
+            raise CellError(f"{self.folder / 'cell.yaml'}: a {self.kind} cell names its probe (tests.dc.probe)")
+        bias = get(probe, self.folder.parent).bias
+        if bias != self.name:
+            raise CellError(f"{self.name}'s probe {probe} is biased by {bias}, not by {self.name}")
+        return probe
+
     def stated_value(self, *keys: str):
         d = self.stated
         for k in keys:
@@ -162,8 +179,20 @@ def _read(folder: Path) -> Cell:
     unknown = [v for v in figs.values() if v not in config.spec()["figures"]]
     if unknown:
         raise CellError(f"{f}: figures {unknown} are not figures of the specification (section 8)")
+    drivers = d.get("drivers") or {}
+    if not isinstance(drivers, dict):
+        raise CellError(f"{f}: drivers must map an input role to a cell")
+    for role, dc in drivers.items():
+        if role not in ("data", "clock") or not any(pd["role"] == role for pd in pins.values()):
+            raise CellError(f"{f}: drivers.{role}: the cell has no {role} pair")
+        if not isinstance(dc, str) or not (folder.parent / dc / "cell.yaml").is_file():
+            raise CellError(f"{f}: drivers.{role}: {dc!r} is not a cell folder beside this one")
+    slices = d.get("slices", 1)
+    if not isinstance(slices, int) or isinstance(slices, bool) or slices < 1:
+        raise CellError(f"{f}: slices must be a positive whole number, not {slices!r}")
     return Cell(name=name, kind=kind, pins=dict(pins), bias=bias, stated=d.get("stated") or {},
-                tests=d.get("tests") or {}, folder=folder, spec=spec_row or {}, figures=dict(figs))
+                tests=d.get("tests") or {}, folder=folder, spec=spec_row or {}, figures=dict(figs),
+                drivers=dict(drivers), slices=slices)
 
 
 @functools.cache

@@ -30,11 +30,13 @@ def applies(gate: str, c: cellreg.Cell) -> bool:
         return c.logic
     if gate == "dcbias":
         return c.kind == "dc"
+    if gate == "toggle":
+        return c.kind == "divider"
     return c.kind != "array"          # headroom, measure, views, crosscheck: every slice
 
 
-GATES = ("drc", "lvs", "pex", "coldc", "function", "swing", "dcbias", "headroom", "measure", "views",
-         "kitcopy", "crosscheck")
+GATES = ("drc", "lvs", "pex", "coldc", "function", "swing", "toggle", "dcbias", "headroom", "measure",
+         "views", "kitcopy", "crosscheck")
 
 
 class ReportInputError(RuntimeError):
@@ -128,25 +130,37 @@ def measured_section(build: Path, cells_dir: Path, write_tables: bool) -> list[s
 
 
 def headroom_section(build: Path) -> list[str]:
+    """Stated (design equations) and measured (extracted operating point) Vce/Vbc of every npn13G2
+    of each slice at every stated static state and corner, and the transient peaks beside them."""
     lim = config.spec()["headroom"]
     out = ["## Headroom (extracted operating point)", "",
            f"Limits (lode-slice specification, section 2): Vce at most {lim['vce_max_v']} V, Vbc at most "
-           f"{lim['vbc_forward_max_v']} V; stated and measured agree within {lim['readback_tol_v']} V.", "",
+           f"{lim['vbc_forward_max_v']} V; stated (from the design equations, lodeslice/design/) and measured "
+           f"agree within {lim['readback_tol_v']} V. Peaks: the largest Vce and Vbc over the function "
+           f"transient (typ, slow), reported beside the static figures.", "",
            "| cell | state | device | corner | Vce stated | Vce measured | Vbc stated | Vbc measured | run |",
            "|---|---|---|---|---|---|---|---|---|"]
+    peaks_out = ["", "| cell | device | corner | largest Vce | largest Vbc | run |", "|---|---|---|---|---|---|"]
     for cell in cellreg.slices():
         rep = load(runs.report_path("op", "pex", cell, build), "op")
-        table = headroom.measured_table(rep, cell)
         stated = headroom.stated_of(cell)
-        state = ", ".join(f"{k}={v}" for k, v in (rep.get("state") or {}).items()) or "-"
-        if rep.get("bench_logic") != cell:
-            state += f" (in the bench of {rep.get('bench_logic')})"
-        for dev in sorted(table):
-            for corner in runs.op_corners():
-                m = table[dev]
-                s = stated[dev]
-                out.append(f"| {cell} | {state} | {dev} | {corner} | {s['vce'][corner]:.3f} | {m['vce'][corner]:.3f} | "
-                           f"{s['vbc'][corner]:.3f} | {m['vbc'][corner]:.3f} | {_run(rep['run'])} |")
+        where = "" if rep.get("bench_logic") == cell else f" (in the bench of {rep.get('bench_logic')})"
+        for state in stated["states"]:
+            for dev in headroom.cdl_npns(cell):
+                for corner in runs.op_corners():
+                    rec = rep["states"][state]["corners"][corner]["devices"][cell][dev]
+                    m = {q: headroom.quantity(rec, q, f"{cell} {state} {corner} {dev}") for q in headroom.QUANTITIES}
+                    s = stated["devices"][dev][state]
+                    out.append(f"| {cell} | {state}{where} | {dev} | {corner} | {s['vce'][corner]:.3f} | "
+                               f"{m['vce']:.3f} | {s['vbc'][corner]:.3f} | {m['vbc']:.3f} | {_run(rep['run'])} |")
+        tc = headroom.tran_cell(cell)
+        tran = load(runs.report_path("tran", "pex", tc, build), "tran")
+        for corner, cr in tran["corners"].items():
+            for dev in headroom.cdl_npns(cell):
+                pk = cr["peaks"][cell][dev]
+                peaks_out.append(f"| {cell} | {dev} | {corner} | {pk['vce_max_v']:.3f} | {pk['vbc_max_v']:.3f} | "
+                                 f"{_run(tran['run'])} |")
+    out += peaks_out
     out.append("")
     return out
 
@@ -179,6 +193,7 @@ def render(build: Path, cells_dir: Path, write_tables: bool) -> str:
     lines += signoff_section(build)
     lines += measured_section(build, cells_dir, write_tables)
     lines += headroom_section(build)
+    lines += toggle_section(build)
     lines += dcbias_section(build)
     lines += ci_time_section()
     return "\n".join(lines).rstrip() + "\n"

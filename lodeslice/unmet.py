@@ -27,7 +27,7 @@ FAULT_TABLE = REPO / "tests" / "faults" / "table.yaml"
 
 # the gates built so far (lode-slice specification, section 6); a planted fault of a gate not in
 # this list is listed as not built
-GATES_BUILT = ("drc", "lvs", "pex", "function", "swing", "dcbias", "headroom", "measure", "views",
+GATES_BUILT = ("drc", "lvs", "pex", "function", "swing", "toggle", "dcbias", "headroom", "measure", "views",
                "kitcopy", "crosscheck", "coldc")
 
 
@@ -36,6 +36,7 @@ def gates_of(c: cellreg.Cell) -> list[str]:
     if c.kind == "array":
         return ["drc", "lvs", "pex", "kitcopy", "coldc"]
     g = ["drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "measure", "headroom"]
+    g += ["toggle"] if c.kind == "divider" else []
     return g + (["function", "swing"] if c.logic else ["dcbias"])
 
 
@@ -159,9 +160,6 @@ def rows(build: Path, results_path: Path | None = None) -> list[tuple[str, str, 
                 out.append(("view", f"{view} of {name}", "no file of this view is made yet"))
             elif not f.is_file():
                 out.append(("view", f"{view} of {name}", f"missing {f}"))
-        if s["kind"] == "slice" and s.get("logic"):
-            out.append(("view", f"measured_table column max_toggle_ghz of {name}",
-                        "not measured: needs cml_div2 (not built)"))
 
     # --- headroom (section 2, specification version 2) ---
     hr = config.template().get("headroom", {})
@@ -176,11 +174,25 @@ def rows(build: Path, results_path: Path | None = None) -> list[tuple[str, str, 
             out.append(("headroom", f"stated Vce/Vbc of {c.name} from design equations",
                         f"stated from {e.get('stated_from', 'an unnamed source')} (section 2: from the "
                         f"cell's design equations)"))
-        if c.logic:
+        try:
+            from lodeslice.design import headroom as design_headroom
+            want = list(design_headroom.states(c.name))
+        except Exception as exc:  # noqa: BLE001 - a cell the equations cannot enumerate is listed
+            want, why = None, f"{type(exc).__name__}: {exc}"
+        have = list(e.get("states") or {}) if isinstance(e.get("states"), dict) else []
+        if want is None:
+            out.append(("headroom", f"{c.name} at every static input state", f"states not known: {why}"))
+        elif have != want:
             out.append(("headroom", f"{c.name} at every static input state",
-                        f"only the state {e.get('state')} is read back"))
-        out.append(("headroom", f"largest transient Vce and Vbc of {c.name} over the function run",
-                    "not reported yet"))
+                        f"the template states {have or 'no state'}; every static input state is {want}"))
+        hv = verdicts.get(("headroom", c.name))
+        past = (hv or {}).get("transient_past_limit") if isinstance(hv, dict) else None
+        if not hv or not hv.get("pass") or past is None:
+            out.append(("headroom", f"largest transient Vce and Vbc of {c.name} over the function run",
+                        "not reported by a passing headroom verdict"))
+        elif past:
+            out.append(("headroom", f"transient Vce and Vbc of {c.name} within the limits",
+                        "reported past the limit (section 2 binds the static states): " + "; ".join(past)))
 
     # --- corners (section 4) ---
     for corner in spec["corners"]:
@@ -245,8 +257,7 @@ def figure_rows(build: Path, verdicts: dict) -> list[tuple[str, str, str]]:
         out.append(("figure", f"bias_ref_spread_pct_max {lim}", f"measured {v['spread_pct']} % ({_fmt_run(v.get('run'))})"))
     elif not v.get("pass"):
         out.append(("figure", f"bias_ref_spread_pct_max {lim}", f"the dcbias verdict is not sign-off: {v.get('summary')}"))
-    for key in ("cml_div2_max_toggle_ghz", "cml_div2_ghz_per_mw_min"):
-        out.append(("figure", f"{key} {fig[key]}", "not measured: cml_div2 not built"))
+    out.extend(toggle_rows(verdicts))
     for key in ("div8_cml_input_ghz", "div8_column_input_ghz"):
         out.append(("figure", f"{key} {fig[key]}", "not measured: div8_column not built"))
     out.append(("figure", f"cml2cmos_duty_pct {fig['cml2cmos_duty_pct']}", "not measured: cml2cmos not built"))
@@ -259,6 +270,34 @@ def figure_rows(build: Path, verdicts: dict) -> list[tuple[str, str, str]]:
     for k in fig:
         if k not in known:
             out.append(("figure", f"{k} {fig[k]}", "a figure of the specification that this list does not read yet"))
+    return out
+
+
+def toggle_rows(verdicts: dict) -> list[tuple[str, str, str]]:
+    """The toggle figures of section 8 (each divider's description names them), from its toggle
+    verdict: every miss it names (a rate or GHz per mW below its target, a gap in the band), or
+    why there is no measured value."""
+    fig = config.spec()["figures"]
+    out: list[tuple[str, str, str]] = []
+    named = set()
+    for c in cellreg.all_cells():
+        keys = [c.figures[r] for r in ("max_toggle", "ghz_per_mw") if r in c.figures]
+        if not keys:
+            continue
+        named.update(keys)
+        v = verdicts.get(("toggle", c.name))
+        what = ", ".join(f"{k} {fig[k]}" for k in keys)
+        if v is None:
+            out.append(("figure", what, f"not measured (no toggle verdict of {c.name})"))
+        elif not v.get("pass"):
+            out.append(("figure", what, f"the toggle verdict of {c.name} failed: {v.get('summary')}"))
+        else:
+            for m in v.get("misses") or []:
+                key = next((k for k in keys if k in m), "band")
+                out.append(("figure", f"{c.name} {key}", f"{m} ({_fmt_run(v.get('run'))})"))
+    for key in ("cml_div2_max_toggle_ghz", "cml_div2_ghz_per_mw_min"):
+        if key not in named:
+            out.append(("figure", f"{key} {fig[key]}", "not measured: no cell names it (cml_div2 not built)"))
     return out
 
 

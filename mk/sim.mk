@@ -7,19 +7,21 @@
 #   make swing          each logic cell's swing vs its stated minimum (cells/<cell>/cell.yaml), typ and slow
 #   make dcbias         each cell without logic: the tail current it sets vs its stated value
 #   make headroom       Vce/Vbc of every npn13G2 of each slice vs the template and the spec's limits
+#   make toggle         each divider's maximum toggle rate (search and gate), typ and slow
 #   make measure        $(BUILD)/measure/<cell>.json and .md (spec views.measured_table_columns)
 #   make coldc          each array, extracted, on its own bias
 # Each simulation target first runs the simulation it judges (python -m lodeslice.sim.runs), after
 # every extraction (a bench reads the netlists of a cell and of its bias cell).
 
-.PHONY: pex function swing dcbias headroom measure coldc
+.PHONY: pex function swing toggle dcbias headroom measure coldc
 # every per-cell target is a step to run, never a file (static pattern rules: make searches no
 # implicit rule for a phony target)
-.PHONY: $(foreach s,pex op tran function swing dcbias headroom measure coldc,$(addprefix $(s)-,$(UNITS)))
+.PHONY: $(foreach s,pex op tran function swing toggle toggle-run dcbias headroom measure coldc,$(addprefix $(s)-,$(UNITS)))
 
 pex: $(addprefix pex-,$(CELLS) $(ARRAYS))
 function: $(addprefix function-,$(LOGIC))
 swing: $(addprefix swing-,$(LOGIC))
+toggle: $(addprefix toggle-,$(DIVIDERS))
 dcbias: $(addprefix dcbias-,$(DC))
 headroom: $(addprefix headroom-,$(CELLS))
 measure: $(addprefix measure-,$(CELLS))
@@ -41,14 +43,29 @@ $(addprefix function-,$(LOGIC)): function-%: tran-%
 $(addprefix swing-,$(LOGIC)): swing-%: tran-%
 	@$(call TIMED,swing,$*,$(PY) -m lodeslice.gates.swing --cell $*)
 
+# a divider's toggle search: its grid points run side by side (TOGGLE_JOBS), then bisection
+$(addprefix toggle-run-,$(DIVIDERS)): toggle-run-%: pex
+	@$(call TIMED,sim-toggle,$*,$(PY) -m lodeslice.sim.toggle --cell $* --jobs $(TOGGLE_JOBS))
+
+$(addprefix toggle-,$(DIVIDERS)): toggle-%: toggle-run-%
+	@$(call TIMED,toggle,$*,$(PY) -m lodeslice.gates.toggle --cell $*)
+
 $(addprefix dcbias-,$(DC)): dcbias-%: op-%
 	@$(call TIMED,dcbias,$*,$(PY) -m lodeslice.gates.dcbias --cell $*)
 
 $(addprefix headroom-,$(CELLS)): headroom-%: op-%
 	@$(call TIMED,headroom,$*,$(PY) -m lodeslice.gates.headroom --cell $*)
+# the function transient whose peaks the headroom gate reports: the cell's own, or for a cell
+# without logic the transient of its probe (tests.dc.probe of its cell.yaml), where it biases it
+probe_of     = $(shell sed -n 's/^[[:space:]]*probe:[[:space:]]*\([a-z0-9_]*\).*/\1/p' cells/$(1)/cell.yaml)
+$(addprefix headroom-,$(LOGIC)): headroom-%: tran-%
+$(foreach c,$(DC),$(eval headroom-$(c): tran-$(call probe_of,$(c))))
 
 $(addprefix measure-,$(LOGIC)): measure-%: op-% tran-%
 	@$(call TIMED,measure,$*,$(PY) -m lodeslice.gates.measure --cell $*)
+
+# a divider's table also carries its toggle rate
+$(addprefix measure-,$(DIVIDERS)): measure-%: toggle-run-%
 
 $(addprefix measure-,$(DC)): measure-%: op-%
 	@$(call TIMED,measure,$*,$(PY) -m lodeslice.gates.measure --cell $*)

@@ -37,9 +37,10 @@ Rules (the fault table, tests/faults/table.yaml, names them):
 * ``lef_pin_moved`` (LEF): the first PIN of the LEF whose USE is neither POWER nor GROUND: its
   first RECT moved 1 um in +x.
 * ``vce_one_device`` (op.json and a template copy): the first npn13G2 of the cell's CDL at one
-  corner: Vce (or, the twin, Vbc) set just past (+0.1 mV) or just within (-0.1 mV) the
-  specification's limit by moving its emitter (base) voltage; its stated value in the template
-  copy set to match (at most the limit, so that only the read-back limit is missed).
+  corner and at the first static state the template states for the cell: Vce (or, the twin, Vbc)
+  set just past (+0.1 mV) or just within (-0.1 mV) the specification's limit by moving its
+  emitter (base) voltage; its stated value in the template copy set to match (at most the limit,
+  so that only the limit is missed, not the read-back).
 * ``swing_one_corner`` (tran.json): at one corner, the first sample that reads 1: Q and QB moved
   together so that Q's single-ended swing is just below (or just above) the stated minimum,
   differential unchanged; and, for the differential side, Q lowered and QB raised by the same
@@ -695,17 +696,20 @@ EPS_V = 1e-4
 
 
 def headroom_case(op: dict, template: dict, cell: str, device: str, corner: str, q: str,
-                  past: bool) -> tuple[dict, dict, float]:
-    """A copy of the op report and of the template with ``device``'s ``q`` at ``corner`` just past
-    (or just within) the specification's limit, and its stated value matching (at most the limit)."""
+                  past: bool, state: str | None = None) -> tuple[dict, dict, float]:
+    """A copy of the op report and of the template with ``device``'s ``q`` at ``corner`` and at
+    ``state`` (default: the first state the template states for the cell) just past (or just
+    within) the specification's limit, and its stated value matching (at most the limit); every
+    other device, state and corner as it was."""
     lim = float(config.spec()["headroom"][LIMIT_KEY[q]])
     value = lim + (EPS_V if past else -EPS_V)
     rep, tpl = _copy.deepcopy(op), _copy.deepcopy(template)
     try:
-        v = rep["corners"][corner]["devices"][cell][device]["v"]
-        st = tpl["headroom"][cell]["devices"][device][q]
-    except (KeyError, TypeError) as exc:
-        raise RuleError(f"no {corner} {cell}/{device} {q} in the report or the template: {exc}") from exc
+        state = state or next(iter(tpl["headroom"][cell]["states"]))
+        v = rep["states"][state]["corners"][corner]["devices"][cell][device]["v"]
+        st = tpl["headroom"][cell]["devices"][device][state][q]
+    except (KeyError, TypeError, StopIteration) as exc:
+        raise RuleError(f"no {state} {corner} {cell}/{device} {q} in the report or the template: {exc}") from exc
     if q == "vce":
         v["e"] = v["c"] - value
     else:

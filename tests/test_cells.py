@@ -32,9 +32,9 @@ def test_pins_are_the_cdl_ports(cell):
 
 
 @pytest.mark.parametrize("cell", [c for c in cells.names() if cells.get(c).logic])
-def test_logic_cells_have_a_data_pair_an_output_pair_a_bias_and_a_tail(cell):
+def test_logic_cells_have_an_input_pair_an_output_pair_a_bias_and_a_tail(cell):
     c = cells.get(cell)
-    assert c.pair("data") and c.pair("out")
+    assert (c.pair("data") or c.pair("clock")) and c.pair("out")
     assert c.bias in cells.names() and cells.get(c.bias).kind == "dc"
     assert c.stated["tail_device"]
 
@@ -47,6 +47,25 @@ def _copy(tmp_path: Path, cell: str, change) -> Path:
     change(d)
     f.write_text(yaml.safe_dump(d))
     return base
+
+
+def test_divider_description_names_its_driver_and_height():
+    c = cells.get("cml_div2")
+    assert c.kind == "divider" and c.drivers == {"clock": "cml_buf"} and c.slices == 2
+    assert cells.get(c.drivers["clock"]).kind == "buffer"
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda d: d.update(drivers={"clock": "nocell"}), "not a cell folder"),
+    (lambda d: d.update(drivers={"data": "cml_buf"}), "no data pair"),
+    (lambda d: d.update(slices=0), "slices"),
+    (lambda d: d.update(slices="two"), "slices"),
+])
+def test_a_malformed_divider_description_fails(tmp_path, change, match):
+    base = _copy(tmp_path, "cml_div2", change)
+    shutil.copytree(config.CELLS_DIR / "cml_buf", base / "cml_buf")
+    with pytest.raises(cells.CellError, match=match):
+        cells.get("cml_div2", base)
 
 
 @pytest.mark.parametrize("change, match", [

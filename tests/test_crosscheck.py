@@ -37,6 +37,9 @@ PY = sys.executable
 CASES = REPO / "tests" / "cases" / "crosscheck"
 HCASES = REPO / "tests" / "cases" / "crosscheck_headroom"
 GOOD = CASES / "good"
+# the descriptions and CDL that good/'s netlists were extracted against (the project's cells/ may
+# move on; a fixture stays bound to what it was made from)
+LCELLS = CASES / "cells"
 LATCH, BIAS = "cml_latch", "bias_ref"
 LATCH_DEVS = ["QC1", "QC2", "QD1", "QD2", "QT", "QX1", "QX2"]
 # typ, slow: 6 figures + 2 extremes; typ, slow, fast: Vce and Vbc of 7 npn13G2
@@ -48,7 +51,7 @@ import bench  # noqa: E402
 
 
 def cell(name: str) -> cellreg.Cell:
-    return cellreg.get(name)
+    return cellreg.get(name, LCELLS) if name in (LATCH, BIAS) else cellreg.get(name)
 
 
 def make_case(tmp: Path, overlay: Path | None = None, name: str = "case", good: Path = GOOD) -> Path:
@@ -143,8 +146,16 @@ def test_command_line_one_cell_into_a_build_of_its_own(tmp_path, name):
     copy of good/ as LODE_BUILD), runs the bench, writes $LODE_BUILD/crosscheck/C/ and records its
     verdict bound to every input it read."""
     case = make_case(tmp_path)
-    env = dict(os.environ, LODE_BUILD=str(case), LODE_VERDICTS=str(case / "verdicts"), OMP_NUM_THREADS="1")
-    r = subprocess.run([PY, "-m", "lodeslice.gates.crosscheck", "--cell", name], cwd=REPO, env=env,
+    # the gate reads the project's cells/ (its command takes no folder): run it in a copy of the
+    # project whose cells/ hold the descriptions and CDL these netlists were extracted against
+    import faultkit
+    proj = faultkit.project_copy(tmp_path / "proj")
+    for c in (LATCH, BIAS):
+        for f in (LCELLS / c).iterdir():
+            shutil.copy2(f, proj / "cells" / c / f.name)
+    env = dict(os.environ, LODE_BUILD=str(case), LODE_VERDICTS=str(case / "verdicts"), OMP_NUM_THREADS="1",
+               PYTHONPATH=str(proj))
+    r = subprocess.run([PY, "-m", "lodeslice.gates.crosscheck", "--cell", name], cwd=proj, env=env,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f"crosscheck gate on {name}: PASS" in r.stdout
@@ -154,14 +165,15 @@ def test_command_line_one_cell_into_a_build_of_its_own(tmp_path, name):
     ins = set(v["inputs"])
     want = {case / "measure" / f"{name}.json", case / "sim" / "pex" / name / "op.json",
             case / "pex" / LATCH / f"{LATCH}.pex.spice", case / "pex" / BIAS / f"{BIAS}.pex.spice",
-            REPO / "cells" / name / "cell.yaml", REPO / "cells" / LATCH / f"{LATCH}.cdl",
-            REPO / "cells" / BIAS / f"{BIAS}.cdl", REPO / "lodeslice" / "sim" / "bench.yaml"}
+            proj / "cells" / name / "cell.yaml", proj / "cells" / LATCH / f"{LATCH}.cdl",
+            proj / "cells" / BIAS / f"{BIAS}.cdl", proj / "lodeslice" / "sim" / "bench.yaml"}
     want |= ({case / "sim" / "pex" / name / "tran.json"} if name == LATCH
              else {case / "verdicts" / "dcbias" / f"{name}.json"})
     assert {str(p.resolve()) for p in want} <= ins, sorted(ins)
     assert all(h for h in v["inputs"].values())
-    # nothing of the build's own
+    # nothing of the build's own, nor of the project's cells (the copy's snapshot was read)
     assert not any(k.startswith(str((REPO / "build").resolve())) for k in ins)
+    assert not any(k.startswith(str((REPO / "cells").resolve()) + "/") for k in ins)
 
 
 @pytest.mark.parametrize("switch", ["--bench-dir", "--dcbias", "--bias-stated", "--measure-dir", "--sim-dir", "--out"])
@@ -269,7 +281,7 @@ def test_fixture_is_good_with_one_planted_change(name):
 
 
 def test_every_fault_folder_is_tested():
-    on_disk = {p.name for d in (CASES, HCASES) for p in d.iterdir() if p.is_dir() and p.name != "good"}
+    on_disk = {p.name for d in (CASES, HCASES) for p in d.iterdir() if p.is_dir() and p.name not in ("good", "cells")}
     assert on_disk == set(WHERE)
     assert {p.name for p in BUFCASES.iterdir() if p.is_dir() and p.name not in ("good", "cells")} == set(BUF_WHERE)
 
@@ -755,7 +767,12 @@ def test_bench_results_as_the_gate_runs_them(benches):
             d = benches[c][k]
             assert d["missing"] == [] and d["corner"] == k and d["cell"] == c
             assert d["decks"] == (["tran", "dc"] if c == LATCH and k != "fast" else ["dc"])
-            assert d["state"] == {"D": 1, "CK": 1} and d["bench_cells"] == {"logic": LATCH, "bias": BIAS}
+            assert d["state"] == {"D": 1, "CK": 1}
+            assert d["bench_cells"] == {"logic": LATCH, "bias": BIAS, "drivers": {}}
+            # every static state the template states, each held state held (tests below)
+            assert sorted(d["states"]) == sorted(config.template()["headroom"][c]["states"])
+            assert d["state_name"] == next(iter(config.template()["headroom"][c]["states"]))
+            assert all(st["held"] == [] for st in d["states"].values())
             assert sorted(d["headroom"][LATCH]) == LATCH_DEVS and sorted(d["headroom"][BIAS]) == ["QD"]
             assert all(isinstance(v[q], float) for cc in d["headroom"].values() for v in cc.values() for q in ("vce", "vbc"))
     assert benches[LATCH]["fast"]["figures"]["delay_ps"] is None
@@ -777,9 +794,9 @@ def test_bench_tail_probe_sits_on_the_stated_device(tmp_path):
     out = {}
     for dev in ("QC2", "QC1", "QT"):
         cells_dir = tmp_path / f"cells_{dev}"          # the registry reads each folder once
-        shutil.copytree(REPO / "cells", cells_dir)
+        shutil.copytree(LCELLS, cells_dir)
         y = cells_dir / LATCH / "cell.yaml"
-        y.write_text(re.sub(r"tail_device: \w+", f"tail_device: {dev}", (REPO / "cells" / LATCH / "cell.yaml").read_text()))
+        y.write_text(re.sub(r"tail_device: \w+", f"tail_device: {dev}", (LCELLS / LATCH / "cell.yaml").read_text()))
         res = bench.run(LATCH, "typ", "pex", GOOD / "pex", tmp_path / dev, dc_only=True, cells_dir=cells_dir)
         out[dev] = res["figures"]["tail_current_ua"]
     assert abs(out["QC2"]) < 1 and 0.95 * out["QT"] < out["QC1"] < out["QT"]
@@ -787,7 +804,7 @@ def test_bench_tail_probe_sits_on_the_stated_device(tmp_path):
 
 def test_bench_cannot_run_a_cell_without_its_tail(tmp_path):
     cells_dir = tmp_path / "cells"
-    shutil.copytree(REPO / "cells", cells_dir)
+    shutil.copytree(LCELLS, cells_dir)
     y = cells_dir / LATCH / "cell.yaml"
     y.write_text(re.sub(r"tail_device: \w+", "tail_device: QZ9", y.read_text()))
     with pytest.raises(bench.BenchError, match="QZ9 is not an npn13G2"):
@@ -833,17 +850,19 @@ def test_bench_run_missing_one_headroom_measurement(tmp_path, monkeypatch):
             raise bench.MissingMeasurements("cut", {k: v for k, v in got.items() if k != gone}, [gone])
         return got
     monkeypatch.setattr(bench, "run_deck", cut)
-    res = bench.run(LATCH, "fast", "pex", GOOD / "pex", tmp_path / "b", dc_only=True)
-    assert res["missing"] == [f"dc:{gone}"] and res["headroom"][LATCH]["QC1"]["vbc"] is None
+    res = bench.run(LATCH, "fast", "pex", GOOD / "pex", tmp_path / "b", dc_only=True, cells_dir=LCELLS)
+    # the first (stated) state's deck and every other state's
+    assert res["missing"] == [f"dc:{gone}"] + [f"dc {n}:{gone}" for n in list(res["states"])[1:]]
+    assert res["headroom"][LATCH]["QC1"]["vbc"] is None
     assert res["headroom"][LATCH]["QC1"]["vce"] is not None
-    assert bench.main(["--cell", LATCH, "--corner", "fast", "--pex-dir", str(GOOD / "pex"),
+    assert bench.main(["--cell", LATCH, "--corner", "fast", "--pex-dir", str(GOOD / "pex"), "--cells-dir", str(LCELLS),
                        "--out", str(tmp_path / "b2"), "--dc-only"]) == 2
 
 
 # ---- the bench's device naming: by topology from the ports, never by order ------------------------
 
 def _latch_cdl() -> str:
-    return (REPO / "cells" / LATCH / f"{LATCH}.cdl").read_text()
+    return (LCELLS / LATCH / f"{LATCH}.cdl").read_text()
 
 
 def test_bench_maps_devices_by_nets_not_order():
@@ -922,7 +941,7 @@ def test_bench_maps_numbered_nets_by_topology():
     assert all(a == b for a, b in pairs if a not in LATCH_INNER)
     assert len({a for a, _ in pairs}) == len(pairs)
     assert bench.find_device(_latch_cdl(), _pex(), LATCH, "pex", "QT") == "X$7"
-    b = bench.device_map((REPO / "cells" / BIAS / f"{BIAS}.cdl").read_text(), _pex(BIAS), BIAS, "pex")
+    b = bench.device_map((LCELLS / BIAS / f"{BIAS}.cdl").read_text(), _pex(BIAS), BIAS, "pex")
     assert _summary(b) == {"QD": ("X$1", ("vb", "vb", "cellgnd"))}
 
 
@@ -1000,9 +1019,9 @@ def test_bench_refuses_a_clash_of_renamed_names(tmp_path, old, new, msg):
     case = make_case(tmp_path)
     (case / "pex" / LATCH / f"{LATCH}.pex.spice").write_text(run)
     with pytest.raises(bench.BenchError, match=msg):           # the bench does not run on it
-        bench.setup(LATCH, "pex", case / "pex", state={"D": 1, "CK": 1})
+        bench.setup(LATCH, "pex", case / "pex", LCELLS, state={"D": 1, "CK": 1})
     # the command line: cannot run, exit 1
-    assert bench.main(["--cell", LATCH, "--corner", "typ", "--pex-dir", str(case / "pex"),
+    assert bench.main(["--cell", LATCH, "--corner", "typ", "--pex-dir", str(case / "pex"), "--cells-dir", str(LCELLS),
                        "--out", str(tmp_path / "o"), "--dc-only"]) == 1
 
 
@@ -1011,7 +1030,7 @@ def test_bench_renames_numbered_nets_and_probes_the_mapped_tail():
     probe in series with the emitter of the device the mapping names QT (X$7, emitter \\$5)."""
     assert bench.bench_net("\\$21") == "pexn21" and bench.bench_net("GND") == "cellgnd"
     assert bench.bench_net("NA") == "na"
-    s = bench.setup(LATCH, "pex", GOOD / "pex", state={"D": 1, "CK": 1})
+    s = bench.setup(LATCH, "pex", GOOD / "pex", LCELLS, state={"D": 1, "CK": 1})
     text = s.logic.text
     assert "\\$" not in text and "$2" not in text.replace("X$2 ", "")
     lines = text.splitlines()
@@ -1028,7 +1047,7 @@ def test_bench_tail_probe_refuses_a_clashing_node(tmp_path):
     p = case / "pex" / LATCH / f"{LATCH}.pex.spice"
     p.write_text(p.read_text().replace("Cext_1 \\$21 \\$28", "Cext_1 \\$21 xtp_pexn5"))
     with pytest.raises(bench.BenchError, match="tail probe's node xtp_pexn5"):
-        bench.setup(LATCH, "pex", case / "pex", state={"D": 1, "CK": 1})
+        bench.setup(LATCH, "pex", case / "pex", LCELLS, state={"D": 1, "CK": 1})
 
 
 def test_bench_tail_found_alone_when_the_full_mapping_fails(tmp_path):
@@ -1043,7 +1062,7 @@ def test_bench_tail_found_alone_when_the_full_mapping_fails(tmp_path):
     case = make_case(tmp_path)
     p = case / "pex" / LATCH / f"{LATCH}.pex.spice"
     p.write_text(swap + "\n")
-    res = bench.run(LATCH, "typ", "pex", case / "pex", tmp_path / "b", dc_only=True)
+    res = bench.run(LATCH, "typ", "pex", case / "pex", tmp_path / "b", dc_only=True, cells_dir=LCELLS)
     assert any(m.startswith(f"headroom of {LATCH}:") for m in res["missing"])
     assert LATCH not in res["headroom"] and 400 < res["figures"]["tail_current_ua"] < 600
     both = _pex().replace("X$6 \\$21 CK \\$7", "X$6 \\$21 CK \\$21")
@@ -1247,7 +1266,7 @@ def test_buffer_bench_results(buf_benches):
     for k in ("typ", "slow", "fast"):
         d = buf_benches[k]
         assert d["missing"] == [] and d["decks"] == (["tran", "dc"] if k != "fast" else ["dc"])
-        assert d["state"] == {"A": 1} and d["bench_cells"] == {"logic": BUF, "bias": BIAS}
+        assert d["state"] == {"A": 1} and d["bench_cells"] == {"logic": BUF, "bias": BIAS, "drivers": {}}
         f = d["figures"]
         assert "ck_to_q_ps" not in f
         assert 400 < f["tail_current_ua"] < 600 and f["ground_current_ua"] > 1.5 * f["tail_current_ua"]
@@ -1308,3 +1327,448 @@ def test_bench_shares_no_code_with_the_characterization():
     text = (REPO / "tests" / "bench_independent" / "bench.py").read_text()
     imports = [ln for ln in text.splitlines() if re.match(r"\s*(from|import)\s+lodeslice", ln)]
     assert imports and not any(re.search(r"lodeslice\.(sim|gates)|import (sim|gates)", ln) for ln in imports), imports
+
+
+# ---- the divider kind (cml_div2: two cml_latch, its clock pair driven through cml_buf) ---------------
+#
+# tests/cases/crosscheck_div/good/ is a build folder as the gate reads it, copied from the
+# characterization's own run on the extracted netlists of cml_div2, cml_buf and bias_ref (its README
+# says which); each other folder there is an overlay written by make_overlays.py beside it.
+
+DCASES = REPO / "tests" / "cases" / "crosscheck_div"
+DGOOD = DCASES / "good"
+DCELLS = DCASES / "cells"      # the descriptions and CDL that good/'s netlists were extracted against
+DIV = "cml_div2"
+DIV_DEVS = [f"{d}_{h}" for h in "MS" for d in ("QD1", "QD2", "QX1", "QX2", "QC1", "QC2", "QT")]
+DIV_STATES = ["CK1_Q1", "CK1_Q0", "CK0_Q1", "CK0_Q0"]
+# typ, slow: 5 figures + the extreme + edge, power at the rate, ghz_per_mw; the rate at slow;
+# typ, slow, fast: Vce and Vbc of 14 npn13G2 at 4 states
+N_DIV = 2 * (5 + 1 + 3) + 1 + 3 * 2 * 14 * 4
+
+
+def div_cell(name: str = DIV) -> cellreg.Cell:
+    return cellreg.get(name, DCELLS)
+
+
+def div_inputs(case: Path) -> crosscheck.Inputs:
+    return crosscheck.fixed_inputs(div_cell(), build=case, verdicts=case / "verdicts")
+
+
+def div_gate(case: Path, out: Path, benches: dict):
+    return crosscheck.evaluate(div_cell(), div_inputs(case), out, copy.deepcopy(benches))
+
+
+def div_table(case: Path = DGOOD) -> dict:
+    return crosscheck.load_table(case / "measure" / f"{DIV}.json", div_cell())[1]
+
+
+@pytest.fixture(scope="module")
+def div_benches(tmp_path_factory):
+    """One real run of the independent bench on good/'s netlists, as the gate runs it: typ and
+    slow in full (slow with the bench's own rate search), each with its power at the table's rate;
+    fast its DC decks alone."""
+    d = tmp_path_factory.mktemp("bench_div")
+    res = crosscheck.run_benches(div_cell(), "pex", DGOOD / "pex", d, div_table())
+    bad = {k: v for k, v in res.items() if isinstance(v, Exception)}
+    assert not bad, bad
+    return res
+
+
+def test_divider_good_passes(tmp_path, div_benches):
+    rep, lines = div_gate(DGOOD, tmp_path / "o", div_benches)
+    assert rep["pass"] and not rep["errors"], "\n".join(ln for ln in lines if not ln.startswith("PASS"))
+    assert len(rep["checks"]) == N_DIV == crosscheck.n_expected_checks(div_cell(), 4)
+    figs = {(c["corner"], c["figure"]) for c in rep["checks"]}
+    for k in ("typ", "slow"):
+        assert {(k, f) for f in ("swing_se_mv", "swing_diff_mv", "tail_current_ua", "delay_ps", "power_mw",
+                                 "delay_ps is the worst transition", "delay_ps clock edge",
+                                 "power_mw at max_toggle_ghz", "ghz_per_mw")} <= figs
+    assert ("slow", "max_toggle_ghz") in figs and ("typ", "max_toggle_ghz") not in figs
+    assert {(k, f"{d} {q} {s}") for k in ("typ", "slow", "fast") for d in DIV_DEVS for q in ("vce", "vbc")
+            for s in DIV_STATES} <= figs
+
+
+def test_divider_bench_results(div_benches):
+    """The bench drives the clock through cml_buf (its own supply), measures the tail at QT_S,
+    sees the output change on the rising edge, holds every stated state and finds its own rate."""
+    for k in ("typ", "slow", "fast"):
+        d = div_benches[k]
+        assert d["missing"] == [] and d["bench_cells"] == {"logic": DIV, "bias": BIAS, "drivers": {"clock": "cml_buf"}}
+        assert sorted(d["states"]) == sorted(DIV_STATES) and all(not s["held"] for s in d["states"].values())
+        assert sorted(d["headroom"][DIV]) == sorted(DIV_DEVS)
+        assert 400 < d["figures"]["tail_current_ua"] < 600
+    for k in ("typ", "slow"):
+        f = div_benches[k]["figures"]
+        assert f["output_edge"] == "rising" and 5 < f["delay_ps"] < 40
+        assert div_benches[k]["power_at"]["divides"] is True
+        # the divider's own supply only: about its two tails at the supply, not the driver's too
+        assert 0.8 < f["power_mw"] / (2 * f["tail_current_ua"] * 1e-3 * div_benches[k]["vcc_v"]) < 1.1
+    r = div_benches["slow"]["rate"]
+    assert r["bounded"] and r["first_fail_ghz"] - r["rate_ghz"] <= bench.RATE_RES_GHZ + 1e-9
+    assert [x["ghz"] for x in r["runs"] if x["phase"] == "grid"][0] == 1
+    assert "rate" not in div_benches["typ"]
+
+
+DIV_BAD = [
+    ("delay_halved", [("typ", "delay_ps"), ("typ", "delay_ps is the worst transition")], "half the bench's value"),
+    ("clock_sense_swapped", [("slow", "delay_ps"), ("slow", "delay_ps clock edge")], "swapped clock sense"),
+    ("rate_doubled", [("slow", "max_toggle_ghz")], "twice the bench's rate"),
+    ("rate_halved", [("slow", "max_toggle_ghz")], "half the bench's rate"),
+    ("rate_min_for_max", [("slow", "max_toggle_ghz")], "min taken for max"),
+    ("ghz_per_mw_doubled", [("typ", "power_mw at max_toggle_ghz"), ("typ", "ghz_per_mw")], "twice the bench's value"),
+    ("vce_doubled_state", [("fast", "QT_S vce CK0_Q1")], "twice the bench's value"),
+    ("master_slave_swapped", [("typ", f"{d} {q} CK1_Q1") for d in ("QD1_M", "QD1_S") for q in ("vce", "vbc")],
+     "another device's value"),
+]
+DIV_WHERE = {
+    "delay_halved": {f"measure/{DIV}.json": [("rows", 0, "delay_ps")]},
+    "clock_sense_swapped": {f"measure/{DIV}.json": [("rows", 1, "delay_ps")],
+                            f"sim/pex/{DIV}/tran.json": [("corners", "slow", "delays", "delay_ps", i, k)
+                                                         for i in range(31) for k in ("delay_s", "t_in_s")]},
+    "rate_doubled": {f"measure/{DIV}.json": [("rows", 1, "max_toggle_ghz"), ("rows", 1, "ghz_per_mw")]},
+    "rate_halved": {f"measure/{DIV}.json": [("rows", 1, "max_toggle_ghz"), ("rows", 1, "ghz_per_mw")]},
+    "rate_min_for_max": {f"measure/{DIV}.json": [("rows", 1, "max_toggle_ghz"), ("rows", 1, "ghz_per_mw")]},
+    "ghz_per_mw_doubled": {f"measure/{DIV}.json": [("rows", 0, "ghz_per_mw")]},
+    "vce_doubled_state": {f"sim/pex/{DIV}/op.json": [("states", "CK0_Q1", "corners", "fast", "devices", DIV, "QT_S", "v", "e")]},
+    "master_slave_swapped": {f"sim/pex/{DIV}/op.json": [("states", "CK1_Q1", "corners", "typ", "devices", DIV, d, "v", t)
+                                                        for d in ("QD1_M", "QD1_S") for t in "cbe"]},
+}
+
+
+def power_flat_over_frequency(div_benches) -> float:
+    """The largest relative spread of the divider's own power over every run of the bench's slow
+    rate search (1 GHz up to past its rate, failing runs included)."""
+    ps = [r["power_mw"] for r in div_benches["slow"]["rate"]["runs"]]
+    return (max(ps) - min(ps)) / min(ps)
+
+
+@pytest.mark.parametrize("name,fails,msg", DIV_BAD)
+def test_divider_bad_fixture_fails_where_planted(tmp_path, div_benches, name, fails, msg):
+    case = make_case(tmp_path, DCASES / name, good=DGOOD)
+    b = div_benches
+    if name.startswith("rate_"):
+        # the gate runs the bench's power run at the reported rate; this module's one run made it
+        # at the good table's rate. The divider's power is flat in frequency (checked here over
+        # the bench's own search), so that run stands for one at the planted rate.
+        assert power_flat_over_frequency(div_benches) < 0.002
+        b = copy.deepcopy(div_benches)
+        b["slow"]["power_at"]["ghz"] = div_table(case)["slow"]["max_toggle_ghz"]
+    rep, lines = div_gate(case, tmp_path / "o", b)
+    assert not rep["errors"] and len(rep["checks"]) == N_DIV, lines
+    assert failing(rep) == sorted((DIV, k, f) for k, f in fails), [ln for ln in lines if ln.startswith("FAIL")]
+    for k, f in fails:
+        if f != "delay_ps is the worst transition":
+            assert msg in line_of(lines, DIV, k, f) or msg in "\n".join(lines)
+    assert msg in "\n".join(lines)
+
+
+@pytest.mark.parametrize("name", sorted(DIV_WHERE))
+def test_divider_fixture_is_good_with_the_planted_change(name):
+    files = sorted(str(f.relative_to(DCASES / name)) for f in (DCASES / name).rglob("*") if f.is_file())
+    assert files == sorted(DIV_WHERE[name])
+    for rel, where in DIV_WHERE[name].items():
+        got = sorted(_diff(jload(DGOOD / rel), jload(DCASES / name / rel)))
+        want = sorted(where)
+        if name == "clock_sense_swapped" and rel.endswith("tran.json"):
+            n = len(jload(DGOOD / rel)["corners"]["slow"]["delays"]["delay_ps"])
+            want = sorted(("corners", "slow", "delays", "delay_ps", i, k) for i in range(n) for k in ("delay_s", "t_in_s"))
+        assert got == want
+
+
+def test_every_divider_fault_folder_is_tested():
+    assert {p.name for p in DCASES.iterdir() if p.is_dir() and p.name not in ("good", "cells")} == set(DIV_WHERE) == {b[0] for b in DIV_BAD}
+
+
+def test_divider_planted_rates_are_what_they_say(div_benches):
+    """twice, half and the least passing frequency of the characterization's search (1 GHz, the
+    lowest grid point, which divides); each differs from the bench's rate by far more than the
+    tolerance, the good one by far less."""
+    bg = div_benches["slow"]["figures"]["max_toggle_ghz"]
+    tol = crosscheck.rate_tolerance(bg)
+    good = div_table()["slow"]["max_toggle_ghz"]
+    assert abs(good - bg) <= tol / 2
+    for name, want in (("rate_doubled", 2 * good), ("rate_halved", good / 2), ("rate_min_for_max", 1.0)):
+        row = next(r for r in jload(DCASES / name / "measure" / f"{DIV}.json")["rows"] if r["corner"] == "slow")
+        assert row["max_toggle_ghz"] == pytest.approx(want) and abs(row["max_toggle_ghz"] - bg) > 5 * tol
+    assert tol < bg / 3
+
+
+# ---- the divider: just past each limit, both sides ----------------------------------------------
+
+@pytest.mark.parametrize("key,corner", [("delay_ps", "typ"), ("swing_se_mv", "slow"), ("swing_diff_mv", "typ"),
+                                        ("tail_current_ua", "slow"), ("power_mw", "typ")])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_divider_value_just_past_tolerance(tmp_path, div_benches, key, corner, side):
+    b = div_benches[corner]["figures"][key]
+    _, tol = crosscheck.within(b, b, key)
+    for frac, want in ((1.02, "FAIL"), (0.98, "PASS")):
+        case = make_case(tmp_path, name=f"c{frac}", good=DGOOD)
+        table_edit(case, DIV, corner, key, b + side * tol * frac)
+        rep, lines = div_gate(case, tmp_path / f"o{frac}", div_benches)
+        assert line_of(lines, DIV, corner, key).startswith(want)
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_divider_rate_just_past_tolerance(tmp_path, div_benches, side):
+    bg = div_benches["slow"]["figures"]["max_toggle_ghz"]
+    tol = crosscheck.rate_tolerance(bg)
+    assert tol == pytest.approx(max(0.05 * bg, crosscheck.RATE_RES_SUM_GHZ))
+    for frac, want in ((1.02, "FAIL"), (0.98, "PASS")):
+        case = make_case(tmp_path, name=f"c{frac}", good=DGOOD)
+        table_edit(case, DIV, "slow", "max_toggle_ghz", bg + side * tol * frac)
+        rep, lines = div_gate(case, tmp_path / f"o{frac}", div_benches)
+        assert line_of(lines, DIV, "slow", "max_toggle_ghz").startswith(want)
+
+
+@pytest.mark.parametrize("bench_ghz", [0.5, 1.0, 2.0, 10.0, 31.5, 60.0])
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_rate_tolerance_catches_a_factor_of_2(bench_ghz, factor):
+    tol = crosscheck.rate_tolerance(bench_ghz)
+    assert tol < bench_ghz / 2 and abs(bench_ghz * factor - bench_ghz) > tol
+    assert tol == pytest.approx(min(max(0.05 * bench_ghz, 0.75), bench_ghz / 3))
+
+
+@pytest.mark.parametrize("figure", ["power_mw at max_toggle_ghz", "ghz_per_mw"])
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_divider_power_at_rate_just_past_tolerance(tmp_path, div_benches, figure, corner, side):
+    """The table's ghz_per_mw set so that the power it implies (max_toggle_ghz / ghz_per_mw), or
+    ghz_per_mw itself against max_toggle_ghz over the bench's power, lies just past or inside 5 %."""
+    rate = div_table()[corner]["max_toggle_ghz"]
+    pb = div_benches[corner]["figures"]["power_at_rate_mw"]
+    for frac, want in ((1.02, "FAIL"), (0.98, "PASS")):
+        if figure.startswith("power"):
+            gpm = rate / (pb + side * 0.05 * pb * frac)
+        else:
+            gpm = rate / pb * (1 + side * 0.05 * frac)
+        case = make_case(tmp_path, name=f"c{frac}", good=DGOOD)
+        table_edit(case, DIV, corner, "ghz_per_mw", gpm)
+        rep, lines = div_gate(case, tmp_path / f"o{frac}", div_benches)
+        assert line_of(lines, DIV, corner, figure).startswith(want)
+
+
+@pytest.mark.parametrize("corner,dev,q,state", [("fast", "QC1_M", "vbc", "CK0_Q0"), ("slow", "QX1_S", "vce", "CK1_Q1"),
+                                                ("typ", "QT_S", "vce", "CK1_Q0")])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_divider_headroom_just_past_tolerance(tmp_path, div_benches, corner, dev, q, state, side):
+    b = div_benches[corner]["states"][state]["headroom"][DIV][dev][q]
+    tol = crosscheck.HEADROOM_TOL_V
+    for frac, want in ((1.02, "FAIL"), (0.98, "PASS")):
+        case = make_case(tmp_path, name=f"c{frac}", good=DGOOD)
+
+        def f(d):
+            v = d["states"][state]["corners"][corner]["devices"][DIV][dev]["v"]
+            if q == "vce":
+                v["e"] = v["c"] - (b + side * tol * frac)
+            else:
+                v["b"] = v["c"] + (b + side * tol * frac)
+        jedit(case / "sim" / "pex" / DIV / "op.json", f)
+        rep, lines = div_gate(case, tmp_path / f"o{frac}", div_benches)
+        assert line_of(lines, DIV, corner, f"{dev} {q} {state}").startswith(want)
+        assert len(failing(rep)) == (1 if want == "FAIL" else 0)
+
+
+@pytest.mark.parametrize("order", ["up", "down"])
+@pytest.mark.parametrize("reported,ok", [(16.0, True), (14.0, False)])
+def test_divider_reported_worst_both_orders(tmp_path, div_benches, order, reported, ok):
+    """The characterization's CK->Q events are 14 and 16 ps, in either order: 16 passes the extreme
+    check, 14 (min for max) fails it."""
+    case = make_case(tmp_path, good=DGOOD)
+
+    def f(d):
+        ev = d["corners"]["typ"]["delays"]["delay_ps"][:2]
+        ds = [14e-12, 16e-12] if order == "up" else [16e-12, 14e-12]
+        for e, x in zip(ev, ds):
+            e["delay_s"] = x
+        d["corners"]["typ"]["delays"]["delay_ps"] = ev
+    jedit(case / "sim" / "pex" / DIV / "tran.json", f)
+    table_edit(case, DIV, "typ", "delay_ps", reported)
+    rep, lines = div_gate(case, tmp_path / "o", div_benches)
+    ln = line_of(lines, DIV, "typ", "delay_ps is the worst transition")
+    assert ln.startswith("PASS" if ok else "FAIL") and (ok or "min taken for max" in ln), ln
+
+
+def test_divider_bench_rate_min_for_max_named(tmp_path, div_benches):
+    """A reported rate at the bench's least passing frequency is named min for max."""
+    case = make_case(tmp_path, DCASES / "rate_min_for_max", good=DGOOD)
+    rep, lines = div_gate(case, tmp_path / "o", div_benches)
+    ln = line_of(lines, DIV, "slow", "max_toggle_ghz")
+    assert ln.startswith("FAIL") and "the least passing frequency (1 GHz)" in ln
+
+
+# ---- the divider: the bench sees which clock edge moves the output -------------------------------
+
+def test_divider_clock_sense_exchanged_changes_on_the_falling_edge(tmp_path, div_benches):
+    """The divider's clock pair described the other way round (CKB its true pin, as a swapped
+    clock sense in its description would drive it): the bench's own transient on good/'s netlists
+    sees Q change on the falling edge of the clock it drives, and the gate's edge check fails at
+    that corner, naming a swapped clock sense."""
+    cells_dir = tmp_path / "cells"
+    shutil.copytree(DCELLS, cells_dir)
+    y = cells_dir / DIV / "cell.yaml"
+    t = y.read_text()
+    t = t.replace("CK:  {role: clock,   level: 2, complement: CKB}", "CK:  {role: clock_b, level: 2}")
+    t = t.replace("CKB: {role: clock_b, level: 2}", "CKB: {role: clock,   level: 2, complement: CK}", 1)
+    assert t != y.read_text() and "complement: CK}" in t
+    y.write_text(t)
+    s = bench.setup(DIV, "pex", DGOOD / "pex", cells_dir, state={"CKB": 1})
+    assert s.logic.cell.pair("clock").true == "CKB"
+    m = bench.run_deck(bench.tran_deck(s, "typ"), tmp_path / "t", bench.EDGE_NAMES)
+    assert bench.output_edge(m) == "falling"
+    b = copy.deepcopy(div_benches)
+    b["typ"]["figures"]["output_edge"] = bench.output_edge(m)
+    rep, out = crosscheck.evaluate(div_cell(), div_inputs(DGOOD), tmp_path / "o", b)
+    assert failing(rep) == [(DIV, "typ", "delay_ps clock edge")]
+    ln = line_of(out, DIV, "typ", "delay_ps clock edge")
+    assert "falling clock edge" in ln and "swapped clock sense" in ln
+
+
+def test_divider_netlist_with_clock_labels_exchanged_cannot_be_benched(tmp_path):
+    """cml_div2's extracted netlist with its nets CK and CKB exchanged (swapped layout labels):
+    its clock devices no longer pair with the CDL's, so the tail cannot be found and the bench
+    refuses to run (the gate then fails every corner)."""
+    case = make_case(tmp_path, good=DGOOD)
+    p = case / "pex" / DIV / f"{DIV}.pex.spice"
+    p.write_text("\n".join(" ".join({"CK": "CKB", "CKB": "CK"}.get(t, t) for t in ln.split())
+                           for ln in p.read_text().splitlines()) + "\n")
+    with pytest.raises(bench.BenchError, match="tail device QT_S cannot be found"):
+        bench.run(DIV, "typ", "pex", case / "pex", tmp_path / "b", cells_dir=DCELLS)
+
+
+def _div_synthetic(tmp_path: Path, name: str, delays: dict, on: str) -> dict[str, float]:
+    """The bench's own .meas block of the divider's pattern on ideal waveforms: Q toggles
+    ``delays[k]`` ps after rising edge k (``on`` "rising") or after falling edge k ("falling")."""
+    p = bench.PATTERNS["divider"]
+    lo, e = 2.25, 20.0
+    w = {"ck": bench.pwl(p.clock, 0, 1.7, 1.45, e), "ckb": bench.pwl([(t, 1 - b) for t, b in p.clock], 1, 1.7, 1.45, e)}
+    edges = [r if on == "rising" else f for r, f in p.edges]
+    qev, q = [], 1
+    for k, t in enumerate(edges):
+        q = 1 - q
+        qev.append((t + delays.get(k, 15.0), q))
+    w["q"] = bench.pwl(qev, 1, 2.5, lo, e)
+    w["qb"] = bench.pwl([(t, 1 - b) for t, b in qev], 0, 2.5, lo, e)
+    lines = [f"* synthetic divider {on}"] + [f"V{n} {n} 0 {v}" for n, v in w.items()]
+    lines += ["VL vl 0 DC 1", "RL vl 0 1k", "BQDF qdf 0 V=v(q)-v(qb)", "BCKDF ckdf 0 V=v(ck)-v(ckb)",
+              f".tran 1p {p.stop}p 0 1p", *bench.meas_block(p), ".end", ""]
+    names = bench.EDGE_NAMES + ["diff_pp", "se_least"] + (
+        [bench.worst_name("delay_ps"), bench.least_name("delay_ps")] if on == "rising" else [])
+    return bench.run_deck("\n".join(lines), tmp_path / name, names)
+
+
+@pytest.mark.parametrize("on", ["rising", "falling"])
+def test_divider_output_edge_from_ideal_waveforms(tmp_path, on):
+    m = _div_synthetic(tmp_path, on, {}, on)
+    assert bench.output_edge(m) == on
+    if on == "rising":
+        assert m["diff_pp"] == pytest.approx(0.5, abs=1e-3)
+    else:                      # the 1s and 0s of the stimulus are missed: no positive swing
+        assert m["diff_pp"] < 0
+
+
+@pytest.mark.parametrize("slow_k,fast_k", [(1, 5), (5, 1), (3, 2)])
+def test_divider_ck2q_worst_and_least_any_position(tmp_path, slow_k, fast_k):
+    """One counted CK->Q is 30 ps, one 10 ps, the rest 15 ps, wherever they sit: worst 30, least 10
+    (the first edge, from the DC start, is not counted)."""
+    m = _div_synthetic(tmp_path, "w", {slow_k: 30.0, fast_k: 10.0, 0: 50.0}, "rising")
+    assert m[bench.worst_name("delay_ps")] / bench.PS == pytest.approx(30.0, abs=0.5)
+    assert m[bench.least_name("delay_ps")] / bench.PS == pytest.approx(10.0, abs=0.5)
+
+
+def test_divider_output_edge_neither():
+    assert bench.output_edge({k: -0.05 for k in bench.EDGE_NAMES}) == "neither"
+    assert bench.output_edge({"edge_rise_flip": 0.05}) is None
+
+
+# ---- the divider: the bench's own division rule and search ---------------------------------------
+
+def _sine_meas(f: float, spacing: float = 1.0, n: int | None = None, amp_mv: float = 150.0) -> dict:
+    T = 1 / f
+    t0 = bench.SINE_SETTLE_IN * T
+    n = bench.SINE_COUNT_IN if n is None else n
+    m = {f"x{k}": t0 + 0.3 * T + (k - 1) * spacing * T for k in range(1, n + 1)}
+    m["amp"] = amp_mv / 1e3
+    return m
+
+
+@pytest.mark.parametrize("meas,ok,msg", [
+    (_sine_meas(30e9), True, "one input period apart"),
+    (_sine_meas(30e9, n=bench.SINE_COUNT_IN - 1), False, "output crossings in"),
+    (_sine_meas(30e9, spacing=0.5), False, "not one per input period"),
+    (_sine_meas(30e9, spacing=1.45), False, "not one per input period"),
+    (_sine_meas(30e9, amp_mv=100.2), True, "amplitude 100.2"),
+    (_sine_meas(30e9, amp_mv=99.8), False, "below the floor of 100"),
+])
+def test_bench_sine_division_rule(meas, ok, msg):
+    got, why = bench.sine_divides(meas, 30e9, 100.0)
+    assert got is ok and msg in why
+
+
+@pytest.mark.parametrize("true_ghz", [31.3, 31.6, 44.0])
+def test_bench_rate_search_finds_the_greatest_passing(monkeypatch, tmp_path, true_ghz):
+    """The bench's search on a divider that divides up to true_ghz: its rate is the greatest
+    passing frequency it ran, within its resolution below the true one, never a lower one."""
+    ran = []
+
+    def fake(s, corner, ghz, out):
+        ran.append(ghz)
+        ok = ghz <= true_ghz
+        return {"ghz": ghz, "divides": ok, "why": "", "power_mw": 2.0, "amplitude_mv": 150.0}
+    monkeypatch.setattr(bench, "sine_run", fake)
+    r = bench.rate_search(None, "slow", tmp_path)
+    assert true_ghz - bench.RATE_RES_GHZ <= r["rate_ghz"] <= true_ghz < r["first_fail_ghz"]
+    assert r["rate_ghz"] == max(g for g in ran if g <= true_ghz)
+    assert ran[:6] == [1, 2, 4, 8, 16, 32]
+
+
+# ---- the divider: completeness, text columns, the flattened CDL ----------------------------------
+
+@pytest.mark.parametrize("edit_,msg", [
+    (lambda d: d["rows"][1].__setitem__("max_toggle_ghz", "at least 120"), "not a number"),
+    (lambda d: d["rows"][0].__setitem__("max_toggle_ghz", "n/a: a divider's figure (cml_div2's table)"), "not a number"),
+    (lambda d: d["rows"][0].pop("ghz_per_mw"), "lacks columns"),
+    (lambda d: d["rows"][0].__setitem__("ghz_per_mw", "n/a"), "not a number"),
+])
+def test_divider_table_needs_numbers(tmp_path, div_benches, edit_, msg):
+    case = make_case(tmp_path, good=DGOOD)
+    jedit(case / "measure" / f"{DIV}.json", edit_)
+    rep, lines = div_gate(case, tmp_path / "o", div_benches)
+    assert not rep["pass"] and any(msg in e for e in rep["errors"]), lines
+
+
+@pytest.mark.parametrize("text,ok", [("n/a: a divider's figure (cml_div2's table)", True),
+                                     ("not built: needs cml_div2", False), ("n/a: no logic", False)])
+def test_latch_max_toggle_text(tmp_path, benches, text, ok):
+    case = make_case(tmp_path)
+    table_edit(case, LATCH, "typ", "max_toggle_ghz", text)
+    rep, lines = gate(case, LATCH, tmp_path / "o", benches)
+    assert rep["pass"] is ok and (ok or any("not a number" in e for e in rep["errors"])), lines
+
+
+def test_divider_op_states_must_be_the_stated_ones(tmp_path, div_benches):
+    case = make_case(tmp_path, good=DGOOD)
+    jedit(case / "sim" / "pex" / DIV / "op.json", lambda d: d["states"].pop("CK0_Q0"))
+    rep, lines = div_gate(case, tmp_path / "o", div_benches)
+    assert not rep["pass"] and any("not the template's stated states" in e for e in rep["errors"]), lines
+
+
+def test_divider_bench_without_power_or_rate_fails_those(tmp_path, div_benches):
+    b = copy.deepcopy(div_benches)
+    b["typ"].pop("power_at")
+    b["slow"]["rate"]["bounded"] = False
+    rep, lines = crosscheck.evaluate(div_cell(), div_inputs(DGOOD), tmp_path / "o", b)
+    assert failing(rep) == sorted([(DIV, "typ", "power_mw at max_toggle_ghz"), (DIV, "typ", "ghz_per_mw"),
+                                   (DIV, "slow", "max_toggle_ghz")])
+
+
+def test_divider_cdl_is_flattened_alike_by_gate_and_bench():
+    names = crosscheck.cdl_npns(div_cell())
+    assert sorted(names) == sorted(DIV_DEVS)
+    text, files = bench.cdl_flat(div_cell())
+    assert [f.name for f in files] == [f"{DIV}.cdl", f"{LATCH}.cdl"]
+    flat = [ln.split()[0] for ln in text.splitlines() if "npn13G2" in ln]
+    assert sorted(flat) == sorted(DIV_DEVS)
+    assert "QT_S NT_S VB NTE_S GND npn13G2" in text and "QD1_S QB QMB NA_S GND npn13G2" in text
+    # the latch, without calls, reads as written
+    assert [ln.split()[0] for ln in bench.cdl_flat(cell(LATCH))[0].splitlines()
+            if "npn13G2" in ln] == ["QD1", "QD2", "QX1", "QX2", "QC1", "QC2", "QT"]

@@ -548,7 +548,18 @@ class Plans:
         return self.s.once(f"{gate}-control-{cell}", fn)
 
     def headroom_control(self, cell: str) -> dict:
-        return self.report_control("headroom", "op", cell)
+        """The headroom gate on copies of the cell's op report and of the transient report whose
+        peaks it shows (its own, or its probe's for a cell without logic)."""
+        from lodeslice.gates import headroom
+        tc = headroom.tran_cell(cell)
+
+        def fn(d):
+            for c, kind in ((cell, "op"), (tc, "tran")):
+                dst = d / "build" / "sim" / "pex" / c / f"{kind}.json"
+                dst.parent.mkdir(parents=True, exist_ok=True)
+                shutil.copy(built(f"sim/pex/{c}/{kind}.json"), dst)
+            return sim_gate_run("headroom", cell, d)
+        return self.s.once(f"headroom-control-{cell}", fn)
 
     def vce_one_device(self, cell: str, folder: Path) -> list[dict]:
         from lodeslice.gates import headroom
@@ -572,6 +583,9 @@ class Plans:
             dst = d / "build" / "sim" / "pex" / cell / "op.json"
             dst.parent.mkdir(parents=True)
             dst.write_text(json.dumps(rep, indent=1))
+            tc = headroom.tran_cell(cell)           # the transient whose peaks the gate shows, unchanged
+            (d / "build" / "sim" / "pex" / tc).mkdir(parents=True, exist_ok=True)
+            shutil.copy(built(f"sim/pex/{tc}/tran.json"), d / "build" / "sim" / "pex" / tc / "tran.json")
             v = sim_gate_run("headroom", cell, d, root=proj)
             v["place"] = {"device": device, "corner": corner, "quantity": q, "value_v": value}
             name = f"{corner} {device} {q} {'just past' if past else 'just within'}"

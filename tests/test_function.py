@@ -175,3 +175,88 @@ def test_expected_changes_of_a_latch_and_a_buffer():
     assert [(c.k, c.cause) for c in buf] == [(0, "data"), (2, "data"), (3, "data"), (4, "data"), (6, "data")]
     with pytest.raises(kinds.KindError):
         kinds.expected_changes("nokind", bits, tm)
+
+
+# ---- the divider: clock only, an unknown start, compared from the first output change on -------
+DIV = cells.get("cml_div2")
+DIV_PASS = CASES / "tran_div2.json"
+
+
+def div_rep():
+    return json.loads(DIV_PASS.read_text())
+
+
+def _shift(rep: dict, corner: str, by: int) -> dict:
+    """The corner's samples moved ``by`` places (the output changing one clock edge later, on the
+    falling edge instead of the rising one)."""
+    s = rep["corners"][corner]["samples"]
+    vals = [(x["vq"], x["vqb"]) for x in s]
+    for i, x in enumerate(s):
+        j = min(max(i - by, 0), len(s) - 1)
+        x["vq"], x["vqb"] = vals[j]
+    return rep
+
+
+def test_divider_fixture_passes():
+    fails, lines = function.judge(div_rep(), DIV)
+    assert fails == [], fails
+    assert sum("model started at" in l for l in lines) == 2
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_divider_changing_on_the_other_clock_edge_fails(corner):
+    fails, _ = function.judge(_shift(div_rep(), corner, 1), DIV)
+    assert fails and all(f.startswith(corner) for f in fails)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_divider_either_start_state_passes(corner):
+    """The same run with Q and QB exchanged (the other start state, the same ratio and edge)."""
+    rep = div_rep()
+    for x in rep["corners"][corner]["samples"]:
+        x["vq"], x["vqb"] = x["vqb"], x["vq"]
+    assert function.judge(rep, DIV)[0] == []
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_divider_dividing_by_4_fails(corner):
+    rep = div_rep()
+    s = rep["corners"][corner]["samples"]
+    hi = dict(max(s, key=lambda x: x["vq"] - x["vqb"]))
+    lo = dict(min(s, key=lambda x: x["vq"] - x["vqb"]))
+    for k, x in enumerate(s):                      # 1 1 1 1 0 0 0 0 ...: one output period per 4 clocks
+        src = hi if (k // 4) % 2 == 0 else lo
+        x["vq"], x["vqb"] = src["vq"], src["vqb"]
+    fails, _ = function.judge(rep, DIV)
+    assert fails and any("model" in f for f in fails) and all(f.startswith(corner) for f in fails)
+
+
+def test_divider_that_never_changes_fails():
+    rep = div_rep()
+    s = rep["corners"]["typ"]["samples"]
+    for x in s:
+        x["vq"], x["vqb"] = s[0]["vq"], s[0]["vqb"]
+    fails, _ = function.judge(rep, DIV)
+    assert any("never changes" in f for f in fails)
+
+
+def test_divider_missing_output_change_fails():
+    rep = div_rep()
+    rep["corners"]["slow"]["missing"] = [{"k": 5, "cause": "clock", "what": "2 output crossings between ..."}]
+    fails, _ = function.judge(rep, DIV)
+    assert len(fails) == 1 and fails[0].startswith("slow")
+
+
+def test_divider_extra_crossings_are_listed():
+    """analyse_tran's interval count: one output crossing between two rising clock edges."""
+    from lodeslice.sim import runs
+    tm = bench.Timing(period=400e-12, edge=20e-12, sample_before=10e-12, bits=8)
+    rises = [ch.t_in for ch in kinds.expected_changes("divider", [0] * 8, tm)]
+    good = [(t + 15e-12, 1 if i % 2 else -1) for i, t in enumerate(rises)]
+    assert runs.extra_crossings(good, rises, tm) == []
+    extra = good + [(rises[1] + 100e-12, 1)]
+    got = runs.extra_crossings(sorted(extra), rises, tm)
+    assert len(got) == 1 and got[0]["k"] == 3 and "2 output crossings" in got[0]["what"]
+    missing = [c for c in good if c[0] < rises[2] or c[0] > rises[3]]
+    got = runs.extra_crossings(missing, rises, tm)
+    assert len(got) == 1 and "0 output crossings" in got[0]["what"]

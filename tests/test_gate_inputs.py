@@ -31,13 +31,24 @@ def _report(cell: str, kind: str) -> Path:
     return config.BUILD / "sim" / "pex" / cell / f"{kind}.json"
 
 
+def _reports(cell: str, kind: str) -> list[tuple[str, str]]:
+    """(cell, kind) of every report the gate reads: the headroom gate also reads the function
+    transient that holds the cell's devices (its own, or its probe's), for their peaks."""
+    out = [(cell, kind)]
+    if kind == "op":
+        from lodeslice.gates import headroom
+        out.append((headroom.tran_cell(cell), "tran"))
+    return out
+
+
 def _copy(base, cell: str, kind: str) -> Path:
-    rep = _report(cell, kind)
-    assert rep.is_file(), f"run the sign-off first: the build has no report {rep}"
     copy = faultkit.project_copy(base.mktemp("inp") / "proj")
-    dst = copy / "build" / "sim" / "pex" / cell / f"{kind}.json"
-    dst.parent.mkdir(parents=True)
-    shutil.copy(rep, dst)
+    for c, k in _reports(cell, kind):
+        rep = _report(c, k)
+        assert rep.is_file(), f"run the sign-off first: the build has no report {rep}"
+        dst = copy / "build" / "sim" / "pex" / c / f"{k}.json"
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(rep, dst)
     return copy
 
 

@@ -43,8 +43,12 @@ def load(path: Path) -> tuple[kdb.Layout, kdb.Cell]:
 
 def expected_size(cell: str) -> tuple[int, int]:
     t = config.template()
+    from lodeslice import cells
     from lodeslice.layout.column import STACK
-    n = len(STACK) if cell == "column" else 1
+    # the column: the sum of its slices' heights; a cell: its own height in slices (cell.yaml)
+    n = sum(k for _, _, k in STACK) if cell == "column" else cells.get(cell).slices
+    if cell == "column":
+        assert [k for _, _, k in STACK] == [cells.get(name).slices for name, _, _ in STACK]
     return round(t["slice_pitch_um"] * 1000), n * round(config.slice_height_um(t) * 1000)
 
 

@@ -2,6 +2,8 @@
 the parsers. Every reader fails loudly on a missing, cut-short or unreadable input."""
 from __future__ import annotations
 
+import re
+
 import random
 import shutil
 from pathlib import Path
@@ -24,7 +26,7 @@ def test_cdl_devices_become_subcircuit_calls():
     names = {d.name for d in devs}
     assert "XQT" in names and "XRE" in names
     qt = next(d for d in devs if d.name == "XQT")
-    assert qt.model == "npn13G2" and qt.params["nx"] == "4"
+    assert qt.model == "npn13G2" and qt.params["nx"] == _tail_nx(LATCH_CDL.read_text())
     assert all(l.split()[0][0] in "X." or l.startswith("*") for l in text.splitlines() if l.strip())
 
 
@@ -61,6 +63,13 @@ def test_isolate_ground_renames_gnd_but_not_parameters():
     assert netlist.subckt_ports(out, "c") == ["A", netlist.GROUND_ALIAS]
 
 
+def _tail_nx(cdl_text: str) -> str:
+    """The Nx written on QT's line of a latch CDL."""
+    m = re.search(r"^QT\s.*\bNx=(\d+)", cdl_text, re.M)
+    assert m, "no QT line with Nx in the CDL"
+    return m.group(1)
+
+
 def _ext():
     return netlist.devices(netlist.plain_names((CASES / "cml_latch.pex.spice").read_text()), "cml_latch")
 
@@ -75,7 +84,7 @@ def test_extracted_devices_match_cdl_by_topology_in_any_order(reverse):
     pairs, nets = netlist.map_nets(ref, list(reversed(ext)) if reverse else ext, PORTS)
     assert nets["na"].startswith("ls_n") and nets["na"] != nets["nb"] != nets["nt"]
     m = netlist.match_devices(ref, ext, "npn13G2", PORTS)
-    assert m["QT"].params["nx"] == "4"
+    assert m["QT"].params["nx"] == _tail_nx((CASES / "cml_latch.cdl").read_text())
     assert m["QX1"].nets["b"] == "Q" and m["QX2"].nets["b"] == "QB"
     m2 = netlist.match_devices(ref, list(reversed(ext)), "npn13G2", PORTS)
     assert {k: v.name for k, v in m.items()} == {k: v.name for k, v in m2.items()}
@@ -97,8 +106,10 @@ def test_match_fails_when_a_device_is_rewired():
 
 
 def test_match_fails_on_another_size():
-    ref = netlist.devices(cdl.convert_text((CASES / "cml_latch.cdl").read_text().replace(
-        "Nx=4", "Nx=3")), "cml_latch")
+    text = (CASES / "cml_latch.cdl").read_text()
+    nx = _tail_nx(text)
+    ref = netlist.devices(cdl.convert_text(re.sub(rf"^(QT\s.*\bNx=){nx}\b", rf"\g<1>{int(nx) - 1}", text,
+                                                  flags=re.M)), "cml_latch")
     with pytest.raises(netlist.NetlistError, match="QT"):
         netlist.match_devices(ref, _ext(), "npn13G2", PORTS)
 
@@ -213,6 +224,21 @@ def test_runner_excuses_gmin_failure_only_when_stepping_recovers():
         runner.check_log("Warning: Dynamic gmin stepping failed\n", "x")
 
 
+SINGULAR = "Warning: singular matrix:  check nodes a and b\n"
+
+
+def test_runner_excuses_a_singular_matrix_only_inside_a_recovered_stepping_attempt():
+    runner.check_log("Note: Starting dynamic gmin stepping\n" + SINGULAR + "Warning: Dynamic gmin stepping failed\n"
+                     "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", "x")
+    with pytest.raises(runner.SimError, match="no stepping method recovered"):      # not recovered
+        runner.check_log("Note: Starting dynamic gmin stepping\n" + SINGULAR + "Warning: Dynamic gmin stepping failed\n"
+                         "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n", "x")
+    with pytest.raises(runner.SimError, match="singular"):                          # outside stepping
+        runner.check_log(SINGULAR + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", "x")
+    with pytest.raises(runner.SimError, match="singular"):                          # after it ended
+        runner.check_log("Note: Starting true gmin stepping\nNote: True gmin stepping completed\n" + SINGULAR, "x")
+
+
 # ---- parsers -----------------------------------------------------------------------------------------
 OP = "junk\nLS_BEGIN\nv(a) = 1.000000e+00\ni(v1) = -2.5e-04\nLS_END\n"
 
@@ -256,6 +282,7 @@ def test_wrdata_reads_and_interpolates(tmp_path):
     (TABLE.replace("2.0\n", "abc\n"), "not a number"),
     (TABLE.replace(" 2e-12 2.0\n", ""), "before the run's end"),
     (TABLE.replace("1e-12", "3e-12"), "does not increase"),
+    (" time v(q) v(q)\n 0.0 1.0 1.0\n 1e-12 1.5 1.5\n 2e-12 2.0 2.0\n", "more than once"),
 ])
 def test_wrdata_fails_loudly(tmp_path, text, msg):
     with pytest.raises(parse.ParseError, match=msg):

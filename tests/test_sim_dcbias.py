@@ -27,7 +27,7 @@ BIAS = cells.get("bias_ref")
 
 def test_spread_limit_is_the_specifications():
     assert dcbias.spread_limit(BIAS) == config.spec()["figures"]["bias_ref_spread_pct_max"] == 10
-    assert dcbias.stated_ua(BIAS) == 500
+    assert dcbias.stated_ua(BIAS) == 950
     with pytest.raises(cells.CellError):
         dcbias.spread_limit(dataclasses.replace(BIAS, figures={}))
 
@@ -64,7 +64,7 @@ def test_removed_or_truncated_report_fails(tmp_path, how, record_property):
 def test_missing_corner_fails():
     rep = json.loads((CASES / "dcbias_edge_within.json").read_text())
     del rep["corners"]["fast"]
-    fails, _, _ = dcbias.judge(rep, 500.0, 10.0)
+    fails, _, _ = dcbias.judge(rep, dcbias.stated_ua(BIAS), 10.0)
     assert len(fails) == 1 and "fast" in fails[0]
 
 

@@ -44,9 +44,9 @@ def test_truncated_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("edit,msg", [
-    (lambda t: t.replace("Nx=4", "Nx=2", 1), "differ"),              # the tail: one emitter pair short
+    (lambda t: t.replace("Nx=6", "Nx=4", 1), "differ"),              # the tail: one emitter pair short
     (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("X$9 ")), "differ"),
-    (lambda t: t.replace("l=1.6e-06", "l=1.61e-06", 1), "differ"),
+    (lambda t: t.replace("l=7e-07", "l=7.1e-07", 1), "differ"),      # a load 0.1 um longer
     (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("Cext")), "capacitors"),
     (lambda t: t.replace(".SUBCKT cml_latch", ".SUBCKT other"), "no .SUBCKT"),
 ])

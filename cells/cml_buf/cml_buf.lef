@@ -41,9 +41,9 @@ MACRO cml_buf
     PORT
       LAYER Metal2 ;
         RECT 20.025 15.385 21.875 16.940 ;
-        RECT 21.450 11.040 23.050 11.340 ;
-        RECT 21.450 11.340 21.750 15.385 ;
-        RECT 23.050 10.940 23.350 11.440 ;
+        RECT 21.450 10.980 23.050 11.280 ;
+        RECT 21.450 11.280 21.750 15.385 ;
+        RECT 23.050 10.880 23.350 11.380 ;
     END
   END Q
   PIN QB
@@ -51,11 +51,11 @@ MACRO cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.150 10.940 1.450 11.340 ;
-        RECT 1.150 11.340 1.450 11.440 ;
-        RECT 1.450 11.040 3.050 11.340 ;
+        RECT 1.150 10.880 1.450 11.280 ;
+        RECT 1.150 11.280 1.450 11.380 ;
+        RECT 1.450 10.980 3.050 11.280 ;
         RECT 2.625 15.385 4.475 16.940 ;
-        RECT 2.750 11.340 3.050 15.385 ;
+        RECT 2.750 11.280 3.050 15.385 ;
     END
   END QB
   PIN VB
@@ -78,19 +78,18 @@ MACRO cml_buf
   OBS
     LAYER Metal1 ;
       RECT 0.520 13.640 0.780 19.150 ;
-      RECT 1.070 0.480 1.530 0.780 ;
-      RECT 1.070 11.040 1.530 11.340 ;
-      RECT 2.420 8.030 3.380 8.330 ;
+      RECT 1.070 8.920 1.530 9.220 ;
+      RECT 1.070 10.980 1.530 11.280 ;
+      RECT 2.420 6.450 3.380 6.750 ;
+      RECT 2.420 7.510 3.380 8.780 ;
       RECT 2.420 10.140 3.380 10.440 ;
       RECT 2.575 14.910 4.525 15.150 ;
       RECT 2.625 17.180 4.475 17.420 ;
-      RECT 2.670 5.450 3.130 5.750 ;
-      RECT 2.670 7.060 3.130 8.030 ;
       RECT 3.200 15.385 3.900 16.940 ;
       RECT 3.430 17.420 3.670 18.840 ;
       RECT 4.230 14.340 4.470 14.910 ;
-      RECT 4.920 0.480 5.380 0.780 ;
-      RECT 4.920 12.040 5.380 12.340 ;
+      RECT 4.920 8.660 5.380 8.960 ;
+      RECT 4.920 11.820 5.380 12.120 ;
       RECT 8.375 8.610 10.325 8.850 ;
       RECT 8.375 14.910 10.325 15.150 ;
       RECT 8.425 10.880 10.275 11.120 ;
@@ -116,81 +115,79 @@ MACRO cml_buf
       RECT 15.030 17.420 15.270 18.000 ;
       RECT 15.630 11.120 15.870 14.910 ;
       RECT 15.830 8.040 16.070 8.610 ;
-      RECT 19.120 0.480 21.080 0.780 ;
-      RECT 19.120 1.540 21.080 1.840 ;
-      RECT 19.420 8.860 19.880 9.160 ;
+      RECT 19.120 0.480 22.080 0.780 ;
+      RECT 19.120 1.540 22.080 1.840 ;
+      RECT 19.420 9.260 19.880 9.560 ;
       RECT 19.420 11.820 19.880 12.120 ;
       RECT 19.975 14.910 21.925 15.150 ;
       RECT 20.025 17.180 21.875 17.420 ;
       RECT 20.030 14.340 20.270 14.910 ;
       RECT 20.600 15.385 21.300 16.940 ;
       RECT 20.830 17.420 21.070 18.840 ;
-      RECT 21.120 8.030 22.080 8.330 ;
+      RECT 21.120 6.450 22.080 6.750 ;
+      RECT 21.120 7.510 22.080 8.780 ;
       RECT 21.120 10.140 22.080 10.440 ;
-      RECT 21.370 5.450 21.830 5.750 ;
-      RECT 21.370 7.060 21.830 8.030 ;
-      RECT 22.970 0.480 23.430 0.780 ;
-      RECT 22.970 11.040 23.430 11.340 ;
+      RECT 22.970 8.920 23.430 9.220 ;
+      RECT 22.970 10.980 23.430 11.280 ;
     LAYER Metal2 ;
       RECT 0.500 13.640 0.800 19.150 ;
-      RECT 1.150 0.380 1.450 0.480 ;
       RECT 1.150 0.480 23.050 0.780 ;
-      RECT 1.150 0.780 1.450 0.880 ;
-      RECT 2.750 5.350 3.050 5.850 ;
-      RECT 2.750 7.445 3.050 7.945 ;
+      RECT 1.150 8.820 1.450 9.320 ;
+      RECT 2.750 6.350 3.050 6.850 ;
+      RECT 2.750 7.895 3.050 8.395 ;
       RECT 2.750 10.040 3.050 10.540 ;
       RECT 2.750 18.540 23.350 18.840 ;
-      RECT 3.050 5.450 7.350 5.750 ;
+      RECT 3.050 6.450 7.350 6.750 ;
       RECT 3.050 10.140 6.600 10.440 ;
       RECT 4.200 14.240 4.500 14.740 ;
       RECT 4.500 14.340 6.600 14.640 ;
-      RECT 5.000 0.380 5.300 0.480 ;
-      RECT 5.000 0.780 5.300 0.880 ;
-      RECT 5.000 11.940 5.300 12.040 ;
-      RECT 5.000 12.040 5.300 12.440 ;
-      RECT 5.300 12.040 14.450 12.340 ;
+      RECT 5.000 8.560 5.300 9.060 ;
+      RECT 5.000 11.720 5.300 11.820 ;
+      RECT 5.000 11.820 5.300 12.220 ;
+      RECT 5.300 11.820 14.450 12.120 ;
       RECT 6.300 17.700 9.500 18.000 ;
       RECT 7.050 10.980 8.600 11.280 ;
       RECT 8.425 9.085 10.275 10.640 ;
       RECT 8.425 15.385 10.275 16.940 ;
       RECT 8.550 2.785 15.950 3.420 ;
-      RECT 8.550 3.420 19.950 3.720 ;
+      RECT 8.550 3.420 20.450 3.720 ;
       RECT 8.550 3.720 15.950 4.340 ;
       RECT 8.600 10.880 8.900 11.380 ;
       RECT 9.200 13.500 19.500 13.800 ;
       RECT 9.200 13.800 9.500 15.385 ;
-      RECT 9.750 10.640 10.050 12.040 ;
+      RECT 9.750 10.640 10.050 11.820 ;
       RECT 12.100 1.640 12.400 2.140 ;
       RECT 14.225 9.085 16.075 10.640 ;
       RECT 14.225 15.385 16.075 16.940 ;
-      RECT 14.450 10.640 14.750 12.340 ;
+      RECT 14.450 10.640 14.750 12.120 ;
       RECT 15.000 13.800 15.300 15.385 ;
       RECT 15.000 17.700 18.200 18.000 ;
       RECT 15.250 4.660 19.800 4.960 ;
       RECT 15.600 10.880 15.900 11.380 ;
       RECT 15.900 10.980 17.450 11.280 ;
-      RECT 17.150 5.450 21.450 5.750 ;
+      RECT 17.150 6.450 21.450 6.750 ;
       RECT 17.900 10.140 21.450 10.440 ;
       RECT 17.900 14.340 20.000 14.640 ;
-      RECT 19.500 8.760 19.800 9.260 ;
+      RECT 19.500 9.160 19.800 9.660 ;
       RECT 19.500 11.720 19.800 13.800 ;
-      RECT 19.950 0.380 20.250 0.480 ;
-      RECT 19.950 0.780 20.250 0.880 ;
-      RECT 19.950 1.440 20.250 3.720 ;
       RECT 20.000 14.240 20.300 14.740 ;
-      RECT 21.450 5.350 21.750 5.850 ;
-      RECT 21.450 7.445 21.750 7.945 ;
+      RECT 20.450 0.380 20.750 0.480 ;
+      RECT 20.450 0.780 20.750 0.880 ;
+      RECT 20.450 1.440 20.750 3.720 ;
+      RECT 21.450 6.350 21.750 6.850 ;
+      RECT 21.450 7.895 21.750 8.395 ;
       RECT 21.450 10.040 21.750 10.540 ;
-      RECT 21.750 7.545 22.700 7.845 ;
-      RECT 23.050 0.380 23.350 0.880 ;
+      RECT 21.750 7.995 22.700 8.295 ;
+      RECT 23.050 0.480 23.350 9.320 ;
     LAYER Metal3 ;
-      RECT 2.750 7.545 3.050 18.840 ;
+      RECT 2.750 7.995 3.050 18.840 ;
+      RECT 5.000 0.480 5.300 8.960 ;
       RECT 6.300 10.140 6.600 18.000 ;
-      RECT 7.050 5.450 7.350 11.280 ;
+      RECT 7.050 6.450 7.350 11.280 ;
       RECT 12.100 1.640 12.400 2.140 ;
-      RECT 17.150 5.450 17.450 11.280 ;
+      RECT 17.150 6.450 17.450 11.280 ;
       RECT 17.900 10.140 18.200 18.000 ;
-      RECT 19.500 4.660 19.800 9.160 ;
+      RECT 19.500 4.660 19.800 9.560 ;
   END
 END cml_buf
 

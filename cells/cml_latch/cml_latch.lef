@@ -87,48 +87,50 @@ MACRO cml_latch
   OBS
     LAYER Metal1 ;
       RECT 0.520 13.640 0.780 19.150 ;
+      RECT 2.020 2.780 6.480 3.080 ;
+      RECT 2.020 3.840 6.480 4.140 ;
       RECT 2.575 14.910 4.525 15.150 ;
       RECT 2.625 17.180 4.475 17.420 ;
       RECT 2.630 14.340 2.870 14.910 ;
       RECT 3.200 15.385 3.900 16.940 ;
-      RECT 3.270 2.780 5.230 3.080 ;
-      RECT 3.270 3.840 5.230 4.140 ;
       RECT 3.430 17.420 3.670 18.000 ;
-      RECT 4.470 9.240 5.430 9.540 ;
+      RECT 4.470 10.140 5.430 10.440 ;
       RECT 4.470 11.400 5.430 11.700 ;
       RECT 8.375 8.610 10.325 8.850 ;
       RECT 8.375 14.910 10.325 15.150 ;
       RECT 8.425 10.880 10.275 11.120 ;
       RECT 8.425 17.180 10.275 17.420 ;
       RECT 8.430 8.040 8.670 8.610 ;
-      RECT 8.500 2.310 16.000 2.550 ;
-      RECT 8.550 4.590 15.950 5.030 ;
       RECT 9.000 9.085 9.700 10.640 ;
       RECT 9.000 15.385 9.700 16.940 ;
-      RECT 9.125 2.785 9.825 4.340 ;
       RECT 9.230 11.120 9.470 12.960 ;
       RECT 9.230 17.420 9.470 18.000 ;
       RECT 10.030 14.340 10.270 14.910 ;
-      RECT 10.975 2.785 11.675 4.340 ;
+      RECT 10.650 2.310 21.850 2.550 ;
+      RECT 10.700 4.590 21.800 5.030 ;
       RECT 11.205 5.030 11.445 7.500 ;
+      RECT 11.275 2.785 11.975 4.340 ;
       RECT 12.130 1.740 12.370 2.310 ;
-      RECT 12.825 2.785 13.525 4.340 ;
       RECT 13.055 5.030 13.295 7.500 ;
+      RECT 13.125 2.785 13.825 4.340 ;
       RECT 14.175 8.610 16.125 8.850 ;
       RECT 14.175 14.910 16.125 15.150 ;
       RECT 14.225 10.880 16.075 11.120 ;
       RECT 14.225 17.180 16.075 17.420 ;
       RECT 14.230 14.340 14.470 14.910 ;
-      RECT 14.675 2.785 15.375 4.340 ;
       RECT 14.800 9.085 15.500 10.640 ;
       RECT 14.800 15.385 15.500 16.940 ;
+      RECT 14.975 2.785 15.675 4.340 ;
       RECT 15.030 11.120 15.270 13.800 ;
       RECT 15.030 17.420 15.270 18.000 ;
       RECT 15.830 8.040 16.070 8.610 ;
-      RECT 19.070 9.240 20.030 9.540 ;
+      RECT 16.825 2.785 17.525 4.340 ;
+      RECT 18.675 2.785 19.375 4.340 ;
+      RECT 19.070 10.140 20.030 10.440 ;
       RECT 19.070 11.400 20.030 11.700 ;
       RECT 19.975 14.910 21.925 15.150 ;
       RECT 20.025 17.180 21.875 17.420 ;
+      RECT 20.525 2.785 21.225 4.340 ;
       RECT 20.600 15.385 21.300 16.940 ;
       RECT 20.830 17.420 21.070 18.000 ;
       RECT 21.630 14.340 21.870 14.910 ;
@@ -139,36 +141,36 @@ MACRO cml_latch
       RECT 3.400 12.660 20.800 12.960 ;
       RECT 3.400 12.960 3.700 15.385 ;
       RECT 4.100 2.680 4.400 3.180 ;
-      RECT 4.100 3.840 8.550 4.140 ;
-      RECT 4.800 9.140 5.100 9.640 ;
+      RECT 4.100 3.840 10.700 4.140 ;
+      RECT 4.800 10.040 5.100 10.540 ;
       RECT 4.800 11.400 23.350 11.700 ;
       RECT 7.700 18.540 14.500 18.840 ;
       RECT 8.425 9.085 10.275 10.640 ;
       RECT 8.425 15.385 10.275 16.940 ;
-      RECT 8.550 2.785 15.950 4.340 ;
       RECT 9.200 7.200 15.000 7.500 ;
       RECT 9.200 7.500 9.500 9.085 ;
       RECT 9.200 13.500 15.000 13.800 ;
       RECT 9.200 13.800 9.500 15.385 ;
       RECT 10.000 14.240 10.300 14.740 ;
       RECT 10.000 19.380 16.800 19.680 ;
+      RECT 10.700 2.785 21.800 4.340 ;
       RECT 12.100 1.640 12.400 2.140 ;
       RECT 14.200 14.240 14.500 14.740 ;
       RECT 14.225 9.085 16.075 10.640 ;
       RECT 14.225 15.385 16.075 16.940 ;
       RECT 15.000 7.200 15.300 9.085 ;
       RECT 15.000 13.500 15.300 15.385 ;
-      RECT 19.400 9.140 19.700 9.640 ;
+      RECT 19.400 10.040 19.700 10.540 ;
       RECT 20.025 15.385 21.875 16.940 ;
       RECT 20.800 12.660 21.100 15.385 ;
     LAYER Metal3 ;
-      RECT 4.800 9.240 5.100 18.000 ;
+      RECT 4.800 10.140 5.100 18.000 ;
       RECT 7.700 17.700 8.000 18.840 ;
       RECT 10.000 14.340 10.300 19.680 ;
       RECT 12.100 1.640 12.400 2.140 ;
       RECT 14.200 14.340 14.500 18.840 ;
       RECT 16.500 17.700 16.800 19.680 ;
-      RECT 19.400 9.240 19.700 18.000 ;
+      RECT 19.400 10.140 19.700 18.000 ;
   END
 END cml_latch
 

@@ -12,17 +12,23 @@ One cell per run, so that cells run in parallel. Inputs, from the build's fixed 
 chooses or skips any of them):
 * the measured table ``$(BUILD)/measure/<C>.json`` (lodeslice/gates/measure.py);
 * the characterization's transient ``$(BUILD)/sim/pex/<C>/tran.json`` (cells with logic: its
-  ``delays`` per column, each event's ``delay_s``, and its ``missing`` changes) and operating point
-  ``$(BUILD)/sim/pex/<C>/op.json`` (``corners.<c>.devices.<C>.<device>.v{c,b,e}``, the terminal
-  voltages the headroom gate judges; ``state``, the static state it was taken at);
+  ``delays`` per column, each event's ``delay_s`` (a divider's also ``t_in_s``, with the report's
+  ``timing_s.clock_period``), and its ``missing`` changes) and operating point
+  ``$(BUILD)/sim/pex/<C>/op.json`` (``states.<s>.corners.<c>.devices.<C>.<device>.v{c,b,e}``, the
+  terminal voltages the headroom gate judges, at every static state it holds, each with its
+  ``inputs`` and held (``stored``) levels; a report without ``states`` holds one, its ``state``, in
+  ``corners``);
 * for a cell without logic (kind dc) the dcbias gate's verdict ``<verdicts>/dcbias/<C>.json``
   (``deviation_pct`` per corner, ``spread_pct``);
 * what the bench reads: the extracted netlists ``$(BUILD)/pex/<cell>/<cell>.pex.spice`` of the
   bench's cells, their hand-written CDL and cell.yaml, lodeslice/sim/bench.yaml, the
   specification and the slice template.
 The bench runs the table's view at each corner of the table (typ, slow: transient and DC) and at
-each further corner of the specification (fast: its DC deck alone); a cell without logic runs
-the DC deck alone everywhere. Output: ``$(BUILD)/crosscheck/<C>/crosscheck.json``, ``crosscheck.txt``
+each further corner of the specification (fast: its DC decks alone); a cell without logic runs
+the DC decks alone everywhere. It runs one DC deck per static state the slice template states for
+the cell (``headroom.<C>.states``). A divider's bench also searches its own toggle rate at
+RATE_CORNER (slow) and measures the divider's power in a sine run at the table's max_toggle_ghz of
+each table corner (the frequency is the one thing it takes from the table). Output: ``$(BUILD)/crosscheck/<C>/crosscheck.json``, ``crosscheck.txt``
 and the bench's decks and results under ``bench/``; the verdict ``crosscheck/<C>`` is bound to the
 hashes of every input above (lodeslice/verdict.py).
 
@@ -31,9 +37,14 @@ Figures compared, by kind:
   tail_current_ua, delay_ps (data->Q, worst), ck_to_q_ps (clock->Q, worst), power_mw;
 * buffer (data pair, no clock): swing_se_mv, swing_diff_mv, tail_current_ua, delay_ps (data->Q,
   worst), power_mw;
+* divider (clock pair only, driven through the cell its ``drivers:`` names, a buffer, whose data
+  pair takes the bench's level-1 sources): swing_se_mv, swing_diff_mv, tail_current_ua (its stated
+  tail device, QT_S of the flattened CDL), delay_ps (CK->Q, worst), power_mw (the divider's own
+  supply; the driver and the bias cell have supplies of their own), and checks 7 to 9 below;
 * dc (a cell without logic, benched as the bias cell of its probe ``tests.dc.probe``):
   tail_current_ua (the probe's tail, which it sets), power_mw (its own supply).
-A delay column exists for each input pair the cell has (data: delay_ps, clock: ck_to_q_ps).
+A delay column exists for each input pair the cell has (data: delay_ps, clock: ck_to_q_ps; a
+divider, which has a clock pair only: delay_ps).
 
 Checks, each corner of the specification's signoff.function.corners (typ, slow), each row:
 1. value: each compared figure of the table against the bench's figure of the same name, within
@@ -44,8 +55,9 @@ Checks, each corner of the specification's signoff.function.corners (typ, slow),
    D->Q is 3.99 ps at typ). A time's tolerance is therefore also kept below FACTOR2_CAP (a third)
    of the bench's value, which bites below 6 ps only and leaves a halved value (half the value
    away) and a doubled one outside; the benches' worst delays, from patterns of different
-   history, agree within 0.5 ps on these cells (the latch's CK->Q 0.41 ps, its D->Q 0.1 ps, the
-   buffer's 0.01 ps). Other figures: 5 %, far inside a factor of 2. The bench's differential
+   history, agree within 0.55 ps on these cells (the latch's CK->Q 0.41 ps, its D->Q 0.1 ps, the
+   buffer's 0.01 ps, the divider's CK->Q 0.37 ps at typ and 0.53 ps at slow, its clock through the
+   driver on both sides; resized, 0.37 and 0.50 ps). Other figures: 5 %, far inside a factor of 2. The bench's differential
    swing is signed (Q-QB at a 1 of the stimulus minus at a 0), so an exchanged output polarity, in
    the netlist or in the table, gives opposite signs and fails. The tail current is the emitter
    current of the stated tail device on both sides, each bench inserting its own 0 V source.
@@ -57,11 +69,16 @@ Checks, each corner of the specification's signoff.function.corners (typ, slow),
    min for max in check 1 too.
 3. completeness: every column of the specification's measured table, and every compared column,
    is in every row; a column may hold a string (no figure) only where ALLOWED_TEXT says so for the
-   cell's kind (max_toggle_ghz of a cell with logic: "not built", it needs the divider; the
-   figures a cell without logic has not: "n/a"); the corners are exactly typ and slow, once each;
-   every input is of the same view and of this cell.
-4. headroom, each corner of the specification (typ, slow, fast), each npn13G2 of the cell's
-   hand-written CDL (followers and tails included; counted here from the CDL text): Vce = V(c) -
+   cell's kind (max_toggle_ghz of a latch or buffer: "n/a: a divider's figure", the rate is in
+   the divider's table; the figures a cell without logic has not: "n/a"); a divider holds a number
+   in every column, max_toggle_ghz and ghz_per_mw included ("at least ..." of an unbounded search
+   is no number and fails); the corners are exactly typ and slow, once each; every input is of the
+   same view and of this cell.
+4. headroom, each corner of the specification (typ, slow, fast), each static state op.json holds
+   (which must be the template's stated states, each with its input and held levels; the bench
+   forces a held state by its own continuation, tests/bench_independent/README.md), each npn13G2
+   of the cell's hand-written CDL, flattened (a cell of cells: the divider's .INCLUDEd latch,
+   devices <device>_<M|S>; followers and tails included; counted here from the CDL text): Vce = V(c) -
    V(e) and Vbc = V(b) - V(c) from op.json's terminal voltages (as the headroom gate takes them)
    against the bench's own .meas of the same device (the bench finds each CDL device in the
    netlist by its terminal nets itself), within HEADROOM_TOL_V = 1 mV on either side. Why 1 mV:
@@ -76,7 +93,8 @@ Checks, each corner of the specification's signoff.function.corners (typ, slow),
    than the tolerance but stays 300 times below the 0.3 V limit it is judged against. A miss
    names what the reported value matches: the opposite sign, the other quantity, twice or half
    the bench's value, another device's value. op.json's static state and bench cells must be the
-   bench's (the template's stated state).
+   bench's (the template's stated state). On the divider's extracted netlist the two agree within
+   0.002 mV at every state and corner (a held state included).
 5. tail deviation (kind dc), each corner of the specification: the dcbias gate's deviation_pct
    against (I_bench - I_stated) / I_stated * 100, I_bench the bench's tail current of the probe
    (the figure compared in 1 at typ and slow), I_stated the cell's ``stated.tail_current_ua``,
@@ -88,8 +106,40 @@ Checks, each corner of the specification's signoff.function.corners (typ, slow),
    DEVIATION_TOL_PCT; taken with min for max, or as the largest signed deviation, it names the
    corner it matches instead. A verdict without spread_pct (the dcbias gate writes none when it
    fails) fails this check.
-Checks made = (table corners) x (compared figures + delay columns) + (specification corners) x
-(2 x npn13G2 of the cell's CDL [+ 1 for kind dc]) [+ 1 for kind dc]; any other count is an error.
+7. clock edge (divider), each table corner: the output changes on the rising clock edge
+   (OUTPUT_EDGE: Q changes at every rising edge of CK, as the divider's CDL says), seen twice:
+   the bench's own transient samples Q-QB 15 ps before every rising and falling source edge and
+   finds the output flipping across each rising edge and holding across each falling one (each
+   sample 0.1 V or more from 0), and each of the characterization's CK->Q events in tran.json
+   starts within a quarter period of a rising edge of its clock grid (phase 0, the clock high for
+   the first half of each period), not of a falling one. A swapped clock sense fails here: in the
+   cell or its description (the bench sees the output change on the falling edge), or in the
+   characterization (events measured from the falling edge).
+8. toggle rate (divider), at RATE_CORNER (slow) only: max_toggle_ghz against the bench's own
+   search (its own grid 1, 2, 4 ... 128 GHz, bisection to 0.25 GHz, 12 settling and 20 counted
+   input periods at 240 steps each, its own division rule: one output crossing per input period,
+   regularly spaced, and the amplitude floor of the cell's tests.toggle; the characterization
+   settles 8 and counts 16 input periods at 200 steps, on a grid of 1 ... 120 GHz to 0.5 GHz),
+   within the larger of the specification's one_arc_rel_tol (5 %) of the bench's rate and
+   RATE_RES_SUM_GHZ = 0.75 GHz (the two searches' resolutions together: each rate may lie its
+   resolution below the true boundary), and below FACTOR2_CAP (a third) of the bench's rate. Why:
+   on the divider at slow the two agree within 0.25 GHz (31.25 and 31.5 GHz, tolerance 1.58 GHz,
+   with 500 uA tails; 50.625 and 50.75 GHz, tolerance 2.54 GHz, resized to 950 uA tails);
+   a rate twice the true one is 100 % off, half of it 50 %, the least passing frequency instead of
+   the greatest (the search's lowest point, 1 GHz) 97 %: every one far outside 5 % (or a third).
+   A miss names twice, half or the bench's least passing frequency (min taken for max). The rate
+   at typ is not re-measured (the issue asks for one corner).
+9. power at the rate (divider), each table corner: the bench's divider power in a sine run at the
+   table's max_toggle_ghz against the power the table's ghz_per_mw is derived from (max_toggle_ghz
+   / ghz_per_mw), and ghz_per_mw against max_toggle_ghz / the bench's power, each within 5 % of
+   the bench's figure. Why: the two agree within 0.03 % on the divider (2.4823 and 2.4824 mW at
+   typ; resized, 4.7289 and 4.7295 mW);
+   a ghz_per_mw from twice or half the power is 50 % or 100 % off. (The divider's power varies by
+   less than 0.1 % from 1 GHz to past its rate, so the function run's power_mw and the power at
+   the rate are close but are compared separately, each with its own run.)
+Checks made = (table corners) x (compared figures + delay columns [+ 3 for a divider]) [+ 1 for a
+divider] + (specification corners) x (2 x npn13G2 of the cell's flattened CDL x static states of
+op.json [+ 1 for kind dc]) [+ 1 for kind dc]; any other count is an error.
 Any miss, a missing or truncated input, a kind this gate has no figures for, or a bench run that
 fails exits 1 and records a failed verdict; nothing is skipped.
 """
@@ -109,15 +159,23 @@ from lodeslice import config, verdict
 
 GATE = "crosscheck"
 BENCH = config.REPO / "tests" / "bench_independent" / "bench.py"
-LOGIC_KINDS = ("latch", "buffer")
+LOGIC_KINDS = ("latch", "buffer", "divider")
 DC_KINDS = ("dc",)
+DIVIDER = "divider"
 DELAY_COLUMNS = {"data": "delay_ps", "clock": "ck_to_q_ps"}     # input pair role -> its delay column
+DIVIDER_DELAY = {"clock": "delay_ps"}   # a divider has a clock pair only: its CK->Q is its delay_ps
 TIME_FIGURES = set(DELAY_COLUMNS.values())
-# columns that may hold a string instead of a number, by kind, and the start of that string
+# columns that may hold a string instead of a number, by kind, and the start of that string (a
+# divider holds a number in every column: its max_toggle_ghz is the toggle search's rate)
 ALLOWED_TEXT = {
-    "logic": {"max_toggle_ghz": "not built"},
+    "logic": {"max_toggle_ghz": "n/a: a divider's figure"},
+    DIVIDER: {},
     "dc": {"swing_se_mv": "n/a", "swing_diff_mv": "n/a", "delay_ps": "n/a", "max_toggle_ghz": "n/a"},
 }
+DIVIDER_COLUMNS = ["ghz_per_mw"]        # a divider's table also holds these, as numbers
+OUTPUT_EDGE = "rising"       # a divider's output changes on the rising clock edge (check 7)
+RATE_CORNER = "slow"         # the corner whose rate the bench re-measures (check 8)
+RATE_RES_SUM_GHZ = 0.75      # the characterization's resolution (0.5 GHz) + the bench's (0.25 GHz)
 ROUNDING_PS = 0.006          # measure.py rounds delays to 0.01 ps
 FACTOR2_CAP = 1 / 3          # a time's tolerance stays below a third of the bench's value (check 1)
 HEADROOM_TOL_V = 0.001       # Vce, Vbc: op.json vs the bench (check 4; why in the module text)
@@ -165,10 +223,27 @@ def delay_columns(cell: cellreg.Cell) -> dict[str, str]:
     """{delay column: input pair role} of a cell with logic: one per input pair it has."""
     if group(cell) != "logic":
         return {}
-    out = {col: role for role, col in DELAY_COLUMNS.items() if cell.pair(role) is not None}
+    cols = DIVIDER_DELAY if cell.kind == DIVIDER else DELAY_COLUMNS
+    out = {col: role for role, col in cols.items() if cell.pair(role) is not None}
     if "delay_ps" not in out:
-        raise CrossError(f"{cell.name}: a cell with logic and no data pair")
+        raise CrossError(f"{cell.name}: a cell with logic and no " + ("clock" if cell.kind == DIVIDER else "data")
+                         + " pair")
     return out
+
+
+def allowed_text(cell: cellreg.Cell) -> dict[str, str]:
+    return ALLOWED_TEXT[DIVIDER if cell.kind == DIVIDER else group(cell)]
+
+
+def divider_checks(cell: cellreg.Cell) -> list[tuple[str, str]]:
+    """(corner, figure) of a divider's own checks (7 to 9): each table corner's output edge and
+    power at its rate (two), the rate at RATE_CORNER."""
+    if cell.kind != DIVIDER:
+        return []
+    out = []
+    for c in corners():
+        out += [(c, "delay_ps clock edge"), (c, "power_mw at max_toggle_ghz"), (c, "ghz_per_mw")]
+    return out + [(RATE_CORNER, "max_toggle_ghz")]
 
 
 def compared(cell: cellreg.Cell) -> list[str]:
@@ -196,34 +271,63 @@ def bench_cells(cell: cellreg.Cell) -> list[str]:
     return [probe, cell.name]
 
 
-def cdl_npns(cell: cellreg.Cell) -> list[str]:
-    """Names of the npn13G2 of a cell's hand-written CDL (a reader of this gate's own: the model
-    is the token before the first name=value)."""
-    path = cell.cdl
+def _cdl_lines(path: Path, seen: tuple = ()) -> list[str]:
+    """The logical lines of a CDL file, each ``.INCLUDE`` (relative to the file) read in its
+    place, once."""
     if not path.is_file():
         raise CrossError(f"missing CDL {path}")
     lines: list[str] = []
     for raw in path.read_text().splitlines():
+        f = raw.split()
+        if f and f[0].lower() == ".include" and len(f) == 2:
+            inc = (path.parent / f[1].strip("'\"")).resolve()
+            if inc not in seen:
+                seen = seen + (inc,)
+                lines += _cdl_lines(inc, seen)
+            continue
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    inside, ended, out = False, False, []
-    for ln in lines:
+    return lines
+
+
+def cdl_npns(cell: cellreg.Cell) -> list[str]:
+    """Names of the npn13G2 of a cell's hand-written CDL, flattened (a reader of this gate's own:
+    the model is the token before the first name=value; a line X<inst> <nets> <subckt> without
+    one calls a .SUBCKT of the file or of a file it .INCLUDEs, whose npn13G2 count as
+    <device>_<inst>: QT of XS is QT_S)."""
+    path = cell.cdl
+    subs: dict[str, list[list[str]]] = {}
+    cur = None
+    for ln in _cdl_lines(path, (path.resolve(),)):
         f = ln.split()
         if not f or f[0].startswith("*"):
             continue
-        if f[0].upper() == ".SUBCKT":
-            inside = len(f) > 1 and f[1] == cell.name
+        if f[0].upper() == ".SUBCKT" and len(f) > 1:
+            cur = f[1]
+            subs[cur] = []
         elif f[0].upper() == ".ENDS":
-            ended = ended or inside
-            inside = False
-        elif inside:
+            if cur is not None:
+                subs[cur].append(["<ends>"])
+            cur = None
+        elif cur is not None:
+            subs[cur].append(f)
+
+    def npns(name: str, depth: int) -> list[str]:
+        if depth > 8:
+            raise CrossError(f"{path}: subcircuits nested deeper than 8 at {name}")
+        out = []
+        for f in subs[name]:
             eq = next((i for i, t in enumerate(f) if "=" in t), len(f))
             if eq >= 2 and f[eq - 1].lower() == "npn13g2":
                 out.append(f[0])
-    if not ended:
+            elif f[0][:1].upper() == "X" and eq == len(f) and len(f) > 2 and f[-1] in subs:
+                out += [f"{d}_{f[0][1:]}" for d in npns(f[-1], depth + 1)]
+        return out
+    if cell.name not in subs or not subs[cell.name] or subs[cell.name][-1] != ["<ends>"]:
         raise CrossError(f"{path}: no complete .SUBCKT {cell.name}")
+    out = npns(cell.name, 0)
     if not out:
         raise CrossError(f"{path}: no npn13G2")
     return out
@@ -284,8 +388,9 @@ def load_table(path: Path, cell: cellreg.Cell) -> tuple[str, dict[str, dict]]:
     rows = d.get("rows")
     if not isinstance(rows, list) or not rows:
         raise CrossError(f"{path}: no rows")
-    cols = list(dict.fromkeys(config.spec()["views"]["measured_table_columns"] + compared(cell)))
-    allowed = ALLOWED_TEXT[group(cell)]
+    cols = list(dict.fromkeys(config.spec()["views"]["measured_table_columns"] + compared(cell)
+                              + (DIVIDER_COLUMNS if cell.kind == DIVIDER else [])))
+    allowed = allowed_text(cell)
     out: dict[str, dict] = {}
     for i, r in enumerate(rows):
         if not isinstance(r, dict):
@@ -342,12 +447,51 @@ def headroom_of(v: dict, where: str) -> dict[str, float]:
     return {"vce": t["c"] - t["e"], "vbc": t["b"] - t["c"]}
 
 
+def template_states(cell: cellreg.Cell) -> dict | None:
+    """The slice template's stated static states of the cell ({name: {inputs, stored}}), None
+    where it states one ``state`` only."""
+    h = config.template().get("headroom")
+    e = h.get(cell.name) if isinstance(h, dict) else None
+    st = e.get("states") if isinstance(e, dict) else None
+    if st is None:
+        return None
+    if not isinstance(st, dict) or not st:
+        raise CrossError(f"the slice template's headroom.{cell.name}.states is empty or not a mapping")
+    return {str(k): {"inputs": dict((v or {}).get("inputs") or {}), "stored": dict((v or {}).get("stored") or {})}
+            for k, v in st.items()}
+
+
+def op_states(d: dict, path: Path, cell: cellreg.Cell) -> dict[str, dict]:
+    """{state name: {"inputs", "stored", "corners"}} of an op report: its ``states`` (which must be
+    the template's stated states, each with its inputs and held levels), or, in a report without
+    them, its one ``state`` (figure names then carry no state)."""
+    st = d.get("states")
+    if st is None:
+        return {"": {"inputs": d.get("state"), "stored": {}, "corners": d.get("corners")}}
+    if not isinstance(st, dict) or not st:
+        raise CrossError(f"{path}: states is {st!r}, not a mapping of states")
+    want = template_states(cell)
+    got = {k: {"inputs": (v or {}).get("inputs"), "stored": (v or {}).get("stored") or {}}
+           for k, v in st.items() if isinstance(v, dict)}
+    if want is not None and got != want:
+        raise CrossError(f"{path}: states {sorted(got)} (with their levels) are not the template's stated "
+                         f"states {sorted(want)}")
+    return {k: {**got[k], "corners": st[k].get("corners")} for k in got}
+
+
 def load_op(path: Path, cell: cellreg.Cell, view: str) -> tuple[dict[str, dict], dict]:
-    """({corner: {device: {vce, vbc}}} of the cell's own npn13G2, the report) from the
-    characterization's op.json: every corner of the specification once, every CDL npn13G2 of the
-    cell, nothing else of it; other cells only of the cell's bench."""
+    """({state: {corner: {device: {vce, vbc}}}} of the cell's own npn13G2, the report) from the
+    characterization's op.json, every state it has (``op_states``; "" for a report of one state):
+    every corner of the specification once, every CDL npn13G2 of the cell, nothing else of it;
+    other cells only of the cell's bench."""
     d = _load_report(path, "op", "characterization operating point", cell, view)
-    cs = d.get("corners")
+    out = {}
+    for name, st in op_states(d, path, cell).items():
+        out[name] = _op_corners(st["corners"], path if not name else f"{path} state {name}", cell)
+    return out, d
+
+
+def _op_corners(cs, path, cell: cellreg.Cell) -> dict:
     if not isinstance(cs, dict) or sorted(cs) != sorted(op_corners()):
         raise CrossError(f"{path}: corners {sorted(cs) if isinstance(cs, dict) else cs!r}, "
                          f"expected {sorted(op_corners())}")
@@ -369,7 +513,7 @@ def load_op(path: Path, cell: cellreg.Cell, view: str) -> tuple[dict[str, dict],
         extra = sorted(set(devs) - {cell.name} - others)
         if extra:
             raise CrossError(f"{path}: {c} has cells {extra} that are not of {cell.name}'s bench")
-    return out, d
+    return out
 
 
 def load_dcbias(path: Path, cell: cellreg.Cell, view: str) -> dict[str, float]:
@@ -441,14 +585,20 @@ def within(reported: float, bench: float, figure: str) -> tuple[bool, float]:
 
 # ---- the independent bench -----------------------------------------------------------------------
 
-def run_bench(cell: str, corner: str, view: str, pex_dir: Path, out: Path, dc_only: bool) -> dict:
+def run_bench(cell: str, corner: str, view: str, pex_dir: Path, out: Path, dc_only: bool,
+              rate: bool = False, power_ghz: float | None = None, cells_dir: Path | None = None) -> dict:
     """Run the independent bench (a separate process, one ngspice thread) for one corner; its
-    JSON result."""
+    JSON result. A divider's ``rate`` (its own toggle-rate search) and ``power_ghz`` (its power in
+    a sine run at the table's rate); ``cells_dir``: the folder of the cell's description, where it
+    is not the project's cells/ (a test's copy)."""
     env = dict(os.environ, OMP_NUM_THREADS="1")
     out.mkdir(parents=True, exist_ok=True)
     (out / f"bench_{corner}.json").unlink(missing_ok=True)      # never an earlier run's result
+    extra = (["--dc-only"] if dc_only else []) + (["--rate"] if rate else []) + (
+        ["--power-at-ghz", repr(float(power_ghz))] if power_ghz else []) + (
+        ["--cells-dir", str(cells_dir)] if cells_dir else [])
     r = subprocess.run([sys.executable, str(BENCH), "--cell", cell, "--corner", corner, "--view", view,
-                        "--pex-dir", str(pex_dir), "--out", str(out)] + (["--dc-only"] if dc_only else []),
+                        "--pex-dir", str(pex_dir), "--out", str(out)] + extra,
                        cwd=config.REPO, env=env, capture_output=True, text=True)
     (out / f"bench_{corner}.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
     if r.returncode not in (0, 2):        # 2: ran, some measurements missing (their figures None)
@@ -473,12 +623,22 @@ def bench_plan(cell: cellreg.Cell) -> list[tuple[str, bool]]:
     return [(c, not (logic and c in corners())) for c in all_corners()]
 
 
-def run_benches(cell: cellreg.Cell, view: str, pex_dir: Path, out: Path) -> dict[str, dict | CrossError]:
-    """{corner: bench result, or the error that stopped it} for every run of ``bench_plan``."""
+def run_benches(cell: cellreg.Cell, view: str, pex_dir: Path, out: Path,
+                table: dict[str, dict] | None = None) -> dict[str, dict | CrossError]:
+    """{corner: bench result, or the error that stopped it} for every run of ``bench_plan``; a
+    divider's runs also search the rate at RATE_CORNER and measure the power at the table's rate
+    of each table corner (``table``: {corner: row}; a rate that is no number gives no power run)."""
     res: dict = {}
     for corner, dc_only in bench_plan(cell):
+        rate, power = False, None
+        if cell.kind == DIVIDER and not dc_only:
+            rate = corner == RATE_CORNER
+            v = ((table or {}).get(corner) or {}).get("max_toggle_ghz")
+            power = float(v) if _is_num(v) and v > 0 else None
+        own = cell.folder.parent
+        cells_dir = None if own.resolve() == Path(config.CELLS_DIR).resolve() else own
         try:
-            res[corner] = run_bench(cell.name, corner, view, pex_dir, out, dc_only)
+            res[corner] = run_bench(cell.name, corner, view, pex_dir, out, dc_only, rate, power, cells_dir)
         except CrossError as exc:
             res[corner] = exc
     return res
@@ -493,7 +653,8 @@ def check(cell: cellreg.Cell, inp: Inputs, benches: dict[str, dict | Exception] 
     ``bench_out``), as the gate's command always does."""
     rep: dict = {"cell": cell.name, "kind": cell.kind, "checks": [], "errors": [],
                  "tolerance": dict(zip(("rel", "abs_ps"), tolerances()))}
-    rep["tolerance"].update(headroom_v=HEADROOM_TOL_V, deviation_pct=DEVIATION_TOL_PCT)
+    rep["tolerance"].update(headroom_v=HEADROOM_TOL_V, deviation_pct=DEVIATION_TOL_PCT,
+                            rate_res_sum_ghz=RATE_RES_SUM_GHZ, factor2_cap=FACTOR2_CAP)
     rep["inputs"] = [str(p) for p in inp.files()] + [str(cell.folder / "cell.yaml"), str(cell.cdl), str(BENCH)]
     try:
         g = group(cell)
@@ -510,6 +671,7 @@ def check(cell: cellreg.Cell, inp: Inputs, benches: dict[str, dict | Exception] 
             rep["errors"].append(str(exc))
     try:
         op, opdoc = load_op(inp.op, cell, view)
+        rep["states"] = list(op)
     except CrossError as exc:
         rep["errors"].append(str(exc))
     if g == "dc":
@@ -524,7 +686,7 @@ def check(cell: cellreg.Cell, inp: Inputs, benches: dict[str, dict | Exception] 
     if benches is None:
         if bench_out is None:
             raise CrossError("check: neither bench results nor a folder to run the bench in")
-        benches = run_benches(cell, view, inp.pex_dir, bench_out)
+        benches = run_benches(cell, view, inp.pex_dir, bench_out, table)
     bench_dev: dict[str, float] = {}
     for corner, dc_only in bench_plan(cell):
         b = benches.get(corner)
@@ -548,8 +710,11 @@ def check(cell: cellreg.Cell, inp: Inputs, benches: dict[str, dict | Exception] 
             state_check(rep, corner, b, opdoc)
         if corner in corners():
             table_checks(rep, cell, corner, b, table[corner], tran)
+            if cell.kind == DIVIDER:
+                divider_table_checks(rep, cell, corner, b, table[corner], tran)
         if op is not None:
-            headroom_checks(rep, cell, corner, b, op[corner])
+            for sname, op_s in op.items():
+                headroom_checks(rep, cell, corner, b, op_s[corner], sname)
         if g == "dc" and dev_pct is not None and stated is not None:
             bd = deviation_check(rep, cell, corner, b, dev_pct, stated)
             if bd is not None:
@@ -620,13 +785,110 @@ def table_checks(rep: dict, cell: cellreg.Cell, corner: str, b: dict, row: dict,
         rep["checks"].append(item)
 
 
+def clock_phase_events(tran: dict | None, corner: str) -> tuple[list[float], str | None]:
+    """The phase (0 at a rising edge of the characterization's clock grid, 0.5 at a falling one)
+    of each CK->Q event's start in tran.json at ``corner``; an error text where it cannot be read.
+    The grid: the clock high for the first half of each ``timing_s.clock_period`` from t = 0."""
+    try:
+        period = float(tran["timing_s"]["clock_period"])
+        evs = tran["corners"][corner]["delays"]["delay_ps"]
+        if not period > 0 or not isinstance(evs, list) or not evs:
+            raise ValueError("no period or no events")
+        return [(float(e["t_in_s"]) / period) % 1.0 for e in evs], None
+    except (KeyError, TypeError, ValueError) as exc:
+        return [], f"tran.json {corner}: no clock period or no CK->Q events with t_in_s ({exc})"
+
+
+def rate_tolerance(bench_ghz: float) -> float:
+    """The rate's tolerance (check 8): the specification's relative tolerance of the bench's rate
+    or the two searches' resolutions together, whichever is larger, below FACTOR2_CAP of it."""
+    rel, _ = tolerances()
+    return min(max(rel * bench_ghz, RATE_RES_SUM_GHZ), FACTOR2_CAP * bench_ghz)
+
+
+def divider_table_checks(rep: dict, cell: cellreg.Cell, corner: str, b: dict, row: dict, tran: dict | None) -> None:
+    """Checks 7 to 9 of a divider at one corner of the measured table."""
+    fig = b.get("figures") if isinstance(b.get("figures"), dict) else {}
+    base = {"cell": cell.name, "corner": corner}
+    # 7. the clock edge the output changes on, in the bench and in the characterization's events
+    item = {**base, "figure": "delay_ps clock edge", "reported": "rising edges (tran.json)"}
+    phases, err = clock_phase_events(tran, corner)
+    falling = [round(p, 3) for p in phases if 0.25 <= p < 0.75]
+    edge = fig.get("output_edge")
+    why = []
+    if edge != OUTPUT_EDGE:
+        why.append(f"the independent bench sees the output change on the {edge} clock edge, not the "
+                   f"{OUTPUT_EDGE}: swapped clock sense" if edge in ("rising", "falling")
+                   else f"the independent bench sees no clean change on either clock edge ({edge})")
+    if err:
+        why.append(err)
+    elif falling:
+        why.append(f"{len(falling)} of the characterization's {len(phases)} CK->Q events start at a falling "
+                   f"clock edge (phases {falling[:4]}): swapped clock sense")
+    item.update(bench=edge, tol="the same edge", ok=not why)
+    if why:
+        item["why"] = "; ".join(why)
+    rep["checks"].append(item)
+    # 8. the rate, at one corner: against the bench's own search
+    rate, gpm = row.get("max_toggle_ghz"), row.get("ghz_per_mw")
+    if corner == RATE_CORNER:
+        item = {**base, "figure": "max_toggle_ghz", "reported": rate}
+        rb = (b.get("rate") or {}) if isinstance(b.get("rate"), dict) else {}
+        bg = fig.get("max_toggle_ghz")
+        if not _is_num(bg) or not bg > 0 or rb.get("bounded") is False:
+            item.update(ok=False, why=f"the independent bench found no bounded rate ({bg!r}, "
+                                      f"bounded {rb.get('bounded')}): nothing to compare")
+        else:
+            tol = rate_tolerance(bg)
+            ok = _is_num(rate) and abs(rate - bg) <= tol
+            item.update(bench=bg, tol=round(tol, 4), ok=ok, bench_first_fail_ghz=rb.get("first_fail_ghz"))
+            if not ok:
+                why = f"{rate} GHz vs the independent bench's {bg:g} GHz (tolerance {tol:.3g} GHz)"
+                passing = [r["ghz"] for r in rb.get("runs") or [] if isinstance(r, dict) and r.get("divides")]
+                if _is_num(rate) and abs(rate / bg - 2) < 0.1:
+                    why += "; it is twice the bench's rate"
+                if _is_num(rate) and abs(rate / bg - 0.5) < 0.05:
+                    why += "; it is half the bench's rate"
+                if _is_num(rate) and passing and abs(rate - min(passing)) <= tol:
+                    why += (f"; it is the least passing frequency ({min(passing):g} GHz), not the greatest: "
+                            f"min taken for max")
+                item["why"] = why
+        rep["checks"].append(item)
+    # 9. the power at the rate, from which ghz_per_mw is derived, and ghz_per_mw itself
+    pa = b.get("power_at") if isinstance(b.get("power_at"), dict) else {}
+    pb = fig.get("power_at_rate_mw")
+    rel, _ = tolerances()
+    for figure in ("power_mw at max_toggle_ghz", "ghz_per_mw"):
+        item = {**base, "figure": figure}
+        if not (_is_num(rate) and _is_num(gpm) and rate > 0 and gpm > 0):
+            item.update(reported=gpm, ok=False, why=f"max_toggle_ghz {rate!r} and ghz_per_mw {gpm!r}: no rate and "
+                                                    f"GHz per mW to derive the power from")
+        elif not _is_num(pb) or not pb > 0 or not _is_num(pa.get("ghz")) or abs(pa["ghz"] - rate) > 1e-9:
+            item.update(reported=gpm, ok=False, why=f"the independent bench has no power at {rate} GHz "
+                                                    f"(it ran at {pa.get('ghz')!r} GHz: {pb!r} mW)")
+        else:
+            reported, bench = ((rate / gpm, pb) if figure.startswith("power") else (gpm, rate / pb))
+            tol = rel * bench
+            ok = abs(reported - bench) <= tol
+            item.update(reported=round(reported, 4), bench=round(bench, 4), tol=round(tol, 4), ok=ok)
+            if not ok:
+                why = (f"{reported:.4g} vs independent {bench:.4g} (tolerance {tol:.3g}; the bench's power at "
+                       f"{rate:g} GHz is {pb:.4f} mW, the table's max_toggle_ghz / ghz_per_mw {rate / gpm:.4f} mW)")
+                if abs(reported / bench - 2) < 0.1:
+                    why += "; it is twice the bench's value"
+                if abs(reported / bench - 0.5) < 0.05:
+                    why += "; it is half the bench's value"
+                item["why"] = why
+        rep["checks"].append(item)
+
+
 def headroom_check(rep_q: dict[str, dict[str, float]], bench_q: dict[str, dict], dev: str, q: str) -> dict:
     """One device's Vce or Vbc at one corner: reported (op.json) against the bench. rep_q and
     bench_q hold every device of the cell at that corner, for naming what a miss matches."""
     r = rep_q[dev][q]
     b = bench_q[dev][q]
     ok = abs(r - b) <= HEADROOM_TOL_V
-    item = {"reported": round(r, 6), "bench": round(b, 6), "tol": HEADROOM_TOL_V, "ok": ok}
+    item = {"reported": round(r, 6), "bench": round(b, 6), "tol": HEADROOM_TOL_V, "ok": ok, "headroom": True}
     if not ok:
         why = f"{r:.6f} V vs independent {b:.6f} V (tolerance {HEADROOM_TOL_V * 1e3:.0f} mV)"
         other = "vbc" if q == "vce" else "vce"
@@ -646,18 +908,28 @@ def headroom_check(rep_q: dict[str, dict[str, float]], bench_q: dict[str, dict],
     return item
 
 
-def headroom_checks(rep: dict, cell: cellreg.Cell, corner: str, b: dict, op_c: dict) -> None:
-    """Check 4 at one corner of the specification: every npn13G2 of the cell."""
-    bh = b.get("headroom")
+def headroom_checks(rep: dict, cell: cellreg.Cell, corner: str, b: dict, op_c: dict, state: str = "") -> None:
+    """Check 4 at one corner of the specification and one static state of op.json ("": a report
+    of one state, checked against the bench's first state): every npn13G2 of the cell."""
+    bh, why_none = b.get("headroom"), None
+    if state:
+        bs = (b.get("states") or {}).get(state)
+        if not isinstance(bs, dict):
+            bh, why_none = None, f"the independent bench has no state {state}"
+        else:
+            bh = bs.get("headroom")
+            if bs.get("held"):
+                why_none = f"the independent bench could not hold state {state}: {bs['held']}"
     bc = bh.get(cell.name) if isinstance(bh, dict) else None
+    tag = f" {state}" if state else ""
     for dev in cdl_npns(cell):
         for q in HEADROOM_Q:
-            item = {"cell": cell.name, "corner": corner, "figure": f"{dev} {q}",
+            item = {"cell": cell.name, "corner": corner, "figure": f"{dev} {q}{tag}",
                     "reported": round(op_c[dev][q], 6)}
             bd = bc.get(dev) if isinstance(bc, dict) else None
             if not isinstance(bd, dict) or not _is_num(bd.get(q)):
-                item.update(ok=False, why=f"the independent bench did not measure {cell.name}/{dev} {q} "
-                                          f"(missing: {b.get('missing')})")
+                item.update(ok=False, why=why_none or f"the independent bench did not measure {cell.name}/{dev} {q} "
+                                                      f"(missing: {b.get('missing')})")
             else:
                 bench_q = {d: v for d, v in bc.items() if isinstance(v, dict)}
                 item.update(headroom_check(op_c, bench_q, dev, q))
@@ -722,12 +994,14 @@ def spread_check(rep: dict, cell: cellreg.Cell, dev_pct: dict, bench_dev: dict[s
     rep["checks"].append(item)
 
 
-def n_expected_checks(cell: cellreg.Cell) -> int:
+def n_expected_checks(cell: cellreg.Cell, n_states: int = 1) -> int:
+    """The count of checks on a cell whose op.json has ``n_states`` static states."""
     npn = len(cdl_npns(cell))
     if group(cell) == "dc":
-        return len(corners()) * len(compared(cell)) + len(op_corners()) * (len(HEADROOM_Q) * npn + 1) + 1
+        return (len(corners()) * len(compared(cell)) + len(op_corners()) * (len(HEADROOM_Q) * npn * n_states + 1)
+                + 1)
     return (len(corners()) * (len(compared(cell)) + len(delay_columns(cell)))
-            + len(op_corners()) * len(HEADROOM_Q) * npn)
+            + len(op_corners()) * len(HEADROOM_Q) * npn * n_states + len(divider_checks(cell)))
 
 
 # ---- the gate ------------------------------------------------------------------------------------
@@ -735,14 +1009,14 @@ def n_expected_checks(cell: cellreg.Cell) -> int:
 def finish(rep: dict, cell: cellreg.Cell | None) -> list[str]:
     """Count the checks against the expected number, decide ``pass`` and return the report lines."""
     try:
-        n_expected = n_expected_checks(cell) if cell is not None else None
+        n_expected = n_expected_checks(cell, len(rep.get("states") or [""])) if cell is not None else None
     except CrossError as exc:
         n_expected = None
         rep["errors"].append(str(exc))
     bad = [c for c in rep["checks"] if not c.get("ok")]
     if not rep["errors"] and len(rep["checks"]) != n_expected:
         rep["errors"].append(f"{len(rep['checks'])} checks made, {n_expected} expected")
-    hm = largest_miss([c for c in rep["checks"] if c["figure"].endswith((" vce", " vbc"))])
+    hm = largest_miss([c for c in rep["checks"] if c.get("headroom")])
     if hm:
         rep["largest_headroom_difference"] = hm
     rep["pass"] = not rep["errors"] and not bad and bool(rep["checks"])

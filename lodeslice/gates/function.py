@@ -6,7 +6,10 @@ and length: lodeslice/sim/bench.yaml, checked against the specification) on the 
 drives (lodeslice/sim/kinds.py; a latch's clock toggles so that the data changes both while it is
 transparent and while it holds). The output pair is sampled just before every clock edge of the
 bench's grid, and each sample is compared, bit by bit, with the cell's Verilog model
-(cells/<cell>/<cell>.v) run under iverilog on the same events.
+(cells/<cell>/<cell>.v) run under iverilog on the same events. A divider (its clock only, through
+its driver cell) starts in an unknown state: its samples are compared from the first output
+change on, with the model started in the state that agrees with that first sample; a wrong ratio
+or a change on the wrong clock edge still disagrees.
 
 A sample whose |Q - QB| is below ``function.decide_min_v`` is undecided and fails; a missing
 corner, sample or report fails; an output change that the sequence must cause and that the run
@@ -54,8 +57,13 @@ def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
         if abs(num(need(rt, k, where="timing_s"), k) - v) > 1e-15:
             fails.append(f"report's {k} differs from the bench's (stale report?)")
             return fails, lines
+    unknown_start = c.kind == "divider"
     with tempfile.TemporaryDirectory(prefix="lode_vlog_") as tmp:
-        exp = verilog.expected(c, bits, tm, Path(tmp))
+        if unknown_start:
+            models = {i: verilog.expected(c, bits, tm, Path(tmp) / str(i), start=i) for i in (0, 1)}
+        else:
+            models = {None: verilog.expected(c, bits, tm, Path(tmp))}
+    exp = next(iter(models.values()))
     changes = sum(1 for k in range(1, len(bits)) if exp[k] != exp[k - 1])
     if changes == 0:
         fails.append("the model's output never changes on the sequence: nothing is exercised")
@@ -81,14 +89,25 @@ def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
         if len(samples) != len(bits):
             fails.append(f"{corner}: {len(samples)} samples, expected {len(bits)}")
             continue
-        got, bad = [], 0
+        vals = []
         for k, smp in enumerate(samples):
             w = f"{corner} sample {k}"
             if need(smp, "k", where=w) != k:
-                fails.append(f"{w}: out of order")
-                bad += 1
+                raise ReportError(f"{w}: out of order")
+            vals.append(num(need(smp, "vq", where=w), w) - num(need(smp, "vqb", where=w), w))
+        k0, exp_c = 0, exp
+        if unknown_start:
+            k0, exp_c, why = start_of(vals, thr, models)
+            if exp_c is None:
+                fails.append(f"{corner}: {why}")
                 continue
-            vd = num(need(smp, "vq", where=w), w) - num(need(smp, "vqb", where=w), w)
+            lines.append(f"{corner}: {why}")
+        got, bad = [], 0
+        for k, vd in enumerate(vals):
+            w = f"{corner} sample {k}"
+            if k < k0:
+                got.append("-")
+                continue
             if abs(vd) < thr:
                 fails.append(f"{w}: |Q-QB| = {abs(vd) * 1e3:.1f} mV < {thr * 1e3:.0f} mV: undecided")
                 got.append("?")
@@ -96,16 +115,42 @@ def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
                 continue
             b = 1 if vd > 0 else 0
             got.append(str(b))
-            if b != exp[k]:
-                fails.append(f"{w}: output {b}, model {exp[k]}")
+            if b != exp_c[k]:
+                fails.append(f"{w}: output {b}, model {exp_c[k]}")
                 bad += 1
-        lines.append(f"{corner}: output at samples {''.join(got)}: {len(bits) - bad}/{len(bits)} agree")
+        lines.append(f"{corner}: output at samples {''.join(got)}: {len(bits) - k0 - bad}/{len(bits) - k0} "
+                     f"agree")
         sine = c.tests.get("sine")
         if sine:
             fails_s, lines_s = judge_sine(cr, sine, corner)
             fails += fails_s
             lines += lines_s
     return fails, lines
+
+
+def start_of(vals: list[float], thr: float, models: dict) -> tuple[int, list[int] | None, str]:
+    """For a cell that starts in an unknown state: (index of the first sample after the first
+    output change, the model run that agrees with that sample, what was found). The first
+    change is the first decided sample whose sign differs from the decided sample before it;
+    none, or one in the last quarter of the run, gives (0, None, why)."""
+    prev, k0 = None, None
+    for k, vd in enumerate(vals):
+        if abs(vd) < thr:
+            continue
+        b = 1 if vd > 0 else 0
+        if prev is not None and b != prev:
+            k0 = k
+            break
+        prev = b
+    if k0 is None or k0 > 3 * len(vals) // 4:
+        return 0, None, (f"the output does not change in the first three quarters of the run "
+                         f"(first change at sample {k0})" if k0 is not None else
+                         "the output never changes")
+    b = 1 if vals[k0] > 0 else 0
+    for init, exp in models.items():
+        if exp[k0] == b:
+            return k0, exp, f"first output change before sample {k0}; model started at {init}"
+    return 0, None, f"no model start state gives {b} at sample {k0}"
 
 
 def judge_sine(cr: dict, sine: dict, corner: str) -> tuple[list[str], list[str]]:

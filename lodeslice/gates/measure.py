@@ -17,7 +17,11 @@ Columns (values are numbers, or a string saying why there is none):
   over all such transitions of the sequence, both senses; a latch also has ck_to_q_ps beside it:
   CK->Q, from the crossing of CK-CKB at the cell's pins (level 2) to Q-QB, largest. An expected
   transition that the run lacks fails the table (its delay would be left out of the largest).
-* max_toggle_ghz: 'not built': it needs cml_div2, which is not built yet.
+* max_toggle_ghz: a divider's (a cell with ``tests.toggle``): the rate of its toggle search
+  (``$(BUILD)/sim/pex/<cell>/toggle.json``, judged by lodeslice.gates.toggle's rules), with
+  ghz_per_mw (the rate over the divider's own power there) and the gaps of its band beside it; a
+  cell whose rate shows in a divider's table (a latch) says so; a buffer's: not measured (its
+  rate is the divider's input stage, in the divider's table).
 * power_mw: a logic cell: its own supply current averaged over the sequence, times the corner's
   CML supply; a cell without logic: its supply current at the operating point times the supply.
 * corner, run: the corner and the runs (command, git commit, date) that made the row.
@@ -37,7 +41,7 @@ from lodeslice.gates.swing import swing_of
 from lodeslice.sim import kinds, runs
 from lodeslice.sim.report import ReportError, load, need, num
 
-NOT_BUILT = "not built: needs cml_div2"
+NOT_DIVIDER = "n/a: a divider's figure (cml_div2's table)"
 NO_LOGIC = "n/a: no logic"
 DEFINITIONS = {
     "swing_se_mv": "lowest Q (QB) high sample minus highest low sample, the smaller of Q and QB; samples 10 ps "
@@ -73,8 +77,14 @@ def _run(rep: dict) -> dict:
     return {k: need(r, k, where="run") for k in ("command", "git_commit", "date")}
 
 
-def rows(c: cellreg.Cell, op: dict, tran: dict | None) -> list[dict]:
+def rows(c: cellreg.Cell, op: dict, tran: dict | None, tog: dict | None = None) -> list[dict]:
     out = []
+    figs: dict = {}
+    if tog is not None:
+        from lodeslice.gates import toggle as tgate
+        fails, _, _, figs = tgate.judge(tog, c)
+        if fails:
+            raise ReportError(f"toggle report: {fails[0]}" + (f" (and {len(fails) - 1} more)" if len(fails) > 1 else ""))
     if tran is not None and tran.get("view") != op.get("view"):
         raise ReportError(f"tran report of view {tran.get('view')} and op report of view {op.get('view')}")
     for corner in corners():
@@ -93,9 +103,17 @@ def rows(c: cellreg.Cell, op: dict, tran: dict | None) -> list[dict]:
             delays = need(tc, "delays", where=f"tran {corner}")
             for cause, col in kinds.delay_names(c.kind).items():
                 row[col] = round(worst_delay(delays.get(col, []), f"{corner} {col}") * 1e12, 2)
-            row.update({"max_toggle_ghz": NOT_BUILT,
+            tg = figs.get(corner) if tog is not None else None
+            if tog is not None and (tg is None or "rate_ghz" not in tg):
+                raise ReportError(f"{corner}: no toggle rate in the toggle report")
+            if tg is not None:
+                row["ghz_per_mw"] = tg["ghz_per_mw"]
+                row["band_gaps_ghz"] = ", ".join(f"{g:g}" for g in tg["gaps_ghz"]) or "none"
+            row.update({"max_toggle_ghz": (tg["rate_ghz"] if tg["bounded"] else f"at least {tg['rate_ghz']:g}")
+                        if tg is not None else NOT_DIVIDER,
                         "power_mw": round(num(need(tc, "power_w", where=f"tran {corner}"), f"{corner} power") * 1e3, 4),
-                        "corner": corner, "run": {"tran": _run(tran), "op": _run(op)}})
+                        "corner": corner, "run": {"tran": _run(tran), "op": _run(op),
+                                                  **({"toggle": _run(tog)} if tog is not None else {})}})
         else:
             row = {"swing_se_mv": NO_LOGIC, "swing_diff_mv": NO_LOGIC, "tail_current_ua": round(tail, 2),
                    "delay_ps": NO_LOGIC, "max_toggle_ghz": NO_LOGIC,
@@ -125,7 +143,9 @@ def markdown(cell: str, rs: list[dict], view: str) -> str:
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "delay_ps: data input to output, largest over the sequence's transitions"
               + ("; ck_to_q_ps: CK->Q, largest" if "ck_to_q_ps" in head else "")
-              + "; max_toggle_ghz needs cml_div2 (not built)."]
+              + ("; max_toggle_ghz: the highest sine clock rate below which every run divides by 2 (toggle "
+                 "search), ghz_per_mw: that rate over the divider's own power there, band_gaps_ghz: failing runs "
+                 "below a passing one" if "ghz_per_mw" in head else "; max_toggle_ghz: see cml_div2's table") + "."]
     return "\n".join(lines) + "\n"
 
 
@@ -138,19 +158,23 @@ def main(argv: list[str] | None = None) -> int:
         (out / f"{a.cell}.{ext}").unlink(missing_ok=True)
     op_path = runs.report_path("op", "pex", a.cell)
     tran_path = runs.report_path("tran", "pex", a.cell)
+    tog_path = runs.report_path("toggle", "pex", a.cell)
     inputs = [op_path]
     try:
         c = cellreg.get(a.cell)
         op = load(op_path, "op")
         tran = load(tran_path, "tran") if c.logic else None
-        for r in (op, tran):
+        tog = load(tog_path, "toggle") if "toggle" in c.tests else None
+        if tog is not None:
+            inputs += [tog_path, c.folder / "cell.yaml"]
+        for r in (op, tran, tog):
             if r is not None and r.get("cell") != a.cell:
                 raise ReportError(f"a report of {r.get('cell')!r} given for {a.cell}")
         if tran is not None:
             inputs.append(tran_path)
-        for r in (op, tran):
+        for r in (op, tran, tog):
             inputs += list(((r or {}).get("inputs") or {}).keys())
-        table = rows(c, op, tran)
+        table = rows(c, op, tran, tog)
     except (ReportError, cellreg.CellError, OSError, TypeError, ValueError) as exc:
         print(f"FAIL measure {a.cell}: {type(exc).__name__}: {exc}")
         verdict.record("measure", a.cell, False, f"{type(exc).__name__}: {exc}", inputs=inputs, view="pex")

@@ -16,7 +16,8 @@ For each cell, with inputs ``<gds-dir>/<cell>.gds`` (default $(BUILD)/gds) and
 4. the LEF's pins are exactly the CDL's .SUBCKT ports, so are the pins of the cell's
    ``cell.yaml``, and each pin's DIRECTION and USE are those of its role there
    (lodeslice/cells.py, ``Cell.lef_table``);
-5. MACRO name, CLASS BLOCK, FOREIGN, ORIGIN 0 0 and SIZE = the template's pitch x height;
+5. MACRO name, CLASS BLOCK, FOREIGN, ORIGIN 0 0 and SIZE = the template's pitch x height (times
+   the cell's height in slices);
 6. the committed LEF loads in OpenROAD beside the kit's tech LEF with no warning or error, and
    OpenROAD reads back the size and each pin's direction and use (lodeslice/views/orcheck.py).
 
@@ -137,7 +138,8 @@ def check_cell(cell: str, gds_dir: Path, cells_dir: Path, lef_out: Path,
         return fails
     if macro is not None:
         t = config.template()
-        want_size = (round(t["slice_pitch_um"] * 1000), round(config.slice_height_um(t) * 1000))
+        want_size = (round(t["slice_pitch_um"] * 1000),
+                     round(config.slice_height_um(t) * 1000) * cells.get(cell).slices)
         if macro.cls != "BLOCK":
             fails.append(f"CLASS {macro.cls}, expected BLOCK")
         if macro.origin != (0, 0):

@@ -14,6 +14,7 @@ GENERATORS = (
     "bias_ref",
     "cml_latch",
     "cml_buf",
+    "cml_div2",
     "column",
 )
 

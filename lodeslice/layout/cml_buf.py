@@ -22,18 +22,18 @@ from lodeslice.layout.common import (
     PAD, STUB, WIRE, Canvas, Device, Frame, draw_frame, frame, hbt, nm, ring_tie, rppd, snap)
 
 # --- device sizes: equal to cells/cml_buf/cml_buf.cdl (LVS compares them) ------------------
-RL1_W_UM = 0.5         # RL1, RL2: stage-1 loads, rppd width
-RL1_L_UM = 1.05        # RL1, RL2: rppd length (stage-1 swing ~0.2 V)
+RL1_W_UM = 1.0         # RL1, RL2: stage-1 loads, rppd width
+RL1_L_UM = 0.5         # RL1, RL2: rppd length (~200 ohm: stage-1 swing ~0.22 V at ~1.1 mA)
 RT1_W_UM = 0.5         # RT1: stage-1 resistor tail, rppd width
-RT1_L_UM = 11.0        # RT1: rppd length (~5.8 kohm: ~290 uA at typ)
+RT1_L_UM = 2.6         # RT1: rppd length (~1.46 kohm: ~1.1 mA at typ); hangs from NS1, bottom pad to GND on Metal3
 RL3_W_UM = 1.0         # RL3, RL4: stage-2 loads, rppd width
-RL3_L_UM = 1.55        # RL3, RL4: rppd length (output swing ~230 mV at typ, >= 205 mV at fast)
+RL3_L_UM = 1.1         # RL3, RL4: rppd length (~350 ohm: output swing ~225 mV at ~640 uA)
 RS_W_UM = 0.5          # RS: rppd width (between stage 2's emitters and the tail)
-RS_L_UM = 2.4          # RS: rppd length (drops ~0.7 V: the tail's Vce stays below the limit)
-RE_W_UM = 2.0          # RE: rppd width (tail emitter resistor, as cml_latch)
+RS_L_UM = 2.0          # RS: rppd length (drops ~0.7 V at ~640 uA: the tail's Vce stays below the limit)
+RE_W_UM = 3.0          # RE: rppd width (tail emitter resistor; Widlar with bias_ref: ~640 uA)
 RE_L_UM = 0.5          # RE: rppd length
 RF_W_UM = 0.5          # RF1, RF2: rppd width (follower pull-downs)
-RF_L_UM = 10.0         # RF1, RF2: rppd length (~5.3 kohm: ~300 uA per follower at typ)
+RF_L_UM = 1.5          # RF1, RF2: rppd length (~0.9 kohm: ~1.8 mA per follower at typ); hang from Q/QB
 TAIL_NX = 4            # QT: emitters of the tail npn13G2 (all others Nx = 1)
 
 # --- placement (um; tracks of the template) ----------------------------------------------------
@@ -46,7 +46,7 @@ RF_DX_UM = 10.95       # RF2/RF1 centres at -/+ this from the slice centre
 STACK_DX_UM = 9.35     # RL3-over-RL2 / RL4-over-RL1 columns, the VCC riser and the QB/Q drops
 RT1_DX_UM = -7.1       # RT1 centre at this from the slice centre
 RS_DX_UM = 7.4         # RS centre (and the NT Metal3 riser) at this from the slice centre
-RE_DX_UM = 7.85        # RE centre at this from the slice centre
+RE_DX_UM = 8.35        # RE centre at this from the slice centre
 N1_DX_UM = 5.05        # N1/N1B Metal3 drops at -/+ this from the slice centre
 NT_STUB_DX_UM = 3.25   # QT collector via at this from the slice centre
 VCC_VIA_DX_UM = 10.3   # the right load column's VCC via to the rail at this from the centre
@@ -58,6 +58,8 @@ TRK_PIN_OUT = 8        # QB/Q pins: tracks below row 1's centre, on the output d
 TRK_N1 = 3             # N1/N1B vias on the Metal1 links: tracks above row 2's centre
 TRK_RS = 5             # RS top pad (NS): tracks above row 2's centre
 TRK_RL = 1             # RL3/RL4 top pads (NQB, NQ): tracks above row 2's centre
+TRK_RF = 3             # RF1/RF2 top pads (Q, QB): tracks above row 2's centre; bottom pads to GND
+TRK_NS1 = 5            # RT1 top pad (NS1): tracks above row 2's centre; its bottom pad drops to GND on Metal3
 TRK_GND = 1            # GND bus (bottom pads of RF, RT1, RE): this track from the bottom edge
 EXT_SPACE = 310        # EXTBlock space (EXTB.b) between stacked resistors, nm
 
@@ -156,9 +158,15 @@ def cml_buf(template: str | None = None) -> gf.Component:
     # ---- resistors ----
     y_gnd = f.track_center(TRK_GND)                          # GND bus: bottom pads on it
     xrf2, xrf1 = xc - nm(RF_DX_UM), xc + nm(RF_DX_UM)
-    y_rf1 = [place_r(cv, rf, RF_W_UM, x, y_gnd, "P2")[0] for x in (xrf2, xrf1)][0]
+    y_rf1 = y2 + TRK_RF * T                                    # RF top pads (Q, QB); they hang from them
+    y_rfg = [place_r(cv, rf, RF_W_UM, x, y_rf1, "P1")[1] for x in (xrf2, xrf1)][0]
+    if y_rfg - ext_below(rf) < y_gnd + nm(1.0):
+        raise ValueError("cml_buf: RF1/RF2 run into the GND bus")
     xrt1 = xc + nm(RT1_DX_UM)
-    y_ns1, _ = place_r(cv, rt1, RT1_W_UM, xrt1, y_gnd, "P2")   # RT1 top pad: NS1
+    y_ns1 = y2 + TRK_NS1 * T                                   # RT1 top pad: NS1 (hangs from it)
+    _, y_rt1g = place_r(cv, rt1, RT1_W_UM, xrt1, y_ns1, "P1")  # RT1 bottom pad: GND, down on Metal3
+    if y_rt1g - ext_below(rt1) < y_gnd + nm(1.0):
+        raise ValueError("cml_buf: RT1 runs into the GND bus")
     xre = xc + nm(RE_DX_UM)
     y_nte, _ = place_r(cv, re_, RE_W_UM, xre, y_gnd, "P2")     # RE top pad: NTE
     xrs = xc + nm(RS_DX_UM)
@@ -283,8 +291,15 @@ def cml_buf(template: str | None = None) -> gf.Component:
     xg = xrf2
     if not (f.gnd_rail[0] + WIRE // 2 <= xg <= f.gnd_rail[1] - WIRE // 2):
         raise ValueError("cml_buf: the GND via is not under the GND rail")
-    for x in (xrf2, xrt1, xre, xrf1):
-        via12(cv, x, y_gnd)
+    via12(cv, xre, y_gnd)
+    # RF2's bottom pad up to the GND rail above it; RF1's (under the VCC rail) down on Metal2 to the bus
+    jump13(cv, xrf2, y_rfg)
+    via12(cv, xrf1, y_rfg)
+    cv.vwire("Metal2", xrf1, y_gnd, y_rfg)
     cv.hwire("Metal2", xrf2, xrf1, y_gnd)
     jump23(cv, xg, y_gnd)
+    # RT1's bottom pad (it hangs from NS1) down on Metal3 to the GND bus
+    jump13(cv, xrt1, y_rt1g)
+    cv.vwire("Metal3", xrt1, y_gnd, y_rt1g)
+    jump23(cv, xrt1, y_gnd)
     return c

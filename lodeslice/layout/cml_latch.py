@@ -19,10 +19,10 @@ from lodeslice.layout.common import (
 
 # --- device sizes: equal to cells/cml_latch/cml_latch.cdl (LVS compares them) --------------
 RL_W_UM = 1.0          # RL1, RL2: rppd width
-RL_L_UM = 1.6          # RL1, RL2: rppd length (the designer's knob; the body grows downwards)
-RE_W_UM = 2.0          # RE: rppd width
+RL_L_UM = 0.7          # RL1, RL2: rppd length (the designer's knob; the body grows downwards)
+RE_W_UM = 4.5          # RE: rppd width
 RE_L_UM = 0.5          # RE: rppd length
-TAIL_NX = 4            # QT: emitters of the tail npn13G2 (all others Nx = 1)
+TAIL_NX = 6            # QT: emitters of the tail npn13G2 (all others Nx = 1)
 
 # Only the cell's ports (the .SUBCKT ports of cells/cml_latch/cml_latch.cdl) carry a label on a
 # label layer: the extractor makes every labelled top-level net a pin, and a slice's layout pins
@@ -34,6 +34,7 @@ RING_UM = 0.5          # width of an npn13G2's substrate-tie ring; neighbours sh
 ROW_TRACKS = 15        # row pitch in tracks (6.3 um; rings of adjacent rows overlap)
 RL_DX_UM = 7.3         # RL1/RL2 centres at -/+ this from the slice centre
 RE_DX_UM = 8.0         # RE centre at this left of the slice centre
+QT_DX_UM = 4.0         # QT ring centre at this right of the slice centre (room for RE on the left)
 B_DX_UM = 0.8          # base stubs at this beside the device centre
 XC_JOG_DX_UM = 1.5     # cross-coupled routes drop onto the collector tracks this beyond QX1/QX2
 TRK_C = 4              # collector tracks (Q, QB): this many tracks above row 1's centre
@@ -128,7 +129,7 @@ def cml_latch(template: str | None = None) -> gf.Component:
     for x in (x2, x3):                                            # QC1 QC2
         cv.place(q1, x, y2)
     tring = qt.term("ring")
-    xqt = xc - snap((tring.left + tring.right) / 2)              # QT origin: ring centred
+    xqt = xc + nm(QT_DX_UM) - snap((tring.left + tring.right) / 2)  # QT origin: ring QT_DX_UM right of centre
     cv.place(qt, xqt, y3)
     # substrate ties: Cont on QD1's ring, outer side, under the GND rail (all rings are merged)
     ring_tie(cv, f, x1 + ring.left + rt // 2, y1 + ring.bottom + rt + 250, y1 + ring.top - rt - 250)

@@ -29,10 +29,13 @@ L = {
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.label": (30, 25),
     "Via3": (49, 0),
     "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.label": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.label": (67, 25),
     "TEXT": (63, 0),
     "prBoundary": (189, 4),   # the slice's outline: 0..slice_pitch_um x 0..height
 }
-VIA_BELOW = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}
+VIA_BELOW = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+             "Via4": ("Metal4", "Metal5")}
 
 # Kit rules used by the drawing (SG13G2 DRC deck, sg13g2_maximal.drc)
 VIA = 190            # Via1..Via3 size (V1.a / Vn.a)

@@ -10,7 +10,9 @@ drives the logic cell's bias_in pin) on separate supplies VCCL and VCCB, the dri
 at the corner's CML supply; their grounds return through 0 V sources (VGL, VGB) so that their
 currents are read. Each differential input pair is driven by ideal sources between VCC (1) and
 VCC - input_swing (0): a level-1 pair directly, a level-2 pair through the bench's emitter
-followers (npn13G2 and an ideal sink), which shift it down one Vbe. Each output pair is loaded by
+followers (npn13G2 and an ideal sink), which shift it down one Vbe, and a pair that the cell's
+description names under ``drivers:`` through that driver cell (a buffer on its own supply VCCX,
+whose level-1 input takes the sources; cml_div2's clock comes through cml_buf). Each output pair is loaded by
 ``load_ff`` to the logic cell's ground. The tail current is the emitter current of the cell's
 stated tail device, read through a 0 V source (``VTP``) that the bench puts in series with that
 emitter inside the logic cell's netlist (the device found by its terminal nets, never by order).
@@ -33,6 +35,8 @@ from lodeslice.sim.deck import Deck
 BENCH_FILE = Path(__file__).resolve().parent / "bench.yaml"
 VIEWS = ("pre", "pex")
 TAIL_PROBE = "VTP"
+NODESET_TIE_S = 0.01        # run_op: a held node's tie to its nodeset value at the start (100 ohm) ...
+NODESET_STEPS = 20          # ... released to 0 in this many DC steps (lodeslice.sim.bench.run_op)
 
 
 class BenchError(RuntimeError):
@@ -88,7 +92,7 @@ def cell_spice(cell: str, view: str, build: Path | None = None) -> str:
     """SPICE text of a cell in a view, with its ground net isolated from ngspice's node 0."""
     p = netlist_file(cell, view, build)
     if view == "pre":
-        text = cdl.convert(p)
+        text = netlist.flat_subckt(cdl.convert(p), cell)   # one flat .SUBCKT, as extracted
     else:
         if not p.is_file():
             raise BenchError(f"missing extracted netlist {p} (run `make pex`)")
@@ -247,6 +251,7 @@ class Bench:
     logic_conn: dict
     bias_conn: dict
     logic_plain: str = ""      # the logic cell's netlist without the tail probe (for device lookup)
+    drivers: dict = None       # input role -> (driver cell, its netlist, its connections)
 
     @property
     def vcc(self) -> float:
@@ -254,7 +259,8 @@ class Bench:
 
     @property
     def netlists(self) -> list[str]:
-        return [s for s in (self.bias_spice, self.logic_spice) if s]
+        return [s for s in (self.bias_spice, *(d[1] for d in (self.drivers or {}).values()),
+                            self.logic_spice) if s]
 
     @property
     def tail_current(self) -> str:
@@ -298,7 +304,35 @@ def make_bench(logic: str, view: str, corner: str, build: Path | None = None) ->
     lconn.update(internal_ports(lc, lspice, "l"))
     if bc is not None:
         bconn.update(internal_ports(bc, bspice, "b"))
-    return Bench(view, corner, lc, bc, lspice, bspice, lconn, bconn, plain)
+    drivers = {role: driver(lc, role, view, build) for role in lc.drivers}
+    return Bench(view, corner, lc, bc, lspice, bspice, lconn, bconn, plain, drivers)
+
+
+def driver(lc: cellreg.Cell, role: str, view: str, build: Path | None = None) -> tuple:
+    """(cell, netlist, connections) of the cell that drives ``lc``'s ``role`` pair in every bench
+    (``drivers:`` of its description): a buffer biased from the same line, its data pair at
+    level 1 on the bench's sources (nets <pin>_d of the driven pins), its output pair on the
+    driven pins, on a supply of its own (VCCX, VGX), so that the driven cell's power is its own."""
+    dc = cellreg.get(lc.drivers[role])
+    p, dp, op = lc.pair(role), dc.pair("data"), dc.pair("out")
+    if dc.kind != "buffer" or dp is None or op is None or dc.pair("clock") is not None:
+        raise BenchError(f"{lc.name}: driver {dc.name} is not a buffer with one data and one output pair")
+    if dp.level != 1 or op.level != p.level:
+        raise BenchError(f"{lc.name}: driver {dc.name} takes level {dp.level} and gives level {op.level}; "
+                         f"the bench drives level 1 and {lc.name}'s {role} pair is at level {p.level}")
+    if any(d["role"] == "bias_in" for d in dc.pins.values()) and dc.bias != lc.bias:
+        raise BenchError(f"{lc.name}: driver {dc.name} is biased by {dc.bias}, not by {lc.bias}")
+    spice = cell_spice(dc.name, view, build)
+    conn = {dp.true: f"{net(p.true)}_d", dp.comp: f"{net(p.comp)}_d", op.true: net(p.true),
+            op.comp: net(p.comp)}
+    for pin, d in dc.pins.items():
+        if pin not in conn:
+            r = d["role"]
+            if r not in ("supply", "ground", "bias_in"):
+                raise BenchError(f"{dc.name}: pin {pin} of role {r} cannot be connected as a driver")
+            conn[pin] = {"supply": "vccx", "ground": "gndx", "bias_in": "vb"}[r]
+    conn.update(internal_ports(dc, spice, "d"))
+    return dc, spice, conn
 
 
 def internal_ports(c: cellreg.Cell, spice: str, prefix: str) -> dict:
@@ -336,17 +370,24 @@ def bench_lines(b: Bench, sources: dict[str, str]) -> list[str]:
     lines = [f"VCCL vccl 0 {v}", f"VCCB vccb 0 {v}", f"VCCD vccd 0 {v}", "VGL gndl 0 0", "VGB gndb 0 0"]
     if b.bias is not None:
         lines.append(instance("B", b.bias.name, b.bias_spice, b.bias_conn))
+    drivers = b.drivers or {}
+    if drivers:
+        lines += [f"VCCX vccx 0 {v}", "VGX gndx 0 0"]
+    for role, (dc, spice, conn) in drivers.items():
+        lines.append(instance(f"D{role[0].upper()}", dc.name, spice, conn))
     lines.append(instance("L", b.logic.name, b.logic_spice, b.logic_conn))
     outp = b.logic.pair("out")
     if outp is None:
         raise BenchError(f"{b.logic.name}: no output pair")
     lines += [f"CLQ {net(outp.true)} gndl {load}f", f"CLQB {net(outp.comp)} gndl {load}f"]
-    for _, p in input_pairs(b.logic):
+    for role, p in input_pairs(b.logic):
         for pin in (p.true, p.comp):
             if pin not in sources:
                 raise BenchError(f"no source for input pin {pin}")
             n = net(pin)
-            if p.level == 1:
+            if role in drivers:                        # through the driver, whose input is level 1
+                lines.append(f"V{pin} {n}_d 0 {sources[pin]}")
+            elif p.level == 1:
                 lines.append(f"V{pin} {n} 0 {sources[pin]}")
             elif p.level == 2:
                 lines += [f"V{pin}I {n}_i 0 {sources[pin]}", f"XF{pin} vccd {n}_i {n} 0 {fol}",
@@ -374,15 +415,58 @@ def dc_sources(b: Bench, state: dict[str, int]) -> dict[str, str]:
 
 
 def run_op(b: Bench, state: dict[str, int], folder: Path, nodes: list[str],
-           currents: list[str]) -> dict[str, float]:
-    """Operating point: node voltages v(<node>) and currents i(<source>)."""
+           currents: list[str], nodeset: dict[str, float] | None = None) -> dict[str, float]:
+    """Operating point: node voltages v(<node>) and currents i(<source>). ``state``: the static
+    input state (``dc_sources``).
+
+    ``nodeset``: {bench node: V} for a cell that holds a state (a latch with its clock low). It is
+    written as a ``.nodeset`` line, but ngspice drops a nodeset where its first Newton solve fails
+    and it steps gmin instead (at 125 C the HBT model's self-heating makes it do so), and a
+    symmetric latch then lands on its metastable point. So the held state is reached by
+    continuation: each nodeset node is tied to its value by a current source
+    I = NODESET_TIE_S * k * (V - V(node)), k a swept source (``VNSK``) that goes from 1 (tied
+    through 100 ohm) to 0 in ``NODESET_STEPS`` steps of a DC sweep, each step starting from the one
+    before; the values returned are those of the last step, k = 0, where every tie carries
+    exactly 0 A: the untied circuit, in the state it was led into. Where the first Newton solve
+    of the sweep fails (the HBT model's self-heating), ngspice steps gmin; in some of these benches
+    that reports a singular matrix (the run is refused, lodeslice/sim/runner.py), and in others
+    source stepping fails instead. So a held state is run with ngspice's default stepping first
+    and, only if that run is refused, once more with ``.options gminsteps=0`` (source stepping);
+    each run is checked whole, the first that passes is used, and both failing raise. The caller
+    checks the state."""
     names = [f"v({n})" for n in nodes] + [f"i({c})" if not c.startswith("i(") else c for c in currents]
-    ctl = ["op", f"echo {parse.BEGIN}"] + [f"print {n}" for n in names] + [f"echo {parse.END}"]
-    d = Deck(f"lode-slice op, {b.logic.name}, {b.view}, {b.corner}", b.corner, b.netlists,
-             bench_lines(b, dc_sources(b, state)), ctl)
-    deck = d.write(folder)
-    res = runner.run(deck)
-    vals = parse.op_block(res.stdout, names)
+    lines = bench_lines(b, dc_sources(b, state))
+    if nodeset:
+        for n in nodeset:
+            if not _SAFE.match(n.replace(".", "_")):
+                raise BenchError(f"nodeset node {n!r} is not a bench node name")
+        lines.append(".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(nodeset.items())))
+        lines.append("VNSK nsk 0 1")
+        for i, (n, v) in enumerate(sorted(nodeset.items())):
+            lines.append(f"BNSP{i} 0 {n} I = {NODESET_TIE_S:g}*V(nsk)*({v:.6g} - V({n}))")
+        last = NODESET_STEPS
+        ctl = [f"dc VNSK 1 0 {-1.0 / NODESET_STEPS:.6g}", f"echo {parse.BEGIN}"] + \
+              [f"print {n}[{last}]" for n in names] + [f"echo {parse.END}"]
+        at = [f"{n}[{last}]" for n in names]
+        tries = [[], [".options gminsteps=0"]]
+    else:
+        ctl = ["op", f"echo {parse.BEGIN}"] + [f"print {n}" for n in names] + [f"echo {parse.END}"]
+        at = names
+        tries = [[]]
+    refused = []
+    for opts in tries:
+        d = Deck(f"lode-slice op, {b.logic.name}, {b.view}, {b.corner}", b.corner, b.netlists, lines, ctl,
+                 options=opts)
+        deck = d.write(folder)
+        try:
+            res = runner.run(deck)
+            break
+        except runner.SimError as exc:
+            refused.append(f"{opts or 'default stepping'}: {exc}")
+    else:
+        raise runner.SimError("; ".join(refused))
+    got = parse.op_block(res.stdout, at)
+    vals = {n: got[a] for n, a in zip(names, at)}
     vals["_seconds"] = res.seconds
     return vals
 
@@ -397,7 +481,8 @@ def tran_vectors(b: Bench) -> list[str]:
 
 def run_tran(b: Bench, folder: Path, sources: dict[str, str], stop: float, step: float) -> dict:
     """A transient of the bench with the given sources; returns the table and the run's time."""
-    vecs = tran_vectors(b)
+    from lodeslice.sim import runs    # the npn13G2 terminals whose peaks the tran report keeps
+    vecs = list(dict.fromkeys(tran_vectors(b) + runs.peak_vectors(b)))   # each vector once
     ctl = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata tran.txt " + " ".join(vecs)]
     d = Deck(f"lode-slice transient, {b.logic.name}, {b.view}, {b.corner}", b.corner, b.netlists,

@@ -4,7 +4,10 @@ The kit models npn13G2, rppd and the MOS devices as SUBCIRCUITS, so a CDL device
 ``Q1 C B E SUB npn13G2 le=900n we=70n Nx=1 m=1`` becomes the subcircuit call
 ``XQ1 C B E SUB npn13G2 le=900n we=70n Nx=1 m=1``. Every element line must be understood:
 an element whose model is not one of the kit's subcircuits, or a line this converter does not
-know, raises ``CdlError`` (nothing is passed through unread).
+know, raises ``CdlError`` (nothing is passed through unread). A ``.INCLUDE`` of another cell's CDL
+(a cell built of other cells, such as cml_div2 of two cml_latch) is read in its place, relative to
+the including file, each file once; a subcircuit call stays a call (``lodeslice.sim.netlist``
+flattens it where devices are counted or paired).
 """
 from __future__ import annotations
 
@@ -95,11 +98,36 @@ def convert_text(text: str, name: str = "<cdl>") -> str:
     return "\n".join(out) + "\n"
 
 
+def inlined(path: Path, _seen: tuple = ()) -> str:
+    """The CDL text of ``path`` with each ``.INCLUDE`` replaced by the included file's own text
+    (relative to the including file; a file already read is left out, a cycle or a missing file
+    raises CdlError)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CdlError(f"missing CDL file: {path}")
+    key = str(path.resolve())
+    if key in _seen:
+        return ""
+    out = []
+    for no, raw in enumerate(path.read_text().splitlines(), 1):
+        tok = raw.split()
+        if tok and tok[0].lower() == ".include":
+            if len(tok) != 2:
+                raise CdlError(f"{path}:{no}: .INCLUDE needs one file name: {raw.strip()}")
+            inc = (path.parent / tok[1].strip("'\"")).resolve()
+            out.append(f"* {raw.strip()}")
+            out.append(inlined(inc, _seen + (key,)))
+            _seen = _seen + (str(inc),)
+            continue
+        out.append(raw)
+    return "\n".join(out) + "\n"
+
+
 def convert(path: Path) -> str:
     path = Path(path)
     if not path.is_file():
         raise CdlError(f"missing CDL file: {path}")
-    return convert_text(path.read_text(), str(path))
+    return convert_text(inlined(path), str(path))
 
 
 def subckt_ports(text: str, cell: str) -> list[str]:

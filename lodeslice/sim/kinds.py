@@ -12,6 +12,10 @@ missing is recorded as missing, and the gates fail on it (never a shorter list o
   arrives while holding; the rising clock edge k makes Q take it: a clock change (CK->Q).
 * buffer: data only; every change of the data moves the output (A->Q).
 The previous output before bit 0 is 0 (the lead-in holds the data input at 0 for one period).
+* divider: the clock only (the sequence's bits are not used; its length sets the run). Every rising
+  clock edge on the grid (odd k) changes the output, whose sense alternates from an unknown start
+  (``sense`` 0: either, the analysis checks the alternation); exactly one output change lies
+  between two rising edges.
 """
 from __future__ import annotations
 
@@ -19,7 +23,7 @@ from dataclasses import dataclass
 
 from lodeslice.sim.bench import Timing
 
-SUPPORTED = ("latch", "buffer")
+SUPPORTED = ("latch", "buffer", "divider")
 
 
 class KindError(RuntimeError):
@@ -32,7 +36,7 @@ class Change:
     cause: str             # "data" or "clock": the input pair whose crossing starts the change
     t_in: float            # nominal time of that crossing
     window_end: float      # the output must cross before this
-    sense: int             # +1: the output rises (to 1), -1: falls
+    sense: int             # +1: the output rises (to 1), -1: falls, 0: either (a divider's unknown start)
 
 
 def _check(kind: str) -> None:
@@ -43,6 +47,8 @@ def _check(kind: str) -> None:
 def stimulus(kind: str, bits: list[int], tm: Timing) -> dict[str, tuple[int, list[tuple[float, int]]]]:
     """{role: (level at t=0, [(time, level), ...])} of each input pair's logic level."""
     _check(kind)
+    if kind == "divider":
+        return {"clock": (1, tm.clock_events())}
     out = {"data": (0, [(tm.bit_time(k), b) for k, b in enumerate(bits)])}
     if kind == "latch":
         out["clock"] = (1, tm.clock_events())
@@ -52,6 +58,9 @@ def stimulus(kind: str, bits: list[int], tm: Timing) -> dict[str, tuple[int, lis
 def expected_changes(kind: str, bits: list[int], tm: Timing) -> list[Change]:
     _check(kind)
     out = []
+    if kind == "divider":
+        return [Change(k, "clock", tm.edge_time(k), tm.edge_time(k + 2), 0)
+                for k in range(1, len(bits), 2)]
     prev = 0
     for k, b in enumerate(bits):
         if b == prev:
@@ -68,4 +77,5 @@ def expected_changes(kind: str, bits: list[int], tm: Timing) -> list[Change]:
 def delay_names(kind: str) -> dict[str, str]:
     """{cause: measured-table column} of the delays each kind reports."""
     _check(kind)
-    return {"data": "delay_ps", "clock": "ck_to_q_ps"} if kind == "latch" else {"data": "delay_ps"}
+    return {"latch": {"data": "delay_ps", "clock": "ck_to_q_ps"}, "divider": {"clock": "delay_ps"}}.get(
+        kind, {"data": "delay_ps"})

@@ -82,8 +82,13 @@ def isolate_ground(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def devices(text: str, cell: str) -> list[Device]:
-    """The kit devices instantiated in ``cell`` (subcircuit calls ``X... nodes model params``)."""
+def devices(text: str, cell: str, _depth: int = 0) -> list[Device]:
+    """The kit devices of ``cell`` (subcircuit calls ``X... nodes model params``). A call of
+    another .SUBCKT defined in ``text`` is flattened: its devices are named ``<device>_<instance>``
+    (the instance's name without its leading X; QT of XM is QT_M), its inner nets
+    ``<net>_<instance>``, its ports take the caller's nets."""
+    if _depth > 8:
+        raise NetlistError(f".SUBCKT {cell}: sub-circuits nested deeper than 8 (a cycle?)")
     found: list[Device] = []
     for no, s in subckt_body(text, cell):
         tok = s.split()
@@ -99,13 +104,51 @@ def devices(text: str, cell: str) -> list[Device]:
             raise NetlistError(f"line {no}: subcircuit call without model: {s}")
         model = pos[-1]
         term = TERMINALS.get(model.lower())
-        if term is None:
-            continue
         nodes = pos[:-1]
+        if term is None:
+            if _defines(text, model):
+                found += _flattened(text, model, tok[0], nodes, _depth)
+            continue
         if len(nodes) != len(term):
             raise NetlistError(f"line {no}: {model} with {len(nodes)} nodes, expected {len(term)}: {s}")
         found.append(Device(tok[0], model, dict(zip(term, nodes)), params))
     return found
+
+
+def flat_subckt(text: str, cell: str) -> str:
+    """``.SUBCKT cell`` of ``text`` as one flat subcircuit of kit devices (``devices``): a cell built
+    of other cells reads as one netlist, as an extractor writes it. A cell whose body holds
+    anything but kit devices and calls of subcircuits defined in ``text`` is refused."""
+    for no, s in subckt_body(text, cell):
+        tok = s.split()
+        pos = [t for t in tok[1:] if "=" not in t]
+        if tok[0][0].lower() != "x" or not pos or (
+                pos[-1].lower() not in TERMINALS and not _defines(text, pos[-1])):
+            raise NetlistError(f"line {no}: cannot flatten {s}")
+    lines = [" ".join([".SUBCKT", cell, *subckt_ports(text, cell)])]
+    for d in devices(text, cell):
+        lines.append(" ".join([d.name, *(d.nets[t] for t in TERMINALS[d.model.lower()]), d.model,
+                               *(f"{k}={v}" for k, v in d.params.items())]))
+    lines.append(f".ENDS {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def _defines(text: str, cell: str) -> bool:
+    return any(t[0].lower() == ".subckt" and len(t) > 1 and t[1].lower() == cell.lower()
+               for t in (s.split() for _, s in logical_lines(text)))
+
+
+def _flattened(text: str, cell: str, inst: str, nodes: list[str], depth: int) -> list[Device]:
+    ports = subckt_ports(text, cell)
+    if len(ports) != len(nodes):
+        raise NetlistError(f"{inst}: {len(nodes)} nodes for {cell}'s {len(ports)} ports")
+    tag = inst[1:] if inst[0] in "xX" else inst
+    conn = {p.lower(): n for p, n in zip(ports, nodes)}
+    out = []
+    for d in devices(text, cell, depth + 1):
+        nets = {t: conn.get(n.lower(), f"{n}_{tag}") for t, n in d.nets.items()}
+        out.append(Device(f"{d.name}_{tag}", d.model, nets, d.params))
+    return out
 
 
 def cdl_devices(path: Path, cell: str) -> list[Device]:

@@ -73,6 +73,9 @@ def wrdata(path: Path, names: list[str], t_end: float | None = None) -> dict[str
     head = lines[0].split()
     want = [n.lower() for n in names]
     cols = [h.lower() for h in head]
+    dup = sorted({c for c in cols if cols.count(c) > 1})
+    if dup:
+        raise ParseError(f"{path}: header names {dup} more than once (each column must be one vector)")
     missing = [n for n in want if n not in cols]
     if missing:
         raise ParseError(f"{path}: header lacks {missing}; header is {head}")

@@ -69,9 +69,26 @@ _EXCUSABLE = [re.compile(p, re.I) for p in (
 )]
 
 
+# a singular matrix met inside a stepping attempt (between ngspice's "Starting ... stepping" and
+# that attempt's end) is excused on the same terms: only when a later stepping method completed
+_STEP_START = re.compile(r"^note: starting (dynamic gmin|true gmin|gmin|source) stepping", re.I)
+_STEP_END = re.compile(r"stepping (completed|failed)", re.I)
+_IN_STEPPING = re.compile(r"^warning: singular matrix:", re.I)
+
+
 def check_log(text: str, where: str) -> None:
     lines = [l.strip() for l in text.splitlines()]
+    stepping = False
     for i, s in enumerate(lines):
+        if _STEP_START.search(s):
+            stepping = True
+        elif _STEP_END.search(s):
+            stepping = False
+        if stepping and _IN_STEPPING.search(s):
+            if any(_RECOVERED.search(l) for l in lines[i + 1:]):
+                continue
+            raise SimError(f"{where}: ngspice reports '{s}' during a stepping attempt and no stepping "
+                           f"method recovered")
         if any(b.search(s) for b in _BENIGN):
             continue
         if any(x.search(s) for x in _EXCUSABLE):

@@ -6,11 +6,12 @@
   listed as missing, the cell's supply and ground currents; for a cell whose description has a
   ``tests.sine`` section, also a sine transient (input and output 20-80 % transition times).
   Report: ``$(BUILD)/sim/<view>/<C>/tran.json``.
-* ``op --cell C``: the stated static state (slice template, headroom.<C>.state) at every corner of
+* ``op --cell C``: every stated static state (slice template, headroom.<C>.states: each input
+  level and, where the cell holds, each stored level, forced by ``.nodeset``) at every corner of
   the specification: the terminal voltages of every npn13G2 of the bench's cells (mapped to the
   CDL's devices by their terminal nets, never by order) and the tail current. For a cell without
-  logic (kind dc) the bench is its probe cell (``tests.dc.probe``) biased by it, at the probe's
-  stated state. Report: ``$(BUILD)/sim/<view>/<C>/op.json``.
+  logic (kind dc) the bench is its probe cell (``tests.dc.probe``) biased by it, at the states
+  the template states for C (its probe's). Report: ``$(BUILD)/sim/<view>/<C>/op.json``.
 
 Each report names the netlists it simulated with their SHA-256 (``inputs``).
 
@@ -63,7 +64,7 @@ def write_json(path: Path, data: dict) -> Path:
 def inputs_of(b: bench.Bench, build: Path | None = None) -> dict[str, str | None]:
     """The netlist files (and hand-written CDL) the bench read, with their hashes."""
     files = []
-    for c in (b.logic, b.bias):
+    for c in (b.logic, b.bias, *(d[0] for d in (b.drivers or {}).values())):
         if c is not None:
             files += [bench.netlist_file(c.name, b.view, build), c.cdl]
     return verdict.hashes(files)
@@ -118,6 +119,7 @@ def analyse_tran(table: dict, bits: list[int], tm: bench.Timing, vcc: float, c: 
             cross[role] = parse.crossings(t, diff(table, p))
     delays: dict[str, list[dict]] = {}
     missing: list[dict] = []
+    last_sense = 0
     for ch in kinds.expected_changes(c.kind, bits, tm):
         name = kinds.delay_names(c.kind)[ch.cause]
         want_in = ch.sense if ch.cause == "data" else 1         # a clock change starts at a rising edge
@@ -127,21 +129,40 @@ def analyse_tran(table: dict, bits: list[int], tm: bench.Timing, vcc: float, c: 
                             f"{ch.t_in * 1e12:.1f} ps"})
             continue
         o = _first_crossing(cq, cin[0], ch.window_end)
-        if o is None or o[1] != ch.sense:
+        want = ch.sense or -last_sense                   # 0: either sense, then alternating
+        if o is not None and not ch.sense:
+            last_sense = o[1]
+        if o is None or (want and o[1] != want):
             missing.append({"k": ch.k, "cause": ch.cause,
-                            "what": f"no {'rising' if ch.sense > 0 else 'falling'} output crossing between "
+                            "what": f"no {'rising' if want > 0 else 'falling' if want else ''} output crossing between "
                                     f"{cin[0] * 1e12:.1f} and {ch.window_end * 1e12:.1f} ps"
                                     + (f" (first crossing has the other sense at {o[0] * 1e12:.1f} ps)" if o else "")})
             continue
         delays.setdefault(name, []).append({"k": ch.k, "t_in_s": cin[0], "t_out_s": o[0],
                                             "delay_s": o[0] - cin[0],
                                             "sense": "rise" if o[1] > 0 else "fall"})
+    if c.kind == "divider":
+        missing += extra_crossings(cq, [ch.t_in for ch in kinds.expected_changes(c.kind, bits, tm)], tm)
     t0, t1 = tm.period, tm.stop
     i_vcc = _avg(t, [-x for x in table["i(vccl)"]], t0, t1)
     i_gnd = _avg(t, table["i(vgl)"], t0, t1)
     return {"samples": samples, "delays": delays, "missing": missing,
             "supply_current_a": i_vcc, "ground_current_a": i_gnd,
             "power_w": i_vcc * vcc, "average_window_s": [t0, t1]}
+
+
+def extra_crossings(cq: list[tuple[float, int]], rises: list[float], tm: bench.Timing) -> list[dict]:
+    """A divider's output crosses exactly once between two rising clock edges of the grid (and
+    once after the last one): every interval with another count is listed."""
+    out = []
+    bounds = [*rises, tm.stop]
+    for i in range(len(rises)):
+        n = sum(1 for t, _ in cq if bounds[i] - tm.edge <= t < bounds[i + 1] - tm.edge)
+        if n != 1:
+            out.append({"k": 2 * i + 1, "cause": "clock",
+                        "what": f"{n} output crossings between the rising clock edges at "
+                                f"{bounds[i] * 1e12:.1f} and {bounds[i + 1] * 1e12:.1f} ps, expected 1"})
+    return out
 
 
 def edge_time_2080(t: list[float], y: list[float], t0: float) -> dict:
@@ -200,6 +221,7 @@ def run_tran(cell: str, view: str, corners: list[str], build: Path | None = None
         folder = sim_dir(view, build) / cell / f"tran_{corner}"
         r = bench.run_tran(b, folder, src, tm.stop, f["max_step_ps"] * 1e-12)
         a = analyse_tran(r["table"], bits, tm, b.vcc, c)
+        a["peaks"] = transient_peaks(b, r["table"])
         a.update({"vcc_v": b.vcc, "seconds": round(r["seconds"], 3),
                   "deck": str(Path(r["deck"]).relative_to(sim_dir(view, build))),
                   "points": len(r["table"]["time"])})
@@ -244,33 +266,44 @@ def run_sine(b: bench.Bench, c: cellreg.Cell, sine: dict, folder: Path, step_ps:
 NPN = "npn13G2"
 
 
-def stated_state(cell: str) -> dict:
-    """The static input state of the template's stated headroom figures of ``cell``."""
+def stated_states(cell: str) -> dict[str, dict]:
+    """The static states of the template's stated headroom of ``cell`` (``headroom.<cell>.states``,
+    written by ``python -m lodeslice.design.headroom --write``): {name: {"inputs": {true pin of an
+    input pair: 0|1}, "stored": {held net: 0|1} (where the cell holds)}}, in the template's order."""
     h = config.template().get("headroom", {})
     e = h.get(cell) if isinstance(h, dict) else None
-    if not isinstance(e, dict) or not isinstance(e.get("state"), dict):
-        raise bench.BenchError(f"template headroom.{cell}.state missing")
-    return dict(e["state"])
+    st = e.get("states") if isinstance(e, dict) else None
+    if not isinstance(st, dict) or not st:
+        raise bench.BenchError(f"template headroom.{cell}.states missing or empty")
+    out = {}
+    for name, d in st.items():
+        if not isinstance(d, dict) or not isinstance(d.get("inputs"), dict) or \
+                not isinstance(d.get("stored", {}), dict):
+            raise bench.BenchError(f"template headroom.{cell}.states.{name}: needs inputs (and stored) mappings")
+        out[str(name)] = {"inputs": dict(d["inputs"]), "stored": dict(d.get("stored") or {})}
+    return out
+
+
+def stated_state(cell: str) -> dict:
+    """The input levels of the first stated state of ``cell``: the state that the DC test, the
+    measured table and the report read (``op.json``'s ``state`` and ``corners``)."""
+    return dict(next(iter(stated_states(cell).values()))["inputs"])
 
 
 def op_bench_cells(cell: str) -> tuple[str, dict]:
-    """(logic cell of the op bench, its static state) for ``cell``: itself at its stated state, or,
-    for a cell without logic, its probe at the probe's stated state."""
-    c = cellreg.get(cell)
-    if c.logic:
-        return cell, stated_state(cell)
-    probe = (c.tests.get("dc") or {}).get("probe")
-    if not probe:
-        raise bench.BenchError(f"{c.folder / 'cell.yaml'}: a {c.kind} cell names its probe (tests.dc.probe)")
-    pc = cellreg.get(probe)
-    if pc.bias != cell:
-        raise bench.BenchError(f"{cell}'s probe {probe} is biased by {pc.bias}, not by {cell}")
-    return probe, stated_state(probe)
+    """(logic cell of the op bench, the static states it is run at) for ``cell``: itself at its
+    stated states, or, for a cell without logic, its probe (``tests.dc.probe``) at the states the
+    template states for ``cell`` (its probe's states)."""
+    try:
+        logic = cellreg.get(cell).bench_cell()
+    except cellreg.CellError as exc:
+        raise bench.BenchError(str(exc)) from exc
+    return logic, stated_states(cell)
 
 
 def device_nodes(b: bench.Bench) -> dict:
     """For each CDL npn13G2 of the bench's cells: its bench nodes (c, b, e), found in the view's
-    netlist by terminal nets."""
+    netlist by terminal nets, with its CDL nets (``cdl_nets``) and the view's (``nets``)."""
     out = {}
     parts = [(b.logic, b.logic_plain, b.logic_conn, "L")]
     if b.bias is not None:
@@ -285,44 +318,118 @@ def device_nodes(b: bench.Bench) -> dict:
             raise netlist.NetlistError(f"{c.name}: {n_ext} {NPN} in the {b.view} netlist, {n_ref} in the CDL")
         ports = netlist.subckt_ports(spice, c.name)
         m = netlist.match_devices(ref, ext, NPN, ports)
+        by_name = {(d.name[1:] if d.name[0] in "xX" else d.name): d for d in ref}
         for name, dev in m.items():
             nets = dict(dev.nets)
             out.setdefault(c.name, {})[name] = {
                 t: bench.node_of(nets[t], ports, conn, inst) for t in ("c", "b", "e")}
             out[c.name][name]["nets"] = {t: nets[t] for t in ("c", "b", "e")}
+            out[c.name][name]["cdl_nets"] = {t: by_name[name].nets[t] for t in ("c", "b", "e")}
             out[c.name][name]["instance"] = dev.name
     return out
 
 
+def peak_vectors(b: bench.Bench) -> list[str]:
+    """The terminal voltages of every npn13G2 of the bench's logic and bias cells (``device_nodes``)
+    that ``bench.tran_vectors`` does not already save, saved by every transient of the bench so
+    that ``transient_peaks`` can read them."""
+    devs = device_nodes(b)
+    have = {v.lower() for v in bench.tran_vectors(b)}       # a vector named twice would be read twice
+    return [f"v({n})" for n in sorted({dn[t] for cd in devs.values() for dn in cd.values()
+                                       for t in ("c", "b", "e")}) if f"v({n})".lower() not in have]
+
+
+def transient_peaks(b: bench.Bench, table: dict) -> dict:
+    """The largest Vce = V(c) - V(e) and Vbc = V(b) - V(c) of each npn13G2 of the bench's logic and
+    bias cells over the whole transient, each with its time: {cell: {device: {vce_max_v, vce_at_s,
+    vbc_max_v, vbc_at_s}}} (lode-slice specification, section 2: transient peaks reported beside
+    the static figures; the headroom gate shows them)."""
+    t = table["time"]
+    out: dict = {}
+    for cn, dd in device_nodes(b).items():
+        for name, dn in dd.items():
+            vc, vb, ve = (table[f"v({dn[x]})"] for x in ("c", "b", "e"))
+            rec = {}
+            for q, ys in (("vce", [c - e for c, e in zip(vc, ve)]), ("vbc", [x - c for x, c in zip(vb, vc)])):
+                i = max(range(len(ys)), key=ys.__getitem__)
+                rec[f"{q}_max_v"], rec[f"{q}_at_s"] = ys[i], t[i]
+            out.setdefault(cn, {})[name] = rec
+    return out
+
+
+def net_node(devs: dict, cell: str, net: str) -> str:
+    """The bench node of CDL net ``net`` of the bench's logic cell ``cell``: the node of a
+    terminal of an npn13G2 on that net (an extracted netlist numbers its inner nets)."""
+    for dn in (devs.get(cell) or {}).values():
+        for t in ("c", "b", "e"):
+            if dn["cdl_nets"][t].lower() == net.lower():
+                return dn[t]
+    raise bench.BenchError(f"{cell}: no npn13G2 terminal on net {net} to read or force it by")
+
+
+def state_nodeset(b: bench.Bench, devs: dict, stored: dict) -> dict[str, float]:
+    """The ``.nodeset`` of a held state: each held net (a latch's output, level 1) at VCC (1) or
+    VCC - input_swing_v (0) of the bench."""
+    sw = bench.settings()["drivers"]["input_swing_v"]
+    return {net_node(devs, b.logic.name, n): (b.vcc if int(x) else b.vcc - sw) for n, x in stored.items()}
+
+
 def run_op(cell: str, view: str, corners: list[str], build: Path | None = None, argv=None) -> Path:
+    """Every stated static state (``op_bench_cells``) at every corner, one ngspice operating point
+    each; a held state is forced by ``.nodeset`` on its held nets (``state_nodeset``) and checked
+    after the run: each held net on the side of its complement that the state names (else the run
+    fails). Report: ``states`` {name: {inputs, stored, corners: {corner: {...}}}}; ``state`` and
+    ``corners`` repeat the first state's (the DC test, the measured table and the report read them)."""
     path = report_path("op", view, cell, build)
     _drop(path)
-    logic, state = op_bench_cells(cell)
+    logic, states = op_bench_cells(cell)
+    first = next(iter(states))
     rep = {"kind": "op", "cell": cell, "view": view, "run": run_info(argv), "bench_logic": logic,
-           "state": state, "corners": {}, "inputs": {}}
+           "state": dict(states[first]["inputs"]), "state_name": first, "corners": {}, "states": {},
+           "inputs": {}}
+    for name, st in states.items():
+        rep["states"][name] = {"inputs": st["inputs"], "stored": st["stored"], "corners": {}}
     for corner in corners:
         b = bench.make_bench(logic, view, corner, build)
         rep["inputs"].update(inputs_of(b, build))
         devs = device_nodes(b)
         nodes = sorted({dn[t] for cd in devs.values() for dn in cd.values() for t in ("c", "b", "e")})
-        vals = bench.run_op(b, state, sim_dir(view, build) / cell / f"op_{corner}", nodes,
-                            ["vgl", "vccl", "vgb", "vccb", b.tail_current])
-        cr = {"vcc_v": b.vcc, "seconds": round(vals["_seconds"], 3), "devices": {},
-              "tail_current_a": vals[b.tail_current], "ground_current_a": vals["i(vgl)"],
-              "supply_current_a": -vals["i(vccl)"],
-              "bias_supply_current_a": -vals["i(vccb)"], "bias_ground_current_a": vals["i(vgb)"]}
-        for cn, dd in devs.items():
-            for name, dn in dd.items():
-                vc, vb, ve = (vals[f"v({dn[t]})"] for t in ("c", "b", "e"))
-                # Vce and Vbc are derived from these by the headroom gate (one source of truth)
-                cr["devices"].setdefault(cn, {})[name] = {
-                    "v": {"c": vc, "b": vb, "e": ve}, "nets": dn["nets"], "instance": dn["instance"]}
-        for k in ("tail_current_a",):
-            if not math.isfinite(cr[k]):
-                raise parse.ParseError(f"{cell} {corner}: {k} is not finite")
-        rep["corners"][corner] = cr
-        print(f"op {cell} {view} {corner}: tail {cr['tail_current_a'] * 1e6:.1f} uA in {vals['_seconds']:.2f} s")
+        for name, st in states.items():
+            ns = state_nodeset(b, devs, st["stored"])
+            vals = bench.run_op(b, st["inputs"], sim_dir(view, build) / cell / f"op_{name}_{corner}", nodes,
+                                ["vgl", "vccl", "vgb", "vccb", b.tail_current], nodeset=ns)
+            cr = {"vcc_v": b.vcc, "seconds": round(vals["_seconds"], 3), "devices": {},
+                  "tail_current_a": vals[b.tail_current], "ground_current_a": vals["i(vgl)"],
+                  "supply_current_a": -vals["i(vccl)"],
+                  "bias_supply_current_a": -vals["i(vccb)"], "bias_ground_current_a": vals["i(vgb)"]}
+            for cn, dd in devs.items():
+                for dname, dn in dd.items():
+                    vc, vb, ve = (vals[f"v({dn[t]})"] for t in ("c", "b", "e"))
+                    # Vce and Vbc are derived from these by the headroom gate (one source of truth)
+                    cr["devices"].setdefault(cn, {})[dname] = {
+                        "v": {"c": vc, "b": vb, "e": ve}, "nets": dn["nets"], "instance": dn["instance"]}
+            for k in ("tail_current_a",):
+                if not math.isfinite(cr[k]):
+                    raise parse.ParseError(f"{cell} {name} {corner}: {k} is not finite")
+            held = _held(devs, logic, st["stored"], vals)
+            if held:
+                raise parse.ParseError(f"{cell} {name} {corner}: the operating point does not hold the "
+                                       f"stated state: {held}")
+            rep["states"][name]["corners"][corner] = cr
+            if name == first:
+                rep["corners"][corner] = cr
+            print(f"op {cell} {view} {name} {corner}: tail {cr['tail_current_a'] * 1e6:.1f} uA "
+                  f"in {vals['_seconds']:.2f} s")
     return write_json(path, rep)
+
+
+def _held(devs: dict, logic: str, stored: dict, vals: dict) -> list[str]:
+    """Held nets whose level is not the stated one: a net stated 1 must lie above each net stated 0
+    (and the reverse), read from the run's node voltages."""
+    v = {n: vals[f"v({net_node(devs, logic, n)})"] for n in stored}
+    his = [n for n, x in stored.items() if int(x)]
+    los = [n for n, x in stored.items() if not int(x)]
+    return [f"{h} ({v[h]:.4f} V) not above {l} ({v[l]:.4f} V)" for h in his for l in los if not v[h] > v[l]]
 
 
 def main(argv: list[str] | None = None) -> int:

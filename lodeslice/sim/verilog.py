@@ -25,10 +25,12 @@ def _ps(t: float) -> int:
     return int(round(v))
 
 
-def testbench(c, bits: list[int], tm: Timing) -> str:
+def testbench(c, bits: list[int], tm: Timing, start: int | None = None) -> str:
     """A testbench of cell ``c`` (lodeslice.cells.Cell): its input pairs take the kind's events
     (lodeslice/sim/kinds.py) at the same times as the analog bench (each at the midpoint of its
-    ramp), and the output pair is printed at every sample time."""
+    ramp), and the output pair is printed at every sample time. ``start`` (0 or 1) sets the
+    model's stored bit (the models' reg ``state``) at 1 ps, for a cell whose start state is
+    unknown (a divider)."""
     from lodeslice.sim import kinds
     ev: list[tuple[int, int, str]] = []      # (time ps, order, statement)
     init = []
@@ -40,6 +42,10 @@ def testbench(c, bits: list[int], tm: Timing) -> str:
     out = c.pair("out")
     for k in range(len(bits)):
         ev.append((_ps(tm.sample_time(k)), 0, f'$display("S %0d %b %b", {k}, {out.true}, {out.comp});'))
+    if start is not None:
+        if start not in (0, 1):
+            raise ModelError(f"start state {start!r} is not 0 or 1")
+        ev.append((1, 2, f"dut.state = 1'b{start};"))
     ev.sort()
     body, now = [], 0
     for t, _, st in ev:
@@ -62,8 +68,9 @@ def testbench(c, bits: list[int], tm: Timing) -> str:
         "endmodule", ""])
 
 
-def expected(c, bits: list[int], tm: Timing, folder: Path) -> list[int]:
-    """The output (true pin of the out pair) of cell ``c``'s Verilog model at each sample time."""
+def expected(c, bits: list[int], tm: Timing, folder: Path, start: int | None = None) -> list[int]:
+    """The output (true pin of the out pair) of cell ``c``'s Verilog model at each sample time
+    (``start``: the stored bit set at 1 ps, see ``testbench``)."""
     model = c.verilog
     if not model.is_file():
         raise ModelError(f"missing Verilog model {model}")
@@ -73,7 +80,7 @@ def expected(c, bits: list[int], tm: Timing, folder: Path) -> list[int]:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tb = folder / "tb.v"
-    tb.write_text(testbench(c, bits, tm))
+    tb.write_text(testbench(c, bits, tm, start))
     out = folder / "tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(tb), str(model)],
                        capture_output=True, text=True)

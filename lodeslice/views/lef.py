@@ -3,7 +3,8 @@
     python -m lodeslice.views.lef --gds X.gds --top T --out cells/T/T.lef
 
 * MACRO T, CLASS BLOCK, ORIGIN 0 0, SIZE = the template's slice_pitch_um BY
-  slice_height_tracks x track_um (never measured from the drawing); every drawn shape must lie
+  slice_height_tracks x track_um times the cell's height in slices (``slices`` of its
+  cell.yaml, 1 unless it says otherwise; never measured from the drawing); every drawn shape must lie
   inside that box, or the LEF would lie about the footprint.
 * One PIN per port of the cell (its ``cells/<cell>/cell.yaml``, read by lodeslice/cells.py; the
   DIRECTION and USE come from each pin's role there, never from the name). A pin's geometry is
@@ -105,7 +106,8 @@ def extract(gds: Path, top: str, template_path: Path | None = None,
     gds = Path(gds)
     cells_dir = Path(cells_dir) if cells_dir else config.CELLS_DIR
     cdl_path = Path(cdl_path) if cdl_path else cells_dir / top / f"{top}.cdl"
-    table = cells.get(top, cells_dir).lef_table()
+    desc = cells.get(top, cells_dir)
+    table = desc.lef_table()
     try:
         internal = cdl.subckt_nets(cdl_path, top) - set(table)
     except cdl.CdlError as exc:
@@ -114,7 +116,7 @@ def extract(gds: Path, top: str, template_path: Path | None = None,
         raise LefError(f"missing GDS: {gds}")
     t = config.load_template(template_path) if template_path else config.template()
     width = round(t["slice_pitch_um"] / DBU_UM)
-    height = round(config.slice_height_um(t) / DBU_UM)
+    height = round(config.slice_height_um(t) / DBU_UM) * desc.slices
 
     layout = kdb.Layout()
     try:

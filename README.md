@@ -43,7 +43,7 @@ grid; vias, taps, rails and routing are drawn by the project.
 | `cells/<cell>/` | everything about one cell: `cell.yaml` (its kind, pins with roles and levels, bias cell, stated figures, test settings), hand-written CDL, Verilog model, LEF, notes and measured table |
 | `lodeslice/cells.py` | reads the cell folders; every gate, bench, report and list takes its cells from here |
 | `lodeslice/layout/` | the layout generators, registered in `lodeslice/layout/__init__.py` (`GENERATORS`) |
-| `lodeslice/gates/` | one module per gate: DRC, LVS, extraction, function, swing, DC test, headroom, measure, array DC, views, kit-copy, cross-check; none names a cell |
+| `lodeslice/gates/` | one module per gate: DRC, LVS, extraction, function, swing, toggle rate, DC test, headroom, measure, array DC, views, kit-copy, cross-check; none names a cell |
 | `lodeslice/sim/` | deck writer, ngspice runner, parsers, the benches and what each kind of cell does (`kinds.py`) |
 | `lodeslice/unmet.py` | the unmet list |
 | `mk/` | one Makefile fragment per step; `make drc`, `make lvs`, `make drc-<cell>`, ... rerun one step |
@@ -52,14 +52,20 @@ grid; vias, taps, rails and routing are drawn by the project.
 
 ## Cells built
 
-`bias_ref`, `cml_latch` and `cml_buf` (release 1) and the column array `column` (`bias_ref`, two
-`cml_latch`, the upper one mirrored, and `cml_buf`, joined by abutment only), with its own
-hand-written CDL (`cells/column/column.cdl`, which includes the slices' CDL) so that DRC, LVS and
-extraction judge the array as well. Everything else of the specification is on the unmet list.
+`bias_ref`, `cml_buf`, `cml_latch` and `cml_div2` (release 1) and the column array `column`
+(`bias_ref`, `cml_buf`, `cml_div2` of two slices and `cml_latch`, abutted; the buffer's outputs
+wired to the divider's clock), with its own hand-written CDL (`cells/column/column.cdl`, which
+includes the slices' CDL) so that DRC, LVS, extraction and the array's own DC and divide test judge
+the array as well. `cml_div2` is clocked through `cml_buf` in every bench, and its maximum toggle
+rate is searched after extraction at typ and slow (`make toggle`: `lodeslice/sim/toggle.py` runs
+the search, `lodeslice/gates/toggle.py` judges it; the rate, its band and GHz per mW go into its
+measured table and reports/column-core.md, and each section 8 target it misses onto the unmet
+list). Everything else of the specification is on the unmet list.
 
 ## Adding a cell
 
-A folder `cells/<cell>/` with its `cell.yaml`, CDL, Verilog model and notes; a generator
+A folder `cells/<cell>/` with its `cell.yaml` (a cell of several slices says `slices:`; a cell whose
+input pair every bench drives through another cell says `drivers:`), CDL, Verilog model and notes; a generator
 `lodeslice/layout/<cell>.py`; one line in `GENERATORS` (`lodeslice/layout/__init__.py`); its stated
 headroom in `template/slice.yaml`; its rows in `tests/faults/table.yaml`. The Makefile, the gates,
 the benches, the report and the unmet list find it from there.

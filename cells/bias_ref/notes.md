@@ -6,11 +6,23 @@ the tail current over typ, slow and fast (`bias_ref_spread_pct_max`).
 
 What was chosen here (inferred, not fixed by any source):
 - Topology: one half of a Widlar source. R1 (rppd) feeds the diode-connected npn13G2 QD; every tail
-  device of the column (QT of `cml_latch`, Nx=4, emitter resistor RE) is the other half, with its base
-  on VB. Then I_tail * RE = Vbe(QD) - Vbe(QT) = VT ln(4 I_QD / I_tail). RE and R1 are both rppd, and
+  device of the column (QT of `cml_latch`, Nx=6, emitter resistor RE; QT of `cml_buf`, Nx=4) is the
+  other half, with its base on VB. Then I_tail * RE = Vbe(QD) - Vbe(QT) = VT ln(Nx I_QD / I_tail):
+  ~950 uA in cml_latch (RE 4.5 x 0.5 um; the stated value of the DC test, whose probe it is), ~640 uA
+  in cml_buf's second stage (RE 3 x 0.5 um). RE and R1 are both rppd, and
   the supply and resistor corners reach the tail current only through the logarithm of QD's current,
   which offsets most of the thermal voltage's rise with temperature.
 - A ground offset between bias_ref and a tail shifts that tail's current by offset / RE (about 1 %
   per 0.5 mV): GND is a wide rail through the column.
 - Measured figures (tail current per corner, its spread, power) are in `measured.md` and in
   reports/column-core.md, each with the run that made it; the gates judge the extracted netlist only.
+
+## Headroom
+
+bias_ref's one npn13G2, the diode QD, is stated in the template (`headroom.bias_ref`) at each of its
+probe's (cml_latch's) six static states and every corner, from `lodeslice/design/bias.py`:
+V(VB) solves Ie(QD at Vbe = Vce = V(VB)) = (VCC - V(VB)) / R1 - the tails' base currents; its Vce is
+V(VB) and its Vbc is 0 by construction. The Vbe comes from a single-device run of the kit's
+npn13G2 (`lodeslice/design/devices.py`), R1 from a run of one rppd of its size; the figures are
+written by `python -m lodeslice.design.headroom --write`. Read back in the probe's bench: within
+0.3 mV. Its transient peaks are read from the probe's function run.

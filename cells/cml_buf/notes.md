@@ -56,6 +56,10 @@ function, checked by the function gate below: 64/64 samples at typ and slow).
 
 ## Sizes and design equations
 
+(These figures and the simulation tables below are of the first drawing, which passed the gates
+of its issue. The divider redrew the buffer with more current: see "Redesign for the divider's
+clock" at the end; the current sizes are those of `cml_buf.cdl`.)
+
 rppd resistance, from the kit's model (resistors_mod.lib): R = rsh*l/(w + 0.006 um) + 2*35 ohm*um/w,
 rsh = 260 / 286 / 234 ohm/sq at typ / slow (res_wcs) / fast (res_bcs).
 
@@ -199,12 +203,56 @@ sign-off run: Q3's Vbc rises to 0.233 / 0.254 / 0.210 V (typ / slow / fast), sti
 
 ## Open items
 
-- The template states cml_buf's headroom at the state A=1 only, typed from the extracted
-  operating point (not from the design equations above, as specification version 2 asks); the
-  state A=0 and the transient peaks are checked here, in the design runs, not by a gate. Both are
-  on the unmet list.
-- Amplitude at 40 GHz, slow, extracted: 182 mV peak-to-peak differential (the single stage gave
-  289 mV). Whether the divider's latches clock correctly with it is a question for cml_div2; the
-  stage-1 current is the knob (above).
+- The first drawing's open items (headroom typed from one extracted state; the 40 GHz amplitude at
+  slow) were taken up by the divider issue: the headroom is stated from design equations at A=0 and
+  A=1 (below), and the buffer was redrawn for the divider's clock (last section).
 - The LEF (`cml_buf.lef`) and the measured table (`measured.md`) are written by the project's
   views and report steps.
+
+## Headroom
+
+The template's headroom of cml_buf (`headroom.cml_buf`: every npn13G2 at A=1 and A=0, typ, slow and
+fast) is stated from the design equations in `lodeslice/design/buffer.py` (stage 1 on its resistor
+tail, V(NS1) / RT1 = Ie(Q1) + Ie(Q2); loads; tail Ie(QT) * RE = V(VB) - Vbe(QT); stage 2 sharing
+Ic(QT) by the solved pair split (stage 1's ~0.2 V leaves the off device a share); V(NT) = V(NS) -
+Ic(QT) * RS; followers Ie(QF) = V(Q) / RF), with the bench and bias in `lodeslice/design/system.py`
+and `lodeslice/design/bias.py`, device inputs from single-device runs of the kit's models
+(`lodeslice/design/devices.py`), written by `python -m lodeslice.design.headroom --write`. The
+state A=0 is now stated and read back as well. Read back from the extracted operating point: within
+0.5 mV. Worst static (the sizes in the CDL on 2026-12-17, 18:40 UTC): Vce 1.151 V (QF2 off, fast),
+Vbc 0.259 V (Q1 on, fast). The transient peaks (shown by the headroom gate, not judged) stay
+within the limits (1.135 V, 0.243 V).
+
+## Redesign for the divider's clock (the divider issue)
+
+cml_div2's toggle rate is measured with a sine into this buffer, which drives the divider's two
+clock pairs and ~20 um of wiring. The first drawing's followers (~0.3 mA through 10 um rppd
+pull-downs) gave slow falling edges: its clock at the divider's pins fell to 99 mV (typ) / 53 mV
+(slow) peak-to-peak differential at 80 GHz. Redrawn (scratch benches of the divider's CDL plus 3 fF
+per clock net first, then the project's own extraction and toggle search; not part of the
+project):
+
+| device | first drawing | now | effect |
+|---|---|---|---|
+| RL1/RL2 | rppd 0.5 x 1.05 um | 1 x 0.5 um | stage-1 loads ~200 ohm |
+| RT1 | 0.5 x 11 um | 0.5 x 2.6 um | stage 1 ~0.29 -> ~1.1 mA |
+| RL3/RL4 | 1 x 1.55 um | 1 x 1.1 um | stage-2 loads ~350 ohm |
+| RS | 0.5 x 2.4 um | 0.5 x 2 um | still drops ~0.7 V |
+| RE | 2 x 0.5 um | 3 x 0.5 um | stage-2 tail ~500 -> ~640 uA (same Widlar relation, Nx=4) |
+| RF1/RF2 | 0.5 x 10 um | 0.5 x 1.5 um | followers ~0.3 -> ~1.8 mA (typ) |
+
+Clock at the divider's CK/CKB after extraction (peak-to-peak differential, mV): 449 / 374 / 276 at
+40 / 60 / 80 GHz typ, 369 / 239 / 158 at slow (first drawing: 265 / 153 / 99 and 144 / 81 / 53).
+Stage 1's current gave the most per mW, then stage 2's, then the followers'; stage 2's swing
+cannot rise (its on device's Vbc equals it). A ~1 mA stage-2 tail (Nx=8) does not fit beside the
+row-3 resistors. The buffer's own power is now ~12.5 mW at typ (~70 % in the followers); it is
+outside the divider's efficiency figure (section 8 counts the divider's own power). With the
+landed 0.5 mA latches the divider's rate rose only from 43.4 / 31.25 to 44.4 / 33.75 GHz (the
+latches set it); with the redrawn latches it is what cml_div2's measured table says.
+
+Not checked: the current density of the 0.5 um wide RF1/RF2 at ~1.8 mA against the process
+specification (not read here; a wider resistor of the same value, 1 x 3 um, would halve it at
+some cost in rate). The headroom of every static state is stated from the design equations
+(section "Headroom" above) and read back by the headroom gate; the 1 GHz sine test, the function
+and the swing gates pass on the extracted netlist (their figures: `measured.md`).
+

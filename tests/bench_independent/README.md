@@ -80,3 +80,38 @@ with the devices that have no candidate set aside; it must be paired and no net 
 or the bench cannot run.
 
 The stimulus, sample times and measured quantities of each kind are in the module's docstring.
+
+## The divider (cml_div2)
+
+* Its hand-written CDL `.INCLUDE`s `../cml_latch/cml_latch.cdl` and calls it twice (XM, XS); the
+  bench reads it flat with its own reader (`cdl_flat`): devices `<device>_<M|S>` (`QT_S`, the
+  stated tail), inner nets `<net>_<M|S>`, the calls' ports on the caller's nets. The extracted
+  netlist is flat already; the pairing by topology (below) then works unchanged.
+* Its clock pair is driven as its `drivers:` says: the bench's level-1 sources on cml_buf's data
+  pair, cml_buf's outputs on CK/CKB, cml_buf biased from the same VB line on its own supply (VX),
+  so that the divider's supply current (VL) is its own. `ckdf` is read at the divider's pins.
+* Transient: its own 500 ps clock (the characterization's is 400 ps), six rising edges from a
+  forced start (Q = 1); CK->Q worst and least over the last five; swing from samples 15 ps before
+  every edge, their 1s and 0s from the forced start and one toggle per rising edge. `output_edge`
+  says on which clock edge the output changes (rising, falling or neither), from the same samples.
+* States: every state the slice template states (`headroom.cml_div2.states`, held levels of Q, QB,
+  QM, QMB included), each led into by the bench's own continuation (a 2 mA sink on each net stated
+  0, twice a tail current or more, scaled from 1 to 0 in a 40-step DC sweep, read at 0) and checked
+  to hold. (A 400 uA sink held every state of the first divider, 500 uA tails, and none at fast of
+  the resized one, 950 uA tails: the forced circuit kept its balanced solution.) A `.nodeset` alone lands on
+  the balanced point, and a transient that settles after a kick leaves the leakage-set emitters
+  of a holding latch's off pair 22 mV off after 3 ns; neither is used.
+* `--rate` (the gate passes it at slow): its own toggle-rate search, `--power-at-ghz F` (the gate
+  passes the table's max_toggle_ghz of typ and of slow): one sine run at F, the divider's power
+  there. The sine (the bench's input swing, level 1) drives cml_buf's data pair; 12 settling and
+  20 counted input periods at 240 steps per period; a run divides when Q-QB crosses zero once per
+  input period (20 crossings, each 0.6 to 1.4 input periods after the last) with an amplitude at
+  or above the cell's `tests.toggle.amplitude_floor_mv`. Grid 1, 2, 4 ... 128 GHz upwards to the
+  first failure, then bisection to 0.25 GHz; the rate is the greatest frequency below which every
+  run divided. On cml_div2 at slow it finds 31.5 GHz in 12 runs (the characterization: 31.25 GHz).
+
+    .venv/bin/python tests/bench_independent/bench.py --cell cml_div2 --corner slow --out /tmp/x --rate --power-at-ghz 31.25
+
+`--cells-dir D` reads the cells' descriptions from D instead of cells/ (the tests' fixtures keep
+the descriptions and CDL their netlists were extracted against; the gate passes it only for a cell
+whose description it read from such a folder).

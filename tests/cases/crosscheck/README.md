@@ -25,6 +25,17 @@ functions with these paths, never the build's.
 * Every figure equals that of the previous set, which was extracted from a layout that still
   labelled NA, NB, NT and NTE (they were ports there): only the net names and the run dates differ.
 
+The tables' `max_toggle_ghz` of cml_latch (here and in `../crosscheck_buf/`, cml_buf's) read
+"not built: needs cml_div2" when made; a text substitution (sed, run by the helper session that
+added the divider kind) replaced it with what lodeslice/gates/measure.py
+writes now, "n/a: a divider's figure (cml_div2's table)" (the gate's ALLOWED_TEXT), nothing else.
+
+`cells/` holds the descriptions and hand-written CDL of cml_latch and bias_ref as committed at
+051ccff, which these netlists were extracted against; the tests read the two cells from there
+(the project's `cells/` resized cml_latch afterwards). The command-line test alone reads the
+project's `cells/` (the gate's command takes no folder), so it fails until `good/` is made again
+from an extraction of the current layout.
+
 `good/` is a build folder as the gate reads it at its fixed places:
 
 | file | from |
@@ -57,7 +68,7 @@ The headroom and DC-test faults are in `../crosscheck_headroom/`, the buffer kin
 "swing_diff_mv", "tail_current_ua", "delay_ps", ["ck_to_q_ps",] "max_toggle_ghz", "power_mw",
 "run"}, ...]}`; every column of spec `views.measured_table_columns` and every compared column of the
 cell's kind in every row; a string only where the gate's `ALLOWED_TEXT` allows it for the kind
-("not built..." for max_toggle_ghz of a cell with logic; "n/a..." for the swing, delay and toggle
+("n/a: a divider's figure..." for max_toggle_ghz of a latch or buffer; "n/a..." for the swing, delay and toggle
 rate of a cell without logic).
 
 `sim/pex/<cell>/tran.json` (cells with logic): per corner `samples`, `delays` keyed by column
