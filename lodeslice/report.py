@@ -165,6 +165,44 @@ def headroom_section(build: Path) -> list[str]:
     return out
 
 
+def toggle_section(build: Path) -> list[str]:
+    """Each divider's maximum toggle rate at typ and slow beside the targets of section 8: its
+    band (every run of the search, passing or failing), the rate, the power there and GHz per mW,
+    from the toggle gate's verdict and the search's report."""
+    fig = config.spec()["figures"]
+    out = []
+    for c in cellreg.all_cells():
+        if c.kind != "divider":
+            continue
+        v = _json(build / "verdicts" / "toggle" / f"{c.name}.json")
+        rep = load(runs.report_path("toggle", "pex", c.name, build), "toggle")
+        keys = {r: c.figures[r] for r in ("max_toggle", "ghz_per_mw")}
+        st = rep["settings"]
+        out += [f"## {c.name} maximum toggle rate", "",
+                f"Run: {_run(rep['run'])}; judged by {_run(v['run'])}. Input: a differential sine of "
+                f"{rep['input']['swing_v']} V swing into {rep['input']['driver']}; a run divides when it shows "
+                f"{st['count_out_periods']} output periods in {2 * st['count_out_periods']} input periods after "
+                f"{2 * st['settle_out_periods']} settling ones, with an output amplitude of at least "
+                f"{st['amplitude_floor_mv']} mV. Grid {', '.join(f'{g:g}' for g in st['grid_ghz'])} GHz, then "
+                f"bisection to {st['resolution_ghz']} GHz, at most {st['max_runs']} runs (lodeslice/sim/toggle.py).", "",
+                "| corner | rate (GHz) | target (GHz) | power at the rate (mW) | GHz per mW | target | gaps (GHz) | runs |",
+                "|---|---|---|---|---|---|---|---|"]
+        for corner, fg in sorted(v.get("figures", {}).items()):
+            tr = fig[keys["max_toggle"]].get(corner, "—")
+            te = fig[keys["ghz_per_mw"]].get(corner, "—")
+            out.append(f"| {corner} | {'' if fg.get('bounded', True) else 'at least '}{fg.get('rate_ghz')} | {tr} | "
+                       f"{fg.get('power_mw')} | {fg.get('ghz_per_mw')} | {te} | "
+                       f"{', '.join(f'{g:g}' for g in fg.get('gaps_ghz', [])) or 'none'} | "
+                       f"{rep['corners'][corner]['runs']} |")
+        out += ["", "Band (each run in frequency order; + divides, - does not):", ""]
+        for corner, cr in sorted(rep["corners"].items()):
+            pts = sorted(cr["points"], key=lambda p: p["ghz"])
+            out.append(f"- {corner}: " + " ".join(f"{p['ghz']:g}{'+' if p['divides'] else '-'}" for p in pts))
+        misses = v.get("misses") or []
+        out += ["", "Targets not met (on the unmet list): " + ("; ".join(misses) if misses else "none") + ".", ""]
+    return out
+
+
 def dcbias_section(build: Path) -> list[str]:
     lim = config.spec()["figures"]["bias_ref_spread_pct_max"]
     out = []

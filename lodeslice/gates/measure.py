@@ -141,11 +141,20 @@ def markdown(cell: str, rs: list[dict], view: str) -> str:
                 v = "; ".join(f"{k}: `{x['command']}` at {x['git_commit'][:12]} {x['date']}" for k, x in v.items())
             cells.append(str(v))
         lines.append("| " + " | ".join(cells) + " |")
-    lines += ["", "delay_ps: data input to output, largest over the sequence's transitions"
-              + ("; ck_to_q_ps: CK->Q, largest" if "ck_to_q_ps" in head else "")
-              + ("; max_toggle_ghz: the highest sine clock rate below which every run divides by 2 (toggle "
-                 "search), ghz_per_mw: that rate over the divider's own power there, band_gaps_ghz: failing runs "
-                 "below a passing one" if "ghz_per_mw" in head else "; max_toggle_ghz: see cml_div2's table") + "."]
+    divider = "ghz_per_mw" in head
+    notes = []
+    if isinstance(rs[0].get("delay_ps"), (int, float)):
+        notes.append("delay_ps: CK->Q (the clock pair's crossing to Q-QB's), largest over the run" if divider
+                     else "delay_ps: data input to output, largest over the sequence's transitions")
+    if "ck_to_q_ps" in head:
+        notes.append("ck_to_q_ps: CK->Q, largest")
+    if divider:
+        notes.append("max_toggle_ghz: the highest sine clock rate below which every run divides by 2 (toggle "
+                     "search), ghz_per_mw: that rate over the divider's own power there, band_gaps_ghz: failing "
+                     "runs below a passing one")
+    elif str(rs[0].get("max_toggle_ghz", "")).startswith(NOT_DIVIDER[:10]):
+        notes.append("max_toggle_ghz: a divider's figure, in cml_div2's table")
+    lines += ["", "; ".join(notes) + "." if notes else "No delay or toggle figure: a cell without logic."]
     return "\n".join(lines) + "\n"
 
 
