@@ -28,11 +28,15 @@ SHARED_SPEC ?= ../shared/spec
 ALL_UNITS   := $(sort $(patsubst cells/%/cell.yaml,%,$(wildcard cells/*/cell.yaml)))
 kind_of      = $(shell sed -n 's/^kind:[[:space:]]*\([a-z_]*\).*/\1/p' cells/$(1)/cell.yaml)
 ARRAYS      := $(foreach c,$(ALL_UNITS),$(if $(filter array,$(call kind_of,$(c))),$(c)))
-CELLS       := $(filter-out $(ARRAYS),$(ALL_UNITS))
-LOGIC       := $(foreach c,$(CELLS),$(if $(filter latch buffer divider row_ff,$(call kind_of,$(c))),$(c)))
+# row cells: the kit's CoreSite rows (flip-flops, and tap_row that ties them)
+ROWS        := $(foreach c,$(ALL_UNITS),$(if $(filter row_ff tap,$(call kind_of,$(c))),$(c)))
+ROW_FF      := $(foreach c,$(ROWS),$(if $(filter row_ff,$(call kind_of,$(c))),$(c)))
+# the column's slices
+CELLS       := $(filter-out $(ARRAYS) $(ROWS),$(ALL_UNITS))
+LOGIC       := $(foreach c,$(CELLS),$(if $(filter latch buffer divider,$(call kind_of,$(c))),$(c)))
 DC          := $(foreach c,$(CELLS),$(if $(filter dc,$(call kind_of,$(c))),$(c)))
 DIVIDERS    := $(foreach c,$(CELLS),$(if $(filter divider,$(call kind_of,$(c))),$(c)))
-UNITS       := $(CELLS) $(ARRAYS)
+UNITS       := $(CELLS) $(ARRAYS) $(ROWS)
 # parallel jobs of the sign-off (each gate and cell is its own target, in its own run folder)
 JOBS        ?= $(shell nproc)
 # parallel runs of one toggle search (each its own run folder and ngspice thread)
@@ -66,7 +70,7 @@ include mk/*.mk
 
 # every gate of lode-slice specification, section 6, on every cell, as parallel jobs; -k: every
 # gate runs even when another fails, and the sign-off fails if any did
-SIGNOFF_STEPS := drc lvs pex coldc function swing toggle dcbias headroom measure views kitcopy crosscheck
+SIGNOFF_STEPS := drc lvs pex coldc function swing toggle dcbias headroom measure views kitcopy crosscheck ffcompare
 # the central cells' gates are named first, so that make starts them first (lode-slice
 # specification, section 6: CI runs the central cells first); every other gate follows in the
 # same run (a target runs once however often it is named)

@@ -30,7 +30,7 @@ from pathlib import Path
 
 from lodeslice import config
 
-KINDS = ("latch", "buffer", "divider", "dc", "array", "row_ff")
+KINDS = ("latch", "buffer", "divider", "dc", "array", "row_ff", "tap")
 LOGIC_KINDS = ("latch", "buffer", "divider", "row_ff")
 ROLES = ("data", "data_b", "clock", "clock_b", "out", "out_b", "bias_in", "bias_out", "supply", "ground")
 # LEF DIRECTION and USE of each role (lode-slice specification, section 5: the slice's LEF block)
@@ -42,6 +42,7 @@ LEF_OF_ROLE = {
     "supply": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND"),
 }
 PAIRED = {"data": "data_b", "clock": "clock_b", "out": "out_b"}
+ROW_KINDS = ("row_ff", "tap")     # cells of the kit's rows (single-ended 1.2 V CMOS pins, level cmos)
 
 
 class CellError(RuntimeError):
@@ -90,6 +91,10 @@ class Cell:
     def is_slice(self) -> bool:
         return self.kind != "array" and self.spec.get("kind", "slice") == "slice"
 
+    @property
+    def is_row(self) -> bool:
+        return self.kind in ROW_KINDS
+
     # ---- pins ----
     def pins_of(self, role: str) -> list[str]:
         return [p for p, d in self.pins.items() if d["role"] == role]
@@ -108,7 +113,7 @@ class Cell:
         if len(ps) != 1:
             raise CellError(f"{self.name}: {len(ps)} pins of role {role}; one pair is read")
         d = self.pins[ps[0]]
-        return Pair(ps[0], d["complement"], d.get("level"))
+        return Pair(ps[0], d.get("complement"), d.get("level"))   # complement None: a single-ended CMOS pin
 
     def lef_table(self) -> dict[str, tuple[str, str]]:
         """LEF DIRECTION and USE of every pin, from its role."""
@@ -163,6 +168,10 @@ def _read(folder: Path) -> Cell:
             raise CellError(f"{f}: pin {p}: role {pd.get('role') if isinstance(pd, dict) else pd!r} "
                             f"is not one of {ROLES}")
         role = pd["role"]
+        if pd.get("level") == "cmos":
+            if kind not in ROW_KINDS or role not in ("data", "clock", "out"):
+                raise CellError(f"{f}: pin {p}: level cmos is for the data, clock and out pins of row cells")
+            continue
         if role in PAIRED:
             comp = pd.get("complement")
             if comp not in pins or pins[comp].get("role") != PAIRED[role]:
@@ -227,7 +236,13 @@ def names(kinds: tuple[str, ...] | None = None, cells_dir: Path | None = None) -
 
 
 def slices(cells_dir: Path | None = None) -> list[str]:
-    return [c.name for c in all_cells(cells_dir) if c.kind != "array"]
+    """The column's slices (every cell but arrays and row cells)."""
+    return [c.name for c in all_cells(cells_dir) if c.kind != "array" and not c.is_row]
+
+
+def rows(cells_dir: Path | None = None) -> list[str]:
+    """The row cells (the kit's CoreSite rows: flip-flops and tap_row)."""
+    return [c.name for c in all_cells(cells_dir) if c.is_row]
 
 
 def arrays(cells_dir: Path | None = None) -> list[str]:
@@ -235,13 +250,15 @@ def arrays(cells_dir: Path | None = None) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    """``python -m lodeslice.cells [slices|arrays|logic|all|KIND]``: the names, one line, for make."""
+    """``python -m lodeslice.cells [slices|rows|arrays|logic|all|KIND]``: the names, one line, for make."""
     import sys
     what = (argv if argv is not None else sys.argv[1:]) or ["all"]
     w = what[0]
     try:
         if w == "slices":
             out = slices()
+        elif w == "rows":
+            out = rows()
         elif w == "arrays":
             out = arrays()
         elif w == "logic":

@@ -22,6 +22,12 @@ from lodeslice.sim.report import load
 
 def applies(gate: str, c: cellreg.Cell) -> bool:
     """Whether a gate of lode-slice specification, section 6, applies to a cell, by its kind."""
+    if c.is_row:
+        # row cells: layout, views and (flip-flops) extraction, function and the comparison
+        return gate in ("drc", "lvs", "kitcopy", "views") or (
+            c.kind == "row_ff" and gate in ("pex", "function", "ffcompare"))
+    if gate == "ffcompare":
+        return False
     if gate in ("drc", "lvs", "pex", "kitcopy"):
         return True
     if gate == "coldc":
@@ -36,7 +42,7 @@ def applies(gate: str, c: cellreg.Cell) -> bool:
 
 
 GATES = ("drc", "lvs", "pex", "coldc", "function", "swing", "toggle", "dcbias", "headroom", "measure",
-         "views", "kitcopy", "crosscheck")
+         "views", "kitcopy", "crosscheck", "ffcompare")
 
 
 class ReportInputError(RuntimeError):
@@ -203,6 +209,49 @@ def toggle_section(build: Path) -> list[str]:
     return out
 
 
+def rows_section(build: Path) -> list[str]:
+    """Each row flip-flop beside the kit's reference flip-flop (section 8, the comparison's figures
+    and ratios), from the ffcompare gate's verdict and its report; and the row cases' DRC."""
+    fig = config.spec()["figures"]
+    out = []
+    for c in cellreg.all_cells():
+        key = c.figures.get("compare")
+        if c.kind != "row_ff" or not key:
+            continue
+        v = _json(build / "verdicts" / "ffcompare" / f"{c.name}.json")
+        rep = _json(build / "ffcompare" / "ffcompare.json")
+        figs = v.get("figures") or {}
+        ref = rep.get("reference")
+        a, b = figs.get(c.name) or {}, figs.get(ref) or {}
+        out += [f"## {c.name} beside {ref}", "",
+                f"Run: {_run(rep['run'])}; judged by {_run(v['run'])}. Both cells extracted (view "
+                f"{rep.get('view')}), MOS at pre_layout=0, on one bench (lodeslice/sim/ffbench.py): "
+                f"{rep.get('corner')}, {rep.get('vdd')} V, the sequence {rep.get('sequence')} at "
+                f"{rep.get('clock_mhz')} MHz with {rep.get('edge_ps_0_100')} ps edges, load {rep.get('load')}; "
+                f"{ref} with RESET_B tied high. Energy per cycle counts the cell's supply and VDD times "
+                f"the positive charge into D and CLK (section 8).", "",
+                f"| figure | {c.name} | {ref} | ratio | target (section 8) |", "|---|---|---|---|---|"]
+        ratios = figs.get("ratios") or {}
+        area = figs.get("area") or {}
+        out.append(f"| area (um2; {c.name} with its share of its tap cell) | {area.get('cell_um2', 0):.3f} | "
+                   f"{area.get('ref_um2', 0):.3f} | {ratios.get('area_max', float('nan')):.3f} | "
+                   f"at most {fig[key]['area_max']} |")
+        out.append(f"| energy per cycle (fJ) | {a.get('energy_per_cycle_fj', 0):.3f} | "
+                   f"{b.get('energy_per_cycle_fj', 0):.3f} | {ratios.get('energy_per_cycle_max', float('nan')):.3f} | "
+                   f"at most {fig[key]['energy_per_cycle_max']} |")
+        out.append(f"| clock-to-Q, worse edge (ps) | {a.get('clk_to_q_ps', 0):.2f} | {b.get('clk_to_q_ps', 0):.2f} | "
+                   f"{ratios.get('clk_to_q_max', float('nan')):.3f} | at most {fig[key]['clk_to_q_max']} |")
+        for k, lab in (("clk_to_q_rise_ps", "clock-to-Q, Q rising (ps)"), ("clk_to_q_fall_ps", "clock-to-Q, Q falling (ps)"),
+                       ("setup_rise_ps", "setup, D rising (ps)"), ("setup_fall_ps", "setup, D falling (ps)"),
+                       ("hold_rise_ps", "hold, D rising (ps)"), ("hold_fall_ps", "hold, D falling (ps)")):
+            out.append(f"| {lab} | {a.get(k, float('nan')):.2f} | {b.get(k, float('nan')):.2f} | | |")
+        misses = v.get("misses") or []
+        out += ["", "Setup and hold: bisection with the specification's push-out criterion "
+                f"(liberty.setup_hold_pushout {config.spec()['liberty']['setup_hold_pushout']}). "
+                "Targets not met (on the unmet list): " + ("; ".join(misses) if misses else "none") + ".", ""]
+    return out
+
+
 def dcbias_section(build: Path) -> list[str]:
     lim = config.spec()["figures"]["bias_ref_spread_pct_max"]
     out = []
@@ -232,6 +281,7 @@ def render(build: Path, cells_dir: Path, write_tables: bool) -> str:
     lines += measured_section(build, cells_dir, write_tables)
     lines += headroom_section(build)
     lines += toggle_section(build)
+    lines += rows_section(build)
     lines += dcbias_section(build)
     lines += ci_time_section()
     return "\n".join(lines).rstrip() + "\n"

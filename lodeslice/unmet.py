@@ -28,13 +28,17 @@ FAULT_TABLE = REPO / "tests" / "faults" / "table.yaml"
 # the gates built so far (lode-slice specification, section 6); a planted fault of a gate not in
 # this list is listed as not built
 GATES_BUILT = ("drc", "lvs", "pex", "function", "swing", "toggle", "dcbias", "headroom", "measure", "views",
-               "kitcopy", "crosscheck", "coldc")
+               "kitcopy", "crosscheck", "coldc", "ffcompare")
 
 
 def gates_of(c: cellreg.Cell) -> list[str]:
     """The sign-off gates that apply to a cell, by its kind."""
     if c.kind == "array":
         return ["drc", "lvs", "pex", "kitcopy", "coldc"]
+    if c.kind == "tap":
+        return ["drc", "lvs", "kitcopy", "views"]
+    if c.kind == "row_ff":
+        return ["drc", "lvs", "pex", "kitcopy", "views", "function", "ffcompare"]
     g = ["drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "measure", "headroom"]
     g += ["toggle"] if c.kind == "divider" else []
     return g + (["function", "swing"] if c.logic else ["dcbias"])
@@ -151,11 +155,16 @@ def rows(build: Path, results_path: Path | None = None) -> list[tuple[str, str, 
         view_files = {
             "gds": build / "gds" / f"{name}.gds",
             "extracted_spice": build / "pex" / name / f"{name}.pex.spice",
-            "lef_block": c.lef, "cdl": c.cdl, "verilog_model": c.verilog,
+            "lef_block": c.lef, "lef": c.lef, "cdl": c.cdl, "verilog_model": c.verilog,
             "measured_table": c.folder / "measured.md",
         }
         for view in spec["views"].get(s["kind"], []):
             f = view_files.get(view)
+            if view == "extracted_spice" and c.kind == "tap":
+                out.append(("view", f"{view} of {name}", "not made: the cell has no device, and the kit's LVS "
+                            "inside klayout-pex compares nothing in it (its ties are extracted within each "
+                            "tapless cell's case)"))
+                continue
             if f is None:
                 out.append(("view", f"{view} of {name}", "no file of this view is made yet"))
             elif not f.is_file():
@@ -164,7 +173,7 @@ def rows(build: Path, results_path: Path | None = None) -> list[tuple[str, str, 
     # --- headroom (section 2, specification version 2) ---
     hr = config.template().get("headroom", {})
     for c in built.values():
-        if c.kind == "array":
+        if c.kind == "array" or c.is_row:          # row cells: 1.2 V CMOS, no npn13G2
             continue
         e = hr.get(c.name) if isinstance(hr, dict) else None
         if not isinstance(e, dict):
@@ -197,13 +206,21 @@ def rows(build: Path, results_path: Path | None = None) -> list[tuple[str, str, 
     # --- corners (section 4) ---
     for corner in spec["corners"]:
         if corner["name"] == "fast":
-            out.append(("corner", "fast: hold and Liberty", "no row cell built, so no hold check or Liberty"))
+            out.append(("corner", "fast: hold and Liberty", "not built: the row cells' hold and Liberty at fast "
+                        "come with the Liberty"))
         out.append(("corner", f"{corner['name']}: Liberty {spec['liberty']['file_pattern'].format(liberty=corner['liberty'])}",
-                    "not built: no row cell yet"))
+                    "not built: no Liberty of the row cells yet"))
         out.append(("corner", f"{corner['name']}: routed block with RC {corner['rc']}", "not built: no row block yet"))
 
     # --- sign-off cases (section 6) ---
-    out.append(("signoff", "DRC case row_array_between_taps", "not built: no row cell or tap_row yet"))
+    # the row array (each tapless row cell between tap cells, odd rows flipped, taps at the largest
+    # spacing the kit's latch-up rule allows): the DRC of its case (mk/drc.mk, ROW_CASES)
+    v = verdicts.get(("drc", "row_array"))
+    if not any(c.is_row for c in built.values()):
+        out.append(("signoff", "DRC case row_array_between_taps", "not built: no row cell or tap_row yet"))
+    elif v is None or not v.get("pass"):
+        out.append(("signoff", "DRC case row_array_between_taps",
+                    "failed" if v else f"no verdict of the row_array case under {build}"))
     arrays = [c for c in built.values() if c.kind == "array"]
     if not arrays:
         out.append(("signoff", "DRC case column_array", "no array built"))
@@ -214,7 +231,7 @@ def rows(build: Path, results_path: Path | None = None) -> list[tuple[str, str, 
                 out.append(("signoff", f"{g} on the array {a.name}", "failed" if v else f"no verdict under {build}"))
 
     # --- row block (section 7) ---
-    out.append(("row", f"row block {spec['row_block']['name']}", "not built (needs capture_ff and tap_row)"))
+    out.append(("row", f"row block {spec['row_block']['name']}", "not built: no routed block yet"))
 
     # --- figures (section 8) ---
     out.extend(figure_rows(build, verdicts))
@@ -261,8 +278,7 @@ def figure_rows(build: Path, verdicts: dict) -> list[tuple[str, str, str]]:
     for key in ("div8_cml_input_ghz", "div8_column_input_ghz"):
         out.append(("figure", f"{key} {fig[key]}", "not measured: div8_column not built"))
     out.append(("figure", f"cml2cmos_duty_pct {fig['cml2cmos_duty_pct']}", "not measured: cml2cmos not built"))
-    for k, val in fig["capture_ff_vs_dfrbp_1"].items():
-        out.append(("figure", f"capture_ff_vs_dfrbp_1 {k} {val}", "not measured: capture_ff not built"))
+    out.extend(compare_rows(verdicts))
     out.append(("figure", "row_block_timing_met", "not measured: row block not built"))
     known = {"cml_latch_power_mw_max", "bias_ref_spread_pct_max", "cml_div2_max_toggle_ghz",
              "cml_div2_ghz_per_mw_min", "div8_cml_input_ghz", "div8_column_input_ghz", "cml2cmos_duty_pct",
@@ -270,6 +286,32 @@ def figure_rows(build: Path, verdicts: dict) -> list[tuple[str, str, str]]:
     for k in fig:
         if k not in known:
             out.append(("figure", f"{k} {fig[k]}", "a figure of the specification that this list does not read yet"))
+    return out
+
+
+def compare_rows(verdicts: dict) -> list[tuple[str, str, str]]:
+    """The flip-flop comparison figures of section 8 (capture_ff_vs_dfrbp_1: each row cell's
+    description names it), from its ffcompare verdict: every miss it names, or why there is none."""
+    fig = config.spec()["figures"]
+    out: list[tuple[str, str, str]] = []
+    named = set()
+    for c in cellreg.all_cells():
+        key = c.figures.get("compare")
+        if not key:
+            continue
+        named.add(key)
+        v = verdicts.get(("ffcompare", c.name))
+        if v is None:
+            out += [("figure", f"{key} {k} {val}", f"not measured (no ffcompare verdict of {c.name})")
+                    for k, val in fig[key].items()]
+        elif not v.get("pass"):
+            out.append(("figure", f"{key}", f"the ffcompare verdict of {c.name} failed: {v.get('summary')}"))
+        else:
+            for m in v.get("misses") or []:
+                out.append(("figure", f"{c.name} {key}", f"{m} ({_fmt_run(v.get('run'))})"))
+    for key in ("capture_ff_vs_dfrbp_1",):
+        if key not in named:
+            out += [("figure", f"{key} {k} {val}", "not measured: capture_ff not built") for k, val in fig[key].items()]
     return out
 
 

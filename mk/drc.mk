@@ -9,12 +9,24 @@
 # The verdict comes from the report and the logs (lodeslice/gates/drc.py), never the exit code.
 # The gate has one mode, the full run.
 
-DRC_UNITS := $(CELLS) $(ARRAYS)
+# a tapless row cell (ROW_FF) is judged between two tap_row (lodeslice/layout/rowcases.py, case
+# row_between_taps), never alone: alone it has no tie, which the kit's latch-up rule LU.b flags
+DRC_UNITS := $(CELLS) $(ARRAYS) $(filter-out $(ROW_FF),$(ROWS))
+# the row cases of lode-slice specification, section 6: each tapless cell between tap cells, and a
+# row array of several rows (odd rows flipped) with its taps at the largest spacing LU.b allows
+ROW_CASES := row_between_taps row_array
 $(if $(TIMED),,$(error mk/drc.mk needs TIMED of the main Makefile))
 
-.PHONY: drc $(addprefix drc-,$(DRC_UNITS))
+.PHONY: drc $(addprefix drc-,$(DRC_UNITS) $(ROW_FF)) $(addprefix drc-case-,$(ROW_CASES))
 
-drc: $(addprefix drc-,$(DRC_UNITS))
+drc: $(addprefix drc-,$(DRC_UNITS) $(ROW_FF)) $(addprefix drc-case-,$(ROW_CASES))
 
 $(addprefix drc-,$(DRC_UNITS)): drc-%: $(BUILD)/gds/%.gds
 	@$(call TIMED,drc,$*,$(PY) -m lodeslice.gates.drc --gds $(BUILD)/gds/$*.gds --top $* --out $(BUILD)/drc/$*)
+
+# each row flip-flop: its verdict is the DRC of the case that places it between two tap_row
+$(addprefix drc-,$(ROW_FF)): drc-%: $(BUILD)/gds/rows/row_between_taps.gds
+	@$(call TIMED,drc,$*,$(PY) -m lodeslice.gates.drc --gds $< --top row_between_taps --case-of $* --out $(BUILD)/drc/$*)
+
+$(addprefix drc-case-,$(ROW_CASES)): drc-case-%: $(BUILD)/gds/rows/%.gds
+	@$(call TIMED,drc,$*,$(PY) -m lodeslice.gates.drc --gds $< --top $* --out $(BUILD)/drc/rows/$*)

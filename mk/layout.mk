@@ -17,3 +17,9 @@ $(BUILD)/gds/%.gds: $(LAYOUT_SRC)
 	$(call TIMED,gds,$*,$(PY) -m lodeslice.layout --out $(BUILD)/gds --cell $*)
 # the GDS files are results of the build, never intermediate files to delete
 .SECONDARY: $(foreach c,$(UNITS),$(BUILD)/gds/$(c).gds)
+
+# the row cases (lodeslice/layout/rowcases.py): ROW_CASES of mk/drc.mk
+$(BUILD)/gds/rows/%.gds: $(LAYOUT_SRC)
+	@mkdir -p $(BUILD)/gds/rows
+	$(call TIMED,gds,$*,$(PY) -m lodeslice.layout.rowcases --out $(BUILD)/gds/rows --case $*)
+.SECONDARY: $(foreach c,$(ROW_CASES),$(BUILD)/gds/rows/$(c).gds)

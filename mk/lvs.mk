@@ -15,9 +15,18 @@
 LVS_UNITS := $(CELLS) $(ARRAYS)
 $(if $(TIMED),,$(error mk/lvs.mk needs TIMED of the main Makefile))
 
-.PHONY: lvs $(addprefix lvs-,$(LVS_UNITS))
+.PHONY: lvs $(addprefix lvs-,$(LVS_UNITS) $(ROWS))
 
-lvs: $(addprefix lvs-,$(LVS_UNITS))
+lvs: $(addprefix lvs-,$(LVS_UNITS) $(ROWS))
 
 $(addprefix lvs-,$(LVS_UNITS)): lvs-%: $(BUILD)/gds/%.gds
 	@$(call TIMED,lvs,$*,$(PY) -m lodeslice.gates.lvs --gds $(BUILD)/gds/$*.gds --cdl cells/$*/$*.cdl --top $* --out $(BUILD)/lvs/$*)
+
+# row cells: a tapless flip-flop is judged in its case between two tap_row (tests.case of its
+# cell.yaml; alone its wells reach no supply), against the case's hand-written CDL beside it;
+# tap_row, which has no device of its own, is judged in that same case, where it ties the wells
+case_of      = $(shell sed -n 's/^[[:space:]]*case:[[:space:]]*\([a-z0-9_]*\).*/\1/p' cells/$(1)/cell.yaml)
+$(foreach c,$(ROW_FF),$(eval lvs-$(c): $(BUILD)/gds/rows/$(call case_of,$(c)).gds ; \
+  @$$(call TIMED,lvs,$(c),$$(PY) -m lodeslice.gates.lvs --gds $$< --cdl cells/$(c)/$(call case_of,$(c)).cdl --top $(call case_of,$(c)) --case-of $(c) --out $$(BUILD)/lvs/$(c))))
+$(foreach t,$(filter-out $(ROW_FF),$(ROWS)),$(eval lvs-$(t): $(BUILD)/gds/rows/$(call case_of,$(firstword $(ROW_FF))).gds ; \
+  @$$(call TIMED,lvs,$(t),$$(PY) -m lodeslice.gates.lvs --gds $$< --cdl cells/$(firstword $(ROW_FF))/$(call case_of,$(firstword $(ROW_FF))).cdl --top $(call case_of,$(firstword $(ROW_FF))) --case-of $(t) --out $$(BUILD)/lvs/$(t))))

@@ -18,8 +18,8 @@
 # implicit rule for a phony target)
 .PHONY: $(foreach s,pex op tran function swing toggle toggle-run dcbias headroom measure coldc,$(addprefix $(s)-,$(UNITS)))
 
-pex: $(addprefix pex-,$(CELLS) $(ARRAYS))
-function: $(addprefix function-,$(LOGIC))
+pex: $(addprefix pex-,$(CELLS) $(ARRAYS) $(ROW_FF))
+function: $(addprefix function-,$(LOGIC) $(ROW_FF))
 swing: $(addprefix swing-,$(LOGIC))
 toggle: $(addprefix toggle-,$(DIVIDERS))
 dcbias: $(addprefix dcbias-,$(DC))
@@ -27,8 +27,9 @@ headroom: $(addprefix headroom-,$(CELLS))
 measure: $(addprefix measure-,$(CELLS))
 coldc: $(addprefix coldc-,$(ARRAYS))
 
-$(addprefix pex-,$(UNITS)): pex-%: $(BUILD)/gds/%.gds
-	@$(call TIMED,pex,$*,$(PY) -m lodeslice.gates.pex --cells "$(filter $*,$(CELLS))" --arrays "$(filter $*,$(ARRAYS))")
+# (tap_row has no device to extract: it is judged by DRC, LVS and the views gate)
+$(addprefix pex-,$(CELLS) $(ARRAYS) $(ROW_FF)): pex-%: $(BUILD)/gds/%.gds
+	@$(call TIMED,pex,$*,$(PY) -m lodeslice.gates.pex --cells "$(filter $*,$(CELLS) $(ROW_FF))" --arrays "$(filter $*,$(ARRAYS))")
 
 # the simulations: op at every corner (each slice), the function transient at typ and slow (logic)
 $(addprefix op-,$(CELLS)): op-%: pex
@@ -37,7 +38,22 @@ $(addprefix op-,$(CELLS)): op-%: pex
 $(addprefix tran-,$(LOGIC)): tran-%: pex
 	@$(call TIMED,sim-tran,$*,$(PY) -m lodeslice.sim.runs tran --cell $*)
 
-$(addprefix function-,$(LOGIC)): function-%: tran-%
+# a row flip-flop's function transient: the CMOS bench (lodeslice/sim/ffbench.py), its own extraction
+$(addprefix tran-,$(ROW_FF)): tran-%: pex-%
+	@$(call TIMED,sim-tran,$*,$(PY) -m lodeslice.sim.ffbench tran --cell $*)
+
+# the row flip-flops beside the kit's reference flip-flop (lode-slice specification, section 8:
+# capture_ff_vs_dfrbp_1): the reference extracted from the kit's GDS where it lies, one bench for both
+.PHONY: ffref ffcompare $(addprefix ffcompare-,$(ROW_FF)) $(addprefix ffcompare-run-,$(ROW_FF))
+ffref:
+	@$(call TIMED,pex,reference,$(PY) -m lodeslice.sim.ffbench extract)
+ffcompare: $(addprefix ffcompare-,$(ROW_FF))
+$(addprefix ffcompare-run-,$(ROW_FF)): ffcompare-run-%: pex-% ffref $(BUILD)/gds/tap_row.gds
+	@$(call TIMED,sim-ffcompare,$*,$(PY) -m lodeslice.sim.ffbench compare --cell $* --view pex)
+$(addprefix ffcompare-,$(ROW_FF)): ffcompare-%: ffcompare-run-%
+	@$(call TIMED,ffcompare,$*,$(PY) -m lodeslice.gates.ffcompare)
+
+$(addprefix function-,$(LOGIC) $(ROW_FF)): function-%: tran-%
 	@$(call TIMED,function,$*,$(PY) -m lodeslice.gates.function --cell $*)
 
 $(addprefix swing-,$(LOGIC)): swing-%: tran-%

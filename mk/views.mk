@@ -11,25 +11,25 @@
 #                     re-simulation (tests/bench_independent), one job each (crosscheck-<cell>: one)
 #   make lef-write    write the regenerated LEFs into cells/ (then review and commit them)
 
-.PHONY: lef lef-write views kitcopy crosscheck $(addprefix views-,$(CELLS)) $(addprefix crosscheck-,$(CELLS))
+.PHONY: lef lef-write views kitcopy crosscheck $(addprefix views-,$(CELLS) $(ROWS)) $(addprefix crosscheck-,$(CELLS))
 $(if $(TIMED),,$(error mk/views.mk needs TIMED of the main Makefile))
 
 lef: venv gds
-	$(PY) -m lodeslice.gates.views --only-compare --cells $(CELLS) \
+	$(PY) -m lodeslice.gates.views --only-compare --cells $(CELLS) $(ROWS) \
 	  --gds-dir $(BUILD)/gds --lef-out $(BUILD)/lef --out $(BUILD)/views
 
 lef-write: venv gds
-	@for c in $(CELLS); do \
+	@for c in $(CELLS) $(ROWS); do \
 	  $(PY) -m lodeslice.views.lef --gds $(BUILD)/gds/$$c.gds --top $$c --out cells/$$c/$$c.lef || exit 1; \
 	done
 
-views: $(addprefix views-,$(CELLS))
+views: $(addprefix views-,$(CELLS) $(ROWS))
 
-$(addprefix views-,$(CELLS)): views-%: venv $(BUILD)/gds/%.gds
+$(addprefix views-,$(CELLS) $(ROWS)): views-%: venv $(BUILD)/gds/%.gds
 	@$(call TIMED,views,$*,$(PY) -m lodeslice.gates.views --cells $* --gds-dir $(BUILD)/gds --lef-out $(BUILD)/lef --out $(BUILD)/views/$*)
 
 kitcopy: venv gds
-	@$(call TIMED,kitcopy,all,$(PY) -m lodeslice.gates.kitcopy --cells $(CELLS) $(ARRAYS) --gds-dir $(BUILD)/gds --out $(BUILD)/kitcopy)
+	@$(call TIMED,kitcopy,all,$(PY) -m lodeslice.gates.kitcopy --cells $(CELLS) $(ARRAYS) $(ROWS) --gds-dir $(BUILD)/gds --out $(BUILD)/kitcopy)
 
 crosscheck: $(addprefix crosscheck-,$(CELLS))
 

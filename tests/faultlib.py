@@ -662,7 +662,7 @@ def asym_inputs_swapped(cdl: Path, top: str, pair: tuple[str, str]) -> dict:
 
 # ==== LEF =======================================================================================
 
-def lef_pin_moved(lef: Path, dx_um: str = "1.000") -> dict:
+def lef_pin_moved(lef: Path, dx_um: str = "1.000", supply_too: bool = False) -> dict:
     lines = lef.read_text().splitlines(keepends=True)
     pin, use, start = None, None, None
     for i, line in enumerate(lines):
@@ -672,7 +672,7 @@ def lef_pin_moved(lef: Path, dx_um: str = "1.000") -> dict:
         elif pin and len(s) >= 2 and s[0] == "USE":
             use = s[1]
         elif pin and len(s) == 2 and s[0] == "END" and s[1] == pin:
-            if use not in ("POWER", "GROUND"):
+            if use not in ("POWER", "GROUND") or (supply_too and use in ("POWER", "GROUND")):
                 for k in range(start, i):
                     t = lines[k].split()
                     if t and t[0] == "RECT":
@@ -686,7 +686,10 @@ def lef_pin_moved(lef: Path, dx_um: str = "1.000") -> dict:
                                 "from": [x1, y1, x2, y2], "to": [f"{nx1:.3f}", y1, f"{nx2:.3f}", y2]}
                 raise RuleError(f"{lef}: PIN {pin} has no RECT")
             pin = None
-    raise RuleError(f"{lef}: no PIN whose USE is neither POWER nor GROUND")
+    if not supply_too:
+        # a cell with supply pins only (a tap cell): its first pin moves instead
+        return lef_pin_moved(lef, dx_um, supply_too=True)
+    raise RuleError(f"{lef}: no PIN with a RECT")
 
 
 # ==== reports ===================================================================================
@@ -804,9 +807,11 @@ def check_row(check: str, cell: str, gate: str) -> tuple[bool, str]:
     if check == "no_tail_device":
         return not has_tail_device(cell), "stated.tail_device of the cell and of its instances"
     if check == "no_clock_pair":
+        # a clock pair is a clock port with its complement (a CMOS row cell's single CLK is none)
         roles = port_roles(cell)
-        clk = [p for p, r in roles.items() if INPUT_KIND.get(r) == "clock"]
-        return not clk, f"ports of a clock role: {clk}"
+        clk = [p for p, r in roles.items() if r in ("clock", "clock_b")]
+        pair = {"clock", "clock_b"} <= {roles[p] for p in clk}
+        return not pair, f"ports of a clock role: {clk}"
     if check == "no_cross_coupled_pair":
         return not has_cross_coupled_pair(cell), "npn13G2 pairs with each collector on the other's base"
     if check == "no_two_input_kinds":
@@ -816,11 +821,18 @@ def check_row(check: str, cell: str, gate: str) -> tuple[bool, str]:
         return not has_inner_net(cell), "nets of the CDL that are not ports"
     if check == "no_logic":
         return not c.logic, f"kind {c.kind}"
+    if check == "no_stated_swing":
+        # the swing gate judges a CML output against its stated swing; a cell that states none (no
+        # logic, or rail-to-rail CMOS) has no swing to plant a fault in
+        return "swing" not in (c.stated or {}), f"kind {c.kind}, stated {sorted(c.stated or {})}"
+    if check == "no_devices":
+        devs = subckt_elements(cell)
+        return not devs, f"elements of .SUBCKT {cell}: {[d[0] for d in devs]}"
     if check == "no_lef":
         return (not c.is_slice) and not c.lef.exists(), f"kind {c.kind}, {c.lef} exists: {c.lef.exists()}"
     if check == "not_a_slice":
         stated = (config.template().get("headroom") or {}).get(cell)
-        return c.kind == "array" and stated is None, f"kind {c.kind}, template headroom.{cell}: {stated!r}"
+        return (not c.is_slice) and stated is None, f"kind {c.kind}, template headroom.{cell}: {stated!r}"
     if check == "gate_module_missing":
         p = config.REPO / "lodeslice" / "gates" / f"{gate}.py"
         return not p.exists(), f"{p} exists: {p.exists()}"

@@ -35,6 +35,9 @@ def test_pins_are_the_cdl_ports(cell):
 def test_logic_cells_have_an_input_pair_an_output_pair_a_bias_and_a_tail(cell):
     c = cells.get(cell)
     assert (c.pair("data") or c.pair("clock")) and c.pair("out")
+    if c.is_row:             # a CMOS row cell: single-ended pins, no bias, no tail
+        assert all(c.pins[p]["level"] == "cmos" for p in c.pins if c.pins[p]["role"] in ("data", "clock", "out"))
+        return
     assert c.bias in cells.names() and cells.get(c.bias).kind == "dc"
     assert c.stated["tail_device"]
 

@@ -53,8 +53,9 @@ def judge_case(folder: Path, top: str = "m1pair", report: Path | None = None,
 
 
 def make_units() -> list[str]:
-    """Every cell and array of the registry (cells/<cell>/cell.yaml), as the Makefile takes them."""
-    return cellreg.slices() + cellreg.arrays()
+    """Every cell and array of the registry (cells/<cell>/cell.yaml) that DRC judges alone, as the
+    Makefile takes them (a tapless row flip-flop is judged in its case between tap cells)."""
+    return cellreg.slices() + cellreg.arrays() + [c for c in cellreg.rows() if cellreg.get(c).kind != "row_ff"]
 
 
 def test_fixture_clean_passes():
@@ -273,7 +274,35 @@ def units():
 def test_make_drc_covers_every_cell_and_array(units, tmp_path):
     r = subprocess.run(["make", "-n", "drc", f"BUILD={tmp_path}"], cwd=REPO, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    tops = re.findall(r"-m lodeslice\.gates\.drc --gds (\S+) --top (\S+) --out (\S+)", r.stdout)
-    assert sorted(t for _, t, _ in tops) == sorted(units), r.stdout
-    for gds, top, out in tops:
+    runs = re.findall(r"-m lodeslice\.gates\.drc --gds (\S+) --top (\S+)( --case-of \S+)? --out (\S+)", r.stdout)
+    alone = [(g, t, o) for g, t, c, o in runs if not c and "/gds/rows/" not in g]
+    assert sorted(t for _, t, _ in alone) == sorted(units), r.stdout
+    for gds, top, out in alone:
         assert gds == f"{tmp_path}/gds/{top}.gds" and out == f"{tmp_path}/drc/{top}"
+    # each tapless row flip-flop in its case between two tap_row, and the row array case
+    ffs = [c for c in cellreg.rows() if cellreg.get(c).kind == "row_ff"]
+    cased = {c.strip().split()[-1]: (g, t) for g, t, c, _ in runs if c}
+    assert sorted(cased) == sorted(ffs), r.stdout
+    for ff, (g, t) in cased.items():
+        assert t == cellreg.get(ff).tests["case"] and g == f"{tmp_path}/gds/rows/{t}.gds"
+    assert ("row_array" in [t for g, t, c, _ in runs if not c and "/gds/rows/" in g]) == bool(ffs), r.stdout
+
+
+def test_row_array_with_its_taps_one_step_too_far_apart_fails_lu_b(tmp_path):
+    """The row array of the sign-off (its taps at the largest spacing the kit's latch-up rule LU.b
+    allows) passes; a copy with one capture_ff more between each pair of taps fails on LU.b."""
+    if not cellreg.rows():
+        pytest.fail("no row cell: the row array cannot be drawn")
+    out = tmp_path / "gds"
+    r = subprocess.run([PY, "-m", "lodeslice.layout.rowcases", "--out", str(out), "--case", "row_array",
+                        "--case", "row_array_lub_fault"], cwd=REPO, env=faultkit.gate_env(REPO),
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    res = {}
+    for top in ("row_array", "row_array_lub_fault"):
+        d = drc(["--gds", str(out / f"{top}.gds"), "--top", top, "--out", str(tmp_path / top)],
+                LODE_VERDICTS=str(tmp_path / "verdicts"))
+        res[top] = (d.returncode, json.loads((tmp_path / top / "verdict.json").read_text()))
+    assert res["row_array"][0] == 0 and res["row_array"][1]["pass"] is True, res["row_array"][1].get("reasons")
+    code, v = res["row_array_lub_fault"]
+    assert code != 0 and v["pass"] is False and "LU.b" in (v.get("rules") or {}), v.get("rules")

@@ -75,7 +75,10 @@ NOT_APPLICABLE_CHECK = {
     "inner_node_cut": "no_inner_net",
     "lef_pin_moved": "no_lef",
     "vce_one_device": "not_a_slice",
-    "swing_one_corner": "no_logic",
+    "swing_one_corner": "no_stated_swing",
+    "w_or_l_past_tol": "no_devices",
+    "only_contact_removed": "no_devices",
+    "subckt_ports_swapped": "no_devices",
 }
 
 
@@ -264,6 +267,17 @@ def run(args: list[str], folder: Path, root: Path = REPO) -> subprocess.Complete
     return subprocess.run(args, cwd=root, env=gate_env(folder, root), capture_output=True, text=True)
 
 
+def unit(cell: str) -> tuple[str, str, str]:
+    """(GDS of the build, relative; CDL under cells/, relative; top) that DRC and LVS judge for a
+    design: the design itself, or for a tapless row flip-flop the case that places it between two
+    tap_row (tests.case of its cell.yaml), whose wells only the taps tie."""
+    c = cellreg.get(cell)
+    case = c.tests.get("case") if isinstance(c.tests, dict) else None
+    if case:
+        return f"gds/rows/{case}.gds", f"{cell}/{case}.cdl", str(case)
+    return f"gds/{cell}.gds", f"{cell}/{cell}.cdl", cell
+
+
 def built(rel: str) -> Path:
     """A file of the sign-off build; its absence fails the test that needs it."""
     p = config.BUILD / rel
@@ -358,7 +372,8 @@ class Plans:
     # ---- shared runs ----
     def lvs_control(self, cell: str) -> dict:
         def fn(d):
-            return lvs_run(built(f"gds/{cell}.gds"), REPO / "cells" / cell / f"{cell}.cdl", cell, d)
+            g, c, top = unit(cell)
+            return lvs_run(built(g), REPO / "cells" / c, top, d)
         return self.s.once(f"lvs-control-{cell}", fn)
 
     def views_control(self, cell: str) -> dict:
@@ -396,8 +411,9 @@ class Plans:
             if "error" in c:
                 return {"pass": False, "error": c["error"]}
             proj = Path(c["proj"])
-            gds = Path(c["gds_dir"]) / f"{cell}.gds" if c["gds_dir"] else built(f"gds/{cell}.gds")
-            return lvs_run(gds, proj / "cells" / cell / f"{cell}.cdl", cell, d, root=proj)
+            g, cdl_rel, top = unit(cell)
+            gds = Path(c["gds_dir"]).parent / g if c["gds_dir"] else built(g)
+            return lvs_run(gds, proj / "cells" / cdl_rel, top, d, root=proj)
         return self.s.once(f"lvs-{patch}-{cell}", fn)
 
     def lvs_copy_control(self, cell: str) -> dict:
@@ -407,8 +423,8 @@ class Plans:
             c = self.copy(None)
             if "error" in c:
                 return {"pass": False, "error": c["error"]}
-            mine = Path(c["gds_dir"]) / f"{cell}.gds"
-            if mine.is_file() and mine.read_bytes() == built(f"gds/{cell}.gds").read_bytes():
+            mine = Path(c["gds_dir"]).parent / unit(cell)[0]
+            if mine.is_file() and mine.read_bytes() == built(unit(cell)[0]).read_bytes():
                 return dict(self.lvs_control(cell), same_as_signoff_build=True)
             return dict(self.lvs_on_copy(None, cell), same_as_signoff_build=False)
         return self.s.once(f"lvs-copycontrol-{cell}", fn)
@@ -426,24 +442,26 @@ class Plans:
     def rule_lvs(self, fault: str, cell: str, folder: Path) -> list[dict]:
         control = self.lvs_control(cell)
         cases = [Case("unmodified", "pass", lvs_passes(control), control).d]
-        gds = built(f"gds/{cell}.gds")
+        g_rel, cdl_rel, top = unit(cell)
+        gds = built(g_rel)
+        cased = top != cell           # a row flip-flop in its case: a port swap shows as a mismatch
         damaged: list[tuple[str, Path, Path, dict, str]] = []      # (name, gds, cdl, place, expect)
         if fault in ("only_contact_removed", "inner_node_cut"):
             d = folder / fault
             fn = getattr(faultlib, fault)
-            place = fn(gds, cell, d / f"{cell}.gds")
-            damaged.append((fault, d / f"{cell}.gds", REPO / "cells" / cell / f"{cell}.cdl", place, "mismatch"))
+            place = fn(gds, top, d / f"{top}.gds")
+            damaged.append((fault, d / f"{top}.gds", REPO / "cells" / cdl_rel, place, "mismatch"))
         elif fault == "w_or_l_past_tol":
             for side in ("wider", "shorter"):
                 d = folder / side
                 cells_dir = copy_cells(d)
                 place = faultlib.w_or_l_past_tol(cells_dir / cell / f"{cell}.cdl", side)
-                damaged.append((f"{fault} {side}", gds, cells_dir / cell / f"{cell}.cdl", place, "mismatch"))
+                damaged.append((f"{fault} {side}", gds, cells_dir / cdl_rel, place, "mismatch"))
         elif fault == "subckt_ports_swapped":
             d = folder / fault
             cells_dir = copy_cells(d)
             place = faultlib.subckt_ports_swapped(cells_dir / cell / f"{cell}.cdl", cell)
-            damaged.append((fault, gds, cells_dir / cell / f"{cell}.cdl", place, "port order"))
+            damaged.append((fault, gds, cells_dir / cdl_rel, place, "mismatch" if cased else "port order"))
         elif fault == "asym_inputs_swapped":
             pair = faultlib.asym_pair(cell)
             if pair is None:
@@ -451,11 +469,11 @@ class Plans:
             d = folder / fault
             cells_dir = copy_cells(d)
             place = faultlib.asym_inputs_swapped(cells_dir / cell / f"{cell}.cdl", cell, pair)
-            damaged.append((fault, gds, cells_dir / cell / f"{cell}.cdl", place, "mismatch"))
+            damaged.append((fault, gds, cells_dir / cdl_rel, place, "mismatch"))
         else:
             raise ValueError(f"no LVS rule {fault}")
         for name, g, cdl, place, expect in damaged:
-            v = lvs_run(g, cdl, cell, folder / f"run-{name.replace(' ', '-')}")
+            v = lvs_run(g, cdl, top, folder / f"run-{name.replace(' ', '-')}")
             v["place"] = place
             ok = lvs_mismatch(v) if expect == "mismatch" else lvs_port_order(v)
             cases.append(Case(name, f"LVS {expect}", ok, v).d)
@@ -471,15 +489,16 @@ class Plans:
             variants, places, errors = [], {}, {}
             for cell in cells:
                 try:
-                    gds = built(f"gds/{cell}.gds")
+                    g_rel, _, top = unit(cell)
+                    gds = built(g_rel)
                     ports = cdl_ports(REPO / "cells" / cell / f"{cell}.cdl", cell)
                     places[cell] = {}
                     vs = [("unmodified", gds)]
                     for name, past in (("within", 0), ("past", faultlib.GRID_NM)):
                         out = d / f"{cell}.{name}.gds"
-                        places[cell][name] = faultlib.spacing_cut(gds, cell, ports, out, past_nm=past)
+                        places[cell][name] = faultlib.spacing_cut(gds, top, ports, out, past_nm=past)
                         vs.append((name, out))
-                    variants += [(f"{cell}/{name}", g, cell) for name, g in vs]
+                    variants += [(f"{cell}/{name}", g, top) for name, g in vs]
                 except Exception as exc:  # noqa: BLE001 - this design's test fails with it
                     errors[cell] = f"{type(exc).__name__}: {exc}"
             top = "faults_drc"

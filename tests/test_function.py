@@ -260,3 +260,62 @@ def test_divider_extra_crossings_are_listed():
     missing = [c for c in good if c[0] < rises[2] or c[0] > rises[3]]
     got = runs.extra_crossings(missing, rises, tm)
     assert len(got) == 1 and "0 output crossings" in got[0]["what"]
+
+
+# ---- a row flip-flop: single-ended CMOS Q against the model, two samples per bit --------------
+FF = cells.get("capture_ff")
+FF_PASS = CASES / "tran_capture_ff.json"
+
+
+def ff_rep():
+    return json.loads(FF_PASS.read_text())
+
+
+def test_row_ff_fixture_passes():
+    fails, lines = function.judge(ff_rep(), FF)
+    assert fails == [], fails
+    assert sum("128/128 agree" in l for l in lines) == 2
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_row_ff_capturing_on_the_rising_edge_fails(corner):
+    """Q one sample late (taken at the inactive edge instead of the active one) at one corner."""
+    rep = ff_rep()
+    s = rep["corners"][corner]["samples"]
+    vals = [x["vq"] for x in s]
+    for i, x in enumerate(s):
+        x["vq"] = vals[max(i - 1, 0)]
+    fails, _ = function.judge(rep, FF)
+    assert fails and all(f.startswith(corner) for f in fails)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("frac, ok", [(0.79, False), (0.81, True)])
+def test_row_ff_level_just_past_the_decision_threshold(corner, frac, ok):
+    rep = ff_rep()
+    cr = rep["corners"][corner]
+    i = next(i for i, x in enumerate(cr["samples"]) if x["vq"] > cr["vdd_v"] / 2)
+    cr["samples"][i]["vq"] = frac * cr["vdd_v"]
+    fails, _ = function.judge(rep, FF)
+    assert (fails == []) == ok, fails
+    if not ok:
+        assert len(fails) == 1 and "undecided" in fails[0] and fails[0].startswith(corner)
+
+
+def test_row_ff_stale_period_fails():
+    rep = ff_rep()
+    rep["timing_s"]["clock_period"] *= 2
+    assert "stale" in function.judge(rep, FF)[0][0]
+
+
+def test_row_ff_wrong_active_edge_fails():
+    rep = ff_rep()
+    rep["timing_s"]["active_edge"] = "rising"
+    assert "active edge" in function.judge(rep, FF)[0][0]
+
+
+@pytest.mark.parametrize("how", ["removed", "truncated"])
+def test_row_ff_removed_or_truncated_report_fails(tmp_path, how, record_property):
+    gatekit.lay(tmp_path, "tran", "capture_ff", FF_PASS, how)
+    r, v = gatekit.run_gate("function", "capture_ff", tmp_path)
+    assert r.returncode == 1 and v["pass"] is False

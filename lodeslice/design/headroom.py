@@ -120,7 +120,9 @@ def _order(cell: str):
 
 
 def slices() -> list[str]:
-    return [c.name for c in cellreg.all_cells() if c.kind != "array"]
+    """The cells whose npn13G2 headroom the template states: the column's slices (row cells are
+    1.2 V CMOS, without npn13G2)."""
+    return cellreg.slices()
 
 
 def section_text(entries: dict[str, dict]) -> str:

@@ -306,9 +306,18 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", required=True, help="folder for verdict.json (and the kit's run, in OUT/kit)")
     ap.add_argument("--threads", type=int, default=2,
                     help="threads of each KLayout deck run (run_drc.py --density_thr); speed only")
+    ap.add_argument("--case-of", default=None,
+                    help="record the verdict as the DRC of this cell: the layout is a case that holds it "
+                         "(a tapless row cell between tap cells, lode-slice specification, section 6)")
     a = ap.parse_args(argv)
-    return guarded("drc", a.top, Path(a.out),
-                   lambda: run_gate(Path(a.gds), a.top, Path(a.out), a.threads), inputs=[a.gds])
+    name = a.case_of or a.top
+
+    def run():
+        v = run_gate(Path(a.gds), a.top, Path(a.out), a.threads)
+        if a.case_of:
+            v["case"], v["cell"] = a.top, a.case_of
+        return v
+    return guarded("drc", name, Path(a.out), run, inputs=[a.gds])
 
 
 if __name__ == "__main__":

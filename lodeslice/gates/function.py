@@ -11,7 +11,8 @@ its driver cell) starts in an unknown state: its samples are compared from the f
 change on, with the model started in the state that agrees with that first sample; a wrong ratio
 or a change on the wrong clock edge still disagrees.
 
-A sample whose |Q - QB| is below ``function.decide_min_v`` is undecided and fails; a missing
+A sample whose |Q - QB| (a single-ended CMOS output: |Q - VDD/2|) is below
+``function.decide_min_v`` is undecided and fails; a missing
 corner, sample or report fails; an output change that the sequence must cause and that the run
 does not show (``missing`` in the report) fails. A cell whose description has ``tests.sine``
 (a buffer) also passes its sine test at each corner: a differential sine on its input comes out
@@ -33,8 +34,68 @@ from lodeslice.sim import bench, runs, verilog
 from lodeslice.sim.report import ReportError, load_cell_report, need, num
 
 
+def judge_row(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
+    """A row flip-flop's function run (lodeslice/sim/ffbench.py, the CMOS bench): its samples,
+    two per bit (before each active edge and before the inactive edge after it), against the
+    cell's Verilog model run here on the same events; Q at or above ffbench.FULL of VDD is a 1, at
+    or below (1 - FULL) a 0, anything between undecided (a failure)."""
+    from lodeslice.sim import ffbench
+    fails, lines = [], []
+    f = bench.settings()["function"]
+    sign = config.spec()["signoff"]["function"]
+    if (f["seed"], f["bits"]) != (sign["seed"], sign["sequence_bits"]):
+        return [f"bench seed/bits {f['seed']}/{f['bits']} differ from the specification's"], lines
+    if rep.get("cell") != c.name:
+        return [f"the report is of cell {rep.get('cell')!r}, not {c.name}"], lines
+    bits = bench.sequence(f["seed"], f["bits"])
+    if need(rep, "sequence", "value", where="tran report") != "".join(map(str, bits)):
+        return ["report's sequence differs from the bench's (stale report?)"], lines
+    tm = ffbench.fn_timing()
+    rt = need(rep, "timing_s", where="tran report")
+    for k, v in (("clock_period", tm.period), ("sample_before_edge", tm.sample_before),
+                 ("edge_0_100", tm.edge)):
+        if abs(num(need(rt, k, where="timing_s"), k) - v) > 1e-15:
+            return [f"report's {k} differs from the bench's (stale report?)"], lines
+    act = 0 if c.stated.get("edge", "falling") == "falling" else 1
+    if need(rt, "active_edge", where="timing_s") != c.stated.get("edge", "falling"):
+        return [f"report's active edge {rt.get('active_edge')} is not the cell's {c.stated.get('edge')}"], lines
+    with tempfile.TemporaryDirectory(prefix="lode_vlog_") as tmp:
+        exp = ffbench.model_expected(c, bits, tm, act, Path(tmp))
+    if exp.count("1") == 0 or exp.count("0") == 0 or any(x not in "01" for x in exp):
+        return [f"the model's output is not a clean, changing 0/1 sequence: {''.join(exp)}"], lines
+    lines.append(f"model output at samples: {''.join(exp)}")
+    for corner in sign["corners"]:
+        try:
+            cr = need(rep, "corners", corner, where="tran report")
+            samples = need(cr, "samples", where=f"tran report {corner}")
+            vdd = num(need(cr, "vdd_v", where=f"tran report {corner}"), f"{corner} vdd")
+        except ReportError as exc:
+            fails.append(str(exc))
+            continue
+        if len(samples) != len(exp):
+            fails.append(f"{corner}: {len(samples)} samples, expected {len(exp)}")
+            continue
+        got, bad = [], 0
+        for i, smp in enumerate(samples):
+            w = f"{corner} sample {i}"
+            if need(smp, "k", where=w) != i:
+                raise ReportError(f"{w}: out of order")
+            lv = ffbench.level_of(num(need(smp, "vq", where=w), w), vdd)
+            got.append("?" if lv is None else str(lv))
+            if lv is None:
+                fails.append(f"{w}: Q = {smp['vq']:.3f} V, between {1 - ffbench.FULL:.1f} and {ffbench.FULL} VDD: undecided")
+                bad += 1
+            elif str(lv) != exp[i]:
+                fails.append(f"{w}: output {lv}, model {exp[i]}")
+                bad += 1
+        lines.append(f"{corner} ({vdd} V): output at samples {''.join(got)}: {len(exp) - bad}/{len(exp)} agree")
+    return fails, lines
+
+
 def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
     """Returns (failures, table lines). Any failure fails the gate."""
+    if c.kind == "row_ff":
+        return judge_row(rep, c)
     fails, lines = [], []
     s = bench.settings()
     f = s["function"]
@@ -58,6 +119,7 @@ def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
             fails.append(f"report's {k} differs from the bench's (stale report?)")
             return fails, lines
     unknown_start = c.kind == "divider"
+    single = c.pair("out").comp is None
     with tempfile.TemporaryDirectory(prefix="lode_vlog_") as tmp:
         if unknown_start:
             models = {i: verilog.expected(c, bits, tm, Path(tmp) / str(i), start=i) for i in (0, 1)}
@@ -67,7 +129,8 @@ def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
     changes = sum(1 for k in range(1, len(bits)) if exp[k] != exp[k - 1])
     if changes == 0:
         fails.append("the model's output never changes on the sequence: nothing is exercised")
-    if c.kind == "latch":
+    if c.kind in ("latch", "row_ff"):
+        # D arriving while the cell must hold (before a rising edge, odd k) against another Q
         holds = sum(1 for k in range(1, len(bits), 2) if exp[k] != bits[k])
         if holds == 0:
             fails.append("the stimulus never holds a value against a different D")
@@ -90,11 +153,14 @@ def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str]]:
             fails.append(f"{corner}: {len(samples)} samples, expected {len(bits)}")
             continue
         vals = []
+        # a single-ended CMOS output (a row cell's Q) is read against half its supply
+        mid = num(need(cr, "vdd_v", where=f"tran report {corner}"), f"{corner} vdd") / 2 if single else None
         for k, smp in enumerate(samples):
             w = f"{corner} sample {k}"
             if need(smp, "k", where=w) != k:
                 raise ReportError(f"{w}: out of order")
-            vals.append(num(need(smp, "vq", where=w), w) - num(need(smp, "vqb", where=w), w))
+            ref = mid if single else num(need(smp, "vqb", where=w), w)
+            vals.append(num(need(smp, "vq", where=w), w) - ref)
         k0, exp_c = 0, exp
         if unknown_start:
             k0, exp_c, why = start_of(vals, thr, models)

@@ -386,10 +386,18 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", required=True, help="folder for verdict.json and the kit's runs")
     ap.add_argument("--ports-ref", help="Verilog model whose module header gives the port order "
                                         "(default: <top>.v beside the CDL)")
+    ap.add_argument("--case-of", default=None,
+                    help="record the verdict as the LVS of this cell: the layout and CDL are a case that "
+                         "holds it (a tapless row cell between tap cells, whose wells only the taps tie)")
     a = ap.parse_args(argv)
     ref = Path(a.ports_ref) if a.ports_ref else None
-    return guarded("lvs", a.top, Path(a.out),
-                   lambda: run_gate(Path(a.gds), Path(a.cdl), a.top, Path(a.out), ref),
+
+    def run():
+        v = run_gate(Path(a.gds), Path(a.cdl), a.top, Path(a.out), ref)
+        if a.case_of:
+            v["case"], v["cell"] = a.top, a.case_of
+        return v
+    return guarded("lvs", a.case_of or a.top, Path(a.out), run,
                    inputs=inputs_of(Path(a.gds), Path(a.cdl), a.top, ref))
 
 

@@ -63,6 +63,20 @@ def gds_path(cell: str, build: Path | None = None) -> Path:
     return (Path(build) if build else config.BUILD) / "gds" / f"{cell}.gds"
 
 
+def unit(cell: str, build: Path | None = None) -> tuple[Path, Path, str]:
+    """(GDS, CDL, top cell) that the extraction of ``cell`` reads: the cell itself, or for a row
+    cell that names a ``case`` in its cell.yaml (a tapless flip-flop between tap cells, whose
+    wells only the taps tie) that case: $(BUILD)/gds/rows/<case>.gds against the hand-written
+    cells/<cell>/<case>.cdl."""
+    from lodeslice import cells as cellreg
+    c = cellreg.get(cell)
+    case = c.tests.get("case") if isinstance(c.tests, dict) else None
+    if case:
+        return ((Path(build) if build else config.BUILD) / "gds" / "rows" / f"{case}.gds",
+                c.folder / f"{case}.cdl", str(case))
+    return gds_path(cell, build), config.CELLS_DIR / cell / f"{cell}.cdl", cell
+
+
 def out_dir(cell: str, build: Path | None = None) -> Path:
     return (Path(build) if build else config.BUILD) / "pex" / cell
 
@@ -167,7 +181,7 @@ def expected_devices(cdl_path: Path, cell: str, _seen: tuple = ()) -> collection
             raise PexError(f"{where}: .SUBCKT {cell} instantiates {sub}, defined in no file it reads")
         for sig, k in expected_devices(defs[sub], sub, _seen + (cell.lower(),)).items():
             out[sig] += k * n
-    if not out:
+    if not out and not _seen:          # (a sub-circuit without devices, such as a tap, may be empty)
         raise PexError(f"{cdl_path}: .SUBCKT {cell} holds no device: nothing to compare")
     return out
 
@@ -224,8 +238,12 @@ def check_netlist(path: Path, cell: str, expected: collections.Counter,
     return {"cell": cell, "ports": ports_, "devices": sum(got.values()), "capacitors": len(caps)}
 
 
-def extract(cell: str, schematic: Path | None, build: Path | None = None) -> tuple[Path, float]:
-    gds = gds_path(cell, build)
+def extract(cell: str, schematic: Path | None, build: Path | None = None, gds: Path | None = None,
+            top: str | None = None) -> tuple[Path, float]:
+    """kpex on ``top`` of ``gds`` (default: the cell's own layout), the netlist written as the
+    cell's; where the top is a case that holds the cell, its .SUBCKT is renamed after the cell."""
+    gds = Path(gds) if gds else gds_path(cell, build)
+    top = top or cell
     if not gds.is_file():
         raise PexError(f"missing layout {gds} (run `make gds`)")
     od = out_dir(cell, build)
@@ -237,7 +255,7 @@ def extract(cell: str, schematic: Path | None, build: Path | None = None) -> tup
     if out.exists():
         out.unlink()                      # a stale netlist never stands in for a fresh one
     cmd = [kpex_exe(), "extract", "--pdk", config.spec()["kit"]["name"], "--gds", str(gds),
-           "--cell", cell, "--2.5D", "--mode", "CC", "--threads", "1",
+           "--cell", top, "--2.5D", "--mode", "CC", "--threads", "1",
            "--out-dir", str(run_dir), "-o", str(out)]
     if schematic is not None:
         if not schematic.is_file():
@@ -251,6 +269,19 @@ def extract(cell: str, schematic: Path | None, build: Path | None = None) -> tup
     (od / "kpex.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
     if r.returncode != 0:
         raise PexError(f"kpex failed on {cell} (exit {r.returncode}); log {od / 'kpex.log'}")
+    if top != cell and out.is_file():
+        text = out.read_text()
+        lines = text.splitlines()
+        n = 0
+        for i, ln in enumerate(lines):
+            t = ln.split()
+            if len(t) > 1 and t[0].lower() in (".subckt", ".ends") and t[1] == top:
+                lines[i] = " ".join([t[0], cell, *t[2:]])
+                n += 1
+        if n != 2:
+            raise PexError(f"{out}: .SUBCKT {top} not found once with its .ENDS")
+        out.write_text(f"* {cell}: extracted in its case {top} (lodeslice/layout/rowcases.py), "
+                       f".SUBCKT renamed {top} -> {cell}\n" + "\n".join(lines) + "\n")
     return out, dt
 
 
@@ -268,7 +299,7 @@ def lvs_note(cell: str, build: Path | None = None) -> str:
     return "kpex LVS: no verdict found"
 
 
-def net_names(cell: str, build: Path | None = None) -> dict[str, str]:
+def net_names(cell: str, build: Path | None = None, top: str | None = None) -> dict[str, str]:
     """{extracted net: CDL net} from kpex's own LVS cross-reference (its .lvsdb); raises PexError
     when there is none or a net is left unpaired."""
     import klayout.db as kdb
@@ -288,7 +319,7 @@ def net_names(cell: str, build: Path | None = None) -> dict[str, str]:
     out: dict[str, str] = {}
     for cp in xref.each_circuit_pair():
         a = cp.first()
-        if a is None or a.name != cell:
+        if a is None or a.name != (top or cell):
             continue
         for np_ in xref.each_net_pair(cp):
             f, s_ = np_.first(), np_.second()
@@ -312,19 +343,23 @@ def main(argv: list[str] | None = None) -> int:
         ap.error("no cell given: name the cells with --cells and/or --arrays")
     fails = []
     for cell in cells + arrays:
-        sch = config.CELLS_DIR / cell / f"{cell}.cdl"
-        inputs = [gds_path(cell), *cdl_files(sch)]
+        gds, sch, top = unit(cell)
+        inputs = [gds, *cdl_files(sch)]
         try:
-            exp = expected_devices(sch, cell)
-            ports = cdl_port_list(sch, cell)
-            out, dt = extract(cell, sch)
+            exp = expected_devices(sch, top)
+            ports = cdl_port_list(sch, top)
+            out, dt = extract(cell, sch, gds=gds, top=top)
             inputs.append(out)
             # the extraction's device recognition must agree with the hand-written CDL
             note = lvs_note(cell)
             if note != "kpex LVS: match":
                 raise PexError(f"{note} against {sch}")
             s = check_netlist(out, cell, exp, ports)
-            nets = net_names(cell)
+            nets = net_names(cell, top=top)
+            if top != cell:
+                # the case's schematic names the cell's inner nets after its instance (F.M of XF):
+                # written as the cell's own CDL names them
+                nets = {k: v.split(".", 1)[1] if "." in v else v for k, v in nets.items()}
             (out_dir(cell) / f"{cell}.nets.json").write_text(json.dumps(nets, indent=1, sort_keys=True) + "\n")
             print(f"PASS pex {cell}: {s['devices']} devices, {s['capacitors']} capacitors, "
                   f"ports {s['ports']} ({dt:.1f} s; {note})")

@@ -17,9 +17,11 @@ For each cell, with inputs ``<gds-dir>/<cell>.gds`` (default $(BUILD)/gds) and
    ``cell.yaml``, and each pin's DIRECTION and USE are those of its role there
    (lodeslice/cells.py, ``Cell.lef_table``);
 5. MACRO name, CLASS BLOCK, FOREIGN, ORIGIN 0 0 and SIZE = the template's pitch x height (times
-   the cell's height in slices);
-6. the committed LEF loads in OpenROAD beside the kit's tech LEF with no warning or error, and
-   OpenROAD reads back the size and each pin's direction and use (lodeslice/views/orcheck.py).
+   the cell's height in slices); a row cell: CLASS CORE (a tap cell: CORE WELLTAP), SITE CoreSite,
+   SIZE a whole number of sites by one row (lode-slice specification, template.row_cells);
+6. the committed LEF loads in OpenROAD beside the kit's tech LEF (and, for a row cell, beside the
+   kit's standard-cell LEF, where its site is defined) with no warning or error, and OpenROAD reads
+   back the size and each pin's direction and use (lodeslice/views/orcheck.py).
 
 Every check of every cell runs and is reported (<out>/report.txt); any failure, a missing input,
 or an empty cell list exits 1. Each cell's verdict is recorded (lodeslice/verdict.py) with the
@@ -138,10 +140,24 @@ def check_cell(cell: str, gds_dir: Path, cells_dir: Path, lef_out: Path,
         return fails
     if macro is not None:
         t = config.template()
+        try:
+            desc = cells.get(cell, cells_dir)
+        except cells.CellError as exc:
+            fails.append(f"cell description: {exc}")
+            desc = None
         want_size = (round(t["slice_pitch_um"] * 1000),
-                     round(config.slice_height_um(t) * 1000) * cells.get(cell).slices)
-        if macro.cls != "BLOCK":
-            fails.append(f"CLASS {macro.cls}, expected BLOCK")
+                     round(config.slice_height_um(t) * 1000) * (desc.slices if desc else 1))
+        row = bool(desc and desc.is_row)
+        if row:
+            rc = config.spec()["template"]["row_cells"]
+            site, row = round(rc["site_width_um"] * 1000), round(rc["row_height_um"] * 1000)
+            w = macro.size[0] if macro.size else 0
+            want_size = (w if w > 0 and w % site == 0 else -1, row)
+            if macro.site != rc["site"]:
+                fails.append(f"SITE {macro.site}, expected {rc['site']}")
+        want_cls = lef.macro_class(desc.kind) if desc else "BLOCK"
+        if macro.cls != want_cls:
+            fails.append(f"CLASS {macro.cls}, expected {want_cls}")
         if macro.origin != (0, 0):
             fails.append(f"ORIGIN {macro.origin}, expected 0 0")
         if macro.foreign != cell:
@@ -171,23 +187,25 @@ def check_cell(cell: str, gds_dir: Path, cells_dir: Path, lef_out: Path,
                 fails += check_geometry(macro, gds, cell)
             except Exception as exc:  # a GDS that klayout cannot read
                 fails.append(f"geometry check: {exc}")
-        fails += check_openroad(committed, cell, want_size, table)
+        fails += check_openroad(committed, cell, want_size, table, row=row)
     return fails
 
 
-def check_openroad(path: Path, cell: str, size: tuple[int, int], table: dict | None) -> list[str]:
+def check_openroad(path: Path, cell: str, size: tuple[int, int], table: dict | None,
+                   row: bool = False) -> list[str]:
     """The LEF loads in OpenROAD beside the kit's tech LEF with no warning or error, and
     OpenROAD reads back the block's size and the cell's pin directions and uses (``table``; a
     cell without a readable description fails)."""
     try:
-        r = orcheck.load([path])
+        r = orcheck.load([kitlayers.stdcell_lef(), path] if row else [path])
     except orcheck.OpenroadError as exc:
         return [f"OpenROAD load: {exc}"]
     fails = [f"OpenROAD load: {p}" for p in r["problems"]]
     m = r["masters"].get(cell)
     if m is None:
         return fails + [f"OpenROAD load: no master {cell} read back"]
-    if (m["type"], m["width"], m["height"]) != ("BLOCK", *size):
+    want_type = ("CORE", "CORE_WELLTAP") if row else ("BLOCK",)
+    if m["type"] not in want_type or (m["width"], m["height"]) != tuple(size):
         fails.append(f"OpenROAD load: {cell} read back as {m['type']} {m['width']}x{m['height']} nm")
     if table is None:
         return fails + ["OpenROAD load: pins not compared: no cell description"]

@@ -16,6 +16,8 @@ GENERATORS = (
     "cml_buf",
     "cml_div2",
     "column",
+    "capture_ff",
+    "tap_row",
 )
 
 __all__ = ["CELLS", "GENERATORS", *GENERATORS]

@@ -12,6 +12,9 @@ missing is recorded as missing, and the gates fail on it (never a shorter list o
   arrives while holding; the rising clock edge k makes Q take it: a clock change (CK->Q).
 * buffer: data only; every change of the data moves the output (A->Q).
 The previous output before bit 0 is 0 (the lead-in holds the data input at 0 for one period).
+* row_ff (a negative-edge flip-flop of the kit's rows): data and clock as for a latch, the clock
+  high for the first half of each period: bit k arrives a quarter period before clock edge k; at a
+  falling edge (even k) Q takes it (a clock change), at a rising edge (odd k) Q holds.
 * divider: the clock only (the sequence's bits are not used; its length sets the run). Every rising
   clock edge on the grid (odd k) changes the output, whose sense alternates from an unknown start
   (``sense`` 0: either, the analysis checks the alternation); exactly one output change lies
@@ -23,7 +26,7 @@ from dataclasses import dataclass
 
 from lodeslice.sim.bench import Timing
 
-SUPPORTED = ("latch", "buffer", "divider")
+SUPPORTED = ("latch", "buffer", "divider", "row_ff")
 
 
 class KindError(RuntimeError):
@@ -50,7 +53,7 @@ def stimulus(kind: str, bits: list[int], tm: Timing) -> dict[str, tuple[int, lis
     if kind == "divider":
         return {"clock": (1, tm.clock_events())}
     out = {"data": (0, [(tm.bit_time(k), b) for k, b in enumerate(bits)])}
-    if kind == "latch":
+    if kind in ("latch", "row_ff"):
         out["clock"] = (1, tm.clock_events())
     return out
 
@@ -62,6 +65,12 @@ def expected_changes(kind: str, bits: list[int], tm: Timing) -> list[Change]:
         return [Change(k, "clock", tm.edge_time(k), tm.edge_time(k + 2), 0)
                 for k in range(1, len(bits), 2)]
     prev = 0
+    if kind == "row_ff":
+        for k in range(0, len(bits), 2):
+            if bits[k] != prev:
+                out.append(Change(k, "clock", tm.edge_time(k), tm.edge_time(k + 1), 1 if bits[k] else -1))
+                prev = bits[k]
+        return out
     for k, b in enumerate(bits):
         if b == prev:
             continue
@@ -77,5 +86,6 @@ def expected_changes(kind: str, bits: list[int], tm: Timing) -> list[Change]:
 def delay_names(kind: str) -> dict[str, str]:
     """{cause: measured-table column} of the delays each kind reports."""
     _check(kind)
-    return {"latch": {"data": "delay_ps", "clock": "ck_to_q_ps"}, "divider": {"clock": "delay_ps"}}.get(
+    return {"latch": {"data": "delay_ps", "clock": "ck_to_q_ps"}, "divider": {"clock": "delay_ps"},
+            "row_ff": {"clock": "clk_to_q_ps"}}.get(
         kind, {"data": "delay_ps"})

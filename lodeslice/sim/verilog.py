@@ -36,12 +36,14 @@ def testbench(c, bits: list[int], tm: Timing, start: int | None = None) -> str:
     init = []
     for role, (first, events) in kinds.stimulus(c.kind, bits, tm).items():
         p = c.pair(role)
-        init += [f"{p.true} = 1'b{first}", f"{p.comp} = 1'b{1 - first}"]
+        init += [f"{p.true} = 1'b{first}"] + ([f"{p.comp} = 1'b{1 - first}"] if p.comp else [])
         for t, b in events:
-            ev.append((_ps(t), 1, f"{p.true} = 1'b{b}; {p.comp} = 1'b{1 - b};"))
+            ev.append((_ps(t), 1, f"{p.true} = 1'b{b};" + (f" {p.comp} = 1'b{1 - b};" if p.comp else "")))
     out = c.pair("out")
+    # a single-ended output (a row cell's Q) is printed with its complement computed here
+    outb = out.comp or f"~{out.true}"
     for k in range(len(bits)):
-        ev.append((_ps(tm.sample_time(k)), 0, f'$display("S %0d %b %b", {k}, {out.true}, {out.comp});'))
+        ev.append((_ps(tm.sample_time(k)), 0, f'$display("S %0d %b %b", {k}, {out.true}, {outb});'))
     if start is not None:
         if start not in (0, 1):
             raise ModelError(f"start state {start!r} is not 0 or 1")
@@ -51,14 +53,14 @@ def testbench(c, bits: list[int], tm: Timing, start: int | None = None) -> str:
     for t, _, st in ev:
         body.append(f"    #{t - now} {st}")
         now = t
-    inputs = [p for role in ("data", "clock") if (pp := c.pair(role)) for p in (pp.true, pp.comp)]
-    conns = ", ".join(f".{pin}({pin if pin in inputs or pin in (out.true, out.comp) else ''})"
-                      for pin in c.pins)
+    inputs = [p for role in ("data", "clock") if (pp := c.pair(role)) for p in (pp.true, pp.comp) if p]
+    outs = [p for p in (out.true, out.comp) if p]
+    conns = ", ".join(f".{pin}({pin if pin in inputs or pin in outs else ''})" for pin in c.pins)
     return "\n".join([
         "`timescale 1ps/1ps",
         "module tb;",
         f"  reg {', '.join(init)};",
-        f"  wire {out.true}, {out.comp};",
+        f"  wire {', '.join(outs)};",
         f"  {c.name} dut ({conns});",
         "  initial begin",
         *body,

@@ -38,6 +38,14 @@ def tech_lef(kit: Path | None = None) -> Path:
     return p
 
 
+def stdcell_lef(kit: Path | None = None) -> Path:
+    """The kit's standard-cell LEF (it defines the rows' site, CoreSite)."""
+    p = tech_lef(kit).parent / "sg13g2_stdcell.lef"
+    if not p.is_file():
+        raise KitLayerError(f"kit standard-cell LEF not found: {p}")
+    return p
+
+
 def _routing_names(lef: Path) -> list[str]:
     names: list[str] = []
     cur = None

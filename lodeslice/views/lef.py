@@ -6,6 +6,12 @@
   slice_height_tracks x track_um times the cell's height in slices (``slices`` of its
   cell.yaml, 1 unless it says otherwise; never measured from the drawing); every drawn shape must lie
   inside that box, or the LEF would lie about the footprint.
+* A row cell (the kit's rows, lode-slice specification, section 2: kind row_ff or tap): CLASS CORE
+  (a tap cell: CORE WELLTAP), SITE CoreSite, SIZE = its placement boundary (prBoundary), which must
+  start at 0,0, be a whole number of sites wide and one row high (spec template.row_cells); its
+  metal lies inside it in x, and in y inside it or within RAIL_OVERHANG_UM of its edges (the
+  rails that abutting rows share, as the kit's cells draw them); its wells and implants may reach
+  past it, shared with its neighbours as the kit's cells draw them.
 * One PIN per port of the cell (its ``cells/<cell>/cell.yaml``, read by lodeslice/cells.py; the
   DIRECTION and USE come from each pin's role there, never from the name). A pin's geometry is
   the merged metal (drawing datatype) of the whole hierarchy under each label that the top cell
@@ -32,6 +38,10 @@ from lodeslice import cells, config
 from lodeslice.views import cdl, kitlayers
 
 DBU_UM = 0.001
+# how far a row cell's shared rails and wells may reach past its row edge: half of the kit's
+# 0.44 um Metal1 rails (sg13g2_stdcell.lef: RECT 0 -0.22 W 0.22)
+RAIL_OVERHANG_UM = 0.22
+PRBOUNDARY = (189, 4)
 
 
 class LefError(RuntimeError):
@@ -94,6 +104,7 @@ class Block:
     pins: dict[str, list[Port]]
     directions: dict[str, tuple[str, str]]
     obs: list[Port]
+    kind: str = ""            # the cell's kind (row cells: CORE class and SITE)
 
 
 def _label_layer_index(layout: kdb.Layout, ld: tuple[int, int]):
@@ -117,6 +128,7 @@ def extract(gds: Path, top: str, template_path: Path | None = None,
     t = config.load_template(template_path) if template_path else config.template()
     width = round(t["slice_pitch_um"] / DBU_UM)
     height = round(config.slice_height_um(t) / DBU_UM) * desc.slices
+    overhang = 0
 
     layout = kdb.Layout()
     try:
@@ -131,7 +143,17 @@ def extract(gds: Path, top: str, template_path: Path | None = None,
     bb = cell.bbox()
     if bb.empty():
         raise LefError(f"{gds}: cell '{top}' is empty")
-    if bb.left < 0 or bb.bottom < 0 or bb.right > width or bb.top > height:
+    if desc.is_row:
+        width, height = row_box(layout, cell, gds, top)
+        overhang = round(RAIL_OVERHANG_UM / DBU_UM)
+        # a row cell's wells and implants reach past its box, shared with its neighbours as the
+        # kit's cells draw them (NWell 0.24 um past each side); what the LEF describes is its metal
+        bb = kdb.Box()
+        for m in kitlayers.metals(kit):
+            li_m = layout.find_layer(kdb.LayerInfo(*m.drawing))
+            if li_m is not None:
+                bb += kdb.Region(cell.begin_shapes_rec(li_m)).bbox()
+    if bb.left < 0 or bb.bottom < -overhang or bb.right > width or bb.top > height + overhang:
         raise LefError(f"{gds}: cell '{top}' extends to {bb} (nm), outside the template's "
                        f"0,0;{width},{height} footprint")
 
@@ -183,7 +205,32 @@ def extract(gds: Path, top: str, template_path: Path | None = None,
         raise LefError(f"{gds}: pins {missing} of {top} have no label on any metal")
     for name in pin_ports:
         pin_ports[name].sort(key=lambda p: (p.layer.order, p.shapes[0].key()))
-    return Block(top, width, height, pin_ports, table, obs)
+    return Block(top, width, height, pin_ports, table, obs, desc.kind)
+
+
+def row_box(layout: kdb.Layout, cell: kdb.Cell, gds: Path, top: str) -> tuple[int, int]:
+    """(width, height) of a row cell's placement boundary: one prBoundary box at 0,0, a whole
+    number of sites wide and one row high (lode-slice specification, template.row_cells)."""
+    rc = config.spec()["template"]["row_cells"]
+    site, row = round(rc["site_width_um"] / DBU_UM), round(rc["row_height_um"] / DBU_UM)
+    li = layout.find_layer(kdb.LayerInfo(*PRBOUNDARY))
+    boxes = list(kdb.Region(cell.begin_shapes_rec(li)).merged().each()) if li is not None else []
+    if len(boxes) != 1 or not boxes[0].is_box():
+        raise LefError(f"{gds}: cell '{top}' needs one prBoundary box {PRBOUNDARY}, found {len(boxes)} shapes")
+    b = boxes[0].bbox()
+    if (b.left, b.bottom) != (0, 0) or b.height() != row or b.width() % site or b.width() <= 0:
+        raise LefError(f"{gds}: prBoundary of '{top}' is {b} (nm): a row cell starts at 0,0, is one row "
+                       f"({row} nm) high and a whole number of {site} nm sites wide")
+    return b.width(), b.height()
+
+
+def macro_class(kind: str) -> str:
+    """BLOCK for a slice, CORE for a row cell (CORE WELLTAP for the tap cell)."""
+    return {"tap": "CORE WELLTAP", "row_ff": "CORE"}.get(kind, "BLOCK")
+
+
+def site_name() -> str:
+    return str(config.spec()["template"]["row_cells"]["site"])
 
 
 def render(block: Block, source_name: str) -> str:
@@ -195,12 +242,14 @@ def render(block: Block, source_name: str) -> str:
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {block.name}",
-        "  CLASS BLOCK ;",
+        f"  CLASS {macro_class(block.kind)} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {block.name} 0 0 ;",
         f"  SIZE {fmt(block.width)} BY {fmt(block.height)} ;",
         "  SYMMETRY X Y ;",
     ]
+    if block.kind in cells.ROW_KINDS:
+        out.append(f"  SITE {site_name()} ;")
     for name in sorted(block.pins):
         direction, use = block.directions[name]
         out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]

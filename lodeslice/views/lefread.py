@@ -39,6 +39,7 @@ class LefMacro:
     foreign: str | None = None
     size: tuple[int, int] | None = None
     symmetry: str | None = None
+    site: str | None = None
     pins: dict[str, LefPin] = field(default_factory=dict)
     obs: list[LefPort] = field(default_factory=list)
 
@@ -95,8 +96,10 @@ def read(path: Path) -> dict[str, LefMacro]:
             raise LefReadError(f"{where}: cannot parse '{s}'")
         # inside a MACRO
         if pin is None and not in_obs:
-            if f[0] == "CLASS" and len(f) == 3 and f[2] == ";":
-                mac.cls = f[1]
+            if f[0] == "CLASS" and len(f) in (3, 4) and f[-1] == ";":
+                mac.cls = " ".join(f[1:-1])
+            elif f[0] == "SITE" and len(f) == 3 and f[2] == ";":
+                mac.site = f[1]
             elif f[0] == "ORIGIN" and len(f) == 4 and f[3] == ";":
                 mac.origin = (_nm(f[1], where), _nm(f[2], where))
             elif f[0] == "FOREIGN" and len(f) == 5 and f[4] == ";":

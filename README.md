@@ -43,7 +43,7 @@ grid; vias, taps, rails and routing are drawn by the project.
 | `cells/<cell>/` | everything about one cell: `cell.yaml` (its kind, pins with roles and levels, bias cell, stated figures, test settings), hand-written CDL, Verilog model, LEF, notes and measured table |
 | `lodeslice/cells.py` | reads the cell folders; every gate, bench, report and list takes its cells from here |
 | `lodeslice/layout/` | the layout generators, registered in `lodeslice/layout/__init__.py` (`GENERATORS`) |
-| `lodeslice/gates/` | one module per gate: DRC, LVS, extraction, function, swing, toggle rate, DC test, headroom, measure, array DC, views, kit-copy, cross-check; none names a cell |
+| `lodeslice/gates/` | one module per gate: DRC, LVS, extraction, function, swing, toggle rate, DC test, headroom, measure, array DC, views, kit-copy, cross-check, flip-flop comparison; none names a cell |
 | `lodeslice/sim/` | deck writer, ngspice runner, parsers, the benches and what each kind of cell does (`kinds.py`) |
 | `lodeslice/unmet.py` | the unmet list |
 | `mk/` | one Makefile fragment per step; `make drc`, `make lvs`, `make drc-<cell>`, ... rerun one step |
@@ -61,6 +61,17 @@ rate is searched after extraction at typ and slow (`make toggle`: `lodeslice/sim
 the search, `lodeslice/gates/toggle.py` judges it; the rate, its band and GHz per mW go into its
 measured table and reports/column-core.md, and each section 8 target it misses onto the unmet
 list). Everything else of the specification is on the unmet list.
+
+Row cells (the kit's CoreSite rows, 1.2 V CMOS): `capture_ff`, the negative-edge flip-flop of
+"Design and Analysis of Low Power Master Slave Flip-Flops", section 3 (11 transistors and a local
+clock inverter; no ties of its own), and `tap_row`, the substrate and well ties of the tapless row
+cells. A tapless cell is judged by DRC, LVS and extraction between two tap_row (its `tests.case`,
+drawn by `lodeslice/layout/rowcases.py`, with its hand-written CDL beside the cell's); a row array
+of three rows, odd ones flipped, with the taps at the largest spacing the kit's latch-up rule LU.b
+allows, is a DRC case of its own. `make ffcompare` extracts the kit's sg13g2_dfrbp_1 where it lies
+and runs both flip-flops on one bench (`lodeslice/sim/ffbench.py`, judged by
+`lodeslice/gates/ffcompare.py`); their LEF carries `SITE CoreSite` and loads in OpenROAD beside the
+kit's LEF. Their Liberty, the Verilog with delays and the routed block are on the unmet list.
 
 ## Adding a cell
 

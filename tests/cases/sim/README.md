@@ -13,6 +13,11 @@
   build (the extracted cml_div2 clocked through the extracted cml_buf, typ and slow); the function
   gate passes on it, and tests/test_function.py changes copies of it (the output on the other clock
   edge, divided by 4, never changing, Q and QB exchanged).
+* `tran_capture_ff.json`: the report of `python -m lodeslice.sim.ffbench tran --cell capture_ff`
+  (the CMOS bench of the row flip-flop: its extraction in its case between two tap_row, four
+  sg13g2_inv_1 inputs of load, typ and slow) from `make signoff BUILD=/tmp/ls_r2` of 2026-12-17 (work
+  tree on 9d97b28 with the changes of the capture flip-flop issue); the function gate passes on it,
+  and tests/test_function.py changes copies of it.
 * `dcbias_*.json`: hand-made op reports of bias_ref holding only each corner's tail current, just
   past (+10.01 %, -10.01 %) and just within (+9.99 %, -9.99 %) the specification's bias_ref spread
   of 10 % around the stated 950 uA (cells/bias_ref/cell.yaml).
