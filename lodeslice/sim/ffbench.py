@@ -48,7 +48,6 @@ import argparse
 import concurrent.futures as cf
 import json
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -221,22 +220,11 @@ def extract(cell: str, build: Path | None = None) -> dict:
     from lodeslice.gates import pex as pexgate
     gds, sch = kit_std("gds"), kit_std("cdl")
     od = (Path(build) if build else config.BUILD) / "pex" / cell
-    run_dir = od / "kpex"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    od.mkdir(parents=True, exist_ok=True)
-    out = od / f"{cell}.pex.spice"
-    out.unlink(missing_ok=True)
-    cmd = [pexgate.kpex_exe(), "extract", "--pdk", config.spec()["kit"]["name"], "--gds", str(gds),
-           "--schematic", str(sch), "--cell", cell, "--2.5D", "--mode", "CC", "--threads", "1",
-           "--out-dir", str(run_dir), "-o", str(out)]
-    env = dict(runner.run_env())
-    t0 = time.monotonic()
-    r = subprocess.run(cmd, cwd=od, env=env, capture_output=True, text=True)
-    dt = time.monotonic() - t0
-    (od / "kpex.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise FFBenchError(f"kpex failed on {cell} (exit {r.returncode}); log {od / 'kpex.log'}")
+    try:        # the pex gate's own kpex run (2.5D, CC, one thread), on the kit's GDS and CDL
+        out, dt = pexgate.extract(cell, sch, build, gds=gds, top=cell)
+    except pexgate.PexError as exc:
+        raise FFBenchError(str(exc)) from exc
+    cmd = (od / "kpex.log").read_text().splitlines()[0].split()
     note = pexgate.lvs_note(cell, build)
     if note != "kpex LVS: match":
         raise FFBenchError(f"{cell}: {note}")
