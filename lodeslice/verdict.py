@@ -11,9 +11,16 @@ whole check; no mode that skips work exists in lodeslice/), made at the checkout
 work tree equal to it (no ``+dirty``), at least one input recorded, and every input file still
 present with the recorded hash. Anything else is returned as failed, with the reason.
 
+How an input is named (``key``): a file of the repository outside the build folder (a cell's CDL,
+a test's fixture) by its path relative to the repository's root, so that a record reads the same in
+every checkout and on every machine; any other file (the build's, the process kit's) by its
+absolute path. ``where`` turns a recorded name back into the file; every reader of recorded inputs
+goes through it, never through the current folder.
+
 ``run_gate`` is how a gate runs from the command line: it deletes the gate's earlier verdicts first,
 so that a crash can never leave an old pass behind; any exception the gate did not handle becomes
-a recorded failure; and a cell left without a verdict after the run is recorded as failed.
+a recorded failure; a cell left without a verdict after the run is recorded as failed; and the exit
+code is never 0 while a verdict it recorded is a failure (the last line printed then says FAIL).
 """
 from __future__ import annotations
 
@@ -66,12 +73,47 @@ def sha256(p: Path) -> str:
     return h.hexdigest()
 
 
+def key(p) -> str:
+    """The recorded name of an input file (module text): relative to the repository's root for a
+    file of the repository outside the build folder, absolute otherwise."""
+    p = Path(p).resolve()
+    if p.is_relative_to(config.REPO) and not p.is_relative_to(Path(config.BUILD).resolve()):
+        return p.relative_to(config.REPO).as_posix()
+    return str(p)
+
+
+def where(name) -> Path:
+    """The file a recorded input name stands for: a relative name lies in the repository."""
+    p = Path(name)
+    return p if p.is_absolute() else config.REPO / p
+
+
 def hashes(inputs) -> dict[str, str | None]:
-    """{absolute path: sha256, or None where the file is missing} of the given input files."""
+    """{recorded name (``key``): sha256, or None where the file is missing} of the given input
+    files (paths as the gate opened them: absolute, or relative to the current folder)."""
     out: dict[str, str | None] = {}
     for p in inputs or []:
         p = Path(p).resolve()
-        out[str(p)] = sha256(p) if p.is_file() else None
+        out[key(p)] = sha256(p) if p.is_file() else None
+    return out
+
+
+def missing(inputs) -> list[str]:
+    """The recorded names of the given input files that are not there."""
+    return sorted(k for k, v in hashes(inputs).items() if v is None)
+
+
+def stale(recorded: dict | None, what: str) -> list[str]:
+    """What is wrong with the inputs ``what`` (a report, a verdict) recorded with their hashes
+    ({name: sha256}): a name whose file is missing now, or whose content differs from the one the
+    report was made from. An empty list: every input is there, unchanged."""
+    out = []
+    for name, h in sorted((recorded or {}).items()):
+        f = where(name)
+        if h is None or not f.is_file():
+            out.append(f"{what}: its input {name} is missing")
+        elif sha256(f) != h:
+            out.append(f"{what}: its input {name} changed since it was made (stale)")
     return out
 
 
@@ -86,6 +128,7 @@ def record(gate: str, cell: str, passed: bool, summary: str, *, inputs=(), mode:
     gone = sorted(k for k, v in h.items() if v is None)
     if gone and passed:
         passed, summary = False, f"input(s) missing at record time: {gone}; {summary}"
+        print(f"FAIL {gate} {cell}: input(s) missing at record time: {gone}")
     body = {"gate": gate, "cell": cell, "pass": bool(passed), "summary": summary,
             "mode": mode, "inputs": h,
             "run": details.pop("run", None) or run_info(), **details}
@@ -105,10 +148,22 @@ def run_gate(main: Callable[[], int], gate: str, cells: list[str]) -> int:
         for cell in cells:
             record(gate, cell, False, f"the gate crashed: {type(exc).__name__}: {exc}")
         return 1
-    missing = [c for c in cells if not path(gate, c).is_file()]
-    for cell in missing:
+    unrecorded = [c for c in cells if not path(gate, c).is_file()]
+    for cell in unrecorded:
         record(gate, cell, False, "the gate ran but recorded no verdict for this cell")
-    return 1 if missing else rc
+    failed = []
+    for cell in cells:
+        try:
+            ok = json.loads(path(gate, cell).read_text()).get("pass") is True
+        except (OSError, ValueError, AttributeError):
+            ok = False
+        if not ok:
+            failed.append(cell)
+    if failed and rc == 0:
+        # the recorded verdict rules: a gate never exits 0 over a failure it recorded
+        print(f"{gate} gate: FAIL (recorded verdict a failure for {', '.join(failed)})")
+        return 1
+    return 1 if unrecorded else rc
 
 
 def argv_cells(flag: str, default: list[str]) -> list[str]:
@@ -149,9 +204,9 @@ def not_signoff(v: dict, head: str | None = None) -> str | None:
     if not isinstance(inputs, dict) or not inputs:
         return "no input hashes recorded: not bound to its inputs"
     for f, h in sorted(inputs.items()):
-        if h is None or not Path(f).is_file():
+        if h is None or not where(f).is_file():
             return f"input {f} missing"
-        if sha256(Path(f)) != h:
+        if sha256(where(f)) != h:
             return f"input {f} changed since the verdict was made"
     return None
 
@@ -179,7 +234,11 @@ def load_all(base: Path) -> dict[tuple[str, str], dict]:
 def report(gate: str, cell: str, fails: list[str], lines: list[str], source: str, *, inputs=(),
            **details) -> int:
     """Print a simulation gate's lines and failures and its one-line verdict, record it, and return
-    its exit code (0 only without a failure)."""
+    its exit code (0 only without a failure). An input that is missing now is a failure here,
+    before anything is printed, so that the line printed, the exit code and the record agree."""
+    gone = missing(inputs)
+    if gone:
+        fails = [*fails, f"input(s) missing: {gone}"]
     for line in lines:
         print(line)
     for x in fails:

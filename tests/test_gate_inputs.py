@@ -90,7 +90,7 @@ def test_unmodified_copy_passes(unmodified, gate, cell, rel, kind):
     assert rec["pass"] is True and rec["mode"] == "full"
     # bound to the file: the copy's, or the project's that the simulation report names (the
     # report was made in the project and carries the hashes of what it read)
-    bound = [f for f in rec["inputs"] if f.endswith("/" + rel)]
+    bound = [f for f in rec["inputs"] if f == rel or f.endswith("/" + rel)]
     assert bound, f"the verdict is not bound to {rel}: inputs {sorted(rec['inputs'])}"
 
 

@@ -197,3 +197,70 @@ def test_a_run_records_the_dirty_marker():
                            capture_output=True, text=True).stdout.strip() != ""
     c = verdict.run_info(["x"])["git_commit"]
     assert c.startswith(verdict.head_commit()) and c.endswith("+dirty") == dirty
+
+
+# ---- how inputs are named: the same in every checkout --------------------------------------------
+
+def test_a_repository_file_is_named_relative_to_the_root(tmp_path, monkeypatch):
+    f = config.REPO / "cells" / "cml_latch" / "cml_latch.cdl"
+    assert verdict.key(f) == "cells/cml_latch/cml_latch.cdl"
+    monkeypatch.chdir(tmp_path)          # read back from another folder: the root, not the folder
+    assert verdict.where("cells/cml_latch/cml_latch.cdl") == f
+    assert verdict.hashes([f]) == {"cells/cml_latch/cml_latch.cdl": verdict.sha256(f)}
+
+
+def test_a_build_or_outside_file_is_named_absolute(tmp_path, monkeypatch):
+    monkeypatch.setattr(config, "BUILD", config.REPO / "build")
+    inside_build = config.REPO / "build" / "pex" / "x" / "x.pex.spice"
+    assert verdict.key(inside_build) == str(inside_build)
+    outside = tmp_path / "b" / "x.spice"
+    assert verdict.key(outside) == str(outside.resolve())
+    assert verdict.where(str(outside)) == outside
+
+
+def test_stale_names_missing_and_changed_inputs(tmp_path):
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text("a\n")
+    b.write_text("b\n")
+    rec = verdict.hashes([a, b])
+    assert verdict.stale(rec, "r") == []
+    b.write_text("b changed\n")
+    a.unlink()
+    got = verdict.stale(rec, "r")
+    assert len(got) == 2 and "missing" in got[0] and "changed" in got[1], got
+
+
+# ---- exit code, printed line and recorded verdict agree ------------------------------------------
+
+def test_run_gate_never_exits_0_over_a_recorded_failure(store, capsys):
+    def main():
+        verdict.record("swing", "x", False, "a failure the main did not return")
+        return 0
+    assert verdict.run_gate(main, "swing", ["x"]) == 1
+    assert capsys.readouterr().out.strip().splitlines()[-1].endswith("FAIL (recorded verdict a failure for x)")
+
+
+def test_run_gate_passes_what_was_recorded_as_passed(store):
+    _, f = store
+
+    def main():
+        verdict.record("swing", "x", True, "ok", inputs=[f])
+        return 0
+    assert verdict.run_gate(main, "swing", ["x"]) == 0
+
+
+def test_record_prints_fail_when_an_input_is_missing(store, capsys):
+    _, f = store
+    f.unlink()
+    verdict.record("swing", "x", True, "ok", inputs=[f])
+    assert "FAIL swing x: input(s) missing" in capsys.readouterr().out
+    assert json.loads(verdict.path("swing", "x").read_text())["pass"] is False
+
+
+def test_report_prints_fail_when_an_input_is_missing(store, capsys):
+    _, f = store
+    f.unlink()
+    assert verdict.report("swing", "x", [], ["a line"], "src", inputs=[f]) == 1
+    out = capsys.readouterr().out.strip().splitlines()
+    assert out[-1] == "swing gate on x (src): FAIL" and any("input(s) missing" in x for x in out)
+    assert json.loads(verdict.path("swing", "x").read_text())["pass"] is False

@@ -258,7 +258,7 @@ def main(argv: list[str] | None = None) -> int:
         rep = simulate(array, build)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(rep, indent=1, sort_keys=True) + "\n")
-        inputs += list(rep["inputs"]) + [array.folder / "cell.yaml"]
+        inputs += [verdict.where(k) for k in rep["inputs"]] + [array.folder / "cell.yaml"]
         se = {n: stated(cellreg.get(c))["se_min_mv"] for n, c in rep["instances"].items()}
         inputs += [cellreg.get(c).folder / "cell.yaml" for c in set(rep["instances"].values())]
         fails, lines = judge(rep, se)

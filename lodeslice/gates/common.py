@@ -284,7 +284,7 @@ def finish(verdict: dict, out: Path, inputs) -> int:
     verdict["inputs"] = verdicts.hashes(files)
     for what in ("gds", "cdl"):     # the hash the gate took when it read the file, against now
         at_start, f = verdict.get(f"{what}_sha256"), verdict.get(what)
-        now = verdict["inputs"].get(str(Path(f).resolve())) if f else None
+        now = verdict["inputs"].get(verdicts.key(f)) if f else None
         if at_start and now and at_start != now and verdict["pass"]:
             verdict["pass"] = False
             verdict.setdefault("reasons", []).append(f"the {what} {f} changed while the gate ran")

@@ -107,11 +107,7 @@ def judge(rep: dict, build: Path | None = None) -> tuple[list[str], list[str], d
     inputs = rep.get("inputs") or {}
     if not inputs:
         fails.append("the report names no input files")
-    for f, h in inputs.items():
-        if h is None or not Path(f).is_file():
-            fails.append(f"input {f} missing")
-        elif verdict.sha256(Path(f)) != h:
-            fails.append(f"input {f} changed since the run")
+    fails += verdict.stale(inputs, "the report")
     run = (rep.get("run") or {}).get("command", "?")
     for name in (cell, ref):
         try:
@@ -202,7 +198,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         rep = load(path, "ffcompare")
         view = rep.get("view")
-        inputs += list((rep.get("inputs") or {}).keys())
+        inputs += [verdict.where(k) for k in (rep.get("inputs") or {})]
         fails, lines, figs, unmet = judge(rep)
     except (ReportError, OSError, TypeError, ValueError, KeyError) as exc:
         fails, lines = [f"{type(exc).__name__}: {exc}"], []

@@ -39,7 +39,7 @@ from lodeslice import cells as cellreg
 from lodeslice import config, verdict
 from lodeslice.gates.swing import swing_of
 from lodeslice.sim import kinds, runs
-from lodeslice.sim.report import ReportError, load, need, num
+from lodeslice.sim.report import ReportError, load, need, num, report_inputs
 
 NOT_DIVIDER = "n/a: a divider's figure (cml_div2's table)"
 NO_LOGIC = "n/a: no logic"
@@ -181,8 +181,9 @@ def main(argv: list[str] | None = None) -> int:
                 raise ReportError(f"a report of {r.get('cell')!r} given for {a.cell}")
         if tran is not None:
             inputs.append(tran_path)
-        for r in (op, tran, tog):
-            inputs += list(((r or {}).get("inputs") or {}).keys())
+        for r, rp in ((op, op_path), (tran, tran_path), (tog, tog_path)):
+            if r is not None:
+                inputs += report_inputs(r, rp)
         table = rows(c, op, tran, tog)
     except (ReportError, cellreg.CellError, OSError, TypeError, ValueError) as exc:
         print(f"FAIL measure {a.cell}: {type(exc).__name__}: {exc}")
@@ -198,6 +199,7 @@ def main(argv: list[str] | None = None) -> int:
     print(md)
     verdict.record("measure", a.cell, True, f"measured table written to {out / (a.cell + '.json')}",
                    inputs=inputs, view="pex")
+    print(f"measure gate on {a.cell}: PASS")      # run_gate says FAIL after it if the record failed
     return 0
 
 

@@ -30,13 +30,27 @@ def load(path: Path, kind: str | None = None) -> dict:
     return data
 
 
+def report_inputs(rep: dict, path: Path) -> list[Path]:
+    """The files a report names as its own inputs (the netlists it simulated, the CDL), each of
+    which must be there with the content the report was made from: a missing or changed one raises
+    ``ReportError`` (the report is not of the files the gate would bind its verdict to)."""
+    from lodeslice import verdict
+    rec = rep.get("inputs") or {}
+    if not isinstance(rec, dict):
+        raise ReportError(f"{path}: its inputs are not a mapping of files to hashes")
+    bad = verdict.stale(rec, str(path))
+    if bad:
+        raise ReportError("; ".join(bad))
+    return [verdict.where(k) for k in rec]
+
+
 def load_cell_report(path: Path, kind: str, cell: str, inputs: list) -> dict:
     """A report of ``kind`` that must be of ``cell``; the files the report names as its own inputs
-    (the netlists it simulated) are added to ``inputs``, so that a gate's verdict is bound to them."""
+    (``report_inputs``) are added to ``inputs``, so that a gate's verdict is bound to them."""
     rep = load(path, kind)
     if rep.get("cell") != cell:
         raise ReportError(f"{path} is a report of {rep.get('cell')!r}")
-    inputs += list((rep.get("inputs") or {}).keys())
+    inputs += report_inputs(rep, path)
     return rep
 
 

@@ -23,9 +23,14 @@ results (`build/test-results.xml`). A release waits until that list is empty.
 
 A verdict counts as sign-off only when it comes from a full run of its gate on the current inputs:
 each verdict records the SHA-256 of every file it read, the commit of a clean work tree and its
-mode, and the report and the unmet list refuse anything else (`lodeslice/verdict.py`). No gate has
-a mode that skips work; the tests judge fixtures through the gates' Python functions or lay them
-out in a build folder of their own.
+mode, and the report and the unmet list refuse anything else (`lodeslice/verdict.py`). A file of the
+repository is recorded by its path from the repository's root, a file of the build or the kit by
+its absolute path. A simulation report records the netlists and CDL it read the same way, and a gate
+that judges the report fails when one of them is missing or no longer has the recorded content. A
+gate's exit code, its last printed line and its recorded verdict agree: a gate that records a
+failure never exits 0. No gate has a mode that skips work; the tests judge fixtures through the
+gates' Python functions or lay them out in a build folder of their own, and every fixture names
+only files that the repository holds (`tests/test_fixture_inputs.py`).
 
 ## Layout route
 
