@@ -274,6 +274,73 @@ def test_power_is_taken_at_the_rate_whatever_the_run_order(order):
     assert figs["slow"]["ghz_per_mw"] == pytest.approx(rate / 4.321, rel=1e-3)
 
 
+# ---- the band's lower end (section 8: "divides correctly from 1 GHz up to this") --------------
+FLOOR = gate.band_floor_ghz("cml_div2_max_toggle_ghz")
+
+
+def test_the_lower_end_is_the_specifications():
+    assert FLOOR == 1.0
+    line = "  cml_div2_max_toggle_ghz: {slow: 50}   # sine input clock, divides correctly from 2.5 GHz up to this"
+    assert gate.band_floor_ghz("cml_div2_max_toggle_ghz", line) == 2.5
+    with pytest.raises(gate.ReportError, match="no lower end"):
+        gate.band_floor_ghz("cml_div2_max_toggle_ghz", "  cml_div2_max_toggle_ghz: {slow: 50}  # up to this")
+    with pytest.raises(gate.ReportError, match="no figure"):
+        gate.band_floor_ghz("cml_div2_max_toggle_ghz", "  other: 1   # from 1 GHz up")
+
+
+def _on_grid(first: float, extra_low: dict[str, float] | None = None):
+    """(cell, report): the divider with its toggle grid starting at ``first`` (the committed grid
+    above it), and a synthetic report of that grid at every corner, well above the targets; at the
+    corners of ``extra_low`` one more run, dividing, at the frequency given there."""
+    import dataclasses
+    grid = [first] + [g for g in GRID if g > first + 1e-9]
+    tests = copy.deepcopy(DIV.tests)
+    tests["toggle"]["grid_ghz"] = grid
+    cell = dataclasses.replace(DIV, tests=tests)
+    st = toggle.settings(cell)
+    run = json.loads(RUN.read_text())
+    rep = {k: v for k, v in run.items() if k != "corners"}
+    rep["settings"] = st
+    rep["corners"] = {}
+    for corner, rate in GOOD_RATES.items():
+        edge = rate + st["resolution_ghz"] / 4
+
+        def fn(freqs):
+            return [(g < edge, record(g, g < edge)) for g in freqs]
+        res = toggle.search(fn, st["grid_ghz"], st["resolution_ghz"], st["max_runs"])
+        for p in res["points"]:
+            p["power_w"] = 1.0e-3
+        if extra_low and corner in extra_low:
+            g = extra_low[corner]
+            res["points"].insert(0, dict(record(g, True), ghz=g, divides=True, phase="bisect", power_w=1.0e-3))
+        rep["corners"][corner] = res
+    return cell, rep
+
+
+@pytest.mark.parametrize("first, ok", [(FLOOR - 0.5, True), (FLOOR, True), (FLOOR + 0.01, False), (2.0, False)])
+def test_a_search_whose_lowest_run_is_above_the_lower_end_fails(first, ok):
+    """Whatever the cell's grid says: a grid that starts just above 1 GHz fails at both corners."""
+    cell, rep = _on_grid(first)
+    fails, _, _, figs = gate.judge(rep, cell)
+    named = [f for f in fails if "above the lower end of the band" in f]
+    if ok:
+        assert fails == [], fails
+    else:
+        assert sorted(f.split(":")[0] for f in named) == sorted(gate.corners()), fails
+        assert len(fails) == len(named), fails
+    assert all(figs[c]["rate_ghz"] > 0 for c in gate.corners())
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_the_lower_end_is_judged_at_each_corner_alone(corner):
+    """The grid starts just above 1 GHz; the other corner also ran 1 GHz (and divides there), this
+    one did not: only this corner fails."""
+    other = [c for c in gate.corners() if c != corner]
+    cell, rep = _on_grid(FLOOR + 0.01, extra_low={c: FLOOR for c in other})
+    fails = gate.judge(rep, cell)[0]
+    assert len(fails) == 1 and fails[0].startswith(f"{corner}: the lowest run is at {FLOOR + 0.01:g} GHz"), fails
+
+
 @pytest.mark.parametrize("how", ["removed", "truncated"])
 def test_removed_or_truncated_report_fails(tmp_path, how, record_property):
     gatekit.garbled_report_fails(tmp_path, "toggle", "cml_div2", "toggle", RUN, how, record_property)

@@ -12,6 +12,10 @@ never from the search's own verdicts:
 * the rate is recomputed: the highest run frequency below which every run divided; the first
   failing run above it must lie within ``resolution_ghz`` (or every grid point divided: the rate
   is then at least the grid's top, written so); a report whose rate differs fails;
+* the band starts at the specification's lower end: section 8 states the figure as "divides
+  correctly from 1 GHz up to this" (the comment of ``figures.cml_div2_max_toggle_ghz`` in
+  spec.yaml, read by ``band_floor_ghz``); a corner whose lowest run lies above that lower end fails
+  the gate, whatever the cell's grid says, for a rate measured from there up is not that figure;
 * every failing run below a passing one is a gap in the band, named with its reason;
 * power: the divider's own supply power at the rate's run; GHz per mW = rate / that power.
 A figure of section 8 that the rate or GHz per mW does not reach is named as a miss in the
@@ -24,6 +28,7 @@ the same way.
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 
 from lodeslice import cells as cellreg
@@ -49,8 +54,26 @@ def targets(c: cellreg.Cell) -> dict:
     return out
 
 
-def judge_corner(cr: dict, st: dict, corner: str) -> tuple[list[str], list[str], list[str], dict]:
-    """(failures, misses, lines, figures) of one corner's search."""
+_FLOOR = re.compile(r"\bfrom ([0-9]+(?:\.[0-9]+)?) GHz up\b")
+
+
+def band_floor_ghz(key: str, spec_text: str | None = None) -> float:
+    """The lower end of the band in which a toggle figure must divide, from the specification's
+    statement of the figure (section 8: "divides correctly from 1 GHz up to this", the comment on
+    the figure's line of spec.yaml). A figure whose line states no lower end raises ReportError."""
+    text = config.SPEC_FILE.read_text() if spec_text is None else spec_text
+    line = next((ln for ln in text.splitlines() if re.match(rf"\s*{re.escape(key)}\s*:", ln)), None)
+    if line is None:
+        raise ReportError(f"the specification has no figure {key}")
+    m = _FLOOR.search(line)
+    if m is None:
+        raise ReportError(f"the specification's figure {key} states no lower end ('from N GHz up')")
+    return float(m.group(1))
+
+
+def judge_corner(cr: dict, st: dict, corner: str, floor_ghz: float) -> tuple[list[str], list[str], list[str], dict]:
+    """(failures, misses, lines, figures) of one corner's search; ``floor_ghz``: the lower end of
+    the band (``band_floor_ghz``)."""
     fails, misses, lines = [], [], []
     pts = need(cr, "points", where=f"toggle {corner}")
     if not isinstance(pts, list) or not pts:
@@ -80,6 +103,10 @@ def judge_corner(cr: dict, st: dict, corner: str) -> tuple[list[str], list[str],
     if cr.get("undecided"):
         fails.append(f"{corner}: search undecided: {cr['undecided']}")
     order = sorted(seen, key=lambda x: x[0])
+    if order[0][0] > floor_ghz + EPS_GHZ:
+        fails.append(f"{corner}: the lowest run is at {order[0][0]:g} GHz, above the lower end of the "
+                     f"band, {floor_ghz:g} GHz (lode-slice specification, section 8: divides correctly "
+                     f"from {floor_ghz:g} GHz up)")
     rate, first_fail = None, None
     for g, ok, why, p in order:
         if not ok:
@@ -129,10 +156,11 @@ def judge(rep: dict, c: cellreg.Cell) -> tuple[list[str], list[str], list[str], 
     if num(need(rep, "input", "swing_v", where="toggle report"), "input swing") != sw:
         return ["the report's input swing differs from the bench's (stale report?)"], [], [], {}
     tg = targets(c)
+    floor = band_floor_ghz(tg["max_toggle"][0])
     for corner in corners():
         try:
             cr = need(rep, "corners", corner, where="toggle report")
-            f, m, l, fg = judge_corner(cr, st, corner)
+            f, m, l, fg = judge_corner(cr, st, corner, floor)
         except ReportError as exc:
             fails.append(str(exc))
             continue

@@ -63,7 +63,8 @@ wired to the divider's clock), with its own hand-written CDL (`cells/column/colu
 includes the slices' CDL) so that DRC, LVS, extraction and the array's own DC and divide test judge
 the array as well. `cml_div2` is clocked through `cml_buf` in every bench, and its maximum toggle
 rate is searched after extraction at typ and slow (`make toggle`: `lodeslice/sim/toggle.py` runs
-the search, `lodeslice/gates/toggle.py` judges it; the rate, its band and GHz per mW go into its
+the search, `lodeslice/gates/toggle.py` judges it and fails a corner whose lowest run lies above
+the specification's lower end, "from 1 GHz up", whatever the cell's grid says; the rate, its band and GHz per mW go into its
 measured table and reports/column-core.md, and each section 8 target it misses onto the unmet
 list). Everything else of the specification is on the unmet list.
 
