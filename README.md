@@ -17,7 +17,8 @@ Icarus Verilog, OpenROAD and Yosys on `PATH`, a Python 3.12 from pyenv), these d
 Both use every core: each gate on each cell is its own make job (`make -k -j$(nproc)`, one run
 folder per job under `build/`), and the tests run in pytest-xdist workers, each in its own
 folder. `bash .ci/run` installs what the tests use, runs `make test`, prints each gate's time and
-the total, and prints the unmet list (`make unmet`): every figure, cell, corner, view, row and
+the total, runs the issues' cases (`../shared/cases/c-*/`, each of which must pass; a missing one
+fails CI), and prints the unmet list (`make unmet`): every figure, cell, corner, view, row and
 fault of the specification not yet built or not met, the planted faults read from the test run's
 results (`build/test-results.xml`). A release waits until that list is empty.
 
