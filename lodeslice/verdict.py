@@ -11,7 +11,7 @@ whole check; no mode that skips work exists in lodeslice/), made at the checkout
 work tree equal to it (no ``+dirty``), at least one input recorded, and every input file still
 present with the recorded hash. Anything else is returned as failed, with the reason.
 
-How an input is named (``key``): a file of the repository outside the build folder (a cell's CDL,
+How an input is named (``key``): a file of the repository outside a build folder (a cell's CDL,
 a test's fixture) by its path relative to the repository's root, so that a record reads the same in
 every checkout and on every machine; any other file (the build's, the process kit's) by its
 absolute path. ``where`` turns a recorded name back into the file; every reader of recorded inputs
@@ -75,9 +75,11 @@ def sha256(p: Path) -> str:
 
 def key(p) -> str:
     """The recorded name of an input file (module text): relative to the repository's root for a
-    file of the repository outside the build folder, absolute otherwise."""
+    file of the repository outside the build folder (``$LODE_BUILD``, and the default build/),
+    absolute otherwise."""
     p = Path(p).resolve()
-    if p.is_relative_to(config.REPO) and not p.is_relative_to(Path(config.BUILD).resolve()):
+    builds = (Path(config.BUILD).resolve(), config.REPO / "build")
+    if p.is_relative_to(config.REPO) and not any(p.is_relative_to(b) for b in builds):
         return p.relative_to(config.REPO).as_posix()
     return str(p)
 

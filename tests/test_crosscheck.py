@@ -169,7 +169,10 @@ def test_command_line_one_cell_into_a_build_of_its_own(tmp_path, name):
             proj / "cells" / BIAS / f"{BIAS}.cdl", proj / "lodeslice" / "sim" / "bench.yaml"}
     want |= ({case / "sim" / "pex" / name / "tran.json"} if name == LATCH
              else {case / "verdicts" / "dcbias" / f"{name}.json"})
-    assert {str(p.resolve()) for p in want} <= ins, sorted(ins)
+    # the copy's own files by their names from its root (lodeslice/verdict.py key), the build's absolute
+    names = {p.resolve().relative_to(proj.resolve()).as_posix() if p.resolve().is_relative_to(proj.resolve())
+             else str(p.resolve()) for p in want}
+    assert names <= ins, sorted(ins)
     assert all(h for h in v["inputs"].values())
     # nothing of the build's own, nor of the project's cells (the copy's snapshot was read)
     assert not any(k.startswith(str((REPO / "build").resolve())) for k in ins)

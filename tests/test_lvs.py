@@ -233,12 +233,12 @@ def test_probe_verdict_is_recorded_full_and_bound_to_its_inputs(probe, name):
     want = [d / "npnt.gds", d / f"{name}.cdl", d / "npnt.v"]   # the model: <top>.v beside the CDL
     assert rec["pass"] is v["pass"] is (name == "npnt")
     assert rec["mode"] == "full"
-    assert rec["inputs"] == {str(p.resolve()): verdicts.sha256(p) for p in want}
+    assert rec["inputs"] == {verdicts.key(p): verdicts.sha256(p) for p in want}
     head = rec["run"]["git_commit"].removesuffix("+dirty")
     ok = dict(rec, run=dict(rec["run"], git_commit=head))
     assert verdicts.not_signoff(ok, head) is None
     for p in want:   # each input is bound: a changed hash is no sign-off
-        bad = dict(ok, inputs=dict(ok["inputs"], **{str(p.resolve()): "0" * 64}))
+        bad = dict(ok, inputs=dict(ok["inputs"], **{verdicts.key(p): "0" * 64}))
         assert "changed" in verdicts.not_signoff(bad, head)
 
 

@@ -240,7 +240,7 @@ def test_one_slice_alone_records_a_full_verdict(tmp_path, bias_gds):
     want = [tmp_path / "gds" / "bias_ref.gds", config.CELLS_DIR / "bias_ref" / "bias_ref.cdl",
             pex.netlist_path("bias_ref", tmp_path)]
     assert rec["pass"] is True and rec["mode"] == "full"
-    assert rec["inputs"] == {str(p.resolve()): verdict.sha256(p) for p in want}
+    assert rec["inputs"] == {verdict.key(p): verdict.sha256(p) for p in want}
     nets = json.loads((pex.out_dir("bias_ref", tmp_path) / "bias_ref.nets.json").read_text())
     assert set(nets.values()) == {"VCC", "VB", "GND"}
 
@@ -257,7 +257,7 @@ def test_array_alone_without_its_slices_extracted(tmp_path, column_gds):
     want = [tmp_path / "gds" / "column.gds", *cdl_files(cdl), pex.netlist_path("column", tmp_path)]
     assert len(cdl_files(cdl)) >= 3          # the array's CDL and the slices' it includes
     assert rec["pass"] is True and rec["mode"] == "full"
-    assert rec["inputs"] == {str(Path(p).resolve()): verdict.sha256(Path(p)) for p in want}
+    assert rec["inputs"] == {verdict.key(p): verdict.sha256(Path(p)) for p in want}
 
 
 def test_missing_layout_fails_and_is_recorded(tmp_path):
