@@ -19,7 +19,12 @@ Rules (the fault table, tests/faults/table.yaml, names them):
 * ``only_contact_removed`` (GDS): the first Via1 in (y, x) order of its centre that is the only
   Via1 joining its Metal1 piece to its Metal2 piece and whose removal splits a net into two parts
   that each still reach a device terminal (Metal1 on Cont or EmWind, as the kit's deck connects
-  them) or a port label, no device (an npn13G2's TRANS shape) on both sides.
+  them) or a port label, no device (an npn13G2's TRANS shape) on both sides. On a tap (a design
+  whose only nodes are its tie diffusions, judged where it is placed) the rule is
+  ``tie_contact_removed``: among the ties of one kind (p+: Activ under pSD outside NWell; n+:
+  Activ in NWell apart from pSD; no GatPoly across either) that hold exactly one contact, the
+  first in (y, x) order of the tie's lower-left corner (or another one by index): every Cont
+  shape inside that contact erased.
 * ``inner_node_cut`` (GDS): the inner nets are the nets without a label that reach at least two
   device terminals; their Metal2 pieces are taken in (y, x) order of their lower-left corner, and
   on each a gap of twice the Metal2 spacing rule is cut across it at the midpoints between
@@ -284,6 +289,76 @@ def only_contact_removed(gds: Path, top: str, out: Path) -> dict:
                 "net_labels": net_labels}
     raise RuleError(f"{top}: no Via1 is the only contact between its Metal1 and Metal2 pieces "
                     f"with a device or a port on each side")
+
+
+# ---- only_contact_removed on a tap: a tie's only contact ---------------------------------------
+
+TIE_KIND_TEXT = {"p": "p+ tie (Activ under pSD, outside NWell)", "n": "n+ tie (Activ in NWell, no pSD)"}
+
+
+def tie_list(gds: Path, top: str) -> list[dict]:
+    """The tie diffusions of a flat top cell, found here from the drawing (independently of the
+    DRC gate's own derivation): merged Activ polygons that no GatPoly crosses, either inside pSD
+    and outside NWell (kind "p") or inside NWell and apart from pSD (kind "n"); each with its
+    contacts, the merged Cont polygons on it. In (y, x) order of the lower-left corner."""
+    ly, cell = read_layout(gds, top)
+    if abs(ly.dbu - 0.001) > 1e-12:
+        raise RuleError(f"{gds}: database unit {ly.dbu}, not 0.001 um")
+    lds = kitlayers.drawing_layers(["Activ", "GatPoly", "pSD", "NWell", "Cont"])
+    r = {k: region_of(ly, cell, v).merged() for k, v in lds.items()}
+    out = []
+    for poly in r["Activ"].each():
+        a = kdb.Region(poly)
+        if not a.interacting(r["GatPoly"]).is_empty():
+            continue                                    # a transistor's diffusion
+        if a.inside(r["pSD"]).count() == 1 and a.interacting(r["NWell"]).is_empty():
+            kind = "p"
+        elif a.inside(r["NWell"]).count() == 1 and (a & r["pSD"]).is_empty():
+            kind = "n"
+        else:
+            continue
+        b = poly.bbox()
+        conts = [c.bbox() for c in r["Cont"].overlapping(a).each()]
+        out.append({"kind": kind, "box_nm": [b.left, b.bottom, b.right, b.top],
+                    "contacts_nm": [[c.left, c.bottom, c.right, c.top] for c in conts]})
+    out.sort(key=lambda t: (t["box_nm"][1], t["box_nm"][0]))
+    return out
+
+
+def tie_contact_removed(gds: Path, top: str, out: Path, kind: str, pick: int | str = 0,
+                        y_um: float | None = None) -> dict:
+    """Remove the only contact of one tie (tests/faults/table.yaml: only_contact_removed on a
+    tap). Among the ties of ``kind`` ("p" or "n") that hold exactly one contact (and, with
+    ``y_um``, whose Activ spans that y), in (y, x) order, the ``pick``-th (an index, or "middle"
+    for the median one): every Cont shape of the top cell inside that contact is erased (a rail
+    shared by two rows holds two identical shapes there), and the copy is written to ``out``."""
+    if kind not in TIE_KIND_TEXT:
+        raise RuleError(f"tie kind {kind!r} is not one of {sorted(TIE_KIND_TEXT)}")
+    ties = [t for t in tie_list(gds, top) if t["kind"] == kind and len(t["contacts_nm"]) == 1]
+    if y_um is not None:
+        y = round(y_um * 1000)
+        ties = [t for t in ties if t["box_nm"][1] <= y <= t["box_nm"][3]]
+    if not ties:
+        raise RuleError(f"{top}: no {TIE_KIND_TEXT[kind]} with exactly one contact"
+                        + (f" at y = {y_um} um" if y_um is not None else ""))
+    idx = len(ties) // 2 if pick == "middle" else int(pick)
+    if not -len(ties) <= idx < len(ties):
+        raise RuleError(f"{top}: tie {pick} of {len(ties)}")
+    tie = ties[idx]
+    ly, cell = read_layout(gds, top)
+    if not cell.is_leaf():
+        cell.flatten(-1, True)
+    li = _layer_index(ly, kitlayers.drawing_layers(["Cont"])["Cont"])
+    cb = kdb.Box(*tie["contacts_nm"][0])
+    gone = [s for s in cell.shapes(li).each() if s.bbox().inside(cb)]
+    if not gone:
+        raise RuleError(f"{top}: no Cont shape inside the contact {tie['contacts_nm'][0]}")
+    for sh in gone:
+        cell.shapes(li).erase(sh)
+    _write(ly, out)
+    return {"rule": "only_contact_removed", "on": "tie", "kind": kind, "what": TIE_KIND_TEXT[kind],
+            "tie_nm": tie["box_nm"], "contact_nm": tie["contacts_nm"][0], "shapes_removed": len(gone),
+            "index": idx, "of": len(ties)}
 
 
 # ---- inner_node_cut ---------------------------------------------------------------------------

@@ -1,11 +1,27 @@
-"""DRC gate (lode-slice specification, section 6): the kit's run_drc.py, zero errors.
+"""DRC gate (lode-slice specification, section 6): the kit's run_drc.py, zero errors, and the
+project's tie-contact check.
 
     python -m lodeslice.gates.drc --gds X.gds --top T --out DIR
 
 runs ``run_drc.py`` with the specification's options (``signoff.drc.options``: --no_density) into
 DIR/kit/, reads the verdict from the result database (every category, every item) AND from the
 runner's log and each table's log, and writes DIR/verdict.json. It exits 0 only when all of them
-were read, agree with each other and the error count is within ``signoff.drc.errors_max``.
+were read, agree with each other, the error count is within ``signoff.drc.errors_max`` and the
+tie-contact check below passes.
+
+Tie-contact check (``tie_check``; the verdict's ``tie_contact`` and its reasons): the kit's main
+deck finds the p+ ties (pSD Activ in the p-well) and the n+ ties (Activ without pSD in an NWell)
+from the diffusion alone. It does not ask whether a tie has a contact, so its latch-up rule LU.b
+counts a p+ tie whose only Cont was removed as a tie. The maximal deck's LU.a counts an n+ tie only
+where it covers a Cont, and fails only when no other tie is near. LVS cannot see the loss when
+the same well is tied elsewhere (README.md, on the row cells). So the gate derives the ties as the
+kit's main deck does (ihp-sg13g2.drc: pwell = extent minus PWell.block, NWell and the DigiSub rim;
+ptap = Activ and pSD in the pwell; ntap = Activ minus pSD and nSD.block, in NWell), with the layer
+numbers read from the kit's sg13g2.lyp. It fails the layout when a merged tie polygon has no
+overlap with any Cont where Metal1 covers that Cont. Each such tie is listed with its kind and
+its box in um. The check runs on every layout the gate judges. A layout without ties passes it
+(it has nothing to contact). If the check cannot run (no layer file, an entry missing from it, an
+unreadable GDS), the gate fails.
 
 Anything it cannot read fails the gate: a missing or unreadable GDS, a top cell that is not in it
 or has no shapes, a missing, truncated or garbled .lyrdb, a log without the deck's completion
@@ -29,6 +45,7 @@ from pathlib import Path
 from lodeslice import config
 from lodeslice.gates.common import (GateError, check_layout, command_text, fresh_dir,
                                     guarded, kit_tool, read_text, run_tool, sha256)
+from lodeslice.views import kitlayers
 
 SPEC_REF = "lode-slice specification, section 6"
 
@@ -207,6 +224,89 @@ def check_table_log(log: Path, table: str) -> None:
                         f"(the deck did not finish, or the log is cut)")
 
 
+# ---- tie contacts (the project's check beside the kit's deck) ---------------------------------
+
+TIE_CHECK = "tie_contact"
+# the kit's .lyp entries the check reads (libs.tech/klayout/tech/sg13g2.lyp)
+TIE_LAYERS = {
+    "activ": "Activ.drawing", "psd": "pSD.drawing", "nsd_block": "nSD.block",
+    "nwell": "NWell.drawing", "pwell_block": "PWell.block", "digisub": "DigiSub.drawing",
+    "cont": "Cont.drawing", "metal1": "Metal1.drawing",
+}
+TIE_KINDS = {"p+": "p+ tie (pSD Activ in the p-well)", "n+": "n+ tie (Activ without pSD in an NWell)"}
+TIE_LISTED = 20     # uncontacted ties named one by one in the reason (all are in tie_contact)
+
+
+def tie_check(gds: Path, top: str, lyp: Path | None = None) -> dict:
+    """Every tie diffusion of ``top`` needs a Cont joining it to Metal1 (see the module text).
+
+    Returns {check, pass, layers, ties: {"p+": n, "n+": n}, uncontacted: [{kind, box_um}]}, the
+    uncontacted ties in (y, x) order of their lower-left corner. ``lyp``: the kit's layer
+    properties (default: the kit's sg13g2.lyp). Raises GateError when it cannot run."""
+    import klayout.db as kdb
+
+    try:
+        lds = kitlayers.lyp_layers(list(TIE_LAYERS.values()), lyp)
+    except kitlayers.KitLayerError as exc:
+        raise GateError(f"{TIE_CHECK}: the kit's layer numbers cannot be read: {exc}") from exc
+    except config.ConfigError as exc:
+        raise GateError(f"{TIE_CHECK}: {exc}") from exc
+    gds = Path(gds)
+    if not gds.is_file():
+        raise GateError(f"{TIE_CHECK}: missing GDS: {gds}")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as exc:  # klayout raises RuntimeError on a truncated or garbled stream
+        raise GateError(f"{TIE_CHECK}: unreadable GDS {gds}: {exc}") from exc
+    cell = ly.cell(top)
+    if cell is None:
+        raise GateError(f"{TIE_CHECK}: top cell '{top}' is not in {gds}")
+
+    def region(key: str) -> kdb.Region:
+        li = ly.find_layer(kdb.LayerInfo(*lds[TIE_LAYERS[key]]))
+        return kdb.Region(cell.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
+
+    r = {k: region(k) for k in TIE_LAYERS}
+    chip = kdb.Region(cell.bbox())
+    digisub_edge = r["digisub"] - r["digisub"].sized(-max(1, round(0.001 / ly.dbu)))  # 1 nm rim
+    pwell = chip - r["pwell_block"] - r["nwell"] - digisub_edge
+    nactiv = r["activ"] - (r["psd"] + r["nsd_block"])
+    pactiv = r["activ"] & r["psd"]
+    ties = {"p+": (pactiv & pwell).merged(), "n+": (nactiv & r["nwell"]).merged()}
+    joined = r["cont"] & r["metal1"]             # the part of each Cont that Metal1 covers
+    um = ly.dbu
+    bad = []
+    for kind, reg in ties.items():
+        for poly in reg.not_overlapping(joined).each():
+            b = poly.bbox()
+            bad.append({"kind": kind, "what": TIE_KINDS[kind],
+                        "box_um": [round(b.left * um, 4), round(b.bottom * um, 4),
+                                   round(b.right * um, 4), round(b.top * um, 4)]})
+    bad.sort(key=lambda t: (t["box_um"][1], t["box_um"][0], t["kind"]))
+    return {"check": TIE_CHECK, "pass": not bad,
+            "layers": {k: f"{a}/{b}" for k, (a, b) in lds.items()},
+            "ties": {k: v.count() for k, v in ties.items()},
+            "contacted": {k: v.overlapping(joined).count() for k, v in ties.items()},
+            "uncontacted": bad}
+
+
+def tie_reasons(result: dict) -> list[str]:
+    """The gate's reason for the ties a ``tie_check`` result lists as uncontacted (none: [])."""
+    bad = result.get("uncontacted")
+    if not isinstance(bad, list) or result.get("pass") is not (not bad):
+        return [f"{TIE_CHECK}: the check's result is not understood: {result!r}"[:500]]
+    if not bad:
+        return []
+    where = "; ".join(f"{t['kind']} tie at x {t['box_um'][0]:.3f}..{t['box_um'][2]:.3f} um, "
+                      f"y {t['box_um'][1]:.3f}..{t['box_um'][3]:.3f} um" for t in bad[:TIE_LISTED])
+    more = f"; and {len(bad) - TIE_LISTED} more" if len(bad) > TIE_LISTED else ""
+    counts = ", ".join(f"{sum(t['kind'] == k for t in bad)} of {result['ties'].get(k, '?')} {k} ties"
+                       for k in TIE_KINDS)
+    return [f"{TIE_CHECK}: {len(bad)} tie diffusion(s) without a Cont joining them to Metal1 "
+            f"({counts}): {where}{more}"]
+
+
 # ---- verdict ----------------------------------------------------------------------------------
 
 def judge(top: str, report: Path, runner_log: Path, table_logs: dict[str, Path],
@@ -266,6 +366,7 @@ def run_gate(gds: Path, top: str, out: Path, threads: int) -> dict:
     out = Path(out)
     verdict: dict = {"gate": "drc", "cell": top, "pass": False, "errors": None, "rules": None,
                      "spec": SPEC_REF, "gds": str(gds), "reasons": []}
+    tie_found: list[str] | None = None       # reasons of the tie-contact check, once it has run
     try:
         settings = drc_settings()
         verdict["errors_max"] = settings["errors_max"]
@@ -273,6 +374,12 @@ def run_gate(gds: Path, top: str, out: Path, threads: int) -> dict:
         layout = check_layout(gds, top)
         verdict["gds_sha256"] = sha256(gds)
         verdict["layout"] = layout
+        try:
+            verdict[TIE_CHECK] = tie_check(gds, top)
+            tie_found = tie_reasons(verdict[TIE_CHECK])
+        except GateError as exc:
+            verdict[TIE_CHECK] = {"check": TIE_CHECK, "pass": False, "error": str(exc)}
+            tie_found = [f"{exc} (the check could not run)"]
         tool = kit_tool("drc")
         kit = fresh_dir(out / "kit")
         cmd = [config.klayout_python(), str(tool), f"--path={gds}", f"--topcell={top}",
@@ -295,6 +402,12 @@ def run_gate(gds: Path, top: str, out: Path, threads: int) -> dict:
         verdict.update(judge(top, want, runner_logs[0], table_logs, code, settings["errors_max"]))
     except (GateError, config.ConfigError) as exc:
         verdict["reasons"] = verdict.get("reasons", []) + [str(exc)]
+        verdict["pass"] = False
+    if tie_found is None:       # the layout was not read: the check never ran
+        tie_found = [f"{TIE_CHECK}: not run (the layout was not read)"]
+        verdict.setdefault(TIE_CHECK, {"check": TIE_CHECK, "pass": False, "error": "not run"})
+    if tie_found:
+        verdict["reasons"] = verdict.get("reasons", []) + tie_found
         verdict["pass"] = False
     return verdict
 

@@ -4,8 +4,9 @@
   (``libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``, every ``LAYER`` of ``TYPE ROUTING``).
 * Each metal's drawing layer and its label layer come from the kit's stream map
   (``libs.tech/klayout/tech/sg13g2.map``: the ``NET,...`` row and the ``NAME <metal>/PIN`` row).
-* The kit-copy layers (Activ, GatPoly, Metal1 drawing) come from the kit's KLayout layer
-  properties (``libs.tech/klayout/tech/sg13g2.lyp``, entries ``<layer>.drawing``).
+* The kit-copy layers (Activ, GatPoly, Metal1 drawing) and the layers of the DRC gate's tie
+  check come from the kit's KLayout layer properties (``libs.tech/klayout/tech/sg13g2.lyp``,
+  entries such as ``<layer>.drawing`` or ``nSD.block``).
 
 A missing file or a missing row raises ``KitLayerError``: nothing falls back to a default.
 """
@@ -99,17 +100,36 @@ def metal_by_name(name: str, kit: Path | None = None) -> Metal:
     raise KitLayerError(f"'{name}' is not a routing layer of the kit")
 
 
-def drawing_layers(names: list[str], kit: Path | None = None) -> dict[str, tuple[int, int]]:
-    """``<name>.drawing`` GDS layer/datatype of each name, from the kit's .lyp."""
+def layer_properties(kit: Path | None = None) -> Path:
+    """The kit's KLayout layer properties file (sg13g2.lyp)."""
     kit = kit or config.kit_dir()
-    lyp = kit / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    return kit / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+
+
+def lyp_layers(entries: list[str], lyp: Path | None = None) -> dict[str, tuple[int, int]]:
+    """GDS layer/datatype of each full entry name of the kit's .lyp (``Activ.drawing``,
+    ``nSD.block``, ...); ``lyp`` defaults to the kit's file. A missing or unreadable file, or an
+    entry that is missing or named twice with different numbers, raises KitLayerError."""
+    lyp = Path(lyp) if lyp is not None else layer_properties()
     if not lyp.is_file():
         raise KitLayerError(f"kit layer properties not found: {lyp}")
-    text = lyp.read_text()
+    try:
+        text = lyp.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise KitLayerError(f"kit layer properties unreadable: {lyp}: {exc}") from exc
     out = {}
-    for n in names:
-        m = re.search(rf"<name>{re.escape(n)}\.drawing</name>\s*<source>(\d+)/(\d+)</source>", text)
-        if not m:
-            raise KitLayerError(f"{lyp}: no entry {n}.drawing")
-        out[n] = (int(m.group(1)), int(m.group(2)))
+    for n in entries:
+        found = {(int(a), int(b)) for a, b in re.findall(
+            rf"<name>{re.escape(n)}</name>\s*<source>(\d+)/(\d+)(?:@\d+)?</source>", text)}
+        if not found:
+            raise KitLayerError(f"{lyp}: no entry {n}")
+        if len(found) > 1:
+            raise KitLayerError(f"{lyp}: entry {n} names several layers {sorted(found)}")
+        out[n] = found.pop()
     return out
+
+
+def drawing_layers(names: list[str], kit: Path | None = None) -> dict[str, tuple[int, int]]:
+    """``<name>.drawing`` GDS layer/datatype of each name, from the kit's .lyp."""
+    lds = lyp_layers([f"{n}.drawing" for n in names], layer_properties(kit))
+    return {n: lds[f"{n}.drawing"] for n in names}

@@ -68,10 +68,14 @@ clock inverter; no ties of its own), and `tap_row`, the substrate and well ties 
 cells. A tapless cell is judged by DRC, LVS and extraction between two tap_row (its `tests.case`,
 drawn by `lodeslice/layout/rowcases.py`, with its hand-written CDL beside the cell's); a row array
 of three rows, odd ones flipped, with the taps at the largest spacing the kit's latch-up rule LU.b
-allows, is a DRC case of its own. `make ffcompare` extracts the kit's sg13g2_dfrbp_1 where it lies
-and runs both flip-flops on one bench (`lodeslice/sim/ffbench.py`, judged by
-`lodeslice/gates/ffcompare.py`); their LEF carries `SITE CoreSite` and loads in OpenROAD beside the
-kit's LEF. Their Liberty, the Verilog with delays and the routed block are on the unmet list.
+allows, is a DRC case of its own. The kit's LU.b counts a p+ tie diffusion as a tie whether or
+not it has a contact, and LVS does not see a lost tie contact while another tap ties the same well,
+so the DRC gate adds a check of its own on every layout it judges (the row cases included): each
+p+ and n+ tie diffusion must have a Cont under Metal1, or the gate fails and lists the uncontacted
+ties with their boxes (`lodeslice/gates/drc.py`, `tie_check`). `make ffcompare` extracts the kit's
+sg13g2_dfrbp_1 where it lies and runs both flip-flops on one bench (`lodeslice/sim/ffbench.py`,
+judged by `lodeslice/gates/ffcompare.py`); their LEF carries `SITE CoreSite` and loads in OpenROAD
+beside the kit's LEF. Their Liberty, the Verilog with delays and the routed block are on the unmet list.
 
 ## Adding a cell
 

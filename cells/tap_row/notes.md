@@ -53,3 +53,30 @@ So the row array puts 8 capture_ff between taps, one tap per 8 capture_ff. That 
 per capture_ff, 18.37 um2 in all, against 26.3 um2, half of sg13g2_dfrbp_1. Between two taps at 8
 capture_ff, LU.a (the n-well ties, "any portion" of P+Activ within 20 um) also passes. At 9 it fails
 together with LU.b.
+
+## A tie without its contact (the DRC gate's tie-contact check)
+
+Each tie has one Cont. If it is removed, neither of the kit's decks fails:
+- LVS: in the row case and the row array the p-well and the n-well are one net each, tied to VSS
+  and VDD through the other taps, so the netlists still match.
+- DRC: the kit derives its ties from the diffusion alone (`ihp-sg13g2.drc`: ptap = Activ and pSD
+  in the p-well; ntap = Activ without pSD or nSD.block, in NWell). LU.b counts an uncontacted
+  p+ tie as a tie. In the row array, with the middle tap's p+ tie of the lowest row uncontacted,
+  the capture_ff beside it are past LU.b's 20 um from any contacted p+ tie (issue 14 gives about
+  35 um), and nothing fails.
+  On these layouts the maximal deck's LU.a counts an n+ tie only where it covers a Cont (its
+  `ntap`). It flagged 16 P+Activ polygons when the contact of the array's first n+ tie was removed
+  (a run of the fault test), but nothing in the row case, where the other tap is near enough.
+
+So the DRC gate (`lodeslice/gates/drc.py`, `tie_check`) derives the ties as the kit's main deck
+does, with layer numbers from the kit's `sg13g2.lyp`. It fails any layout with a merged tie
+polygon that no Cont under Metal1 overlaps, and lists each such tie with its kind and box. It runs
+on every layout the gate judges. The kit's LU.a and LU.b results are trusted only when this check
+passes, because only then is every tie they count contacted.
+
+The planted fault `only_contact_removed` on tap_row (tests/faults/table.yaml) removes, in copies
+of tap_row alone, the row case and the row array, the Cont of the first p+ tie and, in another
+copy, of the first n+ tie. The DRC gate must fail on each, naming that tie. tests/test_drc.py
+runs the check on more ties: the other tap of the row case, the middle tap, ties of the flipped
+row, the top row. It also moves a contact off its tie and cuts Metal1 over it, 5 nm either side
+of the limit.
