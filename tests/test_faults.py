@@ -12,8 +12,12 @@ copy of a built output; or why it does not apply. This file
   recording the pytest property ``fault`` = ``<fault>:<design>`` (the unmet list reads them from
   the JUnit XML of the run). A test passes only when the unmodified copy passes the gate and the
   gate fails on the damaged copy on a finding of its own (a mismatch, a DRC error of the expected
-  rule, a pin off its shape, a limit missed), never on a missing input; both sides of each limit
-  are run (just past fails, just within passes).
+  rule, a pin off its shape, a limit missed, a tie without its contact), never on a missing input;
+  both sides of each limit are run (just past fails, just within passes).
+
+only_contact_removed on a tap (a design whose only nodes are its tie diffusions) is judged by the
+DRC gate's tie-contact check (lodeslice/gates/drc.py) on every layout the DRC gate judges with the
+tap in it: the tap alone, the case of each row flip-flop and the row cases of mk/drc.mk.
 
 Inputs: the outputs of the project's sign-off run (``$LODE_BUILD``, build/ by default: the GDS
 under gds/, the reports under sim/pex/<cell>/); a missing one fails the test. Everything this
@@ -77,8 +81,9 @@ NOT_APPLICABLE_CHECK = {
     "vce_one_device": "not_a_slice",
     "swing_one_corner": "no_stated_swing",
     "w_or_l_past_tol": "no_devices",
-    "only_contact_removed": "no_devices",
     "subckt_ports_swapped": "no_devices",
+    # only_contact_removed has none: a design without devices still has nodes (a tap's tie
+    # diffusions), each joined to its rail by a contact, so the fault applies to every design
 }
 
 
@@ -286,6 +291,32 @@ def built(rel: str) -> Path:
     return p
 
 
+def row_cases() -> list[str]:
+    """The row cases of mk/drc.mk (ROW_CASES): the DRC cases of lode-slice specification,
+    section 6, that place the row cells between taps."""
+    text = (REPO / "mk" / "drc.mk").read_text()
+    m = re.search(r"^ROW_CASES\s*:?=\s*(.*)$", text, re.M)
+    if not m or not m.group(1).split("#")[0].split():
+        raise ValueError("mk/drc.mk defines no ROW_CASES")
+    return m.group(1).split("#")[0].split()
+
+
+def tap_layouts(cell: str) -> list[tuple[str, str, str]]:
+    """(name, GDS of the build, relative; top) of every layout the DRC gate judges that holds the
+    tap ``cell``: the tap alone, the case of each row flip-flop (tests.case of its cell.yaml) and
+    the row cases of mk/drc.mk, each once."""
+    out = [("alone", f"gds/{cell}.gds", cell)]
+    cases = [cellreg.get(c).tests.get("case") for c in cellreg.rows() if cellreg.get(c).kind == "row_ff"]
+    for case in [c for c in cases if c] + row_cases():
+        if case not in [t for _, _, t in out]:
+            out.append((case, f"gds/rows/{case}.gds", case))
+    return out
+
+
+def is_tap(cell: str) -> bool:
+    return cellreg.get(cell).kind == "tap"
+
+
 def copy_cells(dest: Path, root: Path = REPO) -> Path:
     """A copy of the cells/ tree (CDL, Verilog models, LEF, cell.yaml) at dest/cells."""
     return Path(shutil.copytree(Path(root) / "cells", Path(dest) / "cells"))
@@ -339,6 +370,23 @@ def lvs_mismatch(v: dict) -> bool:
             and (v.get("log_says") == "mismatch" or v.get("lvsdb_says") == "mismatch"))
 
 
+def drc_passes(v: dict) -> bool:
+    return v.get("pass") is True and v.get("_exit") == 0
+
+
+def tie_caught(v: dict, place: dict) -> bool:
+    """The DRC gate failed on its tie-contact check, which names the damaged tie alone (its kind,
+    its box overlapping the tie the rule took the contact from)."""
+    tc = v.get("tie_contact") if isinstance(v.get("tie_contact"), dict) else {}
+    bad = tc.get("uncontacted")
+    if v.get("pass") is not False or v.get("_exit") in (0, None) or not isinstance(bad, list) or len(bad) != 1:
+        return False
+    x0, y0, x1, y1 = (c / 1000 for c in place["tie_nm"])
+    b = bad[0].get("box_um") or [0, 0, 0, 0]
+    return (bad[0].get("kind") == f"{place['kind']}+" and b[0] < x1 and x0 < b[2] and b[1] < y1 and y0 < b[3]
+            and any(r.startswith("tie_contact:") for r in v.get("reasons", [])))
+
+
 def lvs_port_order(v: dict) -> bool:
     po = v.get("port_order") if isinstance(v.get("port_order"), dict) else {}
     return (v.get("pass") is False and v.get("_exit") != 0
@@ -347,7 +395,7 @@ def lvs_port_order(v: dict) -> bool:
 
 def brief(v: dict) -> dict:
     keys = ("pass", "_exit", "errors", "rules", "log_says", "lvsdb_says", "reasons", "error",
-            "exit", "fails", "place", "run", "unassigned", "same_as_signoff_build")
+            "exit", "fails", "place", "run", "unassigned", "same_as_signoff_build", "tie_contact")
     out = {k: v[k] for k in keys if k in v}
     if isinstance(v.get("port_order"), dict):
         out["port_order"] = {k: v["port_order"].get(k) for k in ("direct", "wrapper")}
@@ -477,6 +525,30 @@ class Plans:
             v["place"] = place
             ok = lvs_mismatch(v) if expect == "mismatch" else lvs_port_order(v)
             cases.append(Case(name, f"LVS {expect}", ok, v).d)
+        return cases
+
+    # ---- a tap's tie without its only contact: the DRC gate's tie-contact check ----
+    def drc_control(self, rel: str, top: str) -> dict:
+        """The DRC gate on a file of the sign-off build, unmodified, once."""
+        def fn(d):
+            return drc_run(built(rel), top, d)
+        return self.s.once(f"drc-control-{rel}", fn)
+
+    def tie_contact_removed(self, cell: str, folder: Path) -> list[dict]:
+        """In each layout of ``tap_layouts``: the unmodified copy passes DRC; a copy without the
+        only contact of its first p+ tie, and another without that of its first n+ tie
+        (tests/faultlib.py, ``tie_contact_removed``), each fail on that tie."""
+        cases = []
+        for name, rel, top in tap_layouts(cell):
+            control = self.drc_control(rel, top)
+            cases.append(Case(f"{name}: unmodified", "DRC passes", drc_passes(control), control).d)
+            for kind in ("p", "n"):
+                d = folder / f"{name}-{kind}"
+                place = faultlib.tie_contact_removed(built(rel), top, d / f"{top}.gds", kind)
+                v = drc_run(d / f"{top}.gds", top, d)
+                v["place"] = place
+                cases.append(Case(f"{name}: first {kind}+ tie without its only contact",
+                                  "DRC fails: tie_contact names that tie alone", tie_caught(v, place), v).d)
         return cases
 
     # ---- DRC: every design's unmodified copy and both spacing_cut cases, side by side in one run --
@@ -681,6 +753,8 @@ def _plan(plans: Plans, fault: str, cell: str, folder: Path) -> dict:
             if spec_faults()[fault] != "lvs":
                 raise ValueError(f"no runner for a patch of gate {spec_faults()[fault]}")
             cases = plans.patch_lvs(fault, cell)
+        elif fault == "only_contact_removed" and is_tap(cell):
+            cases = plans.tie_contact_removed(cell, folder)
         elif fault in ("only_contact_removed", "inner_node_cut", "w_or_l_past_tol",
                        "subckt_ports_swapped", "asym_inputs_swapped"):
             cases = plans.rule_lvs(fault, cell, folder)
@@ -723,6 +797,8 @@ class Runner:
             if r["how"] == "patch" and (faultkit.FAULTS / r["patch"]).is_file() \
                     and rebuilds(patched_files(faultkit.FAULTS / r["patch"])):
                 shared.append(lambda c=c: self.plans.lvs_copy_control(c))
+            elif f == "only_contact_removed" and is_tap(c):
+                shared += [lambda g=g, t=t: self.plans.drc_control(g, t) for _, g, t in tap_layouts(c)]
             elif gate == "lvs":
                 shared.append(lambda c=c: self.plans.lvs_control(c))
         if any(f == "spacing_cut" for f, _ in pairs):
@@ -757,6 +833,8 @@ def cost(fault: str, cell: str) -> float:
     row = row_of(fault, cell)
     if row["how"] == "patch":
         return 100 * kit
+    if fault == "only_contact_removed" and is_tap(cell):
+        return 25 * 2 * len(tap_layouts(cell))        # two damaged DRC runs per layout
     return {"w_or_l_past_tol": 40 * kit, "spacing_cut": 60, "vce_one_device": 40,
             "swing_one_corner": 25, "lef_pin_moved": 5}.get(fault, 25 * kit)
 
