@@ -241,15 +241,59 @@ def rows_section(build: Path) -> list[str]:
                    f"at most {fig[key]['energy_per_cycle_max']} |")
         out.append(f"| clock-to-Q, worse edge (ps) | {a.get('clk_to_q_ps', 0):.2f} | {b.get('clk_to_q_ps', 0):.2f} | "
                    f"{ratios.get('clk_to_q_max', float('nan')):.3f} | at most {fig[key]['clk_to_q_max']} |")
-        for k, lab in (("clk_to_q_rise_ps", "clock-to-Q, Q rising (ps)"), ("clk_to_q_fall_ps", "clock-to-Q, Q falling (ps)"),
-                       ("setup_rise_ps", "setup, D rising (ps)"), ("setup_fall_ps", "setup, D falling (ps)"),
-                       ("hold_rise_ps", "hold, D rising (ps)"), ("hold_fall_ps", "hold, D falling (ps)")):
+        for k, lab in ROW_FIGURES[1:]:
             out.append(f"| {lab} | {a.get(k, float('nan')):.2f} | {b.get(k, float('nan')):.2f} | | |")
         misses = v.get("misses") or []
         out += ["", "Setup and hold: bisection with the specification's push-out criterion "
-                f"(liberty.setup_hold_pushout {config.spec()['liberty']['setup_hold_pushout']}). "
+                f"(liberty.setup_hold_pushout {config.spec()['liberty']['setup_hold_pushout']}); "
+                "rise/fall: the constrained transition of D, as in Liberty (rise_constraint, "
+                "fall_constraint): for setup D's transition before the active edge, for hold D's "
+                "transition after it (the hold of D rising holds a captured 0). "
                 "Targets not met (on the unmet list): " + ("; ".join(misses) if misses else "none") + ".", ""]
+        out += independent_rows(c.name, ref, figs)
     return out
+
+
+# the comparison's figures per cell, as the report's rows label them (the first is the worse edge)
+ROW_FIGURES = (("clk_to_q_ps", "clock-to-Q, worse edge (ps)"),
+               ("clk_to_q_rise_ps", "clock-to-Q, Q rising (ps)"), ("clk_to_q_fall_ps", "clock-to-Q, Q falling (ps)"),
+               ("setup_rise_ps", "setup, D rising before the edge (ps)"),
+               ("setup_fall_ps", "setup, D falling before the edge (ps)"),
+               ("hold_rise_ps", "hold, D rising after the edge (ps)"),
+               ("hold_fall_ps", "hold, D falling after the edge (ps)"))
+
+
+def independent_rows(cell: str, ref: str, figs: dict) -> list[str]:
+    """Each figure of both cells beside the independent bench's, as the ffcompare gate compared
+    them (its verdict's ``independent``); a figure the gate did not compare is an error."""
+    ind = figs.get("independent") or {}
+    cells, runs = ind.get("cells") or {}, ind.get("runs") or {}
+    if cell not in cells or ref not in cells:
+        raise ReportInputError(f"the ffcompare verdict of {cell} holds no independent figures of "
+                               f"{cell} and {ref}: run `make ffcompare`")
+    tol = ind.get("tolerances") or {}
+    run = "; ".join(sorted({_run(r) for r in runs.values()}))
+    out = [f"Each figure beside the independent bench's (tests/bench_independent/ff_bench.py: its own "
+           f"decks, ngspice .meas measurement and setup/hold bisection, on the same extracted netlists; "
+           f"run {run}), as the ffcompare gate compared them (lode-slice specification, section 5): "
+           f"clk->Q within {tol.get('clk_to_q')}, energy within {tol.get('energy')}, setup and hold "
+           f"within {tol.get('setup_hold_ps')} ps (lodeslice/gates/ffcompare.py says why). Difference: "
+           f"characterization minus independent.", "",
+           f"| figure | {cell} | independent | difference | {ref} | independent | difference |",
+           "|---|---|---|---|---|---|---|"]
+    rows = ((ROW_FIGURES[0][0], ROW_FIGURES[0][1]), ("energy_per_cycle_fj", "energy per cycle (fJ)"),
+            *ROW_FIGURES[1:], ("setup_ps", "setup, worse of D rising and falling (ps)"),
+            ("hold_ps", "hold, worse of D rising and falling (ps)"))
+    for k, lab in rows:
+        vals = []
+        for n in (cell, ref):
+            x, y = (figs.get(n) or {}).get(k), cells[n].get(k)
+            if not isinstance(x, (int, float)) or not isinstance(y, (int, float)):
+                raise ReportInputError(f"{n} {k}: not compared with the independent bench")
+            d = 3 if k.endswith("_fj") else 2
+            vals += [f"{x:.{d}f}", f"{y:.{d}f}", f"{x - y:+.{d}f}"]
+        out.append(f"| {lab} | " + " | ".join(vals) + " |")
+    return out + [""]
 
 
 def dcbias_section(build: Path) -> list[str]:

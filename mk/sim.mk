@@ -10,6 +10,8 @@
 #   make toggle         each divider's maximum toggle rate (search and gate), typ and slow
 #   make measure        $(BUILD)/measure/<cell>.json and .md (spec views.measured_table_columns)
 #   make coldc          each array, extracted, on its own bias
+#   make ffcompare      each row flip-flop beside the kit's reference flip-flop, both extracted, on the
+#                       characterization's bench and the independent one; the gate judges and compares
 # Each simulation target first runs the simulation it judges (python -m lodeslice.sim.runs), after
 # every extraction (a bench reads the netlists of a cell and of its bias cell).
 
@@ -43,14 +45,22 @@ $(addprefix tran-,$(ROW_FF)): tran-%: pex-%
 	@$(call TIMED,sim-tran,$*,$(PY) -m lodeslice.sim.ffbench tran --cell $*)
 
 # the row flip-flops beside the kit's reference flip-flop (lode-slice specification, section 8:
-# capture_ff_vs_dfrbp_1): the reference extracted from the kit's GDS where it lies, one bench for both
-.PHONY: ffref ffcompare $(addprefix ffcompare-,$(ROW_FF)) $(addprefix ffcompare-run-,$(ROW_FF))
+# capture_ff_vs_dfrbp_1): the reference extracted from the kit's GDS where it lies, one bench for both;
+# beside it the independent bench (tests/bench_independent/ff_bench.py, section 5) on the same
+# extracted netlists, every figure of both cells, setup and hold included (FF_INDEP_JOBS ngspice
+# runs at once, one thread each); the gate judges the ratios and compares the two benches
+.PHONY: ffref ffcompare $(addprefix ffcompare-,$(ROW_FF)) $(addprefix ffcompare-run-,$(ROW_FF)) \
+        $(addprefix ffcompare-indep-,$(ROW_FF))
+FF_INDEP_JOBS ?= 3
 ffref:
 	@$(call TIMED,pex,reference,$(PY) -m lodeslice.sim.ffbench extract)
 ffcompare: $(addprefix ffcompare-,$(ROW_FF))
 $(addprefix ffcompare-run-,$(ROW_FF)): ffcompare-run-%: pex-% ffref $(BUILD)/gds/tap_row.gds
 	@$(call TIMED,sim-ffcompare,$*,$(PY) -m lodeslice.sim.ffbench compare --cell $* --view pex)
-$(addprefix ffcompare-,$(ROW_FF)): ffcompare-%: ffcompare-run-%
+$(addprefix ffcompare-indep-,$(ROW_FF)): ffcompare-indep-%: pex-% ffref
+	@$(call TIMED,sim-ffindep,$*,$(PY) tests/bench_independent/ff_bench.py --cell $* --reference --view pex \
+	  --setup-hold --jobs $(FF_INDEP_JOBS) --out $(BUILD)/ffcompare/indep --pex-dir $(BUILD)/pex)
+$(addprefix ffcompare-,$(ROW_FF)): ffcompare-%: ffcompare-run-% ffcompare-indep-%
 	@$(call TIMED,ffcompare,$*,$(PY) -m lodeslice.gates.ffcompare)
 
 $(addprefix function-,$(LOGIC) $(ROW_FF)): function-%: tran-%

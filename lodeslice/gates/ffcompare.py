@@ -18,10 +18,38 @@ compare``):
   clk->Q (the larger of rise and fall) over the reference's worse at most ``clk_to_q_max``. Each
   miss is named in ``unmet`` (figure, measured ratio, limit, run) for the unmet list.
 
+* independent: every figure of both cells that the report states and the gate judges (clk->Q
+  rise, fall and the worse of them, energy per cycle, setup and hold of D rising and falling, and
+  the worse setup and the worse hold) against the independent bench's
+  (tests/bench_independent/ff_bench.py: its own decks, measurement and bisection, run by ``make
+  ffcompare`` on the same extracted netlists into ``$LODE_BUILD/ffcompare/indep/``, one file per
+  cell, ``ff_bench_<cell>_<view>.json``), by ``crosscheck``: clk->Q within CROSS_REL (1 %) or
+  CROSS_ABS_PS, energy within 1 % or CROSS_ABS_FJ, setup and hold within CROSS_CONSTRAINT_PS.
+  The independent result must be of the report's view and corner, must have read the very netlist
+  the characterization simulated (same path and hash, still on disk), and must list no missing
+  measurement; a result missing, cut short or of another netlist fails, and so does any
+  disagreement (lode-slice specification, section 5).
+
+Setup and hold are named as in Liberty (rise_constraint, fall_constraint): by the transition of D
+that is constrained, D's transition before the active edge for setup and after it for hold
+(``naming`` of the report's timing must say so; a report named otherwise fails).
+
+The setup/hold tolerance, CROSS_CONSTRAINT_PS = 0.5 ps: each bench reports the least passing time
+of its bisection, which lies within its resolution above that bench's threshold (the
+characterization's 1000 ps / 2**12 = 0.244 ps, the independent bench's 800 ps / 2**12 = 0.195 ps),
+so the two can differ by up to the larger resolution from the bisections alone; their sum, 0.44
+ps, rounded up to 0.5 ps leaves room for the benches' other differences (Gear against trapezoidal
+integration, each its own settled clk->Q as the push-out reference). The gate checks that the two
+resolutions add up to no more than it. It must stay well below the gaps it is to see: between rise
+and fall of each constraint, between setup and hold, and each figure's own size (a factor of 2
+moves a figure by its size); tests/test_ffbench.py checks on the sign-off's figures (the fixtures
+char.json and indep.json, written from the run that reports/column-core.md names, where both
+benches' figures and their differences are printed) that each such gap is more than twice it.
+
 Anything incomplete or undecided fails; a miss of a section 8 ratio is named in the verdict
-(``misses``) and goes on the unmet list (section 8), without failing the gate. ``crosscheck`` compares the report's figures
-with an independent bench's (tests/bench_independent/ff_bench.py), tightly enough to catch a factor
-of 2, a swapped edge and min for max (tests/test_ffbench.py).
+(``misses``) and goes on the unmet list (section 8), without failing the gate. ``crosscheck`` is
+tested on fixtures (tests/cases/ffbench): each figure just inside and just past its tolerance on
+each side, a factor of 2, rise and fall exchanged, setup and hold exchanged, min for max.
 
     python -m lodeslice.gates.ffcompare
 """
@@ -39,10 +67,18 @@ GATE = "ffcompare"
 FIGURE = "capture_ff_vs_dfrbp_1"
 RESOLUTION_MAX_PS = 1.0           # a setup or hold bisection must close to this
 BRACKET_PS = (-400.0, 600.0)      # the bisections' brackets (lodeslice.sim.ffbench)
-# the independent cross-check: relative, with an absolute floor
+# the independent cross-check: relative, with an absolute floor (clk->Q, energy); absolute for
+# setup and hold (bisections; module text)
 CROSS_REL = 0.01
 CROSS_ABS_PS = 0.5
 CROSS_ABS_FJ = 0.05
+CROSS_CONSTRAINT_PS = 0.5
+SEQUENCE_KEYS = ("clk_to_q_rise_ps", "clk_to_q_fall_ps", "clk_to_q_ps", "energy_per_cycle_fj")
+CONSTRAINT_KEYS = ("setup_rise_ps", "setup_fall_ps", "setup_ps", "hold_rise_ps", "hold_fall_ps", "hold_ps")
+FIGURE_KEYS = SEQUENCE_KEYS + CONSTRAINT_KEYS
+# the report's timing must name setup and hold as Liberty does (lodeslice.sim.ffbench.NAMING)
+NAMING = "liberty: rise/fall is the constrained transition of D"
+INDEP_DIR = ("ffcompare", "indep")
 
 
 def report_path(build: Path | None = None) -> Path:
@@ -67,6 +103,10 @@ def cell_figures(rep: dict, name: str) -> dict:
     cycles = num(need(c, "energy", "cycles", where=w), f"{w} cycles")
     if cycles != len(config.spec()["comparison"]["sequences"][2]):
         raise ReportError(f"{w}: energy over {cycles} cycles, not the sequence's")
+    naming = need(c, "timing", where=w).get("naming")
+    if naming != NAMING:
+        raise ReportError(f"{w}: setup and hold named {naming!r}, not {NAMING!r} (rise/fall: the "
+                          f"constrained transition of D, as in Liberty)")
     for kind in ("setup", "hold"):
         for sense in ("rise", "fall"):
             b = need(c, "timing", kind, sense, where=w)
@@ -165,25 +205,33 @@ def judge(rep: dict, build: Path | None = None) -> tuple[list[str], list[str], d
 
 
 # ---- the independent cross-check ------------------------------------------------------------
-def crosscheck(char: dict, indep: dict, rel: float = CROSS_REL) -> list[str]:
-    """Each figure of an independent bench ``indep`` ({cell: {clk_to_q_rise_ps, clk_to_q_fall_ps,
-    clk_to_q_ps, energy_per_cycle_fj}}) against the characterization's ``char`` (the same keys,
-    e.g. ``cell_figures``): within ``rel`` or the absolute floor, whichever is larger. Returns the
-    disagreements (none: agreement). A figure missing on either side is a disagreement."""
+def tolerance(key: str, indep_value: float, rel: float = CROSS_REL) -> float:
+    """The cross-check's tolerance of a figure (module text)."""
+    if key in CONSTRAINT_KEYS:
+        return CROSS_CONSTRAINT_PS
+    floor = CROSS_ABS_FJ if key.endswith("_fj") else CROSS_ABS_PS
+    return max(rel * abs(indep_value), floor)
+
+
+def crosscheck(char: dict, indep: dict, rel: float = CROSS_REL, keys=FIGURE_KEYS) -> list[str]:
+    """Each figure ``keys`` of an independent bench ``indep`` ({cell: {clk_to_q_rise_ps, ...,
+    hold_ps}}) against the characterization's ``char`` (the same keys, e.g. ``cell_figures``): clk->Q
+    and energy within ``rel`` of the independent value or the absolute floor, whichever is larger;
+    setup and hold within CROSS_CONSTRAINT_PS. Returns the disagreements (none: agreement). A figure
+    missing on either side, and a cell on one side only, is a disagreement."""
     out = []
     for cell, fi in indep.items():
         fc = char.get(cell)
         if fc is None:
             out.append(f"{cell}: not in the characterization")
             continue
-        for k in ("clk_to_q_rise_ps", "clk_to_q_fall_ps", "clk_to_q_ps", "energy_per_cycle_fj"):
+        for k in keys:
             a, b = fc.get(k), fi.get(k)
-            if not isinstance(a, (int, float)) or not isinstance(b, (int, float)) or \
-                    not (math.isfinite(a) and math.isfinite(b)):
+            if isinstance(a, bool) or isinstance(b, bool) or not isinstance(a, (int, float)) or \
+                    not isinstance(b, (int, float)) or not (math.isfinite(a) and math.isfinite(b)):
                 out.append(f"{cell} {k}: characterization {a!r}, independent {b!r}")
                 continue
-            floor = CROSS_ABS_FJ if k.endswith("_fj") else CROSS_ABS_PS
-            tol = max(rel * abs(b), floor)
+            tol = tolerance(k, b, rel)
             if abs(a - b) > tol:
                 out.append(f"{cell} {k}: characterization {a:.3f}, independent {b:.3f} "
                            f"(differ by {abs(a - b):.3f}, tolerance {tol:.3f})")
@@ -191,6 +239,88 @@ def crosscheck(char: dict, indep: dict, rel: float = CROSS_REL) -> list[str]:
         if cell not in indep:
             out.append(f"{cell}: not re-measured by the independent bench")
     return out
+
+
+def indep_path(cell: str, view: str, build: Path | None = None) -> Path:
+    return (Path(build) if build else config.BUILD).joinpath(*INDEP_DIR) / f"ff_bench_{cell}_{view}.json"
+
+
+def _indep_figures(r: dict, name: str, rep: dict, w: str) -> dict:
+    """The independent result ``r`` of cell ``name`` checked against the report ``rep`` (view,
+    corner, the netlist it read, its bisections); returns its figures, raises ReportError."""
+    for k in ("cell", "view", "corner"):
+        want = name if k == "cell" else rep.get(k)
+        if r.get(k) != want:
+            raise ReportError(f"{w}: {k} {r.get(k)!r}, the comparison's {want!r}")
+    if r.get("missing") != []:
+        raise ReportError(f"{w}: measurements missing: {r.get('missing')!r}")
+    if "constrained transition of D" not in str(r.get("naming")):
+        raise ReportError(f"{w}: setup and hold not named by the constrained transition of D "
+                          f"(naming {r.get('naming')!r})")
+    ins = r.get("inputs")
+    if not isinstance(ins, dict) or not ins:
+        raise ReportError(f"{w}: names no input files")
+    for f, h in ins.items():
+        if not Path(f).is_file():
+            raise ReportError(f"{w}: input {f} missing")
+        if verdict.sha256(Path(f)) != h:
+            raise ReportError(f"{w}: input {f} changed since the independent run")
+    files = need(rep, "cells", name, "files", where="ffcompare")
+    net = str(Path(files[0]).resolve()) if files else None
+    rin = rep.get("inputs") or {}
+    if net is None or ins.get(net) is None or ins.get(net) != rin.get(net):
+        raise ReportError(f"{w}: did not read the netlist the characterization simulated ({net}, "
+                          f"hash {str(rin.get(net))[:12]}); it read {sorted(ins)}")
+    out = {k: num(need(r, k, where=w), f"{w} {k}") for k in FIGURE_KEYS}
+    cells = need(rep, "cells", name, where="ffcompare")
+    for kind in ("setup", "hold"):
+        for tr in ("rise", "fall"):
+            b = need(r, "constraints", kind, tr, where=w)
+            br = need(b, "bracket_ps", where=w)
+            if not isinstance(br, list) or len(br) != 2:
+                raise ReportError(f"{w}: {kind} of D {tr}: bracket {br!r} is not two times")
+            lo, hi = (num(x, f"{w} {kind} {tr} bracket") for x in br)
+            res = num(need(b, "resolution_ps", where=w), f"{w} {kind} {tr} resolution")
+            val = num(need(b, "value_ps", where=w), f"{w} {kind} {tr}")
+            if val != out[f"{kind}_{tr}_ps"] or not lo + res < val < hi - res:
+                raise ReportError(f"{w}: {kind} of D {tr} {val} ps at its bracket's end or not its figure: undecided")
+            rc = num(need(cells, "timing", kind, tr, "resolution_s", where="ffcompare"), "resolution") * 1e12
+            if not 0 < res or res + rc > CROSS_CONSTRAINT_PS:
+                raise ReportError(f"{w}: {kind} of D {tr}: the bisections close to {rc:.3f} and {res:.3f} ps, "
+                                  f"together more than the cross-check's {CROSS_CONSTRAINT_PS} ps: undecided")
+    return out
+
+
+def independent(rep: dict, figs: dict, build: Path | None = None) -> tuple[list[str], list[str], dict, list[Path]]:
+    """(failures, lines, {cells: {cell: figures}, run, tolerances}, files read) of the independent
+    cross-check of a comparison report ``rep`` whose figures ``figs`` (``judge``) were taken."""
+    fails, lines, out, paths = [], [], {"cells": {}, "runs": {}}, []
+    view = rep.get("view")
+    names = [rep.get("cell"), rep.get("reference")]
+    for name in names:
+        p = indep_path(str(name), str(view), build)
+        paths.append(p)
+        w = f"independent bench on {name} ({p})"
+        try:
+            r = load(p)
+            out["cells"][name] = _indep_figures(r, name, rep, w)
+            out["runs"][name] = r.get("run") or {}
+        except ReportError as exc:
+            fails.append(f"{exc} (tests/bench_independent/ff_bench.py, run by `make ffcompare`)")
+    char = {n: figs[n] for n in names if n in figs}
+    if out["cells"]:
+        bad = crosscheck(char, out["cells"])
+        fails += [f"independent cross-check: {b}" for b in bad]
+        for name, fi in out["cells"].items():
+            fc = char.get(name, {})
+            for k in FIGURE_KEYS:
+                if k in fc:
+                    lines.append(f"cross-check {name} {k}: {fc[k]:.3f}, independent {fi[k]:.3f} "
+                                 f"(tolerance {tolerance(k, fi[k]):.3f})")
+    out["tolerances"] = {"clk_to_q": f"{CROSS_REL * 100:g} % of the independent value or {CROSS_ABS_PS} ps",
+                         "energy": f"{CROSS_REL * 100:g} % of the independent value or {CROSS_ABS_FJ} fJ",
+                         "setup_hold_ps": CROSS_CONSTRAINT_PS}
+    return fails, lines, out, paths
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -204,6 +334,9 @@ def main(argv: list[str] | None = None) -> int:
         view = rep.get("view")
         inputs += list((rep.get("inputs") or {}).keys())
         fails, lines, figs, unmet = judge(rep)
+        f2, l2, figs["independent"], paths = independent(rep, figs)
+        fails, lines = fails + f2, lines + l2
+        inputs += paths
     except (ReportError, OSError, TypeError, ValueError, KeyError) as exc:
         fails, lines = [f"{type(exc).__name__}: {exc}"], []
     cell = FIGURE.split("_vs_")[0]

@@ -583,44 +583,75 @@ def _passes(r: dict, want: int, ref: float, push: float) -> bool:
             and r["clk_to_q_s"] <= (1 + push) * ref)
 
 
-def bisect_constraint(f: FF, corner: str, folder: Path, kind: str, sense: int, edge: float,
+# setup and hold are named as Liberty names rise_constraint and fall_constraint: by the transition of
+# D that the constraint bounds (setup: D's transition before the active edge; hold: D's transition
+# after it, back to the value it had). The hold of D rising thus holds a captured 0, the hold of D
+# falling a captured 1.
+NAMING = "liberty: rise/fall is the constrained transition of D"
+
+
+def constraint_case(kind: str, tr: str) -> tuple[int, int]:
+    """(Q before the edge, the captured value) of the ``kind`` (setup, hold) of D's transition
+    ``tr`` (rise, fall)."""
+    if tr not in ("rise", "fall"):
+        raise FFBenchError(f"unknown D transition {tr!r}")
+    if kind == "setup":           # D goes to the captured value before the edge
+        cap = 1 if tr == "rise" else 0
+    elif kind == "hold":          # D leaves the captured value after the edge
+        cap = 0 if tr == "rise" else 1
+    else:
+        raise FFBenchError(f"unknown constraint {kind!r}")
+    return 1 - cap, cap
+
+
+def bisect_constraint(f: FF, corner: str, folder: Path, kind: str, tr: str, edge: float,
                       ref: float, push: float) -> dict:
-    """Setup or hold of D's ``sense`` (+1: D rises, Q must rise) by bisection (BISECT_STEPS runs)
-    with the push-out criterion: clk->Q at most (1 + push) x its settled value ``ref``, Q correct.
-    Setup: D changes at t_e - s; the least passing s. Hold: D at the new value from 1 ns before
-    the edge, back to the old one at t_e + h; the least passing h."""
-    q0 = 0 if sense > 0 else 1
+    """Setup or hold of D's transition ``tr`` (the constrained one, as in Liberty) by bisection
+    (BISECT_STEPS runs) with the push-out criterion: clk->Q at most (1 + push) x its settled value
+    ``ref`` (of the captured value's Q transition), Q correct. Setup: Q starts at the other value,
+    D makes its transition ``tr`` at t_e - s (to the captured value); the least passing s. Hold: D
+    at the captured value from 1 ns before the edge, its transition ``tr`` (back to the old value)
+    at t_e + h; the least passing h."""
+    q0, cap = constraint_case(kind, tr)
     te = 2.0e-9
 
     def trial(x: float, i: int) -> bool:
-        fo = folder / f"{kind}_{'r' if sense > 0 else 'f'}_{i}"
+        fo = folder / f"{kind}_{tr}_{i}"
         if kind == "setup":
-            r = edge_run(f, corner, fo, q0, 1 - q0, te - x, None, edge)
+            r = edge_run(f, corner, fo, q0, cap, te - x, None, edge)
         else:
-            r = edge_run(f, corner, fo, q0, 1 - q0, te - SETTLED_SETUP_PS * 1e-12, te + x, edge)
-        return _passes(r, 1 - q0, ref, push)
+            r = edge_run(f, corner, fo, q0, cap, te - SETTLED_SETUP_PS * 1e-12, te + x, edge)
+        return _passes(r, cap, ref, push)
 
     lo, hi = (-400e-12, 600e-12)          # lo fails, hi passes (checked)
     if not trial(hi, 98) or trial(lo, 99):
-        raise FFBenchError(f"{f.name} {corner} {kind} {sense}: no bracket in [{lo}, {hi}] s")
+        raise FFBenchError(f"{f.name} {corner} {kind} of D {tr}: no bracket in [{lo}, {hi}] s")
     for i in range(BISECT_STEPS):
         mid = (lo + hi) / 2
         if trial(mid, i):
             hi = mid
         else:
             lo = mid
-    return {"value_s": hi, "failing_s": lo, "steps": BISECT_STEPS, "resolution_s": hi - lo}
+    return {"value_s": hi, "failing_s": lo, "steps": BISECT_STEPS, "resolution_s": hi - lo,
+            "d_transition": tr, "captured": cap, "q_transition": "rise" if cap else "fall"}
 
 
 def timing_figures(f: FF, corner: str, folder: Path, edge: float) -> dict:
+    """Settled clk->Q of each Q transition; setup and hold of each D transition (``NAMING``)."""
     push = float(config.spec()["liberty"]["setup_hold_pushout"])
     refs = parallel([1, -1], lambda s: settled_clk_to_q(f, corner, folder / f"settled_{s}", s, edge))
-    ref = {1: refs[0], -1: refs[1]}
-    jobs = [(k, s) for k in ("setup", "hold") for s in (1, -1)]
-    res = parallel(jobs, lambda j: bisect_constraint(f, corner, folder, j[0], j[1], edge, ref[j[1]], push))
-    out = {"clk_to_q_settled_s": {"rise": ref[1], "fall": ref[-1]}, "pushout": push}
-    for (k, s), r in zip(jobs, res):
-        out.setdefault(k, {})["rise" if s > 0 else "fall"] = r
+    ref = {"rise": refs[0], "fall": refs[1]}              # by Q's transition
+    jobs = [(k, tr) for k in ("setup", "hold") for tr in ("rise", "fall")]
+
+    def one(j):
+        k, tr = j
+        cap = constraint_case(k, tr)[1]
+        return bisect_constraint(f, corner, folder, k, tr, edge, ref["rise" if cap else "fall"], push)
+
+    res = parallel(jobs, one)
+    out = {"clk_to_q_settled_s": ref, "pushout": push, "naming": NAMING}
+    for (k, tr), r in zip(jobs, res):
+        out.setdefault(k, {})[tr] = r
     return out
 
 
@@ -775,9 +806,10 @@ def compare(view: str, cell: str, tap_width_um, tap_pitch_um, build=None, netlis
         rep["inputs"].update(verdict.hashes(f.files))
         print(f"{name} ({view}, {corner}): clk->Q rise {max(cq['rise']):.2f} ps, "
               f"fall {max(cq['fall']):.2f} ps; energy/cycle "
-              f"{e['energy_per_cycle_j'] * 1e15:.3f} fJ; setup r/f "
+              f"{e['energy_per_cycle_j'] * 1e15:.3f} fJ; setup (D rise/fall before the edge) "
               f"{tf['setup']['rise']['value_s'] * 1e12:.1f}/{tf['setup']['fall']['value_s'] * 1e12:.1f} ps; "
-              f"hold r/f {tf['hold']['rise']['value_s'] * 1e12:.1f}/{tf['hold']['fall']['value_s'] * 1e12:.1f} ps")
+              f"hold (D rise/fall after the edge) {tf['hold']['rise']['value_s'] * 1e12:.1f}/"
+              f"{tf['hold']['fall']['value_s'] * 1e12:.1f} ps")
     rep["area"] = areas(cell, ref, tap_width_um, tap_pitch_um, build)
     rep["inputs"].update(verdict.hashes([kit_std("gds"), kit_std("spice")]))
     if rep["area"].get("cell"):
@@ -865,7 +897,7 @@ def sizing(cell: str, build=None, netlist_path=None, view: str = "pre", cdl_path
     edge = config.spec()["comparison"]["edge_ps"] * 1e-12
     rep["fast_timing"] = timing_figures(f, "fast", base / "fast", edge)
     ft = rep["fast_timing"]
-    print(f"{cell} fast: hold r/f {ft['hold']['rise']['value_s'] * 1e12:.1f}/"
+    print(f"{cell} fast: hold (D rise/fall after the edge) {ft['hold']['rise']['value_s'] * 1e12:.1f}/"
           f"{ft['hold']['fall']['value_s'] * 1e12:.1f} ps, clk->Q r/f "
           f"{ft['clk_to_q_settled_s']['rise'] * 1e12:.1f}/{ft['clk_to_q_settled_s']['fall'] * 1e12:.1f} ps")
     out = base / "sizing.json"

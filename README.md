@@ -69,8 +69,10 @@ cells. A tapless cell is judged by DRC, LVS and extraction between two tap_row (
 drawn by `lodeslice/layout/rowcases.py`, with its hand-written CDL beside the cell's); a row array
 of three rows, odd ones flipped, with the taps at the largest spacing the kit's latch-up rule LU.b
 allows, is a DRC case of its own. `make ffcompare` extracts the kit's sg13g2_dfrbp_1 where it lies
-and runs both flip-flops on one bench (`lodeslice/sim/ffbench.py`, judged by
-`lodeslice/gates/ffcompare.py`); their LEF carries `SITE CoreSite` and loads in OpenROAD beside the
+and runs both flip-flops on one bench (`lodeslice/sim/ffbench.py`) and, beside it, on the
+independent bench (`tests/bench_independent/ff_bench.py`, setup and hold included); the gate
+`lodeslice/gates/ffcompare.py` judges the section 8 ratios and fails when the two benches disagree
+on a figure (setup and hold named as in Liberty, by the constrained transition of D); their LEF carries `SITE CoreSite` and loads in OpenROAD beside the
 kit's LEF. Their Liberty, the Verilog with delays and the routed block are on the unmet list.
 
 ## Adding a cell

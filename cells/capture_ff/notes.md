@@ -56,12 +56,17 @@ The sign-off runs the cell after extraction (in its case between two tap_row, MO
 pre_layout=0): the function gate (typ and slow, 128/128 samples) and the comparison with
 sg13g2_dfrbp_1 (area ratio 0.349, energy per cycle 0.496, clock-to-Q 0.705 against the section 8
 targets 0.5, 0.5 and 1.0; all met, energy by a small margin) are in reports/column-core.md with
-their runs. The figures below were made earlier on the hand-written CDL (schematic, converted by
+their runs, every figure of both cells (setup and hold included) beside the independent bench's
+(tests/bench_independent/ff_bench.py), which the ffcompare gate compares. The figures below were made earlier on the hand-written CDL (schematic, converted by
 lodeslice.sim.cdl, the model's default pre_layout=1), before the cell was drawn: the capture
 limit, hold at fast and the sizing trials have not been re-run after extraction. Runs on a work tree at
 9d97b28 with uncommitted changes (`+dirty`), LODE_BUILD=/tmp/ff_build; bench
 lodeslice/sim/ffbench.py (four sg13g2_inv_1 inputs on Q from the kit's SPICE; D and CLK ideal
-ramps; one ngspice thread per run, Gear integration, 1 ps step bound).
+ramps; one ngspice thread per run, Gear integration, 1 ps step bound). Setup and hold are named
+here as in Liberty, by the constrained transition of D (setup: D's transition before the active
+edge; hold: D's transition after it). The bench of these runs printed hold by the value captured
+(its "rise" the hold of a captured 1, i.e. of D falling after the edge); the hold figures below are
+those runs' figures under the Liberty names.
 
 - Function: `python -m lodeslice.sim.ffbench tran --cell capture_ff --view pre`. The seed-1 64-bit
   sequence, one bit per clock period, D changing a quarter period before each falling edge, clock
@@ -80,11 +85,12 @@ ramps; one ngspice thread per run, Gear integration, 1 ps step bound).
   sg13g2_dfrbp_1 tied high, Q_N open), schematic of both cells (`compare --view pre`): clk->Q
   rise/fall 142.7/147.8 ps (dfrbp_1 229.6/203.8 ps), ratio of the worse 0.644; energy per cycle
   21.00 fJ (13.94 fJ supply + 7.06 fJ VDD x input charge, of which CLK 4.16 fC and D 1.72 fC per
-  cycle) against 44.84 fJ, ratio 0.468; setup rise/fall 39.0/73.1 ps, hold 40.4/-1.8 ps (push-out
-  criterion 10 %, 12-step bisections, 0.24 ps). sg13g2_dfrbp_1 extracted (klayout-pex from the
+  cycle) against 44.84 fJ, ratio 0.468; setup of D rising/falling before the edge 39.0/73.1 ps,
+  hold of D rising/falling after the edge -1.8/40.4 ps (push-out criterion 10 %, 12-step
+  bisections, 0.24 ps). sg13g2_dfrbp_1 extracted (klayout-pex from the
   kit's GDS, pre_layout=0) gives 44.14 fJ and clk->Q 203.7/192.2 ps on the same bench.
-- Hold at fast (1.32 V, -40 C): 30.2 ps for D rising (Q rising), -4.2 ps for D falling; clk->Q
-  102.5/104.1 ps. The positive hold is a race: after CLK falls, TG1's PMOS (gate CLKB) stays on
+- Hold at fast (1.32 V, -40 C): 30.2 ps for D falling after the edge (a captured 1 held, Q
+  rising), -4.2 ps for D rising after the edge (a captured 0 held); clk->Q 102.5/104.1 ps. The positive hold is a race: after CLK falls, TG1's PMOS (gate CLKB) stays on
   for the clock inverter's delay while TG2 already conducts, so a D that changes just after the
   edge reaches the master. The cell's own clk->Q at fast (about 100 ps) covers it between two
   capture_ff; a faster driver of D must not.
@@ -110,8 +116,8 @@ the CDL outside the project
 
 The last-but-one (MN5, MP5 and MPF at 0.15 um, MN3 and MP3 at 0.64 um, MP2 at 0.84 um) is the
 proposed change: it captures at 2.876 GHz at slow (15 % above the 2.5 GHz the column needs) at an
-energy ratio of 0.470 to dfrbp_1's schematic, and its hold at fast is 31.4/-6.2 ps (clk->Q
-94.1/90.1 ps, setup 35.8/63.4 ps). The energy margin (0.470 against 0.50) is small and must be
+energy ratio of 0.470 to dfrbp_1's schematic, and its hold at fast is -6.2/31.4 ps for D
+rising/falling after the edge (clk->Q 94.1/90.1 ps, setup 35.8/63.4 ps for D rising/falling). The energy margin (0.470 against 0.50) is small and must be
 re-checked after extraction. The retention below depends on M (TG1's junctions, INV1's gates,
 MP2 among them) and was not re-run for the trial sizes.
 

@@ -115,3 +115,18 @@ The stimulus, sample times and measured quantities of each kind are in the modul
 `--cells-dir D` reads the cells' descriptions from D instead of cells/ (the tests' fixtures keep
 the descriptions and CDL their netlists were extracted against; the gate passes it only for a cell
 whose description it read from such a folder).
+
+## The flip-flops (ff_bench.py)
+
+`ff_bench.py` re-simulates capture_ff and the kit's sg13g2_dfrbp_1 for the ffcompare gate
+(lodeslice/gates/ffcompare.py): clk->Q and energy per cycle on the comparison sequence, and with
+`--setup-hold` setup and hold of D rising and falling by its own bisection, named as Liberty names
+them (the constrained transition of D: before the active edge for setup, after it for hold). Like
+bench.py it shares no code with the characterization (lodeslice/sim/ffbench.py): its own netlist
+reading, decks, PWL writer, bisection and ngspice `.meas` measurement. `make ffcompare` runs it on
+both extracted netlists beside the characterization:
+
+    .venv/bin/python tests/bench_independent/ff_bench.py --cell capture_ff --reference --view pex \
+        --setup-hold --jobs 3 --out build/ffcompare/indep --pex-dir build/pex
+
+The stimulus, the pass criterion of a trial and the bisection are in the module's docstring.
