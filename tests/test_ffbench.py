@@ -381,6 +381,20 @@ def test_independent_bisection_and_worse_in_either_order(tmp_path, monkeypatch, 
     assert [fb.constraint_stimulus(k, t, 0.0)[1] for k in ("setup", "hold") for t in ("rise", "fall")] == [1, 0, 0, 1]
 
 
+@pytest.mark.parametrize("kind, tr, captured", [("setup", "rise", 1), ("setup", "fall", 0),
+                                                ("hold", "rise", 0), ("hold", "fall", 1)])
+def test_characterization_names_constraints_as_liberty(kind, tr, captured):
+    """ffbench names setup and hold by the constrained transition of D: setup of D rising captures
+    a 1 (D rises before the edge), hold of D rising holds a captured 0 (D rises after the edge), as
+    the kit's Liberty's rise_constraint of hold_rising; the independent bench's own mapping agrees."""
+    assert ffbench.constraint_case(kind, tr) == (1 - captured, captured)
+    fb = _ff_bench()
+    first, cap, ev = fb.constraint_stimulus(kind, tr, 10.0)
+    assert cap == captured
+    # D's last event is the constrained transition: to 1 for rise, to 0 for fall
+    assert ev[-1][1] == (1 if tr == "rise" else 0)
+
+
 def test_independent_bisection_without_bracket_is_missing(tmp_path, monkeypatch):
     fb = _ff_bench()
 

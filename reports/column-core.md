@@ -518,7 +518,7 @@ Targets not met (on the unmet list): none.
 
 ## capture_ff beside sg13g2_dfrbp_1
 
-Run: `python -m lodeslice.sim.ffbench compare --cell capture_ff --view pex` at a1dd108197d9, 2026-12-17T21:18:11+00:00; judged by `python -m lodeslice.gates.ffcompare` at a1dd108197d9, 2026-12-17T21:22:04+00:00. Both cells extracted (view pex), MOS at pre_layout=0, on one bench (lodeslice/sim/ffbench.py): typ, 1.2 V, the sequence 1111010110010000 at 400 MHz with 100 ps edges, load 4 x sg13g2_inv_1 inputs; sg13g2_dfrbp_1 with RESET_B tied high. Energy per cycle counts the cell's supply and VDD times the positive charge into D and CLK (section 8).
+Run: `python -m lodeslice.sim.ffbench compare --cell capture_ff --view pex` at 6db428975b15, 2026-12-18T00:19:53+00:00; judged by `python -m lodeslice.gates.ffcompare` at 6db428975b15, 2026-12-18T00:25:33+00:00. Both cells extracted (view pex), MOS at pre_layout=0, on one bench (lodeslice/sim/ffbench.py): typ, 1.2 V, the sequence 1111010110010000 at 400 MHz with 100 ps edges, load 4 x sg13g2_inv_1 inputs; sg13g2_dfrbp_1 with RESET_B tied high. Energy per cycle counts the cell's supply and VDD times the positive charge into D and CLK (section 8).
 
 | figure | capture_ff | sg13g2_dfrbp_1 | ratio | target (section 8) |
 |---|---|---|---|---|
@@ -527,12 +527,27 @@ Run: `python -m lodeslice.sim.ffbench compare --cell capture_ff --view pex` at a
 | clock-to-Q, worse edge (ps) | 143.53 | 203.73 | 0.705 | at most 1.0 |
 | clock-to-Q, Q rising (ps) | 143.53 | 203.73 | | |
 | clock-to-Q, Q falling (ps) | 141.99 | 192.15 | | |
-| setup, D rising (ps) | 34.81 | 128.08 | | |
-| setup, D falling (ps) | 72.90 | 122.22 | | |
-| hold, D rising (ps) | 38.72 | -31.35 | | |
-| hold, D falling (ps) | 5.52 | -38.67 | | |
+| setup, D rising before the edge (ps) | 34.81 | 128.08 | | |
+| setup, D falling before the edge (ps) | 72.90 | 122.22 | | |
+| hold, D rising after the edge (ps) | 5.52 | -38.67 | | |
+| hold, D falling after the edge (ps) | 38.72 | -31.35 | | |
 
-Setup and hold: bisection with the specification's push-out criterion (liberty.setup_hold_pushout 0.1). Targets not met (on the unmet list): none.
+Setup and hold: bisection with the specification's push-out criterion (liberty.setup_hold_pushout 0.1); rise/fall: the constrained transition of D, as in Liberty (rise_constraint, fall_constraint): for setup D's transition before the active edge, for hold D's transition after it (the hold of D rising holds a captured 0). Targets not met (on the unmet list): none.
+
+Each figure beside the independent bench's (tests/bench_independent/ff_bench.py: its own decks, ngspice .meas measurement and setup/hold bisection, on the same extracted netlists; run `python tests/bench_independent/ff_bench.py --cell capture_ff --reference --view pex --setup-hold --jobs 3 --out build/ffcompare/indep --pex-dir build/pex` at 6db428975b15, 2026-12-18T00:23:57+00:00), as the ffcompare gate compared them (lode-slice specification, section 5): clk->Q within 1 % of the independent value or 0.5 ps, energy within 1 % of the independent value or 0.05 fJ, setup and hold within 0.5 ps (lodeslice/gates/ffcompare.py says why). Difference: characterization minus independent.
+
+| figure | capture_ff | independent | difference | sg13g2_dfrbp_1 | independent | difference |
+|---|---|---|---|---|---|---|
+| clock-to-Q, worse edge (ps) | 143.53 | 143.52 | +0.00 | 203.73 | 203.72 | +0.01 |
+| energy per cycle (fJ) | 21.911 | 21.898 | +0.013 | 44.135 | 44.130 | +0.005 |
+| clock-to-Q, Q rising (ps) | 143.53 | 143.52 | +0.00 | 203.73 | 203.72 | +0.01 |
+| clock-to-Q, Q falling (ps) | 141.99 | 141.99 | -0.00 | 192.15 | 192.14 | +0.02 |
+| setup, D rising before the edge (ps) | 34.81 | 34.77 | +0.05 | 128.08 | 127.93 | +0.15 |
+| setup, D falling before the edge (ps) | 72.90 | 72.85 | +0.05 | 122.22 | 122.07 | +0.15 |
+| hold, D rising after the edge (ps) | 5.52 | 5.47 | +0.05 | -38.67 | -38.67 | -0.00 |
+| hold, D falling after the edge (ps) | 38.72 | 38.67 | +0.05 | -31.35 | -31.45 | +0.10 |
+| setup, worse of D rising and falling (ps) | 72.90 | 72.85 | +0.05 | 128.08 | 127.93 | +0.15 |
+| hold, worse of D rising and falling (ps) | 38.72 | 38.67 | +0.05 | -31.35 | -31.45 | +0.10 |
 
 ## bias_ref DC test
 
