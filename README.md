@@ -80,9 +80,12 @@ not it has a contact, and LVS does not see a lost tie contact while another tap 
 so the DRC gate adds a check of its own on every layout it judges (the row cases included): each
 p+ and n+ tie diffusion must have a Cont under Metal1, or the gate fails and lists the uncontacted
 ties with their boxes (`lodeslice/gates/drc.py`, `tie_check`). `make ffcompare` extracts the kit's
-sg13g2_dfrbp_1 where it lies and runs both flip-flops on one bench (`lodeslice/sim/ffbench.py`,
-judged by `lodeslice/gates/ffcompare.py`); their LEF carries `SITE CoreSite` and loads in OpenROAD
-beside the kit's LEF. Their Liberty, the Verilog with delays and the routed block are on the unmet list.
+sg13g2_dfrbp_1 where it lies and runs both flip-flops on one bench (`lodeslice/sim/ffbench.py`)
+and, beside it, on the independent bench (`tests/bench_independent/ff_bench.py`, setup and hold
+included); the gate `lodeslice/gates/ffcompare.py` judges the section 8 ratios and fails when the
+two benches disagree on a figure (setup and hold named as in Liberty, by the constrained transition
+of D); their LEF carries `SITE CoreSite` and loads in OpenROAD beside the kit's LEF. Their Liberty,
+the Verilog with delays and the routed block are on the unmet list.
 
 ## Adding a cell
 
