@@ -256,15 +256,14 @@ def _indep_figures(r: dict, name: str, rep: dict, w: str) -> dict:
     ins = r.get("inputs")
     if not isinstance(ins, dict) or not ins:
         raise ReportError(f"{w}: names no input files")
-    for f, h in ins.items():
-        if not Path(f).is_file():
-            raise ReportError(f"{w}: input {f} missing")
-        if verdict.sha256(Path(f)) != h:
-            raise ReportError(f"{w}: input {f} changed since the independent run")
+    bad = verdict.stale(ins, w)
+    if bad:
+        raise ReportError("; ".join(bad))
     files = need(rep, "cells", name, "files", where="ffcompare")
     net = str(Path(files[0]).resolve()) if files else None
     rin = rep.get("inputs") or {}
-    if net is None or ins.get(net) is None or ins.get(net) != rin.get(net):
+    # the independent bench names files by absolute paths; the report by lodeslice/verdict.py key
+    if net is None or ins.get(net) is None or ins.get(net) != rin.get(verdict.key(net)):
         raise ReportError(f"{w}: did not read the netlist the characterization simulated ({net}, "
                           f"hash {str(rin.get(net))[:12]}); it read {sorted(ins)}")
     out = {k: num(need(r, k, where=w), f"{w} {k}") for k in FIGURE_KEYS}
