@@ -54,12 +54,9 @@ def fresh_dir(path: Path) -> Path:
 
 # ---- layout -----------------------------------------------------------------------------------
 
-def check_layout(gds: Path, top: str) -> dict:
-    """Read the GDS with klayout.db and check that ``top`` is a cell of it with shapes.
-
-    Returns a summary (top cells, shape count of ``top``); raises GateError on a missing or
-    unreadable file, a top cell that is not in it, or a top cell without any shape (a check on
-    an empty cell would pass without checking anything)."""
+def read_layout(gds: Path, top: str):
+    """(klayout.db Layout, its cell ``top``) of the GDS; a missing or unreadable file or a top cell
+    that is not in it raises GateError."""
     import klayout.db as kdb
 
     gds = Path(gds)
@@ -74,6 +71,16 @@ def check_layout(gds: Path, top: str) -> dict:
     if cell is None:
         raise GateError(f"top cell '{top}' is not in {gds} (cells: "
                         f"{sorted(c.name for c in ly.each_cell())[:20]})")
+    return ly, cell
+
+
+def check_layout(gds: Path, top: str) -> dict:
+    """Read the GDS with klayout.db and check that ``top`` is a cell of it with shapes.
+
+    Returns a summary (top cells, shape count of ``top``); raises GateError on a missing or
+    unreadable file, a top cell that is not in it, or a top cell without any shape (a check on
+    an empty cell would pass without checking anything)."""
+    ly, cell = read_layout(gds, top)
     shapes = 0
     for li in ly.layer_indexes():
         it = cell.begin_shapes_rec(li)

@@ -44,7 +44,7 @@ from pathlib import Path
 
 from lodeslice import config
 from lodeslice.gates.common import (GateError, check_layout, command_text, fresh_dir,
-                                    guarded, kit_tool, read_text, run_tool, sha256)
+                                    guarded, kit_tool, read_layout, read_text, run_tool, sha256)
 from lodeslice.views import kitlayers
 
 SPEC_REF = "lode-slice specification, section 6"
@@ -251,17 +251,10 @@ def tie_check(gds: Path, top: str, lyp: Path | None = None) -> dict:
         raise GateError(f"{TIE_CHECK}: the kit's layer numbers cannot be read: {exc}") from exc
     except config.ConfigError as exc:
         raise GateError(f"{TIE_CHECK}: {exc}") from exc
-    gds = Path(gds)
-    if not gds.is_file():
-        raise GateError(f"{TIE_CHECK}: missing GDS: {gds}")
-    ly = kdb.Layout()
     try:
-        ly.read(str(gds))
-    except Exception as exc:  # klayout raises RuntimeError on a truncated or garbled stream
-        raise GateError(f"{TIE_CHECK}: unreadable GDS {gds}: {exc}") from exc
-    cell = ly.cell(top)
-    if cell is None:
-        raise GateError(f"{TIE_CHECK}: top cell '{top}' is not in {gds}")
+        ly, cell = read_layout(gds, top)
+    except GateError as exc:
+        raise GateError(f"{TIE_CHECK}: {exc}") from exc
 
     def region(key: str) -> kdb.Region:
         li = ly.find_layer(kdb.LayerInfo(*lds[TIE_LAYERS[key]]))
