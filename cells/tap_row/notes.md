@@ -62,8 +62,8 @@ Each tie has one Cont. If it is removed, neither of the kit's decks fails:
 - DRC: the kit derives its ties from the diffusion alone (`ihp-sg13g2.drc`: ptap = Activ and pSD
   in the p-well; ntap = Activ without pSD or nSD.block, in NWell). LU.b counts an uncontacted
   p+ tie as a tie. In the row array, with the middle tap's p+ tie of the lowest row uncontacted,
-  the capture_ff beside it are past LU.b's 20 um from any contacted p+ tie (issue 14 gives about
-  35 um), and nothing fails.
+  the capture_ff beside it are past LU.b's 20 um from any contacted p+ tie (the report of this
+  blind spot measured about 35 um), and nothing fails.
   On these layouts the maximal deck's LU.a counts an n+ tie only where it covers a Cont (its
   `ntap`). It flagged 16 P+Activ polygons when the contact of the array's first n+ tie was removed
   (a run of the fault test), but nothing in the row case, where the other tap is near enough.
