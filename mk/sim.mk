@@ -51,7 +51,7 @@ $(addprefix tran-,$(ROW_FF)): tran-%: pex-%
 # runs at once, one thread each); the gate judges the ratios and compares the two benches
 .PHONY: ffref ffcompare $(addprefix ffcompare-,$(ROW_FF)) $(addprefix ffcompare-run-,$(ROW_FF)) \
         $(addprefix ffcompare-indep-,$(ROW_FF))
-FF_INDEP_JOBS ?= 3
+FF_INDEP_JOBS ?= $(JOBS)
 ffref:
 	@$(call TIMED,pex,reference,$(PY) -m lodeslice.sim.ffbench extract)
 ffcompare: $(addprefix ffcompare-,$(ROW_FF))

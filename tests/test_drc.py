@@ -442,25 +442,17 @@ def test_tie_without_its_only_contact_fails(row_gds, tmp_path, case, kind, y_um,
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
-@pytest.mark.parametrize("overlap_nm,ok", [(0, False), (5, True)])
-def test_contact_moved_off_its_tie(row_gds, tmp_path, kind, overlap_nm, ok):
-    """Just past the limit: the contact only abuts the tie (still on the rail); just within: it
-    overlaps the tie by 5 nm."""
+@pytest.mark.parametrize("damage", ["contact_moved", "metal1_cut"])
+@pytest.mark.parametrize("nm,ok", [(0, False), (5, True)])
+def test_contact_just_off_or_on_its_tie(row_gds, tmp_path, kind, damage, nm, ok):
+    """Just past the limit (0 nm), then just within it (5 nm): the tie's contact moved so that it
+    only abuts the tie (still on the rail), or overlaps it by 5 nm; Metal1 over the contact cut
+    away entirely, or 5 nm of it left."""
     g = row_gds["row_between_taps"]
-    tie = _moved_contact(g, "row_between_taps", tmp_path / "moved.gds", kind, overlap_nm)
-    r = gate.tie_check(tmp_path / "moved.gds", "row_between_taps")
-    assert r["pass"] is ok, r
-    if not ok:
-        assert len(r["uncontacted"]) == 1 and _overlaps(r["uncontacted"][0]["box_um"], tie["box_nm"]), r
-
-
-@pytest.mark.parametrize("kind", ["p", "n"])
-@pytest.mark.parametrize("left_nm,ok", [(0, False), (5, True)])
-def test_metal1_cut_over_the_contact(row_gds, tmp_path, kind, left_nm, ok):
-    """Just past: no Metal1 left over the tie's contact; just within: 5 nm of it left."""
-    g = row_gds["row_between_taps"]
-    tie = _metal_cut(g, "row_between_taps", tmp_path / "cut.gds", kind, left_nm)
-    r = gate.tie_check(tmp_path / "cut.gds", "row_between_taps")
+    out = tmp_path / f"{damage}.gds"
+    draw = _moved_contact if damage == "contact_moved" else _metal_cut
+    tie = draw(g, "row_between_taps", out, kind, nm)
+    r = gate.tie_check(out, "row_between_taps")
     assert r["pass"] is ok, r
     if not ok:
         assert len(r["uncontacted"]) == 1 and _overlaps(r["uncontacted"][0]["box_um"], tie["box_nm"]), r
