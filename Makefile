@@ -70,14 +70,14 @@ include mk/*.mk
 
 # every gate of lode-slice specification, section 6, on every cell, as parallel jobs; -k: every
 # gate runs even when another fails, and the sign-off fails if any did
-SIGNOFF_STEPS := drc lvs pex coldc function swing toggle dcbias headroom measure views kitcopy crosscheck ffcompare
+SIGNOFF_STEPS := drc lvs pex coldc function swing toggle dcbias headroom density measure views kitcopy crosscheck ffcompare
 # the central cells' gates are named first, so that make starts them first (lode-slice
 # specification, section 6: CI runs the central cells first); every other gate follows in the
 # same run (a target runs once however often it is named)
 CENTRAL     := $(filter $(CELLS),$(shell sed -n 's/^ *- {name: *\([a-z0-9_]*\),.*central: true.*/\1/p' spec/spec.yaml))
 CENTRAL_TARGETS := $(filter $(addprefix %-,$(CENTRAL)),$(addprefix drc-,$(CELLS)) $(addprefix lvs-,$(CELLS)) \
                    $(addprefix pex-,$(CELLS)) $(addprefix function-,$(LOGIC)) $(addprefix swing-,$(LOGIC)) \
-                   $(addprefix toggle-,$(DIVIDERS)) $(addprefix headroom-,$(CELLS)) $(addprefix measure-,$(CELLS)) \
+                   $(addprefix toggle-,$(DIVIDERS)) $(addprefix headroom-,$(CELLS)) $(addprefix density-,$(CELLS)) $(addprefix measure-,$(CELLS)) \
                    $(addprefix views-,$(CELLS)) $(addprefix crosscheck-,$(CELLS)))
 signoff: venv
 	rm -f $(BUILD)/gate-times.txt

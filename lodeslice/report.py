@@ -38,10 +38,10 @@ def applies(gate: str, c: cellreg.Cell) -> bool:
         return c.kind == "dc"
     if gate == "toggle":
         return c.kind == "divider"
-    return c.kind != "array"          # headroom, measure, views, crosscheck: every slice
+    return c.kind != "array"          # headroom, density, measure, views, crosscheck: every slice
 
 
-GATES = ("drc", "lvs", "pex", "coldc", "function", "swing", "toggle", "dcbias", "headroom", "measure",
+GATES = ("drc", "lvs", "pex", "coldc", "function", "swing", "toggle", "dcbias", "headroom", "density", "measure",
          "views", "kitcopy", "crosscheck", "ffcompare")
 
 

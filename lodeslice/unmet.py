@@ -27,7 +27,7 @@ FAULT_TABLE = REPO / "tests" / "faults" / "table.yaml"
 
 # the gates built so far (lode-slice specification, section 6); a planted fault of a gate not in
 # this list is listed as not built
-GATES_BUILT = ("drc", "lvs", "pex", "function", "swing", "toggle", "dcbias", "headroom", "measure", "views",
+GATES_BUILT = ("drc", "lvs", "pex", "function", "swing", "toggle", "dcbias", "headroom", "density", "measure", "views",
                "kitcopy", "crosscheck", "coldc", "ffcompare")
 
 
@@ -39,7 +39,7 @@ def gates_of(c: cellreg.Cell) -> list[str]:
         return ["drc", "lvs", "kitcopy", "views"]
     if c.kind == "row_ff":
         return ["drc", "lvs", "pex", "kitcopy", "views", "function", "ffcompare"]
-    g = ["drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "measure", "headroom"]
+    g = ["drc", "lvs", "pex", "kitcopy", "views", "crosscheck", "measure", "headroom", "density"]
     g += ["toggle"] if c.kind == "divider" else []
     return g + (["function", "swing"] if c.logic else ["dcbias"])
 

@@ -7,6 +7,8 @@
 #   make swing          each logic cell's swing vs its stated minimum (cells/<cell>/cell.yaml), typ and slow
 #   make dcbias         each cell without logic: the tail current it sets vs its stated value
 #   make headroom       Vce/Vbc of every npn13G2 of each slice vs the template and the spec's limits
+#   make density        each slice's resistor currents, and the contacts and vias on their paths, vs the
+#                       process's current-density limits (lodeslice/gates/density.py)
 #   make toggle         each divider's maximum toggle rate (search and gate), typ and slow
 #   make measure        $(BUILD)/measure/<cell>.json and .md (spec views.measured_table_columns)
 #   make coldc          each array, extracted, on its own bias
@@ -15,10 +17,10 @@
 # Each simulation target first runs the simulation it judges (python -m lodeslice.sim.runs), after
 # every extraction (a bench reads the netlists of a cell and of its bias cell).
 
-.PHONY: pex function swing toggle dcbias headroom measure coldc
+.PHONY: pex function swing toggle dcbias headroom density measure coldc
 # every per-cell target is a step to run, never a file (static pattern rules: make searches no
 # implicit rule for a phony target)
-.PHONY: $(foreach s,pex op tran function swing toggle toggle-run dcbias headroom measure coldc,$(addprefix $(s)-,$(UNITS)))
+.PHONY: $(foreach s,pex op tran function swing toggle toggle-run dcbias headroom density measure coldc,$(addprefix $(s)-,$(UNITS)))
 
 pex: $(addprefix pex-,$(CELLS) $(ARRAYS) $(ROW_FF))
 function: $(addprefix function-,$(LOGIC) $(ROW_FF))
@@ -26,6 +28,7 @@ swing: $(addprefix swing-,$(LOGIC))
 toggle: $(addprefix toggle-,$(DIVIDERS))
 dcbias: $(addprefix dcbias-,$(DC))
 headroom: $(addprefix headroom-,$(CELLS))
+density: $(addprefix density-,$(CELLS))
 measure: $(addprefix measure-,$(CELLS))
 coldc: $(addprefix coldc-,$(ARRAYS))
 
@@ -78,6 +81,10 @@ $(addprefix toggle-,$(DIVIDERS)): toggle-%: toggle-run-%
 
 $(addprefix dcbias-,$(DC)): dcbias-%: op-%
 	@$(call TIMED,dcbias,$*,$(PY) -m lodeslice.gates.dcbias --cell $*)
+
+# the GDS and the extraction database are the pex step's inputs and outputs (op follows pex)
+$(addprefix density-,$(CELLS)): density-%: op-%
+	@$(call TIMED,density,$*,$(PY) -m lodeslice.gates.density --cell $*)
 
 $(addprefix headroom-,$(CELLS)): headroom-%: op-%
 	@$(call TIMED,headroom,$*,$(PY) -m lodeslice.gates.headroom --cell $*)

@@ -168,6 +168,61 @@ def insert_tail_probe(spice: str, cell: str, device: str) -> str:
     return "\n".join(out) + "\n"
 
 
+RES_PROBE = "VRP_"          # 0 V sources in series with each rppd of an op bench (insert_resistor_probes)
+RES_MODELS = ("rppd",)
+
+
+def insert_resistor_probes(spice: str, plain: str, cell: str) -> tuple[str, dict]:
+    """The netlist ``spice`` with a 0 V source ``VRP_<name>`` in series with terminal 1 of every
+    resistor of the cell (``RES_MODELS``), each found by its terminal nets in ``plain`` (the same
+    netlist before any probe was put in, paired with the cell's CDL by topology, never by order):
+    i(v.x<inst>.vrp_<name>) is the current into the resistor at terminal 1. Returns (netlist,
+    {CDL name: {"probe": source name, "instance": extracted instance, "nets": {1, 2}, "w_um",
+    "l_um"}}). A resistor of the CDL that is not found on one line raises BenchError."""
+    from lodeslice.sim.report import ReportError, spice_number
+    c = cellreg.get(cell)
+    ref = netlist.devices(netlist.isolate_ground(cdl.convert(c.cdl)), cell)
+    ext = netlist.devices(plain, cell)
+    ports = netlist.subckt_ports(plain, cell)
+    pairs, _ = netlist.map_nets(ref, ext, ports)
+    res = {}
+    for rname, dev in pairs.items():
+        if dev.model.lower() not in RES_MODELS:
+            continue
+        name = rname[1:] if rname[0] in "xX" else rname
+        try:
+            w, ln = (spice_number(dev.params[k]) * 1e6 for k in ("w", "l"))
+        except (KeyError, ReportError) as exc:
+            raise BenchError(f"{cell}: resistor {name} ({dev.name}) without a readable w and l: {exc}") from exc
+        res[name] = {"probe": f"{RES_PROBE}{name}", "instance": dev.name,
+                     "nets": {"1": dev.nets["1"], "2": dev.nets["2"]}, "w_um": w, "l_um": ln}
+    by_inst = {r["instance"]: n for n, r in res.items()}
+    out, inside, done = [], False, set()
+    for raw in spice.splitlines():
+        tok = raw.split()
+        if tok and tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == cell.lower()
+        elif tok and tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok and tok[0] in by_inst:
+            name = by_inst[tok[0]]
+            pos = [i for i, t in enumerate(tok) if "=" not in t]
+            # X name n1 n2 bn model ...: terminal 1 is the first node
+            if name in done or len(pos) < 5 or tok[pos[1]] != res[name]["nets"]["1"]:
+                raise BenchError(f"{cell}: cannot read terminal 1 of {tok[0]}: {raw}")
+            n1 = res[name]["nets"]["1"]
+            tok[pos[1]] = f"{n1}_rp_{name}"
+            out.append(" ".join(tok))
+            out.append(f"{RES_PROBE}{name} {n1} {n1}_rp_{name} 0")
+            done.add(name)
+            continue
+        out.append(raw)
+    left = sorted(set(res) - done)
+    if left:
+        raise BenchError(f"{cell}: resistor(s) {left} not found on one line of the netlist")
+    return "\n".join(out) + "\n", res
+
+
 # ---------------------------------------------------------------------------------------------
 def sequence(seed: int, bits: int) -> list[int]:
     """The function test's sequence: random.Random(seed).getrandbits(bits), MSB first."""

@@ -357,6 +357,19 @@ def transient_peaks(b: bench.Bench, table: dict) -> dict:
     return out
 
 
+def resistor_probes(b: bench.Bench) -> dict:
+    """Puts a 0 V source in series with every resistor of the bench's logic and bias cells
+    (``bench.insert_resistor_probes``, into ``b``'s netlists) and returns {cell: {CDL name: {probe
+    facts, "current": the ngspice vector of its current}}}."""
+    out = {}
+    b.logic_spice, res = bench.insert_resistor_probes(b.logic_spice, b.logic_plain, b.logic.name)
+    out[b.logic.name] = {n: {**r, "current": f"i(v.xl.{r['probe'].lower()})"} for n, r in res.items()}
+    if b.bias is not None:
+        b.bias_spice, res = bench.insert_resistor_probes(b.bias_spice, b.bias_spice, b.bias.name)
+        out[b.bias.name] = {n: {**r, "current": f"i(v.xb.{r['probe'].lower()})"} for n, r in res.items()}
+    return out
+
+
 def net_node(devs: dict, cell: str, net: str) -> str:
     """The bench node of CDL net ``net`` of the bench's logic cell ``cell``: the node of a
     terminal of an npn13G2 on that net (an extracted netlist numbers its inner nets)."""
@@ -393,11 +406,13 @@ def run_op(cell: str, view: str, corners: list[str], build: Path | None = None, 
         b = bench.make_bench(logic, view, corner, build)
         rep["inputs"].update(inputs_of(b, build))
         devs = device_nodes(b)
+        res = resistor_probes(b)
         nodes = sorted({dn[t] for cd in devs.values() for dn in cd.values() for t in ("c", "b", "e")})
+        probes = [r["current"] for cr_ in res.values() for r in cr_.values()]
         for name, st in states.items():
             ns = state_nodeset(b, devs, st["stored"])
             vals = bench.run_op(b, st["inputs"], sim_dir(view, build) / cell / f"op_{name}_{corner}", nodes,
-                                ["vgl", "vccl", "vgb", "vccb", b.tail_current], nodeset=ns)
+                                ["vgl", "vccl", "vgb", "vccb", b.tail_current, *probes], nodeset=ns)
             cr = {"vcc_v": b.vcc, "seconds": round(vals["_seconds"], 3), "devices": {},
                   "tail_current_a": vals[b.tail_current], "ground_current_a": vals["i(vgl)"],
                   "supply_current_a": -vals["i(vccl)"],
@@ -408,6 +423,11 @@ def run_op(cell: str, view: str, corners: list[str], build: Path | None = None, 
                     # Vce and Vbc are derived from these by the headroom gate (one source of truth)
                     cr["devices"].setdefault(cn, {})[dname] = {
                         "v": {"c": vc, "b": vb, "e": ve}, "nets": dn["nets"], "instance": dn["instance"]}
+            # the current of every resistor of the bench's logic and bias cells, into its terminal 1
+            # (lode-slice specification, section 2; the current-density gate judges it)
+            cr["resistors"] = {cn: {rn: {"i_a": vals[r["current"]], "instance": r["instance"], "nets": r["nets"],
+                                         "w_um": r["w_um"], "l_um": r["l_um"]} for rn, r in rr.items()}
+                               for cn, rr in res.items()}
             for k in ("tail_current_a",):
                 if not math.isfinite(cr[k]):
                     raise parse.ParseError(f"{cell} {name} {corner}: {k} is not finite")
