@@ -63,6 +63,7 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 CUTS = ("Via1", "Via2", "Via3", "Via4")           # CUTS[k] joins METALS[k] and METALS[k + 1]
 RES_MODELS = ("rppd",)
 LOCATE_NM = 10                                     # an extracted device's location: on its body within this
+ROUNDING = 1e-9                                    # relative: a figure equal to its limit in decimal is within it
 KIT_LAYERS = ("PolyRes.drawing", "EXTBlock.drawing", "pSD.drawing", "SalBlock.drawing", "nSD.drawing",
               "nSD.block", "Activ.drawing", "GatPoly.drawing", "Cont.drawing",
               *(f"{m}.{k}" for m in METALS for k in ("drawing", "pin", "text")),
@@ -371,7 +372,7 @@ def judge(lay: Layout, pairing: dict[str, int], cur: dict, lim: dict) -> tuple[l
         keep("rppd", ratio, f"{name} at {at}")
         lines.append(f"{name}: {i:.3f} mA at {at}, width {r.width_um:.3f} um: {dens:.3f} mA/um "
                      f"(limit {lim['rppd_ma_per_um']})")
-        if dens > lim["rppd_ma_per_um"]:
+        if dens > lim["rppd_ma_per_um"] * (1 + ROUNDING):
             fails.append(f"{name}: {dens:.4f} mA/um at {at} ({i:.4f} mA over {r.width_um:.3f} um) exceeds the "
                          f"rppd limit of {lim['rppd_ma_per_um']} mA/um")
         for h, area in enumerate(r.head_cont_um2):
@@ -379,7 +380,7 @@ def judge(lay: Layout, pairing: dict[str, int], cur: dict, lim: dict) -> tuple[l
             hb = _um(r.heads[h].bbox())
             keep("contact", i / rated if rated > 0 else float("inf"), f"{name} head at {hb}")
             lines.append(f"{name} head at {hb} um: Cont {area:.4f} um2, rated {rated:.3f} mA")
-            if i > rated:
+            if i > rated * (1 + ROUNDING):
                 fails.append(f"{name}: head at {hb} um has {area:.4f} um2 of Cont under Metal1, rated "
                              f"{rated:.3f} mA, and carries {i:.4f} mA at {at}")
     for cs in lay.cuts:
@@ -389,7 +390,7 @@ def judge(lay: Layout, pairing: dict[str, int], cur: dict, lim: dict) -> tuple[l
         keep(cs.cut, i / rated, f"{cs.cut} at {cs.box}")
         lines.append(f"{cs.cut} x{cs.count} at {cs.box} um ({', '.join(names)}): {i:.3f} mA at {at}, "
                      f"rated {rated:.3f} mA")
-        if i > rated:
+        if i > rated * (1 + ROUNDING):
             fails.append(f"{cs.cut} x{cs.count} at {cs.box} um carries {i:.4f} mA of {', '.join(names)} at {at}, "
                          f"past the {rated:.3f} mA of {cs.count} x {lim['vias'][cs.cut]['ma']} mA")
     for u in lay.unjudged:
