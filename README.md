@@ -49,7 +49,7 @@ grid; vias, taps, rails and routing are drawn by the project.
 | `cells/<cell>/` | everything about one cell: `cell.yaml` (its kind, pins with roles and levels, bias cell, stated figures, test settings), hand-written CDL, Verilog model, LEF, notes and measured table |
 | `lodeslice/cells.py` | reads the cell folders; every gate, bench, report and list takes its cells from here |
 | `lodeslice/layout/` | the layout generators, registered in `lodeslice/layout/__init__.py` (`GENERATORS`) |
-| `lodeslice/gates/` | one module per gate: DRC, LVS, extraction, function, swing, toggle rate, DC test, headroom, measure, array DC, views, kit-copy, cross-check, flip-flop comparison; none names a cell |
+| `lodeslice/gates/` | one module per gate: DRC, LVS, extraction, function, swing, toggle rate, DC test, headroom, current density, measure, array DC, views, kit-copy, cross-check, flip-flop comparison; none names a cell |
 | `lodeslice/sim/` | deck writer, ngspice runner, parsers, the benches and what each kind of cell does (`kinds.py`) |
 | `lodeslice/unmet.py` | the unmet list |
 | `mk/` | one Makefile fragment per step; `make drc`, `make lvs`, `make drc-<cell>`, ... rerun one step |
@@ -68,6 +68,23 @@ the search, `lodeslice/gates/toggle.py` judges it and fails a corner whose lowes
 the specification's lower end, "from 1 GHz up", whatever the cell's grid says; the rate, its band and GHz per mW go into its
 measured table and reports/column-core.md, and each section 8 target it misses onto the unmet
 list). Everything else of the specification is on the unmet list.
+
+Current density (`make density`, `lodeslice/gates/density.py`): every resistor of each slice, and
+the contacts and vias on its current path, against the limits of "SG13G2 Process Specification"
+(Rev. 1.2), section 2.8 (rppd: 1.2 mA per um of width) and section 2.15 (0.3 mA per 0.16 x 0.16 um
+contact, 0.4 mA per Via1 to Via4), written in `lodeslice/gates/density.yaml`. The currents come from
+the extracted operating point (a 0 V source in series with each rppd, at every stated static state
+and at typ, slow and fast), the widths, contacts and vias from the built GDS; each layout resistor
+is paired with its CDL name through the extraction's own device record. A contact bar on a
+resistor head is rated by its area in 0.16 x 0.16 um contacts. A set of vias is judged where the
+current through it is known from the resistors alone: from a head's Metal1 landing up, for as long
+as the shape above joins nothing but such landings (then with the sum of their currents, which
+can only over-state the current where two of them flow in opposite directions); parallel vias are
+taken to share their current equally. Where a path joins a transistor's terminal, a pin or a
+label, the vias beyond it are not judged, and the gate lists them. Not judged at all: metal line
+widths, and the column array in its own operating point (its resistors are the slices' drawn
+resistors, judged in the slices' benches). The process specification rates every figure for 105 C;
+the slow corner runs at 125 C and is judged against the same figures, which the gate prints.
 
 Row cells (the kit's CoreSite rows, 1.2 V CMOS): `capture_ff`, the negative-edge flip-flop of
 "Design and Analysis of Low Power Master Slave Flip-Flops", section 3 (11 transistors and a local
