@@ -333,6 +333,25 @@ def test_built_cell_with_vias_removed_fails(tmp_path, cell):
     assert any(f.startswith(cs.cut) for f in fails2), fails2
 
 
+@pytest.mark.parametrize("cell", CELLS_R)
+def test_built_pairing_matches_the_cdl(cell):
+    """Each CDL resistor is paired with a layout body of its own CDL width and length (the pairing
+    goes through the extraction's device record; the CDL is read here on its own)."""
+    gds, op, lvsdb = _built(cell)
+    _, inst, fails = density.currents(json.loads(op.read_text()), cell, density.cdl_resistors(cell))
+    assert not fails
+    lay = density.read_geometry(gds, cell, LIM)
+    pairing = density.pair(lay, density.device_locations(lvsdb, cell), inst)
+    c = cellreg.get(cell)
+    from lodeslice.sim.report import spice_number
+    for d in netlist.devices(cdl.convert(c.cdl), cell):
+        if d.model.lower() in density.RES_MODELS:
+            r = lay.resistors[pairing[d.name[1:]]]
+            assert r.width_um == pytest.approx(spice_number(d.params["w"]) * 1e6), d.name
+            assert r.length_um == pytest.approx(spice_number(d.params["l"]) * 1e6), d.name
+    assert len(pairing) == len(lay.resistors)
+
+
 def _resistor_only_net(cell: str) -> tuple[str, list[str]]:
     """A supply or ground port of the cell's CDL where, besides substrate terminals, only resistor
     terminals meet: (port role, [resistor names])."""

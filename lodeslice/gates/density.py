@@ -97,6 +97,7 @@ class Resistor:
     heads: list                  # [klayout.db.Region] of its two heads
     width_um: float
     head_cont_um2: list          # Cont area under Metal1 on each head
+    length_um: float = 0.0       # the gap between its two heads
 
 
 @dataclass
@@ -180,7 +181,9 @@ def read_geometry(gds: Path, top: str, lim: dict, lyp: Path | None = None) -> La
             widths.append(shared / 1000)
             areas.append((cont_m1 & h).area() / 1e6)
             head_of.append((h, (len(resistors), k)))
-        resistors.append(Resistor(len(resistors), body, hs, min(widths), areas))
+        a, b = hs[0].bbox(), hs[1].bbox()
+        gap = max(b.left - a.right, a.left - b.right, b.bottom - a.top, a.bottom - b.top)
+        resistors.append(Resistor(len(resistors), body, hs, min(widths), areas, gap / 1000))
 
     # islands: merged metal per layer; a lower cut joins island a of layer k to island b of k+1
     islands = [[kdb.Region(p) for p in m.each()] for m in metal]
