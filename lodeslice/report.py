@@ -316,6 +316,36 @@ def dcbias_section(build: Path) -> list[str]:
     return out
 
 
+def density_section(build: Path) -> list[str]:
+    """Each slice's resistors from its current-density verdict (lodeslice/gates/density.py): the
+    largest current and where, the width and mA per um, the smaller head's contact rating and the
+    vias judged on its path."""
+    from lodeslice.gates import density
+    lim = density.limits()
+    out = ["## Current density", "",
+           f"Limits of \"SG13G2 Process Specification\" (Rev. 1.2), sections 2.8 and 2.15, rated at "
+           f"{lim['rated_temp_c']:g} C: rppd {lim['rppd_ma_per_um']} mA per um of width, {lim['contact_ma']} mA per "
+           f"{lim['contact_um']} um contact, {lim['vias']['Via1']['ma']} mA per via. Each resistor at its largest "
+           f"current over the stated static states and typ, slow and fast (the slow corner runs at 125 C, above the "
+           f"rating). Vias: each set judged on the resistor's path, count and rating; shapes that join other "
+           f"current are not judged (the gate's text says which).", ""]
+    for c in cellreg.slices():
+        v = _json(build / "verdicts" / "density" / f"{c}.json")
+        rows = (v.get("figures") or {}).get("resistors")
+        if not rows:
+            out += [f"{c}: {v.get('summary')}", ""]
+            continue
+        out += [f"### {c}", "", f"Run: {_run(v.get('run') or {})}.", "",
+                "| resistor | largest current (mA) | at | width (um) | mA/um | head contact rated (mA) | vias on its path |",
+                "|---|---|---|---|---|---|---|"]
+        for n, r in sorted(rows.items()):
+            vias = ", ".join(f"{cut} x{cnt} ({rated:.1f} mA)" for cut, cnt, rated in r["vias"]) or "none judged"
+            out.append(f"| {n} | {r['i_ma']:.3f} | {r['at']} | {r['width_um']:.2f} | {r['ma_per_um']:.3f} | "
+                       f"{r['cont_rated_ma']:.2f} | {vias} |")
+        out.append("")
+    return out
+
+
 def render(build: Path, cells_dir: Path, write_tables: bool) -> str:
     lines = ["# lode-slice column core: report", "",
              "Written by `make report` (`python -m lodeslice.report`) from the build of `make signoff`; each "
@@ -324,6 +354,7 @@ def render(build: Path, cells_dir: Path, write_tables: bool) -> str:
     lines += signoff_section(build)
     lines += measured_section(build, cells_dir, write_tables)
     lines += headroom_section(build)
+    lines += density_section(build)
     lines += toggle_section(build)
     lines += rows_section(build)
     lines += dcbias_section(build)

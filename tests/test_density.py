@@ -123,9 +123,9 @@ def test_rppd_width_limit(tmp_path, w_nm, past):
     """I = 1.2 mA/um x width passes; 0.01 % more fails (vias and contacts given room)."""
     lay = one(tmp_path, w=w_nm, cont=(w_nm - 40, w_nm - 40), vias={c: 9 for c in density.CUTS})
     i = LIM["rppd_ma_per_um"] * w_nm / 1000 * (1.0001 if past else 1.0)
-    fails, _, worst = density.judge(lay, {"R": 0}, cur_of({"R": i}), LIM)
+    fails, _, out = density.judge(lay, {"R": 0}, cur_of({"R": i}), LIM)
     assert bool([f for f in fails if "rppd limit" in f]) is past, fails
-    assert worst["rppd"][0] == pytest.approx(i / (w_nm / 1000) / LIM["rppd_ma_per_um"])
+    assert out["worst"]["rppd"][0] == pytest.approx(i / (w_nm / 1000) / LIM["rppd_ma_per_um"])
 
 
 @pytest.mark.parametrize("which", [0, 1])
@@ -155,9 +155,9 @@ def test_via_limit_each_layer(tmp_path, cut, past):
     vias[cut] = 2
     lay = one(tmp_path, w=2000, cont=(1960, 1960), vias=vias)
     i = 2 * LIM["vias"][cut]["ma"] * (1.0001 if past else 1.0)
-    fails, _, worst = density.judge(lay, {"R": 0}, cur_of({"R": i}), LIM)
+    fails, _, out = density.judge(lay, {"R": 0}, cur_of({"R": i}), LIM)
     assert [f.split()[0] for f in fails] == ([cut] if past else []), fails
-    assert worst[cut][0] == pytest.approx(i / (2 * LIM["vias"][cut]["ma"]))
+    assert out["worst"][cut][0] == pytest.approx(i / (2 * LIM["vias"][cut]["ma"]))
 
 
 @pytest.mark.parametrize("order", [(0.5, 0.4), (0.4, 0.5)])
@@ -193,9 +193,9 @@ def test_largest_current_over_corners_and_states(tmp_path, order):
     lay = one(tmp_path, w=1000, cont=(960, 960), vias={c: 9 for c in density.CUTS})
     lo, hi = order
     cur = {("S0", lo): {"R": 1.0}, ("S1", hi): {"R": 1.2001}, ("S1", "slow"): {"R": 0.9}}
-    fails, _, worst = density.judge(lay, {"R": 0}, cur, LIM)
+    fails, _, out = density.judge(lay, {"R": 0}, cur, LIM)
     assert len([f for f in fails if "rppd limit" in f]) == 1 and f"S1 {hi}" in fails[0], fails
-    assert worst["rppd"][1] == f"R at S1 {hi}"
+    assert out["worst"]["rppd"][1] == f"R at S1 {hi}"
 
 
 @pytest.mark.parametrize("order", [(0.9, 0.5), (0.5, 0.9)])
@@ -204,9 +204,9 @@ def test_worst_ratio_of_two_resistors(tmp_path, order):
     rs = [{"w": 1000, "cont": (960, 960), "vias": {c: 9 for c in density.CUTS}},
           {"w": 1000, "cont": (960, 960), "vias": {c: 9 for c in density.CUTS}}]
     lay = geo(tmp_path, rs)
-    fails, _, worst = density.judge(lay, {"A": 0, "B": 1}, cur_of({"A": order[0], "B": order[1]}), LIM)
+    fails, _, out = density.judge(lay, {"A": 0, "B": 1}, cur_of({"A": order[0], "B": order[1]}), LIM)
     assert not fails
-    assert worst["rppd"][1].startswith("A" if order[0] > order[1] else "B")
+    assert out["worst"]["rppd"][1].startswith("A" if order[0] > order[1] else "B")
 
 
 def test_odd_via_size_cannot_be_rated(tmp_path):

@@ -339,10 +339,12 @@ def currents(rep: dict, cell: str, names: list[str]) -> tuple[dict, dict, list[s
 
 # ---------------------------------------------------------------------------------------------
 def judge(lay: Layout, pairing: dict[str, int], cur: dict, lim: dict) -> tuple[list[str], list[str], dict]:
-    """(failures, lines, worst) of the judged figures. ``cur``: {(state, corner): {name: mA}}.
-    Each figure is judged at the state and corner where its current is largest; ``worst``: the
-    largest ratio to its limit of each kind {kind: (ratio, where)}."""
+    """(failures, lines, figures) of the judged figures. ``cur``: {(state, corner): {name: mA}}.
+    Each figure is judged at the state and corner where its current is largest. ``figures``:
+    {"worst": {kind: (largest ratio to its limit, where)}, "resistors": {name: {i_ma, at, width_um,
+    ma_per_um, cont_rated_ma (the smaller head's), vias: [(cut, count, rated mA)]}}}."""
     fails, lines, worst = [], [], {}
+    table: dict = {}
     by_index = {i: n for n, i in pairing.items()}
     keys = sorted(cur)
 
@@ -359,13 +361,13 @@ def judge(lay: Layout, pairing: dict[str, int], cur: dict, lim: dict) -> tuple[l
             worst[kind] = (ratio, where)
 
     if not keys:
-        return ["no currents to judge"], lines, worst
+        return ["no currents to judge"], lines, {"worst": worst, "resistors": table}
     for k in keys:
         missing = [n for n in pairing if n not in cur[k]]
         if missing:
             fails.append(f"{k[0]} {k[1]}: no current of {missing}")
     if fails:
-        return fails, lines, worst
+        return fails, lines, {"worst": worst, "resistors": table}
     cmax = lim["contact_ma"] / (lim["contact_um"] ** 2)
     for name in sorted(pairing):
         r = lay.resistors[pairing[name]]
@@ -375,6 +377,8 @@ def judge(lay: Layout, pairing: dict[str, int], cur: dict, lim: dict) -> tuple[l
         keep("rppd", ratio, f"{name} at {at}")
         lines.append(f"{name}: {i:.3f} mA at {at}, width {r.width_um:.3f} um: {dens:.3f} mA/um "
                      f"(limit {lim['rppd_ma_per_um']})")
+        table[name] = {"i_ma": i, "at": at, "width_um": r.width_um, "ma_per_um": dens,
+                       "cont_rated_ma": min(r.head_cont_um2) * cmax, "vias": []}
         if dens > lim["rppd_ma_per_um"] * (1 + ROUNDING):
             fails.append(f"{name}: {dens:.4f} mA/um at {at} ({i:.4f} mA over {r.width_um:.3f} um) exceeds the "
                          f"rppd limit of {lim['rppd_ma_per_um']} mA/um")
@@ -391,6 +395,8 @@ def judge(lay: Layout, pairing: dict[str, int], cur: dict, lim: dict) -> tuple[l
         i, at = largest(names)
         rated = cs.count * lim["vias"][cs.cut]["ma"]
         keep(cs.cut, i / rated, f"{cs.cut} at {cs.box}")
+        for n in names:
+            table[n]["vias"].append((cs.cut, cs.count, rated))
         lines.append(f"{cs.cut} x{cs.count} at {cs.box} um ({', '.join(names)}): {i:.3f} mA at {at}, "
                      f"rated {rated:.3f} mA")
         if i > rated * (1 + ROUNDING):
@@ -402,7 +408,7 @@ def judge(lay: Layout, pairing: dict[str, int], cur: dict, lim: dict) -> tuple[l
         lines.append(f"worst {kind}: {ratio:.3f} of its limit ({where})")
     lines.append(f"the slow corner runs at {config.corner('slow')['temp_c']} C; the process specification rates "
                  f"every figure at {lim['rated_temp_c']:g} C")
-    return fails, lines, worst
+    return fails, lines, {"worst": worst, "resistors": table}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -414,7 +420,7 @@ def main(argv: list[str] | None = None) -> int:
     gds = build / "gds" / f"{a.cell}.gds"
     lvsdb = build / "pex" / a.cell / f"{a.cell}.kpex.lvsdb"
     inputs = [path, gds, lvsdb, LIMITS_FILE]
-    fails, lines = [], []
+    fails, lines, figures = [], [], {}
     try:
         c = cellreg.get(a.cell)
         inputs += [c.cdl, kitlayers.layer_properties()]
@@ -427,12 +433,12 @@ def main(argv: list[str] | None = None) -> int:
             lines = [f"{a.cell} has no resistor"]
         elif not fails:
             pairing = pair(lay, device_locations(lvsdb, a.cell), inst)
-            fails, lines, _ = judge(lay, pairing, cur, lim)
+            fails, lines, figures = judge(lay, pairing, cur, lim)
     except (ReportError, GateError, cellreg.CellError, netlist.NetlistError, OSError, TypeError,
             ValueError, KeyError) as exc:
         fails, lines = [*fails, f"{type(exc).__name__}: {exc}"], lines
     return verdict.report("density", a.cell, fails, lines, str(path), inputs=inputs, view="pex",
-                          report=str(path))
+                          report=str(path), figures=figures)
 
 
 if __name__ == "__main__":
