@@ -3,8 +3,9 @@
 # pex), $(BUILD)/measure/<cell>.json and $(BUILD)/sim/<view>/tran.json (make measure); those
 # targets rebuild only what is out of date. A missing input fails the gate.
 #   make lef          regenerate each slice's LEF into $(BUILD)/lef and compare with cells/<c>/<c>.lef
-#   make views        the views gate on each slice, one job each (views-<cell>: one): LEF equal,
-#                     pins on labelled metal, pins = CDL ports = cell.yaml pins, OpenROAD load
+#   make views        the views gate on each slice and row cell, one job each (views-<cell>: one):
+#                     LEF equal, pins on labelled metal, OBS on metal, every metal of the GDS
+#                     under PIN or OBS, pins = CDL ports = cell.yaml pins, OpenROAD load
 #   make kitcopy      KLayout XOR of Activ, GatPoly, Metal1 against every kit cell (one run: the
 #                     kit's GDS are read once for all cells)
 #   make crosscheck   each slice's measured table, operating point and DC test against an independent

@@ -12,7 +12,17 @@ For each cell, with inputs ``<gds-dir>/<cell>.gds`` (default $(BUILD)/gds) and
    byte for byte;
 3. every PIN rectangle or polygon lies inside a metal shape (drawing datatype, merged over the
    hierarchy) of the same layer that carries a top-cell label with the pin's name on that
-   metal's label layer; every OBS piece lies on metal of its layer;
+   metal's label layer; every OBS piece lies on metal of its layer; and, on every routing metal
+   of the kit (Metal1 to TopMetal2, read from the kit's files as the writer reads them), the
+   union of the LEF's PIN and OBS shapes covers all of that layer's metal in the GDS. A router
+   sees of the block only its PIN and OBS shapes: metal that neither covers is free space to it.
+   This is judged on the GDS and the committed LEF alone, so it holds whatever the writer does
+   (check 2 cannot see a fault of the writer itself). "Covered" is exact, on the 1 nm database
+   unit: with the OBS-on-metal rule, PIN and OBS together must be the metal itself, no shape
+   less and none larger; a coarser OBS (metal plus the gaps between) would hide no metal from a
+   router, but the writer writes the metal exactly and the gate holds it to that. Uncovered metal
+   fails with the cell, the layer, its area in um2, its number of pieces, the box around it and
+   the largest piece's box;
 4. the LEF's pins are exactly the CDL's .SUBCKT ports, so are the pins of the cell's
    ``cell.yaml``, and each pin's DIRECTION and USE are those of its role there
    (lodeslice/cells.py, ``Cell.lef_table``);
@@ -67,15 +77,65 @@ def _piece_regions(port: lefread.LefPort):
         yield "POLYGON", kdb.Region(kdb.Polygon([kdb.Point(x, y) for x, y in pts]))
 
 
+def _um2(area_nm2: int) -> str:
+    """An area in nm2 as um2 with six decimals (exact: never 0.000000 for a non-empty area)."""
+    a = int(area_nm2)
+    return f"{a // 1_000_000}.{a % 1_000_000:06d}"
+
+
+def _box_um(b: kdb.Box) -> str:
+    return f"({lef.fmt(b.left)} {lef.fmt(b.bottom)} {lef.fmt(b.right)} {lef.fmt(b.top)}) um"
+
+
+def uncovered(metal: kdb.Region, macro: lefread.LefMacro, layer: str) -> kdb.Region:
+    """The part of ``metal`` (one layer's GDS metal) that no PIN or OBS shape of ``macro`` on
+    ``layer`` covers."""
+    cover = kdb.Region()
+    ports = [p for pin in macro.pins.values() for p in pin.ports] + list(macro.obs)
+    for port in ports:
+        if port.layer == layer:
+            for _, piece in _piece_regions(port):
+                cover += piece
+    return (metal - cover.merged()).merged()
+
+
+def check_coverage(macro: lefread.LefMacro, top: str, metals: list[kitlayers.Metal],
+                   regions) -> list[str]:
+    """Every metal layer's GDS metal lies under the union of the LEF's PIN and OBS shapes on
+    that layer; ``regions(name)`` gives the layer's merged GDS metal. Returns the failures."""
+    fails = []
+    for m in metals:
+        left = uncovered(regions(m.name)[0], macro, m.name)
+        if left.is_empty():
+            continue
+        pieces = sorted(left.each(), key=lambda p: (-p.area(), p.bbox().left, p.bbox().bottom))
+        fails.append(f"{top} {m.name}: {_um2(left.area())} um2 of {m.name} metal in the GDS "
+                     f"({len(pieces)} piece{'s' if len(pieces) != 1 else ''}, within "
+                     f"{_box_um(left.bbox())}; the largest {_box_um(pieces[0].bbox())}) lies in "
+                     f"no PIN or OBS shape of the LEF: a router would take it for free space")
+    return fails
+
+
 def check_geometry(macro: lefread.LefMacro, gds: Path, top: str) -> list[str]:
-    """Pins on labelled metal of their layer, OBS on metal; returns the failures."""
+    """Pins on labelled metal of their layer, OBS on metal, and every metal of the GDS covered
+    by PIN or OBS on its layer; returns the failures. A GDS that is missing, unreadable, not in
+    1 nm database units or without the cell fails."""
+    gds = Path(gds)
+    if not gds.is_file():
+        return [f"missing GDS: {gds}"]
     fails: list[str] = []
     layout = kdb.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except Exception as exc:  # klayout raises RuntimeError with the reader's message
+        return [f"{gds}: cannot read GDS: {exc}"]
+    if abs(layout.dbu - 0.001) > 1e-12:
+        return [f"{gds}: database unit {layout.dbu} um; the LEF is compared in 1 nm units"]
     if not layout.has_cell(top):
         return [f"{gds}: no cell '{top}'"]
     cell = layout.cell(top)
-    metals = {m.name: m for m in kitlayers.metals()}
+    kit_metals = kitlayers.metals()
+    metals = {m.name: m for m in kit_metals}
     cache: dict[str, tuple] = {}
 
     def regions(layer: str):
@@ -105,6 +165,7 @@ def check_geometry(macro: lefread.LefMacro, gds: Path, top: str) -> list[str]:
         for text, piece in _piece_regions(port):
             if not (piece - metal).is_empty():
                 fails.append(f"OBS {port.layer} {text}: not on {port.layer} metal in the GDS")
+    fails += check_coverage(macro, top, kit_metals, regions)
     return fails
 
 
@@ -182,11 +243,10 @@ def check_cell(cell: str, gds_dir: Path, cells_dir: Path, lef_out: Path,
                 if name in table and (p.direction, p.use) != table[name]:
                     fails.append(f"PIN {name}: DIRECTION {p.direction} USE {p.use}, its role in "
                                  f"cell.yaml says {table[name][0]} {table[name][1]}")
-        if gds.is_file():
-            try:
-                fails += check_geometry(macro, gds, cell)
-            except Exception as exc:  # a GDS that klayout cannot read
-                fails.append(f"geometry check: {exc}")
+        try:
+            fails += check_geometry(macro, gds, cell)
+        except Exception as exc:  # noqa: BLE001 - a check that cannot run fails
+            fails.append(f"geometry check could not run: {type(exc).__name__}: {exc}")
         fails += check_openroad(committed, cell, want_size, table, row=row)
     return fails
 
@@ -246,7 +306,8 @@ def main(argv: list[str] | None = None) -> int:
             lines += [f"FAIL {c}: {f}" for f in fails]
         else:
             what = "regenerated LEF equals committed" if a.only_compare else \
-                "LEF equals regenerated; pins on labelled metal; pins = CDL ports; size = template; loads in OpenROAD"
+                ("LEF equals regenerated; pins on labelled metal; PIN and OBS cover all metal; "
+                 "pins = CDL ports; size = template; loads in OpenROAD")
             lines.append(f"PASS {c}: {what}")
     lines.append(f"views gate: {'PASS' if ok else 'FAIL'} ({len(names)} cells)")
     a.out.mkdir(parents=True, exist_ok=True)

@@ -87,6 +87,17 @@ two benches disagree on a figure (setup and hold named as in Liberty, by the con
 of D); their LEF carries `SITE CoreSite` and loads in OpenROAD beside the kit's LEF. Their Liberty,
 the Verilog with delays and the routed block are on the unmet list.
 
+The views gate (`make views`, `lodeslice/gates/views.py`) judges the committed LEF of every slice
+and row cell against its built GDS: the LEF equals the one regenerated from the GDS, each PIN shape
+lies on the GDS metal labelled with its name, each OBS shape lies on metal of its layer, and on
+every routing metal of the kit (Metal1 to TopMetal2) the PIN and OBS shapes together cover all of
+that layer's metal in the GDS, exactly on the 1 nm database unit; metal left uncovered fails the
+gate, which names the cell, the layer, the uncovered area in um2 and a box around it. That last
+comparison reads only the GDS and the committed LEF, so it also catches a LEF writer that leaves
+metal out, which the byte-for-byte comparison with the regenerated LEF cannot see. The pins must
+be the CDL's ports with the directions and uses of their roles in `cell.yaml`, the size the
+template's, and the LEF must load in OpenROAD without a warning.
+
 ## Adding a cell
 
 A folder `cells/<cell>/` with its `cell.yaml` (a cell of several slices says `slices:`; a cell whose
