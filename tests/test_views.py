@@ -5,7 +5,9 @@ themselves; the real slices come from the layout generator (python -m lodeslice.
 into a temporary folder (the planted fault lef_pin_moved on every slice: tests/test_faults.py).
 Each pin's DIRECTION and USE come from its role in the cell's cell.yaml (lodeslice/cells.py); a
 label on an inner net is refused; the gate's verdict is recorded as a full run bound to the GDS,
-committed LEF, CDL and cell.yaml, and ``--only-compare`` records none.
+committed LEF, CDL and cell.yaml, and ``--only-compare`` records none. The gate fails a LEF
+whose PIN and OBS shapes leave any metal of a layer uncovered (one grid step short, each layer in
+turn; a writer bug planted in a copy, on a built cml_div2).
 """
 from __future__ import annotations
 
@@ -480,3 +482,220 @@ def test_real_lef_missing_or_truncated(real_gds, tmp_path, how):
         p.write_text(text[: text.index("RECT", len(text) // 2) + 7])
     r = real_gate(copy, real_gds)
     assert r.returncode == 1 and "FAIL cml_latch" in r.stdout
+
+
+# ---- every metal of the GDS covered by the LEF's PIN and OBS -------------------------------------
+# A router sees of a block only its PIN and OBS shapes. The gate compares each routing metal of the
+# GDS with the union of the LEF's PIN and OBS shapes on that layer, on the committed LEF and the
+# GDS alone: a LEF whose writer left metal out equals the regenerated LEF byte for byte, so only
+# this comparison sees it. Just past the limit is one grid step of one rectangle left uncovered.
+
+from faultlib import GRID_NM  # noqa: E402
+from lodeslice.gates import views as views_gate  # noqa: E402
+
+UPTO_M5 = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+
+def first_rect(lef_path: Path, cell: str, layer: str, wider_than: int):
+    """The first rectangle on ``layer`` (PINs by name, then OBS) wider than ``wider_than`` nm."""
+    m = lefread.read(lef_path)[cell]
+    ports = [p for n in sorted(m.pins) for p in m.pins[n].ports] + m.obs
+    for port in ports:
+        for r in port.rects:
+            if port.layer == layer and r[2] - r[0] > wider_than:
+                return r
+    raise AssertionError(f"{lef_path}: no rectangle on {layer} wider than {wider_than} nm")
+
+
+def edit_rect(text: str, layer: str, rect, new_lines: list) -> str:
+    """``text`` with the first RECT line ``rect`` under a ``LAYER layer`` statement replaced by
+    ``new_lines`` (rectangles, each written at that line's indent)."""
+    f = lambda r: f"RECT {' '.join(lef.fmt(v) for v in r)} ;"  # noqa: E731
+    out, cur, done = [], None, False
+    for line in text.splitlines(keepends=True):
+        s = line.strip()
+        if s.startswith("LAYER "):
+            cur = s.split()[1]
+        if not done and cur == layer and s == f(rect):
+            ind = line[: len(line) - len(line.lstrip())]
+            out += [f"{ind}{f(r)}\n" for r in new_lines]
+            done = True
+        else:
+            out.append(line)
+    assert done, f"no {f(rect)} under LAYER {layer}"
+    return "".join(out)
+
+
+def shrunk(text: str, layer: str, rect, step: int, fill: bool = False) -> str:
+    """The rectangle's right edge moved in by ``step`` nm: a strip of metal left uncovered; with
+    ``fill``, that strip written back as a rectangle of its own (covered exactly again)."""
+    x1, y1, x2, y2 = rect
+    new = [(x1, y1, x2 - step, y2)] + ([(x2 - step, y1, x2, y2)] if fill else [])
+    return edit_rect(text, layer, rect, new)
+
+
+def um2(nm2: int) -> str:
+    return f"{nm2 // 1_000_000}.{nm2 % 1_000_000:06d}"
+
+
+@pytest.fixture
+def syn_all(tmp_path):
+    """A synthetic cml_latch with metal on every routing metal of the kit, its LEF written."""
+    c = "cml_latch"
+    g = synth.make(tmp_path / "gds" / f"{c}.gds", c, every_metal=True)
+    (tmp_path / "cells" / c).mkdir(parents=True)
+    for f in (f"{c}.cdl", "cell.yaml"):
+        shutil.copy(REPO / "cells" / c / f, tmp_path / "cells" / c)
+    lef.write_lef(g, c, tmp_path / "cells" / c / f"{c}.lef")
+    return tmp_path
+
+
+def test_synthetic_cell_has_metal_on_every_layer(syn_all):
+    m = lefread.read(syn_all / "cells" / "cml_latch" / "cml_latch.lef")["cml_latch"]
+    assert [p.layer for p in m.obs] == [x.name for x in kitlayers.metals()]
+    assert views_gate.check_geometry(m, syn_all / "gds" / "cml_latch.gds", "cml_latch") == []
+
+
+@pytest.mark.parametrize("step", [1, GRID_NM])
+@pytest.mark.parametrize("layer", [m.name for m in kitlayers.metals()])
+def test_coverage_limit_each_layer(syn_all, tmp_path, layer, step):
+    """One rectangle on one layer one step (1 nm database unit, 5 nm grid) short of its metal:
+    exactly one failure, naming the cell, the layer and the strip's area and box; the strip
+    written back as a rectangle of its own (the metal covered exactly, drawn differently): no
+    failure."""
+    p = syn_all / "cells" / "cml_latch" / "cml_latch.lef"
+    g = syn_all / "gds" / "cml_latch.gds"
+    r = first_rect(p, "cml_latch", layer, step)
+    got = {}
+    for fill in (False, True):
+        q = tmp_path / f"fill{fill}.lef"
+        q.write_text(shrunk(p.read_text(), layer, r, step, fill))
+        got[fill] = views_gate.check_geometry(lefread.read(q)["cml_latch"], g, "cml_latch")
+    assert got[True] == []
+    assert len(got[False]) == 1, got[False]
+    x1, y1, x2, y2 = r
+    strip = f"({lef.fmt(x2 - step)} {lef.fmt(y1)} {lef.fmt(x2)} {lef.fmt(y2)}) um"
+    assert got[False][0] == (
+        f"cml_latch {layer}: {um2(step * (y2 - y1))} um2 of {layer} metal in the GDS (1 piece, "
+        f"within {strip}; the largest {strip}) lies in no PIN or OBS shape of the LEF: a router "
+        f"would take it for free space")
+
+
+@pytest.mark.parametrize("layer", UPTO_M5)
+def test_gate_fails_lef_short_of_metal(syn_all, layer):
+    """The gate itself, on a committed LEF one 5 nm grid step short of one layer's metal: FAIL
+    naming the layer and the area; the same LEF with the strip written back: no coverage failure
+    (it still differs from the regenerated LEF, which the gate reports)."""
+    p = syn_all / "cells" / "cml_latch" / "cml_latch.lef"
+    text = p.read_text()
+    r = first_rect(p, "cml_latch", layer, GRID_NM)
+    area = um2(GRID_NM * (r[3] - r[1]))
+    p.write_text(shrunk(text, layer, r, GRID_NM))
+    out = gate(syn_all, cells=("cml_latch",))
+    assert out.returncode == 1, out.stdout
+    assert f"FAIL cml_latch: cml_latch {layer}: {area} um2 of {layer} metal in the GDS" in out.stdout
+    assert out.stdout.count("lies in no PIN or OBS shape") == 1, out.stdout
+    p.write_text(shrunk(text, layer, r, GRID_NM, fill=True))
+    out = gate(syn_all, cells=("cml_latch",))
+    assert out.returncode == 1 and "differs from the regenerated" in out.stdout
+    assert "lies in no PIN or OBS shape" not in out.stdout, out.stdout
+    p.write_text(text)
+    out = gate(syn_all, cells=("cml_latch",))
+    assert out.returncode == 0, out.stdout
+
+
+def test_gate_fails_lef_without_a_layer(syn_all):
+    """OBS of Metal4 left out of the LEF altogether: the whole box is uncovered metal."""
+    p = syn_all / "cells" / "cml_latch" / "cml_latch.lef"
+    lines = p.read_text().splitlines(keepends=True)
+    i = lines.index("    LAYER Metal4 ;\n")
+    j = next(k for k in range(i + 1, len(lines)) if not lines[k].startswith("      RECT"))
+    p.write_text("".join(lines[:i] + lines[j:]))
+    out = gate(syn_all, cells=("cml_latch",))
+    assert out.returncode == 1
+    assert "cml_latch Metal4: 0.800000 um2 of Metal4 metal in the GDS (1 piece" in out.stdout
+
+
+def test_coverage_check_fails_on_unusable_gds(syn_all, tmp_path):
+    """A missing, truncated or foreign-unit GDS, or one without the cell, fails the check."""
+    import klayout.db as kdb
+    m = lefread.read(syn_all / "cells" / "cml_latch" / "cml_latch.lef")["cml_latch"]
+    g = syn_all / "gds" / "cml_latch.gds"
+    assert views_gate.check_geometry(m, tmp_path / "none.gds", "cml_latch") == \
+        [f"missing GDS: {tmp_path / 'none.gds'}"]
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(g.read_bytes()[: g.stat().st_size // 2 + 1])
+    assert "cannot read GDS" in views_gate.check_geometry(m, cut, "cml_latch")[0]
+    ly = kdb.Layout()
+    ly.read(str(g))
+    ly.dbu = 0.0005
+    ly.write(str(tmp_path / "dbu.gds"))
+    assert "database unit" in views_gate.check_geometry(m, tmp_path / "dbu.gds", "cml_latch")[0]
+    assert "no cell 'cml_buf'" in views_gate.check_geometry(m, g, "cml_buf")[0]
+
+
+def signoff_gds(cell: str) -> Path:
+    """A GDS of the sign-off build (make test builds it first); its absence fails the test."""
+    p = config.BUILD / "gds" / f"{cell}.gds"
+    if not p.is_file():
+        raise FileNotFoundError(f"the sign-off build lacks {p}: run `make gds` first")
+    return p
+
+
+@pytest.mark.parametrize("cell", cellreg.slices() + cellreg.rows())
+def test_real_cell_coverage_limit(cell, tmp_path):
+    """Every cell the views gate judges, as built: its LEF as the writer writes it is covered
+    exactly; one rectangle of each metal layer it uses one grid step short fails, naming the layer."""
+    g = signoff_gds(cell)
+    p = tmp_path / f"{cell}.lef"
+    lef.write_lef(g, cell, p)
+    m = lefread.read(p)[cell]
+    assert views_gate.check_geometry(m, g, cell) == []
+    layers = sorted({pt.layer for pin in m.pins.values() for pt in pin.ports} | {pt.layer for pt in m.obs},
+                    key=[x.name for x in kitlayers.metals()].index)
+    assert layers, f"{p}: no PIN or OBS layer"
+    for layer in layers:
+        r = first_rect(p, cell, layer, GRID_NM)
+        q = tmp_path / f"{layer}.lef"
+        q.write_text(shrunk(p.read_text(), layer, r, GRID_NM))
+        fails = views_gate.check_geometry(lefread.read(q)[cell], g, cell)
+        assert len(fails) == 1 and fails[0].startswith(
+            f"{cell} {layer}: {um2(GRID_NM * (r[3] - r[1]))} um2 of {layer} metal"), fails
+
+
+def test_planted_writer_bug_upper_metal_left_out(tmp_path):
+    """A copy whose LEF writer leaves the non-pin metal of Metal3 and above out of OBS (a
+    deliberate-test-bug patch, tests/faults/views/), its cml_div2 LEF regenerated with that writer
+    as make lef-write does: the LEF equals the regenerated one, and the gate fails it on each
+    upper layer whose metal the writer left out. Control: the same copy before the patch, its
+    LEF regenerated by the project's writer, passes."""
+    cell = "cml_div2"
+    g = signoff_gds(cell)
+    copy = project_copy(tmp_path / "proj")
+    lef_cmd = [PY, "-m", "lodeslice.views.lef", "--gds", str(g), "--top", cell,
+               "--out", str(copy / "cells" / cell / f"{cell}.lef")]
+
+    def gate_in_copy():
+        return run_in(copy, [PY, "-m", "lodeslice.gates.views", "--cells", cell,
+                             "--gds-dir", str(g.parent), "--out", str(copy / "build" / "views")])
+
+    r = run_in(copy, lef_cmd)
+    assert r.returncode == 0, r.stderr
+    good = lefread.read(copy / "cells" / cell / f"{cell}.lef")[cell]
+    upper = [p.layer for p in good.obs if p.layer not in ("Metal1", "Metal2")]
+    assert "Metal3" in upper, f"{cell} has no non-pin Metal3: the planted bug would not show"
+    out = gate_in_copy()
+    assert out.returncode == 0, out.stdout + out.stderr
+
+    from faultkit import apply_patch, fault_patch
+    apply_patch(copy, fault_patch("views", "obs_upper_metal_left_out"))
+    r = run_in(copy, lef_cmd)
+    assert r.returncode == 0, r.stderr
+    bad = lefread.read(copy / "cells" / cell / f"{cell}.lef")[cell]
+    assert [p.layer for p in bad.obs] == [p.layer for p in good.obs if p.layer in ("Metal1", "Metal2")]
+    out = gate_in_copy()
+    assert out.returncode == 1, out.stdout
+    assert "differs from the regenerated" not in out.stdout
+    named = [l.split()[3].rstrip(":") for l in out.stdout.splitlines() if "lies in no PIN or OBS shape" in l]
+    assert named == upper, out.stdout
+    assert out.stdout.rstrip().endswith("views gate: FAIL (1 cells)")

@@ -2,8 +2,9 @@
 
 It has the template's footprint, vertical VCC/GND rails on the template's supply metals, a VB
 track on the bias metal, the cell's signal pins on Metal2, an L-shaped Metal2 pin, and Metal1
-that carries no label (it must come out as OBS). Used where helper layout is not needed: the LEF
-writer's and the views gate's own behaviour.
+that carries no label (it must come out as OBS); with ``every_metal``, also one unlabelled box on
+each routing metal of the kit (Metal1 to TopMetal2: OBS on every layer). Used where helper layout
+is not needed: the LEF writer's and the views gate's own behaviour.
 """
 from __future__ import annotations
 
@@ -17,7 +18,7 @@ from lodeslice.views import kitlayers
 
 def make(path: Path, cell: str = "cml_latch", *, extra_label: str | None = None,
          drop_label: str | None = None, label_off_metal: str | None = None,
-         outside: bool = False) -> Path:
+         outside: bool = False, every_metal: bool = False) -> Path:
     t = config.template()
     w = round(t["slice_pitch_um"] * 1000)
     h = round(config.slice_height_um() * 1000)
@@ -60,6 +61,9 @@ def make(path: Path, cell: str = "cml_latch", *, extra_label: str | None = None,
     box("Metal1", 18000, 1000, 23000, 1160)
     box("Metal1", 18000, 3000, 18160, 9000)
     box("Metal2", 22000, 8000, 22400, 12000)
+    if every_metal:  # one unlabelled box per routing metal, clear of the shapes above
+        for i, m in enumerate(kitlayers.metals()):
+            box(m.name, 20500, 3000 + 1200 * i, 21500, 3800 + 1200 * i)
     # a device-like layer (Activ) inside the footprint, or outside it on request
     a = kitlayers.drawing_layers(["Activ"])["Activ"]
     top.shapes(ly.layer(*a)).insert(kdb.Box(18500, 5000, 19500, 6000))
