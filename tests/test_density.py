@@ -209,6 +209,25 @@ def test_worst_ratio_of_two_resistors(tmp_path, order):
     assert out["worst"]["rppd"][1].startswith("A" if order[0] > order[1] else "B")
 
 
+@pytest.mark.parametrize("top_metal", [2, 5])
+def test_path_that_ends_nowhere_fails(tmp_path, top_metal):
+    """The top head's landings without a pin at the top (its path ends): a current through that
+    head cannot be, and the gate fails rather than judge nothing; no current passes."""
+    import klayout.db as kdb
+
+    p = draw(tmp_path / "s.gds", [{"w": 1000, "cont": (960, 960), "vias": {c: 9 for c in density.CUTS}}],
+             top_metal=top_metal)
+    ly = kdb.Layout()
+    ly.read(str(p))
+    ly.clear_layer(ly.find_layer(*_lds()[f"{density.METALS[top_metal - 1]}.pin"]))
+    ly.write(str(p))
+    lay = density.read_geometry(p, "synth", LIM)
+    fails, _, _ = density.judge(lay, {"R": 0}, cur_of({"R": 0.5}), LIM)
+    assert any("ends the path of R" in f for f in fails), fails
+    fails, _, _ = density.judge(lay, {"R": 0}, cur_of({"R": 0.0}), LIM)
+    assert not fails, fails
+
+
 def test_odd_via_size_cannot_be_rated(tmp_path):
     with pytest.raises(GateError, match="is not 0.19 x 0.19"):
         one(tmp_path, vias={c: 1 for c in density.CUTS}, via_size_nm=380)
@@ -308,7 +327,7 @@ def test_built_cell_with_vias_removed_fails(tmp_path, cell):
     for cs in lay.cuts:
         hn = sorted({by_index[r] for r, _ in cs.heads})
         i = max(sum(v[n] for n in hn) for v in cur.values())
-        need = int(i // LIM["vias"][cs.cut]["ma"]) + (0 if i % LIM["vias"][cs.cut]["ma"] else 1)
+        need = int(i // LIM["vias"][cs.cut]["ma"]) + (1 if i % LIM["vias"][cs.cut]["ma"] else 0)
         if need >= 1 and (best is None or i / (cs.count * LIM["vias"][cs.cut]["ma"]) > best[0]):
             best = (i / (cs.count * LIM["vias"][cs.cut]["ma"]), cs, need)
     assert best is not None

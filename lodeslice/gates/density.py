@@ -63,6 +63,7 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 CUTS = ("Via1", "Via2", "Via3", "Via4")           # CUTS[k] joins METALS[k] and METALS[k + 1]
 RES_MODELS = ("rppd",)
 LOCATE_NM = 10                                     # an extracted device's location: on its body within this
+DEAD_END_MA = 1e-6                                 # a head on a shape that leads nowhere: at most leakage
 ROUNDING = 1e-9                                    # relative: a figure equal to its limit in decimal is within it
 KIT_LAYERS = ("PolyRes.drawing", "EXTBlock.drawing", "pSD.drawing", "SalBlock.drawing", "nSD.drawing",
               "nSD.block", "Activ.drawing", "GatPoly.drawing", "Cont.drawing",
@@ -113,6 +114,7 @@ class Layout:
     resistors: list
     cuts: list                   # [CutSet] from resistor-only islands
     unjudged: list = field(default_factory=list)   # text: vias of shared shapes, not judged
+    dead_ends: list = field(default_factory=list)  # (metal, heads, box um): resistor-only, no way on
 
 
 def _um(b) -> tuple:
@@ -205,6 +207,7 @@ def read_geometry(gds: Path, top: str, lim: dict, lyp: Path | None = None) -> La
             unjudged.append(f"Metal1 shape at {_um(isl.bbox())} um joins resistor current with other current, "
                             f"a pin or a label: its vias up are not judged")
     cuts: list[CutSet] = []
+    dead: list[tuple] = []
     for k, v in enumerate(CUTS):
         lower, upper = islands[k], islands[k + 1]
         # every via of the layer: its island below and above
@@ -217,6 +220,9 @@ def read_geometry(gds: Path, top: str, lim: dict, lyp: Path | None = None) -> La
                 continue                          # a via on no island (or two) joins nothing judged here
             pairs.setdefault((lo[0], hi[0]), []).append(vp)
         size = round(lim["vias"][v]["um"] * 1000)
+        for a, hd in only[k].items():
+            if not any(lo == a for lo, _ in pairs):
+                dead.append((METALS[k], hd, _um(lower[a].bbox())))
         sub: dict[int, set] = {}
         bad_up: set = set()
         for (a, b), vps in sorted(pairs.items()):
@@ -242,11 +248,12 @@ def read_geometry(gds: Path, top: str, lim: dict, lyp: Path | None = None) -> La
                                 f"other current, a pin or a label: its vias up are not judged")
                 continue
             only[k + 1][b] = frozenset(hd)
-    for b in only[len(METALS) - 1]:
+    for b, hd in only[len(METALS) - 1].items():
         if not topvia.interacting(islands[-1][b]).is_empty():
             raise GateError(f"a Metal5 shape at {_um(islands[-1][b].bbox())} um that carries resistor current "
                             f"goes on through TopVia1, which the gate does not judge")
-    return Layout(resistors, cuts, unjudged)
+        dead.append((METALS[-1], hd, _um(islands[-1][b].bbox())))
+    return Layout(resistors, cuts, unjudged, dead)
 
 
 def device_locations(lvsdb: Path, cell: str) -> dict[str, tuple[int, int]]:
@@ -402,6 +409,15 @@ def judge(lay: Layout, pairing: dict[str, int], cur: dict, lim: dict) -> tuple[l
         if i > rated * (1 + ROUNDING):
             fails.append(f"{cs.cut} x{cs.count} at {cs.box} um carries {i:.4f} mA of {', '.join(names)} at {at}, "
                          f"past the {rated:.3f} mA of {cs.count} x {lim['vias'][cs.cut]['ma']} mA")
+    for metal, heads, box in lay.dead_ends:
+        # a shape that joins resistor heads only and leads nowhere: by Kirchhoff's law their
+        # currents cancel; one head alone (or heads of one resistor's current only) cannot carry any
+        names = sorted({by_index[ri] for ri, _ in heads if ri in by_index})
+        if len(heads) == 1 and names:
+            i, at = largest(names)
+            if i > DEAD_END_MA:
+                fails.append(f"{metal} shape at {box} um ends the path of {names[0]}, which carries {i:.4f} mA at "
+                             f"{at}: the layout and the operating point disagree")
     for u in lay.unjudged:
         lines.append(f"not judged: {u}")
     for kind, (ratio, where) in sorted(worst.items()):
