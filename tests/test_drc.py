@@ -3,6 +3,28 @@
 * the judging function (``drc.judge``, called here in Python; it records nothing) on the committed
   reports of tests/cases/drc/ (clean, one violation, truncated) and on copies of them with a part
   removed, cut mid-line or contradicting another part; the command line has no parse-only mode;
+* the specification's run (``drc.command_problems``, ``drc.run_problems``): the gate's command line
+  passes, and with anything added (each switch of run_drc.py in turn, an abbreviation, a second
+  --path or --no_density) or a part changed (an option removed, another runner, Python, top cell,
+  no thread count) fails; the committed logs of real runs of the kit's run_drc.py on the probe
+  (tests/cases/drc/switches/), the specification's command line with one switch added (--no_offgrid,
+  --no_feol, --no_beol, --no_angle, --no_recommended, --precheck_drc, --disable_extra_rules,
+  --antenna, --run_mode=flat, --drc_json) each fail, with the same run's logs judged against a
+  specification that had that switch showing no other difference, while the specified run passes;
+  the main deck's log with a family line removed (each in turn), garbled, doubled or unknown, its
+  switch section cut, a table's "Starting" line removed or a line without the logger's prefix,
+  and the runner's or the sg13g2_maximal deck's log with a line it does not write, without its
+  rule-value or mode line, or removed, each fail; a specification option the gate does not know
+  fails; a copy of the kit's deck whose table guard, "Starting" line or family the gate does not
+  know fails;
+* a fault that one rule family alone sees, drawn beside a built cell (the unit whose built GDS is
+  the smallest file): a Metal2 square 1 nm off the grid (off-grid), a GatPoly bar 5 nm under
+  Gat.a (FEOL), a Metal2 bar 5 nm under its minimum width (BEOL), a Metal2 square with a 60 degree
+  edge (angle): the unmodified cell passes and each fault fails the gate on that family's rule
+  alone; through a copy of the project whose command builder adds that family's switch (a
+  deliberate test bug of tests/cases/drc/gate_bugs/), the kit's deck finds nothing on the fault
+  and the gate fails on its command line and on the kit's log; so does a copy that adds
+  --no_recommended, on the unmodified cell;
 * the kit's deck on two probe layouts drawn here: two Metal1 squares 0.18 um apart (M1.b's limit:
   passes) and 0.175 um apart (one error, just past errors_max 0: fails), each verdict recorded as a
   full run bound to the GDS's hash; a removed or cut GDS and a top cell that is not in it fail;
@@ -55,13 +77,21 @@ def drc(args: list[str], root: Path = REPO, **env) -> subprocess.CompletedProces
                           env=dict(faultkit.gate_env(root), **env), capture_output=True, text=True)
 
 
+# the layout each stored run's logs name (tests/cases/drc/README.md)
+LAYOUT = {"clean": "/tmp/h2/probe/m1_180.gds", "one_violation": "/tmp/h2/probe/m1_175.gds",
+          "switches": "/tmp/lode-drc-switches/m1pair.gds"}
+
+
 def judge_case(folder: Path, top: str = "m1pair", report: Path | None = None,
-               log: Path | None = None, tables: dict | None = None) -> dict:
-    """The gate's judging function on stored reports (in Python: nothing is recorded)."""
+               log: Path | None = None, tables: dict | None = None, layout: str | None = None) -> dict:
+    """The gate's judging function on stored reports (in Python: nothing is recorded). ``layout``:
+    the layout run_drc.py was given (default: the one of the stored run of that folder's name,
+    else of clean/)."""
     report = report or folder / "report.lyrdb.xml"
     log = log or folder / "run_drc.log.txt"
     tables = tables if tables is not None else {t: folder / f"{t}.log.txt" for t in TABLES}
-    return gate.judge(top, report, log, tables, None, gate.drc_settings()["errors_max"])
+    layout = layout or LAYOUT.get(folder.name, LAYOUT["clean"])
+    return gate.judge(top, report, log, tables, None, gate.drc_settings()["errors_max"], layout)
 
 
 def make_units() -> list[str]:
@@ -139,7 +169,7 @@ def test_item_of_undeclared_category_fails(tmp_path):
     text = p.read_text()
     assert text.count("<category>'M1.b'</category>") == 1
     p.write_text(text.replace("<category>'M1.b'</category>", "<category>'M1.zz'</category>"))
-    v = judge_case(case)
+    v = judge_case(case, layout=LAYOUT["one_violation"])
     assert v["pass"] is False and any("undeclared category" in x for x in v["reasons"]), v["reasons"]
 
 
@@ -170,17 +200,243 @@ def test_no_parse_only_mode(tmp_path, args):
     assert not (tmp_path / "o").exists() and not (tmp_path / "v").exists()
 
 
+# ---- the specification's run: the command line and what the kit's logs say ran ---------------
+
+SWITCHES = CASES / "switches"      # real runs with one switch added (tests/cases/drc/README.md)
+SPEC_OPTIONS = gate.drc_settings()["options"]
+# every stored run with a switch added: (its switches, a part of the reason it must fail with,
+# whether the gate can model a specification with that switch, so that the run must then pass)
+SWITCH_RUNS = {
+    "no_offgrid": (["--no_offgrid"], "'OFFGRID enabled: false'", True),
+    "no_feol": (["--no_feol"], "'FEOL enabled: false'", True),
+    "no_beol": (["--no_beol"], "'BEOL enabled: false'", True),
+    "no_angle": (["--no_angle"], "'ANGLE enabled: false'", True),
+    "no_recommended": (["--no_recommended"], "'RECOMMENDED enabled: false'", True),
+    "precheck_drc": (["--precheck_drc"], "'PreCheck DRC enabled: true'", True),
+    "disable_extra_rules": (["--disable_extra_rules"], "run_drc.py ran ['main on", True),
+    "antenna": (["--antenna"], "'antenna on /tmp/lode-drc-switches/m1pair.gds (m1pair)'", False),
+    "run_mode_flat": (["--run_mode=flat"], "the main deck ran in flat mode", False),
+    "drc_json": (["--drc_json=..."], "rule values given on its command line", False),
+}
+# the family lines of the main deck's switch section (each must be there)
+FAMILY_LINES = ["FEOL", "BEOL", "OFFGRID", "ANGLE", "PIN", "FORBIDDEN", "RECOMMENDED", "PreCheck DRC",
+                "CONNECTIVITY_RULES"]
+
+
+def switch_case(name: str, options: list[str] | None = None) -> tuple[list[str], dict]:
+    """(reasons, what the logs say) of ``run_problems`` on the stored run ``switches/<name>/``
+    judged against ``options`` (default: the specification's)."""
+    d = SWITCHES / name
+    tables = {t: d / f"{t}.log.txt" for t in TABLES if (d / f"{t}.log.txt").is_file()}
+    return gate.run_problems(gate.parse_runner_log(d / "run_drc.log.txt"), tables,
+                             options or SPEC_OPTIONS, LAYOUT["switches"], "m1pair", gate.kit_tool("drc"))
+
+
+def judge_switch_case(name: str, edit=None, tmp: Path | None = None) -> dict:
+    """``judge`` on the stored run ``switches/<name>/`` (with clean/'s report, which a clean run of
+    the same probe gives too), optionally on a copy whose files ``edit(folder)`` changes."""
+    d = SWITCHES / name
+    if edit is not None:
+        shutil.copytree(d, tmp / name)
+        d = tmp / name
+        edit(d)
+    tables = {t: d / f"{t}.log.txt" for t in TABLES if (d / f"{t}.log.txt").is_file()}
+    return judge_case(d, report=CASES / "clean" / "report.lyrdb.xml", tables=tables,
+                      layout=LAYOUT["switches"])
+
+
+def test_every_stored_switch_run_is_tested():
+    assert sorted(p.name for p in SWITCHES.iterdir() if p.is_dir()) == sorted([*SWITCH_RUNS, "specified"])
+
+
+def test_specified_run_passes():
+    """The control: the specification's command line, stored the same way, passes."""
+    v = judge_switch_case("specified")
+    assert v["pass"] is True, v["reasons"]
+    assert v["kit_ran"]["switches"] == gate.expected_switches(SPEC_OPTIONS)
+    assert all(v["kit_ran"]["switches"][f] for f in ("FEOL", "BEOL", "OFFGRID", "ANGLE", "RECOMMENDED"))
+    # every rule table of the kit's deck ran
+    assert v["kit_ran"]["tables_run"] == len(gate.deck_tables(gate.kit_tool("drc").resolve().parent
+                                                               / "ihp-sg13g2.drc")) > 30
+
+
+@pytest.mark.parametrize("name", sorted(SWITCH_RUNS))
+def test_run_with_a_switch_added_fails(name):
+    """A real run of the kit's run_drc.py with one switch added to the specification's command line
+    (each switch in turn) fails the gate: the runner's and the decks' logs show it; the report is
+    clean (errors 0), so nothing but the logs can fail it."""
+    switches, why, modelled = SWITCH_RUNS[name]
+    v = judge_switch_case(name)
+    assert v["pass"] is False and v["errors"] == 0, v
+    assert any(why in r for r in v["reasons"]), v["reasons"]
+    if modelled:
+        # the run is that switch and nothing else: judged against a specification that had it,
+        # the logs show no other difference
+        assert switch_case(name, SPEC_OPTIONS + switches)[0] == []
+
+
+@pytest.mark.parametrize("family,table", [("OFFGRID", "3_1_offgrid"), ("ANGLE", "3_2_angle"),
+                                          ("FEOL", "5_5_activ"), ("BEOL", "5_17_metaln")])
+def test_family_off_names_its_tables(family, table):
+    why, said = switch_case(f"no_{family.lower()}")
+    assert said["switches"][family] is False
+    assert any("did not run once" in r and f"{table}.drc" in r for r in why), why
+
+
+@pytest.mark.parametrize("name", FAMILY_LINES)
+def test_family_line_missing_fails(tmp_path, name):
+    def edit(d):
+        p = d / "main.log.txt"
+        lines = p.read_text().splitlines(keepends=True)
+        gone = [l for l in lines if re.search(rf": {re.escape(name)} enabled: (true|false)\.?$", l)]
+        assert len(gone) == 1, gone
+        p.write_text("".join(l for l in lines if l not in gone))
+    v = judge_switch_case("specified", edit, tmp_path)
+    assert v["pass"] is False
+    assert any(f"no '{name} enabled' line" in r for r in v["reasons"]), v["reasons"]
+
+
+@pytest.mark.parametrize("how,why", [
+    ("value", "not understood"),              # OFFGRID enabled: maybe
+    ("unknown_family", "rule family 'NEWRULES'"),
+    ("twice", "twice"),
+    ("section_end", "no switch section"),     # 'Read in polygons from layers.' removed
+    ("no_prefix", "not understood"),          # a line without the deck logger's prefix
+    ("table_start", "5_16_metal1.drc"),       # one table's "Starting" line removed
+    ("tables_selected", "does not log its tables"),  # the tables line removed
+])
+def test_garbled_main_log_fails(tmp_path, how, why):
+    def edit(d):
+        p = d / "main.log.txt"
+        text = p.read_text()
+        line = next(l for l in text.splitlines(keepends=True) if "OFFGRID enabled: true" in l)
+        if how == "value":
+            text = text.replace(line, line.replace("true", "maybe"))
+        elif how == "unknown_family":
+            text = text.replace(line, line + line.replace("OFFGRID", "NEWRULES"))
+        elif how == "twice":
+            text = text.replace(line, line + line)
+        elif how == "section_end":
+            text = re.sub(r".*: Read in polygons from layers\.\n", "", text)
+        elif how == "no_prefix":
+            text = text.replace(line, line + "OFFGRID enabled: true\n")
+        elif how == "table_start":
+            text = re.sub(r".*: Starting 5\.16\. Metal1 table\n", "", text)
+        elif how == "tables_selected":
+            text = re.sub(r".*: tables selected: main\n", "", text)
+        assert text != p.read_text()
+        p.write_text(text)
+    v = judge_switch_case("specified", edit, tmp_path)
+    assert v["pass"] is False
+    assert any(why in r for r in v["reasons"]), v["reasons"]
+
+
+@pytest.mark.parametrize("part,how", [("run_drc.log.txt", "unknown_line"), ("run_drc.log.txt", "no_json"),
+                                      ("sg13g2_maximal.log.txt", "unknown_line"),
+                                      ("sg13g2_maximal.log.txt", "no_mode"), ("main.log.txt", "removed"),
+                                      ("run_drc.log.txt", "removed")])
+def test_garbled_or_missing_runner_or_maximal_log_fails(tmp_path, part, how):
+    def edit(d):
+        p = d / part
+        if how == "removed":
+            p.unlink()
+            return
+        lines = p.read_text().splitlines(keepends=True)
+        if how == "unknown_line":
+            lines.insert(3, lines[2][:lines[2].rindex(" : " if part != "run_drc.log.txt" else "| ") + 2]
+                         + " something else happened\n")
+        else:
+            key = "Using DRC JSON file" if how == "no_json" else "mode is enabled"
+            lines = [l for l in lines if key not in l]
+        p.write_text("".join(lines))
+    v = judge_switch_case("specified", edit, tmp_path)
+    assert v["pass"] is False, v
+
+
+@pytest.mark.parametrize("extra,why", [
+    (["--no_offgrid"], "off-grid rules off"), (["--no_feol"], "FEOL rules off"),
+    (["--no_beol"], "BEOL rules off"), (["--no_angle"], "angle rules off"),
+    (["--no_recommended"], "recommended rules off"), (["--precheck_drc"], "pre-check"),
+    (["--disable_extra_rules"], "no sg13g2_maximal"), (["--density_sanity"], "density sanity"),
+    (["--density_only"], "density rules only"), (["--antenna"], "antenna rules added"),
+    (["--antenna_only"], "antenna rules only"), (["--table=main"], "with a value"),
+    (["--mp=2"], "with a value"), (["--run_mode=flat"], "with a value"),
+    (["--run_mode=deep"], "with a value"), (["--drc_json=x.json"], "with a value"),
+    (["--no_off"], "not a switch"),            # an abbreviation run_drc.py's parser would take
+    (["--path=/tmp/other.gds"], "with a value"), (["--no_density"], "2 time(s)"),
+])
+def test_command_line_with_anything_added_fails(tmp_path, extra, why):
+    tool = gate.kit_tool("drc")
+    gds, kit = tmp_path / "x.gds", tmp_path / "kit"
+    cmd = gate.kit_command(tool, gds, "x", kit, 2, SPEC_OPTIONS)
+    assert gate.command_problems(cmd, tool, gds, "x", kit, SPEC_OPTIONS) == []
+    found = gate.command_problems(cmd + extra, tool, gds, "x", kit, SPEC_OPTIONS)
+    assert found and any(why in f for f in found), found
+
+
+@pytest.mark.parametrize("change", ["option_removed", "runner", "python", "threads_removed", "top"])
+def test_command_line_with_a_part_changed_fails(tmp_path, change):
+    tool = gate.kit_tool("drc")
+    gds, kit = tmp_path / "x.gds", tmp_path / "kit"
+    cmd = gate.kit_command(tool, gds, "x", kit, 2, SPEC_OPTIONS)
+    if change == "option_removed":
+        cmd = [a for a in cmd if a not in SPEC_OPTIONS]
+    elif change == "runner":
+        cmd[1] = str(tmp_path / "run_drc.py")
+    elif change == "python":
+        cmd[0] = "python3"
+    elif change == "threads_removed":
+        cmd = [a for a in cmd if not a.startswith("--density_thr")]
+    else:
+        cmd = [a.replace("--topcell=x", "--topcell=y") for a in cmd]
+    assert gate.command_problems(cmd, tool, gds, "x", kit, SPEC_OPTIONS)
+
+
+@pytest.mark.parametrize("options", [["--no_density", "--antenna"], ["--no_density", "--table=main"],
+                                     ["--no_density", "--no_density"]])
+def test_specification_option_the_gate_does_not_know_fails(options):
+    with pytest.raises(gate.GateError):
+        gate.expected_switches(options)
+    with pytest.raises(gate.GateError):
+        gate.tables_for(options)
+    why, _ = switch_case("specified", options)
+    assert why
+
+
+def _kit_deck_copy(tmp_path: Path) -> Path:
+    """A copy of the kit's DRC folder (runner, main deck, rule decks): its run_drc.py path."""
+    src = gate.kit_tool("drc").resolve().parent
+    dst = tmp_path / "drc"
+    shutil.copytree(src, dst, ignore=shutil.ignore_patterns("images", "docs"))
+    return dst / "run_drc.py"
+
+
+@pytest.mark.parametrize("how,why", [("guard", "guard"), ("start", "no 'Starting"),
+                                     ("family", "family the gate does not know")])
+def test_kit_deck_the_gate_does_not_understand_fails(tmp_path, how, why):
+    """The rule tables are read from the kit's deck: a table whose guard is of another form, a
+    table without its "Starting" line, or a table guarded by an unknown family fails."""
+    tool = _kit_deck_copy(tmp_path)
+    f = tool.parent / "rule_decks" / "geometry" / "3_1_offgrid.drc"
+    text = f.read_text()
+    if how == "guard":
+        text = text.replace("if TABLES.include?('offgrid') || (TABLES.include?('main') && OFFGRID)",
+                            "if TABLES.include?('offgrid') || OFFGRID_NOW && true")
+    elif how == "start":
+        text = text.replace("logger.info('Starting 3.1. offgrid table')", "logger.info('3.1')")
+    else:
+        text = text.replace("&& OFFGRID)", "&& GRIDLESS)")
+    f.write_text(text)
+    d = SWITCHES / "specified"
+    found, _ = gate.run_problems(gate.parse_runner_log(d / "run_drc.log.txt"),
+                                 {t: d / f"{t}.log.txt" for t in TABLES}, SPEC_OPTIONS,
+                                 LAYOUT["switches"], "m1pair", tool)
+    assert any(why in r for r in found), found
+
+
 # ---- the kit's deck on probe layouts ----------------------------------------------------------
 
-PROBE = """
-import sys, klayout.db as kdb
-gap, out = int(sys.argv[1]), sys.argv[2]
-ly = kdb.Layout(); ly.dbu = 0.001
-t = ly.create_cell("m1pair"); m1 = ly.layer(8, 0)
-t.shapes(m1).insert(kdb.Box(0, 0, 1000, 1000))
-t.shapes(m1).insert(kdb.Box(1000 + gap, 0, 2000 + gap, 1000))
-ly.write(out)
-"""
+PROBE = CASES / "probe_gds.py"     # draws the probe (tests/cases/drc/README.md)
 
 
 @pytest.fixture(scope="module")
@@ -188,7 +444,7 @@ def probe_runs(tmp_path_factory):
     """Two Metal1 squares at M1.b's limit (180 nm) and 5 nm under it, through the whole gate."""
     d = tmp_path_factory.mktemp("drc_probe")
     for gap in (180, 175):
-        subprocess.run([PY, "-c", PROBE, str(gap), str(d / f"m1_{gap}.gds")], check=True)
+        subprocess.run([PY, str(PROBE), str(gap), str(d / f"m1_{gap}.gds")], check=True)
 
     def one(gap):
         r = drc(["--gds", str(d / f"m1_{gap}.gds"), "--top", "m1pair", "--out", str(d / f"out{gap}")],
@@ -274,6 +530,160 @@ def test_unknown_top_cell_fails(probe_runs, tmp_path):
     v = faultkit.read_verdict(tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False
     assert any("not in" in x for x in v["reasons"]), v["reasons"]
+
+
+# ---- a planted fault that one rule family alone sees, and the gate built to switch it off -------
+
+GATE_BUGS = CASES / "gate_bugs"     # deliberate test bugs: patches of a copy's command builder
+# family -> (the patch that switches it off, the rule(s) the kit's deck reports on its fault)
+FAMILY_FAULTS = {
+    "offgrid": ("no_offgrid", {"metal2_drw_Offgrid"}),
+    "feol": ("no_feol", {"Gat.a"}),
+    "beol": ("no_beol", {"M2.a"}),
+    "angle": ("no_angle", {"metal2_drw_Angle45"}),
+}
+
+
+def fault_cell() -> str:
+    """The unit of the sign-off whose built GDS is the smallest file (the fault cases' base)."""
+    from lodeslice import config
+    sizes = {}
+    for c in make_units():
+        p = config.BUILD / "gds" / f"{c}.gds"
+        if not p.is_file():
+            pytest.fail(f"the sign-off build lacks {p}: run `make signoff` first")
+        sizes[c] = p.stat().st_size
+    return min(sorted(sizes), key=sizes.get)
+
+
+def family_fault(src: Path, top: str, family: str, out: Path) -> Path:
+    """A copy of a built layout with one shape added in free space beside it (its lower-left corner
+    2 um right of the cell's bounding box, 1 um above its bottom edge), seen by ``family``'s rules
+    alone: offgrid, a 1 x 1 um Metal2 square 1 nm off the 5 nm grid; feol, a 2 um GatPoly bar 5 nm
+    narrower than GatPoly's minimum width (the kit's Gat.a); beol, a 2 um Metal2 bar 5 nm narrower
+    than Metal2's minimum width (Mn.a, reported as M2.a); angle, a 1 x 1 um Metal2 square with one
+    corner cut by an edge at about 60 degrees (its vertices on the grid, no angle under 90)."""
+    import klayout.db as kdb
+    from lodeslice.views import kitlayers
+    rules = faultlib.drc_rules()
+    m2 = next(m.drawing for m in faultlib.kit_metals() if m.name == "Metal2")
+    poly = kitlayers.lyp_layers(["GatPoly.drawing"])["GatPoly.drawing"]
+    ly = kdb.Layout()
+    ly.read(str(src))
+    cell = ly.cell(top)
+    assert ly.dbu == 0.001
+    bb = cell.bbox()
+    x, y = bb.right + 2000, bb.bottom + 1000
+    if family == "offgrid":
+        shape, ld = kdb.Box(x + 1, y, x + 1001, y + 1000), m2
+    elif family == "feol":
+        shape, ld = kdb.Box(x, y, x + round(rules["Gat_a"] * 1000) - 5, y + 2000), poly
+    elif family == "beol":
+        shape, ld = kdb.Box(x, y, x + round(rules["Mn_a"] * 1000) - 5, y + 2000), m2
+    else:
+        pts = [(0, 0), (1000, 0), (1000, 480), (700, 1000), (0, 1000)]
+        shape, ld = kdb.Polygon([kdb.Point(x + a, y + b) for a, b in pts]), m2
+    cell.shapes(ly.layer(*ld)).insert(shape)
+    ly.write(str(out))
+    return out
+
+
+def bugged_copy(folder: Path, bug: str) -> Path:
+    """A copy of the project with the deliberate test bug ``gate_bugs/<bug>.patch`` applied."""
+    patch = GATE_BUGS / f"{bug}.patch"
+    assert faultkit.BANNER in patch.read_text().splitlines()[0].lower(), patch
+    copy = faultkit.project_copy(folder)
+    faultkit.apply_patch(copy, patch)
+    return copy
+
+
+@pytest.fixture(scope="module")
+def family_runs(tmp_path_factory):
+    """The whole gate on a built cell (its smallest layout): unmodified; with each family's fault
+    (the project's gate); each fault through a copy whose command builder switches that family
+    off; and the unmodified cell through a copy that switches the recommended rules off. Run once
+    per test session (pytest-xdist workers share the runs, under a file lock): {name: (exit code,
+    verdict)}."""
+    import fcntl
+    base = tmp_path_factory.getbasetemp()
+    base = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+    d = base / "drc-families"
+    with open(base / "drc-families.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            done = d / "runs.json"
+            if not done.is_file():
+                shutil.rmtree(d, ignore_errors=True)
+                d.mkdir()
+                res = _family_runs(d)
+                done.write_text(json.dumps(res))
+            res = json.loads(done.read_text())
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+    return res["cell"], {k: tuple(v) for k, v in res["runs"].items()}
+
+
+def _family_runs(d: Path) -> dict:
+    from lodeslice import config
+    cell = fault_cell()
+    src = config.BUILD / "gds" / f"{cell}.gds"
+    shutil.copy(src, d / f"{cell}.gds")
+    jobs = [("unmodified", REPO, d / f"{cell}.gds")]
+    for fam, (bug, _) in FAMILY_FAULTS.items():
+        g = family_fault(src, cell, fam, d / f"{cell}_{fam}.gds")
+        jobs.append((fam, REPO, g))
+        jobs.append((f"{fam}-{bug}", bugged_copy(d / f"proj_{bug}", bug), g))
+    jobs.append(("no_recommended", bugged_copy(d / "proj_no_recommended", "no_recommended"),
+                 d / f"{cell}.gds"))
+
+    def one(job):
+        name, root, gds = job
+        r = drc(["--gds", str(gds), "--top", cell, "--out", str(d / name), "--threads", "1"], root,
+                LODE_VERDICTS=str(d / f"v_{name}"))
+        return name, (r.returncode, faultkit.read_verdict(d / name))
+
+    with cf.ThreadPoolExecutor(WORKERS) as ex:
+        return {"cell": cell, "runs": dict(ex.map(one, jobs))}
+
+
+def test_unmodified_cell_passes(family_runs):
+    cell, runs = family_runs
+    code, v = runs["unmodified"]
+    assert code == 0 and v["pass"] is True and v["errors"] == 0, (cell, v["reasons"])
+    assert v["kit_ran"]["switches"] == gate.expected_switches(SPEC_OPTIONS)
+
+
+@pytest.mark.parametrize("family", sorted(FAMILY_FAULTS))
+def test_fault_of_one_family_fails(family_runs, family):
+    """The fault only that family's rules see fails the gate, on those rules alone."""
+    cell, runs = family_runs
+    code, v = runs[family]
+    assert code == 1 and v["pass"] is False, (cell, v["reasons"])
+    assert set(v["rules"]) == FAMILY_FAULTS[family][1], v["rules"]
+
+
+@pytest.mark.parametrize("family", sorted(FAMILY_FAULTS))
+def test_gate_with_the_family_switched_off_fails(family_runs, family):
+    """The copy whose command builder adds that family's switch: the kit's deck, run without the
+    family, finds nothing on the fault (errors 0: the family alone sees it), and the gate fails on
+    its command line and on the kit's log."""
+    cell, runs = family_runs
+    bug = FAMILY_FAULTS[family][0]
+    code, v = runs[f"{family}-{bug}"]
+    assert v["errors"] == 0 and v["tool"]["exit_code"] == 0, (cell, v.get("rules"), v["reasons"])
+    assert f"--{bug}" in v["tool"]["command"]
+    assert code == 1 and v["pass"] is False, v["reasons"]
+    assert any(f"'--{bug}'" in x for x in v["reasons"]), v["reasons"]
+    name = {"offgrid": "OFFGRID", "feol": "FEOL", "beol": "BEOL", "angle": "ANGLE"}[family]
+    assert any(f"'{name} enabled: false'" in x for x in v["reasons"]), v["reasons"]
+
+
+def test_gate_with_the_recommended_rules_switched_off_fails(family_runs):
+    cell, runs = family_runs
+    code, v = runs["no_recommended"]
+    assert code == 1 and v["pass"] is False and v["errors"] == 0, v["reasons"]
+    assert any("'--no_recommended'" in x for x in v["reasons"]), v["reasons"]
+    assert any("'RECOMMENDED enabled: false'" in x for x in v["reasons"]), v["reasons"]
 
 
 # ---- the project's make target (its planted faults on every design: tests/test_faults.py) ----
@@ -552,7 +962,7 @@ def test_gate_fails_a_tie_without_its_contact_and_records_it(row_gds, tmp_path):
 def test_gate_fails_when_the_tie_check_cannot_run(tmp_path):
     """The whole gate on the probe at M1.b's limit with a kit whose sg13g2.lyp is removed, then
     cut mid-line: the kit's deck runs and finds it clean, the tie check cannot run, the gate fails."""
-    subprocess.run([PY, "-c", PROBE, "180", str(tmp_path / "m1.gds")], check=True)
+    subprocess.run([PY, str(PROBE), "180", str(tmp_path / "m1.gds")], check=True)
     for how in ("removed", "cut"):
         root = _kit_without_lyp(tmp_path / f"pdk_{how}", how)
         r, v = _gate(f"lyp_{how}", ["--gds", str(tmp_path / "m1.gds"), "--top", "m1pair"], tmp_path,

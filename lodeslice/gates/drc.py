@@ -6,8 +6,23 @@ project's tie-contact check.
 runs ``run_drc.py`` with the specification's options (``signoff.drc.options``: --no_density) into
 DIR/kit/, reads the verdict from the result database (every category, every item) AND from the
 runner's log and each table's log, and writes DIR/verdict.json. It exits 0 only when all of them
-were read, agree with each other, the error count is within ``signoff.drc.errors_max`` and the
-tie-contact check below passes.
+were read, agree with each other, show the specification's run (below), the error count is within
+``signoff.drc.errors_max`` and the tie-contact check below passes.
+
+The specification's run (``command_problems``, ``run_problems``): its command line is exactly the
+kit's runner, --path (the layout), --topcell, the specification's options, --run_dir and
+--density_thr (threads), each once; any other argument (another switch of run_drc.py such as
+--no_offgrid, --no_feol, --no_beol, --no_angle, --no_recommended, --precheck_drc,
+--disable_extra_rules, --antenna, --table, --mp, --run_mode, --drc_json, or one it does not know)
+fails the gate. And the kit's logs must show that run: the runner ran exactly the tables the
+options imply (main and sg13g2_maximal) on that layout and top cell, with its own rule values (no
+--drc_json); the main deck's switch section (every line of it is read; a line it does not
+understand fails) logs the table 'main', mode deep, and each rule family enabled or disabled as
+the options imply (``expected_switches``: every family on, PreCheck DRC off); a missing family
+line, or a family the gate does not know, fails; every rule table of the kit's deck whose family is
+on logged its "Starting" line (the tables and their guards are read from the kit's ihp-sg13g2.drc
+and the files it includes, ``deck_tables``); and the sg13g2_maximal deck's log, every line read,
+shows that layout in mode deep. Every line of the runner's log must be one run_drc.py writes.
 
 Tie-contact check (``tie_check``; the verdict's ``tie_contact`` and its reasons): the kit's main
 deck finds the p+ ties (pSD Activ in the p-well) and the n+ ties (Activ without pSD in an NWell)
@@ -25,13 +40,15 @@ unreadable GDS), the gate fails.
 
 Anything it cannot read fails the gate: a missing or unreadable GDS, a top cell that is not in it
 or has no shapes, a missing, truncated or garbled .lyrdb, a log without the deck's completion
-line, a report whose items name an unknown category, reports that disagree with the log or the
-tool's exit code.
+line or with a line it does not understand, a report whose items name an unknown category,
+reports that disagree with the log or the tool's exit code, a specification option the gate does
+not know.
 
 The verdict is recorded (lodeslice/verdict.py) with the SHA-256 of the GDS it checked. The gate
 has one mode, the full run: there is no switch that judges stored reports from the command line.
-The judging functions (``judge``, ``parse_lyrdb``, ``parse_runner_log``, ``check_table_log``) are
-plain functions; the tests call them on the stored reports of tests/cases/drc/ and record nothing.
+The judging functions (``judge``, ``parse_lyrdb``, ``parse_runner_log``, ``check_table_log``,
+``run_problems``, ``command_problems``) are plain functions; the tests call them on the stored
+reports and logs of tests/cases/drc/ and record nothing.
 """
 from __future__ import annotations
 
@@ -58,7 +75,6 @@ TABLE_DONE = {
 RUNNER_DONE = re.compile(r"\| INFO +\| Total DRC Run time: [0-9.]+ seconds")
 RUNNER_PASSED = "KLayout DRC Check Passed: No DRC violations detected in the layout."
 RUNNER_FAILED = "KLayout DRC Check Failed: Violations were detected in the layout."
-RUNNER_RULES = re.compile(r"\| ERROR +\| Violated rules are : (\{.*\}|set\(\))\s*$")
 # runner lines that mean a table crashed or a report could not be merged
 RUNNER_TROUBLE = re.compile(r"generated an exception|Traceback|Error parsing|"
                             r"did not generate any result database|CalledProcessError")
@@ -71,19 +87,192 @@ def drc_settings() -> dict:
     return {"errors_max": int(s["errors_max"]), "options": str(s["options"]).split()}
 
 
+# ---- the run the specification asks for --------------------------------------------------------
+#
+# run_drc.py (the kit's runner, its parse_args) takes the switches below. The specification's run
+# is: the runner, --path (the layout), --topcell, the specification's options (signoff.drc.options),
+# --run_dir and --density_thr (the deck's thread count: speed only). Anything else on the command
+# line is not the specification's run.
+#
+# The main deck (ihp-sg13g2.drc) logs, after "Evaluate switches.", the tables selected, its threads,
+# its mode and one "<family> enabled: true|false" line per rule family; these are what the
+# specification's options imply (``expected_switches``). Its rule tables are the files it includes
+# from rule_decks/<folder>/, each guarded by "if TABLES.include?('<table>') || <FAMILY>" (or
+# "|| (TABLES.include?('main') && <FAMILY>)") and opened by a "Starting ..." line in the log
+# (``deck_tables``, read from the kit's deck itself).
+
+# the switches of run_drc.py that take no value, and what each does to the run
+RUNNER_FLAGS = {
+    "--no_density": "no density table",
+    "--disable_extra_rules": "no sg13g2_maximal table",
+    "--no_feol": "FEOL rules off",
+    "--no_beol": "BEOL rules off",
+    "--no_offgrid": "off-grid rules off",
+    "--no_angle": "angle rules off",
+    "--no_recommended": "recommended rules off",
+    "--precheck_drc": "the foundry pre-check subset only",
+    "--density_sanity": "density sanity markers",
+    "--density_only": "density rules only",
+    "--antenna": "antenna rules added",
+    "--antenna_only": "antenna rules only",
+}
+# the switches of run_drc.py that take a value
+RUNNER_VALUED = ("--path", "--topcell", "--run_dir", "--density_thr", "--table", "--mp", "--run_mode",
+                 "--drc_json")
+# the specification options the gate can model (the log it expects from each); any other option
+# in signoff.drc.options is refused
+SPEC_OPTIONS = {"--no_density", "--disable_extra_rules", "--no_feol", "--no_beol", "--no_offgrid",
+                "--no_angle", "--no_recommended", "--precheck_drc"}
+# the main deck's "<name> enabled: <value>" lines and the switch that turns each family off
+FAMILY_OFF = {"FEOL": "--no_feol", "BEOL": "--no_beol", "OFFGRID": "--no_offgrid",
+              "ANGLE": "--no_angle", "PIN": None, "FORBIDDEN": None, "RECOMMENDED": "--no_recommended"}
+RUN_MODE = "deep"        # run_drc.py's default; the specification's options do not change it
+
+LOG_LINE = re.compile(r"^\d{4}-\d{2}-\d{2} \d{2}:\d{2}:\d{2} [+-]\d{4}: Memory Usage \(\d+K\) : (.*)$")
+LOG_HEAD = re.compile(r"^# Logfile created on .* by logger\.rb/\S+$")
+RUNNER_LINE = re.compile(r"^\d{2}-[A-Z][a-z]{2}-\d{4} \d{2}:\d{2}:\d{2} \| ([A-Z]+) +\| (.*)$")
+# the main deck's switch section: from "Evaluate switches." to "Read in polygons from layers."
+SECTION_START, SECTION_END = "Evaluate switches.", "Read in polygons from layers."
+SW_ENABLED = re.compile(r"^([A-Za-z][A-Za-z_ ]*?) enabled: (true|false)\.?$")
+SW_TABLES = re.compile(r"^tables selected: (.+)$")
+SW_THREADS = re.compile(r"^KLayout will use ([1-9][0-9]*) thread\(s\) in tiling mode\.$")
+SW_MODE = re.compile(r"^(\w+) mode is enabled\.$")
+DECK_START = re.compile(r"^Starting running IHP-SG13G2 KLayout DRC runset on (.+)$")
+MAX_START = re.compile(r"^Starting running IHP-SG13G2 Klayout DRC maximum runset on (.+)$")
+# the lines of the sg13g2_maximal deck's log, all of them (it logs no rule family)
+MAX_LINES = {
+    "start": MAX_START,
+    "ruby": re.compile(r"^Ruby Version for klayout: \S+$"),
+    "loaded": re.compile(r"^Loading database to memory is complete\.$"),
+    "report": re.compile(r"^IHP-SG13G2 Klayout DRC maximum runset output at: .+$"),
+    "switches": re.compile(r"^Evaluate switches\.$"),
+    "threads": re.compile(r"^Klayout will use ([1-9][0-9]*) thread\(s\)$"),
+    "mode": re.compile(r"^(\w+) mode is enabled for sg13g2_maximal runset\.$"),
+    "done": re.compile(r"^KLayout DRC run for maximum ruleSet completed in [0-9.]+ seconds$"),
+}
+# the lines of run_drc.py's own log (single-process run), all of them
+RUNNER_MSG = {
+    "version": re.compile(r"^KLayout version detected: \S+$"),
+    "user_json": re.compile(r"^User-provided DRC rules JSON: (.+)$"),
+    "json": re.compile(r"^Using DRC JSON file: (.+)$"),
+    "running": re.compile(r"^Running IHP-SG13G2 (\S+) checks on design (.+), topcell: (.+)$"),
+    "completed": re.compile(r"^Completed running (\w+) checks\.$"),
+    "rule": re.compile(r"^=+$"),
+    "passed": re.compile(r"^\S* *--- " + re.escape(RUNNER_PASSED) + r" --- *\S*$"),
+    "failed": re.compile(r"^\S* *--- " + re.escape(RUNNER_FAILED) + r" --- *\S*$"),
+    "rules": re.compile(r"^Violated rules are : (\{.*\}|set\(\))\s*$"),
+    "done": re.compile(r"^Total DRC Run time: [0-9.]+ seconds \(including execution, analysis, and reporting\)$"),
+}
+INCLUDE = re.compile(r"^#\s*%include\s+(\S+)\s*$", re.M)
+GUARD = re.compile(r"^if TABLES\.include\?\('(\w+)'\) \|\| "
+                   r"(?:\(TABLES\.include\?\('main'\) && ([A-Z_]+)\)|([A-Z_]+))\s*$")
+TABLE_START = re.compile(r"^\s*logger\.info\('(Starting [^'#{}\\]+)'\)\s*$")
+
+
+def _known_options(options: list[str]) -> None:
+    unknown = [o for o in options if o not in SPEC_OPTIONS]
+    if unknown:
+        raise GateError(f"DRC options {unknown} are not known to the gate; what the kit's run should "
+                        f"log with them would be a guess")
+    if len(set(options)) != len(options):
+        raise GateError(f"DRC options {options} name a switch twice")
+
+
 def tables_for(options: list[str]) -> list[str]:
     """The rule tables run_drc.py runs (single process) for these options, hence the table logs
     the gate expects. Options the gate does not know are refused rather than guessed."""
-    known = {"--no_density", "--disable_extra_rules"}
-    unknown = [o for o in options if o not in known]
-    if unknown:
-        raise GateError(f"DRC options {unknown} are not known to the gate; its table list would be a guess")
+    _known_options(options)
     tables = ["main"]
     if "--disable_extra_rules" not in options:
         tables.append("sg13g2_maximal")
     if "--no_density" not in options:
         raise GateError("the specification's DRC runs with --no_density; the density table is not read")
     return tables
+
+
+def expected_switches(options: list[str]) -> dict[str, bool]:
+    """The main deck's "<name> enabled" values in a run of run_drc.py with ``options`` (the runner
+    runs the deck with the table 'main'): each family on unless its switch is among the options,
+    "PreCheck DRC" on only with --precheck_drc, CONNECTIVITY_RULES on with FEOL."""
+    _known_options(options)
+    out = {name: off is None or off not in options for name, off in FAMILY_OFF.items()}
+    out["PreCheck DRC"] = "--precheck_drc" in options
+    out["CONNECTIVITY_RULES"] = out["FEOL"]
+    return out
+
+
+def kit_command(tool: Path, gds: Path, top: str, kit: Path, threads: int, options: list[str]) -> list[str]:
+    """The command line of the specification's run of run_drc.py."""
+    return [config.klayout_python(), str(tool), f"--path={gds}", f"--topcell={top}", *options,
+            f"--run_dir={kit}", f"--density_thr={threads}"]
+
+
+def command_problems(cmd: list[str], tool: Path, gds: Path, top: str, kit: Path,
+                     options: list[str]) -> list[str]:
+    """What in ``cmd`` differs from the specification's run: the kit's Python and runner, then
+    exactly --path=<gds>, --topcell=<top>, each of ``options``, --run_dir=<kit> and one
+    --density_thr=<n>, each once, nothing else (an abbreviated switch, which run_drc.py's parser
+    would take, is not the specification's either). [] when it is the specification's run."""
+    probs: list[str] = []
+    if cmd[:1] != [config.klayout_python()]:
+        probs.append(f"the command line runs {cmd[:1]}, not the kit decks' Python {config.klayout_python()}")
+    if cmd[1:2] != [str(tool)]:
+        probs.append(f"the command line runs {cmd[1:2]}, not the kit's runner {tool}")
+    args = cmd[2:]
+    want = [f"--path={gds}", f"--topcell={top}", *options, f"--run_dir={kit}"]
+    threads = [a for a in args if a.split("=", 1)[0] == "--density_thr"]
+    spec = f"{SPEC_REF}: {' '.join(['run_drc.py', *options])}"
+    for a in args:
+        if a in want or a in threads:
+            continue
+        key = a.split("=", 1)[0]
+        what = RUNNER_FLAGS.get(key) or ("a switch of run_drc.py with a value" if key in RUNNER_VALUED
+                                         else "not a switch of run_drc.py as written")
+        probs.append(f"the command line has '{a}' ({what}), which the specification's run ({spec}) "
+                     f"does not have")
+    for w in want:
+        n = args.count(w)
+        if n != 1:
+            probs.append(f"the command line has '{w}' {n} time(s), the specification's run once")
+    if len(threads) != 1 or not re.fullmatch(r"--density_thr=[1-9][0-9]*", threads[0]):
+        probs.append(f"the command line's thread count {threads} is not one '--density_thr=<n>'")
+    return probs
+
+
+def expected_json(tool: Path) -> Path:
+    """The rule-value file run_drc.py uses when no --drc_json is given (its own choice: the kit's
+    sg13g2_tech_mod.json, else its rule_decks/sg13g2_tech_default.json)."""
+    here = Path(tool).resolve().parent
+    tech = (here / "../../python/sg13g2_pycell_lib/sg13g2_tech_mod.json").resolve()
+    return tech if tech.is_file() else (here / "rule_decks/sg13g2_tech_default.json").resolve()
+
+
+def deck_tables(deck: Path) -> list[dict]:
+    """The rule tables of the kit's main deck: each file it includes from rule_decks/<folder>/,
+    with its table name, the family whose switch guards it, whether the guard also asks for the
+    table 'main', and the "Starting ..." line it logs first. A table file without exactly one
+    guard of the two known forms, or without a "Starting" line after it, raises GateError (the
+    gate would not know whether it ran)."""
+    text = read_text(deck, "the kit's main DRC deck")
+    out = []
+    for inc in INCLUDE.findall(text):
+        rel = Path(inc)
+        if len(rel.parts) < 3:          # rule_decks/<file>: definitions, not a table
+            continue
+        src = read_text(Path(deck).parent / rel, f"the kit's DRC table {inc}").splitlines()
+        guards = [(i, GUARD.match(l)) for i, l in enumerate(src) if l.startswith("if TABLES")]
+        if len(guards) != 1 or guards[0][1] is None:
+            raise GateError(f"the kit's DRC table {inc}: its guard 'if TABLES...' is not one the gate "
+                            f"understands: {[src[i] for i, _ in guards]}")
+        i, g = guards[0]
+        start = next((m.group(1) for m in map(TABLE_START.match, src[i + 1:]) if m), None)
+        if start is None:
+            raise GateError(f"the kit's DRC table {inc} logs no 'Starting ...' line after its guard")
+        out.append({"file": inc, "table": g.group(1), "family": g.group(2) or g.group(3),
+                    "needs_main": g.group(2) is not None, "start": start})
+    if not out:
+        raise GateError(f"the kit's main DRC deck {deck} includes no rule table")
+    return out
 
 
 # ---- result database --------------------------------------------------------------------------
@@ -184,7 +373,10 @@ def parse_lyrdb(report: Path, top: str) -> dict:
 # ---- logs -------------------------------------------------------------------------------------
 
 def parse_runner_log(log: Path) -> dict:
-    """run_drc.py's own log: completed, its pass/fail line and its list of violated rules."""
+    """run_drc.py's own log: completed, its pass/fail line and its list of violated rules, the
+    tables it ran (its "Running IHP-SG13G2 <table> checks on design <layout>, topcell: <top>"
+    lines) and the rule-value file it used. Every line must be one of the lines run_drc.py writes
+    in a single-process run; any other line raises GateError."""
     text = read_text(log, "DRC runner log")
     lines = text.splitlines()
     if not any(RUNNER_DONE.search(l) for l in lines):
@@ -193,15 +385,25 @@ def parse_runner_log(log: Path) -> dict:
     trouble = [l for l in lines if RUNNER_TROUBLE.search(l)]
     if trouble:
         raise GateError(f"DRC runner log {log} reports trouble: {trouble[0].strip()}")
-    passed = sum(RUNNER_PASSED in l for l in lines)
-    failed = sum(RUNNER_FAILED in l for l in lines)
+    msgs: list[tuple[str, re.Match]] = []
+    for n, l in enumerate(lines, 1):
+        if not l.strip():
+            continue
+        m = RUNNER_LINE.match(l.rstrip())
+        kind = None
+        if m:
+            kind = next((k for k, rx in RUNNER_MSG.items() if rx.match(m.group(2).strip())), None)
+        if kind is None:
+            raise GateError(f"DRC runner log {log}, line {n} not understood: '{l.strip()[:200]}'")
+        msgs.append((kind, RUNNER_MSG[kind].match(m.group(2).strip())))
+    kinds = [k for k, _ in msgs]
+    passed, failed = kinds.count("passed"), kinds.count("failed")
     if passed + failed != 1:
         raise GateError(f"DRC runner log {log}: expected one pass or fail line, found "
                         f"{passed} pass and {failed} fail lines")
     rules: set[str] | None = None
+    found = [m for k, m in msgs if k == "rules"]
     if failed:
-        found = [RUNNER_RULES.search(l) for l in lines]
-        found = [m for m in found if m]
         if len(found) != 1:
             raise GateError(f"DRC runner log {log}: fail line without one 'Violated rules are' line")
         lit = found[0].group(1)
@@ -212,7 +414,12 @@ def parse_runner_log(log: Path) -> dict:
         if not isinstance(val, set) or not all(isinstance(r, str) for r in val):
             raise GateError(f"DRC runner log {log}: rule list '{lit}' not understood")
         rules = val
-    return {"passed": bool(passed), "rules": rules}
+    elif found:
+        raise GateError(f"DRC runner log {log}: a 'Violated rules are' line beside the pass line")
+    return {"passed": bool(passed), "rules": rules,
+            "running": [(m.group(1), m.group(2).strip(), m.group(3).strip()) for k, m in msgs if k == "running"],
+            "json": [m.group(1).strip() for k, m in msgs if k == "json"],
+            "user_json": [m.group(1).strip() for k, m in msgs if k == "user_json"]}
 
 
 def check_table_log(log: Path, table: str) -> None:
@@ -222,6 +429,158 @@ def check_table_log(log: Path, table: str) -> None:
     if not any(TABLE_DONE[table].search(l) for l in text.splitlines()):
         raise GateError(f"DRC log of table {table} ({log}) has no completion line "
                         f"(the deck did not finish, or the log is cut)")
+
+
+def _deck_messages(log: Path, what: str) -> list[str]:
+    """The messages of a deck's log (KLayout's Ruby logger: a header line, then one
+    '<time>: Memory Usage (<n>K) : <message>' per line); a line of another form raises GateError."""
+    out = []
+    for n, l in enumerate(read_text(log, what).splitlines(), 1):
+        if n == 1 and LOG_HEAD.match(l):
+            continue
+        m = LOG_LINE.match(l)
+        if not m:
+            raise GateError(f"{what} ({log}), line {n} not understood: '{l.strip()[:200]}'")
+        out.append(m.group(1).rstrip())
+    return out
+
+
+def _one(msgs: list[str], rx: re.Pattern, what: str, log: Path) -> re.Match:
+    found = [m for m in map(rx.match, msgs) if m]
+    if len(found) != 1:
+        raise GateError(f"{what} ({log}): {len(found)} line(s) '{rx.pattern}', expected one")
+    return found[0]
+
+
+def read_main_log(log: Path) -> dict:
+    """The main deck's log: the layout it read, its switch section (between "Evaluate switches."
+    and "Read in polygons from layers."; every line of it must be understood: the tables
+    selected, the threads, the mode, and one "<name> enabled: true|false" per family, each once)
+    and all its messages (for the tables' "Starting" lines)."""
+    what = "DRC log of table main"
+    msgs = _deck_messages(log, what)
+    layout = _one(msgs, DECK_START, what, log).group(1).strip()
+    try:
+        i = msgs.index(SECTION_START)
+        j = msgs.index(SECTION_END, i)
+    except ValueError:
+        raise GateError(f"{what} ({log}) has no switch section ('{SECTION_START}' .. "
+                        f"'{SECTION_END}'): what ran cannot be read") from None
+    found: dict[str, object] = {}
+    switches: dict[str, bool] = {}
+    for msg in msgs[i + 1:j]:
+        m = SW_ENABLED.match(msg)
+        if m:
+            if m.group(1) in switches:
+                raise GateError(f"{what} ({log}) logs '{m.group(1)} enabled' twice")
+            switches[m.group(1)] = m.group(2) == "true"
+            continue
+        for key, rx in (("tables", SW_TABLES), ("threads", SW_THREADS), ("mode", SW_MODE)):
+            m = rx.match(msg)
+            if m:
+                if key in found:
+                    raise GateError(f"{what} ({log}) logs its {key} twice")
+                found[key] = m.group(1)
+                break
+        else:
+            raise GateError(f"{what} ({log}): switch line '{msg}' not understood")
+    for key in ("tables", "threads", "mode"):
+        if key not in found:
+            raise GateError(f"{what} ({log}) does not log its {key} among its switches")
+    return {"layout": layout, "tables": str(found["tables"]).split(), "threads": int(found["threads"]),
+            "mode": found["mode"], "switches": switches, "messages": msgs}
+
+
+def read_maximal_log(log: Path) -> dict:
+    """The sg13g2_maximal deck's log, every line of which must be one it writes: the layout it
+    read and its mode."""
+    what = "DRC log of table sg13g2_maximal"
+    msgs = _deck_messages(log, what)
+    for msg in msgs:
+        if not any(rx.match(msg) for rx in MAX_LINES.values()):
+            raise GateError(f"{what} ({log}): line '{msg[:200]}' not understood")
+    return {"layout": _one(msgs, MAX_LINES["start"], what, log).group(1).strip(),
+            "mode": _one(msgs, MAX_LINES["mode"], what, log).group(1)}
+
+
+def run_problems(runner: dict, table_logs: dict[str, Path], options: list[str], layout: str,
+                 top: str, tool: Path) -> tuple[list[str], dict]:
+    """Whether the kit ran the specification's run, from its logs: run_drc.py ran exactly the
+    tables the options imply on ``layout`` and ``top``, with its own rule-value file; the main
+    deck logs the table 'main', mode deep and each family enabled or disabled as the options imply
+    (``expected_switches``; a missing or unknown family line is a reason); every rule table of
+    the kit's deck whose family is on logged its "Starting" line, none whose family is off did;
+    the sg13g2_maximal deck (when it runs) read ``layout`` in mode deep. Returns (reasons, what
+    the logs say); a log it cannot read is a reason."""
+    reasons: list[str] = []
+    said: dict = {}
+    spec = f"the specification's run (run_drc.py {' '.join(options)})"
+    try:
+        tables = tables_for(options)
+        want = expected_switches(options)
+    except GateError as exc:
+        return [str(exc)], said
+    ran = [(t, lay, tc) for t, lay, tc in runner["running"]]
+    if ran != [(t, layout, top) for t in tables]:
+        reasons.append(f"run_drc.py ran {[f'{t} on {lay} ({tc})' for t, lay, tc in ran]}; {spec} runs "
+                       f"{tables} on {layout} ({top})")
+    if runner["user_json"]:
+        reasons.append(f"run_drc.py read rule values given on its command line ({runner['user_json'][0]}); "
+                       f"{spec} uses the kit's own")
+    rules_file = str(expected_json(tool))
+    if runner["json"] != [rules_file]:
+        reasons.append(f"run_drc.py used the rule values {runner['json']}, {spec} the kit's {rules_file}")
+    if "main" in table_logs:
+        try:
+            main = read_main_log(table_logs["main"])
+            said = {"switches": main["switches"], "mode": main["mode"], "tables": main["tables"]}
+            if main["layout"] != layout:
+                reasons.append(f"the main deck read {main['layout']}, not {layout}")
+            if main["tables"] != ["main"]:
+                reasons.append(f"the main deck ran the tables {main['tables']}, {spec} the table 'main'")
+            if main["mode"] != RUN_MODE:
+                reasons.append(f"the main deck ran in {main['mode']} mode, {spec} in {RUN_MODE} mode")
+            got = main["switches"]
+            for name, value in want.items():
+                if name not in got:
+                    reasons.append(f"the main deck's log has no '{name} enabled' line: whether that rule "
+                                   f"family ran is not known")
+                elif got[name] != value:
+                    reasons.append(f"the main deck's log says '{name} enabled: {str(got[name]).lower()}'; "
+                                   f"{spec} has it {str(value).lower()}")
+            for name in sorted(set(got) - set(want)):
+                reasons.append(f"the main deck's log names a rule family '{name}' the gate does not know")
+            n_run, missed, extra = 0, [], []
+            for t in deck_tables(Path(tool).resolve().parent / "ihp-sg13g2.drc"):
+                if t["family"] not in want:
+                    raise GateError(f"the kit's DRC table {t['file']} is guarded by '{t['family']}', a "
+                                    f"family the gate does not know")
+                runs = t["table"] in main["tables"] or (
+                    want[t["family"]] and (not t["needs_main"] or "main" in main["tables"]))
+                n = main["messages"].count(t["start"])
+                if runs and n != 1:
+                    missed.append(f"{t['file']} ({t['family']}, '{t['start']}' {n} time(s))")
+                elif not runs and n:
+                    extra.append(f"{t['file']} ({t['family']})")
+                n_run += runs
+            if missed:
+                reasons.append(f"{len(missed)} rule table(s) of the kit's deck that {spec} runs did not "
+                               f"run once (their 'Starting' line in the main deck's log): {'; '.join(missed)}")
+            if extra:
+                reasons.append(f"rule table(s) ran whose family {spec} has off: {'; '.join(extra)}")
+            said["tables_run"] = n_run
+        except GateError as exc:
+            reasons.append(str(exc))
+    if "sg13g2_maximal" in table_logs:
+        try:
+            mx = read_maximal_log(table_logs["sg13g2_maximal"])
+            if mx["layout"] != layout:
+                reasons.append(f"the sg13g2_maximal deck read {mx['layout']}, not {layout}")
+            if mx["mode"] != RUN_MODE:
+                reasons.append(f"the sg13g2_maximal deck ran in {mx['mode']} mode, {spec} in {RUN_MODE} mode")
+        except GateError as exc:
+            reasons.append(str(exc))
+    return reasons, said
 
 
 # ---- tie contacts (the project's check beside the kit's deck) ---------------------------------
@@ -303,9 +662,11 @@ def tie_reasons(result: dict) -> list[str]:
 # ---- verdict ----------------------------------------------------------------------------------
 
 def judge(top: str, report: Path, runner_log: Path, table_logs: dict[str, Path],
-          exit_code: int | None, errors_max: int) -> dict:
-    """Read the report and the logs and decide. Returns the verdict's fields (pass, errors,
-    rules, reasons); every unreadable part is a reason and a fail."""
+          exit_code: int | None, errors_max: int, layout: str) -> dict:
+    """Read the report and the logs and decide. ``layout``: the path run_drc.py was given (resolved,
+    as it logs it). Returns the verdict's fields (pass, errors, rules, reasons, and what the logs
+    say the kit ran); every unreadable part is a reason and a fail, and so is a run that the logs
+    show was not the specification's (``run_problems``)."""
     reasons: list[str] = []
     res: dict = {"errors": None, "rules": None}
     db = log = None
@@ -334,6 +695,15 @@ def judge(top: str, report: Path, runner_log: Path, table_logs: dict[str, Path],
             check_table_log(p, table)
         except GateError as exc:
             reasons.append(str(exc))
+    if log is not None:
+        try:
+            why, said = run_problems(log, table_logs, drc_settings()["options"], str(layout), top,
+                                     kit_tool("drc"))
+            reasons.extend(why)
+            if said:
+                res["kit_ran"] = said
+        except (GateError, config.ConfigError) as exc:
+            reasons.append(str(exc))
     if db is not None and log is not None:
         if log["passed"] != (db["errors"] == 0):
             reasons.append(f"the runner log says {'pass' if log['passed'] else 'fail'} but the "
@@ -360,6 +730,7 @@ def run_gate(gds: Path, top: str, out: Path, threads: int) -> dict:
     verdict: dict = {"gate": "drc", "cell": top, "pass": False, "errors": None, "rules": None,
                      "spec": SPEC_REF, "gds": str(gds), "reasons": []}
     tie_found: list[str] | None = None       # reasons of the tie-contact check, once it has run
+    cmd_found: list[str] = []                # how the kit's command line is not the specification's
     try:
         settings = drc_settings()
         verdict["errors_max"] = settings["errors_max"]
@@ -375,9 +746,11 @@ def run_gate(gds: Path, top: str, out: Path, threads: int) -> dict:
             tie_found = [f"{exc} (the check could not run)"]
         tool = kit_tool("drc")
         kit = fresh_dir(out / "kit")
-        cmd = [config.klayout_python(), str(tool), f"--path={gds}", f"--topcell={top}",
-               *settings["options"], f"--run_dir={kit}", f"--density_thr={threads}"]
+        cmd = kit_command(tool, gds, top, kit, threads, settings["options"])
+        cmd_found = command_problems(cmd, tool, gds, top, kit, settings["options"])
         verdict["tool"] = {"command": command_text(cmd), "runner": str(tool)}
+        if cmd_found:
+            verdict["tool"]["command_problems"] = cmd_found
         code = run_tool(cmd, kit, out / "run_drc.out")
         verdict["tool"]["exit_code"] = code
         stem = Path(gds).resolve().stem   # run_drc.py names its files after Path(path).stem
@@ -392,9 +765,12 @@ def run_gate(gds: Path, top: str, out: Path, threads: int) -> dict:
         table_logs = {t: kit / f"{stem}_{top}_{t}.log" for t in tables}
         verdict["report"] = str(want)
         verdict["logs"] = [str(runner_logs[0])] + [str(p) for p in table_logs.values()]
-        verdict.update(judge(top, want, runner_logs[0], table_logs, code, settings["errors_max"]))
+        verdict.update(judge(top, want, runner_logs[0], table_logs, code, settings["errors_max"], str(gds)))
     except (GateError, config.ConfigError) as exc:
         verdict["reasons"] = verdict.get("reasons", []) + [str(exc)]
+        verdict["pass"] = False
+    if cmd_found:
+        verdict["reasons"] = cmd_found + [r for r in verdict.get("reasons", []) if r not in cmd_found]
         verdict["pass"] = False
     if tie_found is None:       # the layout was not read: the check never ran
         tie_found = [f"{TIE_CHECK}: not run (the layout was not read)"]
