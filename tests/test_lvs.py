@@ -5,6 +5,18 @@
   order), on a log and an lvsdb that disagree, and on copies with a part removed or cut mid-line;
   the provenance that tests/cases/lvs/README.md states is what the stored logs show; the command
   line has no parse-only mode;
+* the specification's run (``lvs.command_problems``, ``lvs.read_run``, ``lvs.run_problems``): the
+  gate's command line passes, and with anything added (each switch of run_lvs.py in turn,
+  --implicit_nets, --layout_netlist, another --run_mode or --netlist, an abbreviation) or a part
+  changed fails; the committed logs of real runs of the kit's run_lvs.py on the probe
+  (tests/cases/lvs/switches/), the specification's command line with one switch added (each of
+  run_lvs.py's switches), each fail while the specified run passes; the deck's log with a switch
+  line or its mode line removed (each in turn), a value garbled, a switch unknown or doubled, a
+  line it does not write, its switch section cut, its strict port mode, flow, schematic or a
+  netlist option's line removed or changed, or another layout named, each fail; the probe without
+  its label E fails the gate, and through a copy of the project whose command builder adds
+  --ignore_top_ports_mismatch (a deliberate test bug of tests/cases/lvs/gate_bugs/) the deck says
+  match while the gate fails on its command line and on the deck's log;
 * the kit's deck on a probe drawn here from the kit's own npn13G2 PCell with labels C, B, E
   (tests/cases/lvs/probe_gds.py, tests/cases/lvs/probe/): it matches its CDL, and the verdict is
   recorded as a full run bound to the hashes of the GDS, CDL and model; an emitter 5 nm longer in
@@ -50,9 +62,13 @@ def lvs(args: list[str], root: Path = REPO, **env) -> subprocess.CompletedProces
                           env=dict(faultkit.gate_env(root), **env), capture_output=True, text=True)
 
 
-def parse(lvsdb: Path, log: Path, top: str = "npnt") -> dict:
-    """The gate's judging function on a stored run (in Python: nothing is recorded)."""
-    res, why = gate.judge(top, lvsdb, log, None)
+def parse(lvsdb: Path, log: Path, top: str = "npnt", run: str | None = None) -> dict:
+    """The gate's judging function on a stored run (in Python: nothing is recorded). ``run``: the
+    stored run whose layout and schematic (README.md's table) the deck was given (default: the
+    log's folder, else match/)."""
+    rows = _readme_rows()
+    layout, schematic = rows[run or (Path(log).parent.name if Path(log).parent.name in rows else "match")]
+    res, why = gate.judge(top, lvsdb, log, None, layout=layout, schematic=schematic)
     return dict(res, reasons=why, **{"pass": not why})
 
 
@@ -193,6 +209,166 @@ def test_no_parse_only_mode(tmp_path, args):
     assert not (tmp_path / "o").exists() and not (tmp_path / "v").exists()
 
 
+# ---- the specification's run: the command line and what the deck's log says ran -------------
+
+SWITCHES = CASES / "switches"      # real runs with one switch added (tests/cases/lvs/README.md)
+SW_LAYOUT, SW_SCHEMATIC = "/tmp/lode-lvs-switches/probe/npnt.gds", "/tmp/lode-lvs-switches/probe/npnt.cdl"
+# every stored run with a switch added: a part of the reason it must fail with
+SWITCH_RUNS = {
+    "no_net_names": "'Extracted netlist with net names: false'",
+    "spice_comments": "'Extracted netlist with comments in details: true'",
+    "net_only": "'Selected NET_ONLY option: true'",
+    "no_simplify": "'Selected SIMPLIFY option: false'",
+    "no_series_res": "'Selected SERIES_RES option: false'",
+    "no_parallel_res": "'Selected PARALLEL_RES option: false'",
+    "combine_devices": "'Selected COMBINE DEVICES option: true'",
+    "top_lvl_pins": "'Selected TOP_LVL_PINS option: true'",
+    "purge": "'Selected PURGE option: true'",
+    "purge_nets": "'Selected PURGE_NETS option: true'",
+    "ignore_top_ports_mismatch": "'Selected IGNORE_TOP_PORTS_MISMATCH option: true'",
+    "implicit_nets": "'Selected IMPLICIT_NETS option: *'",
+    "run_mode_flat": "the deck ran in flat mode",
+    "layout_netlist": "'Selected LAYOUT_NETLIST option: /tmp/lode-lvs-switches/specified/npnt_extracted.cir'",
+}
+
+
+def judge_switch_case(name: str, edit=None, tmp: Path | None = None) -> dict:
+    """``judge`` on the stored run ``switches/<name>/`` (its own .lvsdb, or the specified run's
+    where the deck wrote none), optionally on a copy whose files ``edit(folder)`` changes."""
+    d = SWITCHES / name
+    if edit is not None:
+        shutil.copytree(d, tmp / name)
+        d = tmp / name
+        edit(d)
+    db = d / "npnt.lvsdb.txt"
+    res, why = gate.judge("npnt", db if db.is_file() else SWITCHES / "specified" / "npnt.lvsdb.txt",
+                          d / "npnt.log.txt", None, layout=SW_LAYOUT, schematic=SW_SCHEMATIC)
+    return dict(res, reasons=why, **{"pass": not why})
+
+
+def test_every_stored_switch_run_is_tested():
+    assert sorted(p.name for p in SWITCHES.iterdir() if p.is_dir()) == sorted([*SWITCH_RUNS, "specified"])
+
+
+def test_specified_run_passes():
+    """The control: the specification's command line, stored the same way, passes."""
+    v = judge_switch_case("specified")
+    assert v["pass"] is True and v["log_says"] == "match" == v["lvsdb_says"], v["reasons"]
+    assert v["kit_ran"]["mode"] == "deep"
+    assert sorted(v["kit_ran"]["switches"]) == sorted(gate.DECK_SWITCHES)
+
+
+@pytest.mark.parametrize("name", sorted(SWITCH_RUNS))
+def test_run_with_a_switch_added_fails(name):
+    """A real run of the kit's run_lvs.py with one switch added to the specification's command line
+    (each switch of run_lvs.py in turn) fails the gate, on what the deck's log says it ran."""
+    v = judge_switch_case(name)
+    assert v["pass"] is False, v
+    assert any(SWITCH_RUNS[name] in r for r in v["reasons"]), v["reasons"]
+
+
+@pytest.mark.parametrize("name", sorted(gate.DECK_SWITCHES) + ["mode"])
+def test_switch_line_missing_fails(tmp_path, name):
+    def edit(d):
+        p = d / "npnt.log.txt"
+        lines = p.read_text().splitlines(keepends=True)
+        key = " mode is enabled." if name == "mode" else f" : {name}:"
+        gone = [l for l in lines if key in l]
+        assert len(gone) == 1, gone
+        p.write_text("".join(l for l in lines if l not in gone))
+    v = judge_switch_case("specified", edit, tmp_path)
+    assert v["pass"] is False
+    want = "does not log its mode" if name == "mode" else f"no '{name}' line"
+    assert any(want in r for r in v["reasons"]), v["reasons"]
+
+
+@pytest.mark.parametrize("how,why", [
+    ("value", "'Selected PURGE option: maybe'"),
+    ("unknown_switch", "a switch 'Selected TOLERANCE option'"),
+    ("twice", "twice"),
+    ("not_understood", "not understood"),        # another line in the switch section
+    ("no_prefix", "not understood"),             # a line without the deck logger's prefix
+    ("section_end", "no switch section"),        # the section's last line removed
+    ("netlist", "read the schematic(s) []"),     # the 'Netlist file:' line removed
+    ("strict", "strict port mode"),              # the strict comparison line removed
+    ("flow", "the deck's flow"),                 # the flow line removed
+    ("option", "[schematic_netlist] purge"),     # one netlist option's line removed
+    ("option_unknown", "[layout_netlist] tolerance"),
+    ("schematic", "read the schematic"),         # another CDL named
+    ("layout", "read the layout"),               # another layout named
+])
+def test_garbled_lvs_log_fails(tmp_path, how, why):
+    def edit(d):
+        p = d / "npnt.log.txt"
+        text = p.read_text()
+        line = next(l for l in text.splitlines(keepends=True) if "Selected PURGE option: false" in l)
+        prefix = line[:line.index(" : ") + 3]
+        if how == "value":
+            text = text.replace(line, line.replace("false", "maybe"))
+        elif how == "unknown_switch":
+            text = text.replace(line, line + line.replace("PURGE", "TOLERANCE"))
+        elif how == "twice":
+            text = text.replace(line, line + line)
+        elif how == "not_understood":
+            text = text.replace(line, line + prefix + "Tolerances relaxed.\n")
+        elif how == "no_prefix":
+            text = text.replace(line, line + "Selected PURGE option: false\n")
+        elif how == "section_end":
+            text = re.sub(r".* : Applying SRAM integration support\.\n", "", text)
+        elif how == "netlist":
+            text = re.sub(r".* : Netlist file: .*\n", "", text)
+        elif how == "strict":
+            text = re.sub(r".* : Starting SG13G2 LVS Comparison in strict port mode\.\n", "", text)
+        elif how == "flow":
+            text = re.sub(r".* : SG13G2 LVS flow: .*\n", "", text)
+        elif how == "option":
+            text = re.sub(r".* : \[schematic_netlist\] purge: SKIPPED\n", "", text)
+        elif how == "option_unknown":
+            text = text.replace(" : [layout_netlist] purge: SKIPPED\n",
+                                " : [layout_netlist] purge: SKIPPED\n" + prefix + "[layout_netlist] tolerance: ENABLED\n")
+        elif how == "schematic":
+            text = text.replace("Netlist file: /tmp/lode-lvs-switches/probe/npnt.cdl",
+                                "Netlist file: /tmp/lode-lvs-switches/probe/npnt_le905.cdl")
+        else:
+            text = text.replace("LVS runset on /tmp/lode-lvs-switches/probe/npnt.gds",
+                                "LVS runset on /tmp/lode-lvs-switches/probe/other.gds")
+        assert text != p.read_text()
+        p.write_text(text)
+    v = judge_switch_case("specified", edit, tmp_path)
+    assert v["pass"] is False
+    assert any(why in r for r in v["reasons"]), v["reasons"]
+
+
+@pytest.mark.parametrize("extra", [*[[f] for f in gate.RUNNER_FLAGS],
+                                   ["--implicit_nets=*"], ["--layout_netlist=x.cir"], ["--run_mode=flat"],
+                                   ["--netlist=/tmp/other.cdl"], ["--run_mode=deep"], ["--purg"]])
+def test_command_line_with_anything_added_fails(tmp_path, extra):
+    tool = gate.kit_tool("lvs")
+    gds, cdl, kit = tmp_path / "x.gds", tmp_path / "x.cdl", tmp_path / "kit"
+    cmd = gate.kit_command(tool, gds, cdl, "x", "deep", kit)
+    assert gate.command_problems(cmd, tool, gds, cdl, "x", "deep", kit) == []
+    found = gate.command_problems(cmd + extra, tool, gds, cdl, "x", "deep", kit)
+    assert found and any(f"'{extra[0]}'" in f for f in found), found
+
+
+@pytest.mark.parametrize("change", ["mode_removed", "runner", "python", "netlist", "top"])
+def test_command_line_with_a_part_changed_fails(tmp_path, change):
+    tool = gate.kit_tool("lvs")
+    gds, cdl, kit = tmp_path / "x.gds", tmp_path / "x.cdl", tmp_path / "kit"
+    cmd = gate.kit_command(tool, gds, cdl, "x", "deep", kit)
+    if change == "mode_removed":
+        cmd = [a for a in cmd if not a.startswith("--run_mode")]
+    elif change == "runner":
+        cmd[1] = str(tmp_path / "run_lvs.py")
+    elif change == "python":
+        cmd[0] = "python3"
+    elif change == "netlist":
+        cmd = [a.replace("x.cdl", "y.cdl") for a in cmd]
+    else:
+        cmd = [a.replace("--topcell=x", "--topcell=y") for a in cmd]
+    assert gate.command_problems(cmd, tool, gds, cdl, "x", "deep", kit)
+
+
 # ---- the kit's deck on a probe ----------------------------------------------------------------
 
 PROBE = CASES / "probe_gds.py"     # draws the probe (tests/cases/lvs/README.md)
@@ -267,8 +443,9 @@ def test_wrapper_alone_sees_the_order(probe, tmp_path, swap):
     ports = ["C", "B", "E"]
     ref = ["B", "C", "E"] if swap else ports
     wgds, wcdl, wrap = gate.build_wrapper(d / "npnt.gds", d / "npnt.cdl", "npnt", ref, ports, tmp_path)
-    _, db, log, code, _ = gate._kit_run(wgds, wcdl, wrap, "deep", tmp_path / "kit")
-    res, why = gate.judge(wrap, db, log, code)
+    tool, db, log, code, _ = gate._kit_run(wgds, wcdl, wrap, "deep", tmp_path / "kit")
+    assert tool["command_problems"] == []
+    res, why = gate.judge(wrap, db, log, code, layout=str(wgds), schematic=str(wcdl))
     if swap:
         assert why and res["log_says"] == "mismatch", res
     else:
@@ -315,6 +492,60 @@ def test_unknown_top_cell_fails(probe, tmp_path):
     v = faultkit.read_verdict(tmp_path / "o")
     assert r.returncode != 0 and v["pass"] is False
     assert any("not in" in x for x in v["reasons"]), v["reasons"]
+
+
+# ---- the gate built to ignore top-level port mismatches (a deliberate test bug) ------------------
+
+GATE_BUG = CASES / "gate_bugs" / "ignore_top_ports_mismatch.patch"
+
+
+@pytest.fixture(scope="module")
+def ports_ignored(probe, tmp_path_factory):
+    """The probe without its label E (its emitter port: the layout lacks a pin the CDL has), through
+    the project's gate and through a copy whose command builder adds --ignore_top_ports_mismatch
+    (tests/cases/lvs/gate_bugs/): {name: (exit code, verdict)}."""
+    import klayout.db as kdb
+    d, _ = probe
+    w = tmp_path_factory.mktemp("lvs_ports_ignored")
+    for f in ("npnt.cdl", "npnt.v"):
+        shutil.copy(d / f, w / f)
+    ly = kdb.Layout()
+    ly.read(str(d / "npnt.gds"))
+    top = ly.cell("npnt")
+    gone = [(li, sh) for li in ly.layer_indexes() for sh in top.shapes(li).each()
+            if sh.is_text() and sh.text.string == "E"]
+    assert len(gone) == 1, gone
+    top.shapes(gone[0][0]).erase(gone[0][1])
+    ly.write(str(w / "npnt.gds"))
+    assert faultkit.BANNER in GATE_BUG.read_text().splitlines()[0].lower()
+    copy = faultkit.project_copy(w / "proj")
+    faultkit.apply_patch(copy, GATE_BUG)
+
+    def one(job):
+        name, root = job
+        r = lvs(["--gds", str(w / "npnt.gds"), "--cdl", str(w / "npnt.cdl"), "--top", "npnt",
+                 "--out", str(w / name)], root, LODE_VERDICTS=str(w / f"v_{name}"))
+        return name, (r.returncode, faultkit.read_verdict(w / name))
+
+    with cf.ThreadPoolExecutor(WORKERS) as ex:
+        return dict(ex.map(one, [("project", REPO), ("bugged", copy)]))
+
+
+def test_missing_port_label_fails(ports_ignored):
+    code, v = ports_ignored["project"]
+    assert code == 1 and v["pass"] is False and v["log_says"] == "mismatch", v["reasons"]
+    assert not [r for r in v["reasons"] if "specification's run" in r or "command line" in r], v["reasons"]
+
+
+def test_gate_that_ignores_port_mismatches_fails(ports_ignored):
+    """The copy's deck ignores the missing port and says match; the gate fails on its command line
+    and on the deck's log."""
+    code, v = ports_ignored["bugged"]
+    assert v["log_says"] == "match" and "--ignore_top_ports_mismatch" in v["tool"]["command"], v
+    assert code == 1 and v["pass"] is False, v["reasons"]
+    assert any("'--ignore_top_ports_mismatch'" in r for r in v["reasons"]), v["reasons"]
+    assert any("'Selected IGNORE_TOP_PORTS_MISMATCH option: true'" in r for r in v["reasons"]), v["reasons"]
+    assert any("strict port mode" in r for r in v["reasons"]), v["reasons"]
 
 
 # ---- the project: unmodified copy and planted faults ------------------------------------------

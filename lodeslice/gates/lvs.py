@@ -10,6 +10,20 @@ line), and in the .lvsdb a cross-reference in which every circuit, net, device, 
 sub-circuit pair has both sides and the status Match. Any disagreement, missing section or line
 it does not understand fails.
 
+The run must be the specification's (section 6: the kit's deck in deep mode; run_lvs.py has no
+tolerance switch, and every switch but --run_mode stays at its default). Its command line
+(``command_problems``) is exactly the kit's runner, --layout, --netlist (the CDL), --topcell,
+--run_mode=deep and --run_dir, each once; any other argument (--no_simplify, --combine_devices,
+--purge, --purge_nets, --top_lvl_pins, --no_series_res, --no_parallel_res, --net_only,
+--layout_netlist, --implicit_nets, --ignore_top_ports_mismatch, --no_net_names,
+--spice_comments, or one it does not know) fails. The deck's log (``read_run``, ``run_problems``)
+must show that run: the layout and the CDL it was given; in its switch section (every line read:
+a line it does not understand, a missing or unknown switch line fails) deep mode and every switch
+at run_lvs.py's default (``DECK_SWITCHES``); no net joined by name; the netlist options in their
+default state (simplify on, the rest off, on both netlists); the flow extraction -> alignment ->
+option preparation -> comparison; and the comparison in strict port mode. The port-order
+wrapper's run is judged the same way.
+
 The deck pairs top-level pins by name, so the port order of ``.SUBCKT T`` is checked besides,
 against the cell's positional interface: the port list of ``module T (...)`` in its Verilog model
 (default: T.v beside the CDL), which is what benches and parent cells instantiate by position.
@@ -27,12 +41,13 @@ other unpaired pin, whatever net it names.
 The verdict is recorded (lodeslice/verdict.py) with the SHA-256 of the files it read: the GDS, the
 CDL and every file it includes, and the Verilog model. The gate has one mode, the full run: there
 is no switch that judges a stored run from the command line. The judging functions (``judge``,
-``parse_log``, ``parse_lvsdb``) are plain functions; the tests call them on the stored runs of
-tests/cases/lvs/ and record nothing.
+``parse_log``, ``parse_lvsdb``, ``read_run``, ``run_problems``, ``command_problems``) are plain
+functions; the tests call them on the stored runs of tests/cases/lvs/ and record nothing.
 """
 from __future__ import annotations
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -50,6 +65,66 @@ LOG_DONE = re.compile(r": LVS Total Run time [0-9.eE+-]+ seconds\s*$")
 LOG_START = "Starting running SG13G2 Klayout LVS runset on "
 LOG_ERROR = re.compile(r": ERROR\b|\bERROR :")
 
+# ---- the run the specification asks for --------------------------------------------------------
+#
+# run_lvs.py (the kit's runner, its argument parser) takes the switches below. The specification's
+# run (section 6: the kit's deck in deep mode; run_lvs.py has no switch that sets a tolerance) is:
+# the runner, --layout, --netlist (the hand-written CDL), --topcell,
+# --run_mode=<signoff.lvs.run_mode> and --run_dir, each once, nothing else; every other switch
+# stays at run_lvs.py's default. The deck (sg13g2.lvs) logs, after "Evaluate switches.", one line
+# per switch and its mode, then the schematic it read ("Netlist file: ...") and where it writes
+# the extracted netlist; later the options it applied to each netlist ("[layout_netlist]
+# simplify: ENABLED", ...), its flow and whether it compares in strict port mode. The gate reads
+# them all.
+
+RUNNER_FLAGS = {
+    "--no_net_names": "extracted netlist without net names",
+    "--spice_comments": "comments in the extracted netlist",
+    "--net_only": "extraction only, no comparison",
+    "--no_simplify": "netlists not simplified",
+    "--no_series_res": "series resistors not combined",
+    "--no_parallel_res": "parallel resistors not combined",
+    "--combine_devices": "devices combined",
+    "--top_lvl_pins": "top-level pins made",
+    "--purge": "unused nets and devices purged",
+    "--purge_nets": "floating nets purged",
+    "--ignore_top_ports_mismatch": "top-level port mismatches ignored",
+}
+RUNNER_VALUED = ("--layout", "--netlist", "--layout_netlist", "--run_dir", "--topcell", "--run_mode",
+                 "--implicit_nets")
+# the deck's switch lines and the values they have in the specification's run (run_lvs.py's
+# defaults; the deck logs IGNORE_TOP_PORTS_MISMATCH as an empty value when it is off)
+DECK_SWITCHES = {
+    "Extracted netlist with net names": ("true",),
+    "Extracted netlist with comments in details": ("false",),
+    "Selected NET_ONLY option": ("false",),
+    "Selected LAYOUT_NETLIST option": ("(none)",),
+    "Selected IGNORE_TOP_PORTS_MISMATCH option": ("", "false"),
+    "Selected IMPLICIT_NETS option": ("(none)",),
+    "Selected TOP_LVL_PINS option": ("false",),
+    "Selected COMBINE DEVICES option": ("false",),
+    "Selected PURGE option": ("false",),
+    "Selected PURGE_NETS option": ("false",),
+    "Selected SIMPLIFY option": ("true",),
+    "Selected SERIES_RES option": ("true",),
+    "Selected PARALLEL_RES option": ("true",),
+}
+# the options the deck applies to each netlist, and their state in the specification's run
+NETLIST_OPTIONS = {"simplify": "ENABLED", "make_top_level_pins": "SKIPPED", "combine_devices": "SKIPPED",
+                   "purge": "SKIPPED", "purge_nets": "SKIPPED"}
+NETLISTS = ("layout_netlist", "schematic_netlist")
+FLOW = "SG13G2 LVS flow: extraction -> alignment -> option preparation -> comparison."
+STRICT = "Starting SG13G2 LVS Comparison in strict port mode."
+DECK_LINE = re.compile(r"^\d{4}-\d{2}-\d{2} \d{2}:\d{2}:\d{2} [+-]\d{4}: Memory Usage \(\d+K\) : (.*)$")
+DECK_HEAD = re.compile(r"^# Logfile created on .* by logger\.rb/\S+$")
+SW_LINE = re.compile(r"^(Extracted netlist with [a-z ]+|Selected [A-Z_ ]+ option):(?: (.*))?$")
+SW_MODE = re.compile(r"^(\w+)\s+mode is enabled\.$")
+NETLIST_LINE = re.compile(r"^Netlist file: (.+)$")
+IMPLICIT_LINE = re.compile(r"^Applying implicit connections .* for nets: (.+)$")
+EXTRACTED_LINE = re.compile(r"^LVS extracted netlist at: .+$")
+SECTION_START, SECTION_END = "Evaluate switches.", "Applying SRAM integration support."
+OPTION_LINE = re.compile(r"^\[(\w+)\] (\w+): (\w+)$")
+
 
 def lvs_settings() -> dict:
     s = config.spec()["signoff"]["lvs"]
@@ -62,7 +137,133 @@ def lvs_settings() -> dict:
     return {"run_mode": mode}
 
 
+def kit_command(tool: Path, gds: Path, cdl: Path, top: str, mode: str, kit: Path) -> list[str]:
+    """The command line of the specification's run of run_lvs.py."""
+    return [config.klayout_python(), str(tool), f"--layout={gds}", f"--netlist={cdl}",
+            f"--topcell={top}", f"--run_mode={mode}", f"--run_dir={kit}"]
+
+
+def command_problems(cmd: list[str], tool: Path, gds: Path, cdl: Path, top: str, mode: str,
+                     kit: Path) -> list[str]:
+    """What in ``cmd`` differs from the specification's run: the kit's Python and runner, then
+    exactly --layout, --netlist, --topcell, --run_mode and --run_dir with the gate's values, each
+    once, nothing else. [] when it is the specification's run."""
+    probs: list[str] = []
+    if cmd[:1] != [config.klayout_python()]:
+        probs.append(f"the command line runs {cmd[:1]}, not the kit decks' Python {config.klayout_python()}")
+    if cmd[1:2] != [str(tool)]:
+        probs.append(f"the command line runs {cmd[1:2]}, not the kit's runner {tool}")
+    args = cmd[2:]
+    want = [f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}", f"--run_mode={mode}",
+            f"--run_dir={kit}"]
+    for a in args:
+        if a in want:
+            continue
+        key = a.split("=", 1)[0]
+        what = RUNNER_FLAGS.get(key) or ("a switch of run_lvs.py with a value" if key in RUNNER_VALUED
+                                         else "not a switch of run_lvs.py as written")
+        probs.append(f"the command line has '{a}' ({what}), which the specification's run ({SPEC_REF}: "
+                     f"run_lvs.py --run_mode={mode}, every other switch at its default) does not have")
+    for w in want:
+        n = args.count(w)
+        if n != 1:
+            probs.append(f"the command line has '{w}' {n} time(s), the specification's run once")
+    return probs
+
+
 # ---- log --------------------------------------------------------------------------------------
+
+def read_run(log: Path) -> dict:
+    """What the deck's log says it ran: the layout, its switches and mode (the section between
+    "Evaluate switches." and "Applying SRAM integration support.", every line of which must be
+    understood: the switch lines, each once, the mode, the schematic, the extracted netlist's
+    path, nets joined by name), the schematic, the options applied to each netlist, its flow lines
+    and its comparison lines. A line of the log that is not the deck logger's raises GateError."""
+    msgs = []
+    for n, l in enumerate(read_text(log, "LVS log").splitlines(), 1):
+        if n == 1 and DECK_HEAD.match(l):
+            continue
+        m = DECK_LINE.match(l)
+        if not m:
+            raise GateError(f"LVS log {log}, line {n} not understood: '{l.strip()[:200]}'")
+        msgs.append(m.group(1).rstrip())
+    try:
+        i = msgs.index(SECTION_START)
+        j = msgs.index(SECTION_END, i)
+    except ValueError:
+        raise GateError(f"LVS log {log} has no switch section ('{SECTION_START}' .. '{SECTION_END}'): "
+                        f"what ran cannot be read") from None
+    switches: dict[str, str] = {}
+    mode = None
+    implicit: list[str] = []
+    for msg in msgs[i + 1:j]:
+        m = SW_LINE.match(msg)
+        if m:
+            if m.group(1) in switches:
+                raise GateError(f"LVS log {log} logs '{m.group(1)}' twice")
+            switches[m.group(1)] = (m.group(2) or "").strip()
+            continue
+        m = SW_MODE.match(msg)
+        if m and mode is None:
+            mode = m.group(1)
+            continue
+        m = IMPLICIT_LINE.match(msg)
+        if m:
+            implicit.append(m.group(1).strip())
+            continue
+        if NETLIST_LINE.match(msg) or EXTRACTED_LINE.match(msg):
+            continue
+        raise GateError(f"LVS log {log}: switch line '{msg[:200]}' not understood")
+    if mode is None:
+        raise GateError(f"LVS log {log} does not log its mode among its switches")
+    options: dict[tuple[str, str], list[str]] = {}
+    for msg in msgs:
+        m = OPTION_LINE.match(msg)
+        if m:
+            options.setdefault((m.group(1), m.group(2)), []).append(m.group(3))
+    started = [msg[len(LOG_START):].strip() for msg in msgs if msg.startswith(LOG_START)]
+    return {"layout": started, "switches": switches, "mode": mode, "implicit": implicit,
+            "schematic": [NETLIST_LINE.match(msg).group(1).strip() for msg in msgs if NETLIST_LINE.match(msg)],
+            "options": options, "flow": [msg for msg in msgs if msg.startswith("SG13G2 LVS flow:")],
+            "compare": [msg for msg in msgs if msg.startswith("Starting SG13G2 LVS Comparison")]}
+
+
+def run_problems(ran: dict, mode: str, layout: str, schematic: str) -> list[str]:
+    """How the run the log shows differs from the specification's: another layout or schematic,
+    another mode, a switch line missing, unknown or not at run_lvs.py's default, a netlist option
+    not in its default state (or an unknown one), another flow, or a comparison not in strict port
+    mode. [] when it is the specification's run."""
+    spec = f"the specification's run (run_lvs.py --run_mode={mode})"
+    out: list[str] = []
+    if ran["layout"] != [layout]:
+        out.append(f"the deck read the layout(s) {ran['layout']}, not {layout}")
+    if ran["schematic"] != [schematic]:
+        out.append(f"the deck read the schematic(s) {ran['schematic']}, not {schematic}")
+    if ran["mode"] != mode:
+        out.append(f"the deck ran in {ran['mode']} mode; {spec} in {mode} mode")
+    for name, ok in DECK_SWITCHES.items():
+        if name not in ran["switches"]:
+            out.append(f"the deck's log has no '{name}' line: whether that switch was set is not known")
+        elif ran["switches"][name] not in ok:
+            out.append(f"the deck's log says '{name}: {ran['switches'][name]}'; {spec} has '{ok[0]}'")
+    if ran["implicit"]:
+        out.append(f"the deck joined nets of the same name ('Applying implicit connections' for "
+                   f"{ran['implicit']}); {spec} joins none")
+    for name in sorted(set(ran["switches"]) - set(DECK_SWITCHES)):
+        out.append(f"the deck's log names a switch '{name}' the gate does not know")
+    for label in NETLISTS:
+        for opt, state in NETLIST_OPTIONS.items():
+            got = ran["options"].get((label, opt), [])
+            if got != [state]:
+                out.append(f"the deck's log says [{label}] {opt}: {got or 'nothing'}; {spec} has {state}")
+    for label, opt in sorted(set(ran["options"]) - {(a, b) for a in NETLISTS for b in NETLIST_OPTIONS}):
+        out.append(f"the deck's log applies an option the gate does not know: [{label}] {opt}")
+    if ran["flow"] != [FLOW]:
+        out.append(f"the deck's flow is {ran['flow']}; {spec} has '{FLOW}'")
+    if ran["compare"] != [STRICT]:
+        out.append(f"the deck compared with {ran['compare']}; {spec} compares in strict port mode ('{STRICT}')")
+    return out
+
 
 def parse_log(log: Path) -> dict:
     """The deck's own log (DIR/<layout>.log): started, completed, and exactly one of the match or
@@ -169,8 +370,11 @@ def parse_lvsdb(lvsdb: Path, top: str) -> dict:
             "devices_layout": d_lay, "devices_schematic": d_ref, "unpaired_subcell_pins": unpaired}
 
 
-def judge(top: str, lvsdb: Path, log: Path, exit_code: int | None, label: str = "") -> tuple[dict, list[str]]:
-    """Decide from the log and the lvsdb; both must be read and both must say match."""
+def judge(top: str, lvsdb: Path, log: Path, exit_code: int | None, label: str = "", *,
+          layout: str, schematic: str) -> tuple[dict, list[str]]:
+    """Decide from the log and the lvsdb; both must be read and both must say match, and the log
+    must show the specification's run (``run_problems``) on ``layout`` and ``schematic`` (the
+    absolute paths run_lvs.py was given)."""
     reasons: list[str] = []
     res: dict = {}
     lg = db = None
@@ -181,6 +385,14 @@ def judge(top: str, lvsdb: Path, log: Path, exit_code: int | None, label: str = 
             res["log_errors"] = lg["errors"][:10]
     except GateError as exc:
         reasons.append(f"{label}{exc}")
+    try:
+        ran = read_run(log)
+        res["kit_ran"] = {"mode": ran["mode"], "switches": ran["switches"]}
+        reasons.extend(f"{label}{r}" for r in run_problems(ran, lvs_settings()["run_mode"],
+                                                           str(layout), str(schematic)))
+    except (GateError, config.ConfigError) as exc:
+        if lg is not None:      # else the log's own reason stands for it
+            reasons.append(f"{label}{exc}")
     try:
         db = parse_lvsdb(lvsdb, top)
         res["lvsdb_says"] = "match" if db["match"] else "mismatch"
@@ -276,14 +488,16 @@ def build_wrapper(gds: Path, cdl: Path, top: str, ref_ports: list[str], cdl_port
 # ---- the gate ---------------------------------------------------------------------------------
 
 def _kit_run(gds: Path, cdl: Path, top: str, mode: str, folder: Path) -> tuple[dict, Path, Path, int, str]:
+    """Run the kit's run_lvs.py; the tool record lists, under ``command_problems``, how its
+    command line differs from the specification's run (``command_problems``; [] when it does not)."""
     tool = kit_tool("lvs")
     kit = fresh_dir(folder)
-    cmd = [config.klayout_python(), str(tool), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={top}", f"--run_mode={mode}", f"--run_dir={kit}"]
+    cmd = kit_command(tool, gds, cdl, top, mode, kit)
+    found = command_problems(cmd, tool, gds, cdl, top, mode, kit)
     code = run_tool(cmd, kit, folder.parent / f"{folder.name}_run_lvs.out")
     stem = Path(gds).name.split(".")[0]   # run_lvs.py names its files so
-    return {"command": command_text(cmd), "runner": str(tool), "exit_code": code}, \
-        kit / f"{stem}.lvsdb", kit / f"{stem}.log", code, stem
+    return {"command": command_text(cmd), "runner": str(tool), "exit_code": code,
+            "command_problems": found}, kit / f"{stem}.lvsdb", kit / f"{stem}.log", code, stem
 
 
 def run_gate(gds: Path, cdl: Path, top: str, out: Path, ports_ref: Path | None) -> dict:
@@ -332,7 +546,8 @@ def run_gate(gds: Path, cdl: Path, top: str, out: Path, ports_ref: Path | None) 
         verdict["tool"] = tool
         verdict["lvsdb"], verdict["log"] = str(lvsdb), str(log)
         verdict["extracted"] = str(lvsdb.parent / f"{stem}_extracted.cir")
-        res, why = judge(top, lvsdb, log, code)
+        res, why = judge(top, lvsdb, log, code, layout=os.path.abspath(gds), schematic=os.path.abspath(cdl))
+        why = tool["command_problems"] + why
         verdict.update(res)
         reasons.extend(why)
         ext = Path(verdict["extracted"])
@@ -356,7 +571,9 @@ def run_gate(gds: Path, cdl: Path, top: str, out: Path, ports_ref: Path | None) 
             wgds, wcdl, wrap = build_wrapper(gds, cdl, top, ref_ports, ports, wf)
             tool, lvsdb, log, code, _ = _kit_run(wgds, wcdl, wrap, mode, wf / "kit")
             porder["wrapper_tool"] = tool
-            res, why = judge(wrap, lvsdb, log, code, label="port-order wrapper: ")
+            res, why = judge(wrap, lvsdb, log, code, label="port-order wrapper: ",
+                             layout=os.path.abspath(wgds), schematic=os.path.abspath(wcdl))
+            why = [f"port-order wrapper: {p}" for p in tool["command_problems"]] + why
             porder["wrapper_result"] = res
             porder["wrapper"] = "match" if not why else "no match"
             reasons.extend(why)

@@ -31,4 +31,48 @@ a full run). The tests read these files through the gate's judging function, whi
 
     .venv/bin/python -c "from pathlib import Path; from lodeslice.gates import lvs; \
       print(lvs.judge('npnt', Path('tests/cases/lvs/match/npnt.lvsdb.txt'), \
-                      Path('tests/cases/lvs/match/npnt.log.txt'), None))"
+                      Path('tests/cases/lvs/match/npnt.log.txt'), None, \
+                      layout='/tmp/lode-lvs-fixtures/probe/npnt.gds', \
+                      schematic='/tmp/lode-lvs-fixtures/probe/npnt.cdl'))"
+
+(`layout` and `schematic` are the files the run was given, as its log names them: the gate fails
+a log that names others.)
+
+## switches/: the specification's command line with one switch added
+
+Real runs of the kit's `run_lvs.py` (KLayout 0.30.8, ihp-sg13g2 as installed under /opt/pdk) on the
+probe (`/tmp/lode-lvs-switches/probe/npnt.gds`) against `probe/npnt.cdl`
+(`/tmp/lode-lvs-switches/probe/npnt.cdl`), made by `make_switch_fixtures.py`, which regenerates
+every file there:
+
+    .venv/bin/python tests/cases/lvs/make_switch_fixtures.py     # work folder /tmp/lode-lvs-switches
+
+Each run's command line is the LVS gate's own for the specification's run
+(`lodeslice.gates.lvs.kit_command`: the runner, `--layout`, `--netlist`, `--topcell`,
+`--run_mode=deep`, `--run_dir`) with the switches below added at its end; the gate itself is not
+run. Each folder holds the deck's log and .lvsdb (`npnt.log.txt`, `npnt.lvsdb.txt`; the `net_only`
+run writes no .lvsdb), unchanged.
+
+| entry                       | switches added                                            |
+|-----------------------------|-----------------------------------------------------------|
+| `specified`                 | none: the specification's run, the control that must pass |
+| `no_net_names`              | `--no_net_names`                                          |
+| `spice_comments`            | `--spice_comments`                                        |
+| `net_only`                  | `--net_only`                                              |
+| `no_simplify`               | `--no_simplify`                                           |
+| `no_series_res`             | `--no_series_res`                                         |
+| `no_parallel_res`           | `--no_parallel_res`                                       |
+| `combine_devices`           | `--combine_devices`                                       |
+| `top_lvl_pins`              | `--top_lvl_pins`                                          |
+| `purge`                     | `--purge`                                                 |
+| `purge_nets`                | `--purge_nets`                                            |
+| `ignore_top_ports_mismatch` | `--ignore_top_ports_mismatch`                             |
+| `implicit_nets`             | `--implicit_nets=*`                                       |
+| `run_mode_flat`             | `--run_mode=flat`                                         |
+| `layout_netlist`            | `--layout_netlist=` the `specified` run's extracted netlist |
+
+## gate_bugs/: a deliberate test bug
+
+`ignore_top_ports_mismatch.patch`, which tests/test_lvs.py applies to a copy of the project, never
+to the project: it makes the gate's command builder (`kit_command` in lodeslice/gates/lvs.py)
+append `--ignore_top_ports_mismatch`; its first lines say so.
