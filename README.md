@@ -33,6 +33,19 @@ failure never exits 0. No gate has a mode that skips work; the tests judge fixtu
 gates' Python functions or lay them out in a build folder of their own, and every fixture names
 only files that the repository holds (`tests/test_fixture_inputs.py`).
 
+"Signed off in the kit's own DRC" means the kit's `run_drc.py` with the specification's options and
+nothing else (`--no_density`, section 6), and the DRC gate (`lodeslice/gates/drc.py`) checks that
+this is the run it got: its command line holds only the runner, the layout, the top cell, those
+options, the run folder and the thread count, and the kit's logs must show the tables main and
+sg13g2_maximal run on that layout in deep mode with the kit's own rule values, every rule family
+the main deck logs enabled (FEOL, BEOL, off-grid, angle, pin, forbidden, recommended; the
+pre-check subset off) and every rule table of the kit's deck started; any other switch, a log line
+it does not understand, a missing family line or an option it does not know fails the gate. The
+LVS gate (`lodeslice/gates/lvs.py`) does the same for `run_lvs.py`: nothing but the layout, the
+CDL, the top cell, `--run_mode=deep` and the run folder, and the deck's log must show deep mode,
+every other switch at the runner's default, the netlist options in their default state and the
+comparison in strict port mode.
+
 ## Layout route
 
 Layout is drawn with gdsfactory 9.51 and ihp-gdsfactory 2.0.1 (installed `--no-deps` into the
