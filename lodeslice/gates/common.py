@@ -314,3 +314,32 @@ def finish(verdict: dict, out: Path, inputs) -> int:
     for r in verdict.get("reasons", []):
         print(f"  - {r}", file=sys.stderr if not verdict["pass"] else sys.stdout)
     return 0 if verdict["pass"] else 1
+
+
+def runner_args_problems(cmd: list[str], tool: Path, want: list[str], runner: str, flags: dict,
+                         valued: set, spec: str, also: list[str] = ()) -> list[str]:
+    """What in the command line ``cmd`` of a kit runner differs from the specification's run: the
+    kit decks' Python and the runner ``tool`` first, then exactly the arguments ``want``, each
+    once, and ``also`` (arguments the caller judges itself), nothing else. ``flags``: the runner's
+    switches that turn something off or on, each with what it does; ``valued``: its switches that
+    take a value; ``runner`` and ``spec`` name the runner and the specification's run in the text."""
+    from lodeslice import config
+    probs: list[str] = []
+    if cmd[:1] != [config.klayout_python()]:
+        probs.append(f"the command line runs {cmd[:1]}, not the kit decks' Python {config.klayout_python()}")
+    if cmd[1:2] != [str(tool)]:
+        probs.append(f"the command line runs {cmd[1:2]}, not the kit's runner {tool}")
+    args = cmd[2:]
+    for a in args:
+        if a in want or a in also:
+            continue
+        key = a.split("=", 1)[0]
+        what = flags.get(key) or (f"a switch of {runner} with a value" if key in valued
+                                  else f"not a switch of {runner} as written")
+        probs.append(f"the command line has '{a}' ({what}), which the specification's run ({spec}) "
+                     f"does not have")
+    for w in want:
+        n = args.count(w)
+        if n != 1:
+            probs.append(f"the command line has '{w}' {n} time(s), the specification's run once")
+    return probs

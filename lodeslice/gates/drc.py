@@ -61,7 +61,7 @@ from pathlib import Path
 
 from lodeslice import config
 from lodeslice.gates.common import (GateError, check_layout, command_text, fresh_dir,
-                                    guarded, kit_tool, read_layout, read_text, run_tool, sha256)
+                                    guarded, kit_tool, read_layout, read_text, runner_args_problems, run_tool, sha256)
 from lodeslice.views import kitlayers
 
 SPEC_REF = "lode-slice specification, section 6"
@@ -213,27 +213,11 @@ def command_problems(cmd: list[str], tool: Path, gds: Path, top: str, kit: Path,
     exactly --path=<gds>, --topcell=<top>, each of ``options``, --run_dir=<kit> and one
     --density_thr=<n>, each once, nothing else (an abbreviated switch, which run_drc.py's parser
     would take, is not the specification's either). [] when it is the specification's run."""
-    probs: list[str] = []
-    if cmd[:1] != [config.klayout_python()]:
-        probs.append(f"the command line runs {cmd[:1]}, not the kit decks' Python {config.klayout_python()}")
-    if cmd[1:2] != [str(tool)]:
-        probs.append(f"the command line runs {cmd[1:2]}, not the kit's runner {tool}")
     args = cmd[2:]
     want = [f"--path={gds}", f"--topcell={top}", *options, f"--run_dir={kit}"]
     threads = [a for a in args if a.split("=", 1)[0] == "--density_thr"]
     spec = f"{SPEC_REF}: {' '.join(['run_drc.py', *options])}"
-    for a in args:
-        if a in want or a in threads:
-            continue
-        key = a.split("=", 1)[0]
-        what = RUNNER_FLAGS.get(key) or ("a switch of run_drc.py with a value" if key in RUNNER_VALUED
-                                         else "not a switch of run_drc.py as written")
-        probs.append(f"the command line has '{a}' ({what}), which the specification's run ({spec}) "
-                     f"does not have")
-    for w in want:
-        n = args.count(w)
-        if n != 1:
-            probs.append(f"the command line has '{w}' {n} time(s), the specification's run once")
+    probs = runner_args_problems(cmd, tool, want, "run_drc.py", RUNNER_FLAGS, RUNNER_VALUED, spec, threads)
     if len(threads) != 1 or not re.fullmatch(r"--density_thr=[1-9][0-9]*", threads[0]):
         probs.append(f"the command line's thread count {threads} is not one '--density_thr=<n>'")
     return probs

@@ -54,8 +54,8 @@ from pathlib import Path
 
 from lodeslice import config
 from lodeslice.gates.common import (GateError, cdl_files, cdl_ports, check_layout, command_text,
-                                    fresh_dir, guarded, kit_tool, read_text, run_tool, sha256,
-                                    verilog_ports)
+                                    fresh_dir, guarded, kit_tool, read_text, run_tool, runner_args_problems,
+                                    sha256, verilog_ports)
 
 SPEC_REF = "lode-slice specification, section 6"
 
@@ -148,27 +148,10 @@ def command_problems(cmd: list[str], tool: Path, gds: Path, cdl: Path, top: str,
     """What in ``cmd`` differs from the specification's run: the kit's Python and runner, then
     exactly --layout, --netlist, --topcell, --run_mode and --run_dir with the gate's values, each
     once, nothing else. [] when it is the specification's run."""
-    probs: list[str] = []
-    if cmd[:1] != [config.klayout_python()]:
-        probs.append(f"the command line runs {cmd[:1]}, not the kit decks' Python {config.klayout_python()}")
-    if cmd[1:2] != [str(tool)]:
-        probs.append(f"the command line runs {cmd[1:2]}, not the kit's runner {tool}")
-    args = cmd[2:]
     want = [f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}", f"--run_mode={mode}",
             f"--run_dir={kit}"]
-    for a in args:
-        if a in want:
-            continue
-        key = a.split("=", 1)[0]
-        what = RUNNER_FLAGS.get(key) or ("a switch of run_lvs.py with a value" if key in RUNNER_VALUED
-                                         else "not a switch of run_lvs.py as written")
-        probs.append(f"the command line has '{a}' ({what}), which the specification's run ({SPEC_REF}: "
-                     f"run_lvs.py --run_mode={mode}, every other switch at its default) does not have")
-    for w in want:
-        n = args.count(w)
-        if n != 1:
-            probs.append(f"the command line has '{w}' {n} time(s), the specification's run once")
-    return probs
+    return runner_args_problems(cmd, tool, want, "run_lvs.py", RUNNER_FLAGS, RUNNER_VALUED,
+                                f"{SPEC_REF}: run_lvs.py --run_mode={mode}, every other switch at its default")
 
 
 # ---- log --------------------------------------------------------------------------------------
