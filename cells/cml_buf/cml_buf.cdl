@@ -15,22 +15,25 @@
 *   of cml_latch's clock pair CK/CKB, and drive Q/QB; rppd pull-downs RF1/RF2 to GND bias them
 *   (an npn current source under a level-2 node would exceed the Vce limit); RF = ~0.9 kohm,
 *   ~1.8 mA per follower at typ, so that Q/QB fall fast into the divider's clock bases.
+* Widths: RF1/RF2, RT1, RL1/RL2 and RS are as wide as the rppd current density of the
+*   "SG13G2 Process Specification" (section 2.8: 1.2 mA per um of width) asks at the fast corner,
+*   each as long as keeps its resistance (cells/cml_buf/notes.md).
 * Design equations and numbers: cells/cml_buf/notes.md. Substrate ties to GND.
 .SUBCKT cml_buf A AB Q QB VB VCC GND
-RL1 VCC N1B GND rppd w=1u l=0.5u b=0 m=1
-RL2 VCC N1 GND rppd w=1u l=0.5u b=0 m=1
+RL1 VCC N1B GND rppd w=1.3u l=0.73u b=0 m=1
+RL2 VCC N1 GND rppd w=1.3u l=0.73u b=0 m=1
 Q1 N1B A NS1 GND npn13G2 le=900n we=70n Nx=1 m=1
 Q2 N1 AB NS1 GND npn13G2 le=900n we=70n Nx=1 m=1
-RT1 NS1 GND GND rppd w=0.5u l=2.6u b=0 m=1
+RT1 NS1 GND GND rppd w=1.3u l=7.145u b=0 m=1
 RL3 VCC NQB GND rppd w=1u l=1.1u b=0 m=1
 RL4 VCC NQ GND rppd w=1u l=1.1u b=0 m=1
 Q3 NQB N1 NS GND npn13G2 le=900n we=70n Nx=1 m=1
 Q4 NQ N1B NS GND npn13G2 le=900n we=70n Nx=1 m=1
-RS NS NT GND rppd w=0.5u l=2u b=0 m=1
+RS NS NT GND rppd w=0.8u l=3.35u b=0 m=1
 QT NT VB NTE GND npn13G2 le=900n we=70n Nx=4 m=1
 RE NTE GND GND rppd w=3u l=0.5u b=0 m=1
 QF1 VCC NQ Q GND npn13G2 le=900n we=70n Nx=1 m=1
 QF2 VCC NQB QB GND npn13G2 le=900n we=70n Nx=1 m=1
-RF1 Q GND GND rppd w=0.5u l=1.5u b=0 m=1
-RF2 QB GND GND rppd w=0.5u l=1.5u b=0 m=1
+RF1 Q GND GND rppd w=2.1u l=7.105u b=0 m=1
+RF2 QB GND GND rppd w=2.1u l=7.105u b=0 m=1
 .ENDS cml_buf

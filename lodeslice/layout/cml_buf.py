@@ -1,39 +1,46 @@
 """cml_buf slice: the divider's two-stage CML clock buffer (cells/cml_buf/cml_buf.cdl is its
 independent, hand-written netlist; LVS compares the two, this generator never reads it).
 
-Floorplan (x centred on the VB rail; the QB half on the left mirrors the Q half on the right
-except for the tails' resistors: RT1 on the left, RS and RE on the right):
+Floorplan (x centred on the VB rail):
   row 1   QF2  Q3 | Q4  QF1      stage 2 inside, followers outside (ring-sharing npn13G2)
   row 2        Q2 | Q1           stage 1, each collector tied on Metal1 straight up to the base
                                  of the stage-2 device above it (Q2 -> Q3, Q1 -> Q4)
   row 3          QT              stage-2 tail (Nx = TAIL_NX), base on the VB rail
-The rings of the three rows overlap and are tied to GND once, under the GND rail. Beside rows
-2 and 3 (under the rails) run the follower pull-downs RF2 (left) and RF1 (right); between them
-and the devices, the resistor columns: RL3 over RL2 and RT1 on the left, RL4 over RL1, RS and
-RE on the right. Routing: Metal1 stubs out of the device strips, Metal2 horizontal, Metal3
-vertical, VB on the Metal4 rail, VCC on the top Metal2 track and at the VCC rail, GND on a
-Metal2 bus along the bottom. Only the ports carry labels.
+The rings of the three rows overlap and are tied to GND once, under the GND rail. The resistors
+fill the two zones beside rows 2 and 3, each in two columns:
+  left    outer (under the GND rail): RF2 hanging from QB, RL3 below it;
+          inner: RT1 hanging from NS1, RL2 below it
+  right   outer (under the VCC rail): RF1 hanging from Q, RE below it (wider, reaching into the
+          inner column's x);  inner, bottom to top: RL1, RS, RL4
+The resistors are as wide as the process's current density asks ("SG13G2 Process
+Specification", sections 2.8 and 2.15: cells/cml_buf/notes.md), and every head carries its
+current out on an array of Via1 (``rppd_head``) and, where its own plate goes on up, of Via2.
+Routing: Metal2 plates and straps, Metal3 drops; wide straps where a resistor's current runs:
+a GND bus (Metal2 and Metal3) along the bottom to the GND rail, a VCC strap (Metal2 and Metal3)
+along the top from the VCC rail, the follower outputs dropping on wide Metal2 to the RF heads.
+VB on the Metal4 rail. Only the ports carry labels.
 """
 from __future__ import annotations
 
 import gdsfactory as gf
 
 from lodeslice.layout.common import (
-    PAD, STUB, WIRE, Canvas, Device, Frame, draw_frame, frame, hbt, nm, ring_tie, rppd, snap)
+    PAD, STUB, VIA_PITCH, WIRE, Canvas, Device, Frame, draw_frame, frame, hbt, nm, ring_tie, rppd,
+    rppd_head, snap)
 
 # --- device sizes: equal to cells/cml_buf/cml_buf.cdl (LVS compares them) ------------------
-RL1_W_UM = 1.0         # RL1, RL2: stage-1 loads, rppd width
-RL1_L_UM = 0.5         # RL1, RL2: rppd length (~200 ohm: stage-1 swing ~0.22 V at ~1.1 mA)
-RT1_W_UM = 0.5         # RT1: stage-1 resistor tail, rppd width
-RT1_L_UM = 2.6         # RT1: rppd length (~1.46 kohm: ~1.1 mA at typ); hangs from NS1, bottom pad to GND on Metal3
+RL1_W_UM = 1.3         # RL1, RL2: stage-1 loads, rppd width (~1.4 mA at fast: 1.2 mA/um, section 2.8)
+RL1_L_UM = 0.73        # RL1, RL2: rppd length (~200 ohm: stage-1 swing ~0.22 V at ~1.1 mA)
+RT1_W_UM = 1.3         # RT1: stage-1 resistor tail, rppd width
+RT1_L_UM = 7.145       # RT1: rppd length (~1.48 kohm: ~1.1 mA at typ); hangs from NS1
 RL3_W_UM = 1.0         # RL3, RL4: stage-2 loads, rppd width
 RL3_L_UM = 1.1         # RL3, RL4: rppd length (~350 ohm: output swing ~225 mV at ~640 uA)
-RS_W_UM = 0.5          # RS: rppd width (between stage 2's emitters and the tail)
-RS_L_UM = 2.0          # RS: rppd length (drops ~0.7 V at ~640 uA: the tail's Vce stays below the limit)
+RS_W_UM = 0.8          # RS: rppd width (between stage 2's emitters and the tail)
+RS_L_UM = 3.35         # RS: rppd length (drops ~0.7 V at ~640 uA: the tail's Vce stays below the limit)
 RE_W_UM = 3.0          # RE: rppd width (tail emitter resistor; Widlar with bias_ref: ~640 uA)
 RE_L_UM = 0.5          # RE: rppd length
-RF_W_UM = 0.5          # RF1, RF2: rppd width (follower pull-downs)
-RF_L_UM = 1.5          # RF1, RF2: rppd length (~0.9 kohm: ~1.8 mA per follower at typ); hang from Q/QB
+RF_W_UM = 2.1          # RF1, RF2: rppd width (follower pull-downs, ~2.2 mA at fast)
+RF_L_UM = 7.105        # RF1, RF2: rppd length (~0.91 kohm: ~1.8 mA per follower at typ); hang from Q/QB
 TAIL_NX = 4            # QT: emitters of the tail npn13G2 (all others Nx = 1)
 
 # --- placement (um; tracks of the template) ----------------------------------------------------
@@ -41,37 +48,34 @@ RING_UM = 0.5          # width of an npn13G2's substrate-tie ring; neighbours sh
 ROW_TRACKS = 15        # row pitch in tracks (rings of adjacent rows overlap, as in cml_latch)
 B_DX_UM = 0.8          # base stubs at this beside the device centre
 LINK_DX_UM = 0.6       # Metal1 link stage-1 collector -> stage-2 base, this beside the centre
-ERISE_DX_UM = 0.55     # stage-1 emitter risers (to NS1), this beside the centre (inner side)
-RF_DX_UM = 10.95       # RF2/RF1 centres at -/+ this from the slice centre
-STACK_DX_UM = 9.35     # RL3-over-RL2 / RL4-over-RL1 columns, the VCC riser and the QB/Q drops
-RT1_DX_UM = -7.1       # RT1 centre at this from the slice centre
-RS_DX_UM = 7.4         # RS centre (and the NT Metal3 riser) at this from the slice centre
-RE_DX_UM = 8.35        # RE centre at this from the slice centre
-N1_DX_UM = 5.05        # N1/N1B Metal3 drops at -/+ this from the slice centre
-NT_STUB_DX_UM = 3.25   # QT collector via at this from the slice centre
-VCC_VIA_DX_UM = 10.3   # the right load column's VCC via to the rail at this from the centre
+OUTER_DX_UM = 10.8     # outer resistor columns (RF2 / RF1) centred at -/+ this from the slice centre
+INNER_DX_UM = 7.41     # inner resistor columns (RT1, RL2 / RL1, RS, RL4) centred at -/+ this
+RE_DX_UM = 10.35       # RE centre at this right of the slice centre
+N1_DX_UM = 4.8         # N1 / N1B Metal3 drops at -/+ this from the slice centre
+NS_DX_UM = 6.45        # NS Metal3 riser at this right of the slice centre
+NT_DX_UM = 3.245       # QT collector vias centred at this right of the slice centre
+NTE_DX_UM = 3.5        # NTE strap leaves QT's emitter pad at this right of the slice centre
+RE_NTE_DX_UM = 0.58    # RE's NTE vias centred this left of RE's centre
+VCCL_DX_UM = 9.3       # the left loads' VCC riser (Metal3) at this left of the slice centre
+DROP_X_UM = (2.75, 3.95)   # QB drop (Metal2) from the slice's left edge; Q mirrors it
+PIN_DX_UM = 0.4        # QB / Q pins this inside the drop's centre (a free Metal3 spot above them)
 TRK_C = 4              # stage-2 collector tracks (NQB, NQ): tracks above row 1's centre
-TRK_VCC = 6            # VCC track: tracks above row 1's centre
 TRK_B = 4              # base pads: tracks below a row's centre
 TRK_NS = 6             # stage-2 emitters (NS): tracks below row 1's centre
 TRK_PIN_OUT = 8        # QB/Q pins: tracks below row 1's centre, on the output drops
-TRK_N1 = 3             # N1/N1B vias on the Metal1 links: tracks above row 2's centre
-TRK_RS = 5             # RS top pad (NS): tracks above row 2's centre
-TRK_RL = 1             # RL3/RL4 top pads (NQB, NQ): tracks above row 2's centre
-TRK_RF = 3             # RF1/RF2 top pads (Q, QB): tracks above row 2's centre; bottom pads to GND
-TRK_NS1 = 5            # RT1 top pad (NS1): tracks above row 2's centre; its bottom pad drops to GND on Metal3
-TRK_GND = 1            # GND bus (bottom pads of RF, RT1, RE): this track from the bottom edge
-EXT_SPACE = 310        # EXTBlock space (EXTB.b) between stacked resistors, nm
+EXT_SPACE = 310        # EXTBlock space (EXTB.b, EXTB.c) between resistors and to pSD, nm
+WIDE_SPACE = 240       # Metal1..5 space next to a line wider than 0.39 um (Mn.e), nm
+
+# --- widths of the straps that carry a resistor's current (nm; 2 mA/um on Metal2..5, section
+# 2.15; every one with margin over the largest fast-corner current it carries) -----------------
+BUS_W = 1200           # GND bus, Metal2 and Metal3 each: RF1 + RE (~2.8 mA) in parallel
+DROP_W = 1200          # QB / Q drops (~2.2 mA)
+S1_W = 800             # stage-1 paths: NS1, N1, N1B, the left loads' VCC (~1.4 mA)
+S2_W = 400             # stage-2 paths: NS, NT, NTE, NQ, NQB (~0.64 mA)
 
 
 def via12(cv: Canvas, x: int, y: int) -> None:
     cv.via("Via1", x, y, pad_hi=(WIRE, 500))
-
-
-def jump13(cv: Canvas, x: int, y: int) -> None:
-    """Metal1 -> Metal3 at one point (Via1 + Via2, pads of legal area)."""
-    cv.via("Via1", x, y, pad_hi=(WIRE, 500))
-    cv.via("Via2", x, y, pad_lo=(WIRE, 500))
 
 
 def jump23(cv: Canvas, x: int, y: int) -> None:
@@ -96,12 +100,16 @@ def rows(f: Frame, t1: Device) -> tuple[int, int, int]:
     return y1, y1 - ROW_TRACKS * f.track, y1 - 2 * ROW_TRACKS * f.track
 
 
-def place_r(cv: Canvas, dev: Device, w_um: float, xc: int, y_p: int, pad: str) -> tuple[int, int]:
+def place_r(cv: Canvas, dev: Device, xc: int, y_p: int, pad: str) -> tuple[int, int]:
     """Place an rppd centred at x = xc with its pad ``pad`` (P1 top, P2 bottom) centred at y_p;
-    returns the centres (y) of its P1 and P2 pads."""
-    y0 = y_p - dev.term(pad).center().y
-    cv.place(dev, xc - nm(w_um) // 2, y0)
-    return y0 + dev.term("P1").center().y, y0 + dev.term("P2").center().y
+    returns its origin (the body's lower left corner)."""
+    x0, y0 = xc - dev.term("body").width() // 2, y_p - dev.term(pad).center().y
+    cv.place(dev, x0, y0)
+    return x0, y0
+
+
+def head_y(dev: Device, y0: int, pad: str) -> int:
+    return y0 + dev.term(pad).center().y
 
 
 def ext_below(dev: Device) -> int:
@@ -112,6 +120,15 @@ def ext_below(dev: Device) -> int:
 def ext_above(dev: Device) -> int:
     """Distance from an rppd's P1 pad centre up to its EXTBlock edge (nm)."""
     return dev.regions[(111, 0)].bbox().top - dev.term("P1").center().y
+
+
+def ext_box(dev: Device, x0: int, y0: int):
+    return dev.regions[(111, 0)].bbox().moved(x0, y0)
+
+
+def pitch(dev: Device) -> int:
+    """Distance between an rppd's two head centres (nm)."""
+    return dev.term("P1").center().y - dev.term("P2").center().y
 
 
 @gf.cell
@@ -140,7 +157,11 @@ def cml_buf(template: str | None = None) -> gf.Component:
     psd1, psdt = q1.regions[(14, 0)].bbox(), qt.regions[(14, 0)].bbox()
     if y3 + psdt.bottom < f.edge_margin:
         raise ValueError(f"cml_buf needs more than {f.height / 1000} um of slice height")
-    top_limit = y1 + psd1.bottom - EXT_SPACE                 # resistors' EXTBlock stays below
+    if f.vcc_rail[0] < xc + nm(OUTER_DX_UM) - nm(RF_W_UM) // 2 \
+            or f.gnd_rail[1] > xc - nm(OUTER_DX_UM) + nm(RF_W_UM) // 2:
+        raise ValueError("cml_buf: the outer resistor columns must lie under the rails")
+    top_limit = y1 + psd1.bottom - EXT_SPACE                 # resistors' EXTBlock stays below row 1
+    hw = PAD // 2                                              # half a via's landing (145)
 
     # ---- devices ----
     xf2, xq3, xq4, xf1 = (xc + k * hp // 2 for k in (-3, -1, 1, 3))   # row 1: QF2 Q3 Q4 QF1
@@ -154,152 +175,213 @@ def cml_buf(template: str | None = None) -> gf.Component:
     cv.place(qt, xqt, y3)
     # substrate ties: Cont on QF2's ring, outer side, under the GND rail (all rings are merged)
     ring_tie(cv, f, xf2 + ring.left + rt // 2, y1 + ring.bottom + rt + 250, y1 + ring.top - rt - 250)
-
-    # ---- resistors ----
-    y_gnd = f.track_center(TRK_GND)                          # GND bus: bottom pads on it
-    xrf2, xrf1 = xc - nm(RF_DX_UM), xc + nm(RF_DX_UM)
-    y_rf1 = y2 + TRK_RF * T                                    # RF top pads (Q, QB); they hang from them
-    y_rfg = [place_r(cv, rf, RF_W_UM, x, y_rf1, "P1")[1] for x in (xrf2, xrf1)][0]
-    if y_rfg - ext_below(rf) < y_gnd + nm(1.0):
-        raise ValueError("cml_buf: RF1/RF2 run into the GND bus")
-    xrt1 = xc + nm(RT1_DX_UM)
-    y_ns1 = y2 + TRK_NS1 * T                                   # RT1 top pad: NS1 (hangs from it)
-    _, y_rt1g = place_r(cv, rt1, RT1_W_UM, xrt1, y_ns1, "P1")  # RT1 bottom pad: GND, down on Metal3
-    if y_rt1g - ext_below(rt1) < y_gnd + nm(1.0):
-        raise ValueError("cml_buf: RT1 runs into the GND bus")
-    xre = xc + nm(RE_DX_UM)
-    y_nte, _ = place_r(cv, re_, RE_W_UM, xre, y_gnd, "P2")     # RE top pad: NTE
-    xrs = xc + nm(RS_DX_UM)
-    y_rs1 = y2 + TRK_RS * T
-    _, y_nt = place_r(cv, rs, RS_W_UM, xrs, y_rs1, "P1")       # RS: NS on top, NT below
-    xsl, xsr = xc - nm(STACK_DX_UM), xc + nm(STACK_DX_UM)
-    y_rl3 = y2 + TRK_RL * T                                   # RL3/RL4 top pads: NQB/NQ
-    y_rl1 = y_rl3 - (rl3.term("P1").center().y - rl3.term("P2").center().y) \
-        - ext_below(rl3) - EXT_SPACE - ext_above(rl1)         # RL2/RL1 top pads: VCC
-    for x in (xsl, xsr):
-        _, y_vl3 = place_r(cv, rl3, RL3_W_UM, x, y_rl3, "P1")   # bottom pad: VCC
-        _, y_n1 = place_r(cv, rl1, RL1_W_UM, x, y_rl1, "P1")    # bottom pad: N1 / N1B
-    for dev, y_top in ((rt1, y_ns1), (rs, y_rs1), (rl3, y_rl3), (rf, y_rf1)):
-        if y_top + ext_above(dev) > top_limit:
-            raise ValueError(f"cml_buf: a resistor's top pad at {y_top / 1000} um runs into row 1")
-
     cstrip, bstrip, estrip = q1.term("C"), q1.term("B"), q1.term("E")
+    ctail, btail, etail = qt.term("C"), qt.term("B"), qt.term("E")
 
-    # ---- row 1: stage-2 collectors on the NQB (left) / NQ (right) tracks, down on Metal3 to
-    # the followers' bases and to the loads' top pads ----
-    y_c, y_vcc = y1 + TRK_C * T, y1 + TRK_VCC * T
-    yb, y_ns = y1 - TRK_B * T, y1 - TRK_NS * T
+    # ---- the y of the resistor heads and straps ----
+    y_c = y1 + TRK_C * T                                      # stage-2 collector tracks
+    bus = (f.edge_margin, f.edge_margin + BUS_W)             # GND bus along the bottom
+    VCC_Y = (y_c + S2_W // 2 + WIDE_SPACE + 50, f.height - f.edge_margin)   # VCC strap along the top
+    y_hi = top_limit - ext_above(rf)                          # top heads of RF1/RF2 and RT1
+    y_lo = bus[1] + WIDE_SPACE + hw                           # lowest head above the bus (RL2/RL3: VCC)
+    y_nte = bus[1] + WIDE_SPACE + S2_W // 2 + 10              # RE's top head: NTE, its strap on it
+    y_rl1 = y_nte + S2_W // 2 + WIDE_SPACE + hw               # RL1 bottom head (VCC)
+    y_nt = y3 + ctail.center().y                              # RS bottom head (NT): on QT's collector strip
+    y_ns = y_nt + pitch(rs)                                   # RS top head (NS)
+    y_rl4 = y_ns + ext_above(rs) + EXT_SPACE + ext_below(rl3)  # RL4 bottom head (VCC)
+
+    # ---- resistors: left zone ----
+    xo_l, xo_r = xc - nm(OUTER_DX_UM), xc + nm(OUTER_DX_UM)
+    xi_l, xi_r = xc - nm(INNER_DX_UM), xc + nm(INNER_DX_UM)
+    rf2 = place_r(cv, rf, xo_l, y_hi, "P1")                   # RF2: QB (top) - GND
+    rl3p = place_r(cv, rl3, xo_l, y_lo, "P2")                 # RL3: VCC (bottom) - NQB (top)
+    rt1p = place_r(cv, rt1, xi_l, y_hi, "P1")                 # RT1: NS1 (top) - GND
+    rl2p = place_r(cv, rl1, xi_l, y_lo, "P2")                 # RL2: VCC (bottom) - N1 (top)
+    # ---- resistors: right zone ----
+    rf1 = place_r(cv, rf, xo_r, y_hi, "P1")                   # RF1: Q (top) - GND
+    xre = xc + nm(RE_DX_UM)
+    rep = place_r(cv, re_, xre, y_nte, "P1")                  # RE: NTE (top) - GND (in the bus)
+    rl1p = place_r(cv, rl1, xi_r, y_rl1, "P2")                # RL1: VCC (bottom) - N1B (top)
+    rsp = place_r(cv, rs, xi_r, y_nt, "P2")                   # RS: NT (bottom) - NS (top)
+    rl4p = place_r(cv, rl3, xi_r, y_rl4, "P2")                # RL4: VCC (bottom) - NQ (top)
+    # the placement's own checks (the DRC gate judges the rest)
+    exts = [ext_box(d, *p) for d, p in ((rf, rf2), (rl3, rl3p), (rt1, rt1p), (rl1, rl2p), (rf, rf1),
+                                         (re_, rep), (rl1, rl1p), (rs, rsp), (rl3, rl4p))]
+    for e in exts:
+        if e.top > top_limit or e.bottom < f.edge_margin or e.left < f.edge_margin \
+                or e.right > f.width - f.edge_margin:
+            raise ValueError(f"cml_buf: a resistor's EXTBlock {e} leaves its zone")
+    for i, a in enumerate(exts):
+        for b in exts[i + 1:]:
+            if not (a.enlarged(EXT_SPACE - 1, EXT_SPACE - 1) & b).empty():
+                raise ValueError(f"cml_buf: resistors {a} and {b} closer than EXTB.b")
+    row2_psd = y2 + psd1.bottom, xq2 + psd1.left, xq1 + psd1.right
+    for e in exts:
+        if e.top > row2_psd[0] - EXT_SPACE and row2_psd[1] - EXT_SPACE < e.right and e.left < row2_psd[2] + EXT_SPACE:
+            raise ValueError(f"cml_buf: resistor {e} runs into row 2's pSD")
+
+    # ---- resistor heads: Via1 arrays (rows beyond the first go towards the body unless the
+    # neighbouring head is too close), Metal2 plates ----
+    h = {}
+    h["RF2.QB"] = rppd_head(cv, rf, *rf2, "P1", ny=2)
+    h["RF2.GND"] = rppd_head(cv, rf, *rf2, "P2", ny=2)
+    h["RF1.Q"] = rppd_head(cv, rf, *rf1, "P1", ny=2)
+    h["RF1.GND"] = rppd_head(cv, rf, *rf1, "P2", ny=2)
+    h["RT1.NS1"] = rppd_head(cv, rt1, *rt1p, "P1", ny=2)
+    h["RT1.GND"] = rppd_head(cv, rt1, *rt1p, "P2", ny=2)
+    h["RL2.VCC"] = rppd_head(cv, rl1, *rl2p, "P2", ny=2)
+    h["RL2.N1"] = rppd_head(cv, rl1, *rl2p, "P1", ny=2, inward=False)
+    h["RL1.VCC"] = rppd_head(cv, rl1, *rl1p, "P2", ny=2)
+    h["RL1.N1B"] = rppd_head(cv, rl1, *rl1p, "P1", ny=2, inward=False)
+    h["RL3.VCC"] = rppd_head(cv, rl3, *rl3p, "P2")
+    h["RL3.NQB"] = rppd_head(cv, rl3, *rl3p, "P1")
+    h["RL4.VCC"] = rppd_head(cv, rl3, *rl4p, "P2")
+    h["RL4.NQ"] = rppd_head(cv, rl3, *rl4p, "P1")
+    h["RS.NT"] = rppd_head(cv, rs, *rsp, "P2")
+    h["RS.NS"] = rppd_head(cv, rs, *rsp, "P1")
+    h["RE.GND"] = rppd_head(cv, re_, *rep, "P2", nx=4)
+    # RE's top head: its three Via1 on the head's left part, clear of RF1's GND strap
+    h["RE.NTE"] = rppd_head(cv, re_, *rep, "P1", nx=3, dx=-nm(RE_NTE_DX_UM))
+
+    # ---- GND: the bus (Metal2 and Metal3) along the bottom, into the GND rail; RF1 and RE on
+    # its right end; RF2 (under the rail) up to it, RT1 over to RF2 ----
+    g0, g1 = f.gnd_rail
+    rf1g = h["RF1.GND"]
+    cv.box("Metal2", g0 + 35, bus[0], rf1g[2], bus[1])
+    cv.box("Metal3", g0, bus[0], f.vcc_rail[0] - WIDE_SPACE, bus[1])
+    ym = (bus[0] + bus[1]) // 2
+    cv.via_array("Via2", (g0 + g1) // 2, ym, 5, 2)
+    cv.via_array("Via2", f.vcc_rail[0] - WIDE_SPACE - 1300, ym, 3, 2)
+    cv.box("Metal2", rf1g[2] - DROP_W, bus[0], rf1g[2], rf1g[3])       # RF1's GND down to the bus
+    rf2g, rt1g = h["RF2.GND"], h["RT1.GND"]
+    cv.via_array("Via2", (g0 + g1) // 2, (rf2g[1] + rf2g[3]) // 2, 5, 2)   # RF2 and RT1 up to the rail
+    cv.box("Metal2", g0 + 35, min(rf2g[1], rt1g[1]) - 50, rt1g[2], max(rf2g[3], rt1g[3]) + 50)
+
+    # ---- VCC: the strap (Metal2 and Metal3) across the top from the rail; followers' collectors
+    # up to it; the left loads (RL3, RL2) on a Metal3 riser; the right loads on Metal3 straps ----
+    v0, v1 = f.vcc_rail
+    xvl = xc - nm(VCCL_DX_UM)                                 # the left loads' VCC riser
+    cv.box("Metal2", xvl - S1_W // 2, VCC_Y[0], v1 - 150, VCC_Y[1])
+    cv.box("Metal3", xvl - S1_W // 2, VCC_Y[0], v0 + 100, VCC_Y[1])
+    yv = (VCC_Y[0] + VCC_Y[1]) // 2
+    cv.via_array("Via2", (v0 + v1) // 2, yv, 4, 3)
+    cv.via_array("Via2", xvl, yv, 2, 3)
+    for xf in (xf2, xf1):                                      # followers' collectors
+        cv.box("Metal1", xf + cstrip.left, y1 + cstrip.bottom, xf + cstrip.right, VCC_Y[1] - 255)
+        cv.via_array("Via1", xf, yv, 4, 3)
+    vl3, vl2 = h["RL3.VCC"], h["RL2.VCC"]
+    cv.box("Metal2", vl3[0], vl2[1], vl2[2], vl2[1] + S1_W)  # RL3 and RL2 bottoms joined
+    cv.via_array("Via2", xvl, (vl2[1] + vl2[3]) // 2, 2, 2)
+    cv.box("Metal3", xvl - S1_W // 2, vl2[1], xvl + S1_W // 2, VCC_Y[0] + 100)
+    vl1 = h["RL1.VCC"]                                         # RL1: Via2 on its plate, Metal3 to the rail
+    cv.via_array("Via2", (vl1[0] + vl1[2]) // 2, (vl1[1] + vl1[3]) // 2, 3, 2)
+    cv.box("Metal3", vl1[0], vl1[1], v0 + 100, vl1[1] + S1_W)
+    vl4 = h["RL4.VCC"]
+    cv.via_array("Via2", (vl4[0] + vl4[2]) // 2, (vl4[1] + vl4[3]) // 2, 2, 1)
+    cv.box("Metal3", vl4[0], (vl4[1] + vl4[3]) // 2 - S2_W // 2, v0 + 100, (vl4[1] + vl4[3]) // 2 + S2_W // 2)
+
+    # ---- outputs: followers' emitters drop on wide Metal2 to the RF top heads (QB left, Q right) ----
+    y_pin = y1 - TRK_PIN_OUT * T
+    d0, d1 = nm(DROP_X_UM[0]), nm(DROP_X_UM[1])
+    for name, xf, (xa, xb), plate in (("QB", xf2, (d0, d1), h["RF2.QB"]),
+                                      ("Q", xf1, (f.width - d1, f.width - d0), h["RF1.Q"])):
+        if not (xf + estrip.left <= xa and xb <= xf + estrip.right):
+            raise ValueError(f"cml_buf: the {name} drop leaves its follower's emitter pad")
+        cv.box("Metal2", xa, plate[1], xb, y1 + estrip.bottom + 200)
+        cv.box("Metal2", min(xa, plate[0]), plate[1], max(xb, plate[2]), plate[3])
+        xp = (xa + xb) // 2 + (nm(PIN_DX_UM) if name == "QB" else 0)
+        cv.pin(name, "Metal2", xp - WIRE // 2, y_pin - 250, xp + WIRE // 2, y_pin + 250)
+
+    # ---- row 1: stage-2 collectors on the NQB (left) / NQ (right) tracks (2 Via1 each), Metal3
+    # drops to the followers' bases and on down to RL3 / RL4 ----
+    yb, y_nst = y1 - TRK_B * T, y1 - TRK_NS * T
     xj1, xj2 = xc - hp, xc + hp
-    for xq, xj, xf, xs in ((xq3, xj1, xf2, xsl), (xq4, xj2, xf1, xsr)):
-        stub(cv, xq, y1 + cstrip.bottom, y_c)
-        cv.via("Via1", xq, y_c)
-        cv.hwire("Metal2", xq, xj, y_c)
-        jump23(cv, xj, y_c)
-        cv.vwire("Metal3", xj, y_c, y_rl3)
+    for xq, xj, xf in ((xq3, xj1, xf2), (xq4, xj2, xf1)):
+        cv.box("Metal1", xq - 350, y1 + cstrip.bottom, xq + 350, y_c + hw)
+        cv.via_array("Via1", xq, y_c, 2, 1)
+        a, b = sorted((xq, xj))
+        cv.box("Metal2", a - 350, y_c - S2_W // 2, b + 350, y_c + S2_W // 2)
+        cv.via_array("Via2", xj, y_c, 2, 1)
         xb = xf + dx if xf < xc else xf - dx                  # follower base, inner side
         stub(cv, xb, y1 + bstrip.top, yb)
         via12(cv, xb, yb)
         jump23(cv, xj, yb)
         cv.hwire("Metal2", xb, xj, yb)
-        jump23(cv, xj, y_rl3)
-        cv.hwire("Metal2", xs, xj, y_rl3)
-        via12(cv, xs, y_rl3)
-    # stage-2 emitters (NS) down to their track and on to RS's top pad
-    for xq in (xq3, xq4):
-        cv.box("Metal2", xq - WIRE // 2, y_ns, xq + WIRE // 2, y1)
-    cv.hwire("Metal2", xq3, xrs, y_ns)
-    cv.vwire("Metal2", xrs, y_rs1, y_ns)
-    via12(cv, xrs, y_rs1)
+    # NQB: RL3's top head (under the GND rail) on Metal2 out past the left VCC riser, two Via2,
+    # Metal3 over to the drop
+    nqb = h["RL3.NQB"]
+    yq = (nqb[1] + nqb[3]) // 2
+    xv2 = xvl + S1_W // 2 + WIDE_SPACE + hw                   # NQB's Via2, right of the VCC riser
+    v = cv.via_array("Via2", xv2, yq, 1, 2)
+    cv.box("Metal2", nqb[0], v[1], v[2], v[3])
+    cv.box("Metal3", v[0], v[1], xj1 + S2_W // 2, v[3])
+    cv.box("Metal3", xj1 - S2_W // 2, v[1], xj1 + S2_W // 2, y_c)
+    # NQ: the drop ends in two Via2 on a Metal2 hop to RL4's top head
+    nq = h["RL4.NQ"]
+    v = cv.via_array("Via2", xj2, (nq[1] + nq[3]) // 2 + VIA_PITCH // 2, 1, 2)
+    cv.box("Metal2", v[0], v[1], nq[2], v[3])
+    cv.box("Metal3", xj2 - S2_W // 2, v[1], xj2 + S2_W // 2, y_c)
 
-    # ---- row 2: stage 1 ----
-    link, rise = nm(LINK_DX_UM), nm(ERISE_DX_UM)
-    y_n1via = y2 + TRK_N1 * T
-    for xq, sgn, xdrop in ((xq2, -1, xc - nm(N1_DX_UM)), (xq1, 1, xc + nm(N1_DX_UM))):
+    # ---- stage-2 emitters (NS) down to their track, over to a Metal3 riser, down to RS's top ----
+    for xq in (xq3, xq4):
+        cv.box("Metal2", xq - S2_W // 2, y_nst - S2_W // 2, xq + S2_W // 2, y1 + estrip.bottom + 200)
+    xns = xc + nm(NS_DX_UM)
+    v_top = cv.via_array("Via2", xns + VIA_PITCH // 2, y_nst, 2, 1)
+    cv.box("Metal2", xq3 - S2_W // 2, y_nst - S2_W // 2, v_top[2], y_nst + S2_W // 2)
+    ns = h["RS.NS"]
+    yns = (ns[1] + ns[3]) // 2
+    v_bot = cv.via_array("Via2", xns + VIA_PITCH // 2, yns, 2, 1)
+    cv.box("Metal2", v_bot[0], yns - S2_W // 2, ns[2], yns + S2_W // 2)
+    cv.box("Metal3", xns - S2_W // 2, yns - S2_W // 2, xns + S2_W // 2, y_nst + S2_W // 2)
+
+    # ---- row 2: stage 1. Collectors: Metal1 plates over the strips' outer halves (the links up to
+    # the stage-2 bases), 2 x 3 Via1, Metal2 straps out to the N1 / N1B drops (Metal3), which
+    # end on RL2's / RL1's top heads. Emitters: Metal2 risers to the NS1 strap, over to RT1 ----
+    link, y_cs = nm(LINK_DX_UM), y2 + cstrip.center().y
+    ycp = y_cs + 50 + VIA_PITCH                                # the collector arrays' middle row
+    for xq, sgn, head in ((xq2, -1, h["RL2.N1"]), (xq1, 1, h["RL1.N1B"])):
         xl = xq + sgn * link                                  # collector -> stage-2 base, Metal1
         cv.box("Metal1", xl - STUB // 2, y2 + cstrip.top - 40, xl + STUB // 2, y1 + bstrip.bottom + 40)
-        via12(cv, xl, y_n1via)                                # N1 / N1B down to the loads
-        cv.hwire("Metal2", xl, xdrop, y_n1via)
-        jump23(cv, xdrop, y_n1via)
-        cv.vwire("Metal3", xdrop, y_n1via, y_n1)
-        jump23(cv, xdrop, y_n1)
-        xs = xsl if sgn < 0 else xsr
-        cv.hwire("Metal2", xs, xdrop, y_n1)
-        via12(cv, xs, y_n1)
-        xe = xq - sgn * rise                                  # emitter riser to NS1
-        cv.box("Metal2", xe - WIRE // 2, y2, xe + WIRE // 2, y_ns1 + PAD // 2 + 5)
-    cv.hwire("Metal2", xrt1, xq1 - rise, y_ns1)
-    via12(cv, xrt1, y_ns1)
+        xa = xq + sgn * (cstrip.width() // 2 - 350)           # the array over the strip's outer part
+        p = cv.via_array("Via1", xa, ycp, 2, 3)
+        cv.box("Metal1", p[0], y2 + cstrip.bottom, p[2], p[3])
+        xdrop = xc + sgn * nm(N1_DX_UM)
+        d = cv.via_array("Via2", xdrop, ycp, 2, 3)
+        a, b = sorted((p[0], d[2]))
+        cv.box("Metal2", min(a, d[0]), p[1], max(b, p[2]), p[3])
+        db = cv.via_array("Via2", xdrop, (head[1] + head[3]) // 2, 2, 2)
+        a, b = sorted((head[0], db[2]))
+        cv.box("Metal2", min(a, db[0]), head[1], max(b, head[2]), head[3])
+        cv.box("Metal3", xdrop - S1_W // 2, min(head[1], p[1]), xdrop + S1_W // 2, max(head[3], p[3]))
+    ns1 = h["RT1.NS1"]
+    y_ns1 = (y_nst - S2_W // 2 - WIDE_SPACE - S1_W + 40, y_nst - S2_W // 2 - WIDE_SPACE)  # NS1 strap
+    if y_ns1[0] < ns1[3] or y_ns1[0] < (ycp + VIA_PITCH + hw) + WIDE_SPACE:
+        raise ValueError("cml_buf: no room for the NS1 strap between row 2 and the NS track")
+    for xq, sgn in ((xq2, 1), (xq1, -1)):                     # emitter risers, inner side
+        xr = xq + sgn * (estrip.width() // 2 - S1_W // 2 + 50)
+        cv.box("Metal2", xr - S1_W // 2 + 50, y2 + estrip.top - 200, xr + S1_W // 2 - 50, y_ns1[1])
+    cv.box("Metal2", ns1[0], y_ns1[0], xq1 - estrip.width() // 2 + S1_W - 100, y_ns1[1])
+    cv.box("Metal2", ns1[0], ns1[1], ns1[2], y_ns1[1])
     ypin_in = y2 - TRK_B * T
     for name, xb in (("AB", xq2 - dx), ("A", xq1 + dx)):
         stub(cv, xb, y2 + bstrip.top, ypin_in)
         via12(cv, xb, ypin_in)
         cv.pin(name, "Metal2", xb - WIRE // 2, ypin_in - 250, xb + WIRE // 2, ypin_in + 250)
 
-    # ---- VCC: followers' collectors on the top track; the load columns' middle pads (RL3/RL4
-    # bottom, RL2/RL1 top) joined on Metal1, to the top track (left) or the rail (right) ----
-    xv = xc + nm(RF_DX_UM)
-    for x in (xv, xc + nm(VCC_VIA_DX_UM)):
-        if not (f.vcc_rail[0] + WIRE // 2 <= x <= f.vcc_rail[1] - WIRE // 2):
-            raise ValueError("cml_buf: a VCC via is not under the VCC rail")
-    for xf in (xf2, xf1):
-        stub(cv, xf, y1 + cstrip.bottom, y_vcc)
-        cv.via("Via1", xf, y_vcc)
-    cv.hwire("Metal2", xsl, xv, y_vcc)
-    jump23(cv, xv, y_vcc)
-    y_vj = snap((y_vl3 + y_rl1) / 2)
-    wpad = rl1.term("P1").width()
-    for xs in (xsl, xsr):
-        cv.box("Metal1", xs - wpad // 2, y_rl1, xs + wpad // 2, y_vl3)
-    jump13(cv, xsl, y_vj)
-    cv.vwire("Metal3", xsl, y_vj, y_vcc)
-    jump23(cv, xsl, y_vcc)
-    via12(cv, xsr, y_vj)
-    xvr = xc + nm(VCC_VIA_DX_UM)
-    cv.hwire("Metal2", xsr, xvr, y_vj)
-    jump23(cv, xvr, y_vj)
-
-    # ---- outputs: followers' emitters down to the RF top pads (QB left, Q right) ----
-    y_pin = y1 - TRK_PIN_OUT * T
-    for name, xf, xo, xr in (("QB", xf2, xsl, xrf2), ("Q", xf1, xsr, xrf1)):
-        if not (xf + estrip.left + WIRE // 2 <= xo <= xf + estrip.right - WIRE // 2):
-            raise ValueError(f"cml_buf: the {name} drop misses its follower's emitter")
-        cv.box("Metal2", xo - WIRE // 2, y_rf1 - PAD // 2 - 5, xo + WIRE // 2, y1)
-        via12(cv, xr, y_rf1)
-        cv.hwire("Metal2", xr, xo, y_rf1)
-        cv.pin(name, "Metal2", xo - WIRE // 2, y_pin - 250, xo + WIRE // 2, y_pin + 250)
-
-    # ---- row 3: tail. Collector (NT) on its strip to the RS riser; base down to the VB rail;
-    # emitter (NTE) to RE's top pad ----
-    ctail, btail, etail = qt.term("C"), qt.term("B"), qt.term("E")
-    xs_nt = xc + nm(NT_STUB_DX_UM)
-    if not (xqt + ctail.left + STUB // 2 <= xs_nt <= xqt + ctail.right - STUB // 2):
-        raise ValueError("cml_buf: the tail's collector via misses its strip")
-    y_ntt = y3 + ctail.center().y
-    cv.via("Via1", xs_nt, y_ntt, pad_lo=(STUB, ctail.height()), pad_hi=(500, WIRE))
-    cv.hwire("Metal2", xs_nt, xrs, y_ntt)
-    jump23(cv, xrs, y_ntt)
-    cv.vwire("Metal3", xrs, y_ntt, y_nt)
-    jump13(cv, xrs, y_nt)
+    # ---- row 3: tail. Collector (NT): 2 Via1 on its strip, a Metal2 strap to RS's bottom head;
+    # base down to the VB rail; emitter (NTE): a Metal2 strap to RE's top head ----
+    xnt = xc + nm(NT_DX_UM)
+    if not (xqt + ctail.left + 400 <= xnt <= xqt + ctail.right - 400):
+        raise ValueError("cml_buf: the tail's collector vias miss its strip")
+    nt = cv.via_array("Via1", xnt, y_nt, 2, 1)
+    cv.box("Metal2", nt[0], y_nt - S2_W // 2, h["RS.NT"][2], y_nt + S2_W // 2)
     yvb = y3 - TRK_B * T
     stub(cv, xc, y3 + btail.top, yvb)
     cv.stack(xc, yvb, f.bias_metal)
-    cv.hwire("Metal2", xqt + etail.right - PAD // 2, xre, y3)
-    cv.vwire("Metal2", xre, y_nte, y3)
-    via12(cv, xre, y_nte)
-
-    # ---- GND: bottom pads of RF2, RT1, RE, RF1 on a Metal2 bus, to the GND rail ----
-    xg = xrf2
-    if not (f.gnd_rail[0] + WIRE // 2 <= xg <= f.gnd_rail[1] - WIRE // 2):
-        raise ValueError("cml_buf: the GND via is not under the GND rail")
-    via12(cv, xre, y_gnd)
-    # RF2's bottom pad up to the GND rail above it; RF1's (under the VCC rail) down on Metal2 to the bus
-    jump13(cv, xrf2, y_rfg)
-    via12(cv, xrf1, y_rfg)
-    cv.vwire("Metal2", xrf1, y_gnd, y_rfg)
-    cv.hwire("Metal2", xrf2, xrf1, y_gnd)
-    jump23(cv, xg, y_gnd)
-    # RT1's bottom pad (it hangs from NS1) down on Metal3 to the GND bus
-    jump13(cv, xrt1, y_rt1g)
-    cv.vwire("Metal3", xrt1, y_gnd, y_rt1g)
-    jump23(cv, xrt1, y_gnd)
+    xe = xc + nm(NTE_DX_UM)
+    if not (xqt + etail.left <= xe - S2_W // 2 and xe + S2_W // 2 <= xqt + etail.right):
+        raise ValueError("cml_buf: the NTE strap leaves the tail's emitter pad")
+    nte = h["RE.NTE"]
+    cv.box("Metal2", xe - S2_W // 2, y_nte - S2_W // 2, xe + S2_W // 2, y3 + etail.bottom + 200)
+    cv.box("Metal2", xe - S2_W // 2, y_nte - S2_W // 2, nte[2], y_nte + S2_W // 2)
     return c

@@ -15,7 +15,8 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from lodeslice.layout.common import (
-    PAD, STUB, WIRE, Canvas, Device, Frame, draw_frame, frame, hbt, nm, ring_tie, rppd, snap)
+    PAD, STUB, WIRE, Canvas, Device, Frame, draw_frame, frame, hbt, nm, ring_tie, rppd, rppd_head,
+    snap)
 
 # --- device sizes: equal to cells/cml_latch/cml_latch.cdl (LVS compares them) --------------
 RL_W_UM = 1.0          # RL1, RL2: rppd width
@@ -41,6 +42,12 @@ TRK_C = 4              # collector tracks (Q, QB): this many tracks above row 1'
 TRK_XC = (8, 6)        # cross-coupled routes QX1.B->Q and QX2.B->QB: tracks above row 1's centre
 TRK_B = 4              # base pads: tracks below a row's centre
 TRK_NB, TRK_NA = 6, 8  # emitter tracks below row 1's centre (NT: TRK_NB below row 2's)
+
+# --- the loads' and the tail resistor's current paths (~0.95 mA at fast; "SG13G2 Process
+# Specification", section 2.15: 0.4 mA per Via1..Via4, 2 mA per um of Metal2..Metal5) ---------
+RL_VIAS = (2, 2)       # Via1 (and, at the bottom head, Via2) on each load head: across, rows
+RE_VIAS = 4            # Via1 on each head of RE (one row), Via2 from its bottom plate to GND
+PATH_W = 600           # nm: Metal2 / Metal3 width on those paths (the QB / Q tracks, VCC track, risers)
 
 
 def via12(cv: Canvas, x: int, y: int) -> None:
@@ -155,8 +162,8 @@ def cml_latch(template: str | None = None) -> gf.Component:
     for x in (x1, x2, x3, x4):
         stub(cv, x, y1 + cstrip.bottom, yc_)
         cv.via("Via1", x, yc_)
-    cv.hwire("Metal2", x1, x2, yc_)                           # QB
-    cv.hwire("Metal2", x3, x4, yc_)                           # Q
+    cv.hwire("Metal2", x1, x2, yc_, w=PATH_W)                 # QB
+    cv.hwire("Metal2", x3, x4, yc_, w=PATH_W)                 # Q
     cv.pin("QB", "Metal2", xc - hp - 300, yc_ - WIRE // 2, xc - hp + 300, yc_ + WIRE // 2)
     cv.pin("Q", "Metal2", xc + hp - 300, yc_ - WIRE // 2, xc + hp + 300, yc_ + WIRE // 2)
     # bases: data pair outside (pins D, DB), cross-coupled pair inside
@@ -187,16 +194,18 @@ def cml_latch(template: str | None = None) -> gf.Component:
         cv.box("Metal2", x - WIRE // 2, y_nt, x + WIRE // 2, y2)
     cv.hwire("Metal2", x2, x3, y_nt)
 
-    # ---- loads: VCC track on top, Metal3 risers from the bottom pads to QB / Q ----
-    y_p2 = rl_bot + rl.term("P2").center().y
+    # ---- loads: Via1 arrays on both heads; VCC track on top (the top heads' second rows away
+    # from the short body), Metal3 risers from the bottom heads (Via2 arrays) to QB / Q ----
     for xr in (xr1, xr2):
-        cv.via("Via1", xr, y_vcc)
-        jump13(cv, xr, y_p2)
-        cv.vwire("Metal3", xr, y_p2, yc_)
-        cv.via("Via2", xr, yc_)
+        x0 = xr - nm(RL_W_UM) // 2
+        rppd_head(cv, rl, x0, rl_bot, "P1", nx=RL_VIAS[0], ny=RL_VIAS[1], inward=False)
+        p = rppd_head(cv, rl, x0, rl_bot, "P2", nx=RL_VIAS[0], ny=RL_VIAS[1])
+        cv.via_array("Via2", xr, (p[1] + p[3]) // 2, *RL_VIAS)
+        cv.box("Metal3", xr - PATH_W // 2, p[1], xr + PATH_W // 2, yc_)
+        cv.via_array("Via2", xr, yc_, 3, 1)
     xv = (f.vcc_rail[0] + f.vcc_rail[1]) // 2
-    cv.hwire("Metal2", xr1, xv, y_vcc)
-    cv.via("Via2", xv, y_vcc)
+    cv.hwire("Metal2", xr1, xv, y_vcc, w=PATH_W)
+    cv.via_array("Via2", xv, y_vcc, 4, 1)
 
     # ---- row 3: tail ----
     ctail, btail, etail = qt.term("C"), qt.term("B"), qt.term("E")
@@ -206,11 +215,12 @@ def cml_latch(template: str | None = None) -> gf.Component:
     yvb = y3 - TRK_B * T                                      # base down to the VB rail
     stub(cv, xc, y3 + btail.top, yvb)
     cv.stack(xc, yvb, f.bias_metal)
-    # emitter -> RE top (NE); RE bottom -> the GND rail
-    cv.via("Via1", xre, y_ne)
-    cv.hwire("Metal2", xre, xqt + etail.left + PAD // 2, y_ne)
-    y_re2 = re_top - nm(RE_L_UM) + re_.term("P2").center().y
-    via12(cv, xre, y_re2)
-    cv.hwire("Metal2", f.gnd_x, xre, y_re2)
-    cv.via("Via2", f.gnd_x, y_re2)
+    # emitter -> RE top (NE); RE bottom -> the GND rail (Via2 array into it)
+    x0 = xre - nm(RE_W_UM) // 2
+    p = rppd_head(cv, re_, x0, re_top - nm(RE_L_UM), "P1", nx=RE_VIAS)
+    cv.box("Metal2", p[0], y_ne - PATH_W // 2, xqt + etail.left + PAD, y_ne + PATH_W // 2)
+    p = rppd_head(cv, re_, x0, re_top - nm(RE_L_UM), "P2", nx=RE_VIAS)
+    y_re2 = (p[1] + p[3]) // 2
+    g = cv.via_array("Via2", f.gnd_x, y_re2, 2, 2)
+    cv.box("Metal2", g[0], g[1], p[2], g[3])
     return c

@@ -45,6 +45,8 @@ WIRE = 300           # width of every drawn M2/M3 route (Mn.a 0.20, Mn.b 0.21 sp
 STUB = 240           # width of an M1 stub drawn out of a device's terminal strip (M1.a 0.16)
 CONT = 160           # Cont size (Cnt.a); space Cnt.b 0.18
 
+VIA_PITCH = VIA + 220  # 410: neighbouring cuts of an array at the minimum space (V1.b, Vn.b 0.22)
+
 # emitter of npn13G2: the only size the kit's LVS recognises (lode-slice specification, section 1)
 HBT_WE_UM = 0.07
 HBT_LE_UM = 0.9
@@ -99,6 +101,25 @@ class Canvas:
         for cut in cuts:
             self.via(cut, x, y, pad_lo=(STUB, PAD + 10) if cut == "Via1" else (WIRE, 500),
                      pad_hi=(WIRE, 500))
+
+    def via_array(self, cut: str, xc: int, yc: int, nx: int, ny: int) -> tuple[int, int, int, int]:
+        """``nx`` x ``ny`` cuts at VIA_PITCH centred on (xc, yc), and one landing box on the metal
+        below and the metal above that encloses every cut by VIA_ENC on all four sides (the
+        endcap enclosure, V1.c1 / M2.c1 ..., more than the side enclosure); returns that box.
+        An array of more than 3 rows and more than 3 columns would need the wider space of
+        V1.b1 / Vn.b1 and is refused."""
+        if nx < 1 or ny < 1 or (nx > 3 and ny > 3):
+            raise ValueError(f"{cut} array {nx} x {ny}: at most 3 rows or 3 columns (V1.b1)")
+        x0, y0 = xc - (nx - 1) * VIA_PITCH // 2, yc - (ny - 1) * VIA_PITCH // 2
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(cut, x0 + i * VIA_PITCH, y0 + j * VIA_PITCH, VIA, VIA)
+        e = VIA // 2 + VIA_ENC
+        box = (x0 - e, y0 - e, x0 + (nx - 1) * VIA_PITCH + e, y0 + (ny - 1) * VIA_PITCH + e)
+        lo, hi = VIA_BELOW[cut]
+        self.box(lo, *box)
+        self.box(hi, *box)
+        return box
 
     def label(self, text: str, metal: str, x: int, y: int) -> None:
         """A net label on the metal's label layer (the kit's LVS reads datatype 25 only)."""
@@ -235,6 +256,40 @@ def rppd(w_um: float, l_um: float) -> Device:
     terms = {"P2": m1[0], "P1": m1[-1], "psd": regions[L["pSD"]].bbox(),
              "body": kdb.Box(0, 0, nm(w_um), nm(l_um))}
     return Device(f"rppd_w{w_um}_l{l_um}", regions, texts, terms)
+
+
+def rppd_fit(dev: "Device", pad: str = "P1") -> int:
+    """How many Via1 fit side by side on an rppd head's Metal1 (its width less the endcaps)."""
+    w = dev.term(pad).width()
+    return max((w - 2 * VIA_ENC + VIA_PITCH - VIA) // VIA_PITCH, 0)
+
+
+def rppd_head(cv: Canvas, dev: "Device", x0: int, y0: int, pad: str, ny: int = 1, nx: int | None = None,
+              inward: bool = True, dx: int = 0) -> tuple[int, int, int, int]:
+    """The current path out of one head of an rppd placed with its origin at (x0, y0): an array
+    of Via1 on the head, ``nx`` across (default: as many as fit on the head's Metal1) and ``ny``
+    rows, the first row on the head's Cont bar and the others towards the body (``inward``) or
+    away from it, each VIA_PITCH from the last; Metal1 over the head's full width out to the last
+    row, and a Metal2 plate over the array (VIA_ENC round every cut), which is returned. ``dx``
+    moves the array along the head from its centre (it must stay on the head's Metal1).
+
+    What a head can carry ("SG13G2 Process Specification", section 2.15, 11 years at 105 C):
+    0.4 mA per Via1, 0.3 mA per 0.16 x 0.16 um of Cont; the Cont bar of an rppd head is
+    (w - 0.14) x 0.16 um. Each cell's notes give the count per head and its current."""
+    hb = dev.term(pad).moved(x0, y0)
+    fit = rppd_fit(dev, pad)
+    nx = fit if nx is None else nx
+    if not 1 <= nx <= fit:
+        raise ValueError(f"{dev.name}: {nx} Via1 across its head, {fit} fit")
+    sgn = (-1 if pad == "P1" else 1) * (1 if inward else -1)      # P1 is the top head
+    yc = hb.center().y + sgn * (ny - 1) * VIA_PITCH // 2
+    xc = hb.center().x + dx
+    half = (nx - 1) * VIA_PITCH // 2 + VIA // 2 + VIA_ENC
+    if xc - half < hb.left or xc + half > hb.right:
+        raise ValueError(f"{dev.name}: its Via1 array leaves the head's Metal1")
+    box = cv.via_array("Via1", xc, yc, nx, ny)
+    cv.box("Metal1", hb.left, min(hb.bottom, box[1]), hb.right, max(hb.top, box[3]))
+    return box
 
 
 # ---------------------------------------------------------------------------------------------
