@@ -8,12 +8,14 @@ Floorplan (x centred on the VB rail):
   row 3          QT              stage-2 tail (Nx = TAIL_NX), base on the VB rail
 The rings of the three rows overlap and are tied to GND once, under the GND rail. The resistors
 fill the two zones beside rows 2 and 3, each in two columns:
-  left    outer (under the GND rail): RF2 hanging from QB, RL3 below it;
-          inner: RT1 hanging from NS1, RL2 below it
+  left    outer (under the GND rail): RF2 hanging from QB, RL2 below it;
+          inner: RT1 standing on the GND bus, RL3 hanging from NQB above it
   right   outer (under the VCC rail): RF1 hanging from Q, RE below it (wider, reaching into the
-          inner column's x);  inner, bottom to top: RL1, RS, RL4
-The resistors are as wide as the process's current density asks ("SG13G2 Process
-Specification", sections 2.8 and 2.15: cells/cml_buf/notes.md), and every head carries its
+          inner column's x);  inner, bottom to top: RL1, RS, RL4 hanging from NQ
+RL3 and RL4 hang right under row 1, so that NQB and NQ (the followers' bases, the nodes of the
+buffer that the divider's toggle rate feels most) stay short.
+The resistors are wide enough for the process's current-density limits ("SG13G2 Process
+Specification", sections 2.8 and 2.15; cells/cml_buf/notes.md), and every head carries its
 current out on an array of Via1 (``rppd_head``) and, where its own plate goes on up, of Via2.
 Routing: Metal2 plates and straps, Metal3 drops; wide straps where a resistor's current runs:
 a GND bus (Metal2 and Metal3) along the bottom to the GND rail, a VCC strap (Metal2 and Metal3)
@@ -32,7 +34,7 @@ from lodeslice.layout.common import (
 RL1_W_UM = 1.3         # RL1, RL2: stage-1 loads, rppd width (~1.4 mA at fast: 1.2 mA/um, section 2.8)
 RL1_L_UM = 0.73        # RL1, RL2: rppd length (~200 ohm: stage-1 swing ~0.22 V at ~1.1 mA)
 RT1_W_UM = 1.3         # RT1: stage-1 resistor tail, rppd width
-RT1_L_UM = 7.145       # RT1: rppd length (~1.48 kohm: ~1.1 mA at typ); hangs from NS1
+RT1_L_UM = 7.145       # RT1: rppd length (~1.48 kohm: ~1.1 mA at typ); stands on the GND bus, NS1 on top
 RL3_W_UM = 1.0         # RL3, RL4: stage-2 loads, rppd width
 RL3_L_UM = 1.1         # RL3, RL4: rppd length (~350 ohm: output swing ~225 mV at ~640 uA)
 RS_W_UM = 0.8          # RS: rppd width (between stage 2's emitters and the tail)
@@ -49,16 +51,17 @@ ROW_TRACKS = 15        # row pitch in tracks (rings of adjacent rows overlap, as
 B_DX_UM = 0.8          # base stubs at this beside the device centre
 LINK_DX_UM = 0.6       # Metal1 link stage-1 collector -> stage-2 base, this beside the centre
 OUTER_DX_UM = 10.8     # outer resistor columns (RF2 / RF1) centred at -/+ this from the slice centre
-INNER_DX_UM = 7.41     # inner resistor columns (RT1, RL2 / RL1, RS, RL4) centred at -/+ this
+INNER_DX_UM = 7.41     # inner resistor columns (RT1 / RL1, RS) centred at -/+ this
+LOAD2_DX_UM = 7.26     # RL3 / RL4 (in the inner columns) centred at -/+ this: NQB / NQ kept off the followers
 RE_DX_UM = 10.35       # RE centre at this right of the slice centre
-N1_DX_UM = 4.8         # N1 / N1B Metal3 drops at -/+ this from the slice centre
+N1_DX_UM = 4.65        # N1 / N1B Metal3 drops at -/+ this from the slice centre
 NS_DX_UM = 6.45        # NS Metal3 riser at this right of the slice centre
+NS1_DX_UM = 6.15       # NS1 Metal2 drop (to RT1's top head) at this left of the slice centre
 NT_DX_UM = 3.245       # QT collector vias centred at this right of the slice centre
 NTE_DX_UM = 3.5        # NTE strap leaves QT's emitter pad at this right of the slice centre
 RE_NTE_DX_UM = 0.58    # RE's NTE vias centred this left of RE's centre
 VCCL_DX_UM = 9.3       # the left loads' VCC riser (Metal3) at this left of the slice centre
 DROP_X_UM = (2.75, 3.95)   # QB drop (Metal2) from the slice's left edge; Q mirrors it
-PIN_DX_UM = 0.4        # QB / Q pins this inside the drop's centre (a free Metal3 spot above them)
 TRK_C = 4              # stage-2 collector tracks (NQB, NQ): tracks above row 1's centre
 TRK_B = 4              # base pads: tracks below a row's centre
 TRK_NS = 6             # stage-2 emitters (NS): tracks below row 1's centre
@@ -72,6 +75,9 @@ BUS_W = 1200           # GND bus, Metal2 and Metal3 each: RF1 + RE (~2.8 mA) in 
 DROP_W = 1200          # QB / Q drops (~2.2 mA)
 S1_W = 800             # stage-1 paths: NS1, N1, N1B, the left loads' VCC (~1.4 mA)
 S2_W = 400             # stage-2 paths: NS, NT, NTE, NQ, NQB (~0.64 mA)
+FOLLOWER_M1_W = 2400   # Metal1 over a follower's collector up to its Via1 (1 mA/um on Metal1)
+FOLLOWER_TRIM = 350    # ... its inner end this short of the strip's (away from NQB / NQ)
+FOLLOWER_V2_UM = 3.3   # Via2 between the VCC straps over QF1, this from the slice's right edge
 
 
 def via12(cv: Canvas, x: int, y: int) -> None:
@@ -108,10 +114,6 @@ def place_r(cv: Canvas, dev: Device, xc: int, y_p: int, pad: str) -> tuple[int, 
     return x0, y0
 
 
-def head_y(dev: Device, y0: int, pad: str) -> int:
-    return y0 + dev.term(pad).center().y
-
-
 def ext_below(dev: Device) -> int:
     """Distance from an rppd's P2 pad centre down to its EXTBlock edge (nm)."""
     return dev.term("P2").center().y - dev.regions[(111, 0)].bbox().bottom
@@ -124,11 +126,6 @@ def ext_above(dev: Device) -> int:
 
 def ext_box(dev: Device, x0: int, y0: int):
     return dev.regions[(111, 0)].bbox().moved(x0, y0)
-
-
-def pitch(dev: Device) -> int:
-    """Distance between an rppd's two head centres (nm)."""
-    return dev.term("P1").center().y - dev.term("P2").center().y
 
 
 @gf.cell
@@ -181,29 +178,28 @@ def cml_buf(template: str | None = None) -> gf.Component:
     # ---- the y of the resistor heads and straps ----
     y_c = y1 + TRK_C * T                                      # stage-2 collector tracks
     bus = (f.edge_margin, f.edge_margin + BUS_W)             # GND bus along the bottom
-    VCC_Y = (y_c + S2_W // 2 + WIDE_SPACE + 50, f.height - f.edge_margin)   # VCC strap along the top
-    y_hi = top_limit - ext_above(rf)                          # top heads of RF1/RF2 and RT1
-    y_lo = bus[1] + WIDE_SPACE + hw                           # lowest head above the bus (RL2/RL3: VCC)
+    VCC_Y = (y_c + S2_W // 2 + 900, f.height - f.edge_margin)   # VCC strap along the top, clear of NQ/NQB
+    y_hi = top_limit - ext_above(rf)                          # top heads of RF1/RF2 and RL3/RL4
+    y_lo = bus[1] + WIDE_SPACE + hw                           # lowest head above the bus (RL2: VCC)
+    y_rt1 = f.edge_margin + ext_below(rt1)                    # RT1's bottom head (GND), in the bus
     y_nte = bus[1] + WIDE_SPACE + S2_W // 2 + 10              # RE's top head: NTE, its strap on it
     y_rl1 = y_nte + S2_W // 2 + WIDE_SPACE + hw               # RL1 bottom head (VCC)
     y_nt = y3 + ctail.center().y                              # RS bottom head (NT): on QT's collector strip
-    y_ns = y_nt + pitch(rs)                                   # RS top head (NS)
-    y_rl4 = y_ns + ext_above(rs) + EXT_SPACE + ext_below(rl3)  # RL4 bottom head (VCC)
 
     # ---- resistors: left zone ----
     xo_l, xo_r = xc - nm(OUTER_DX_UM), xc + nm(OUTER_DX_UM)
     xi_l, xi_r = xc - nm(INNER_DX_UM), xc + nm(INNER_DX_UM)
     rf2 = place_r(cv, rf, xo_l, y_hi, "P1")                   # RF2: QB (top) - GND
-    rl3p = place_r(cv, rl3, xo_l, y_lo, "P2")                 # RL3: VCC (bottom) - NQB (top)
-    rt1p = place_r(cv, rt1, xi_l, y_hi, "P1")                 # RT1: NS1 (top) - GND
-    rl2p = place_r(cv, rl1, xi_l, y_lo, "P2")                 # RL2: VCC (bottom) - N1 (top)
+    rl2p = place_r(cv, rl1, xo_l, y_lo, "P2")                 # RL2: VCC (bottom) - N1 (top)
+    rt1p = place_r(cv, rt1, xi_l, y_rt1, "P2")                # RT1: GND (bottom) - NS1 (top)
+    rl3p = place_r(cv, rl3, xc - nm(LOAD2_DX_UM), y_hi, "P1")  # RL3: VCC (bottom) - NQB (top)
     # ---- resistors: right zone ----
     rf1 = place_r(cv, rf, xo_r, y_hi, "P1")                   # RF1: Q (top) - GND
     xre = xc + nm(RE_DX_UM)
     rep = place_r(cv, re_, xre, y_nte, "P1")                  # RE: NTE (top) - GND (in the bus)
     rl1p = place_r(cv, rl1, xi_r, y_rl1, "P2")                # RL1: VCC (bottom) - N1B (top)
     rsp = place_r(cv, rs, xi_r, y_nt, "P2")                   # RS: NT (bottom) - NS (top)
-    rl4p = place_r(cv, rl3, xi_r, y_rl4, "P2")                # RL4: VCC (bottom) - NQ (top)
+    rl4p = place_r(cv, rl3, xc + nm(LOAD2_DX_UM), y_hi, "P1")  # RL4: VCC (bottom) - NQ (top)
     # the placement's own checks (the DRC gate judges the rest)
     exts = [ext_box(d, *p) for d, p in ((rf, rf2), (rl3, rl3p), (rt1, rt1p), (rl1, rl2p), (rf, rf1),
                                          (re_, rep), (rl1, rl1p), (rs, rsp), (rl3, rl4p))]
@@ -243,8 +239,8 @@ def cml_buf(template: str | None = None) -> gf.Component:
     # RE's top head: its three Via1 on the head's left part, clear of RF1's GND strap
     h["RE.NTE"] = rppd_head(cv, re_, *rep, "P1", nx=3, dx=-nm(RE_NTE_DX_UM))
 
-    # ---- GND: the bus (Metal2 and Metal3) along the bottom, into the GND rail; RF1 and RE on
-    # its right end; RF2 (under the rail) up to it, RT1 over to RF2 ----
+    # ---- GND: the bus (Metal2 and Metal3) along the bottom, into the GND rail; RT1, RE and
+    # RF1 on it; RF2 (under the rail) straight up into the rail ----
     g0, g1 = f.gnd_rail
     rf1g = h["RF1.GND"]
     cv.box("Metal2", g0 + 35, bus[0], rf1g[2], bus[1])
@@ -254,25 +250,35 @@ def cml_buf(template: str | None = None) -> gf.Component:
     cv.via_array("Via2", f.vcc_rail[0] - WIDE_SPACE - 1300, ym, 3, 2)
     cv.box("Metal2", rf1g[2] - DROP_W, bus[0], rf1g[2], rf1g[3])       # RF1's GND down to the bus
     rf2g, rt1g = h["RF2.GND"], h["RT1.GND"]
-    cv.via_array("Via2", (g0 + g1) // 2, (rf2g[1] + rf2g[3]) // 2, 5, 2)   # RF2 and RT1 up to the rail
-    cv.box("Metal2", g0 + 35, min(rf2g[1], rt1g[1]) - 50, rt1g[2], max(rf2g[3], rt1g[3]) + 50)
+    if rt1g[3] > bus[1]:
+        raise ValueError("cml_buf: RT1's bottom head leaves the GND bus")
+    v = cv.via_array("Via2", (g0 + g1) // 2, (rf2g[1] + rf2g[3]) // 2, 5, 2)   # RF2 up into the rail
+    cv.box("Metal2", v[0], rf2g[1], rf2g[2], rf2g[3])
 
     # ---- VCC: the strap (Metal2 and Metal3) across the top from the rail; followers' collectors
-    # up to it; the left loads (RL3, RL2) on a Metal3 riser; the right loads on Metal3 straps ----
+    # up to it; the left loads on a Metal3 riser (RL2 on a Metal2 strap to its foot, RL3 on a
+    # Metal3 hop); the right loads on Metal3 straps to the rail ----
     v0, v1 = f.vcc_rail
     xvl = xc - nm(VCCL_DX_UM)                                 # the left loads' VCC riser
+    yv = (VCC_Y[0] + VCC_Y[1]) // 2
     cv.box("Metal2", xvl - S1_W // 2, VCC_Y[0], v1 - 150, VCC_Y[1])
     cv.box("Metal3", xvl - S1_W // 2, VCC_Y[0], v0 + 100, VCC_Y[1])
-    yv = (VCC_Y[0] + VCC_Y[1]) // 2
-    cv.via_array("Via2", (v0 + v1) // 2, yv, 4, 3)
-    cv.via_array("Via2", xvl, yv, 2, 3)
-    for xf in (xf2, xf1):                                      # followers' collectors
-        cv.box("Metal1", xf + cstrip.left, y1 + cstrip.bottom, xf + cstrip.right, VCC_Y[1] - 255)
-        cv.via_array("Via1", xf, yv, 4, 3)
-    vl3, vl2 = h["RL3.VCC"], h["RL2.VCC"]
-    cv.box("Metal2", vl3[0], vl2[1], vl2[2], vl2[1] + S1_W)  # RL3 and RL2 bottoms joined
+    cv.via_array("Via2", (v0 + v1) // 2, yv, 4, 2)
+    cv.via_array("Via2", xvl, yv, 2, 2)
+    for xf, sgn in ((xf2, -1), (xf1, 1)):                      # followers' collectors: Metal1 from
+        xi = xf - sgn * (cstrip.right - FOLLOWER_TRIM)        # the strip's inner end outwards,
+        xo = xi + sgn * FOLLOWER_M1_W                         # wider than the strip (~2.2 mA)
+        cv.box("Metal1", min(xi, xo), y1 + cstrip.bottom, max(xi, xo), VCC_Y[1] - 50)
+        cv.via_array("Via1", (xi + xo) // 2, yv, 4, 2)
+    for x in (xvl + S1_W // 2 + WIDE_SPACE + 2 * VIA_PITCH, f.width - nm(FOLLOWER_V2_UM)):
+        cv.via_array("Via2", x, yv, 4, 2)                     # the two straps in parallel
+    vl2, vl3 = h["RL2.VCC"], h["RL3.VCC"]
+    cv.box("Metal2", vl2[0], vl2[1], xvl + S1_W // 2, vl2[1] + S1_W)
     cv.via_array("Via2", xvl, (vl2[1] + vl2[3]) // 2, 2, 2)
     cv.box("Metal3", xvl - S1_W // 2, vl2[1], xvl + S1_W // 2, VCC_Y[0] + 100)
+    yl3 = (vl3[1] + vl3[3]) // 2
+    cv.via_array("Via2", (vl3[0] + vl3[2]) // 2, yl3, 2, 1)
+    cv.box("Metal3", xvl, yl3 - S2_W // 2, vl3[2], yl3 + S2_W // 2)
     vl1 = h["RL1.VCC"]                                         # RL1: Via2 on its plate, Metal3 to the rail
     cv.via_array("Via2", (vl1[0] + vl1[2]) // 2, (vl1[1] + vl1[3]) // 2, 3, 2)
     cv.box("Metal3", vl1[0], vl1[1], v0 + 100, vl1[1] + S1_W)
@@ -288,45 +294,35 @@ def cml_buf(template: str | None = None) -> gf.Component:
         if not (xf + estrip.left <= xa and xb <= xf + estrip.right):
             raise ValueError(f"cml_buf: the {name} drop leaves its follower's emitter pad")
         cv.box("Metal2", xa, plate[1], xb, y1 + estrip.bottom + 200)
-        cv.box("Metal2", min(xa, plate[0]), plate[1], max(xb, plate[2]), plate[3])
-        xp = (xa + xb) // 2 + (nm(PIN_DX_UM) if name == "QB" else 0)
+        cv.box("Metal2", min(xa, plate[0]), plate[3] - DROP_W, max(xb, plate[2]), plate[3])
+        # the pin where the array's link can stack its vias: QB beside the VCC riser over its drop
+        xp = xb - hw - 55 if name == "QB" else (xa + xb) // 2
         cv.pin(name, "Metal2", xp - WIRE // 2, y_pin - 250, xp + WIRE // 2, y_pin + 250)
 
     # ---- row 1: stage-2 collectors on the NQB (left) / NQ (right) tracks (2 Via1 each), Metal3
-    # drops to the followers' bases and on down to RL3 / RL4 ----
+    # drops straight down onto RL3's / RL4's top heads (2 Via2), the followers' bases on them ----
     yb, y_nst = y1 - TRK_B * T, y1 - TRK_NS * T
-    xj1, xj2 = xc - hp, xc + hp
-    for xq, xj, xf in ((xq3, xj1, xf2), (xq4, xj2, xf1)):
+    for xq, xf, head in ((xq3, xf2, h["RL3.NQB"]), (xq4, xf1, h["RL4.NQ"])):
+        xj = (head[0] + head[2]) // 2
         cv.box("Metal1", xq - 350, y1 + cstrip.bottom, xq + 350, y_c + hw)
         cv.via_array("Via1", xq, y_c, 2, 1)
+        v = cv.via_array("Via2", xj, y_c, 2, 1)
         a, b = sorted((xq, xj))
-        cv.box("Metal2", a - 350, y_c - S2_W // 2, b + 350, y_c + S2_W // 2)
-        cv.via_array("Via2", xj, y_c, 2, 1)
+        cv.box("Metal2", min(a - 350, v[0]), y_c - S2_W // 2, max(b + 350, v[2]), y_c + S2_W // 2)
+        cv.via_array("Via2", xj, (head[1] + head[3]) // 2, 2, 1)
+        cv.box("Metal3", xj - S2_W // 2, head[1], xj + S2_W // 2, y_c)
         xb = xf + dx if xf < xc else xf - dx                  # follower base, inner side
         stub(cv, xb, y1 + bstrip.top, yb)
         via12(cv, xb, yb)
-        jump23(cv, xj, yb)
-        cv.hwire("Metal2", xb, xj, yb)
-    # NQB: RL3's top head (under the GND rail) on Metal2 out past the left VCC riser, two Via2,
-    # Metal3 over to the drop
-    nqb = h["RL3.NQB"]
-    yq = (nqb[1] + nqb[3]) // 2
-    xv2 = xvl + S1_W // 2 + WIDE_SPACE + hw                   # NQB's Via2, right of the VCC riser
-    v = cv.via_array("Via2", xv2, yq, 1, 2)
-    cv.box("Metal2", nqb[0], v[1], v[2], v[3])
-    cv.box("Metal3", v[0], v[1], xj1 + S2_W // 2, v[3])
-    cv.box("Metal3", xj1 - S2_W // 2, v[1], xj1 + S2_W // 2, y_c)
-    # NQ: the drop ends in two Via2 on a Metal2 hop to RL4's top head
-    nq = h["RL4.NQ"]
-    v = cv.via_array("Via2", xj2, (nq[1] + nq[3]) // 2 + VIA_PITCH // 2, 1, 2)
-    cv.box("Metal2", v[0], v[1], nq[2], v[3])
-    cv.box("Metal3", xj2 - S2_W // 2, v[1], xj2 + S2_W // 2, y_c)
+        jump23(cv, xb, yb)
+        a, b = sorted((xb, xj))
+        cv.box("Metal3", a - (PAD + 10) // 2, yb - (PAD + 10) // 2, b + S2_W // 2, yb + (PAD + 10) // 2)
 
     # ---- stage-2 emitters (NS) down to their track, over to a Metal3 riser, down to RS's top ----
     for xq in (xq3, xq4):
         cv.box("Metal2", xq - S2_W // 2, y_nst - S2_W // 2, xq + S2_W // 2, y1 + estrip.bottom + 200)
     xns = xc + nm(NS_DX_UM)
-    v_top = cv.via_array("Via2", xns + VIA_PITCH // 2, y_nst, 2, 1)
+    v_top = cv.via_array("Via2", xns - VIA_PITCH // 2, y_nst, 2, 1)
     cv.box("Metal2", xq3 - S2_W // 2, y_nst - S2_W // 2, v_top[2], y_nst + S2_W // 2)
     ns = h["RS.NS"]
     yns = (ns[1] + ns[3]) // 2
@@ -335,33 +331,36 @@ def cml_buf(template: str | None = None) -> gf.Component:
     cv.box("Metal3", xns - S2_W // 2, yns - S2_W // 2, xns + S2_W // 2, y_nst + S2_W // 2)
 
     # ---- row 2: stage 1. Collectors: Metal1 plates over the strips' outer halves (the links up to
-    # the stage-2 bases), 2 x 3 Via1, Metal2 straps out to the N1 / N1B drops (Metal3), which
+    # the stage-2 bases), 2 x 2 Via1, Metal2 straps out to the N1 / N1B drops (Metal3), which
     # end on RL2's / RL1's top heads. Emitters: Metal2 risers to the NS1 strap, over to RT1 ----
     link, y_cs = nm(LINK_DX_UM), y2 + cstrip.center().y
-    ycp = y_cs + 50 + VIA_PITCH                                # the collector arrays' middle row
+    ycp = y_cs + 50 + VIA_PITCH // 2                           # the collector arrays' centre
     for xq, sgn, head in ((xq2, -1, h["RL2.N1"]), (xq1, 1, h["RL1.N1B"])):
         xl = xq + sgn * link                                  # collector -> stage-2 base, Metal1
         cv.box("Metal1", xl - STUB // 2, y2 + cstrip.top - 40, xl + STUB // 2, y1 + bstrip.bottom + 40)
         xa = xq + sgn * (cstrip.width() // 2 - 350)           # the array over the strip's outer part
-        p = cv.via_array("Via1", xa, ycp, 2, 3)
-        cv.box("Metal1", p[0], y2 + cstrip.bottom, p[2], p[3])
+        p = cv.via_array("Via1", xa, ycp, 2, 2)
+        cv.box("Metal1", p[0] - (500 if sgn > 0 else 0), y2 + cstrip.bottom,   # 1.2 um of Metal1
+               p[2] + (500 if sgn < 0 else 0), p[3])                         # up to the top row
         xdrop = xc + sgn * nm(N1_DX_UM)
-        d = cv.via_array("Via2", xdrop, ycp, 2, 3)
+        d = cv.via_array("Via2", xdrop, ycp, 2, 2)
         a, b = sorted((p[0], d[2]))
-        cv.box("Metal2", min(a, d[0]), p[1], max(b, p[2]), p[3])
+        cv.box("Metal2", min(a, d[0]), p[1], max(b, p[2]), p[1] + S1_W)
         db = cv.via_array("Via2", xdrop, (head[1] + head[3]) // 2, 2, 2)
         a, b = sorted((head[0], db[2]))
-        cv.box("Metal2", min(a, db[0]), head[1], max(b, head[2]), head[3])
-        cv.box("Metal3", xdrop - S1_W // 2, min(head[1], p[1]), xdrop + S1_W // 2, max(head[3], p[3]))
+        cv.box("Metal2", min(a, db[0]), head[3] - S1_W, max(b, head[2]), head[3])
+        cv.box("Metal3", xdrop - S1_W // 2, head[1], xdrop + S1_W // 2, p[3])
     ns1 = h["RT1.NS1"]
     y_ns1 = (y_nst - S2_W // 2 - WIDE_SPACE - S1_W + 40, y_nst - S2_W // 2 - WIDE_SPACE)  # NS1 strap
-    if y_ns1[0] < ns1[3] or y_ns1[0] < (ycp + VIA_PITCH + hw) + WIDE_SPACE:
+    if y_ns1[0] < (ycp + VIA_PITCH // 2 + hw) + WIDE_SPACE:
         raise ValueError("cml_buf: no room for the NS1 strap between row 2 and the NS track")
     for xq, sgn in ((xq2, 1), (xq1, -1)):                     # emitter risers, inner side
-        xr = xq + sgn * (estrip.width() // 2 - S1_W // 2 + 50)
-        cv.box("Metal2", xr - S1_W // 2 + 50, y2 + estrip.top - 200, xr + S1_W // 2 - 50, y_ns1[1])
-    cv.box("Metal2", ns1[0], y_ns1[0], xq1 - estrip.width() // 2 + S1_W - 100, y_ns1[1])
-    cv.box("Metal2", ns1[0], ns1[1], ns1[2], y_ns1[1])
+        xe = xq + sgn * estrip.right
+        cv.box("Metal2", min(xe, xe - sgn * S1_W), y2 + estrip.top - 200, max(xe, xe - sgn * S1_W), y_ns1[1])
+    x_ns1 = xc - nm(NS1_DX_UM)                                # NS1's drop to RT1's top head
+    cv.box("Metal2", x_ns1 - S1_W // 2, y_ns1[0], xq1 - estrip.right + S1_W, y_ns1[1])
+    cv.box("Metal2", x_ns1 - S1_W // 2, ns1[3] - S1_W, x_ns1 + S1_W // 2, y_ns1[1])
+    cv.box("Metal2", ns1[0], ns1[3] - S1_W, x_ns1 + S1_W // 2, ns1[3])
     ypin_in = y2 - TRK_B * T
     for name, xb in (("AB", xq2 - dx), ("A", xq1 + dx)):
         stub(cv, xb, y2 + bstrip.top, ypin_in)

@@ -8,7 +8,10 @@ half on the left is the mirror image of the Q half on the right):
   row 3   RE    QT               tail (Nx = TAIL_NX) centred, its emitter resistor to the left
 Routing: Metal1 stubs out of the device strips, Metal2 horizontal on the template's tracks,
 Metal3 vertical, VB on the Metal4 rail. The cross-coupled bases cross over the centre on two
-Metal2 tracks, one track apart (the one place the halves differ).
+Metal2 tracks, one track apart (the one place the halves differ). The loads' and the tail
+resistor's current (~0.95 mA) leaves each rppd head on 3 or more Via1 and Via2 and runs on
+Metal2/Metal3 at least 0.5 um wide (cells/cml_latch/notes.md); the loads' VCC heads sit on a
+Metal3 line to the VCC rail.
 """
 from __future__ import annotations
 
@@ -45,9 +48,12 @@ TRK_NB, TRK_NA = 6, 8  # emitter tracks below row 1's centre (NT: TRK_NB below r
 
 # --- the loads' and the tail resistor's current paths (~0.95 mA at fast; "SG13G2 Process
 # Specification", section 2.15: 0.4 mA per Via1..Via4, 2 mA per um of Metal2..Metal5) ---------
-RL_VIAS = (2, 2)       # Via1 (and, at the bottom head, Via2) on each load head: across, rows
+RL_VIAS = (3, 1)       # Via1 and Via2 on each load head: across (the Metal1 landing reaching past
+                       # the 1 um head, so that 3 fit in one row: 1.2 mA), rows
 RE_VIAS = 4            # Via1 on each head of RE (one row), Via2 from its bottom plate to GND
-PATH_W = 600           # nm: Metal2 / Metal3 width on those paths (the QB / Q tracks, VCC track, risers)
+PATH_W = 600           # nm: Metal2 width on those paths (RE's straps)
+OUT_W = 500            # nm: the QB / Q tracks and risers (1.0 mA), no wider: they load the outputs
+RISER_DX = 250         # nm: the risers this far towards the centre from the loads' centres
 
 
 def via12(cv: Canvas, x: int, y: int) -> None:
@@ -146,9 +152,9 @@ def cml_latch(template: str | None = None) -> gf.Component:
     re_top = y_ne - re_.term("P1").center().y + nm(RE_L_UM)
     xre = xc - nm(RE_DX_UM)
     cv.place(re_, xre - nm(RE_W_UM) // 2, re_top - nm(RE_L_UM))
-    # loads: top pad (VCC) on a track of row 2, body downwards (the length is free above RE)
-    y_vcc = y2 + TRK_C * T
-    rl_top = y_vcc - rl.term("P1").center().y + nm(RL_L_UM)
+    # loads: top pad (QB / Q) on a track of row 2, body downwards (the length is free above RE)
+    y_rl = y2 + TRK_C * T
+    rl_top = y_rl - rl.term("P1").center().y + nm(RL_L_UM)
     rl_bot = rl_top - nm(RL_L_UM)
     if rl_bot + rl.term("psd").bottom < re_top + re_.term("psd").top - nm(RE_L_UM) + 310:  # pSD.b
         raise ValueError(f"cml_latch: RL_L_UM = {RL_L_UM} um runs into RE")
@@ -162,8 +168,8 @@ def cml_latch(template: str | None = None) -> gf.Component:
     for x in (x1, x2, x3, x4):
         stub(cv, x, y1 + cstrip.bottom, yc_)
         cv.via("Via1", x, yc_)
-    cv.hwire("Metal2", x1, x2, yc_, w=PATH_W)                 # QB
-    cv.hwire("Metal2", x3, x4, yc_, w=PATH_W)                 # Q
+    cv.hwire("Metal2", x1, x2, yc_, w=OUT_W)                  # QB
+    cv.hwire("Metal2", x3, x4, yc_, w=OUT_W)                  # Q
     cv.pin("QB", "Metal2", xc - hp - 300, yc_ - WIRE // 2, xc - hp + 300, yc_ + WIRE // 2)
     cv.pin("Q", "Metal2", xc + hp - 300, yc_ - WIRE // 2, xc + hp + 300, yc_ + WIRE // 2)
     # bases: data pair outside (pins D, DB), cross-coupled pair inside
@@ -194,18 +200,20 @@ def cml_latch(template: str | None = None) -> gf.Component:
         cv.box("Metal2", x - WIRE // 2, y_nt, x + WIRE // 2, y2)
     cv.hwire("Metal2", x2, x3, y_nt)
 
-    # ---- loads: Via1 arrays on both heads; VCC track on top (the top heads' second rows away
-    # from the short body), Metal3 risers from the bottom heads (Via2 arrays) to QB / Q ----
-    for xr in (xr1, xr2):
+    # ---- loads: one row of 3 Via1 and 3 Via2 on each head. The top heads (QB / Q) rise on
+    # Metal3 (a little towards the centre, off QD1's / QD2's emitter pads) to the collector
+    # tracks, 3 Via2 into them; the bottom heads (VCC) sit on a Metal3 line to the VCC rail,
+    # which no output crosses ----
+    for xr, sgn in ((xr1, 1), (xr2, -1)):
         x0 = xr - nm(RL_W_UM) // 2
-        rppd_head(cv, rl, x0, rl_bot, "P1", nx=RL_VIAS[0], ny=RL_VIAS[1], inward=False)
-        p = rppd_head(cv, rl, x0, rl_bot, "P2", nx=RL_VIAS[0], ny=RL_VIAS[1])
+        p = rppd_head(cv, rl, x0, rl_bot, "P1", nx=RL_VIAS[0], ny=RL_VIAS[1], overhang=True)
         cv.via_array("Via2", xr, (p[1] + p[3]) // 2, *RL_VIAS)
-        cv.box("Metal3", xr - PATH_W // 2, p[1], xr + PATH_W // 2, yc_)
-        cv.via_array("Via2", xr, yc_, 3, 1)
-    xv = (f.vcc_rail[0] + f.vcc_rail[1]) // 2
-    cv.hwire("Metal2", xr1, xv, y_vcc, w=PATH_W)
-    cv.via_array("Via2", xv, y_vcc, 4, 1)
+        xu = xr + sgn * RISER_DX
+        cv.box("Metal3", xu - OUT_W // 2, p[1], xu + OUT_W // 2, yc_)
+        cv.via_array("Via2", xu, yc_, 3, 1)
+        v = rppd_head(cv, rl, x0, rl_bot, "P2", nx=RL_VIAS[0], ny=RL_VIAS[1], overhang=True)
+        cv.via_array("Via2", xr, (v[1] + v[3]) // 2, *RL_VIAS)
+    cv.box("Metal3", v[0] - (xr2 - xr1), v[1], f.vcc_rail[0] + 100, v[3])
 
     # ---- row 3: tail ----
     ctail, btail, etail = qt.term("C"), qt.term("B"), qt.term("E")

@@ -265,19 +265,21 @@ def rppd_fit(dev: "Device", pad: str = "P1") -> int:
 
 
 def rppd_head(cv: Canvas, dev: "Device", x0: int, y0: int, pad: str, ny: int = 1, nx: int | None = None,
-              inward: bool = True, dx: int = 0) -> tuple[int, int, int, int]:
+              inward: bool = True, dx: int = 0, overhang: bool = False) -> tuple[int, int, int, int]:
     """The current path out of one head of an rppd placed with its origin at (x0, y0): an array
     of Via1 on the head, ``nx`` across (default: as many as fit on the head's Metal1) and ``ny``
     rows, the first row on the head's Cont bar and the others towards the body (``inward``) or
     away from it, each VIA_PITCH from the last; Metal1 over the head's full width out to the last
     row, and a Metal2 plate over the array (VIA_ENC round every cut), which is returned. ``dx``
-    moves the array along the head from its centre (it must stay on the head's Metal1).
+    moves the array along the head from its centre (it must stay on the head's Metal1, unless
+    ``overhang``: then the Metal1 landing reaches past the head's ends as far as the array needs,
+    over the resistor's EXTBlock, so that one more Via1 fits in a row).
 
     What a head can carry ("SG13G2 Process Specification", section 2.15, 11 years at 105 C):
     0.4 mA per Via1, 0.3 mA per 0.16 x 0.16 um of Cont; the Cont bar of an rppd head is
     (w - 0.14) x 0.16 um. Each cell's notes give the count per head and its current."""
     hb = dev.term(pad).moved(x0, y0)
-    fit = rppd_fit(dev, pad)
+    fit = rppd_fit(dev, pad) + (1 if overhang else 0)
     nx = fit if nx is None else nx
     if not 1 <= nx <= fit:
         raise ValueError(f"{dev.name}: {nx} Via1 across its head, {fit} fit")
@@ -285,10 +287,11 @@ def rppd_head(cv: Canvas, dev: "Device", x0: int, y0: int, pad: str, ny: int = 1
     yc = hb.center().y + sgn * (ny - 1) * VIA_PITCH // 2
     xc = hb.center().x + dx
     half = (nx - 1) * VIA_PITCH // 2 + VIA // 2 + VIA_ENC
-    if xc - half < hb.left or xc + half > hb.right:
+    if not overhang and (xc - half < hb.left or xc + half > hb.right):
         raise ValueError(f"{dev.name}: its Via1 array leaves the head's Metal1")
     box = cv.via_array("Via1", xc, yc, nx, ny)
-    cv.box("Metal1", hb.left, min(hb.bottom, box[1]), hb.right, max(hb.top, box[3]))
+    cv.box("Metal1", min(hb.left, box[0]), min(hb.bottom, box[1]), max(hb.right, box[2]),
+           max(hb.top, box[3]))
     return box
 
 
