@@ -41,21 +41,21 @@ MACRO bias_ref
       RECT 1.170 7.760 1.430 13.270 ;
       RECT 3.225 9.030 5.175 9.270 ;
       RECT 3.275 11.300 5.125 11.540 ;
+      RECT 3.800 11.540 4.600 12.115 ;
       RECT 3.850 9.505 4.550 11.060 ;
-      RECT 4.080 11.540 4.320 12.120 ;
       RECT 4.880 8.460 5.120 9.030 ;
-      RECT 15.270 0.900 16.230 1.200 ;
-      RECT 15.270 13.460 16.230 13.760 ;
+      RECT 15.270 0.900 16.230 1.605 ;
+      RECT 15.270 13.055 16.230 13.760 ;
     LAYER Metal2 ;
-      RECT 1.150 7.760 1.450 10.140 ;
-      RECT 1.150 10.140 3.275 10.440 ;
-      RECT 1.150 10.440 1.450 13.270 ;
+      RECT 1.150 7.760 1.450 9.890 ;
+      RECT 1.150 9.890 3.275 10.690 ;
+      RECT 1.150 10.690 1.450 13.270 ;
       RECT 3.275 9.505 5.125 11.060 ;
-      RECT 4.050 11.820 12.400 12.120 ;
-      RECT 4.850 8.460 12.100 8.760 ;
-      RECT 12.100 0.900 15.900 1.200 ;
-      RECT 12.100 1.200 12.400 11.820 ;
-      RECT 15.600 13.460 23.350 13.760 ;
+      RECT 3.800 11.770 12.450 12.170 ;
+      RECT 4.850 8.460 12.050 8.760 ;
+      RECT 12.050 0.905 16.100 1.605 ;
+      RECT 12.050 1.605 12.450 11.770 ;
+      RECT 15.400 13.055 23.550 13.755 ;
     LAYER Metal3 ;
       RECT 12.100 10.040 12.400 10.540 ;
   END

@@ -40,9 +40,7 @@ MACRO cml_div2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.000 22.320 17.900 22.620 ;
-        RECT 17.900 22.220 18.200 22.720 ;
-        RECT 18.200 22.320 21.100 22.620 ;
+        RECT 15.000 22.220 21.100 22.720 ;
     END
   END Q
   PIN QB
@@ -50,9 +48,7 @@ MACRO cml_div2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.400 22.320 6.300 22.620 ;
-        RECT 6.300 22.220 6.600 22.720 ;
-        RECT 6.600 22.320 9.500 22.620 ;
+        RECT 3.400 22.220 9.500 22.720 ;
     END
   END QB
   PIN VB
@@ -69,6 +65,8 @@ MACRO cml_div2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
+        RECT 4.395 10.145 22.200 10.435 ;
+        RECT 4.395 29.885 22.200 30.175 ;
         RECT 22.200 0.000 24.200 40.320 ;
     END
   END VCC
@@ -90,10 +88,10 @@ MACRO cml_div2
       RECT 3.200 23.380 3.900 24.935 ;
       RECT 3.430 17.420 3.670 18.000 ;
       RECT 3.430 22.320 3.670 22.900 ;
-      RECT 4.470 10.140 5.430 10.440 ;
-      RECT 4.470 11.400 5.430 11.700 ;
-      RECT 4.470 28.620 5.430 28.920 ;
-      RECT 4.470 29.880 5.430 30.180 ;
+      RECT 4.395 10.140 5.505 10.440 ;
+      RECT 4.395 11.400 5.505 11.700 ;
+      RECT 4.395 28.620 5.505 28.920 ;
+      RECT 4.395 29.880 5.505 30.180 ;
       RECT 8.375 8.610 10.325 8.850 ;
       RECT 8.375 14.910 10.325 15.150 ;
       RECT 8.375 25.170 10.325 25.410 ;
@@ -154,10 +152,10 @@ MACRO cml_div2
       RECT 16.825 35.980 17.525 37.535 ;
       RECT 18.675 2.785 19.375 4.340 ;
       RECT 18.675 35.980 19.375 37.535 ;
-      RECT 19.070 10.140 20.030 10.440 ;
-      RECT 19.070 11.400 20.030 11.700 ;
-      RECT 19.070 28.620 20.030 28.920 ;
-      RECT 19.070 29.880 20.030 30.180 ;
+      RECT 18.995 10.140 20.105 10.440 ;
+      RECT 18.995 11.400 20.105 11.700 ;
+      RECT 18.995 28.620 20.105 28.920 ;
+      RECT 18.995 29.880 20.105 30.180 ;
       RECT 19.975 14.910 21.925 15.150 ;
       RECT 19.975 25.170 21.925 25.410 ;
       RECT 20.025 17.180 21.875 17.420 ;
@@ -173,27 +171,23 @@ MACRO cml_div2
     LAYER Metal2 ;
       RECT 0.500 13.640 0.800 19.150 ;
       RECT 0.500 21.170 0.800 26.680 ;
-      RECT 1.150 2.780 4.100 3.080 ;
-      RECT 1.150 37.240 4.100 37.540 ;
+      RECT 0.950 2.580 5.010 3.280 ;
+      RECT 0.950 37.040 5.010 37.740 ;
       RECT 2.600 14.240 2.900 14.740 ;
       RECT 2.600 25.580 2.900 26.080 ;
       RECT 2.625 15.385 4.475 16.940 ;
       RECT 2.625 23.380 4.475 24.935 ;
       RECT 3.400 12.660 20.800 12.960 ;
       RECT 3.400 12.960 3.700 15.385 ;
-      RECT 3.400 17.700 6.300 18.000 ;
+      RECT 3.400 17.600 9.500 18.100 ;
       RECT 3.400 24.935 3.700 27.360 ;
       RECT 3.400 27.360 20.800 27.660 ;
-      RECT 4.100 2.680 4.400 3.180 ;
-      RECT 4.100 3.840 10.700 4.140 ;
-      RECT 4.100 36.180 10.700 36.480 ;
-      RECT 4.100 37.140 4.400 37.640 ;
-      RECT 4.800 10.040 5.100 10.540 ;
-      RECT 4.800 11.400 23.350 11.700 ;
-      RECT 4.800 28.620 23.350 28.920 ;
-      RECT 4.800 29.780 5.100 30.280 ;
-      RECT 6.300 17.600 6.600 18.100 ;
-      RECT 6.600 17.700 9.500 18.000 ;
+      RECT 3.490 3.690 10.700 4.290 ;
+      RECT 3.490 36.030 10.700 36.630 ;
+      RECT 4.395 10.145 5.505 10.435 ;
+      RECT 4.395 11.405 5.505 11.695 ;
+      RECT 4.395 28.625 5.505 28.915 ;
+      RECT 4.395 29.885 5.505 30.175 ;
       RECT 7.700 18.540 14.500 18.840 ;
       RECT 7.700 21.480 14.500 21.780 ;
       RECT 8.400 31.880 8.700 32.380 ;
@@ -225,14 +219,14 @@ MACRO cml_div2
       RECT 14.225 29.680 16.075 31.235 ;
       RECT 15.000 7.200 15.300 9.085 ;
       RECT 15.000 13.500 15.300 15.385 ;
-      RECT 15.000 17.700 17.900 18.000 ;
+      RECT 15.000 17.600 21.100 18.100 ;
       RECT 15.000 24.935 15.300 26.820 ;
       RECT 15.000 31.235 15.300 33.120 ;
       RECT 15.800 31.880 16.100 32.380 ;
-      RECT 17.900 17.600 18.200 18.100 ;
-      RECT 18.200 17.700 21.100 18.000 ;
-      RECT 19.400 10.040 19.700 10.540 ;
-      RECT 19.400 29.780 19.700 30.280 ;
+      RECT 18.995 10.145 20.105 10.435 ;
+      RECT 18.995 11.405 20.105 11.695 ;
+      RECT 18.995 28.625 20.105 28.915 ;
+      RECT 18.995 29.885 20.105 30.175 ;
       RECT 20.025 15.385 21.875 16.940 ;
       RECT 20.025 23.380 21.875 24.935 ;
       RECT 20.800 12.660 21.100 15.385 ;
@@ -242,8 +236,12 @@ MACRO cml_div2
     LAYER Metal3 ;
       RECT 2.600 14.240 2.900 14.740 ;
       RECT 2.600 25.580 2.900 26.080 ;
-      RECT 4.800 10.140 5.100 18.000 ;
-      RECT 4.800 22.320 5.100 30.180 ;
+      RECT 4.395 11.405 5.505 11.695 ;
+      RECT 4.395 28.625 5.505 28.915 ;
+      RECT 4.645 17.705 5.755 17.995 ;
+      RECT 4.645 22.325 5.755 22.615 ;
+      RECT 4.950 11.695 5.450 17.705 ;
+      RECT 4.950 22.615 5.450 28.625 ;
       RECT 6.300 17.600 6.600 18.100 ;
       RECT 6.300 22.220 6.600 22.720 ;
       RECT 7.700 17.700 8.000 18.840 ;
@@ -262,8 +260,12 @@ MACRO cml_div2
       RECT 16.500 20.640 16.800 22.620 ;
       RECT 17.900 17.600 18.200 18.100 ;
       RECT 17.900 22.220 18.200 22.720 ;
-      RECT 19.400 10.140 19.700 18.000 ;
-      RECT 19.400 22.320 19.700 30.180 ;
+      RECT 18.745 17.705 19.855 17.995 ;
+      RECT 18.745 22.325 19.855 22.615 ;
+      RECT 18.995 11.405 20.105 11.695 ;
+      RECT 18.995 28.625 20.105 28.915 ;
+      RECT 19.050 11.695 19.550 17.705 ;
+      RECT 19.050 22.615 19.550 28.625 ;
       RECT 21.600 14.240 21.900 14.740 ;
       RECT 21.600 25.580 21.900 26.080 ;
     LAYER Metal4 ;

@@ -56,7 +56,7 @@ MACRO cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.000 17.700 21.100 18.000 ;
+        RECT 15.000 17.600 21.100 18.100 ;
     END
   END Q
   PIN QB
@@ -64,7 +64,7 @@ MACRO cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.400 17.700 9.500 18.000 ;
+        RECT 3.400 17.600 9.500 18.100 ;
     END
   END QB
   PIN VB
@@ -81,6 +81,7 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
+        RECT 4.395 10.145 22.200 10.435 ;
         RECT 22.200 0.000 24.200 20.160 ;
     END
   END VCC
@@ -94,8 +95,8 @@ MACRO cml_latch
       RECT 2.630 14.340 2.870 14.910 ;
       RECT 3.200 15.385 3.900 16.940 ;
       RECT 3.430 17.420 3.670 18.000 ;
-      RECT 4.470 10.140 5.430 10.440 ;
-      RECT 4.470 11.400 5.430 11.700 ;
+      RECT 4.395 10.140 5.505 10.440 ;
+      RECT 4.395 11.400 5.505 11.700 ;
       RECT 8.375 8.610 10.325 8.850 ;
       RECT 8.375 14.910 10.325 15.150 ;
       RECT 8.425 10.880 10.275 11.120 ;
@@ -126,8 +127,8 @@ MACRO cml_latch
       RECT 15.830 8.040 16.070 8.610 ;
       RECT 16.825 2.785 17.525 4.340 ;
       RECT 18.675 2.785 19.375 4.340 ;
-      RECT 19.070 10.140 20.030 10.440 ;
-      RECT 19.070 11.400 20.030 11.700 ;
+      RECT 18.995 10.140 20.105 10.440 ;
+      RECT 18.995 11.400 20.105 11.700 ;
       RECT 19.975 14.910 21.925 15.150 ;
       RECT 20.025 17.180 21.875 17.420 ;
       RECT 20.525 2.785 21.225 4.340 ;
@@ -136,14 +137,13 @@ MACRO cml_latch
       RECT 21.630 14.340 21.870 14.910 ;
     LAYER Metal2 ;
       RECT 0.500 13.640 0.800 19.150 ;
-      RECT 1.150 2.780 4.100 3.080 ;
+      RECT 0.950 2.580 5.010 3.280 ;
       RECT 2.625 15.385 4.475 16.940 ;
       RECT 3.400 12.660 20.800 12.960 ;
       RECT 3.400 12.960 3.700 15.385 ;
-      RECT 4.100 2.680 4.400 3.180 ;
-      RECT 4.100 3.840 10.700 4.140 ;
-      RECT 4.800 10.040 5.100 10.540 ;
-      RECT 4.800 11.400 23.350 11.700 ;
+      RECT 3.490 3.690 10.700 4.290 ;
+      RECT 4.395 10.145 5.505 10.435 ;
+      RECT 4.395 11.405 5.505 11.695 ;
       RECT 7.700 18.540 14.500 18.840 ;
       RECT 8.425 9.085 10.275 10.640 ;
       RECT 8.425 15.385 10.275 16.940 ;
@@ -160,17 +160,22 @@ MACRO cml_latch
       RECT 14.225 15.385 16.075 16.940 ;
       RECT 15.000 7.200 15.300 9.085 ;
       RECT 15.000 13.500 15.300 15.385 ;
-      RECT 19.400 10.040 19.700 10.540 ;
+      RECT 18.995 10.145 20.105 10.435 ;
+      RECT 18.995 11.405 20.105 11.695 ;
       RECT 20.025 15.385 21.875 16.940 ;
       RECT 20.800 12.660 21.100 15.385 ;
     LAYER Metal3 ;
-      RECT 4.800 10.140 5.100 18.000 ;
+      RECT 4.395 11.405 5.505 11.695 ;
+      RECT 4.645 17.705 5.755 17.995 ;
+      RECT 4.950 11.695 5.450 17.705 ;
       RECT 7.700 17.700 8.000 18.840 ;
       RECT 10.000 14.340 10.300 19.680 ;
       RECT 12.100 1.640 12.400 2.140 ;
       RECT 14.200 14.340 14.500 18.840 ;
       RECT 16.500 17.700 16.800 19.680 ;
-      RECT 19.400 10.140 19.700 18.000 ;
+      RECT 18.745 17.705 19.855 17.995 ;
+      RECT 18.995 11.405 20.105 11.695 ;
+      RECT 19.050 11.695 19.550 17.705 ;
   END
 END cml_latch
 
