@@ -51,7 +51,7 @@ TRK_NB, TRK_NA = 6, 8  # emitter tracks below row 1's centre (NT: TRK_NB below r
 RL_VIAS = (3, 1)       # Via1 and Via2 on each load head: across (the Metal1 landing reaching past
                        # the 1 um head, so that 3 fit in one row: 1.2 mA), rows
 RE_VIAS = 4            # Via1 on each head of RE (one row), Via2 from its bottom plate to GND
-PATH_W = 600           # nm: Metal2 width on those paths (RE's straps)
+PATH_W = 600           # nm: Metal2 / Metal3 width on those paths (RE's straps, the loads' VCC line)
 OUT_W = 500            # nm: the QB / Q tracks and risers (1.0 mA), no wider: they load the outputs
 RISER_DX = 250         # nm: the risers this far towards the centre from the loads' centres
 
@@ -213,7 +213,8 @@ def cml_latch(template: str | None = None) -> gf.Component:
         cv.via_array("Via2", xu, yc_, 3, 1)
         v = rppd_head(cv, rl, x0, rl_bot, "P2", nx=RL_VIAS[0], ny=RL_VIAS[1], overhang=True)
         cv.via_array("Via2", xr, (v[1] + v[3]) // 2, *RL_VIAS)
-    cv.box("Metal3", v[0] - (xr2 - xr1), v[1], f.vcc_rail[0] + 100, v[3])
+    yv = v[3] - PATH_W // 2 - 50                              # the VCC line: PATH_W of Metal3, below the heads
+    cv.box("Metal3", v[0] - (xr2 - xr1), yv - PATH_W // 2, f.vcc_rail[0] + 100, yv + PATH_W // 2)
 
     # ---- row 3: tail ----
     ctail, btail, etail = qt.term("C"), qt.term("B"), qt.term("E")

@@ -26,3 +26,14 @@ V(VB) and its Vbc is 0 by construction. The Vbe comes from a single-device run o
 npn13G2 (`lodeslice/design/devices.py`), R1 from a run of one rppd of its size; the figures are
 written by `python -m lodeslice.design.headroom --write`. Read back in the probe's bench: within
 0.3 mV. Its transient peaks are read from the probe's function run.
+
+## Current density of R1's path (issue 20)
+
+"SG13G2 Process Specification" (Rev. 1.2), sections 2.8 and 2.15: R1 (1 x 12 um) carries
+0.656 mA at fast (extracted operating point; 0.66 mA per um of width, within 1.2). Each of its
+heads now has 4 Via1 (2 x 2, 1.6 mA; the Cont bar of a 1 um head carries 1.61 mA) under a Metal2
+plate: the top head (VCC) on a 0.7 um Metal2 strap to the VCC rail with 2 Via2 into it (0.8 mA),
+the bottom head (VB) on a 0.7 um strap to the VB spine, which is 0.4 um wide up to QD's collector;
+QD's collector takes R1's current on 0.8 um of Metal1 and 2 Via1, its emitter leaves on a 0.8 um
+Metal2 strap to the substrate tie's column under the GND rail. Before, each head had one Via1 and
+the path was 0.3 um of Metal2. DRC, LVS, extraction and headroom PASS on this work tree.

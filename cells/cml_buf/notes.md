@@ -178,8 +178,10 @@ extracted (stage 1: 2.9 / 1.9, pole ~11-14 GHz: RL1 with stage 2's input capacit
 `lodeslice/layout/cml_buf.py`: three rows of npn13G2 with overlapping substrate-tie rings (one tie
 column under the GND rail, on QF2's ring): row 1 QF2 Q3 | Q4 QF1, row 2 Q2 | Q1 (under Q3/Q4, each
 collector joined on Metal1 straight up to the base above it), row 3 QT centred (base on the VB rail
-at the slice centre). Follower pull-downs RF2/RF1 under the rails; RL3 over RL2 and RT1 on the left,
-RL4 over RL1, RS and RE on the right. Labels only on the ports (A, AB, Q, QB on Metal2; rails).
+at the slice centre). The resistors as first drawn: follower pull-downs RF2/RF1 under the rails;
+RL3 over RL2 and RT1 on the left, RL4 over RL1, RS and RE on the right. They were placed anew for
+the current-density issue (last section: "Current density of the resistor paths"). Labels only on
+the ports (A, AB, Q, QB on Metal2; rails).
 
 - DRC (`python -m lodeslice.gates.drc`, kit run_drc.py --no_density): PASS, 0 errors.
 - LVS (`python -m lodeslice.gates.lvs`, deep mode, with the port-order wrapper): PASS, 16 devices
@@ -250,9 +252,106 @@ outside the divider's efficiency figure (section 8 counts the divider's own powe
 landed 0.5 mA latches the divider's rate rose only from 43.4 / 31.25 to 44.4 / 33.75 GHz (the
 latches set it); with the redrawn latches it is what cml_div2's measured table says.
 
-Not checked: the current density of the 0.5 um wide RF1/RF2 at ~1.8 mA against the process
-specification (not read here; a wider resistor of the same value, 1 x 3 um, would halve it at
-some cost in rate). The headroom of every static state is stated from the design equations
-(section "Headroom" above) and read back by the headroom gate; the 1 GHz sine test, the function
-and the swing gates pass on the extracted netlist (their figures: `measured.md`).
+The headroom of every static state is stated from the design equations (section "Headroom"
+above) and read back by the headroom gate; the 1 GHz sine test, the function and the swing gates
+pass on the extracted netlist (their figures: `measured.md`). The current density of the
+resistors and their paths: next section.
+
+## Current density of the resistor paths (issue 20)
+
+What binds: "SG13G2 Process Specification" (Rev. 1.2), section 2.8 (Rppd: at most 1.2 mA per um of
+resistor width) and section 2.15 (Maximum Current Densities, 11 years at 105 C: 0.3 mA per
+0.16 x 0.16 um contact, 0.4 mA per Via1..Via4, Metal1 1 mA/um for w > 0.36 um, Metal2..Metal5
+2 mA/um for w > 0.3 um). The fast corner (2.75 V, -40 C) carries the largest currents.
+
+What was wrong: RF1/RF2 (0.5 um wide) carried up to 2.17 mA at fast (4.3 mA/um), RT1 1.37 mA
+(2.7 mA/um), the conducting stage-1 load 1.37 mA on 1 um; every rppd head reached Metal2 through
+one Via1 (up to 5.4 times its rating) and one Cont bar of (w - 0.14) x 0.16 um (0.675 mA on a
+0.5 um head); the output drops and the GND bus were 0.3 um of Metal2 at up to 2.8 mA.
+
+### Sizes
+
+Each widened resistor keeps its typ resistance (the kit's model, R = rsh * l / (w + 0.006 um) +
+2 * 35 ohm*um / w, rsh 260 / 286 / 234 ohm/sq at typ / slow / fast; lengths to the 5 nm grid).
+The contact term does not follow the sheet corner, so a wider resistor of the same typ value is up
+to ~1 % higher at slow and ~1 % lower at fast (the temperature coefficient is left out here).
+
+| device | was (w x l, um) | now (w x l, um) | R typ / slow / fast (ohm), was -> now | current at fast (mA) | mA per um |
+|---|---|---|---|---|---|
+| RF1, RF2 | 0.5 x 1.5 | 2.1 x 7.105 | 910.8 / 987.8 / 833.7 -> 910.5 / 998.2 / 822.8 | 2.202 | 1.049 |
+| RT1 | 0.5 x 2.6 | 1.3 x 7.145 | 1476.0 / 1609.6 / 1342.4 -> 1476.3 / 1618.5 / 1334.0 | 1.378 | 1.060 |
+| RL1, RL2 | 1 x 0.5 | 1.3 x 0.73 | 199.2 / 212.1 / 186.3 -> 199.2 / 213.7 / 184.6 | 1.377 | 1.060 |
+| RS | 0.5 x 2 | 0.8 x 3.35 | 1167.7 / 1270.4 / 1064.9 -> 1168.1 / 1276.2 / 1060.1 | 0.637 | 0.797 |
+| RL3, RL4 | 1 x 1.1 | unchanged | | 0.638 | 0.638 |
+| RE | 3 x 0.5 | unchanged | | 0.637 | 0.212 |
+
+Currents: the extracted operating point of the gate's op runs (`make headroom-cml_buf` at d86453b),
+each resistor through a 0 V source added in a scratch copy of the deck, the larger of the states
+A=1 and A=0. At typ / slow they are RF 1.745 / 1.386 mA (1.756 / 1.426 before), RT1 1.098 / 0.880
+(1.105 / 0.895), RL1/RL2 1.096 / 0.874 (1.103 / 0.889), RS 0.637 / 0.634. RF is 2.1 um wide, not
+2.0: at the extracted 2.20 mA, 2.0 um would leave 8 % below the 1.2 mA/um limit; every resistor
+now stays at least 11.7 % below it (RF 12.6 %).
+
+### Heads
+
+Every head carries its resistor's whole current out of its Cont bar, through an array of Via1
+under a Metal2 plate (`rppd_head` in lodeslice/layout/common.py: the first row on the Cont bar,
+more rows towards the body, or away from it where the body is too short for both heads' rows),
+and, where that plate goes on up alone, through an array of Via2:
+
+| head | fast current (mA) | Cont bar (mA) | Via1 | Via2 |
+|---|---|---|---|---|
+| RF1, RF2: Q / QB | 2.20 | 3.68 | 10 (2 x 5) | (plate joins the follower's emitter pad) |
+| RF1, RF2: GND | 2.20 | 3.68 | 10 (2 x 5) | RF2: 10 into the GND rail; RF1: on the GND bus |
+| RT1: NS1, GND | 1.38 | 2.18 | 6 (2 x 3) | (NS1 strap; GND bus) |
+| RL1, RL2: N1B / N1 | 1.38 | 2.18 | 6 (2 x 3) | 4 (2 x 2) into the Metal3 drop |
+| RL1, RL2: VCC | 1.38 | 2.18 | 6 (2 x 3) | RL1: 6 into its Metal3 strap; RL2: 4 into the VCC riser |
+| RL3, RL4: NQB / NQ, VCC | 0.64 | 1.61 | 2 | 2 |
+| RS: NS / NT | 0.64 | 1.24 | 2 | NS: 2; (NT joins QT's collector) |
+| RE: NTE / GND | 0.64 | 5.36 | 3 / 4 | (QT's emitter pad; GND bus) |
+
+(Cont rated at 0.3 mA per 0.0256 um2 of Cont on the head; 0.4 mA per via. The counts were checked
+on the GDS with a scratch script that follows the chain from each head as the checking gate of this
+issue is to judge it: not the project's gate, which was written in parallel.)
+
+### Metal widths on the resistors' paths
+
+Chosen for 2 mA/um on Metal2/Metal3 and 1 mA/um on Metal1 with margin over the current each
+carries: QB / Q drops from the followers' emitter pads to the RF heads, and their joins over the
+plates, 1.2 um of Metal2 (2.20 mA); GND bus along the bottom 1.2 um of Metal2 and 1.2 um of Metal3
+in parallel, into the GND rail (RF1 + RE, 2.84 mA); RF1's GND strap 1.2 um; VCC along the top
+1.01 um of Metal2 and of Metal3 in parallel with Via2 arrays between them (both followers and the
+left loads, up to 3.6 mA), the followers' collectors on 2.4 um of Metal1 with 8 Via1; stage-1
+paths (NS1 risers and strap, N1 / N1B straps and drops, RT1's head hop, the left loads' VCC riser)
+0.8 um (1.38 mA); stage 2 (NS, NT, NTE, NQ, NQB) 0.4 um (0.64 mA); the stage-1 collectors leave
+their strips on 2 x 2 Via1 under 1.2 um of Metal1, QT's collector on 2 Via1, Q3/Q4's on 2 Via1.
+
+Left as they are: the npn13G2's own terminal metal (the kit cell's 0.24 um Metal1 collector and
+base strips: the followers' 1.85 um collector strip at 2.2 mA and the stage-1 strips at 1.4 mA are
+above 1 mA/um of Metal1, inside the device cell), the A/AB and VB connections (base currents).
+
+### Floorplan now
+
+Left of the devices, in two columns: under the GND rail RF2 hanging from QB (its GND head straight
+up into the rail) with RL2 below it; beside it RT1 standing on the GND bus with RL3 hanging from
+NQB above it. Right: under the VCC rail RF1 hanging from Q with RE (3 um wide) below it on the GND
+bus; beside it, bottom to top, RL1, RS (its NT head level with QT's collector strip) and RL4
+hanging from NQ. RL3 and RL4 sit right under row 1 because NQB and NQ (the followers' bases) are the
+buffer's nodes that the divider's toggle rate feels most: with the old netlists of everything
+else, +1 fF on each of NQ and NQB lowers the output amplitude at the slow rate limit by 5.6 mV
+(+1 fF on each of N1/N1B by 1.4 mV, on each of Q/QB by 1.0 mV; more on NS or NS1 raises it). A
+first placement with RL3 at the bottom left (NQB +1.7 fF) cost the divider 0.6 GHz at slow; the
+one drawn gives NQ/NQB 0.2 fF less wiring capacitance than before (extracted: 2.10 / 2.06 fF, was 2.30 / 2.28).
+
+### Results (this work tree, `make ... JOBS=3`)
+
+DRC, LVS, extraction: PASS (cml_buf, cml_latch, cml_div2, bias_ref; column DRC and LVS PASS).
+Headroom (template rewritten by `python -m lodeslice.design.headroom --write` from the new CDL):
+PASS, read back within 0.5 mV; worst Vce 1.152 V (QF2, fast), Vbc 0.257 V (Q1, fast). Function
+PASS (64/64 samples typ and slow; 1 GHz sine ratio 0.156 typ, 0.269 slow, at most 0.35); swing PASS
+(211.3 / 422.6 mV typ, 218.2 / 436.4 mV slow); measure PASS: delay 7.0 ps typ, 9.03 ps slow (6.84 /
+8.82 before), power 12.47 / 9.14 mW (12.53 / 9.34 before). The divider clocked through it
+(`make toggle-cml_div2 JOBS=3`): 71.5625 GHz typ, 50.625 GHz slow, 12.02 GHz/mW, as before; the
+output amplitude at 50.625 GHz slow is 100.2 mV against the 100 mV floor (102.1 mV before), so the
+slow figure now has less room. `measured.md` is the sign-off's table and was not rewritten here.
 

@@ -58,3 +58,40 @@ figures. Transient peaks over the function run are shown beside them and not jud
 binds the limits at the static states): the data pair's Vbc reaches 0.304 V at typ and 0.300 V at
 slow while it switches (0.237 / 0.249 V static), which the gate prints as past the limit and the
 unmet list carries. (Figures of the sizes in the CDL on 2026-12-17, 18:40 UTC.)
+
+## Current density of the load and tail paths (issue 20)
+
+What binds: "SG13G2 Process Specification" (Rev. 1.2), section 2.8 (Rppd: 1.2 mA per um of width)
+and section 2.15 (Maximum Current Densities: 0.3 mA per 0.16 x 0.16 um contact, 0.4 mA per
+Via1..Via4, 2 mA/um on Metal2..Metal5, 1 mA/um on Metal1). The loads (1 x 0.7 um) carry 0.949 mA
+at fast when conducting (0.95 mA/um: within 2.8, not resized), the tail resistor RE (4.5 x 0.5 um)
+0.950 mA (0.21 mA/um). Before, each head reached Metal2 through one Via1 (2.4 times its rating)
+and the outputs' riser and tracks were 0.3 um (0.6 mA).
+
+Heads now (Cont bar (w - 0.14) x 0.16 um: 1.61 mA on a load head, 8.17 mA on RE's):
+- RL1, RL2, top head (QB / Q): 3 Via1 in one row (1.2 mA), the Metal1 landing 1.11 um wide,
+  reaching 55 nm past each end of the 1 um head (over the EXTBlock; `rppd_head(..., overhang=True)`),
+  3 Via2 above it into a 0.5 um Metal3 riser to the collector track, 3 Via2 into the track.
+- RL1, RL2, bottom head (VCC): 3 Via1 and 3 Via2 onto a 0.6 um Metal3 line to the VCC rail (RL1's
+  current crosses the slice on it); it replaces the former 0.3 um Metal2 VCC track at the top heads.
+- RE: 4 Via1 on each head (1.6 mA); the top head (NTE) on a 0.6 um Metal2 strap to QT's emitter
+  pad; the bottom head (GND) on a 0.6 um plate under the GND rail with 4 Via2 (2 x 2) into it.
+- Widths: the QB / Q collector tracks and the risers 0.5 um of Metal2 / Metal3 (1.0 mA for 0.95);
+  RE's straps 0.6 um.
+
+The loads were turned round (QB / Q on the top head, VCC on the bottom one), so that the riser no
+longer runs over the VCC head and track, and it sits 0.25 um towards the centre, off QD1's / QD2's
+emitter pads (NA). Why so frugal: the divider's rate at slow is set by the capacitance on the
+latches' outputs. With the old netlists of everything else, +0.2 fF on each of cml_div2's four
+output nets lowers its output amplitude at 50.625 GHz (slow) by 4.2 mV, against a 2.1 mV margin
+over the 100 mV floor. A first drawing with two rows of 2 Via1 / Via2 per head and 0.6 um tracks
+and risers added 0.35 fF to each output and brought the slow rate to 49.69 GHz (11.80 GHz/mW). As
+drawn now the extracted outputs carry 0.095 / 0.100 fF more than before (Q 3.61 fF, QB 3.47 fF);
+the divider toggles to 50.625 GHz at slow again (12.02 GHz/mW), its output amplitude there 100.2 mV
+against the 100 mV floor (102.1 mV before; cells/cml_buf/notes.md has the buffer's part). Results of this work tree: DRC, LVS, extraction PASS (cml_latch and cml_div2);
+headroom PASS (read back within 0.5 mV); function PASS (64/64 typ and slow); swing PASS (235.8 /
+471.8 mV typ, 244.6 / 489.4 mV slow).
+
+Left as they are (not resistor heads, and each would add capacitance on the outputs): the
+collector stubs of QD1/QX1/QD2/QX2 (0.24 um Metal1, one Via1 each, up to 0.95 mA) and of QC1/QC2,
+the NA / NB / NT emitter tracks (0.3 um Metal2, up to 0.95 mA), the tail collector stubs.
