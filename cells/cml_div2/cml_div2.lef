@@ -65,8 +65,12 @@ MACRO cml_div2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 4.395 10.145 22.200 10.435 ;
-        RECT 4.395 29.885 22.200 30.175 ;
+        RECT 4.395 9.785 22.200 10.385 ;
+        RECT 4.395 10.385 5.505 10.435 ;
+        RECT 4.395 29.885 5.505 29.935 ;
+        RECT 4.395 29.935 22.200 30.535 ;
+        RECT 18.995 10.385 20.105 10.435 ;
+        RECT 18.995 29.885 20.105 29.935 ;
         RECT 22.200 0.000 24.200 40.320 ;
     END
   END VCC

@@ -81,7 +81,9 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 4.395 10.145 22.200 10.435 ;
+        RECT 4.395 9.785 22.200 10.385 ;
+        RECT 4.395 10.385 5.505 10.435 ;
+        RECT 18.995 10.385 20.105 10.435 ;
         RECT 22.200 0.000 24.200 20.160 ;
     END
   END VCC
