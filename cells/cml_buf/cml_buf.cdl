@@ -15,9 +15,9 @@
 *   of cml_latch's clock pair CK/CKB, and drive Q/QB; rppd pull-downs RF1/RF2 to GND bias them
 *   (an npn current source under a level-2 node would exceed the Vce limit); RF = ~0.9 kohm,
 *   ~1.8 mA per follower at typ, so that Q/QB fall fast into the divider's clock bases.
-* Widths: RF1/RF2, RT1, RL1/RL2 and RS are as wide as the rppd current density of the
-*   "SG13G2 Process Specification" (section 2.8: 1.2 mA per um of width) asks at the fast corner,
-*   each as long as keeps its resistance (cells/cml_buf/notes.md).
+* Widths: RF1/RF2, RT1, RL1/RL2 and RS are wide enough for the rppd current density of the
+*   "SG13G2 Process Specification" (section 2.8: at most 1.2 mA per um of width) at the fast
+*   corner, each long enough to keep its typ resistance (cells/cml_buf/notes.md).
 * Design equations and numbers: cells/cml_buf/notes.md. Substrate ties to GND.
 .SUBCKT cml_buf A AB Q QB VB VCC GND
 RL1 VCC N1B GND rppd w=1.3u l=0.73u b=0 m=1
