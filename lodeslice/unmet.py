@@ -24,6 +24,8 @@ from lodeslice import config, verdict
 
 REPO = config.REPO
 FAULT_TABLE = REPO / "tests" / "faults" / "table.yaml"
+# faults found in the product and not mended (each with where it was found and why it stands)
+FINDS = REPO / "reports" / "finds.yaml"
 
 # the gates built so far (lode-slice specification, section 6); a planted fault of a gate not in
 # this list is listed as not built
@@ -243,6 +245,30 @@ def rows(build: Path, results_path: Path | None = None) -> list[tuple[str, str, 
     # --- planted faults (section 11), from the test run's results ---
     rp = results_path or build / "test-results.xml"
     out.extend(fault_rows(test_results(rp), rp))
+
+    # --- faults found and not mended ---
+    out.extend(find_rows())
+    return out
+
+
+def find_rows(path: Path | None = None) -> list[tuple[str, str, str]]:
+    """A row for every fault of reports/finds.yaml (``finds``: each {what, status}); a missing or
+    unreadable file, or an entry without both fields, is a row of its own: the list cannot say that
+    nothing was found."""
+    path = Path(path) if path else FINDS
+    try:
+        d = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as exc:
+        return [("find", "faults found and not mended", f"{path.name} cannot be read: {exc}")]
+    finds = d.get("finds") if isinstance(d, dict) else None
+    if not isinstance(finds, list):
+        return [("find", "faults found and not mended", f"{path.name} has no list 'finds'")]
+    out = []
+    for i, f in enumerate(finds):
+        if not (isinstance(f, dict) and isinstance(f.get("what"), str) and isinstance(f.get("status"), str)):
+            out.append(("find", f"entry {i} of {path.name}", "without both 'what' and 'status'"))
+            continue
+        out.append(("find", " ".join(f["what"].split()), " ".join(f["status"].split())))
     return out
 
 

@@ -183,3 +183,23 @@ def test_unreadable_verdict_is_listed(tmp_path):
 def test_the_list_prints_and_exits_zero(tmp_path, capsys):
     assert unmet.main(["--build", str(tmp_path)]) == 0
     assert "UNMET LIST" in capsys.readouterr().out
+
+
+def test_finds_are_listed(tmp_path):
+    """Every fault of reports/finds.yaml is a row; the committed file is read as it is."""
+    p = tmp_path / "finds.yaml"
+    p.write_text("finds:\n  - {what: a fault, status: not mended because}\n  - {what: another, status: why}\n")
+    assert unmet.find_rows(p) == [("find", "a fault", "not mended because"), ("find", "another", "why")]
+    rows = unmet.find_rows()
+    assert rows and all(k == "find" for k, _, _ in rows)
+    assert not [w for _, i, w in rows if "cannot be read" in w or "without both" in w or "has no list" in w]
+
+
+@pytest.mark.parametrize("text, why", [(None, "cannot be read"), ("finds: [", "cannot be read"),
+                                       ("other: 1\n", "has no list"), ("finds:\n  - {what: x}\n", "without both")])
+def test_finds_missing_or_garbled_is_a_row(tmp_path, text, why):
+    p = tmp_path / "finds.yaml"
+    if text is not None:
+        p.write_text(text)
+    rows = unmet.find_rows(p)
+    assert len(rows) == 1 and why in rows[0][2], rows

@@ -20,7 +20,8 @@ folder. `bash .ci/run` installs what the tests use, runs `make test`, prints eac
 the total, runs the issues' cases (`../shared/cases/c-*/`, each of which must pass; a missing one
 fails CI), and prints the unmet list (`make unmet`): every figure, cell, corner, view, row and
 fault of the specification not yet built or not met, the planted faults read from the test run's
-results (`build/test-results.xml`). A release waits until that list is empty.
+results (`build/test-results.xml`), and the faults found in the product and not mended
+(`reports/finds.yaml`). A release waits until that list is empty.
 
 A verdict counts as sign-off only when it comes from a full run of its gate on the current inputs:
 each verdict records the SHA-256 of every file it read, the commit of a clean work tree and its
@@ -67,6 +68,7 @@ grid; vias, taps, rails and routing are drawn by the project.
 | `lodeslice/unmet.py` | the unmet list |
 | `mk/` | one Makefile fragment per step; `make drc`, `make lvs`, `make drc-<cell>`, ... rerun one step |
 | `tests/` | pytest; `tests/faults/table.yaml` the fixed fault list of section 11 on every cell, `tests/faults/<gate>/` planted-fault patches, `tests/cases/` test inputs written here |
+| `reports/finds.yaml` | faults found in the product and not mended, each with why it stands; the unmet list prints each |
 | `reports/column-core.md` | the template's numbers, measured tables and headroom, each with the run that made it |
 
 ## Cells built
@@ -96,7 +98,10 @@ can only over-state the current where two of them flow in opposite directions); 
 taken to share their current equally. Where a path joins a transistor's terminal, a pin or a
 label, the vias beyond it are not judged, and the gate lists them. Not judged at all: metal line
 widths, and the column array in its own operating point (its resistors are the slices' drawn
-resistors, judged in the slices' benches). The process specification rates every figure for 105 C;
+resistors, judged in the slices' benches). The transistors' side of the paths and the metal widths
+are on the unmet list as faults found and not mended (`reports/finds.yaml`): cml_latch's 0.24 um
+Metal1 collector stubs carry up to 0.95 mA, past the 0.36 mA that section 2.15 allows Metal1 of
+that width. The process specification rates every figure for 105 C;
 the slow corner runs at 125 C and is judged against the same figures, which the gate prints.
 
 Row cells (the kit's CoreSite rows, 1.2 V CMOS): `capture_ff`, the negative-edge flip-flop of
