@@ -27,7 +27,7 @@ npn13G2 (`lodeslice/design/devices.py`), R1 from a run of one rppd of its size; 
 written by `python -m lodeslice.design.headroom --write`. Read back in the probe's bench: within
 0.3 mV. Its transient peaks are read from the probe's function run.
 
-## Current density of R1's path (issue 20)
+## Current density of R1's path
 
 "SG13G2 Process Specification" (Rev. 1.2), sections 2.8 and 2.15: R1 (1 x 12 um) carries
 0.656 mA at fast (extracted operating point; 0.66 mA per um of width, within 1.2). Each of its

@@ -180,7 +180,7 @@ column under the GND rail, on QF2's ring): row 1 QF2 Q3 | Q4 QF1, row 2 Q2 | Q1 
 collector joined on Metal1 straight up to the base above it), row 3 QT centred (base on the VB rail
 at the slice centre). The resistors as first drawn: follower pull-downs RF2/RF1 under the rails;
 RL3 over RL2 and RT1 on the left, RL4 over RL1, RS and RE on the right. They were placed anew for
-the current-density issue (last section: "Current density of the resistor paths"). Labels only on
+the process's current-density limits (last section: "Current density of the resistor paths"). Labels only on
 the ports (A, AB, Q, QB on Metal2; rails).
 
 - DRC (`python -m lodeslice.gates.drc`, kit run_drc.py --no_density): PASS, 0 errors.
@@ -257,7 +257,7 @@ above) and read back by the headroom gate; the 1 GHz sine test, the function and
 pass on the extracted netlist (their figures: `measured.md`). The current density of the
 resistors and their paths: next section.
 
-## Current density of the resistor paths (issue 20)
+## Current density of the resistor paths
 
 What binds: "SG13G2 Process Specification" (Rev. 1.2), section 2.8 (Rppd: at most 1.2 mA per um of
 resistor width) and section 2.15 (Maximum Current Densities, 11 years at 105 C: 0.3 mA per
@@ -287,7 +287,8 @@ to ~1 % higher at slow and ~1 % lower at fast (the temperature coefficient is le
 
 Currents: the extracted operating point of the gate's op runs (`make headroom-cml_buf` at d86453b),
 each resistor through a 0 V source added in a scratch copy of the deck, the larger of the states
-A=1 and A=0. At typ / slow they are RF 1.745 / 1.386 mA (1.756 / 1.426 before), RT1 1.098 / 0.880
+A=1 and A=0 (the sign-off's current-density gate, `make density-cml_buf`, now reads the same
+currents from the op report's own probes and judges them with the heads' contacts and vias). At typ / slow they are RF 1.745 / 1.386 mA (1.756 / 1.426 before), RT1 1.098 / 0.880
 (1.105 / 0.895), RL1/RL2 1.096 / 0.874 (1.103 / 0.889), RS 0.637 / 0.634. RF is 2.1 um wide, not
 2.0: at the extracted 2.20 mA, 2.0 um would leave 8 % below the 1.2 mA/um limit; every resistor
 now stays at least 11.7 % below it (RF 12.6 %).

@@ -59,7 +59,7 @@ binds the limits at the static states): the data pair's Vbc reaches 0.304 V at t
 slow while it switches (0.237 / 0.249 V static), which the gate prints as past the limit and the
 unmet list carries. (Figures of the sizes in the CDL on 2026-12-17, 18:40 UTC.)
 
-## Current density of the load and tail paths (issue 20)
+## Current density of the load and tail paths
 
 What binds: "SG13G2 Process Specification" (Rev. 1.2), section 2.8 (Rppd: 1.2 mA per um of width)
 and section 2.15 (Maximum Current Densities: 0.3 mA per 0.16 x 0.16 um contact, 0.4 mA per
