@@ -250,15 +250,43 @@ def _apart(c: Conn, groups: list[list]) -> bool:
 # ---- only_contact_removed ---------------------------------------------------------------------
 
 def only_contact_removed(gds: Path, top: str, out: Path) -> dict:
+    """Remove the first via, Via1 first and then each cut layer above it in turn, (y, x) order
+    within a layer, that alone joins its lower metal piece to its upper one and whose removal
+    leaves a device or a port on each side (a layout whose resistor heads all carry via arrays
+    may have no such Via1, but still such a via higher up)."""
     ly, cell = read_layout(gds, top)
     c = connectivity(ly, cell)
-    lo, hi = c.via_between["Via1"]
+    for name in VIA_NAMES:
+        found = _only_cut(c, name)
+        if found is None:
+            continue
+        j, cut, m1 = found
+        # remove every shape of that via layer of the top cell inside that cut
+        li = _layer_index(ly, kit_vias()[name])
+        bb = cut.bbox()
+        gone = [s for s in cell.shapes(li).each() if s.bbox().inside(bb)]
+        for s in gone:
+            cell.shapes(li).erase(s)
+        _write(ly, out)
+        before = c.nets(c.components())
+        net_labels = sorted(before[c.components()[m1]]["labels"])
+        return {"rule": "only_contact_removed", "cut": name, "via": [bb.left, bb.bottom, bb.right, bb.top],
+                "centre_nm": [bb.center().x, bb.center().y], "shapes_removed": len(gone),
+                "net_labels": net_labels}
+    raise RuleError(f"{top}: no via is the only contact between its metal pieces "
+                    f"with a device or a port on each side")
+
+
+def _only_cut(c: Conn, name: str):
+    """(index, polygon, lower node) of the first cut of layer ``name`` that alone joins its two
+    metal pieces and leaves a device or a port on each side when removed; None if there is none."""
+    lo, hi = c.via_between[name]
     edges = {}
     for key, a, b in c._edges:
-        if key[0] == "Via1":
+        if key[0] == name:
             edges.setdefault(key, []).append((a, b))
-    for j, cut in enumerate(c.cuts["Via1"]):
-        ends = {n for pair in edges.get(("Via1", j), []) for n in pair}
+    for j, cut in enumerate(c.cuts[name]):
+        ends = {n for pair in edges.get((name, j), []) for n in pair}
         m1 = sorted(n for n in ends if n[0] == lo)
         m2 = sorted(n for n in ends if n[0] == hi)
         if len(m1) != 1 or len(m2) != 1:
@@ -266,8 +294,8 @@ def only_contact_removed(gds: Path, top: str, out: Path) -> dict:
         joining = [k for k, prs in edges.items()
                    if {n for p in prs for n in p} >= {m1[0], m2[0]}]
         if len(joining) != 1:
-            continue                                   # not the only Via1 between the two pieces
-        comp = c.components(skip_cut=("Via1", j))
+            continue                                   # not the only via between the two pieces
+        comp = c.components(skip_cut=(name, j))
         if comp[m1[0]] == comp[m2[0]]:
             continue                                   # still joined another way
         nets = c.nets(comp)
@@ -275,20 +303,8 @@ def only_contact_removed(gds: Path, top: str, out: Path) -> dict:
             continue
         if not _apart(c, [nets[comp[m1[0]]]["terminals"], nets[comp[m2[0]]]["terminals"]]):
             continue                                   # both sides on one device: no change
-        # remove every Via1 shape of the top cell inside that cut
-        li = _layer_index(ly, kit_vias()["Via1"])
-        bb = cut.bbox()
-        gone = [s for s in cell.shapes(li).each() if s.bbox().inside(bb)]
-        for s in gone:
-            cell.shapes(li).erase(s)
-        _write(ly, out)
-        before = c.nets(c.components())
-        net_labels = sorted(before[c.components()[m1[0]]]["labels"])
-        return {"rule": "only_contact_removed", "via": [bb.left, bb.bottom, bb.right, bb.top],
-                "centre_nm": [bb.center().x, bb.center().y], "shapes_removed": len(gone),
-                "net_labels": net_labels}
-    raise RuleError(f"{top}: no Via1 is the only contact between its Metal1 and Metal2 pieces "
-                    f"with a device or a port on each side")
+        return j, cut, m1[0]
+    return None
 
 
 # ---- only_contact_removed on a tap: a tie's only contact ---------------------------------------
@@ -475,8 +491,26 @@ def first_port_shape(gds: Path, top: str, ports: list[str]):
 
 def spacing_cut(gds: Path, top: str, ports: list[str], out: Path, past_nm: int = GRID_NM) -> dict:
     """Add the spacing_cut box at (rule - ``past_nm``) from the first port's pin shape (see the
-    module text). ``past_nm=0`` gives the case at exactly the rule (just within)."""
-    port, metal, poly, (lx, ly_) = first_port_shape(gds, top, ports)
+    module text) that has free space beside it; where the first port's shape has none (a rail
+    with wide straps along it), the next port's, in ``ports`` order. ``past_nm=0`` gives the case
+    at exactly the rule (just within)."""
+    full = []
+    for k in range(len(ports)):
+        try:
+            first = first_port_shape(gds, top, ports[k:])
+        except RuleError:
+            break
+        if first[0] != ports[k]:
+            continue                         # ports[k] has no labelled shape: its successor comes next
+        try:
+            return _spacing_cut_at(gds, top, first, out, past_nm)
+        except RuleError as exc:
+            full.append(str(exc))
+    raise RuleError("; ".join(full) or f"{top}: none of the ports {ports} has a labelled pin shape")
+
+
+def _spacing_cut_at(gds: Path, top: str, first: tuple, out: Path, past_nm: int) -> dict:
+    port, metal, poly, (lx, ly_) = first
     rules = drc_rules()
     key, _ = _rule_prefix(metal)
     rule = spacing_rule_nm(metal, rules)
