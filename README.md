@@ -99,9 +99,10 @@ taken to share their current equally. Where a path joins a transistor's terminal
 label, the vias beyond it are not judged, and the gate lists them. Not judged at all: metal line
 widths, and the column array in its own operating point (its resistors are the slices' drawn
 resistors, judged in the slices' benches). The transistors' side of the paths and the metal widths
-are on the unmet list as faults found and not mended (`reports/finds.yaml`): cml_latch's 0.24 um
-Metal1 collector stubs carry up to 0.95 mA, past the 0.36 mA that section 2.15 allows Metal1 of
-that width. The process specification rates every figure for 105 C;
+are on the unmet list as faults found and not mended (`reports/finds.yaml`): cml_latch's
+collectors reach Metal2 through a 0.24 um Metal1 stub and one Via1 at up to 0.95 mA, past the
+0.36 mA and 0.4 mA that section 2.15 allows; three Via1 each were tried and cost the divider its
+slow-corner GHz per mW (11.95 against 12), so they were not kept. The process specification rates every figure for 105 C;
 the slow corner runs at 125 C and is judged against the same figures, which the gate prints.
 
 Row cells (the kit's CoreSite rows, 1.2 V CMOS): `capture_ff`, the negative-edge flip-flop of
