@@ -325,10 +325,11 @@ def density_section(build: Path) -> list[str]:
     out = ["## Current density", "",
            f"Limits of \"SG13G2 Process Specification\" (Rev. 1.2), sections 2.8 and 2.15, rated at "
            f"{lim['rated_temp_c']:g} C: rppd {lim['rppd_ma_per_um']} mA per um of width, {lim['contact_ma']} mA per "
-           f"{lim['contact_um']} um contact, {lim['vias']['Via1']['ma']} mA per via. Each resistor at its largest "
+           f"{lim['contact_um']} x {lim['contact_um']} um contact, {lim['vias']['Via1']['ma']} mA per via. Each resistor at its largest "
            f"current over the stated static states and typ, slow and fast (the slow corner runs at 125 C, above the "
-           f"rating). Vias: each set judged on the resistor's path, count and rating; shapes that join other "
-           f"current are not judged (the gate's text says which).", ""]
+           f"rating). Vias: each set judged on the resistor's path, its count and rating; a set that also "
+           f"carries another resistor's current is judged on the sum; shapes that join other current are not "
+           f"judged (the gate's text says which; reports/finds.yaml).", ""]
     for c in cellreg.slices():
         v = _json(build / "verdicts" / "density" / f"{c}.json")
         rows = (v.get("figures") or {}).get("resistors")

@@ -2,7 +2,7 @@
 
 | swing_se_mv | swing_diff_mv | tail_current_ua | delay_ps | max_toggle_ghz | power_mw | corner | run |
 |---|---|---|---|---|---|---|---|
-| 211.3 | 422.62 | 637.35 | 6.84 | n/a: a divider's figure (cml_div2's table) | 12.5334 | typ | tran: `python -m lodeslice.sim.runs tran --cell cml_buf` at d9e71363bb51 2026-12-18T00:54:56+00:00; op: `python -m lodeslice.sim.runs op --cell cml_buf` at d9e71363bb51 2026-12-18T00:54:57+00:00 |
-| 217.95 | 435.96 | 636.42 | 8.82 | n/a: a divider's figure (cml_div2's table) | 9.3402 | slow | tran: `python -m lodeslice.sim.runs tran --cell cml_buf` at d9e71363bb51 2026-12-18T00:54:56+00:00; op: `python -m lodeslice.sim.runs op --cell cml_buf` at d9e71363bb51 2026-12-18T00:54:57+00:00 |
+| 211.31 | 422.65 | 637.3 | 7.0 | n/a: a divider's figure (cml_div2's table) | 12.4682 | typ | tran: `python -m lodeslice.sim.runs tran --cell cml_buf` at 62bb69153b95 2026-12-18T07:14:59+00:00; op: `python -m lodeslice.sim.runs op --cell cml_buf` at 62bb69153b95 2026-12-18T07:15:04+00:00 |
+| 218.16 | 436.39 | 636.26 | 9.03 | n/a: a divider's figure (cml_div2's table) | 9.1431 | slow | tran: `python -m lodeslice.sim.runs tran --cell cml_buf` at 62bb69153b95 2026-12-18T07:14:59+00:00; op: `python -m lodeslice.sim.runs op --cell cml_buf` at 62bb69153b95 2026-12-18T07:15:04+00:00 |
 
 delay_ps: data input to output, largest over the sequence's transitions; max_toggle_ghz: a divider's figure, in cml_div2's table.
