@@ -17,10 +17,10 @@ specification's bound is 60 minutes (section 1, `tools.ci_minutes_max`).
 | 2 (`taskset -c 0,1`, so `nproc` and the jobs are 2) | 700 s (`make test` 695 s: the environment, the sign-off, and 780 tests in 507 s) | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at cf6ca73, 2026-12-17, status 0 |
 
 The first two rows are of the commit that mended the current-density, DRC and LVS switch and LEF
-coverage issues (the two runs in two fresh clones at the same time, on separate cores); the next
+coverage issues (two fresh clones, run on separate cores and overlapping for 7 minutes); the next
 two of the commit that mended the fresh-machine, gate-exit, tap-contact, flip-flop cross-check,
 toggle lower-end and hold-naming issues; the next two of the divider issue's last commit before
 that; the last two of the issue before it (before cml_div2). All stay inside the 60 minutes; each
 2-core time is one measurement, taken once (at a5b5658 with the 6-core run on the other cores for
-its first 20 minutes; at 67468bf and at 867d134 with nothing else of the session running; at
+its first 7 minutes; at 67468bf and at 867d134 with nothing else of the session running; at
 cf6ca73 with other work of the session on the machine's other cores).
