@@ -343,3 +343,33 @@ def runner_args_problems(cmd: list[str], tool: Path, want: list[str], runner: st
         if n != 1:
             probs.append(f"the command line has '{w}' {n} time(s), the specification's run once")
     return probs
+
+
+# the kit decks' logs (KLayout's Ruby logger): a header line, then one
+# '<time>: Memory Usage (<n>K) : <message>' per line
+DECK_LOG_LINE = re.compile(r"^\d{4}-\d{2}-\d{2} \d{2}:\d{2}:\d{2} [+-]\d{4}: Memory Usage \(\d+K\) : (.*)$")
+DECK_LOG_HEAD = re.compile(r"^# Logfile created on .* by logger\.rb/\S+$")
+
+
+def deck_messages(log: Path, what: str) -> list[str]:
+    """The messages of a kit deck's log; a line of another form raises GateError."""
+    out = []
+    for n, l in enumerate(read_text(log, what).splitlines(), 1):
+        if n == 1 and DECK_LOG_HEAD.match(l):
+            continue
+        m = DECK_LOG_LINE.match(l)
+        if not m:
+            raise GateError(f"{what} ({log}), line {n} not understood: '{l.strip()[:200]}'")
+        out.append(m.group(1).rstrip())
+    return out
+
+
+def switch_section(msgs: list[str], start: str, end: str, what: str, log: Path) -> tuple[int, int]:
+    """(index of ``start``, index of the first ``end`` after it) in a deck log's messages: the
+    section where the deck logs its switches. Either missing raises GateError."""
+    try:
+        i = msgs.index(start)
+        return i, msgs.index(end, i)
+    except ValueError:
+        raise GateError(f"{what} ({log}) has no switch section ('{start}' .. '{end}'): "
+                        f"what ran cannot be read") from None

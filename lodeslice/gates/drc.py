@@ -60,8 +60,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from lodeslice import config
-from lodeslice.gates.common import (GateError, check_layout, command_text, fresh_dir,
-                                    guarded, kit_tool, read_layout, read_text, runner_args_problems, run_tool, sha256)
+from lodeslice.gates.common import (GateError, check_layout, command_text, deck_messages, fresh_dir,
+                                    guarded, kit_tool, read_layout, read_text, runner_args_problems, run_tool,
+                                    sha256, switch_section)
 from lodeslice.views import kitlayers
 
 SPEC_REF = "lode-slice specification, section 6"
@@ -128,8 +129,6 @@ FAMILY_OFF = {"FEOL": "--no_feol", "BEOL": "--no_beol", "OFFGRID": "--no_offgrid
               "ANGLE": "--no_angle", "PIN": None, "FORBIDDEN": None, "RECOMMENDED": "--no_recommended"}
 RUN_MODE = "deep"        # run_drc.py's default; the specification's options do not change it
 
-LOG_LINE = re.compile(r"^\d{4}-\d{2}-\d{2} \d{2}:\d{2}:\d{2} [+-]\d{4}: Memory Usage \(\d+K\) : (.*)$")
-LOG_HEAD = re.compile(r"^# Logfile created on .* by logger\.rb/\S+$")
 RUNNER_LINE = re.compile(r"^\d{2}-[A-Z][a-z]{2}-\d{4} \d{2}:\d{2}:\d{2} \| ([A-Z]+) +\| (.*)$")
 # the main deck's switch section: from "Evaluate switches." to "Read in polygons from layers."
 SECTION_START, SECTION_END = "Evaluate switches.", "Read in polygons from layers."
@@ -415,20 +414,6 @@ def check_table_log(log: Path, table: str) -> None:
                         f"(the deck did not finish, or the log is cut)")
 
 
-def _deck_messages(log: Path, what: str) -> list[str]:
-    """The messages of a deck's log (KLayout's Ruby logger: a header line, then one
-    '<time>: Memory Usage (<n>K) : <message>' per line); a line of another form raises GateError."""
-    out = []
-    for n, l in enumerate(read_text(log, what).splitlines(), 1):
-        if n == 1 and LOG_HEAD.match(l):
-            continue
-        m = LOG_LINE.match(l)
-        if not m:
-            raise GateError(f"{what} ({log}), line {n} not understood: '{l.strip()[:200]}'")
-        out.append(m.group(1).rstrip())
-    return out
-
-
 def _one(msgs: list[str], rx: re.Pattern, what: str, log: Path) -> re.Match:
     found = [m for m in map(rx.match, msgs) if m]
     if len(found) != 1:
@@ -442,14 +427,9 @@ def read_main_log(log: Path) -> dict:
     selected, the threads, the mode, and one "<name> enabled: true|false" per family, each once)
     and all its messages (for the tables' "Starting" lines)."""
     what = "DRC log of table main"
-    msgs = _deck_messages(log, what)
+    msgs = deck_messages(log, what)
     layout = _one(msgs, DECK_START, what, log).group(1).strip()
-    try:
-        i = msgs.index(SECTION_START)
-        j = msgs.index(SECTION_END, i)
-    except ValueError:
-        raise GateError(f"{what} ({log}) has no switch section ('{SECTION_START}' .. "
-                        f"'{SECTION_END}'): what ran cannot be read") from None
+    i, j = switch_section(msgs, SECTION_START, SECTION_END, what, log)
     found: dict[str, object] = {}
     switches: dict[str, bool] = {}
     for msg in msgs[i + 1:j]:
@@ -479,7 +459,7 @@ def read_maximal_log(log: Path) -> dict:
     """The sg13g2_maximal deck's log, every line of which must be one it writes: the layout it
     read and its mode."""
     what = "DRC log of table sg13g2_maximal"
-    msgs = _deck_messages(log, what)
+    msgs = deck_messages(log, what)
     for msg in msgs:
         if not any(rx.match(msg) for rx in MAX_LINES.values()):
             raise GateError(f"{what} ({log}): line '{msg[:200]}' not understood")

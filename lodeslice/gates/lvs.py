@@ -54,8 +54,8 @@ from pathlib import Path
 
 from lodeslice import config
 from lodeslice.gates.common import (GateError, cdl_files, cdl_ports, check_layout, command_text,
-                                    fresh_dir, guarded, kit_tool, read_text, run_tool, runner_args_problems,
-                                    sha256, verilog_ports)
+                                    deck_messages, fresh_dir, guarded, kit_tool, read_text, run_tool,
+                                    runner_args_problems, sha256, switch_section, verilog_ports)
 
 SPEC_REF = "lode-slice specification, section 6"
 
@@ -115,8 +115,6 @@ NETLIST_OPTIONS = {"simplify": "ENABLED", "make_top_level_pins": "SKIPPED", "com
 NETLISTS = ("layout_netlist", "schematic_netlist")
 FLOW = "SG13G2 LVS flow: extraction -> alignment -> option preparation -> comparison."
 STRICT = "Starting SG13G2 LVS Comparison in strict port mode."
-DECK_LINE = re.compile(r"^\d{4}-\d{2}-\d{2} \d{2}:\d{2}:\d{2} [+-]\d{4}: Memory Usage \(\d+K\) : (.*)$")
-DECK_HEAD = re.compile(r"^# Logfile created on .* by logger\.rb/\S+$")
 SW_LINE = re.compile(r"^(Extracted netlist with [a-z ]+|Selected [A-Z_ ]+ option):(?: (.*))?$")
 SW_MODE = re.compile(r"^(\w+)\s+mode is enabled\.$")
 NETLIST_LINE = re.compile(r"^Netlist file: (.+)$")
@@ -162,20 +160,8 @@ def read_run(log: Path) -> dict:
     understood: the switch lines, each once, the mode, the schematic, the extracted netlist's
     path, nets joined by name), the schematic, the options applied to each netlist, its flow lines
     and its comparison lines. A line of the log that is not the deck logger's raises GateError."""
-    msgs = []
-    for n, l in enumerate(read_text(log, "LVS log").splitlines(), 1):
-        if n == 1 and DECK_HEAD.match(l):
-            continue
-        m = DECK_LINE.match(l)
-        if not m:
-            raise GateError(f"LVS log {log}, line {n} not understood: '{l.strip()[:200]}'")
-        msgs.append(m.group(1).rstrip())
-    try:
-        i = msgs.index(SECTION_START)
-        j = msgs.index(SECTION_END, i)
-    except ValueError:
-        raise GateError(f"LVS log {log} has no switch section ('{SECTION_START}' .. '{SECTION_END}'): "
-                        f"what ran cannot be read") from None
+    msgs = deck_messages(log, "LVS log")
+    i, j = switch_section(msgs, SECTION_START, SECTION_END, "LVS log", log)
     switches: dict[str, str] = {}
     mode = None
     implicit: list[str] = []
