@@ -32,6 +32,7 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -374,10 +375,25 @@ def test_command_line_with_a_part_changed_fails(tmp_path, change):
 PROBE = CASES / "probe_gds.py"     # draws the probe (tests/cases/lvs/README.md)
 
 
+def draw_probe(tmp_path_factory, out: Path) -> None:
+    """Draw the probe into ``out``, one worker at a time: the kit's PCell library, which draws its
+    npn13G2, writes and removes scratch files of fixed names under /tmp, so two workers drawing at
+    once can remove each other's (pytest-xdist workers share the lock file)."""
+    import fcntl
+    base = tmp_path_factory.getbasetemp()
+    base = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+    with open(base / "kit-pcell.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            subprocess.run([PY, str(PROBE), str(out)], check=True)
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
 @pytest.fixture(scope="module")
 def probe(tmp_path_factory):
     d = tmp_path_factory.mktemp("lvs_probe")
-    subprocess.run([PY, str(PROBE), str(d / "npnt.gds")], check=True)
+    draw_probe(tmp_path_factory, d / "npnt.gds")
     for f in PROBE_DIR.iterdir():
         shutil.copy(f, d / f.name)
 
